@@ -1,0 +1,32 @@
+# Purtick: build, the main loop run, and the tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+.PHONY: all loop test unit signoff pending plots clean
+
+all: cosim
+
+include rtl/rtl.mk
+
+# the whole transistor loop at typical, printing its figures
+loop: cosim
+	$(SIGNOFF) sim signoff/purtick.toml loop --corner tt
+
+unit: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	$(SIGNOFF) run signoff/purtick.toml
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+test: pending unit signoff
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

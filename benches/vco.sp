@@ -1,0 +1,169 @@
+Purtick oscillator: every band at DAC codes 0 and 1023, with the real control-node sources
+
+.options num_threads=1
+.param supply={vdd}
+
+Vdd vdd 0 {supply}
+Vss vss 0 0
+
+* ring supply through its own ammeter
+Vring_supply vdd ring_vdd 0
+
+* logic-side levels
+* The logic presents every bit inverted, so each source is high for a bit at 0.
+Ven_n en_n 0 0
+Vband3_n band3_n 0 0
+Vband2_n band2_n 0 0
+Vband1_n band1_n 0 0
+Vband0_n band0_n 0 0
+Vcode_n code_n 0 0
+
+* inverting driver as at the top level
+.subckt driver vdd vss in_n out
+XP out in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XN out in_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+Cw_out out vss 2f
+.ends driver
+
+Xd_en vdd vss en_n en driver
+Xd_band3 vdd vss band3_n band3 driver
+Xd_band2 vdd vss band2_n band2 driver
+Xd_band1 vdd vss band1_n band1 driver
+Xd_band0 vdd vss band0_n band0 driver
+Xd_code9 vdd vss code_n code9 driver
+Xd_code8 vdd vss code_n code8 driver
+Xd_code7 vdd vss code_n code7 driver
+Xd_code6 vdd vss code_n code6 driver
+Xd_code5 vdd vss code_n code5 driver
+Xd_code4 vdd vss code_n code4 driver
+Xd_code3 vdd vss code_n code3 driver
+Xd_code2 vdd vss code_n code2 driver
+Xd_code1 vdd vss code_n code1 driver
+Xd_code0 vdd vss code_n code0 driver
+
+* control node: floor, idle V-to-I and DAC into the ring
+Xbias vdd vss en ib_cp ib_dac ictl vref bias
+Xdac vdd vss code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ib_dac ictl dac
+Xvtoi vdd vss vp vref ictl vtoi
+Xring ring_vdd vss ictl band3 band2 band1 band0 en vco ring
+
+* pump reference stand-in, the diode-connected PMOS that cp presents to ib_cp
+Xcp_ref ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* vco load
+* One inverter with the summed clock gates of its receivers, all at L = 0.15: divider first cell
+* and three retiming flip-flops (9.0 um of NMOS, 7.1 um of PMOS), tap first stage (1.68, 1.26) and
+* outbuf input (0.84, 0.84).
+Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 as=2.68 ad=2.68 ps=19.06 pd=19.06
+Xload_n vco_load vco vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 as=2.92 ad=2.92 ps=20.74 pd=20.74
+
+* top-level wire loads
+Cw_vco vco vss 12f
+Cw_ictl ictl vss 6f
+Cw_vp vp vss 3f
+Cw_vref vref vss 4f
+Cw_ib_cp ib_cp vss 4f
+Cw_ib_dac ib_dac vss 4f
+Cw_en en vss 8f
+Cw_vco_load vco_load vss 1f
+
+* ring start
+* The ring nodes are held only while the operating point is found, which settles bias, DAC and
+* V-to-I in one step (the bias filter would take microseconds from zero). n1 is held against
+* its input, so the ring starts at once when released.
+.ic v(xring.n1)=0 v(xring.n2)={supply} v(xring.n3)=0
+
+.control
+set num_threads=1
+save vco vdd ictl vring_supply#branch
+
+* Bookkeeping stays in the const plot and each run's figures come back as strings, because
+* every tran opens its own plot and a let there would not outlive it.
+let flo = vector(16)
+let fhi = vector(16)
+let failed = 0
+let vsup = @vdd[dc]
+echo "band code f_ghz p_ring_mw v_ictl" > vco_table.txt
+
+* Each band's step and length come from the band above at code 1023, which is faster than
+* anything in this band: 50 steps a cycle, and 40 of its cycles after 5 ns of settling leave
+* at least 20 cycles at code 0.
+let f_ref = 2.8e9
+
+foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
+  foreach codetext 1023 0000
+    setplot const
+    let band = $bandtext
+    let code = $codetext
+    alter vband3_n dc = vsup*(1 - floor(band/8)%2)
+    alter vband2_n dc = vsup*(1 - floor(band/4)%2)
+    alter vband1_n dc = vsup*(1 - floor(band/2)%2)
+    alter vband0_n dc = vsup*(1 - band%2)
+    alter vcode_n dc = vsup*(1 - code/1023)
+    let t_step = 1/(50*f_ref)
+    let t_stop = 5n + 40/f_ref
+    tran $&t_step $&t_stop
+    set run_plot = $curplot
+    let vhalf = vsup/2
+
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when v(vco)=$&vhalf rise=1 td=5n > /dev/null
+    meas tran t_last when v(vco)=$&vhalf rise=21 td=5n > /dev/null
+    if (t_first > 5n) & (t_last > t_first)
+      meas tran i_ring avg vring_supply#branch from=$&t_first to=$&t_last > /dev/null
+      meas tran v_ictl avg v(ictl) from=$&t_first to=$&t_last > /dev/null
+      let f_ghz = 20/(t_last - t_first)/1e9
+      let p_mw = i_ring*vsup*1e3
+      set f_text = "$&f_ghz"
+      echo f_b{$bandtext}_d{$codetext}_ghz = $f_text
+      echo "$bandtext $codetext $f_text $&p_mw $&v_ictl" >> vco_table.txt
+    else
+      set f_text = "-1"
+      echo "no 20 cycles at band $bandtext code $codetext"
+    end
+
+    setplot const
+    destroy $run_plot
+    if $f_text < 0
+      let failed = failed + 1
+    end
+    if code = 0
+      let flo[band] = $f_text
+    else
+      let fhi[band] = $f_text
+      if $f_text > 0
+        let f_ref = $f_text*1e9
+      end
+    end
+  end
+end
+
+setplot const
+if failed > 0
+  echo "vco: $&failed runs without a frequency, no figures"
+else
+  let overlap_min = 1e9
+  let index = 0
+  while index < 15
+    let width_low = fhi[index] - flo[index]
+    let width_high = fhi[index + 1] - flo[index + 1]
+    let width = width_low
+    if width_high < width_low
+      let width = width_high
+    end
+    let overlap = (fhi[index] - flo[index + 1])/width*100
+    if overlap < overlap_min
+      let overlap_min = overlap
+    end
+    let index = index + 1
+  end
+  let f_low = flo[0]
+  let f_high = fhi[15]
+  echo "f_low_ghz = $&f_low"
+  echo "f_high_ghz = $&f_high"
+  echo "band_overlap_min_pct = $&overlap_min"
+end
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Purtick loop model and waveform measurements."""

@@ -1,0 +1,215 @@
+"""Loop figures from simulated waveforms: edge times, frequency error, phase error, code drift."""
+
+import math
+
+import numpy as np
+
+MIN_WINDOW_EDGES = 100
+MIN_PHASE_PAIRS = 10
+
+# A window is rejected when one edge interval is this far off the window's mean interval,
+# which is what a missed crossing (2x) or a glitch (well under 1x) looks like.
+GAP_RATIO = 1.5
+GLITCH_RATIO = 0.5
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, interpolated linearly between samples."""
+    t = _record(t, "t")
+    v = _record(v, "v")
+    if len(t) != len(v):
+        raise ValueError(f"t and v differ in length ({len(t)} and {len(v)})")
+    if len(t) < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("sample times must increase strictly")
+    level = _finite(level, "level")
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+
+    # a sample exactly at the level counts as high, so rises and falls alternate
+    high = v >= level
+    if edge == "rise":
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def frequency_error_ppm(edges, f_target, window, step, t_from, t_to):
+    """Window centres and signed frequency errors (ppm) from sliding least-squares phase fits.
+
+    The phase in cycles is the edge index. Each window of length `window` starts `step` after
+    the previous one, from t_from, and ends no later than t_to.
+    """
+    edges = _edge_record(edges, "edges")
+    f_target = _positive(f_target, "f_target")
+    window = _positive(window, "window")
+    step = _positive(step, "step")
+    t_from = _finite(t_from, "t_from")
+    t_to = _finite(t_to, "t_to")
+
+    # tolerance keeps a window that ends exactly on t_to despite rounding
+    count = math.floor((t_to - t_from - window) / step + 1e-9) + 1
+    if count < 1:
+        raise ValueError(f"no whole {window:g} s window fits in [{t_from:g}, {t_to:g}] s")
+    starts = t_from + step * np.arange(count)
+
+    centres = starts + window / 2
+    errors = np.empty(count)
+    for number, start in enumerate(starts):
+        first = np.searchsorted(edges, start, side="left")
+        last = np.searchsorted(edges, start + window, side="right")
+        times = edges[first:last]
+        if len(times) < MIN_WINDOW_EDGES:
+            raise ValueError(
+                f"window at {start:.6g} s holds {len(times)} edges, fewer than {MIN_WINDOW_EDGES}")
+        _check_coverage(times, start, window)
+
+        cycles = np.arange(len(times), dtype=float)
+        times = times - times.mean()
+        cycles -= cycles.mean()
+        frequency = np.dot(times, cycles) / np.dot(times, times)
+        errors[number] = (frequency / f_target - 1) * 1e6
+    return centres, errors
+
+
+def largest_magnitude(values):
+    """Largest |value|, for example the worst frequency error over windows."""
+    values = _record(values, "values")
+    if len(values) == 0:
+        raise ValueError("values are empty")
+    return float(np.max(np.abs(values)))
+
+
+def lock_time(centres, errors_ppm, window, limit_ppm=100.0):
+    """End of the first window from which every window stays within limit_ppm.
+
+    Returns inf when the last window is outside the limit, so an unlocked run fails any bound.
+    """
+    centres = _edge_record(centres, "centres")
+    errors_ppm = _record(errors_ppm, "errors_ppm")
+    if len(centres) != len(errors_ppm):
+        raise ValueError("centres and errors_ppm differ in length")
+    window = _positive(window, "window")
+    limit_ppm = _positive(limit_ppm, "limit_ppm")
+
+    outside = np.flatnonzero(np.abs(errors_ppm) > limit_ppm)
+    if len(outside) == 0:
+        return float(centres[0] + window / 2)
+    if outside[-1] == len(centres) - 1:
+        return math.inf
+    return float(centres[outside[-1] + 1] + window / 2)
+
+
+def mean_phase_error(ref_edges, div_edges, t_from, t_to):
+    """Mean of (div edge - nearest ref edge) over div edges in [t_from, t_to], positive when late."""
+    ref_edges = _edge_record(ref_edges, "ref_edges")
+    div_edges = _edge_record(div_edges, "div_edges")
+    t_from = _finite(t_from, "t_from")
+    t_to = _finite(t_to, "t_to")
+    if t_to <= t_from:
+        raise ValueError("t_to must follow t_from")
+    if len(ref_edges) < 2:
+        raise ValueError("the reference needs at least two edges")
+    period = float(np.median(np.diff(ref_edges)))
+
+    div = div_edges[(div_edges >= t_from) & (div_edges <= t_to)]
+    if len(div) < MIN_PHASE_PAIRS:
+        raise ValueError(f"{len(div)} divider edges in the window, fewer than {MIN_PHASE_PAIRS}")
+
+    after = np.clip(np.searchsorted(ref_edges, div), 1, len(ref_edges) - 1)
+    before = after - 1
+    nearest = np.where(div - ref_edges[before] <= ref_edges[after] - div, before, after)
+    offsets = div - ref_edges[nearest]
+
+    if np.any(np.abs(offsets) > period / 2):
+        worst = offsets[np.argmax(np.abs(offsets))]
+        raise ValueError(f"a divider edge lies {worst:.4g} s from its reference edge, "
+                         f"over half the {period:.4g} s period")
+    if len(np.unique(nearest)) != len(nearest):
+        raise ValueError("two divider edges share one reference edge (a cycle slip)")
+    return float(offsets.mean())
+
+
+def code_drift(times, codes, t_from, t_to):
+    """Time-weighted mean code over the second half of [t_from, t_to] minus that over the first."""
+    times = _record(times, "times")
+    codes = _record(codes, "codes")
+    if len(times) != len(codes):
+        raise ValueError(f"times and codes differ in length ({len(times)} and {len(codes)})")
+    if len(times) == 0:
+        raise ValueError("the code record is empty")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("code times must not decrease")
+    t_from = _finite(t_from, "t_from")
+    t_to = _finite(t_to, "t_to")
+    if t_to <= t_from:
+        raise ValueError("t_to must follow t_from")
+    if t_from < times[0]:
+        raise ValueError(f"the code record starts at {times[0]:g} s, after t_from = {t_from:g} s")
+
+    middle = (t_from + t_to) / 2
+    return _step_mean(times, codes, middle, t_to) - _step_mean(times, codes, t_from, middle)
+
+
+def _step_mean(times, codes, start, stop):
+    # each code holds from its own time until the next one
+    inside = times[(times > start) & (times < stop)]
+    bounds = np.concatenate(([start], inside, [stop]))
+    held = codes[np.searchsorted(times, bounds[:-1], side="right") - 1]
+    return float(np.dot(held, np.diff(bounds)) / (stop - start))
+
+
+def _check_coverage(times, start, window):
+    intervals = np.diff(times)
+    mean = (times[-1] - times[0]) / (len(times) - 1)
+    if times[0] - start > GAP_RATIO * mean or start + window - times[-1] > GAP_RATIO * mean:
+        raise ValueError(f"the edge record does not cover the window at {start:.6g} s")
+    if intervals.max() > GAP_RATIO * mean or intervals.min() < GLITCH_RATIO * mean:
+        raise ValueError(f"missing or extra edge in the window at {start:.6g} s")
+
+
+def _record(values, name):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric") from error
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _edge_record(values, name):
+    array = _record(values, name)
+    if len(array) == 0:
+        raise ValueError(f"{name} is empty")
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} must increase strictly")
+    return array
+
+
+def _finite(value, name):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not a number") from error
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    return number
+
+
+def _positive(value, name):
+    number = _finite(value, name)
+    if number <= 0:
+        raise ValueError(f"{name} must be positive")
+    return number

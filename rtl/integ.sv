@@ -1,0 +1,93 @@
+// Integral path of the loop: a saturating accumulator driven by the bang-bang detector.
+// Each div_clk update adds or takes k_I (in 2^-10 DAC LSB) according to `late`, and a
+// first-order sigma-delta carries the ten fractional bits onto the DAC LSB. After loop closure
+// and after every feed-forward add, k_I runs sixteen times larger until `late` first reverses,
+// with reversals in the first 64 updates ignored. Until the first update after reset the code
+// shows the preset, and that update loads the preset, so a bench may start with the loop closed.
+
+module integ (
+    input  logic               div_clk,
+    input  logic               rst_n,
+    input  logic               late,
+    input  logic               closed,
+    input  logic               freeze,
+    input  logic [9:0]         preset,
+    input  logic [7:0]         ki,
+    input  logic               ff_valid,
+    input  logic signed [20:0] ff_delta,
+    output logic [9:0]         code,
+    output logic               gear_high
+);
+
+    localparam int FRACTION = 10;
+    localparam int WIDTH = 10 + FRACTION;
+    localparam int HOLD = 64;
+    localparam logic [WIDTH-1:0] FULL = '1;
+
+    logic [WIDTH-1:0] accumulator;
+    logic [FRACTION-1:0] error;
+    logic [6:0] hold_count;
+    logic late_previous;
+    logic running;
+    logic [9:0] code_q;
+
+    assign code = running ? code_q : preset;
+
+    // step size
+    logic [11:0] step;
+    assign step = gear_high ? {ki, 4'b0} : {4'b0, ki};
+
+    // next accumulator, saturated
+    logic signed [WIDTH+2:0] step_signed, feed, sum;
+    logic [WIDTH-1:0] accumulator_next;
+    assign step_signed = freeze ? '0 : late ? $signed({11'b0, step}) : -$signed({11'b0, step});
+    assign feed = ff_valid ? {{2{ff_delta[20]}}, ff_delta} : '0;
+    assign sum = $signed({3'b0, accumulator}) + step_signed + feed;
+    assign accumulator_next = sum[WIDTH+2] ? '0 : sum[WIDTH+1:WIDTH] != 2'b0 ? FULL : sum[WIDTH-1:0];
+
+    // sigma-delta onto the DAC LSB
+    logic [FRACTION:0] error_sum;
+    logic [10:0] code_next;
+    assign error_sum = {1'b0, error} + {1'b0, accumulator_next[FRACTION-1:0]};
+    assign code_next = {1'b0, accumulator_next[WIDTH-1:FRACTION]} + {10'b0, error_sum[FRACTION]};
+
+    always_ff @(posedge div_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            accumulator <= '0;
+            error <= '0;
+            code_q <= '0;
+            gear_high <= 1'b1;
+            hold_count <= '0;
+            late_previous <= 1'b0;
+            running <= 1'b0;
+        end else begin
+            late_previous <= late;
+            running <= 1'b1;
+
+            if (!closed || !running) begin
+                accumulator <= {preset, {FRACTION{1'b0}}};
+                error <= '0;
+                code_q <= preset;
+                gear_high <= 1'b1;
+                hold_count <= '0;
+            end else begin
+                accumulator <= accumulator_next;
+                error <= error_sum[FRACTION-1:0];
+                code_q <= code_next[10] ? 10'd1023 : code_next[9:0];
+
+                // Freeze stops the integral step and the hold count, but a feed-forward add
+                // still applies because the sequencer issues it with the new N.
+                if (ff_valid) begin
+                    gear_high <= 1'b1;
+                    hold_count <= '0;
+                end else if (gear_high && !freeze) begin
+                    if (hold_count < 7'(HOLD))
+                        hold_count <= hold_count + 7'd1;
+                    else if (late != late_previous)
+                        gear_high <= 1'b0;
+                end
+            end
+        end
+    end
+
+endmodule

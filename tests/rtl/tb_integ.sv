@@ -1,0 +1,215 @@
+// Self-checking testbench of integ.
+
+`timescale 1ns/1ps
+
+module tb_integ;
+
+    logic               div_clk = 1'b0;
+    logic               rst_n = 1'b1;
+    logic               late = 1'b1;
+    logic               closed = 1'b1;
+    logic               freeze = 1'b0;
+    logic [9:0]         preset = 10'd300;
+    logic [7:0]         ki = 8'd37;
+    logic               ff_valid = 1'b0;
+    logic signed [20:0] ff_delta = '0;
+    logic [9:0]         code;
+    logic               gear_high;
+
+    integ dut (.*);
+
+    always #10 div_clk = ~div_clk;
+
+    localparam int FULL = (1 << 20) - 1;
+
+    int errors = 0;
+    int checks = 0;
+
+    task automatic check(input bit condition, input string message);
+        checks++;
+        if (!condition) begin
+            errors++;
+            if (errors <= 20)
+                $display("FAIL %s", message);
+        end
+    endtask
+
+    // One div_clk update with the given decision. Inputs change 1 ns after a rising edge.
+    task automatic update(input logic decision);
+        late = decision;
+        @(posedge div_clk);
+        #1;
+    endtask
+
+    // open the loop for two updates at a preset, then close it
+    task automatic reclose(input logic [9:0] code_preset);
+        preset = code_preset;
+        closed = 1'b0;
+        repeat (2) update(late);
+        check(dut.accumulator == int'(code_preset) << 10, $sformatf("open loop: accumulator %0d, preset %0d", dut.accumulator, code_preset));
+        check(code == code_preset, $sformatf("open loop: code %0d, preset %0d", code, code_preset));
+        check(gear_high === 1'b1, "open loop: gear not high");
+        closed = 1'b1;
+    endtask
+
+    int previous, expected_step, sum;
+    int seen_low, seen_high;
+
+    initial begin
+        // reset and the first update
+        #1 rst_n = 1'b0;
+        #4;
+        check(code === 10'd300, $sformatf("code %0d in reset, expected the preset", code));
+        check(gear_high === 1'b1, "gear not high in reset");
+        rst_n = 1'b1;
+        update(1'b1);
+        check(code == 10'd300 && dut.accumulator == 300 << 10, "first update did not load the preset");
+
+        // acquisition gain, and late = 1 raises the code
+        previous = dut.accumulator;
+        for (int k = 1; k <= 40; k++) begin
+            update(1'b1);
+            check(dut.accumulator == previous + k * 16 * 37, $sformatf("acquisition update %0d: accumulator %0d, expected %0d", k, dut.accumulator, previous + k * 16 * 37));
+            check(gear_high === 1'b1, $sformatf("acquisition update %0d: gear dropped", k));
+        end
+        check(code > 10'd300, "late = 1 did not raise the code");
+
+        // reversals in the first 64 closed updates are ignored
+        reclose(10'd500);
+        for (int k = 1; k <= 64; k++) begin
+            previous = dut.accumulator;
+            update(k[0]);
+            expected_step = k[0] ? 16 * 37 : -16 * 37;
+            check(dut.accumulator == previous + expected_step, $sformatf("hold update %0d: step %0d, expected %0d", k, dut.accumulator - previous, expected_step));
+            check(gear_high === 1'b1, $sformatf("hold update %0d: gear dropped on a reversal", k));
+        end
+
+        // the first reversal after the hold drops the gear, after its own step
+        previous = dut.accumulator;
+        update(1'b1);
+        check(dut.accumulator == previous + 16 * 37, "reversal update: step not at acquisition gain");
+        check(gear_high === 1'b0, "gear still high after a reversal at update 65");
+
+        // tracking gain, late = 0 lowers the code
+        for (int k = 1; k <= 20; k++) begin
+            previous = dut.accumulator;
+            update(1'b0);
+            check(dut.accumulator == previous - 37, $sformatf("tracking update %0d: step %0d, expected -37", k, dut.accumulator - previous));
+        end
+        check(gear_high === 1'b0, "gear rose again at tracking gain");
+
+        // a reversal exactly at update 64 is ignored, the next one at 65 counts
+        reclose(10'd500);
+        repeat (63) update(1'b1);
+        update(1'b0);
+        check(gear_high === 1'b1, "reversal at update 64 dropped the gear");
+        update(1'b1);
+        check(gear_high === 1'b0, "reversal at update 65 kept the gear");
+
+        // feed-forward adds at once, saturates, and re-arms the gear
+        previous = dut.accumulator;
+        late = 1'b1;
+        ff_valid = 1'b1;
+        ff_delta = 21'sd20000;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        check(dut.accumulator == previous + 37 + 20000, $sformatf("feed-forward: accumulator %0d, expected %0d", dut.accumulator, previous + 37 + 20000));
+        check(gear_high === 1'b1, "feed-forward did not re-arm the gear");
+        previous = dut.accumulator;
+        update(1'b1);
+        check(dut.accumulator == previous + 16 * 37, "step after feed-forward not at acquisition gain");
+        repeat (5) update(1'b0);
+        check(gear_high === 1'b1, "reversal right after feed-forward dropped the gear");
+
+        ff_valid = 1'b1;
+        ff_delta = -21'sd1000000;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        check(dut.accumulator == 0 && code == 0, "negative feed-forward did not saturate at 0");
+        ff_valid = 1'b1;
+        ff_delta = 21'sd1048575;
+        late = 1'b1;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b1;
+        ff_delta = 21'sd1000;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        check(dut.accumulator == FULL && code == 10'd1023, "positive feed-forward did not saturate at full scale");
+
+        // saturation at both ends with the largest step
+        ki = 8'd255;
+        reclose(10'd1020);
+        repeat (20) begin
+            update(1'b1);
+            check(code >= 10'd1020, $sformatf("top: code %0d wrapped", code));
+        end
+        check(dut.accumulator == FULL && code == 10'd1023, $sformatf("top: accumulator %0d, code %0d", dut.accumulator, code));
+        reclose(10'd3);
+        repeat (20) begin
+            update(1'b0);
+            check(code <= 10'd3, $sformatf("bottom: code %0d wrapped", code));
+        end
+        check(dut.accumulator == 0 && code == 0, $sformatf("bottom: accumulator %0d, code %0d", dut.accumulator, code));
+
+        // freeze holds the accumulator and the gear
+        ki = 8'd37;
+        reclose(10'd600);
+        repeat (3) update(1'b1);
+        previous = dut.accumulator;
+        freeze = 1'b1;
+        repeat (100) update(1'b0);
+        check(dut.accumulator == previous, "freeze did not hold the accumulator");
+        check(gear_high === 1'b1, "gear dropped while frozen");
+        freeze = 1'b0;
+        update(1'b1);
+        check(dut.accumulator == previous + 16 * 37, "no acquisition step after freeze");
+
+        // the sigma-delta average equals the fractional value: 600 + 419/1024
+        reclose(10'd600);
+        freeze = 1'b1;
+        ff_valid = 1'b1;
+        ff_delta = 21'sd419;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        check(dut.accumulator == (600 << 10) + 419, "fractional preset not applied");
+        sum = 0;
+        seen_low = 0;
+        seen_high = 0;
+        repeat (1024) begin
+            update(1'b0);
+            sum += code;
+            if (code == 10'd600) seen_low++;
+            else if (code == 10'd601) seen_high++;
+            else check(1'b0, $sformatf("sigma-delta code %0d outside 600 and 601", code));
+        end
+        check(sum == 600 * 1024 + 419, $sformatf("sigma-delta sum %0d over 1024 updates, expected %0d", sum, 600 * 1024 + 419));
+        check(seen_high == 419, $sformatf("sigma-delta carries %0d, expected 419", seen_high));
+        freeze = 1'b0;
+
+        // closed = 0 holds the preset whatever late does
+        preset = 10'd123;
+        closed = 1'b0;
+        for (int k = 0; k < 10; k++) begin
+            update(k[0]);
+            check(code == 10'd123 && dut.accumulator == 123 << 10, "open loop moved the accumulator");
+        end
+
+        // ki = 0 stands still
+        ki = 8'd0;
+        closed = 1'b1;
+        repeat (10) update(1'b1);
+        check(dut.accumulator == 123 << 10, "ki = 0 moved the accumulator");
+
+        $display("checks = %0d", checks);
+        $display("errors = %0d", errors);
+        if (errors != 0)
+            $fatal(1, "tb_integ failed");
+        $finish;
+    end
+
+endmodule
