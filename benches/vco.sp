@@ -52,7 +52,7 @@ Xcp_ref ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 m=20 as=0.29 ad=0.29
 
 * vco load
 * One inverter with the summed clock gates of its receivers, all at L = 0.15: divider first cell
-* and three retiming flip-flops (9.0 um of NMOS, 7.1 um of PMOS), tap first stage (1.68, 1.26) and
+* and three retiming flip-flops (7.56 um of NMOS, 7.14 um of PMOS), tap first stage (1.68, 1.26) and
 * outbuf input (0.84, 0.84).
 Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 as=2.68 ad=2.68 ps=19.06 pd=19.06
 Xload_n vco_load vco vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 as=2.92 ad=2.92 ps=20.74 pd=20.74
@@ -69,8 +69,8 @@ Cw_vco_load vco_load vss 1f
 
 * ring start
 * The ring nodes are held only while the operating point is found, which settles bias, DAC and
-* V-to-I in one step (the bias filter would take microseconds from zero). n1 is held against
-* its input, so the ring starts at once when released.
+* V-to-I in one step (from zero, the bias filter takes hundreds of nanoseconds). n1 is held
+* against its input, so the ring starts at once when released.
 .ic v(xring.n1)=0 v(xring.n2)={supply} v(xring.n3)=0
 
 .control
