@@ -23,18 +23,17 @@ N_FRACTIONAL = 16.38
 FRAC_BITS = 20
 
 # Timeline of a run, seconds
-SUPPLY_RAMP = 20e-9
 SWITCH_TIME = 200e-9             # open loop: first trim code until here, second after
-OPEN_LOOP_END = 420e-9
+OPEN_LOOP_END = 450e-9
 MEASURE_SPAN = 120e-9            # frequency fit before each switch
-CODE_SETTLE = 60e-9
+CODE_SETTLE = 100e-9
 PRESET_PHASE_ERROR = 1.5e-9      # feedback late by this much at loop closure
 SETTLE_TIME = 1.0e-6             # closed loop before the judged window
 JUDGED_WINDOW = 2e-6
 FREQ_WINDOW = 1e-6
 TRIM_CODES = (256, 768)
 TRIM_DEFAULT = 16
-BAND_SWEEP_START = 800e-9       # supply ramp and bias start-up in band 0
+BAND_SWEEP_START = 100e-9       # band 0 also holds the ring's start
 BAND_SWEEP_STEP = 60e-9
 # The co-simulated logic resets on an edge of rst_n, so it starts high and pulses low.
 RESET_PULSE = [(0, 1), (5e-9, 0), (60e-9, 1)]
@@ -136,24 +135,13 @@ def cosim_lines(stimulus, vdd):
     return lines, ["d_" + n for n in outputs]
 
 
-def warm_start(corner):
-    """The oscillator core's node voltages at the end of the band sweep, as .ic lines of the loop deck.
+def ring_hold(vdd):
+    """.ic lines that hold the oscillator core's ring during its operating point.
 
-    The bias filter and vref take several hundred nanoseconds to settle from a cold start, so the
-    loop runs start from these preset voltages. Every other node starts at zero.
+    Without uic the operating point settles the bias filter, vref and the V-to-I at their true
+    values, and the ring starts at once when n1, held against its input, is released.
     """
-    lines = []
-    for line in (corner.folder / "band_sweep.ic").read_text().splitlines():
-        if not line.startswith(".ic v("):
-            continue
-        node, value = line[len(".ic v("):].split(") =")
-        if node.startswith("xoscillator.") or node in ("vp", "ib_cp", "en", "vco"):
-            lines.append(f".ic v(xtop.{node}) = {value.strip()}")
-    # The supply must start at its value too, or the bias filter's cap to vdd kicks pbf by vdd.
-    lines.append(f".ic v(vdd) = {corner.vdd}")
-    if len(lines) < 20:
-        raise SystemExit("loop bench: the band sweep left too few node voltages for a warm start")
-    return lines
+    return [f".ic v(xoscillator.xring.n1)=0 v(xoscillator.xring.n2)={vdd} v(xoscillator.xring.n3)=0"]
 
 
 def deck(corner, title, stimulus, reference, stop, record, vcd_nodes):
@@ -162,7 +150,9 @@ def deck(corner, title, stimulus, reference, stop, record, vcd_nodes):
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {ROOT / 'spice' / 'purtick_analog.spice'}",
-             ".options num_threads=1 method=trap",
+             # A shunt of 1 TOhm on every node lets gmin stepping find the operating point of the
+             # whole deck in seconds. The ring is not held: it starts from its operating point.
+             ".options num_threads=1 method=trap rshunt=1e12",
              "",
              "* supply and reference",
              f"Vsupply vdd 0 {vdd}",
@@ -183,12 +173,11 @@ def deck(corner, title, stimulus, reference, stop, record, vcd_nodes):
         lines.append(f"V{node} {node} 0 {pwl_levels(levels, vdd)}")
     logic, _ = cosim_lines(stimulus, vdd)
     lines += [""] + logic
-    lines += ["", "* preset voltages"] + warm_start(corner)
     lines += ["",
               ".control",
               "set num_threads=1",
               "set xtrtol=7",
-              f"tran 20p {stop:.6e} 0 20p uic",
+              f"tran 20p {stop:.6e} 0 20p",
               f"wrdata {title}.dat {' '.join(record)}",
               f"eprvcd {' '.join(vcd_nodes)} > {title}.vcd",
               "quit",
@@ -336,7 +325,7 @@ def nearest_band(corner):
              f".include {corner.netlist}",
              f".include {ROOT / 'spice' / 'purtick_analog.spice'}",
              ".options num_threads=1 method=trap",
-             f"Vsupply vdd 0 PWL(0 0 {SUPPLY_RAMP:.3e} {vdd})",
+             f"Vsupply vdd 0 {vdd}",
              "Xoscillator vdd 0",
              "+ code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0",
              "+ band_n3 band_n2 band_n1 band_n0 en_n vp ib_cp en vco purtick_oscillator",
@@ -348,8 +337,9 @@ def nearest_band(corner):
              "Cw_vco vco 0 12f"]
     for node, levels in stimulus.analog.items():
         lines.append(f"V{node} {node} 0 {pwl_levels(levels, vdd)}")
-    lines += [".control", "set num_threads=1", f"tran 20p {stop:.6e} 0 20p uic",
-              "wrdata band_sweep.dat v(vco)", "wrnodev band_sweep.ic", "quit", ".endc", ".end"]
+    lines += ring_hold(vdd)
+    lines += [".control", "set num_threads=1", f"tran 20p {stop:.6e} 0 20p",
+              "wrdata band_sweep.dat v(vco)", "quit", ".endc", ".end"]
     data = run_ngspice(corner, "band_sweep", "\n".join(lines) + "\n", ["v(vco)"])
     vco = rising_edges(data, "v(vco)", vdd)
     ends = [BAND_SWEEP_START + (band + 1) * BAND_SWEEP_STEP for band in range(16)]
