@@ -15,6 +15,9 @@ from 0.628 to 0.47 V. It then recovered with a time constant of about 260 ns, an
 followed. The open-loop trim counts were taken on that slope, so the preset was wrong, and the integral
 path spent the whole run tracking the drift.
 
-The fix is to start from a real operating point. The ring is held by `.ic` on its three nodes (n1 against
-its input) and the run has no `uic`, so the bias, vref and V-to-I are exactly at their operating point and
-the ring starts at once when released. The band sweep needs no warm-up either.
+The fix is to start from a real operating point, with no `uic`, so the bias, vref and V-to-I are
+exactly where they settle. Holding the ring by `.ic` during that operating point worked for the
+oscillator core alone (the band sweep still does it), but on the whole deck gmin and source stepping
+both failed at tt and ngspice fell back to a transient operating point that ran for over ten minutes.
+Without the hold, and with a 1 TΩ shunt on every node (`rshunt`), true gmin stepping finds the point in
+about 20 s, and the ring starts from it within the first nanoseconds.
