@@ -46,7 +46,7 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - Hold the fourth cell in its start state below 16 and release it with the end-of-cycle
        load pulse.
      - Divider bench (row ``divider_count``) at every corner with the 16.38 sequence and
-       13 ↔ 24 steps, and the planted fault ``tests/faults/divider_early_release.patch``.
+       13 ↔ 24 steps, and the planted fault ``tests/faults/divider_direct_release.patch``.
    * - R5
      - A transistor loop preset from a code 0.2 % off carries 318 ps of phase that takes 15 µs
        to clear, so the phase row measures the preset.

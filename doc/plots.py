@@ -24,15 +24,18 @@ def tuning(table, output):
         curves.setdefault(int(band), []).append((int(code), float(frequency)))
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    colours = plt.get_cmap("viridis")
     for band in sorted(curves):
         points = sorted(curves[band])
         axes.plot([c for c, _ in points], [f for _, f in points], marker="o", markersize=3,
-                  label=f"{band}" if band % 3 == 0 else None)
+                  color=colours(band / 15))
+        axes.annotate(f"{band}", (points[-1][0], points[-1][1]), xytext=(4, -3),
+                      textcoords="offset points", fontsize=7)
     axes.axhspan(0.8, 1.0, color="0.9", zorder=0)
     axes.set_xlabel("DAC code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning at tt, schematic, every band (vco bench)")
-    axes.legend(title="band", fontsize=7, ncol=2)
+    axes.set_title("Ring tuning at tt by band, schematic (vco bench)")
+    axes.set_xlim(-30, 1120)
     figure.tight_layout()
     figure.savefig(output)
 

@@ -1,13 +1,14 @@
 """Co-simulated logic in ngspice: builds the d_cosim library and runs the smoke deck."""
 
 import re
-import shutil
 import subprocess
 from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
 import pytest
+
+from conftest import tool
 
 from model.mash import mash111_ratios
 
@@ -22,13 +23,6 @@ FRAC = 398459
 PRESET = 300
 KI = 37
 FRACTIONAL_UPDATES = 269
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 def parse(log):

@@ -1,24 +1,18 @@
 """Icarus testbenches of integ and mash111."""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from conftest import tool
+
 from model.mash import mash111_ratios
 
 ROOT = Path(__file__).resolve().parents[1]
 DUMP_UPDATES = 4096
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        pytest.fail(f"{name} is not on PATH")
-    return path
 
 
 def run_testbench(bench, sources, workdir, *plusargs):

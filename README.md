@@ -30,7 +30,24 @@ measured open loop at two DAC codes and the pump current is trimmed from it, so 
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet) and come from one run of
+`signoff run signoff/purtick.toml` on commit 50301d1 (run of 2026-12-20, the project's CI job on a
+clean clone). Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, resistors and MIM high) and
+ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low).
+
+| row | limit | tt | ss_hot | ff_cold | source and bench |
+|---|---|---|---|---|---|
+| tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.518 | 0.435 | 0.672 | schematic, vco |
+| tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 2.019 | 1.855 | 2.373 | schematic, vco |
+| band_overlap: least overlap of adjacent bands | ≥ 20 % | 38.1 | 36.8 | 42.5 | schematic, vco |
+| tap_low / tap_high: VCO cycles per tap cycle at 1.0 GHz | = 16 | 16 / 16 | 16 / 16 | 16 / 16 | schematic, tap |
+| static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 8.5 | | | schematic, bbpd |
+| divider_count (own row): miscounts at 1.15 GHz, ratios 13 to 24 | 0 | 0 | 0 | 0 | schematic, divider |
+LOOP_ROWS
+
+Rows of the specification that are not built yet (bandwidth, phase margin, lock time, jitter,
+reference spur, monitor accuracy, the model's agreement, the logic bench and the flow) are listed in
+`signoff/pending` with their reasons, and so are the parts still to build.
 
 ## Getting started
 
