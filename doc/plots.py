@@ -48,7 +48,7 @@ def lock(trace, output):
     top.axhline(100, color="0.5", linestyle="--")
     top.axhline(-100, color="0.5", linestyle="--")
     top.set_ylabel("1 µs frequency error (ppm)")
-    top.set_title("Transistor loop at tt, N = 18, from a preset phase error (loop bench)")
+    top.set_title("Transistor loop at tt, N = 18 (loop bench, CI run)")
     times = (data["code_times"] - closure) * 1e6
     keep = times >= (data["centres"][0] - closure) * 1e6 - 0.5
     bottom.step(times[keep], data["codes"][keep], where="post")

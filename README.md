@@ -43,7 +43,21 @@ ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low).
 | tap_low / tap_high: VCO cycles per tap cycle at 1.0 GHz | = 16 | 16 / 16 | 16 / 16 | 16 / 16 | schematic, tap |
 | static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 8.5 | | | schematic, bbpd |
 | divider_count (own row): miscounts at 1.15 GHz, ratios 13 to 24 | 0 | 0 | 0 | 0 | schematic, divider |
-LOOP_ROWS
+| power: whole transistor loop locked near 0.9 GHz | ≤ 14 mW | 2.89 | | | schematic, loop (integer run) |
+| loop_fractional_lock: N = 16.38, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 33 | | | schematic, loop |
+| loop_lock_typical / loop_lock_corners: N = 18, same measure | ≤ 100 ppm | 248 (missed) | 241 (missed) | did not finish | schematic, loop |
+| loop_phase_error: mean edge offset over the last 2 µs | ≤ 80 ps | void (code moved 5.6 LSB) | | | schematic, loop |
+
+The loop figures come from one simulation each of the whole transistor netlist, with `integ` and
+`mash111` co-simulated through d_cosim. The preset code, cp_trim and k_I come from an open-loop count
+of the same deck at DAC codes 256 and 768 (at tt: K_dac = 0.181 MHz/LSB, preset 376, cp_trim 12,
+k_I 13). The integer loop at tt locks, but only 2.7 µs after closure, later than the bench waits
+before its judged window, so its rows are not met yet (`doc/notes/loop-preset-offset.md`). Power
+covers the analog blocks and the output load, not the logic. The closed-loop runs took 53 to 55 minutes
+of CPU time each. The noiseless runs say nothing of random jitter.
+
+![Lock transient at tt](doc/lock_tt.png)
+![Tuning curves at tt](doc/tuning_tt.png)
 
 Rows of the specification that are not built yet (bandwidth, phase margin, lock time, jitter,
 reference spur, monitor accuracy, the model's agreement, the logic bench and the flow) are listed in
