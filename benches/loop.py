@@ -132,7 +132,7 @@ def cosim_lines(stimulus, vdd):
     lines.append(f"Aoutbridge [{' '.join(bridged)}] [{' '.join(analog_out)}] outbridge")
     lines.append(f".model outbridge dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
                  "t_rise=50e-12 t_fall=50e-12)")
-    return lines, ["d_" + n for n in outputs]
+    return lines
 
 
 def ring_hold(vdd):
@@ -171,8 +171,7 @@ def deck(corner, title, stimulus, reference, stop, record, vcd_nodes):
              "* bench stand-ins for the sequencer's outputs"]
     for node, levels in stimulus.analog.items():
         lines.append(f"V{node} {node} 0 {pwl_levels(levels, vdd)}")
-    logic, _ = cosim_lines(stimulus, vdd)
-    lines += [""] + logic
+    lines += [""] + cosim_lines(stimulus, vdd)
     lines += ["",
               ".control",
               "set num_threads=1",
