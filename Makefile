@@ -9,9 +9,10 @@ all: cosim
 
 include rtl/rtl.mk
 
-# the whole transistor loop at typical, printing its figures
+# the whole transistor loop at typical, integer and fractional, printing its figures and
+# recording them in doc/results/loop_whole_tt.md (about an hour of CPU a run)
 loop: cosim
-	$(SIGNOFF) sim signoff/purtick.toml loop --corner tt
+	LOOP_RUNS=whole $(SIGNOFF) sim signoff/purtick.toml loop --corner tt --out build/loop_whole
 
 unit: cosim
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Purtick loop bench: the whole transistor loop at one corner, closed around the co-simulated logic."""
+"""Purtick loop bench: the runs of the two-run form at one corner, or the whole transistor loop.
+
+With LOOP_RUNS=whole (make loop) the closed loop runs on the whole transistor deck alone.
+"""
 
 import os
 import subprocess
@@ -14,30 +17,51 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import design, measure, waveforms  # noqa: E402
+from model.mash import mash111_ratios  # noqa: E402
 from model.vcd import bus_record, read_vcd  # noqa: E402
 
-COSIM_LIBRARY = ROOT / "build" / "cosim" / "purtick_cosim.so"
+COSIM = ROOT / "build" / "cosim"
+BLOCKS = ("bias", "pfd", "cp", "vtoi", "bbpd", "dac", "ring", "divider", "tap", "outbuf")
 
 N_INTEGER = 18.0
 N_FRACTIONAL = 16.38
 FRAC_BITS = 20
 
-# Timeline of a run, seconds
-SWITCH_TIME = 200e-9             # open loop: first trim code until here, second after
-OPEN_LOOP_END = 450e-9
-MEASURE_SPAN = 120e-9            # frequency fit before each switch
-CODE_SETTLE = 100e-9
-PRESET_PHASE_ERROR = 1.5e-9      # feedback late by this much at loop closure
-SETTLE_TIME = 1.0e-6             # closed loop before the judged window
-JUDGED_WINDOW = 2e-6
-FREQ_WINDOW = 1e-6
+# open run, seconds: each count starts 300 ns after its code is applied
 TRIM_CODES = (256, 768)
 TRIM_DEFAULT = 16
-BAND_SWEEP_START = 100e-9       # band 0 also holds the ring's start
+FIRST_COUNT = (200e-9, 300e-9)
+SECOND_CODE = 300e-9
+SECOND_COUNT = (620e-9, 720e-9)
+
+# fit run: the oscillator core alone at fixed codes around the preset
+FIT_OFFSETS = (-384, -192, -96, 0, 96, 192, 384)
+FIT_COUNT = (60e-9, 120e-9)
+
+# settle run
+PRESET_PHASE_ERROR = 1.5e-9      # feedback late by this much at loop closure
+SETTLE_CLOSURE = 200e-9
+SETTLE_TIME = 4e-6               # closed loop before the judged window
+JUDGED_WINDOW = 2e-6
+FREQ_WINDOW = 1e-6
+ACQUISITION_MEAN = 0.5e-6        # code trajectory, mean over this span
+
+# confirm run: open at the settled code, then closed from a small offset
+CONFIRM_OPEN = 300e-9
+CONFIRM_OFFSET = 300e-12         # feedback late by this much
+CONFIRM_CYCLES = 10
+PHASE_MARGIN = 30e-12            # a cycle judges the pump and detector beyond this offset
+
+# whole transistor loop (make loop)
+WHOLE_SETTLE_TIME = 3.2e-6
+WHOLE_CLOSURE_LEAD = 80e-9
+
+BAND_SWEEP_START = 100e-9        # band 0 also holds the ring's start
 BAND_SWEEP_STEP = 60e-9
 # The co-simulated logic resets on an edge of rst_n, so it starts high and pulses low.
 RESET_PULSE = [(0, 1), (5e-9, 0), (60e-9, 1)]
 EDGE = 60e-12                    # bench source edges
+COSIM_DELAY = 200e-12
 
 
 def env(name):
@@ -56,10 +80,13 @@ class Corner:
         self.vdd = float(env("SIGNOFF_VDD"))
         # signoff refuses figures unless the netlist is read: check it has every block
         text = Path(self.netlist).read_text()
-        for block in ("bias", "pfd", "cp", "vtoi", "bbpd", "dac", "ring", "divider", "tap", "outbuf"):
+        for block in BLOCKS:
             if f".subckt {block} " not in text:
                 raise SystemExit(f"loop bench: block {block} missing from {self.netlist}")
+        self.cpu = {}
 
+
+# ---- stimulus -----------------------------------------------------------------------------
 
 def bits(value, width):
     if not 0 <= value < (1 << width):
@@ -94,18 +121,54 @@ class Stimulus:
             self.logic[f"{name}{bit}"] = [(when, bits(value, width)[position]) for when, value in schedule]
 
 
-def cosim_lines(stimulus, vdd):
-    """The co-simulated integ and mash111, their bridges and the bench sources of their inputs."""
-    inputs = (["div_clk", "late", "rst_n", "closed", "freeze", "frac_en"]
-              + [f"n_int{b}" for b in reversed(range(5))]
-              + [f"frac{b}" for b in reversed(range(20))]
-              + [f"preset{b}" for b in reversed(range(10))]
-              + [f"ki{b}" for b in reversed(range(8))])
-    outputs = [f"code{b}" for b in reversed(range(10))] + [f"ratio{b}" for b in reversed(range(5))] + ["gear_high"]
+def loop_stimulus(band, n_int, frac, trim, preset, ki, closure):
+    """Sequencer stand-ins for one run: pfd and integral path off until closure (None: never)."""
+    stimulus = Stimulus()
+    stimulus.analog_bus("band", 4, [(0, band)])
+    stimulus.analog_bus("trim", 5, trim)
+    stimulus.analog["en_n"] = [(0, 0)]
+    stimulus.logic_bus("n_int", 5, [(0, n_int)])
+    stimulus.logic_bus("preset", 10, preset)
+    stimulus.logic_bus("frac", 20, [(0, frac)])
+    stimulus.logic_bus("ki", 8, [(0, ki)])
+    stimulus.logic["rst_n"] = RESET_PULSE
+    stimulus.logic["freeze"] = [(0, 0)]
+    if closure is None:
+        stimulus.analog["pfd_en_n"] = [(0, 1)]
+        stimulus.logic["closed"] = [(0, 0)]
+        stimulus.logic["frac_en"] = [(0, 0)]
+    else:
+        stimulus.analog["pfd_en_n"] = [(0, 1), (closure, 0)]
+        stimulus.logic["closed"] = [(0, 0), (closure, 1)]
+        stimulus.logic["frac_en"] = [(0, 0), (closure, 1)] if frac else [(0, 0)]
+    return stimulus
+
+
+LOGIC_INPUTS = (["div_clk", "late", "rst_n", "closed", "freeze", "frac_en"]
+                + [f"n_int{b}" for b in reversed(range(5))]
+                + [f"frac{b}" for b in reversed(range(20))]
+                + [f"preset{b}" for b in reversed(range(10))]
+                + [f"ki{b}" for b in reversed(range(8))])
+LOGIC_OUTPUTS = [f"code{b}" for b in reversed(range(10))] + [f"ratio{b}" for b in reversed(range(5))] + ["gear_high"]
+CODE_NODES = [f"d_code{b}" for b in reversed(range(10))]
+RATIO_NODES = [f"d_ratio{b}" for b in reversed(range(5))]
+
+
+def inverted_name(name):
+    """Analog node of a bridged logic output: code9 -> code_n9, div -> div_n."""
+    stem = name.rstrip("0123456789")
+    return f"{stem}_n{name[len(stem):]}"
+
+
+def cosim_lines(stimulus, vdd, library, outputs, bridged, events=()):
+    """The co-simulated logic, its bridges and the bench sources of its inputs.
+
+    `events` are digital nodes that enter ahead of the logic's own inputs without a bridge.
+    """
     lines = ["* co-simulated logic"]
     sources = []
     analog_in = []
-    for name in inputs:
+    for name in LOGIC_INPUTS:
         if name in ("div_clk", "late"):
             analog_in.append(name)
             continue
@@ -118,71 +181,161 @@ def cosim_lines(stimulus, vdd):
     lines.append(f"Vlogic_one logic_one 0 {vdd}")
     lines.append("Vlogic_zero logic_zero 0 0")
     lines += sources
-    lines.append(f"Ainbridge [{' '.join(analog_in)}] [{' '.join('d_' + n for n in inputs)}] inbridge")
+    digital_in = ["d_" + name for name in LOGIC_INPUTS]
+    lines.append(f"Ainbridge [{' '.join(analog_in)}] [{' '.join(digital_in)}] inbridge")
     lines.append(f".model inbridge adc_bridge(in_low={vdd * 0.5:.4g} in_high={vdd * 0.5:.4g} "
                  "rise_delay=1e-12 fall_delay=1e-12)")
-    lines.append(f"Alogic [{' '.join('d_' + n for n in inputs)}] [{' '.join('d_' + n for n in outputs)}] logic")
-    lines.append(f'.model logic d_cosim simulation="{COSIM_LIBRARY}" delay=200e-12')
+    lines.append(f"Alogic [{' '.join(list(events) + digital_in)}] [{' '.join('d_' + n for n in outputs)}] logic")
+    lines.append(f'.model logic d_cosim simulation="{library}" delay={COSIM_DELAY:.3g}')
     # the drivers invert, so the bridge presents each output bit inverted
-    for name in outputs[:15]:
+    for name in bridged:
         lines.append(f"Ainv_{name} d_{name} d_{name}_n inverter")
     lines.append(".model inverter d_inverter(rise_delay=10e-12 fall_delay=10e-12)")
-    bridged = [f"d_{name}_n" for name in outputs[:15]]
-    analog_out = [f"code_n{b}" for b in reversed(range(10))] + [f"ratio_n{b}" for b in reversed(range(5))]
-    lines.append(f"Aoutbridge [{' '.join(bridged)}] [{' '.join(analog_out)}] outbridge")
+    lines.append(f"Aoutbridge [{' '.join(f'd_{n}_n' for n in bridged)}] "
+                 f"[{' '.join(inverted_name(n) for n in bridged)}] outbridge")
     lines.append(f".model outbridge dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
                  "t_rise=50e-12 t_fall=50e-12)")
     return lines
 
 
-def ring_hold(vdd):
-    """.ic lines that hold the oscillator core's ring during its operating point.
-
-    Without uic the operating point settles the bias filter, vref and the V-to-I at their true
-    values, and the ring starts at once when n1, held against its input, is released.
-    """
-    return [f".ic v(xoscillator.xring.n1)=0 v(xoscillator.xring.n2)={vdd} v(xoscillator.xring.n3)=0"]
+def stimulus_sources(stimulus, vdd):
+    return [f"V{node} {node} 0 {pwl_levels(levels, vdd)}" for node, levels in stimulus.analog.items()]
 
 
-def deck(corner, title, stimulus, reference, stop, record, vcd_nodes):
-    vdd = corner.vdd
+def reference_source(corner, first_edge):
+    """50 MHz reference from first_edge on, held low before; None holds it low throughout."""
+    if first_edge is None:
+        return "Vref ref_src 0 0"
+    half = design.T_REF / 2
+    return (f"Vref ref_src 0 PULSE(0 {corner.vdd} {first_edge - EDGE / 2:.6e} "
+            f"{EDGE:.3e} {EDGE:.3e} {half - EDGE:.6e} {design.T_REF:.6e})")
+
+
+# ---- decks --------------------------------------------------------------------------------
+
+def deck(corner, title, body, stop, record, vcd_nodes=(), max_step=20e-12, options=""):
     lines = [f"* Purtick loop bench: {title}",
              f".include {corner.header}",
              f".include {corner.netlist}",
              f".include {ROOT / 'spice' / 'purtick_analog.spice'}",
-             # A shunt of 1 TOhm on every node lets gmin stepping find the operating point of the
-             # whole deck in seconds. The ring is not held: it starts from its operating point.
-             ".options num_threads=1 method=trap rshunt=1e12",
+             f".options num_threads=1 method=trap {options}".rstrip(),
              "",
-             "* supply and reference",
-             f"Vsupply vdd 0 {vdd}",
-             reference,
-             "Rref ref_src ref_clk 100",
-             "",
-             "* the IP with its output load",
-             "Xtop vdd 0 ref_clk",
-             "+ code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0",
-             "+ ratio_n4 ratio_n3 ratio_n2 ratio_n1 ratio_n0",
-             "+ trim_n4 trim_n3 trim_n2 trim_n1 trim_n0",
-             "+ band_n3 band_n2 band_n1 band_n0",
-             "+ pfd_en_n en_n div_clk late tap_clk clk_out purtick_analog",
-             "Cload clk_out 0 200f",
-             "",
-             "* bench stand-ins for the sequencer's outputs"]
-    for node, levels in stimulus.analog.items():
-        lines.append(f"V{node} {node} 0 {pwl_levels(levels, vdd)}")
-    lines += [""] + cosim_lines(stimulus, vdd)
+             f"Vsupply vdd 0 {corner.vdd}"]
+    lines += body
     lines += ["",
               ".control",
               "set num_threads=1",
               "set xtrtol=7",
-              f"tran 20p {stop:.6e} 0 20p",
-              f"wrdata {title}.dat {' '.join(record)}",
-              f"eprvcd {' '.join(vcd_nodes)} > {title}.vcd",
-              "quit",
-              ".endc",
-              ".end"]
+              f"tran 20p {stop:.6e} 0 {max_step:.3g}",
+              f"wrdata {title}.dat {' '.join(record)}"]
+    if vcd_nodes:
+        lines.append(f"eprvcd {' '.join(vcd_nodes)} > {title}.vcd")
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+WHOLE_RECORD = ["v(xtop.vco)", "v(ref_clk)", "v(div_clk)", "i(vsupply)", "v(xtop.xoscillator.ictl)",
+                "v(xtop.xdetectors.up)", "v(xtop.xdetectors.dn)"]
+
+
+def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes):
+    """The whole transistor IP with its output load, closed around the co-simulated logic.
+
+    A shunt of 1 TOhm on every node lets gmin stepping find the operating point of the whole
+    deck in seconds. The ring is not held: it starts from its operating point.
+    """
+    body = ["",
+            "* reference",
+            reference_source(corner, reference_edge),
+            "Rref ref_src ref_clk 100",
+            "",
+            "* the IP with its output load",
+            "Xtop vdd 0 ref_clk",
+            "+ code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0",
+            "+ ratio_n4 ratio_n3 ratio_n2 ratio_n1 ratio_n0",
+            "+ trim_n4 trim_n3 trim_n2 trim_n1 trim_n0",
+            "+ band_n3 band_n2 band_n1 band_n0",
+            "+ pfd_en_n en_n div_clk late tap_clk clk_out purtick_analog",
+            "Cload clk_out 0 200f",
+            "",
+            "* bench stand-ins for the sequencer's outputs"]
+    body += stimulus_sources(stimulus, corner.vdd)
+    body += [""] + cosim_lines(stimulus, corner.vdd, COSIM / "purtick_cosim.so", LOGIC_OUTPUTS,
+                               LOGIC_OUTPUTS[:15])
+    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e12")
+
+
+SETTLE_RECORD = ["v(ref_clk)", "v(div_clk)", "v(ictl)"]
+
+
+def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
+    """Transistor bias, DAC, V-to-I, PFD, pump and detector around a behavioural ring and divider.
+
+    The ring is d_osc on the control node through the corner's fitted curve and the divider is a
+    counter in the co-simulated logic, so the analog step follows the reference edges.
+    """
+    voltages, frequencies = curve
+    body = ["",
+            "* reference",
+            reference_source(corner, reference_edge),
+            "Rref ref_src ref_clk 100",
+            "",
+            "* transistor blocks of the loop",
+            "Xictl vdd 0",
+            "+ code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0",
+            "+ en_n vp ib_cp en ictl purtick_ictl",
+            "Xdetectors vdd 0 ref_clk div_clk",
+            "+ trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 pfd_en_n",
+            "+ vp ib_cp late purtick_detectors",
+            "",
+            "* behavioural ring and divider, fitted at this corner",
+            f".include {ROOT / 'benches' / 'ring_events.spice'}",
+            "Xring vdd 0 ictl osc ring_events",
+            ".model ring_curve d_osc(cntl_array=[" + " ".join(f"{v:.6f}" for v in voltages) + "]",
+            "+ freq_array=[" + " ".join(f"{f:.6e}" for f in frequencies) + "]",
+            "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
+            "Xd_div vdd 0 div_n div_clk logic_driver",
+            "",
+            "* top-level wire loads",
+            "Cw_ictl ictl 0 6f",
+            "Cw_en en 0 8f",
+            "Cw_div_clk div_clk 0 10f",
+            "Cw_ref_clk ref_clk 0 10f",
+            "Cw_vp vp 0 3f",
+            "Cw_ib_cp ib_cp 0 4f",
+            "Cw_late late 0 5f",
+            "",
+            "* bench stand-ins for the sequencer's outputs"]
+    body += stimulus_sources(stimulus, corner.vdd)
+    body += [""] + cosim_lines(stimulus, corner.vdd, COSIM / "settle_cosim.so", LOGIC_OUTPUTS + ["div"],
+                               LOGIC_OUTPUTS[:10] + ["div"], events=["osc"])
+    return deck(corner, title, body, stop, SETTLE_RECORD, CODE_NODES + ["d_gear_high", "osc"],
+                max_step=0.5e-9)
+
+
+def oscillator_deck(corner, title, band_schedule, code, stop):
+    """The oscillator core alone, with the divider's, tap's and buffer's load in their place.
+
+    The ring is held while the operating point settles the bias filter, vref and the V-to-I at
+    their true values, and starts at once when n1, held against its input, is released.
+    """
+    vdd = corner.vdd
+    stimulus = Stimulus()
+    stimulus.analog_bus("band", 4, band_schedule)
+    stimulus.analog_bus("code", 10, [(0, code)])
+    stimulus.analog["en_n"] = [(0, 0)]
+    body = ["Xoscillator vdd 0",
+            "+ code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0",
+            "+ band_n3 band_n2 band_n1 band_n0 en_n vp ib_cp en vco purtick_oscillator",
+            "* pump reference load, as the pump's diode-connected PMOS presents it",
+            "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+            "* input of the divider's first cell, the tap and the output buffer",
+            "Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
+            "Xload_n vco_load vco 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58",
+            "Cw_vco vco 0 12f"]
+    body += stimulus_sources(stimulus, vdd)
+    body.append(f".ic v(xoscillator.xring.n1)=0 v(xoscillator.xring.n2)={vdd} v(xoscillator.xring.n3)=0")
+    return deck(corner, title, body, stop, ["v(vco)", "v(xoscillator.ictl)"])
 
 
 def run_ngspice(corner, title, text, record):
@@ -194,7 +347,8 @@ def run_ngspice(corner, title, text, record):
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder,
                                    stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
-    print(f"cpu {title}: {usage.ru_utime:.0f} s, {time.time() - start:.0f} s wall")
+    corner.cpu[title] = usage.ru_utime + usage.ru_stime
+    print(f"run {title}: {corner.cpu[title]:.0f} s cpu, {time.time() - start:.0f} s wall", flush=True)
     if os.waitstatus_to_exitcode(status) != 0 or not (corner.folder / f"{title}.dat").exists():
         tail = "\n".join(log.read_text().splitlines()[-20:])
         raise SystemExit(f"loop bench: ngspice failed on {title}\n{tail}")
@@ -213,179 +367,393 @@ def fitted_frequency(edges, t_from, t_to, least=20):
     return slope
 
 
-def base_stimulus(band, n_int, trim_schedule, preset_schedule):
-    stimulus = Stimulus()
-    stimulus.analog_bus("band", 4, [(0, band)])
-    stimulus.analog_bus("trim", 5, trim_schedule)
-    stimulus.analog["en_n"] = [(0, 0)]
-    stimulus.logic_bus("n_int", 5, [(0, n_int)])
-    stimulus.logic_bus("preset", 10, preset_schedule)
-    stimulus.logic["rst_n"] = RESET_PULSE
-    stimulus.logic["freeze"] = [(0, 0)]
-    return stimulus
+def window_mean(data, node, t_from, t_to):
+    inside = (data["time"] >= t_from) & (data["time"] <= t_to)
+    return float(np.trapezoid(data[node][inside], data["time"][inside]) / (t_to - t_from))
 
 
-RECORD = ["v(xtop.vco)", "v(ref_clk)", "v(div_clk)", "i(vsupply)"]
-
-
-def open_loop(corner, title, band, n_int):
-    """The same deck with the pump off: ring frequency at the two trim codes."""
-    stimulus = base_stimulus(band, n_int, [(0, TRIM_DEFAULT)],
-                             [(0, TRIM_CODES[0]), (SWITCH_TIME, TRIM_CODES[1])])
-    stimulus.analog["pfd_en_n"] = [(0, 1)]
-    stimulus.logic["closed"] = [(0, 0)]
-    stimulus.logic["frac_en"] = [(0, 0)]
-    stimulus.logic_bus("frac", 20, [(0, 0)])
-    stimulus.logic_bus("ki", 8, [(0, 0)])
-    reference = "Vref ref_src 0 0"
-    data = run_ngspice(corner, title, deck(corner, title, stimulus, reference, OPEN_LOOP_END,
-                                           RECORD, ["d_gear_high"]), RECORD)
-    vco = rising_edges(data, "v(xtop.vco)", corner.vdd)
-    div = rising_edges(data, "v(div_clk)", corner.vdd)
-    first = fitted_frequency(vco, SWITCH_TIME - MEASURE_SPAN, SWITCH_TIME)
-    code_edge = div[div > SWITCH_TIME][0]
-    second = fitted_frequency(vco, code_edge + CODE_SETTLE, OPEN_LOOP_END)
-    return first, second, div
-
-
-def closed_loop(corner, title, band, n_ratio, trim, ki, preset, open_div, f_first):
+def split_ratio(n_ratio):
     n_int = int(np.floor(n_ratio + 1e-9))
-    frac = int(round((n_ratio - n_int) * (1 << FRAC_BITS)))
-    f_target = n_ratio * design.F_REF
-
-    # Predict the divider edges after the preset takes over, and place the
-    # first reference edge PRESET_PHASE_ERROR ahead of one of them.
-    code_edge = open_div[open_div > SWITCH_TIME][0]
-    period = n_int / f_target
-    predicted = code_edge + period * np.arange(1, 40)
-    target_edge = predicted[predicted > code_edge + 80e-9][0]
-    first_reference = target_edge - PRESET_PHASE_ERROR
-    closure = first_reference - 5e-9
-    stop = closure + SETTLE_TIME + JUDGED_WINDOW
-
-    stimulus = base_stimulus(band, n_int, [(0, TRIM_DEFAULT), (SWITCH_TIME, trim)],
-                             [(0, TRIM_CODES[0]), (SWITCH_TIME, preset)])
-    stimulus.analog["pfd_en_n"] = [(0, 1), (closure, 0)]
-    stimulus.logic["closed"] = [(0, 0), (closure, 1)]
-    stimulus.logic["frac_en"] = [(0, 0), (closure, 1)] if frac else [(0, 0)]
-    stimulus.logic_bus("frac", 20, [(0, frac)])
-    stimulus.logic_bus("ki", 8, [(0, ki)])
-    half = design.T_REF / 2
-    reference = (f"Vref ref_src 0 PULSE(0 {corner.vdd} {first_reference - EDGE / 2:.6e} "
-                 f"{EDGE:.3e} {EDGE:.3e} {half - EDGE:.6e} {design.T_REF:.6e})")
-    code_nodes = [f"d_code{b}" for b in reversed(range(10))]
-    data = run_ngspice(corner, title, deck(corner, title, stimulus, reference, stop, RECORD,
-                                           code_nodes + ["d_gear_high"]), RECORD)
-    signals = read_vcd(corner.folder / f"{title}.vcd")
-
-    vco = rising_edges(data, "v(xtop.vco)", corner.vdd)
-    ref = rising_edges(data, "v(ref_clk)", corner.vdd)
-    div = rising_edges(data, "v(div_clk)", corner.vdd)
-    code_times, codes = bus_record(signals, code_nodes)
-    judged = stop - JUDGED_WINDOW
-
-    centres, errors = measure.frequency_error_ppm(vco, f_target, FREQ_WINDOW, design.T_REF, closure, stop)
-    judged_errors = errors[centres - FREQ_WINDOW / 2 >= judged - 1e-12]
-    lock_time = measure.lock_time(centres, errors, FREQ_WINDOW) - closure
-    initial = div[div > first_reference - design.T_REF / 2][0] - ref[ref > first_reference - EDGE][0]
-    phase = measure.mean_phase_error(ref, div, judged, stop)
-    drift = measure.code_drift(code_times, codes, judged, stop)
-
-    gear = signals["d_gear_high"]
-    figures = {
-        "freq_error_ppm": measure.largest_magnitude(judged_errors),
-        "phase_error_ps": abs(phase) * 1e12,
-        "phase_error_signed_ps": phase * 1e12,
-        "initial_phase_error_ps": initial * 1e12,
-        "code_drift_lsb": abs(drift),
-        "lock_us": lock_time * 1e6,
-        "final_code": codes[-1],
-        "gear_low_us": (gear[0][gear[1] == 0][-1] - closure) * 1e6 if np.any(gear[1] == 0) else -1,
-    }
-    window = (data["time"] >= stop - FREQ_WINDOW)
-    current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / FREQ_WINDOW
-    figures["power_mw"] = current * corner.vdd * 1e3
-    np.savez_compressed(corner.folder / f"{title}_trace.npz", centres=centres, errors=errors,
-                        code_times=code_times, codes=codes, closure=closure)
-    return figures
+    return n_int, int(round((n_ratio - n_int) * (1 << FRAC_BITS)))
 
 
-def nearest_band(corner):
-    """Every band at mid code on the oscillator core alone, with the divider's load in its place."""
-    vdd = corner.vdd
-    stimulus = Stimulus()
+# ---- runs ---------------------------------------------------------------------------------
+
+def band_sweep(corner):
+    """Every band at mid code on the oscillator core alone."""
     starts = [0] + [BAND_SWEEP_START + band * BAND_SWEEP_STEP for band in range(1, 16)]
-    stimulus.analog_bus("band", 4, list(zip(starts, range(16))))
-    stimulus.analog_bus("code", 10, [(0, 512)])
-    stimulus.analog["en_n"] = [(0, 0)]
     stop = BAND_SWEEP_START + 16 * BAND_SWEEP_STEP
-    lines = ["* Purtick loop bench: band_sweep",
-             f".include {corner.header}",
-             f".include {corner.netlist}",
-             f".include {ROOT / 'spice' / 'purtick_analog.spice'}",
-             ".options num_threads=1 method=trap",
-             f"Vsupply vdd 0 {vdd}",
-             "Xoscillator vdd 0",
-             "+ code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0",
-             "+ band_n3 band_n2 band_n1 band_n0 en_n vp ib_cp en vco purtick_oscillator",
-             "* pump reference load, as the pump's diode-connected PMOS presents it",
-             "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-             "* input of the divider's first cell, the tap and the output buffer",
-             "Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
-             "Xload_n vco_load vco 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58",
-             "Cw_vco vco 0 12f"]
-    for node, levels in stimulus.analog.items():
-        lines.append(f"V{node} {node} 0 {pwl_levels(levels, vdd)}")
-    lines += ring_hold(vdd)
-    lines += [".control", "set num_threads=1", f"tran 20p {stop:.6e} 0 20p",
-              "wrdata band_sweep.dat v(vco)", "quit", ".endc", ".end"]
-    data = run_ngspice(corner, "band_sweep", "\n".join(lines) + "\n", ["v(vco)"])
-    vco = rising_edges(data, "v(vco)", vdd)
+    data = run_ngspice(corner, "band_sweep", oscillator_deck(corner, "band_sweep", list(zip(starts, range(16))),
+                                                             512, stop), ["v(vco)", "v(xoscillator.ictl)"])
+    vco = rising_edges(data, "v(vco)", corner.vdd)
     ends = [BAND_SWEEP_START + (band + 1) * BAND_SWEEP_STEP for band in range(16)]
     return [fitted_frequency(vco, end - BAND_SWEEP_STEP / 2, end, least=8) for end in ends]
 
 
-def judge_target(corner, label, n_ratio, table):
+def open_run(corner, label, band, n_int):
+    """The whole deck with the pump off: ring frequency at the two trim codes."""
+    stimulus = loop_stimulus(band, n_int, 0, [(0, TRIM_DEFAULT)],
+                             [(0, TRIM_CODES[0]), (SECOND_CODE, TRIM_CODES[1])], 0, None)
+    title = f"{label}_open"
+    data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, None, SECOND_COUNT[1],
+                                                 ["d_gear_high"]), WHOLE_RECORD)
+    vco = rising_edges(data, "v(xtop.vco)", corner.vdd)
+    div = rising_edges(data, "v(div_clk)", corner.vdd)
+    # the preset takes over at the first update after the bus changes
+    code_edge = div[div > SECOND_CODE][0]
+    if code_edge + 300e-9 > SECOND_COUNT[0] + 1e-9:
+        raise SystemExit(f"loop bench: {title}: second code applied at {code_edge:.4g} s, "
+                         "less than 300 ns before its count")
+    points = []
+    for code, (start, stop) in zip(TRIM_CODES, (FIRST_COUNT, SECOND_COUNT)):
+        points.append((code, window_mean(data, "v(xtop.xoscillator.ictl)", start, stop),
+                       fitted_frequency(vco, start, stop)))
+    return points
+
+
+def fit_run(corner, label, band, preset):
+    """Tuning curve of the oscillator core at the chosen band: (code, v_ictl, f) at fixed codes."""
+    codes = sorted({int(np.clip(preset + offset, 0, 1023)) for offset in FIT_OFFSETS})
+
+    def one(code):
+        title = f"{label}_fit_{code}"
+        data = run_ngspice(corner, title, oscillator_deck(corner, title, [(0, band)], code, FIT_COUNT[1]),
+                           ["v(vco)", "v(xoscillator.ictl)"])
+        vco = rising_edges(data, "v(vco)", corner.vdd)
+        return (code, window_mean(data, "v(xoscillator.ictl)", *FIT_COUNT), fitted_frequency(vco, *FIT_COUNT))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        points = list(pool.map(one, codes))
+    voltages = np.array([v for _, v, _ in points])
+    if np.any(np.diff(voltages) <= 0) or np.any(np.diff([f for _, _, f in points]) <= 0):
+        raise SystemExit(f"loop bench: {label} tuning curve is not monotonic: {points}")
+    return points
+
+
+def trim_from_open(label, n_ratio, points):
+    """K_dac, preset, cp_trim and k_I from the open run's two counts, by the trim's equations."""
+    (code_1, _, f_1), (code_2, _, f_2) = points
+    k_dac = design.dac_gain(f_1, f_2, code_1, code_2)
     f_target = n_ratio * design.F_REF
-    band = int(np.argmin([abs(f - f_target) for f in table]))
-    f_first, f_second, open_div = open_loop(corner, f"{label}_open", band, int(np.floor(n_ratio + 1e-9)))
-    k_dac = design.dac_gain(f_first, f_second, *TRIM_CODES)
-    preset = int(round(design.preset_code(f_target, f_first, TRIM_CODES[0], k_dac)))
+    preset = int(round(design.preset_code(f_target, f_1, code_1, k_dac)))
     if not 64 <= preset <= 959:
-        raise SystemExit(f"loop bench: {label} preset code {preset} outside 64...959 in band {band}")
+        raise SystemExit(f"loop bench: {label} preset code {preset} outside 64...959")
     trim = int(round(design.pump_trim(n_ratio, k_dac)))
     ki = int(round(design.integral_step(n_ratio, k_dac)))
     if not design.TRIM_MIN <= trim <= design.TRIM_MAX or not 1 <= ki <= 255:
         raise SystemExit(f"loop bench: {label} trim {trim} or k_I {ki} out of range (K_dac {k_dac:.4g} Hz/LSB)")
-    print(f"{label}: band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, preset {preset}, trim {trim}, k_I {ki}")
-    figures = closed_loop(corner, f"{label}_closed", band, n_ratio, trim, ki, preset, open_div, f_first)
-    figures.update({"band": band, "kdac_mhz_per_lsb": k_dac / 1e6, "preset_code": preset,
-                    "cp_trim": trim, "ki": ki})
-    return figures
+    return k_dac, preset, trim, ki
 
 
-def main():
-    corner = Corner()
-    table = nearest_band(corner)
+def ring_curve(fit_points, open_points):
+    """d_osc's table, v(ictl) against frequency, from the fit run corrected onto the whole deck.
+
+    The oscillator core alone runs a little apart from the whole deck, whose loads differ. The
+    ratio of the open run's two counts to the fitted curve at their control voltages is carried
+    across the curve by linear interpolation, so the table passes through both counts. Returns
+    the table, the codes' frequencies on the same correction, and the two ratios.
+    """
+    voltages = np.array([v for _, v, _ in fit_points])
+    frequencies = np.array([f for _, _, f in fit_points])
+    (_, v_1, f_1), (_, v_2, f_2) = open_points
+    r_1 = f_1 / np.interp(v_1, voltages, frequencies)
+    r_2 = f_2 / np.interp(v_2, voltages, frequencies)
+    corrected = frequencies * (r_1 + (r_2 - r_1) * (voltages - v_1) / (v_2 - v_1))
+    codes = [code for code, _, _ in fit_points]
+    return voltages, corrected, (codes, corrected), (r_1, r_2)
+
+
+def settle_run(corner, label, band, n_ratio, trim, ki, preset, curve, code_curve):
+    """Closure from the preset code and a preset phase error, until settled and judged."""
+    n_int, frac = split_ratio(n_ratio)
+    f_target = n_ratio * design.F_REF
+
+    # d_osc rises at (k + 1/2)/f. The counter's first output edge follows the first ring edge
+    # after reset, and the ring runs at the preset's frequency until closure.
+    f_open = float(np.interp(preset, *code_curve))
+    release = RESET_PULSE[-1][0] + EDGE / 2
+    first_count = (np.ceil(release * f_open - 0.5) + 0.5) / f_open
+    predicted = first_count + COSIM_DELAY + n_int / f_open * np.arange(0, 100)
+    target_edge = predicted[predicted > SETTLE_CLOSURE][0]
+    first_reference = target_edge - PRESET_PHASE_ERROR
+    closure = first_reference - 5e-9
+    stop = closure + SETTLE_TIME + JUDGED_WINDOW
+
+    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, preset)], ki, closure)
+    title = f"{label}_settle"
+    data = run_ngspice(corner, title, settle_deck(corner, title, stimulus, curve, first_reference, stop),
+                       SETTLE_RECORD)
+    signals = read_vcd(corner.folder / f"{title}.vcd")
+    osc_times, osc_levels = signals["osc"]
+    osc = osc_times[1:][(osc_levels[1:] == 1) & (osc_levels[:-1] == 0)]
+    ref = rising_edges(data, "v(ref_clk)", corner.vdd)
+    div = rising_edges(data, "v(div_clk)", corner.vdd)
+    code_times, codes = bus_record(signals, CODE_NODES)
+
+    judged = stop - JUDGED_WINDOW
+    centres, errors = measure.frequency_error_ppm(osc, f_target, FREQ_WINDOW, design.T_REF, closure, stop)
+    judged_errors = errors[centres - FREQ_WINDOW / 2 >= judged - 1e-12]
+    lock = measure.lock_time(centres, errors, FREQ_WINDOW) - closure
+    initial = div[div > first_reference - design.T_REF / 2][0] - ref[ref > first_reference - EDGE][0]
+    trajectory = code_trajectory(code_times, codes, closure, stop)
+    figures = {
+        "freq_error_ppm": measure.largest_magnitude(judged_errors),
+        "phase_error_ps": abs(measure.mean_phase_error(ref, div, judged, stop)) * 1e12,
+        "phase_error_signed_ps": measure.mean_phase_error(ref, div, judged, stop) * 1e12,
+        "code_drift_lsb": abs(measure.code_drift(code_times, codes, judged, stop)),
+        "initial_phase_error_ps": initial * 1e12,
+        "lock_after_closure_us": lock * 1e6,
+        "final_code": int(round(trajectory[1][-1])),
+    }
+    np.savez_compressed(corner.folder / f"{title}_trace.npz", centres=centres, errors=errors,
+                        code_times=code_times, codes=codes, closure=closure)
+    return figures, trajectory
+
+
+def code_trajectory(times, codes, closure, stop):
+    """The code's mean over each 0.5 us from closure: (span starts, means)."""
+    starts = closure + ACQUISITION_MEAN * np.arange(int((stop - closure) / ACQUISITION_MEAN + 1e-9))
+    means = [measure.code_mean(times, codes, start, start + ACQUISITION_MEAN) for start in starts]
+    return starts, np.array(means)
+
+
+def confirm_runs(corner, label, band, n_ratio, trim, ki, code):
+    """The whole deck open at the settled code, then closed from a small offset.
+
+    A first run finds the divider's edges, and the second repeats it exactly up to the first
+    reference edge, which it places CONFIRM_OFFSET ahead of the predicted divider edge.
+    """
+    n_int, frac = split_ratio(n_ratio)
+    probe_title = f"{label}_probe"
+    probe = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, None)
+    data = run_ngspice(corner, probe_title, whole_deck(corner, probe_title, probe, None, CONFIRM_OPEN, []),
+                       WHOLE_RECORD)
+    div = rising_edges(data, "v(div_clk)", corner.vdd)
+    recent = div[div > CONFIRM_OPEN - 120e-9]
+    if len(recent) < 4:
+        raise SystemExit(f"loop bench: {probe_title} has {len(recent)} divider edges in its last 120 ns")
+    period, start = np.polyfit(np.arange(len(recent)), recent, 1)
+    target_edge = start + period * len(recent)
+    first_reference = target_edge - CONFIRM_OFFSET
+    closure = first_reference - 5e-9
+    cycles = CONFIRM_CYCLES
+    if frac:
+        cycles = max(cycles, updates_for_changes(n_int, frac, 15, 16, 2) + 2)
+    stop = first_reference + cycles * design.T_REF + 2e-9
+
+    title = f"{label}_confirm"
+    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, closure)
+    data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop,
+                                                 RATIO_NODES + ["d_late"]), WHOLE_RECORD)
+    signals = read_vcd(corner.folder / f"{title}.vcd")
+    vco = rising_edges(data, "v(xtop.vco)", corner.vdd)
+    ref = rising_edges(data, "v(ref_clk)", corner.vdd)
+    div = rising_edges(data, "v(div_clk)", corner.vdd)
+    ratio_times, ratios = bus_record(signals, RATIO_NODES)
+
+    counted = div[div > RESET_PULSE[-1][0] + 20e-9]
+    applied = measure.ratio_in_force(ratio_times, ratios, counted[:-1])
+    count_errors = measure.count_errors(vco, counted, applied)
+
+    pairs = measure.edge_pairs(ref[ref >= first_reference - EDGE], div)
+    up = measure.pulse_areas(data["time"], data["v(xtop.xdetectors.up)"] / corner.vdd, pairs)
+    dn = measure.pulse_areas(data["time"], data["v(xtop.xdetectors.dn)"] / corner.vdd, pairs)
+    late_times, late_levels = signals["d_late"]
+    late = measure.levels_at(late_times, late_levels, pairs[:, 1] + 3e-9)
+    offsets = pairs[:, 1] - pairs[:, 0]
+    # The modulator moves the divider edge by design: judge the offset less that motion.
+    t_vco = 1 / (n_ratio * design.F_REF)
+    in_force = measure.ratio_in_force(ratio_times, ratios, pairs[:, 1])
+    motion = np.concatenate(([0.0], np.cumsum(in_force[:-1] - n_ratio))) * t_vco
+    wrong = measure.correction_faults(offsets - motion, offsets, up - dn, late, PHASE_MARGIN)
+
+    closed = (data["time"] >= first_reference) & (data["time"] <= first_reference + cycles * design.T_REF)
+    current = -np.trapezoid(data["i(vsupply)"][closed], data["time"][closed]) / (cycles * design.T_REF)
+    return {
+        "count_errors": count_errors,
+        "correction_errors": 1 if wrong else 0,
+        "correction_faults": "; ".join(wrong) or "none",
+        "start_offset_ps": offsets[0] * 1e12,
+        "end_offset_ps": float(np.mean((offsets - motion)[-3:])) * 1e12,
+        "counted_cycles": len(applied),
+        "power_mw": current * corner.vdd * 1e3,
+    }
+
+
+def updates_for_changes(n_int, frac, low, high, changes):
+    """Modulator updates from reset until `changes` steps between low and high have been made."""
+    ratios = mash111_ratios(n_int, frac, 200)
+    steps = np.flatnonzero(((ratios[:-1] == low) & (ratios[1:] == high))
+                           | ((ratios[:-1] == high) & (ratios[1:] == low)))
+    if len(steps) < changes:
+        raise SystemExit(f"loop bench: N = {n_int} + {frac}/2^20 makes fewer than {changes} {low}/{high} steps")
+    return int(steps[changes - 1]) + 2
+
+
+def whole_run(corner, label, band, n_ratio, trim, ki, preset, open_code_edge):
+    """The whole transistor loop from closure until settled (make loop)."""
+    n_int, frac = split_ratio(n_ratio)
+    f_target = n_ratio * design.F_REF
+    period = n_int / f_target
+    predicted = open_code_edge + period * np.arange(1, 40)
+    target_edge = predicted[predicted > open_code_edge + WHOLE_CLOSURE_LEAD][0]
+    first_reference = target_edge - PRESET_PHASE_ERROR
+    closure = first_reference - 5e-9
+    stop = closure + WHOLE_SETTLE_TIME + JUDGED_WINDOW
+
+    stimulus = loop_stimulus(band, n_int, frac, [(0, TRIM_DEFAULT), (SECOND_CODE, trim)],
+                             [(0, TRIM_CODES[0]), (SECOND_CODE, preset)], ki, closure)
+    title = f"{label}_whole"
+    data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop,
+                                                 CODE_NODES + ["d_gear_high"]), WHOLE_RECORD)
+    signals = read_vcd(corner.folder / f"{title}.vcd")
+    vco = rising_edges(data, "v(xtop.vco)", corner.vdd)
+    ref = rising_edges(data, "v(ref_clk)", corner.vdd)
+    div = rising_edges(data, "v(div_clk)", corner.vdd)
+    code_times, codes = bus_record(signals, CODE_NODES)
+    judged = stop - JUDGED_WINDOW
+    centres, errors = measure.frequency_error_ppm(vco, f_target, FREQ_WINDOW, design.T_REF, closure, stop)
+    judged_errors = errors[centres - FREQ_WINDOW / 2 >= judged - 1e-12]
+    window = data["time"] >= stop - FREQ_WINDOW
+    current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / FREQ_WINDOW
+    np.savez_compressed(corner.folder / f"{title}_trace.npz", centres=centres, errors=errors,
+                        code_times=code_times, codes=codes, closure=closure)
+    return {
+        "freq_error_ppm": measure.largest_magnitude(judged_errors),
+        "phase_error_ps": abs(measure.mean_phase_error(ref, div, judged, stop)) * 1e12,
+        "code_drift_lsb": abs(measure.code_drift(code_times, codes, judged, stop)),
+        "lock_after_closure_us": (measure.lock_time(centres, errors, FREQ_WINDOW) - closure) * 1e6,
+        "final_code": int(codes[-1]),
+        "power_mw": current * corner.vdd * 1e3,
+    }
+
+
+# ---- the bench ----------------------------------------------------------------------------
+
+def nearest_band(table, n_ratio):
+    return int(np.argmin([abs(f - n_ratio * design.F_REF) for f in table]))
+
+
+def two_run_case(corner, label, n_ratio, table):
+    band = nearest_band(table, n_ratio)
+    n_int, _ = split_ratio(n_ratio)
+    open_points = open_run(corner, label, band, n_int)
+    k_dac, preset, trim, ki = trim_from_open(label, n_ratio, open_points)
+    print(f"{label}: band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, preset {preset}, cp_trim {trim}, k_I {ki} "
+          f"(run {label}_open)", flush=True)
+
+    fit_points = fit_run(corner, label, band, preset)
+    voltages, frequencies, code_curve, scale = ring_curve(fit_points, open_points)
+    for code, voltage, frequency in fit_points:
+        print(f"{label} fit: code {code:4d}, v(ictl) {voltage:.4f} V, {frequency / 1e9:.5f} GHz")
+    print(f"{label} fit against the whole deck: " + ", ".join(f"{(r - 1) * 1e6:+.0f} ppm" for r in scale))
+
+    settle, trajectory = settle_run(corner, label, band, n_ratio, trim, ki, preset, (voltages, frequencies),
+                                    code_curve)
+    for start, mean in zip(*trajectory):
+        print(f"{label} code from closure: {(start - trajectory[0][0]) * 1e6:4.1f} us  {mean:7.2f}")
+    confirm = confirm_runs(corner, label, band, n_ratio, trim, ki, settle["final_code"])
+    return settle, confirm
+
+
+def print_figures(label, run, figures, judged):
+    """Figures as `name = number`, the judged ones under their row's name, after their run's name."""
+    print(f"{label} figures from run {run}:")
+    for name, value in figures.items():
+        if isinstance(value, str):
+            print(f"{label} {name}: {value}")
+        else:
+            print(f"{judged.get(name, f'{label}_{name}')} = {value:.6g}")
+
+
+def two_run_form(corner):
+    table = band_sweep(corner)
     for band, frequency in enumerate(table):
-        print(f"band {band:2d} at mid code: {frequency / 1e9:.4f} GHz")
+        print(f"band {band:2d} at mid code: {frequency / 1e9:.4f} GHz (run band_sweep)")
 
     cases = [("int", N_INTEGER)]
     if corner.name == "tt":
         cases.append(("frac", N_FRACTIONAL))
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
         results = dict(zip([label for label, _ in cases],
-                           pool.map(lambda case: judge_target(corner, case[0], case[1], table), cases)))
+                           pool.map(lambda case: two_run_case(corner, case[0], case[1], table), cases)))
 
+    count_errors = correction_errors = 0
+    for label, (settle, confirm) in results.items():
+        if settle["code_drift_lsb"] >= 1:
+            print(f"{label} phase error void: the accumulator moved {settle['code_drift_lsb']:.2f} LSB")
+            del settle["phase_error_ps"]
+        judged = {"freq_error_ppm": f"{label}_freq_error_ppm", "phase_error_ps": f"{label}_phase_error_ps"}
+        print_figures(label, f"{label}_settle", settle, judged)
+        print_figures(label, f"{label}_confirm", confirm, {"power_mw": "power_mw"} if label == "int" else {})
+        count_errors += confirm["count_errors"]
+        correction_errors += confirm["correction_errors"]
+    print(f"count_errors = {count_errors}")
+    print(f"correction_errors = {correction_errors}")
+    print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+
+
+def whole_loop(corner):
+    """make loop: the whole transistor loop at this corner, integer and fractional."""
+    table = band_sweep(corner)
+
+    def case(label, n_ratio):
+        band = nearest_band(table, n_ratio)
+        n_int, _ = split_ratio(n_ratio)
+        open_points = open_run(corner, label, band, n_int)
+        k_dac, preset, trim, ki = trim_from_open(label, n_ratio, open_points)
+        print(f"{label}: band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, preset {preset}, cp_trim {trim}, k_I {ki}",
+              flush=True)
+        data = waveforms.read_wrdata(corner.folder / f"{label}_open.dat", names=WHOLE_RECORD)
+        div = rising_edges(data, "v(div_clk)", corner.vdd)
+        code_edge = div[div > SECOND_CODE][0]
+        figures = whole_run(corner, label, band, n_ratio, trim, ki, preset, code_edge)
+        figures.update({"band": band, "kdac_mhz_per_lsb": k_dac / 1e6, "preset_code": preset,
+                        "cp_trim": trim, "ki": ki})
+        return figures
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = dict(zip(["int", "frac"], pool.map(lambda c: case(*c), [("int", N_INTEGER),
+                                                                         ("frac", N_FRACTIONAL)])))
+    lines = []
     for label, figures in results.items():
+        if figures["code_drift_lsb"] >= 1:
+            lines.append(f"{label} phase error void: the accumulator moved {figures['code_drift_lsb']:.2f} LSB")
+            del figures["phase_error_ps"]
         for name, value in figures.items():
-            if name == "power_mw" and label != "int":
-                continue
-            key = name if name == "power_mw" else f"{label}_{name}"
-            if name == "phase_error_ps" and figures["code_drift_lsb"] >= 1:
-                print(f"{label} phase error void: the accumulator moved {figures['code_drift_lsb']:.2f} LSB")
-                continue
-            print(f"{key} = {value:.6g}")
+            lines.append(f"{label}_{name} = {value:.6g}")
+    lines.append("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+    print("\n".join(lines))
+    record_whole(corner, lines)
+
+
+def record_whole(corner, lines):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise SystemExit("loop bench: the commit of the whole-loop run is unknown")
+    state = commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    folder = ROOT / "doc" / "results"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = [f"# Whole transistor loop at {corner.name}",
+            "",
+            f"Written by `make loop` (benches/loop.py with LOOP_RUNS=whole) on commit {state},",
+            f"{time.strftime('%Y-%m-%d')}, schematic netlist.",
+            "",
+            "```"] + lines + ["```", ""]
+    (folder / f"loop_whole_{corner.name}.md").write_text("\n".join(text))
+
+
+def main():
+    corner = Corner()
+    runs = os.environ.get("LOOP_RUNS", "two")
+    if runs == "whole":
+        whole_loop(corner)
+    elif runs == "two":
+        two_run_form(corner)
+    else:
+        raise SystemExit(f"loop bench: LOOP_RUNS must be 'two' or 'whole', got {runs!r}")
 
 
 if __name__ == "__main__":

@@ -156,6 +156,152 @@ def code_drift(times, codes, t_from, t_to):
     return _step_mean(times, codes, middle, t_to) - _step_mean(times, codes, t_from, middle)
 
 
+def code_mean(times, codes, t_from, t_to):
+    """Time-weighted mean of a step record (times, codes) over [t_from, t_to]."""
+    times, codes = _step_record(times, codes)
+    t_from = _finite(t_from, "t_from")
+    t_to = _finite(t_to, "t_to")
+    if t_to <= t_from:
+        raise ValueError("t_to must follow t_from")
+    if t_from < times[0]:
+        raise ValueError(f"the code record starts at {times[0]:g} s, after t_from = {t_from:g} s")
+    return _step_mean(times, codes, t_from, t_to)
+
+
+def levels_at(times, levels, at):
+    """Values of a step record at the given times."""
+    times, levels = _step_record(times, levels)
+    at = _record(at, "at")
+    index = np.searchsorted(times, at, side="right") - 1
+    if np.any(index < 0):
+        raise ValueError("a time precedes the record")
+    return levels[index]
+
+
+RATIO_LEAD = 2e-9
+
+
+def ratio_in_force(times, ratios, div_edges):
+    """Ratio that the divider counts in the cycle starting at each divider edge.
+
+    The modulator updates just after an edge and the divider loads the ratio at the end of that
+    cycle, so the cycle from an edge counts the value the bus held RATIO_LEAD before the edge.
+    """
+    div_edges = _edge_record(div_edges, "div_edges")
+    return levels_at(times, ratios, div_edges - RATIO_LEAD)
+
+
+def count_errors(vco_edges, div_edges, ratios):
+    """Divider cycles whose count of oscillator edges differs from the ratio in force.
+
+    Cycle k runs from div_edges[k] to div_edges[k + 1] and counts the oscillator edges after its
+    start up to its end; `ratios` holds one ratio a cycle.
+    """
+    vco_edges = _edge_record(vco_edges, "vco_edges")
+    div_edges = _edge_record(div_edges, "div_edges")
+    ratios = _record(ratios, "ratios")
+    if len(div_edges) < 2:
+        raise ValueError("counting needs at least two divider edges")
+    if len(ratios) != len(div_edges) - 1:
+        raise ValueError(f"{len(ratios)} ratios for {len(div_edges) - 1} divider cycles")
+    if vco_edges[0] > div_edges[0] or vco_edges[-1] < div_edges[-1]:
+        raise ValueError("the oscillator's edges do not cover the divider's cycles")
+    counts = np.diff(np.searchsorted(vco_edges, div_edges, side="left"))
+    return int(np.count_nonzero(counts != ratios))
+
+
+def edge_pairs(ref_edges, div_edges):
+    """(ref, div) for each reference edge and its nearest divider edge, in order.
+
+    A divider edge over half a period from its reference edge is a slip, except after the last
+    divider edge, where the record simply ends.
+    """
+    ref_edges = _edge_record(ref_edges, "ref_edges")
+    div_edges = _edge_record(div_edges, "div_edges")
+    if len(ref_edges) < 2:
+        raise ValueError("the reference needs at least two edges")
+    period = float(np.median(np.diff(ref_edges)))
+    ref_edges = ref_edges[ref_edges <= div_edges[-1] + period / 2]
+    after = np.clip(np.searchsorted(div_edges, ref_edges), 1, len(div_edges) - 1)
+    before = after - 1
+    nearest = np.where(ref_edges - div_edges[before] <= div_edges[after] - ref_edges, before, after)
+    offsets = div_edges[nearest] - ref_edges
+    if len(ref_edges) == 0 or np.any(np.abs(offsets) >= period / 2):
+        raise ValueError("a reference edge has no divider edge within half a period (a cycle slip)")
+    return np.column_stack((ref_edges, div_edges[nearest]))
+
+
+PULSE_BEFORE = 0.3e-9
+PULSE_AFTER = 1.0e-9
+
+
+def pulse_areas(t, level, pairs):
+    """Time a 0-to-1 level spends high around each edge pair, in seconds."""
+    t = _record(t, "t")
+    level = _record(level, "level")
+    pairs = np.asarray(pairs, dtype=float)
+    if len(t) != len(level):
+        raise ValueError("t and level differ in length")
+    if pairs.ndim != 2 or pairs.shape[1] != 2 or len(pairs) == 0:
+        raise ValueError("pairs must be a non-empty list of (ref, div) times")
+    areas = []
+    for first, last in zip(pairs.min(axis=1), pairs.max(axis=1)):
+        start, stop = first - PULSE_BEFORE, last + PULSE_AFTER
+        if start < t[0] or stop > t[-1]:
+            raise ValueError(f"the record does not cover the pulse at {first:.6g} s")
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        values = np.interp(times, t, level)
+        areas.append(np.trapezoid(values, times))
+    return np.array(areas)
+
+
+def correction_faults(corrected, offsets, pump, late, margin):
+    """What went the wrong way in a run that starts from a phase offset.
+
+    `offsets` are the divider's delays behind the reference at each edge pair (positive when the
+    feedback is late) and `corrected` the same less the motion the modulator applies by design.
+    The offset must shrink from its first value to the mean of its last three, and wherever it
+    exceeds `margin` the pump's charge (up less down) and the detector's `late` must follow it.
+    """
+    corrected = _record(corrected, "corrected")
+    offsets = _record(offsets, "offsets")
+    pump = _record(pump, "pump")
+    late = _record(late, "late")
+    if not len(corrected) == len(offsets) == len(pump) == len(late):
+        raise ValueError("the records differ in length")
+    if len(offsets) < 4:
+        raise ValueError("judging a correction needs at least four edge pairs")
+    if not np.all(np.isin(late, (0, 1))):
+        raise ValueError("late must be 0 or 1 at every pair")
+    margin = _positive(margin, "margin")
+
+    faults = []
+    end = float(np.mean(corrected[-3:]))
+    if abs(end) >= abs(corrected[0]):
+        faults.append(f"the offset did not shrink ({corrected[0] * 1e12:.1f} ps to {end * 1e12:.1f} ps)")
+    for cycle, (offset, charge, decision) in enumerate(zip(offsets, pump, late)):
+        if abs(offset) <= margin:
+            continue
+        if np.sign(charge) != np.sign(offset):
+            faults.append(f"pump against a {offset * 1e12:.0f} ps offset at pair {cycle}")
+        if decision != (offset > 0):
+            faults.append(f"detector against a {offset * 1e12:.0f} ps offset at pair {cycle}")
+    return faults
+
+
+def _step_record(times, values):
+    times = _record(times, "times")
+    values = _record(values, "values")
+    if len(times) != len(values):
+        raise ValueError(f"times and values differ in length ({len(times)} and {len(values)})")
+    if len(times) == 0:
+        raise ValueError("the record is empty")
+    if np.any(np.diff(times) < 0):
+        raise ValueError("record times must not decrease")
+    return times, values
+
+
 def _step_mean(times, codes, start, stop):
     # each code holds from its own time until the next one
     inside = times[(times > start) & (times < stop)]

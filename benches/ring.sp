@@ -1,0 +1,162 @@
+Purtick ring alone: every band at the two ends of the loop's control current
+
+.options num_threads=1
+.param supply={vdd}
+
+* ends of the loop's control current
+* Measured with benches/char/ring_range.sp into the ring's input diode (uA):
+*   corner    floor   floor+vtoi idle   +dac full scale
+*   tt        49.27   71.96             92.21
+*   ss_hot    49.99   68.00             88.62
+*   ff_cold   50.95   79.41            100.35
+* The deck can't tell the corners apart, so it takes the narrowest range that every corner
+* covers, the highest floor and the lowest top. A wider range only raises the overlap.
+.param i_floor=51u
+.param i_top=88.6u
+
+Vdd vdd 0 {supply}
+Vss vss 0 0
+
+* logic-side levels
+* The logic presents every bit inverted, so each source is high for a bit at 0.
+Ven_n en_n 0 0
+Vband3_n band3_n 0 0
+Vband2_n band2_n 0 0
+Vband1_n band1_n 0 0
+Vband0_n band0_n 0 0
+
+* inverting driver as at the top level
+.subckt driver vdd vss in_n out
+XP out in_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XN out in_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+Cw_out out vss 2f
+.ends driver
+
+Xd_en vdd vss en_n en driver
+Xd_band3 vdd vss band3_n band3 driver
+Xd_band2 vdd vss band2_n band2 driver
+Xd_band1 vdd vss band1_n band1 driver
+Xd_band0 vdd vss band0_n band0 driver
+
+* control current, the floor and the push above it that the loop can add
+Ifloor vdd ictl {i_floor}
+Ipush vdd ictl {i_top - i_floor}
+
+Xring vdd vss ictl band3 band2 band1 band0 en vco ring
+
+* vco load
+* One inverter with the summed clock gates of its receivers, all at L = 0.15: divider first cell
+* and three retiming flip-flops (7.56 um of NMOS, 7.14 um of PMOS), tap first stage (1.68, 1.26) and
+* outbuf input (0.84, 0.84).
+Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=9.24 l=0.15 as=2.68 ad=2.68 ps=19.06 pd=19.06
+Xload_n vco_load vco vss vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 as=2.92 ad=2.92 ps=20.74 pd=20.74
+
+* top-level wire loads
+Cw_vco vco vss 12f
+Cw_ictl ictl vss 6f
+Cw_en en vss 8f
+Cw_vco_load vco_load vss 1f
+
+* ring start
+* The ring nodes are held only while the operating point is found, so every run starts at once.
+.ic v(xring.n1)=0 v(xring.n2)={supply} v(xring.n3)=0
+
+.control
+set num_threads=1
+save vco
+
+let flo = vector(16)
+let fhi = vector(16)
+let failed = 0
+let vsup = @vdd[dc]
+let current_low = @ifloor[dc]
+let push = @ipush[dc]
+let ratio = (current_low + push)/current_low
+
+* Every tran opens its own plot, so the bookkeeping stays in the const plot and each run's
+* frequency comes back as a string.
+let f_ref = 3.2e9
+
+* Released from its hold, the ring lifts vgnd, which couples through the sink into ictl, and
+* ictl recovers through the input diode in about 15 ns. Counting from 5 ns read up to 1.8 % high.
+let settle = 20n
+
+foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
+  foreach high 1 0
+    setplot const
+    let band = $bandtext
+    alter vband3_n dc = vsup*(1 - floor(band/8)%2)
+    alter vband2_n dc = vsup*(1 - floor(band/4)%2)
+    alter vband1_n dc = vsup*(1 - floor(band/2)%2)
+    alter vband0_n dc = vsup*(1 - band%2)
+    let t_step = 1/(50*f_ref)
+    if $high
+      set end_name = hi
+      alter ipush dc = push
+      let t_stop = settle + 40/f_ref
+    else
+      set end_name = lo
+      alter ipush dc = 0
+      let t_stop = settle + 25*ratio/f_ref
+    end
+    tran $&t_step $&t_stop
+    set run_plot = $curplot
+    let vhalf = vsup/2
+
+    let t_first = -1
+    let t_last = -1
+    meas tran t_first when v(vco)=$&vhalf rise=1 td=$&settle > /dev/null
+    meas tran t_last when v(vco)=$&vhalf rise=21 td=$&settle > /dev/null
+    if (t_first > settle) & (t_last > t_first)
+      let f_ghz = 20/(t_last - t_first)/1e9
+      set f_text = "$&f_ghz"
+      echo f_b{$bandtext}_{$end_name}_ghz = $f_text
+    else
+      set f_text = "-1"
+      echo "no 20 cycles at band $bandtext, $end_name current"
+    end
+
+    setplot const
+    destroy $run_plot
+    if $f_text < 0
+      let failed = failed + 1
+    end
+    if $high
+      let fhi[band] = $f_text
+      if $f_text > 0
+        let f_ref = $f_text*1e9
+      end
+    else
+      let flo[band] = $f_text
+    end
+  end
+end
+
+setplot const
+if failed > 0
+  echo "ring: $&failed runs without a frequency, no figures"
+else
+  let overlap_min = 1e9
+  let index = 0
+  while index < 15
+    let width_low = fhi[index] - flo[index]
+    let width_high = fhi[index + 1] - flo[index + 1]
+    let width = width_low
+    if width_high < width_low
+      let width = width_high
+    end
+    let overlap = (fhi[index] - flo[index + 1])/width*100
+    if overlap < overlap_min
+      let overlap_min = overlap
+    end
+    let index = index + 1
+  end
+  let f_low = flo[0]
+  let f_high = fhi[15]
+  echo "f_low_ghz = $&f_low"
+  echo "f_high_ghz = $&f_high"
+  echo "band_overlap_min_pct = $&overlap_min"
+end
+.endc
+
+.end

@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from model.measure import (code_mean, correction_faults, count_errors, edge_pairs, levels_at,
+                           pulse_areas, ratio_in_force)
+
+T_VCO = 1 / 0.9e9
+T_REF = 20e-9
+
+
+def divider(ratios, start=1e-9, delay=0.3e-9):
+    """Oscillator edges and the divider's edges for a ratio sequence, the divider late by delay."""
+    total = int(sum(ratios)) + 4
+    vco = start + T_VCO * np.arange(total)
+    div = vco[np.concatenate(([0], np.cumsum(ratios)))] + delay
+    return vco, div
+
+
+# cycle counts
+
+def test_counts_match_the_ratios():
+    ratios = [18, 18, 17, 19, 16, 15, 24, 13]
+    vco, div = divider(ratios)
+    assert count_errors(vco, div, ratios) == 0
+
+
+def test_a_short_cycle_is_counted_once():
+    ratios = [18, 18, 17, 19, 16, 15, 24, 13]
+    vco, div = divider(ratios)
+    applied = list(ratios)
+    applied[3] = 20
+    assert count_errors(vco, div, applied) == 1
+    # a divider that skips its load applies last cycle's ratio twice
+    assert count_errors(vco, div, [18] * 8) == 6
+
+
+def test_count_needs_one_ratio_a_cycle():
+    vco, div = divider([18, 18, 18])
+    with pytest.raises(ValueError):
+        count_errors(vco, div, [18, 18])
+    with pytest.raises(ValueError):
+        count_errors(vco[10:], div, [18, 18, 18])
+    with pytest.raises(ValueError):
+        count_errors(None, div, [18, 18, 18])
+
+
+def test_ratio_in_force_is_the_bus_before_the_edge():
+    # the modulator moves the bus 0.3 ns after each divider edge
+    edges = np.array([20e-9, 40e-9, 60e-9, 80e-9])
+    bus_times = np.array([0, 20.3e-9, 40.3e-9, 60.3e-9])
+    bus = np.array([16, 15, 17, 16])
+    assert list(ratio_in_force(bus_times, bus, edges)) == [16, 15, 17, 16]
+    with pytest.raises(ValueError):
+        ratio_in_force(bus_times, bus, np.array([1e-9]))
+
+
+def test_levels_and_code_mean():
+    times = np.array([0.0, 1.0, 3.0])
+    values = np.array([10, 20, 40])
+    assert list(levels_at(times, values, [0.5, 1.0, 2.9, 5.0])) == [10, 20, 20, 40]
+    assert code_mean(times, values, 0.0, 4.0) == pytest.approx((10 + 40 + 40) / 4)
+    assert code_mean(times, values, 1.0, 3.0) == pytest.approx(20)
+    with pytest.raises(ValueError):
+        code_mean(times, values, 2.0, 1.0)
+    with pytest.raises(ValueError):
+        levels_at(times, values[:2], [1.0])
+
+
+# edge pairs and pump charge
+
+def test_pairs_read_late_feedback_as_positive():
+    ref = T_REF * np.arange(1, 8)
+    div = ref + 150e-12
+    pairs = edge_pairs(ref, div)
+    assert np.allclose(pairs[:, 1] - pairs[:, 0], 150e-12)
+    pairs = edge_pairs(ref, ref - 80e-12)
+    assert np.allclose(pairs[:, 1] - pairs[:, 0], -80e-12)
+
+
+def test_pairs_end_with_the_divider_record():
+    ref = T_REF * np.arange(1, 8)
+    pairs = edge_pairs(ref, ref[:5] + 50e-12)
+    assert len(pairs) == 5
+
+
+def test_a_slip_has_no_pair():
+    ref = T_REF * np.arange(1, 8)
+    div = ref + 50e-12
+    div[3:] += 11e-9
+    with pytest.raises(ValueError):
+        edge_pairs(ref, div)
+
+
+def test_pulse_area_is_the_time_high():
+    t = np.linspace(0, 100e-9, 100001)
+    pairs = np.array([[20e-9, 20.15e-9], [40e-9, 39.9e-9]])
+    level = np.zeros_like(t)
+    level[(t >= 20e-9) & (t < 20.35e-9)] = 1        # 350 ps pulse
+    level[(t >= 39.9e-9) & (t < 40.1e-9)] = 1       # 200 ps pulse
+    areas = pulse_areas(t, level, pairs)
+    assert areas[0] == pytest.approx(350e-12, rel=0.01)
+    assert areas[1] == pytest.approx(200e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        pulse_areas(t[:40000], level[:40000], pairs)
+
+
+# correction judgement
+
+def shrinking(start=150e-12, cycles=10, rate=0.85):
+    return start * rate ** np.arange(cycles)
+
+
+def test_a_good_correction_has_no_fault():
+    offsets = shrinking()
+    late = (offsets > 0).astype(int)
+    assert correction_faults(offsets, offsets, offsets, late, 30e-12) == []
+    # early feedback, pushed the other way
+    assert correction_faults(-offsets, -offsets, -offsets, 1 - late, 30e-12) == []
+
+
+def test_a_growing_offset_is_a_fault():
+    offsets = shrinking(rate=1.05)
+    faults = correction_faults(offsets, offsets, offsets, np.ones(10), 30e-12)
+    assert len(faults) == 1 and "did not shrink" in faults[0]
+
+
+def test_a_swapped_pump_or_detector_is_a_fault():
+    offsets = shrinking()
+    late = (offsets > 0).astype(int)
+    pump_faults = correction_faults(offsets, offsets, -offsets, late, 30e-12)
+    assert pump_faults and all("pump" in fault for fault in pump_faults)
+    detector_faults = correction_faults(offsets, offsets, offsets, 1 - late, 30e-12)
+    assert detector_faults and all("detector" in fault for fault in detector_faults)
+    # inside the margin neither is judged
+    small = np.full(6, 20e-12) * 0.9 ** np.arange(6)
+    assert correction_faults(small, small, -small, np.zeros(6), 30e-12) == []
+
+
+def test_correction_needs_whole_records():
+    offsets = shrinking()
+    with pytest.raises(ValueError):
+        correction_faults(offsets, offsets[:-1], offsets, np.ones(10), 30e-12)
+    with pytest.raises(ValueError):
+        correction_faults(offsets, offsets, offsets, np.full(10, 2), 30e-12)
+    with pytest.raises(ValueError):
+        correction_faults(offsets[:3], offsets[:3], offsets[:3], np.ones(3), 30e-12)
