@@ -19,6 +19,7 @@ unit: cosim
 
 signoff: cosim
 	$(SIGNOFF) run signoff/purtick.toml
+	$(SIGNOFF) run signoff/ring.toml
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -241,8 +241,10 @@ WHOLE_RECORD = ["v(xtop.vco)", "v(ref_clk)", "v(div_clk)", "i(vsupply)", "v(xtop
 def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes):
     """The whole transistor IP with its output load, closed around the co-simulated logic.
 
-    A shunt of 1 TOhm on every node lets gmin stepping find the operating point of the whole
-    deck in seconds. The ring is not held: it starts from its operating point.
+    The ring is not held: it starts from its operating point. While it sits there nothing clocks
+    the divider, tap, pfd and bbpd, whose dynamic nodes then hold only by leakage. A 10 pS shunt
+    on every node gives them a DC value, so gmin stepping finds the point in seconds at every
+    corner, and moves the ring by about 5 ppm.
     """
     body = ["",
             "* reference",
@@ -262,7 +264,7 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes):
     body += stimulus_sources(stimulus, corner.vdd)
     body += [""] + cosim_lines(stimulus, corner.vdd, COSIM / "purtick_cosim.so", LOGIC_OUTPUTS,
                                LOGIC_OUTPUTS[:15])
-    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e12")
+    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11")
 
 
 SETTLE_RECORD = ["v(ref_clk)", "v(div_clk)", "v(ictl)"]
@@ -517,13 +519,17 @@ def code_trajectory(times, codes, closure, stop):
     return starts, np.array(means)
 
 
-def confirm_runs(corner, label, band, n_ratio, trim, ki, code):
+def confirm_runs(corner, label, band, n_ratio, trim, ki, code, lock_phase):
     """The whole deck open at the settled code, then closed from a small offset.
 
     A first run finds the divider's edges, and the second repeats it exactly up to the first
-    reference edge, which it places CONFIRM_OFFSET ahead of the predicted divider edge.
+    reference edge, which it places CONFIRM_OFFSET later than the lock point: the settling run's
+    mean edge offset `lock_phase`, less the modulator's mean displacement from its restart at
+    closure.
     """
     n_int, frac = split_ratio(n_ratio)
+    t_vco = 1 / (n_ratio * design.F_REF)
+    lock_offset = lock_phase - modulator_phase(n_int, frac) * t_vco
     probe_title = f"{label}_probe"
     probe = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, None)
     data = run_ngspice(corner, probe_title, whole_deck(corner, probe_title, probe, None, CONFIRM_OPEN, []),
@@ -534,11 +540,11 @@ def confirm_runs(corner, label, band, n_ratio, trim, ki, code):
         raise SystemExit(f"loop bench: {probe_title} has {len(recent)} divider edges in its last 120 ns")
     period, start = np.polyfit(np.arange(len(recent)), recent, 1)
     target_edge = start + period * len(recent)
-    first_reference = target_edge - CONFIRM_OFFSET
+    first_reference = target_edge - lock_offset - CONFIRM_OFFSET
     closure = first_reference - 5e-9
     cycles = CONFIRM_CYCLES
     if frac:
-        cycles = max(cycles, updates_for_changes(n_int, frac, 15, 16, 2) + 2)
+        cycles = max(cycles, updates_for_crossings(n_int, frac, 16, 2) + 1)
     stop = first_reference + cycles * design.T_REF + 2e-9
 
     title = f"{label}_confirm"
@@ -561,11 +567,12 @@ def confirm_runs(corner, label, band, n_ratio, trim, ki, code):
     late_times, late_levels = signals["d_late"]
     late = measure.levels_at(late_times, late_levels, pairs[:, 1] + 3e-9)
     offsets = pairs[:, 1] - pairs[:, 0]
-    # The modulator moves the divider edge by design: judge the offset less that motion.
-    t_vco = 1 / (n_ratio * design.F_REF)
+    # The modulator moves the divider edge by design: judge the distance from the lock point
+    # less that motion.
     in_force = measure.ratio_in_force(ratio_times, ratios, pairs[:, 1])
     motion = np.concatenate(([0.0], np.cumsum(in_force[:-1] - n_ratio))) * t_vco
-    wrong = measure.correction_faults(offsets - motion, offsets, up - dn, late, PHASE_MARGIN)
+    errors = offsets - motion - lock_offset
+    wrong = measure.correction_faults(errors, offsets, up - dn, late, PHASE_MARGIN)
 
     closed = (data["time"] >= first_reference) & (data["time"] <= first_reference + cycles * design.T_REF)
     current = -np.trapezoid(data["i(vsupply)"][closed], data["time"][closed]) / (cycles * design.T_REF)
@@ -573,21 +580,35 @@ def confirm_runs(corner, label, band, n_ratio, trim, ki, code):
         "count_errors": count_errors,
         "correction_errors": 1 if wrong else 0,
         "correction_faults": "; ".join(wrong) or "none",
-        "start_offset_ps": offsets[0] * 1e12,
-        "end_offset_ps": float(np.mean((offsets - motion)[-3:])) * 1e12,
+        "lock_offset_ps": lock_offset * 1e12,
+        "start_error_ps": errors[0] * 1e12,
+        "end_error_ps": float(np.mean(errors[-3:])) * 1e12,
         "counted_cycles": len(applied),
         "power_mw": current * corner.vdd * 1e3,
     }
 
 
-def updates_for_changes(n_int, frac, low, high, changes):
-    """Modulator updates from reset until `changes` steps between low and high have been made."""
-    ratios = mash111_ratios(n_int, frac, 200)
-    steps = np.flatnonzero(((ratios[:-1] == low) & (ratios[1:] == high))
-                           | ((ratios[:-1] == high) & (ratios[1:] == low)))
-    if len(steps) < changes:
-        raise SystemExit(f"loop bench: N = {n_int} + {frac}/2^20 makes fewer than {changes} {low}/{high} steps")
-    return int(steps[changes - 1]) + 2
+def updates_for_crossings(n_int, frac, boundary, crossings):
+    """Modulator updates from reset until the ratio has crossed boundary (below it or not) so often."""
+    below = mash111_ratios(n_int, frac, 200) < boundary
+    steps = np.flatnonzero(below[:-1] != below[1:])
+    if len(steps) < crossings:
+        raise SystemExit(f"loop bench: N = {n_int} + {frac}/2^20 crosses {boundary} fewer than {crossings} times")
+    return int(steps[crossings - 1]) + 2
+
+
+def modulator_phase(n_int, frac, updates=4096):
+    """Mean divider-edge displacement by the modulator after closure, in oscillator cycles.
+
+    The modulator restarts at closure, and the cycle from the first edge pair still counts n_int.
+    After that cycle the edge lies sum(r_i - N) cycles from where a fixed ratio N would put it. In
+    lock the detector centres the edges, so the displacement's mean sets where edge pairs sit.
+    """
+    if frac == 0:
+        return 0.0
+    ratios = np.concatenate(([n_int], mash111_ratios(n_int, frac, updates)))
+    drift = np.cumsum(ratios - (n_int + frac / (1 << FRAC_BITS)))
+    return float(np.mean(np.concatenate(([0.0], drift[:-1]))))
 
 
 def whole_run(corner, label, band, n_ratio, trim, ki, preset, open_code_edge):
@@ -652,7 +673,8 @@ def two_run_case(corner, label, n_ratio, table):
                                     code_curve)
     for start, mean in zip(*trajectory):
         print(f"{label} code from closure: {(start - trajectory[0][0]) * 1e6:4.1f} us  {mean:7.2f}")
-    confirm = confirm_runs(corner, label, band, n_ratio, trim, ki, settle["final_code"])
+    confirm = confirm_runs(corner, label, band, n_ratio, trim, ki, settle["final_code"],
+                           settle["phase_error_signed_ps"] * 1e-12)
     return settle, confirm
 
 

@@ -86,7 +86,7 @@ let vsup = @vdd[dc]
 echo "band code f_ghz p_ring_mw v_ictl" > vco_table.txt
 
 * Each band's step and length come from the band above at code 1023, which is faster than
-* anything in this band: 50 steps a cycle, and 40 of its cycles after 5 ns of settling leave
+* anything in this band: 50 steps a cycle, and 40 of its cycles after 20 ns of settling leave
 * at least 20 cycles at code 0.
 let f_ref = 2.8e9
 
@@ -101,16 +101,16 @@ foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     alter vband0_n dc = vsup*(1 - band%2)
     alter vcode_n dc = vsup*(1 - code/1023)
     let t_step = 1/(50*f_ref)
-    let t_stop = 5n + 40/f_ref
+    let t_stop = 20n + 40/f_ref
     tran $&t_step $&t_stop
     set run_plot = $curplot
     let vhalf = vsup/2
 
     let t_first = -1
     let t_last = -1
-    meas tran t_first when v(vco)=$&vhalf rise=1 td=5n > /dev/null
-    meas tran t_last when v(vco)=$&vhalf rise=21 td=5n > /dev/null
-    if (t_first > 5n) & (t_last > t_first)
+    meas tran t_first when v(vco)=$&vhalf rise=1 td=20n > /dev/null
+    meas tran t_last when v(vco)=$&vhalf rise=21 td=20n > /dev/null
+    if (t_first > 20n) & (t_last > t_first)
       meas tran i_ring avg vring_supply#branch from=$&t_first to=$&t_last > /dev/null
       meas tran v_ictl avg v(ictl) from=$&t_first to=$&t_last > /dev/null
       let f_ghz = 20/(t_last - t_first)/1e9

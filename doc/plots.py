@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws doc/tuning_tt.png and doc/lock_tt.png from the vco and loop bench runs at tt."""
+"""Draws doc/tuning_tt.png and doc/lock_tt.png from the vco bench and the whole-loop run at tt."""
 
 import argparse
 import sys
@@ -48,7 +48,7 @@ def lock(trace, output):
     top.axhline(100, color="0.5", linestyle="--")
     top.axhline(-100, color="0.5", linestyle="--")
     top.set_ylabel("1 µs frequency error (ppm)")
-    top.set_title("Transistor loop at tt, N = 18 (loop bench, CI run)")
+    top.set_title("Whole transistor loop at tt, N = 18 (make loop, schematic)")
     times = (data["code_times"] - closure) * 1e6
     keep = times >= (data["centres"][0] - closure) * 1e6 - 0.5
     bottom.step(times[keep], data["codes"][keep], where="post")
@@ -63,11 +63,11 @@ def main():
     parser.add_argument("--vco-table", type=Path,
                         default=RUNS / "purtick.sim.vco" / "spec" / "vco" / "tt" / "vco_table.txt")
     parser.add_argument("--lock-trace", type=Path,
-                        default=RUNS / "purtick.sim.loop" / "spec" / "loop" / "tt" / "int_closed_trace.npz")
+                        default=ROOT / "build" / "loop_whole" / "spec" / "loop" / "tt" / "int_whole_trace.npz")
     arguments = parser.parse_args()
     for path in (arguments.vco_table, arguments.lock_trace):
         if not path.exists():
-            sys.exit(f"plots: {path} is missing; run the vco and loop benches at tt first")
+            sys.exit(f"plots: {path} is missing; run the vco bench at tt and make loop first")
     tuning(arguments.vco_table, ROOT / "doc" / "tuning_tt.png")
     lock(arguments.lock_trace, ROOT / "doc" / "lock_tt.png")
 

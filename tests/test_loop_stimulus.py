@@ -33,3 +33,28 @@ def test_logic_bus_follows_schedule():
 def test_pwl_holds_then_steps():
     text = loop.pwl_levels([(0, 0), (1e-7, 1)], 1.8)
     assert text == "PWL(0 0 1.000000e-07 0 1.000600e-07 1.8)"
+
+
+def test_ring_curve_passes_through_both_counts():
+    fit = [(0, 0.70, 800e6), (256, 0.71, 850e6), (512, 0.72, 900e6), (768, 0.73, 950e6)]
+    counts = [(256, 0.71, 849e6), (768, 0.73, 952e6)]
+    voltages, frequencies, (codes, code_frequencies), ratios = loop.ring_curve(fit, counts)
+    assert list(voltages) == [0.70, 0.71, 0.72, 0.73]
+    assert frequencies[1] == pytest.approx(849e6)
+    assert frequencies[3] == pytest.approx(952e6)
+    assert codes == [0, 256, 512, 768]
+    assert list(code_frequencies) == list(frequencies)
+    assert ratios[0] < 1 < ratios[1]
+
+
+def test_modulator_displacement_after_closure():
+    # integer mode has none; at 16.38 the first cycle still counts 16, 0.38 cycles short
+    assert loop.modulator_phase(18, 0) == 0.0
+    assert loop.modulator_phase(16, round(0.38 * 2**20)) == pytest.approx(-0.38, abs=0.01)
+
+
+def test_fractional_confirm_reaches_two_crossings_of_16():
+    # the first ratio below 16 comes at the ninth update and the next one above it at the tenth
+    assert loop.updates_for_crossings(16, round(0.38 * 2**20), 16, 2) == 10
+    with pytest.raises(SystemExit):
+        loop.updates_for_crossings(18, 0, 16, 2)

@@ -53,6 +53,20 @@ The logic resets on an edge of rst_n, so a deck starts it high and pulses it low
 div_clk edge. The output bits pass through XSPICE inverters and a dac_bridge to the inverting
 drivers of `purtick_analog`.
 
+## Analog top
+
+`spice/purtick_analog.spice` groups the blocks in three subcircuits that the loop bench also runs on
+their own:
+
+| subcircuit | contents | used alone by |
+|---|---|---|
+| `purtick_ictl` | bias, dac and vtoi with the code and enable drivers, all sourcing into `ictl` | the settling run, around a behavioural ring |
+| `purtick_oscillator` | `purtick_ictl`, the band drivers and the ring | the band sweep and the tuning-curve fit |
+| `purtick_detectors` | pfd, cp and bbpd with the trim and pfd-enable drivers | the settling run |
+
+`purtick_analog` adds the divider, tap and outbuf with the ratio drivers and the top-level wire
+loads.
+
 ## Timing between blocks
 
 The modulator and the integral path update on the rising edge of `div_clk`. The new ratio and DAC code

@@ -1,18 +1,25 @@
-# The whole-loop runs are slow, and ff_cold's operating point is slower
+# The whole-loop runs are too slow for CI
 
 A sky130 transistor costs ngspice about 4.4 µs for every Newton iteration on an idle core, and about
 twice that when all eight cores are busy. The whole loop is some 400 transistors with their internal
 nodes (2,100 equations), and the 20 ps step limit for 50 points a cycle at 0.9 GHz gives about four
-iterations a point. One microsecond of the closed loop then takes 8 to 14 minutes of CPU time, so the
-closed-loop run at tt (3 µs after closure) takes 30 to 50 minutes, and the loop bench at one corner
-nearly an hour when the other benches run beside it. The bench's limit is 90 minutes, which leaves the tt run (75 minutes in the CI job) some margin and keeps the whole CI job under two hours.
+iterations a point. One microsecond of the closed loop then takes 8 to 14 minutes of CPU time, so a
+closed-loop run at tt took 50 to 55 minutes, and the CI job that judged tt, ss_hot and ff_cold on
+whole-loop runs took 102 of its 120 minutes without ff_cold finishing.
 
-At ff_cold, gmin and source stepping both fail on the operating point of the whole deck, and ngspice
-falls back to a transient operating point, which adds more than ten minutes before the ring runs. The
-integer case at ff_cold has not yet finished within the bench's limit, so `loop_lock_corners` stays on
-the pending list for that corner. ss_hot locked in a development run (30 ppm, 36 ps, the code moving
-0.19 LSB over the judged 2 µs).
+The loop bench now judges lock in the two-run form. The settling run keeps bias, DAC, V-to-I, PFD,
+pump and detector as transistors, with the co-simulated logic, but the ring is an XSPICE `d_osc`
+read at the ring's own input devices and the divider is a counter in the co-simulated logic. Both
+are bench fixtures (`benches/ring_events.spice`, `benches/settle_cosim.sv`). The ring's edges are
+events, so the analog step follows the reference and pump edges, and 6 µs of closed loop cost about
+two CPU minutes at tt. The ring's curve of frequency against V(ictl) is fitted at the same corner
+from seven short runs of the oscillator core, and corrected onto the whole deck through the open
+run's two counts.
 
-The architecture allows two runs in place of one where a corner's run takes over 30 minutes: a settling
-run with a behavioural oscillator and dividers fitted to their benches, and ten reference cycles on
-transistors alone. That path is not built yet.
+The whole deck still runs three times a case: the open run (0.72 µs, 10 to 11 minutes), and the
+probe and confirm runs that check counting, correction and power from the settled code (0.3 µs and
+0.5 µs, 4 and 7 minutes). A corner then costs about 25 CPU minutes and tt, with its fractional
+case, about 50.
+
+`make loop` keeps the whole transistor loop at tt, integer and fractional, as one run each, and
+records its figures in `doc/results/loop_whole_tt.md`.
