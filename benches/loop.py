@@ -717,6 +717,7 @@ def two_run_form(corner):
 
 def whole_loop(corner):
     """make loop: the whole transistor loop at this corner, integer and fractional."""
+    source = source_state()
     table = band_sweep(corner)
 
     def case(label, n_ratio):
@@ -746,16 +747,20 @@ def whole_loop(corner):
             lines.append(f"{label}_{name} = {value:.6g}")
     lines.append("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
     print("\n".join(lines))
-    record_whole(corner, lines)
+    record_whole(corner, source, lines)
 
 
-def record_whole(corner, lines):
+def source_state():
+    """The commit the run starts from, and whether tracked files differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True)
-    if commit.returncode != 0:
+    if commit.returncode != 0 or dirty.returncode != 0:
         raise SystemExit("loop bench: the commit of the whole-loop run is unknown")
-    state = commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+    return commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def record_whole(corner, state, lines):
     folder = ROOT / "doc" / "results"
     folder.mkdir(parents=True, exist_ok=True)
     text = [f"# Whole transistor loop at {corner.name}",
