@@ -34,7 +34,7 @@ FIRST_COUNT = (200e-9, 300e-9)
 SECOND_CODE = 300e-9
 SECOND_COUNT = (620e-9, 720e-9)
 
-# fit run: the oscillator core alone at fixed codes around the preset
+# fit run: the oscillator core alone at fixed codes around the preset and at the trim codes
 FIT_OFFSETS = (-384, -192, -96, 0, 96, 192, 384)
 FIT_COUNT = (60e-9, 120e-9)
 
@@ -62,6 +62,7 @@ BAND_SWEEP_STEP = 60e-9
 RESET_PULSE = [(0, 1), (5e-9, 0), (60e-9, 1)]
 EDGE = 60e-12                    # bench source edges
 COSIM_DELAY = 200e-12
+RING_SENSE = 1e4                 # V/A of the behavioural ring's current sense
 
 
 def env(name):
@@ -276,7 +277,7 @@ def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
     The ring is d_osc on the control node through the corner's fitted curve and the divider is a
     counter in the co-simulated logic, so the analog step follows the reference edges.
     """
-    voltages, frequencies = curve
+    currents, frequencies = curve
     body = ["",
             "* reference",
             reference_source(corner, reference_edge),
@@ -292,8 +293,8 @@ def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
             "",
             "* behavioural ring and divider, fitted at this corner",
             f".include {ROOT / 'benches' / 'ring_events.spice'}",
-            "Xring vdd 0 ictl osc ring_events",
-            ".model ring_curve d_osc(cntl_array=[" + " ".join(f"{v:.6f}" for v in voltages) + "]",
+            f"Xring vdd 0 ictl osc ring_events sense_gain={RING_SENSE:g}",
+            ".model ring_curve d_osc(cntl_array=[" + " ".join(f"{i * RING_SENSE:.6f}" for i in currents) + "]",
             "+ freq_array=[" + " ".join(f"{f:.6e}" for f in frequencies) + "]",
             "+ duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)",
             "Xd_div vdd 0 div_n div_clk logic_driver",
@@ -315,20 +316,32 @@ def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
                 max_step=0.5e-9)
 
 
+OSCILLATOR_RECORD = ["v(vco)", "i(vsense)"]
+
+
 def oscillator_deck(corner, title, band_schedule, code, stop):
     """The oscillator core alone, with the divider's, tap's and buffer's load in their place.
 
-    The ring is held while the operating point settles the bias filter, vref and the V-to-I at
-    their true values, and starts at once when n1, held against its input, is released.
+    It is wired as in purtick_oscillator, with an ammeter between the control-node sources and
+    the ring. The ring is held while the operating point settles the bias filter, vref and the
+    V-to-I at their true values, and starts at once when n1, held against its input, is released.
     """
     vdd = corner.vdd
     stimulus = Stimulus()
     stimulus.analog_bus("band", 4, band_schedule)
     stimulus.analog_bus("code", 10, [(0, code)])
     stimulus.analog["en_n"] = [(0, 0)]
-    body = ["Xoscillator vdd 0",
+    body = ["Xictl vdd 0",
             "+ code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0",
-            "+ band_n3 band_n2 band_n1 band_n0 en_n vp ib_cp en vco purtick_oscillator",
+            "+ en_n vp ib_cp en ictl_source purtick_ictl",
+            "Vsense ictl_source ictl 0",
+            "Xd_band3 vdd 0 band_n3 band3 logic_driver",
+            "Xd_band2 vdd 0 band_n2 band2 logic_driver",
+            "Xd_band1 vdd 0 band_n1 band1 logic_driver",
+            "Xd_band0 vdd 0 band_n0 band0 logic_driver",
+            "Xring vdd 0 ictl band3 band2 band1 band0 en vco ring",
+            "Cw_ictl ictl 0 6f",
+            "Cw_en en 0 8f",
             "* pump reference load, as the pump's diode-connected PMOS presents it",
             "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
             "* input of the divider's first cell, the tap and the output buffer",
@@ -336,8 +349,8 @@ def oscillator_deck(corner, title, band_schedule, code, stop):
             "Xload_n vco_load vco 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58",
             "Cw_vco vco 0 12f"]
     body += stimulus_sources(stimulus, vdd)
-    body.append(f".ic v(xoscillator.xring.n1)=0 v(xoscillator.xring.n2)={vdd} v(xoscillator.xring.n3)=0")
-    return deck(corner, title, body, stop, ["v(vco)", "v(xoscillator.ictl)"])
+    body.append(f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0")
+    return deck(corner, title, body, stop, OSCILLATOR_RECORD)
 
 
 def run_ngspice(corner, title, text, record):
@@ -386,7 +399,7 @@ def band_sweep(corner):
     starts = [0] + [BAND_SWEEP_START + band * BAND_SWEEP_STEP for band in range(1, 16)]
     stop = BAND_SWEEP_START + 16 * BAND_SWEEP_STEP
     data = run_ngspice(corner, "band_sweep", oscillator_deck(corner, "band_sweep", list(zip(starts, range(16))),
-                                                             512, stop), ["v(vco)", "v(xoscillator.ictl)"])
+                                                             512, stop), OSCILLATOR_RECORD)
     vco = rising_edges(data, "v(vco)", corner.vdd)
     ends = [BAND_SWEEP_START + (band + 1) * BAND_SWEEP_STEP for band in range(16)]
     return [fitted_frequency(vco, end - BAND_SWEEP_STEP / 2, end, least=8) for end in ends]
@@ -414,20 +427,25 @@ def open_run(corner, label, band, n_int):
 
 
 def fit_run(corner, label, band, preset):
-    """Tuning curve of the oscillator core at the chosen band: (code, v_ictl, f) at fixed codes."""
-    codes = sorted({int(np.clip(preset + offset, 0, 1023)) for offset in FIT_OFFSETS})
+    """Tuning curve of the oscillator core at the chosen band: (code, I_ctl, f) at fixed codes.
+
+    The curve is taken against the ring's input current rather than V(ictl). The ring's own
+    switching moves the mean V(ictl) by fractions of a millivolt, some megahertz on this curve,
+    while the sources' current is the same in every deck.
+    """
+    codes = sorted({int(np.clip(preset + offset, 0, 1023)) for offset in FIT_OFFSETS} | set(TRIM_CODES))
 
     def one(code):
         title = f"{label}_fit_{code}"
         data = run_ngspice(corner, title, oscillator_deck(corner, title, [(0, band)], code, FIT_COUNT[1]),
-                           ["v(vco)", "v(xoscillator.ictl)"])
+                           OSCILLATOR_RECORD)
         vco = rising_edges(data, "v(vco)", corner.vdd)
-        return (code, window_mean(data, "v(xoscillator.ictl)", *FIT_COUNT), fitted_frequency(vco, *FIT_COUNT))
+        return (code, window_mean(data, "i(vsense)", *FIT_COUNT), fitted_frequency(vco, *FIT_COUNT))
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         points = list(pool.map(one, codes))
-    voltages = np.array([v for _, v, _ in points])
-    if np.any(np.diff(voltages) <= 0) or np.any(np.diff([f for _, _, f in points]) <= 0):
+    currents = np.array([i for _, i, _ in points])
+    if np.any(np.diff(currents) <= 0) or np.any(np.diff([f for _, _, f in points]) <= 0):
         raise SystemExit(f"loop bench: {label} tuning curve is not monotonic: {points}")
     return points
 
@@ -448,21 +466,22 @@ def trim_from_open(label, n_ratio, points):
 
 
 def ring_curve(fit_points, open_points):
-    """d_osc's table, v(ictl) against frequency, from the fit run corrected onto the whole deck.
+    """d_osc's table, I_ctl against frequency, from the fit run corrected onto the whole deck.
 
-    The oscillator core alone runs a little apart from the whole deck, whose loads differ. The
-    ratio of the open run's two counts to the fitted curve at their control voltages is carried
-    across the curve by linear interpolation, so the table passes through both counts. Returns
-    the table, the codes' frequencies on the same correction, and the two ratios.
+    The oscillator core alone runs a little apart from the whole deck, whose loads differ. At the
+    same code both decks draw the same current, so the ratio of the open run's two counts to the
+    fitted curve at their codes is carried across the codes by linear interpolation, and the
+    table passes through both counts. Returns the table, the codes' frequencies on the same
+    correction, and the two ratios.
     """
-    voltages = np.array([v for _, v, _ in fit_points])
+    codes = np.array([code for code, _, _ in fit_points], dtype=float)
+    currents = np.array([i for _, i, _ in fit_points])
     frequencies = np.array([f for _, _, f in fit_points])
-    (_, v_1, f_1), (_, v_2, f_2) = open_points
-    r_1 = f_1 / np.interp(v_1, voltages, frequencies)
-    r_2 = f_2 / np.interp(v_2, voltages, frequencies)
-    corrected = frequencies * (r_1 + (r_2 - r_1) * (voltages - v_1) / (v_2 - v_1))
-    codes = [code for code, _, _ in fit_points]
-    return voltages, corrected, (codes, corrected), (r_1, r_2)
+    (code_1, _, f_1), (code_2, _, f_2) = open_points
+    r_1 = f_1 / np.interp(code_1, codes, frequencies)
+    r_2 = f_2 / np.interp(code_2, codes, frequencies)
+    corrected = frequencies * (r_1 + (r_2 - r_1) * (codes - code_1) / (code_2 - code_1))
+    return currents, corrected, (list(codes), corrected), (r_1, r_2)
 
 
 def settle_run(corner, label, band, n_ratio, trim, ki, preset, curve, code_curve):
@@ -664,12 +683,12 @@ def two_run_case(corner, label, n_ratio, table):
           f"(run {label}_open)", flush=True)
 
     fit_points = fit_run(corner, label, band, preset)
-    voltages, frequencies, code_curve, scale = ring_curve(fit_points, open_points)
-    for code, voltage, frequency in fit_points:
-        print(f"{label} fit: code {code:4d}, v(ictl) {voltage:.4f} V, {frequency / 1e9:.5f} GHz")
+    currents, frequencies, code_curve, scale = ring_curve(fit_points, open_points)
+    for code, current, frequency in fit_points:
+        print(f"{label} fit: code {code:4d}, I_ctl {current * 1e6:.3f} uA, {frequency / 1e9:.5f} GHz")
     print(f"{label} fit against the whole deck: " + ", ".join(f"{(r - 1) * 1e6:+.0f} ppm" for r in scale))
 
-    settle, trajectory = settle_run(corner, label, band, n_ratio, trim, ki, preset, (voltages, frequencies),
+    settle, trajectory = settle_run(corner, label, band, n_ratio, trim, ki, preset, (currents, frequencies),
                                     code_curve)
     for start, mean in zip(*trajectory):
         print(f"{label} code from closure: {(start - trajectory[0][0]) * 1e6:4.1f} us  {mean:7.2f}")

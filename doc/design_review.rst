@@ -123,3 +123,73 @@ A second reading of the plan found six more cases. Each is entered here with its
      - The exact 256-to-256 slip check reads 255 or 257 in lock and declares a false loss.
      - Track the running difference of div and ref edges and call a slip only outside ±1.
      - Not built yet (``lockdet``), listed.
+
+Review of the first loop
+------------------------
+
+The netlists, the loop bench and the notes of the first transistor loop were read against the
+changed plan. Each case is entered here with its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R10
+     - The open-loop preset was blamed on a count taken 100 ns after a 9-bit DAC step, and
+       the integer loop settled inside its judged window.
+     - High
+     - Each count starts 300 ns after its code step, the lock time after closure is printed,
+       and the settling run waits 4 µs before its judged window. Counting later moved K_dac by
+       0.1 % only: the offset comes from the running pump (``doc/notes/loop-preset-offset.md``).
+     - Loop bench, settling run at every corner (``int_lock_after_closure_us`` and the
+       loop rows).
+   * - R11
+     - The whole transistor loop costs 50–55 CPU minutes a run, so CI can't judge three
+       corners in its 120 minutes.
+     - High
+     - The two-run form at every corner in CI; ``make loop`` keeps the whole transistor loop
+       at tt with its record in ``doc/results/``.
+     - The CPU time of every run in the loop bench's log, and the CI job's time.
+   * - R12
+     - A confirm run started by hand-over or ``uic`` kicks the bias filter and fails for the
+       bench's sake, and ff_cold's operating point took over ten minutes.
+     - High
+     - Probe and confirm runs start the whole deck from its own operating point, open at the
+       settled code, with the reference placed from the probe's divider edges. A 10 pS shunt
+       on every node solves the point in seconds at every corner
+       (``doc/notes/ff-cold-operating-point.md``). The fractional confirm runs until the ratio
+       has crossed 16 twice.
+     - Rows ``loop_transistor_count`` and ``loop_transistor_correction`` at every corner.
+   * - R13
+     - A settling run on the 20 ps step costs as much as the run it replaces.
+     - High
+     - The ring is ``d_osc`` on the ring's own input devices and the divider a counter in the
+       co-simulated logic, so the analog step follows the reference edges.
+     - CPU time of each settling run in the bench's log (about two minutes at tt).
+   * - R14
+     - A phase step can't see the integral path.
+     - Medium
+     - Row ``model_acquisition`` compares the model's DAC code with the settling run's.
+     - The settling run prints the code's trajectory. The model is not built yet, so the row
+       is listed in ``signoff/pending``.
+   * - R15
+     - The step run's start error fills the whole 20 % of a 200 ps step.
+     - Medium
+     - The figure is the difference of two whole-deck runs from one start.
+     - Not built yet (the step runs wait for the model), listed.
+   * - R16
+     - A logic bench without corners has no honest corner parameters.
+     - Medium
+     - The model bench runs the loop around ``purtick_logic`` at each corner.
+     - Not built yet, listed.
+   * - R17
+     - The detector's offset is judged at tt alone.
+     - Low
+     - The detector bench also runs at ss_hot and ff_cold.
+     - Not built yet in the detector bench. The settling runs print the loop's mean edge
+       offset at every corner.
