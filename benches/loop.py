@@ -374,6 +374,11 @@ def rising_edges(data, node, vdd):
     return measure.crossings(data["time"], data[node], vdd / 2, "rise")
 
 
+def loop_edges(corner, data):
+    """Rising edges of the whole deck's oscillator, reference and divider."""
+    return [rising_edges(data, node, corner.vdd) for node in ("v(xtop.vco)", "v(ref_clk)", "v(div_clk)")]
+
+
 def fitted_frequency(edges, t_from, t_to, least=20):
     chosen = edges[(edges >= t_from) & (edges <= t_to)]
     if len(chosen) < least:
@@ -517,10 +522,11 @@ def settle_run(corner, label, band, n_ratio, trim, ki, preset, curve, code_curve
     lock = measure.lock_time(centres, errors, FREQ_WINDOW) - closure
     initial = div[div > first_reference - design.T_REF / 2][0] - ref[ref > first_reference - EDGE][0]
     trajectory = code_trajectory(code_times, codes, closure, stop)
+    phase = measure.mean_phase_error(ref, div, judged, stop)
     figures = {
         "freq_error_ppm": measure.largest_magnitude(judged_errors),
-        "phase_error_ps": abs(measure.mean_phase_error(ref, div, judged, stop)) * 1e12,
-        "phase_error_signed_ps": measure.mean_phase_error(ref, div, judged, stop) * 1e12,
+        "phase_error_ps": abs(phase) * 1e12,
+        "phase_error_signed_ps": phase * 1e12,
         "code_drift_lsb": abs(measure.code_drift(code_times, codes, judged, stop)),
         "initial_phase_error_ps": initial * 1e12,
         "lock_after_closure_us": lock * 1e6,
@@ -571,9 +577,7 @@ def confirm_runs(corner, label, band, n_ratio, trim, ki, code, lock_phase):
     data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop,
                                                  RATIO_NODES + ["d_late"]), WHOLE_RECORD)
     signals = read_vcd(corner.folder / f"{title}.vcd")
-    vco = rising_edges(data, "v(xtop.vco)", corner.vdd)
-    ref = rising_edges(data, "v(ref_clk)", corner.vdd)
-    div = rising_edges(data, "v(div_clk)", corner.vdd)
+    vco, ref, div = loop_edges(corner, data)
     ratio_times, ratios = bus_record(signals, RATIO_NODES)
 
     counted = div[div > RESET_PULSE[-1][0] + 20e-9]
@@ -647,9 +651,7 @@ def whole_run(corner, label, band, n_ratio, trim, ki, preset, open_code_edge):
     data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop,
                                                  CODE_NODES + ["d_gear_high"]), WHOLE_RECORD)
     signals = read_vcd(corner.folder / f"{title}.vcd")
-    vco = rising_edges(data, "v(xtop.vco)", corner.vdd)
-    ref = rising_edges(data, "v(ref_clk)", corner.vdd)
-    div = rising_edges(data, "v(div_clk)", corner.vdd)
+    vco, ref, div = loop_edges(corner, data)
     code_times, codes = bus_record(signals, CODE_NODES)
     judged = stop - JUDGED_WINDOW
     centres, errors = measure.frequency_error_ppm(vco, f_target, FREQ_WINDOW, design.T_REF, closure, stop)

@@ -137,23 +137,10 @@ def mean_phase_error(ref_edges, div_edges, t_from, t_to):
 
 def code_drift(times, codes, t_from, t_to):
     """Time-weighted mean code over the second half of [t_from, t_to] minus that over the first."""
-    times = _record(times, "times")
-    codes = _record(codes, "codes")
-    if len(times) != len(codes):
-        raise ValueError(f"times and codes differ in length ({len(times)} and {len(codes)})")
-    if len(times) == 0:
-        raise ValueError("the code record is empty")
-    if np.any(np.diff(times) < 0):
-        raise ValueError("code times must not decrease")
     t_from = _finite(t_from, "t_from")
     t_to = _finite(t_to, "t_to")
-    if t_to <= t_from:
-        raise ValueError("t_to must follow t_from")
-    if t_from < times[0]:
-        raise ValueError(f"the code record starts at {times[0]:g} s, after t_from = {t_from:g} s")
-
     middle = (t_from + t_to) / 2
-    return _step_mean(times, codes, middle, t_to) - _step_mean(times, codes, t_from, middle)
+    return code_mean(times, codes, middle, t_to) - code_mean(times, codes, t_from, middle)
 
 
 def code_mean(times, codes, t_from, t_to):
