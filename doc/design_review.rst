@@ -145,7 +145,8 @@ changed plan. Each case is entered here with its state.
      - High
      - Each count starts 300 ns after its code step, the lock time after closure is printed,
        and the settling run waits 4 µs before its judged window. Counting later moved K_dac by
-       0.1 % only: the offset comes from the running pump (``doc/notes/loop-preset-offset.md``).
+       0.1 % only. The offset comes from the running pump (three codes) and, in the whole
+       transistor loop, most likely from the drifting bank plates (``doc/notes/loop-preset-offset.md``).
      - Loop bench, settling run at every corner (``int_lock_after_closure_us`` and the
        loop rows).
    * - R11

@@ -11,13 +11,14 @@ We first blamed the second count, taken 100 ns after a 9-bit DAC step. Counting 
 step moved the second frequency by 0.06 % and K_dac from 0.181 to 0.1813 MHz/LSB, so the preset
 moved by three codes only (373). The count was not the cause.
 
-The offset comes from closing the loop. The confirm run holds the whole deck open at the settled
-code 364 and measured 898.15 MHz there, 2,060 ppm below the target, which is what the open-loop
-K_dac predicts for nine codes under the preset. With the PFD and pump running, the same code gives
-900 MHz, so the running proportional path adds about nine codes' worth of control current in
-integer lock. At N = 16.38 the settled code is within one code of its preset, so the extra current
-depends on the pump working near zero skew. Its source in the pump or V-to-I is not found yet.
+The settling run, with a behavioural ring read through its input current, settles three codes
+below the preset (370 at tt), close to the pump's net charge at zero skew: a scratch run of bias,
+PFD, pump and V-to-I into a held control node (not kept in the project) added 0.11 µA, about five
+codes, when the PFD ran at zero skew. The whole transistor loop of `make loop` still settles at 359, 14 codes below. The
+difference lies in the transistor ring, and the likely cause is the bank's switched-off plates,
+which have no DC path and drift for microseconds after the ring starts, so the ring speeds up while
+the loop runs (`signoff/pending`, ring_plate_keeper).
 
 Fix in the bench: the settling run closes from the preset and runs 4 µs before its 2 µs judged
-window, and prints the lock time after closure (2.7 µs at tt), which lies inside the plan's 3 µs of
-acquisition. The whole-loop run of `make loop` waits 3.2 µs.
+window, and prints the lock time after closure. The whole-loop run of `make loop` waits 3.2 µs and
+locked 2.4 µs after closure at tt, inside the plan's 3 µs of acquisition.
