@@ -489,6 +489,29 @@ def ring_curve(fit_points, open_points):
     return currents, corrected, (list(codes), corrected), (r_1, r_2)
 
 
+def lock_figures(corner, title, edges, code_record, f_target, closure, stop):
+    """Frequency error over the judged window, mean edge offset, code drift and lock time.
+
+    edges are the oscillator's, the reference's and the divider's; the trace goes to the run
+    folder for the plots.
+    """
+    vco, ref, div = edges
+    code_times, codes = code_record
+    judged = stop - JUDGED_WINDOW
+    centres, errors = measure.frequency_error_ppm(vco, f_target, FREQ_WINDOW, design.T_REF, closure, stop)
+    judged_errors = errors[centres - FREQ_WINDOW / 2 >= judged - 1e-12]
+    phase = measure.mean_phase_error(ref, div, judged, stop)
+    np.savez_compressed(corner.folder / f"{title}_trace.npz", centres=centres, errors=errors,
+                        code_times=code_times, codes=codes, closure=closure)
+    return {
+        "freq_error_ppm": measure.largest_magnitude(judged_errors),
+        "phase_error_ps": abs(phase) * 1e12,
+        "phase_error_signed_ps": phase * 1e12,
+        "code_drift_lsb": abs(measure.code_drift(code_times, codes, judged, stop)),
+        "lock_after_closure_us": (measure.lock_time(centres, errors, FREQ_WINDOW) - closure) * 1e6,
+    }
+
+
 def settle_run(corner, label, band, n_ratio, trim, ki, preset, curve, code_curve):
     """Closure from the preset code and a preset phase error, until settled and judged."""
     n_int, frac = split_ratio(n_ratio)
@@ -516,24 +539,11 @@ def settle_run(corner, label, band, n_ratio, trim, ki, preset, curve, code_curve
     div = rising_edges(data, "v(div_clk)", corner.vdd)
     code_times, codes = bus_record(signals, CODE_NODES)
 
-    judged = stop - JUDGED_WINDOW
-    centres, errors = measure.frequency_error_ppm(osc, f_target, FREQ_WINDOW, design.T_REF, closure, stop)
-    judged_errors = errors[centres - FREQ_WINDOW / 2 >= judged - 1e-12]
-    lock = measure.lock_time(centres, errors, FREQ_WINDOW) - closure
+    figures = lock_figures(corner, title, (osc, ref, div), (code_times, codes), f_target, closure, stop)
     initial = div[div > first_reference - design.T_REF / 2][0] - ref[ref > first_reference - EDGE][0]
     trajectory = code_trajectory(code_times, codes, closure, stop)
-    phase = measure.mean_phase_error(ref, div, judged, stop)
-    figures = {
-        "freq_error_ppm": measure.largest_magnitude(judged_errors),
-        "phase_error_ps": abs(phase) * 1e12,
-        "phase_error_signed_ps": phase * 1e12,
-        "code_drift_lsb": abs(measure.code_drift(code_times, codes, judged, stop)),
-        "initial_phase_error_ps": initial * 1e12,
-        "lock_after_closure_us": lock * 1e6,
-        "final_code": int(round(trajectory[1][-1])),
-    }
-    np.savez_compressed(corner.folder / f"{title}_trace.npz", centres=centres, errors=errors,
-                        code_times=code_times, codes=codes, closure=closure)
+    figures["initial_phase_error_ps"] = initial * 1e12
+    figures["final_code"] = int(round(trajectory[1][-1]))
     return figures, trajectory
 
 
@@ -651,23 +661,13 @@ def whole_run(corner, label, band, n_ratio, trim, ki, preset, open_code_edge):
     data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop,
                                                  CODE_NODES + ["d_gear_high"]), WHOLE_RECORD)
     signals = read_vcd(corner.folder / f"{title}.vcd")
-    vco, ref, div = loop_edges(corner, data)
     code_times, codes = bus_record(signals, CODE_NODES)
-    judged = stop - JUDGED_WINDOW
-    centres, errors = measure.frequency_error_ppm(vco, f_target, FREQ_WINDOW, design.T_REF, closure, stop)
-    judged_errors = errors[centres - FREQ_WINDOW / 2 >= judged - 1e-12]
+    figures = lock_figures(corner, title, loop_edges(corner, data), (code_times, codes), f_target, closure, stop)
     window = data["time"] >= stop - FREQ_WINDOW
     current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / FREQ_WINDOW
-    np.savez_compressed(corner.folder / f"{title}_trace.npz", centres=centres, errors=errors,
-                        code_times=code_times, codes=codes, closure=closure)
-    return {
-        "freq_error_ppm": measure.largest_magnitude(judged_errors),
-        "phase_error_ps": abs(measure.mean_phase_error(ref, div, judged, stop)) * 1e12,
-        "code_drift_lsb": abs(measure.code_drift(code_times, codes, judged, stop)),
-        "lock_after_closure_us": (measure.lock_time(centres, errors, FREQ_WINDOW) - closure) * 1e6,
-        "final_code": int(codes[-1]),
-        "power_mw": current * corner.vdd * 1e3,
-    }
+    figures["final_code"] = int(codes[-1])
+    figures["power_mw"] = current * corner.vdd * 1e3
+    return figures
 
 
 # ---- the bench ----------------------------------------------------------------------------
