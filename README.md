@@ -33,8 +33,9 @@ measured open loop at two DAC codes and the pump current is trimmed from it, so 
 Every figure comes from the schematic (no block is drawn yet). Corners are tt (1.8 V, 27 °C), ss_hot
 (ss, 1.71 V, 125 °C, resistors and MIM high) and ff_cold (ff, 1.89 V, −40 °C, resistors and MIM
 low). The sign-off figures come from one run of `make test` (the CI job, `signoff run` on both
-configurations) on a clean clone of commit 4e054b0 on 2026-12-20. The whole transistor loop figures
-come from `make loop` on commit b8c9ac3, recorded in `doc/results/loop_whole_tt.md`.
+configurations) on a clean clone of commit 5071059 on 2026-12-20, which took 46 minutes on 8 cores.
+The whole transistor loop figures come from `make loop` on commit b8c9ac3, recorded in
+`doc/results/loop_whole_tt.md`.
 
 | row | limit | tt | ss_hot | ff_cold | source and run |
 |---|---|---|---|---|---|
@@ -67,7 +68,7 @@ start the whole transistor deck from its own operating point at the settled code
 reference 300 ps from the lock point, and close the loop for ten reference cycles (N = 16.38: until
 the ratio has crossed 16 twice). They count VCO edges in every divider cycle and check that the
 pump, the detector and the offset all move the right way. Power covers the analog blocks and the
-output load, not the logic. A loop corner costs about 25 CPU minutes, tt with its fractional case
+output load, not the logic. A loop corner costs 25 to 30 CPU minutes, tt with its fractional case
 about 50. None of these noiseless runs says anything of random jitter.
 
 ![Lock transient at tt](doc/lock_tt.png)
