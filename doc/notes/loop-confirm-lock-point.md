@@ -7,7 +7,7 @@ In lock the edges do not sit at zero offset. The detector centres them at its ow
 the settling run measures (−41 ps at tt in integer mode). In fractional mode the modulator also
 moves every divider edge, and because it restarts at closure while the first cycle after closure
 still counts n_int, its displacement averages −0.38 VCO cycles (−464 ps) at N = 16.38. The
-fractional run therefore started 466 ps early of its lock point, and its offset, less the
+fractional run therefore started about 180 ps early of its lock point, and its offset, less the
 modulator's motion, grew towards the lock point and was reported as a fault.
 
 The fractional run also ran 89 cycles, because it waited for two direct steps between 15 and 16.
