@@ -235,8 +235,8 @@ def deck(corner, title, body, stop, record, vcd_nodes=(), max_step=20e-12, optio
     return "\n".join(lines) + "\n"
 
 
-WHOLE_RECORD = ["v(xtop.vco)", "v(ref_clk)", "v(div_clk)", "i(vsupply)", "v(xtop.xoscillator.ictl)",
-                "v(xtop.xdetectors.up)", "v(xtop.xdetectors.dn)"]
+WHOLE_RECORD = ["v(xtop.vco)", "v(ref_clk)", "v(div_clk)", "i(vsupply)", "v(xtop.xdetectors.up)",
+                "v(xtop.xdetectors.dn)"]
 
 
 def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes):
@@ -268,14 +268,14 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes):
     return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11")
 
 
-SETTLE_RECORD = ["v(ref_clk)", "v(div_clk)", "v(ictl)"]
+SETTLE_RECORD = ["v(ref_clk)", "v(div_clk)"]
 
 
 def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
     """Transistor bias, DAC, V-to-I, PFD, pump and detector around a behavioural ring and divider.
 
-    The ring is d_osc on the control node through the corner's fitted curve and the divider is a
-    counter in the co-simulated logic, so the analog step follows the reference edges.
+    The ring is d_osc reading its input diode's current through the corner's fitted curve and the
+    divider is a counter in the co-simulated logic, so the analog step follows the reference edges.
     """
     currents, frequencies = curve
     body = ["",
@@ -411,7 +411,8 @@ def band_sweep(corner):
 
 
 def open_run(corner, label, band, n_int):
-    """The whole deck with the pump off: ring frequency at the two trim codes."""
+    """The whole deck with the pump off: (code, frequency) at the two trim codes, and the divider
+    edge at which the second code took over."""
     stimulus = loop_stimulus(band, n_int, 0, [(0, TRIM_DEFAULT)],
                              [(0, TRIM_CODES[0]), (SECOND_CODE, TRIM_CODES[1])], 0, None)
     title = f"{label}_open"
@@ -424,11 +425,8 @@ def open_run(corner, label, band, n_int):
     if code_edge + 300e-9 > SECOND_COUNT[0] + 1e-9:
         raise SystemExit(f"loop bench: {title}: second code applied at {code_edge:.4g} s, "
                          "less than 300 ns before its count")
-    points = []
-    for code, (start, stop) in zip(TRIM_CODES, (FIRST_COUNT, SECOND_COUNT)):
-        points.append((code, window_mean(data, "v(xtop.xoscillator.ictl)", start, stop),
-                       fitted_frequency(vco, start, stop)))
-    return points
+    counts = [(code, fitted_frequency(vco, *window)) for code, window in zip(TRIM_CODES, (FIRST_COUNT, SECOND_COUNT))]
+    return counts, code_edge
 
 
 def fit_run(corner, label, band, preset):
@@ -455,9 +453,9 @@ def fit_run(corner, label, band, preset):
     return points
 
 
-def trim_from_open(label, n_ratio, points):
+def trim_from_open(label, n_ratio, counts):
     """K_dac, preset, cp_trim and k_I from the open run's two counts, by the trim's equations."""
-    (code_1, _, f_1), (code_2, _, f_2) = points
+    (code_1, f_1), (code_2, f_2) = counts
     k_dac = design.dac_gain(f_1, f_2, code_1, code_2)
     f_target = n_ratio * design.F_REF
     preset = int(round(design.preset_code(f_target, f_1, code_1, k_dac)))
@@ -470,7 +468,7 @@ def trim_from_open(label, n_ratio, points):
     return k_dac, preset, trim, ki
 
 
-def ring_curve(fit_points, open_points):
+def ring_curve(fit_points, counts):
     """d_osc's table, I_ctl against frequency, from the fit run corrected onto the whole deck.
 
     The oscillator core alone runs a little apart from the whole deck, whose loads differ. At the
@@ -482,7 +480,7 @@ def ring_curve(fit_points, open_points):
     codes = np.array([code for code, _, _ in fit_points], dtype=float)
     currents = np.array([i for _, i, _ in fit_points])
     frequencies = np.array([f for _, _, f in fit_points])
-    (code_1, _, f_1), (code_2, _, f_2) = open_points
+    (code_1, f_1), (code_2, f_2) = counts
     r_1 = f_1 / np.interp(code_1, codes, frequencies)
     r_2 = f_2 / np.interp(code_2, codes, frequencies)
     corrected = frequencies * (r_1 + (r_2 - r_1) * (codes - code_1) / (code_2 - code_1))
@@ -676,16 +674,21 @@ def nearest_band(table, n_ratio):
     return int(np.argmin([abs(f - n_ratio * design.F_REF) for f in table]))
 
 
-def two_run_case(corner, label, n_ratio, table):
+def open_and_trim(corner, label, n_ratio, table):
+    """Band nearest the target, the open run, and the trim's settings from its counts."""
     band = nearest_band(table, n_ratio)
     n_int, _ = split_ratio(n_ratio)
-    open_points = open_run(corner, label, band, n_int)
-    k_dac, preset, trim, ki = trim_from_open(label, n_ratio, open_points)
+    counts, code_edge = open_run(corner, label, band, n_int)
+    k_dac, preset, trim, ki = trim_from_open(label, n_ratio, counts)
     print(f"{label}: band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, preset {preset}, cp_trim {trim}, k_I {ki} "
           f"(run {label}_open)", flush=True)
+    return band, counts, code_edge, k_dac, preset, trim, ki
 
+
+def two_run_case(corner, label, n_ratio, table):
+    band, counts, _, _, preset, trim, ki = open_and_trim(corner, label, n_ratio, table)
     fit_points = fit_run(corner, label, band, preset)
-    currents, frequencies, code_curve, scale = ring_curve(fit_points, open_points)
+    currents, frequencies, code_curve, scale = ring_curve(fit_points, counts)
     for code, current, frequency in fit_points:
         print(f"{label} fit: code {code:4d}, I_ctl {current * 1e6:.3f} uA, {frequency / 1e9:.5f} GHz")
     print(f"{label} fit against the whole deck: " + ", ".join(f"{(r - 1) * 1e6:+.0f} ppm" for r in scale))
@@ -742,15 +745,7 @@ def whole_loop(corner):
     table = band_sweep(corner)
 
     def case(label, n_ratio):
-        band = nearest_band(table, n_ratio)
-        n_int, _ = split_ratio(n_ratio)
-        open_points = open_run(corner, label, band, n_int)
-        k_dac, preset, trim, ki = trim_from_open(label, n_ratio, open_points)
-        print(f"{label}: band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, preset {preset}, cp_trim {trim}, k_I {ki}",
-              flush=True)
-        data = waveforms.read_wrdata(corner.folder / f"{label}_open.dat", names=WHOLE_RECORD)
-        div = rising_edges(data, "v(div_clk)", corner.vdd)
-        code_edge = div[div > SECOND_CODE][0]
+        band, _, code_edge, k_dac, preset, trim, ki = open_and_trim(corner, label, n_ratio, table)
         figures = whole_run(corner, label, band, n_ratio, trim, ki, preset, code_edge)
         figures.update({"band": band, "kdac_mhz_per_lsb": k_dac / 1e6, "preset_code": preset,
                         "cp_trim": trim, "ki": ki})

@@ -37,7 +37,7 @@ def test_pwl_holds_then_steps():
 
 def test_ring_curve_passes_through_both_counts():
     fit = [(0, 0.70, 800e6), (256, 0.71, 850e6), (512, 0.72, 900e6), (768, 0.73, 950e6)]
-    counts = [(256, 0.71, 849e6), (768, 0.73, 952e6)]
+    counts = [(256, 849e6), (768, 952e6)]
     currents, frequencies, (codes, code_frequencies), ratios = loop.ring_curve(fit, counts)
     assert list(currents) == [0.70, 0.71, 0.72, 0.73]
     assert frequencies[1] == pytest.approx(849e6)
