@@ -33,7 +33,7 @@ measured open loop at two DAC codes and the pump current is trimmed from it, so 
 Every figure comes from the schematic (no block is drawn yet). Corners are tt (1.8 V, 27 °C), ss_hot
 (ss, 1.71 V, 125 °C, resistors and MIM high) and ff_cold (ff, 1.89 V, −40 °C, resistors and MIM
 low). The sign-off figures come from one run of `make test` (the CI job, `signoff run` on both
-configurations) on a clean clone of commit 5071059 on 2026-12-20, which took 46 minutes on 8 cores.
+configurations) on a clean clone of commit 0c9c096 on 2026-12-20, which took 46 minutes on 8 cores.
 The whole transistor loop figures come from `make loop` on commit b8c9ac3, recorded in
 `doc/results/loop_whole_tt.md`.
 
