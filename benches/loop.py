@@ -16,9 +16,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import design, measure, waveforms  # noqa: E402
+from measure import figures as measure, waveforms  # noqa: E402
+from measure.vcd import bus_record, read_vcd  # noqa: E402
+from model import design  # noqa: E402
 from model.mash import mash111_ratios  # noqa: E402
-from model.vcd import bus_record, read_vcd  # noqa: E402
 
 COSIM = ROOT / "build" / "cosim"
 BLOCKS = ("bias", "pfd", "cp", "vtoi", "bbpd", "dac", "ring", "divider", "tap", "outbuf")

@@ -1,1 +1,1 @@
-"""Purtick loop model and waveform measurements."""
+"""Purtick loop model."""

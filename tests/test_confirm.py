@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import (code_mean, correction_faults, count_errors, edge_pairs, levels_at,
+from measure.figures import (code_mean, correction_faults, count_errors, edge_pairs, levels_at,
                            pulse_areas, ratio_in_force)
 
 T_VCO = 1 / 0.9e9

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from model.measure import (code_drift, crossings, frequency_error_ppm, largest_magnitude,
+from measure.figures import (code_drift, crossings, frequency_error_ppm, largest_magnitude,
                            lock_time, mean_phase_error)
 
 VDD = 1.8

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.vcd import bus_record, read_vcd
+from measure.vcd import bus_record, read_vcd
 
 DUMP = """$date today $end
 $version ngspice 45 $end

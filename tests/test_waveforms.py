@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.waveforms import read_wrdata
+from measure.waveforms import read_wrdata
 
 TIME = np.array([0.0, 1.25e-11, 3.0e-11, 7.5e-11])
 VCO = np.array([0.0, 0.45, 1.35, 1.8])

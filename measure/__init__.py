@@ -1,0 +1,1 @@
+"""Measurements of simulated waveforms: edges, frequency and phase error, records."""
