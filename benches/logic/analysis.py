@@ -1,0 +1,166 @@
+"""Figures of the logic bench from its records, and the parameter sets its cases use."""
+
+import copy
+import math
+
+import numpy as np
+
+from measure import figures
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+FREQUENCY_WINDOW = 1e-6
+LOCK_PPM = 100.0
+TAP_DIVIDE = 16
+
+
+def vco_edges(falls, frequencies):
+    """Rising VCO edge times from the model's mean frequency in each fall-to-fall period.
+
+    The phase is integrated period by period, so it equals the model's own phase at every
+    falling edge of ref_clk and is linear in between. A period with zero frequency adds no phase.
+    """
+    falls = _increasing(falls, "falls")
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != falls.shape:
+        raise ValueError("falls and frequencies differ in length")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies < 0):
+        raise ValueError("frequencies must be finite and not negative")
+    if len(falls) < 2:
+        raise ValueError("at least two periods are needed")
+
+    lengths = np.diff(falls)
+    frequencies = frequencies[:-1]
+    phase = np.concatenate(([0.0], np.cumsum(frequencies * lengths)))
+
+    # whole cycles completed by the end of each period
+    first = np.floor(phase[:-1]).astype(np.int64) + 1
+    last = np.floor(phase[1:]).astype(np.int64)
+    counts = np.maximum(last - first + 1, 0)
+    counts[frequencies == 0] = 0
+    period = np.repeat(np.arange(len(frequencies)), counts)
+    cycle = np.arange(counts.sum()) - np.repeat(np.cumsum(counts) - counts, counts)
+    target = np.repeat(first, counts) + cycle
+    times = falls[period] + (target - phase[period]) / frequencies[period]
+    return times
+
+
+def frequency_error(falls, frequencies, n_ratio, t_from, t_to):
+    """Window centres and errors (ppm) of 1 us windows slid one reference period."""
+    edges = vco_edges(falls, frequencies)
+    return figures.frequency_error_ppm(edges, n_ratio * F_REF, FREQUENCY_WINDOW, T_REF,
+                                       t_from, t_to)
+
+
+def lock_time(falls, frequencies, n_ratio, t_from, t_to):
+    """Time from t_from to lock within 100 ppm; inf when the last window is outside."""
+    centres, errors = frequency_error(falls, frequencies, n_ratio, t_from, t_to)
+    return figures.lock_time(centres, errors, FREQUENCY_WINDOW, LOCK_PPM) - t_from
+
+
+def final_error_ppm(falls, frequencies, n_ratio, t_to):
+    """|error| of the last 1 us window that ends at t_to."""
+    _, errors = frequency_error(falls, frequencies, n_ratio, t_to - FREQUENCY_WINDOW, t_to)
+    return abs(float(errors[-1]))
+
+
+def slips(falls, div_rises, t_from, t_to):
+    """Cycles gained or lost between div_clk and ref_clk over [t_from, t_to].
+
+    Each fall-to-fall period of ref_clk holds its reference edge in the middle, so while the
+    divider's edges stay within half a period of the reference each period holds one of them.
+    Every period with none or with two counts one cycle lost or gained.
+    """
+    falls = _increasing(falls, "falls")
+    div_rises = np.asarray(div_rises, dtype=float)
+    if div_rises.ndim != 1 or np.any(np.diff(div_rises) <= 0):
+        raise ValueError("div_rises must increase strictly")
+    if t_to <= t_from:
+        raise ValueError("t_to must follow t_from")
+    bounds = falls[(falls >= t_from) & (falls <= t_to)]
+    if len(bounds) < 2:
+        raise ValueError("the span holds no whole reference period")
+    counts = np.diff(np.searchsorted(div_rises, bounds, side="left"))
+    return int(np.sum(np.abs(counts - 1)))
+
+
+def first_time(falls, values, condition, t_from=-math.inf):
+    """First fall time from t_from at which condition(value) holds, or None."""
+    falls = np.asarray(falls, dtype=float)
+    values = np.asarray(values)
+    hits = np.flatnonzero((falls >= t_from) & condition(values))
+    return float(falls[hits[0]]) if len(hits) else None
+
+
+def band_search_end(falls, codes):
+    """Fall time at which the trim's first code (256) appears after the DAC's mid code."""
+    falls = np.asarray(falls, dtype=float)
+    codes = np.asarray(codes)
+    mid = np.flatnonzero(codes == 512)
+    if len(mid) == 0:
+        return None
+    after = np.flatnonzero((np.arange(len(codes)) > mid[0]) & (codes == 256))
+    if len(after) == 0:
+        return None
+    return float(falls[after[0]])
+
+
+def monitor_error_pct(count, gate, frequency):
+    """Reading error of a monitor count of tap edges over `gate` reference cycles."""
+    if gate <= 0 or frequency <= 0:
+        raise ValueError("gate and frequency must be positive")
+    reading = count * TAP_DIVIDE * F_REF / gate
+    return abs(reading / frequency - 1) * 100
+
+
+# parameter sets of the cases
+
+TABLE_KEYS = ("band_codes", "band_table_hz")
+MID_CODE = 512
+
+
+def scaled_parameters(data, dac_gain=1.0, speed=1.0, flat=False):
+    """A parameter dict with the band table changed.
+
+    dac_gain scales every band's slope about the mid code (K_dac and K_i with it), speed scales
+    every frequency (a slower extracted ring), and flat sets each band to its mid-code frequency.
+    """
+    for key in TABLE_KEYS:
+        if key not in data:
+            raise KeyError(f"the parameter set has no {key}")
+    result = copy.deepcopy(data)
+    codes = np.asarray(result["band_codes"], dtype=float)
+    table = np.asarray(result["band_table_hz"], dtype=float)
+    if table.ndim != 2 or table.shape[1] != len(codes) or table.shape[0] != 16:
+        raise ValueError("band_table_hz must hold 16 bands of one value a code")
+    middle = np.array([np.interp(MID_CODE, codes, row) for row in table])[:, None]
+    if flat:
+        table = np.repeat(middle, len(codes), axis=1)
+    else:
+        table = middle + dac_gain * (table - middle)
+    result["band_table_hz"] = (table * speed).tolist()
+    return result
+
+
+def nearest_setting(data, frequency):
+    """(band, code) whose open-loop frequency in the model is nearest `frequency`, and the error."""
+    from model.params import Parameters
+    parameters = Parameters.from_dict(data)
+    best = None
+    codes = np.arange(1024)
+    for band in range(len(data["band_table_hz"])):
+        values = np.asarray(parameters.frequency_at_code(band, codes), dtype=float)
+        index = int(np.argmin(np.abs(values - frequency)))
+        error = values[index] / frequency - 1
+        if best is None or abs(error) < abs(best[2]):
+            best = (band, index, error)
+    return best
+
+
+def _increasing(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} must be a finite one-dimensional record")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError(f"{name} must increase strictly")
+    return values

@@ -1,0 +1,615 @@
+"""The logic bench's cases: each runs purtick_logic around the model and returns its checks."""
+
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from benches.logic import analysis
+from benches.logic.harness import T_REF, Bench, IdealRing, periods_of
+
+ROOT = Path(__file__).resolve().parents[2]
+FRAC_BITS = 20
+LOCK_LIMIT = 20e-6          # lock after the end of band search
+CALIBRATION_LIMIT = 40e-6   # reset to the end of trim, with margin
+BANDWIDTH = (0.8e6, 1.25e6)
+PRESET_RANGE = (64, 959)
+
+
+class Result:
+    def __init__(self, name):
+        self.name = name
+        self.figures = {}
+        self.checks = []
+
+    def check(self, label, passed, detail=""):
+        self.checks.append((label, bool(passed), detail))
+        return bool(passed)
+
+    def figure(self, label, value):
+        self.figures[label] = float(value)
+
+    def as_dict(self):
+        return {"case": self.name, "figures": self.figures,
+                "checks": [list(check) for check in self.checks], "error": None}
+
+
+def load_case(path):
+    """A case file: its kind, its parameter set (scaled as the file asks) and its settings."""
+    path = Path(path)
+    with open(path, "rb") as file:
+        case = tomllib.load(file)
+    case.setdefault("name", path.stem)
+    return prepare(case)
+
+
+def prepare(case):
+    name = case.get("name", "case")
+    for key in ("kind", "parameters"):
+        if key not in case:
+            raise KeyError(f"{name} has no {key}")
+    if case["kind"] not in KINDS:
+        raise ValueError(f"{name}: unknown kind {case['kind']!r}")
+    with open(ROOT / case["parameters"]) as file:
+        parameters = json.load(file)
+    scale = case.get("scale", {})
+    unknown = set(scale) - {"dac_gain", "speed", "flat"}
+    if unknown:
+        raise KeyError(f"{name}: unknown scale keys {sorted(unknown)}")
+    case = dict(case, name=name)
+    case["parameter_set"] = analysis.scaled_parameters(parameters, **scale)
+    return case
+
+
+# model and registers
+
+def make_loop(parameter_set, seed=1):
+    from model.params import Parameters
+    from model.timedomain import Loop
+    return Loop(Parameters.from_dict(parameter_set), seed=seed, noise=True)
+
+
+def register_map():
+    import sys
+    sys.path.insert(0, str(ROOT / "rtl"))
+    from registers import REGISTERS
+    return REGISTERS
+
+
+class Registers:
+    """Register access by name through the bench's APB master."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.map = register_map()
+
+    def address(self, name):
+        return self.map[name]["address"]
+
+    def field(self, register, field, value):
+        msb, lsb = self.map[register]["fields"][field]
+        return (value >> lsb) & ((1 << (msb - lsb + 1)) - 1)
+
+    def compose(self, register, base=0, **fields):
+        value = base
+        for field, field_value in fields.items():
+            msb, lsb = self.map[register]["fields"][field]
+            mask = ((1 << (msb - lsb + 1)) - 1) << lsb
+            value = (value & ~mask) | ((field_value << lsb) & mask)
+        return value
+
+    async def read(self, register):
+        return await self.bench.read(self.address(register))
+
+    async def write(self, register, value):
+        await self.bench.write(self.address(register), value)
+
+    async def read_field(self, register, field):
+        return self.field(register, field, await self.read(register))
+
+    async def update(self, register, **fields):
+        await self.write(register, self.compose(register, await self.read(register), **fields))
+
+
+def split_n(n_ratio):
+    n_int = math.floor(n_ratio)
+    frac = round((n_ratio - n_int) * (1 << FRAC_BITS))
+    return n_int, frac
+
+
+async def program_n(registers, n_ratio, fractional=None):
+    """Set N_INT, FRAC and the mode as one change of N."""
+    n_int, frac = split_n(n_ratio)
+    if fractional is None:
+        fractional = frac != 0
+    await registers.write("FRAC", frac)
+    await registers.write("N_INT", n_int)
+    control = await registers.read("CONTROL")
+    if registers.field("CONTROL", "frac_mode", control) != int(fractional):
+        await registers.write("CONTROL", registers.compose("CONTROL", control,
+                                                           frac_mode=int(fractional)))
+
+
+async def start_at(dut, source, n_ratio):
+    """Reset the logic and, unless N is the reset value, program N before calibration."""
+    bench = Bench(dut, source)
+    await bench.start()
+    registers = Registers(bench)
+    if n_ratio != 18.0:
+        await registers.update("CONTROL", enable=0)
+        await program_n(registers, n_ratio)
+        await registers.update("CONTROL", enable=1, start=1)
+    return bench, registers
+
+
+# measurements over a run
+
+def startup_figures(result, bench, n_ratio, prefix=""):
+    """Lock time from the end of band search, slips after lock and the final error."""
+    record = bench.record
+    falls = record.array("fall")
+    search_end = analysis.band_search_end(falls, record.array("dac_code"))
+    if not result.check(f"{prefix}band search ended", search_end is not None):
+        return None
+    closure = analysis.first_time(falls, record.array("pfd_en"), lambda value: value == 1)
+    if not result.check(f"{prefix}loop closed", closure is not None):
+        return None
+    lock_flag = analysis.first_time(falls, record.array("lock"), lambda value: value == 1)
+    result.check(f"{prefix}lock low through band search and trim",
+                 not np.any(record.array("lock")[falls < closure]))
+    end = falls[-1]
+    lock_time = analysis.lock_time(falls, record.array("frequency"), n_ratio, search_end, end)
+    result.figure(f"{prefix}lock_time_us", lock_time * 1e6)
+    result.check(f"{prefix}frequency locked within 20 us of the end of band search",
+                 lock_time <= LOCK_LIMIT, f"{lock_time * 1e6:.2f} us")
+    result.check(f"{prefix}lock flag raised within 20 us of the end of band search",
+                 lock_flag is not None and lock_flag - search_end <= LOCK_LIMIT,
+                 "never" if lock_flag is None else f"{(lock_flag - search_end) * 1e6:.2f} us")
+    if lock_flag is not None:
+        slip_count = analysis.slips(falls, record.array("div_rises"), lock_flag, end)
+        result.figure(f"{prefix}slips", slip_count)
+        result.check(f"{prefix}no slip after lock", slip_count == 0, str(slip_count))
+        result.check(f"{prefix}lock held", np.all(record.array("lock")[falls >= lock_flag] == 1))
+    result.figure(f"{prefix}final_error_ppm",
+                  analysis.final_error_ppm(falls, record.array("frequency"), n_ratio, end))
+    return search_end
+
+
+# cases
+
+async def startup(dut, case, result):
+    n_ratio = float(case.get("n", 18.0))
+    bench, _ = await start_at(dut, make_loop(case["parameter_set"]), n_ratio)
+    await bench.cycles(periods_of(CALIBRATION_LIMIT + LOCK_LIMIT + 5e-6))
+    startup_figures(result, bench, n_ratio)
+    result.check("cal_error low", not np.any(bench.record.array("cal_error")))
+    bench.stop()
+
+
+async def locked_at(dut, case, n_ratio, fractional=None):
+    """Start-up to the lock flag; the bench, its registers and the lock time, or Nones."""
+    bench = Bench(dut, make_loop(case["parameter_set"]))
+    await bench.start()
+    registers = Registers(bench)
+    if n_ratio != 18.0 or fractional:
+        await registers.update("CONTROL", enable=0)
+        await program_n(registers, n_ratio, fractional)
+        await registers.update("CONTROL", enable=1, start=1)
+    locked = await bench.until(lambda bench: bench.output("lock") == 1,
+                               periods_of(CALIBRATION_LIMIT + LOCK_LIMIT))
+    return bench, registers, (bench.now() if locked else None)
+
+
+def held(record, name, value, t_from, t_to=math.inf):
+    falls = record.array("fall")
+    inside = (falls >= t_from) & (falls <= t_to)
+    return bool(np.all(record.array(name)[inside] == value))
+
+
+async def bandwidth_after_retrim(result, bench, registers, case, n_ratio, prefix):
+    cp_trim = await registers.read_field("STATUS", "cp_trim")
+    k_i = await registers.read_field("STATUS", "ki")
+    f_c = crossover_hz(case["parameter_set"], n_ratio, cp_trim, k_i)
+    result.figure(f"{prefix}bandwidth_mhz", f_c / 1e6)
+    result.check(f"{prefix}bandwidth within 0.8 to 1.25 MHz after the retrim",
+                 BANDWIDTH[0] <= f_c <= BANDWIDTH[1],
+                 f"{f_c / 1e6:.3f} MHz at cp_trim {cp_trim}, k_I {k_i}")
+
+
+def crossover_hz(parameter_set, n_ratio, cp_trim, k_i):
+    """f_c of the model's linear budget at N, with the cp_trim and k_I that the logic loaded.
+
+    The ring's gain at the lock point and K_bb come from the budget itself.
+    """
+    from model import linear
+    from model.params import Parameters
+    budget = linear.budget(Parameters.from_dict(parameter_set), n_ratio)
+    k_p = budget.k_p * cp_trim / budget.calibration.cp_trim
+    integral_gain = budget.k_dac * k_i * linear.KI_SCALE * budget.k_bb
+    f_c, _ = linear.crossover(k_p, budget.n_ratio, budget.omega_r, integral_gain,
+                              budget.integral_latency)
+    return f_c
+
+
+async def change_of_n(dut, case, result):
+    """A closed-loop change of N: no slip, no loss, no relock, the bandwidth held."""
+    sequence = [float(value) for value in case["sequence"]]
+    if case.get("mode_change"):
+        fractional = None
+    else:
+        fractional = any(value != math.floor(value) for value in sequence)
+    settle = float(case.get("settle_us", 20)) * 1e-6
+    bench, registers, locked = await locked_at(dut, case, sequence[0], fractional)
+    if not result.check(f"locked at N = {sequence[0]}", locked is not None):
+        bench.stop()
+        return
+    await bench.cycles(periods_of(2e-6))
+    await bandwidth_after_retrim(result, bench, registers, case, sequence[0], "before_")
+
+    for number, n_ratio in enumerate(sequence[1:], start=1):
+        prefix = f"step{number}_"
+        change = bench.now()
+        await program_n(registers, n_ratio, fractional)
+        await bench.cycles(periods_of(settle))
+        record = bench.record
+        falls = record.array("fall")
+        slip_count = analysis.slips(falls, record.array("div_rises"), change, falls[-1])
+        result.figure(f"{prefix}slips", slip_count)
+        result.check(f"{prefix}no slip from N = {sequence[number - 1]} to {n_ratio}",
+                     slip_count == 0, str(slip_count))
+        result.check(f"{prefix}lock held", held(record, "lock", 1, change))
+        result.check(f"{prefix}loop kept closed (no relock)", held(record, "pfd_en", 1, change))
+        settle_time = analysis.lock_time(falls, record.array("frequency"), n_ratio, change,
+                                         falls[-1])
+        result.figure(f"{prefix}lock_time_us", settle_time * 1e6)
+        error = analysis.final_error_ppm(falls, record.array("frequency"), n_ratio, falls[-1])
+        result.figure(f"{prefix}final_error_ppm", error)
+        result.check(f"{prefix}within 100 ppm {settle * 1e6:.0f} us after the change",
+                     error <= analysis.LOCK_PPM, f"{error:.1f} ppm")
+        await bandwidth_after_retrim(result, bench, registers, case, n_ratio, prefix)
+    bench.stop()
+
+
+async def loss_and_relock(dut, case, result):
+    """The ring pushed off frequency while locked: lock falls, and it relocks once released.
+
+    The model is held open at the setting nearest the pushed frequency until lock clears, then
+    released to the logic's own controls, which must relock through band search.
+    """
+    n_ratio = 18.0
+    bench, _, locked = await locked_at(dut, case, n_ratio)
+    if not result.check("locked before the push", locked is not None):
+        bench.stop()
+        return
+    await bench.cycles(periods_of(2e-6))
+    offset = float(case["offset"])
+    band, code, _ = analysis.nearest_setting(case["parameter_set"],
+                                             n_ratio * analysis.F_REF * (1 + offset))
+    bench.overrides.update(band=band, dac_code=code, pfd_en=False)
+    push = bench.now()
+    lost = await bench.until(lambda bench: bench.output("lock") == 0, periods_of(20e-6))
+    result.check(f"lock cleared with the ring {100 * offset:+g} % off", lost)
+    if lost:
+        result.figure("lock_cleared_after_us", (bench.now() - push) * 1e6)
+    bench.overrides.clear()
+    release = bench.now()
+
+    relocked = await bench.until(lambda bench: bench.output("lock") == 1,
+                                 periods_of(CALIBRATION_LIMIT + LOCK_LIMIT))
+    result.check("lock raised again", relocked)
+    record = bench.record
+    falls = record.array("fall")
+    after = falls >= release
+    search_end = analysis.band_search_end(falls[after], record.array("dac_code")[after])
+    result.check("relocked through band search", search_end is not None)
+    if relocked and search_end is not None:
+        relock = bench.now()
+        result.figure("relock_time_us", (relock - search_end) * 1e6)
+        result.check("lock flag within 20 us of the end of band search",
+                     relock - search_end <= LOCK_LIMIT, f"{(relock - search_end) * 1e6:.2f} us")
+        await bench.cycles(periods_of(5e-6))
+        falls = bench.record.array("fall")
+        slip_count = analysis.slips(falls, bench.record.array("div_rises"), relock, falls[-1])
+        result.figure("slips", slip_count)
+        result.check("no slip after relock", slip_count == 0, str(slip_count))
+        result.figure("final_error_ppm", analysis.final_error_ppm(
+            falls, bench.record.array("frequency"), n_ratio, falls[-1]))
+    bench.stop()
+
+
+async def held_open(dut, case, result):
+    """The model held open off frequency: lock never raised, and lost when held after lock."""
+    n_ratio = 18.0
+    hold = float(case.get("hold_us", 30)) * 1e-6
+    for offset in case["offsets"]:
+        label = f"{100 * offset:+g} %"
+        band, code, error = analysis.nearest_setting(case["parameter_set"],
+                                                     n_ratio * analysis.F_REF * (1 + offset))
+        setting = {"band": band, "dac_code": code, "pfd_en": False}
+
+        # held open from closure
+        bench = Bench(dut, make_loop(case["parameter_set"]))
+        await bench.start()
+        closed = await bench.until(lambda bench: bench.output("pfd_en") == 1,
+                                   periods_of(CALIBRATION_LIMIT))
+        result.check(f"closure reached before holding open at {label}", closed)
+        bench.overrides.update(setting)
+        start = bench.now()
+        await bench.cycles(periods_of(hold))
+        result.check(f"lock never raised held open at {label} from closure",
+                     held(bench.record, "lock", 0, 0.0), f"{error * 1e6:+.0f} ppm setting error")
+        result.figure(f"open_{offset * 100:g}pct_slips", analysis.slips(
+            bench.record.array("fall"), bench.record.array("div_rises"), start, bench.now()))
+        bench.stop()
+
+        # held open after lock
+        bench, _, locked = await locked_at(dut, case, n_ratio)
+        if not result.check(f"locked before holding open at {label}", locked is not None):
+            bench.stop()
+            continue
+        bench.overrides.update(setting)
+        start = bench.now()
+        lost = await bench.until(lambda bench: bench.output("lock") == 0, periods_of(10e-6))
+        result.check(f"lock cleared within 10 us held open at {label}", lost)
+        cleared = bench.now()
+        await bench.cycles(periods_of(hold))
+        result.check(f"lock stays low held open at {label}", held(bench.record, "lock", 0, cleared))
+        bench.stop()
+
+
+async def ring_stop(dut, case, result):
+    """A ring that stops: lock cleared, monitor count zero and its flag raised."""
+    bench, registers, locked = await locked_at(dut, case, 18.0)
+    if not result.check("locked before the ring stops", locked is not None):
+        bench.stop()
+        return
+    await bench.cycles(periods_of(2e-6))
+    result.check("monitor flag low while locked", bench.output("monitor_flag") == 0)
+    stop = bench.now()
+    bench.overrides["ring_en"] = False
+    await bench.cycles(periods_of(float(case.get("wait_us", 50)) * 1e-6))
+    record = bench.record
+    falls = record.array("fall")
+    cleared = analysis.first_time(falls, record.array("lock"), lambda value: value == 0, stop)
+    result.check("lock cleared", cleared is not None and bench.output("lock") == 0)
+    if cleared is not None:
+        result.figure("lock_cleared_after_us", (cleared - stop) * 1e6)
+    result.check("monitor flag raised", bench.output("monitor_flag") == 1)
+    count = await registers.read_field("MONITOR_COUNT", "count")
+    result.figure("monitor_count", count)
+    result.check("monitor count zero", count == 0, str(count))
+    bench.stop()
+
+
+async def calibration_failure(dut, case, result):
+    """A trim that can't succeed: cal_error raised, the loop never closed, lock never raised."""
+    bench = Bench(dut, make_loop(case["parameter_set"]))
+    await bench.start()
+    await bench.cycles(periods_of(float(case.get("run_us", 60)) * 1e-6))
+    record = bench.record
+    result.check("cal_error raised", bench.output("cal_error") == 1)
+    result.check("lock never raised", held(record, "lock", 0, 0.0))
+    result.check("pfd never enabled", held(record, "pfd_en", 0, 0.0))
+    bench.stop()
+
+
+async def lock_detector(dut, case, result):
+    """Ideal divider edges after lock, with `late` alternating so that only slips can clear lock."""
+    bench, _, locked = await locked_at(dut, case, 18.0)
+    if not result.check("locked before the ideal edges", locked is not None):
+        bench.stop()
+        return
+    n_ratio = 18.0
+    frequency = n_ratio * analysis.F_REF * (1 + float(case.get("frequency_error", 0.0)))
+    jitter = float(case.get("alternate_ps", 0.0)) * 1e-12
+    start = bench.now()
+    bench.source = IdealRing(frequency, 18, start,
+                             offset=(lambda index: jitter if index % 2 else -jitter))
+    bench.late_override = lambda index: index % 2
+    await bench.cycles(periods_of(float(case.get("run_us", 30)) * 1e-6))
+    record = bench.record
+    falls = record.array("fall")
+    slip_count = analysis.slips(falls, record.array("div_rises"), start, falls[-1])
+    result.figure("slips", slip_count)
+    if case["expect"] == "no_slip":
+        result.check("no slip counted by the bench", slip_count == 0, str(slip_count))
+        result.check("lock held", held(record, "lock", 1, start))
+    else:
+        result.check("the bench sees a slip", slip_count >= 1, str(slip_count))
+        cleared = analysis.first_time(falls, record.array("lock"), lambda value: value == 0, start)
+        result.check("lock cleared by the slip", cleared is not None)
+        if cleared is not None:
+            first_slip = first_slip_time(falls, record.array("div_rises"), start)
+            result.figure("lock_cleared_after_us", (cleared - start) * 1e6)
+            result.check("lock cleared within 2 us of the first slip",
+                         first_slip is not None and cleared - first_slip <= 2e-6)
+    bench.stop()
+
+
+def first_slip_time(falls, div_rises, t_from):
+    bounds = falls[falls >= t_from]
+    counts = np.diff(np.searchsorted(div_rises, bounds, side="left"))
+    slipped = np.flatnonzero(counts != 1)
+    return float(bounds[slipped[0] + 1]) if len(slipped) else None
+
+
+async def gear_shift(dut, case, result):
+    """Reversals of `late` in the first 64 updates after closure keep the high gear."""
+    bench = Bench(dut, make_loop(case["parameter_set"]))
+    await bench.start()
+    registers = Registers(bench)
+    closed = await bench.until(lambda bench: bench.output("pfd_en") == 1,
+                               periods_of(CALIBRATION_LIMIT))
+    if not result.check("loop closed", closed):
+        bench.stop()
+        return
+    k_i = await registers.read_field("STATUS", "ki")
+    first = len(bench.record.div_rises)
+    alternate = int(case.get("alternate_updates", 56))
+    ramp = 64
+    pattern = {"phase": 1}
+
+    def late(index):
+        update = index - first
+        if pattern["phase"] == 1:
+            return update % 2 if update < alternate else 1
+        return (index - pattern["start"]) % 2 if index - pattern["start"] < 8 else 1
+    bench.late_override = late
+
+    # alternating inside the hold, then a steady ramp
+    await bench.until(lambda bench: len(bench.record.div_rises) - first >= alternate + 2, 400)
+    code_before = bench.output("dac_code")
+    await bench.until(lambda bench: len(bench.record.div_rises) - first >= alternate + 2 + ramp, 400)
+    high_rise = bench.output("dac_code") - code_before
+    result.figure("ramp_after_early_reversals_lsb", high_rise)
+    result.check("reversals in the first 64 updates ignored (high gear ramp)",
+                 high_rise >= 0.75 * k_i, f"{high_rise} LSB against k_I = {k_i}")
+
+    # a reversal after the hold shifts down
+    pattern.update(phase=2, start=len(bench.record.div_rises))
+    await bench.until(lambda bench: len(bench.record.div_rises) - pattern["start"] >= 10, 400)
+    code_before = bench.output("dac_code")
+    await bench.until(lambda bench: len(bench.record.div_rises) - pattern["start"] >= 10 + ramp, 400)
+    low_rise = bench.output("dac_code") - code_before
+    result.figure("ramp_after_late_reversal_lsb", low_rise)
+    result.check("a reversal after 64 updates shifts to the tracking gear",
+                 low_rise <= 0.25 * k_i, f"{low_rise} LSB against k_I = {k_i}")
+    bench.stop()
+
+
+async def registers_case(dut, case, result):
+    """Every register's reset value, and every writable field read back."""
+    bench = Bench(dut, make_loop(case["parameter_set"]))
+    await bench.start()
+    registers = Registers(bench)
+    writable = []
+    for name, entry in registers.map.items():
+        value = await registers.read(name)
+        if entry.get("access", "rw") == "rw" or "reset" in entry and entry.get("volatile") is not True:
+            mask = field_mask(entry)
+            result.check(f"{name} reset value", value & mask == entry["reset"] & mask,
+                         f"read 0x{value:08x}, reset 0x{entry['reset']:08x}")
+        if entry.get("access", "rw") == "rw":
+            writable.append(name)
+    await registers.update("CONTROL", enable=0)
+    for name in writable:
+        mask = field_mask(registers.map[name])
+        for pattern in (0x5A5A5A5A, 0xA5A5A5A5):
+            if name == "CONTROL":
+                pattern &= ~(1 << registers.map[name]["fields"]["enable"][1])
+            await registers.write(name, pattern & mask)
+            value = await registers.read(name)
+            expected = pattern & mask & ~self_clearing_mask(registers.map[name])
+            result.check(f"{name} reads back 0x{expected:08x}",
+                         value & mask & ~self_clearing_mask(registers.map[name]) == expected,
+                         f"read 0x{value:08x}")
+    bench.stop()
+
+
+def field_mask(entry):
+    mask = 0
+    for msb, lsb in entry["fields"].values():
+        mask |= ((1 << (msb - lsb + 1)) - 1) << lsb
+    return mask
+
+
+def self_clearing_mask(entry):
+    mask = 0
+    for name in entry.get("self_clearing", ()):
+        msb, lsb = entry["fields"][name]
+        mask |= ((1 << (msb - lsb + 1)) - 1) << lsb
+    return mask
+
+
+async def band_sweep(dut, case, result):
+    """Band search over N: every preset inside 64 to 959 and no restart (design review R3)."""
+    first, last, step = (float(case[key]) for key in ("n_from", "n_to", "n_step"))
+    ratios = np.arange(first, last + step / 2, step)
+    worst = None
+    for n_ratio in ratios:
+        bench, _ = await start_at(dut, make_loop(case["parameter_set"]), float(n_ratio))
+        closed = await bench.until(
+            lambda bench: bench.output("pfd_en") == 1 or bench.output("cal_error") == 1,
+            periods_of(CALIBRATION_LIMIT))
+        if not result.check(f"N = {n_ratio:.4f} closed", closed and bench.output("pfd_en") == 1):
+            bench.stop()
+            continue
+        preset = bench.output("dac_code")
+        band = bench.output("band")
+        closure = bench.now()
+        await bench.cycles(periods_of(2e-6))
+        result.check(f"N = {n_ratio:.4f} preset {preset} in band {band} inside 64 to 959",
+                     PRESET_RANGE[0] <= preset <= PRESET_RANGE[1])
+        result.check(f"N = {n_ratio:.4f} no restart", held(bench.record, "pfd_en", 1, closure))
+        margin = min(preset - PRESET_RANGE[0], PRESET_RANGE[1] - preset)
+        worst = margin if worst is None else min(worst, margin)
+        bench.stop()
+    if worst is not None:
+        result.figure("least_preset_margin", worst)
+
+
+async def monitor(dut, case, result):
+    """Monitor counts over a 2,048-cycle gate against ideal rings from 0.8 to 1.0 GHz."""
+    gate = int(case.get("gate", 2048))
+    worst = None
+    for frequency in case["frequencies_ghz"]:
+        frequency = float(frequency) * 1e9
+        bench = Bench(dut, IdealRing(frequency, 18, T_REF / 2, always_on=True))
+        await bench.start()
+        registers = Registers(bench)
+        await registers.write("MONITOR_GATE", registers.compose("MONITOR_GATE", gate=gate))
+
+        # the first count after the write may have begun before it
+        first = await registers.read_field("MONITOR_COUNT", "measurements")
+        value = None
+        for _ in range(4 * gate // 128):
+            await bench.cycles(128)
+            value = await registers.read("MONITOR_COUNT")
+            if (registers.field("MONITOR_COUNT", "measurements", value) - first) % 256 >= 2:
+                break
+        else:
+            result.check(f"two monitor counts at {frequency / 1e9:.4f} GHz", False,
+                         f"none within {4 * gate} reference cycles")
+            bench.stop()
+            continue
+        count = registers.field("MONITOR_COUNT", "count", value)
+        error = analysis.monitor_error_pct(count, gate, frequency)
+        worst = error if worst is None else max(worst, error)
+        result.check(f"monitor at {frequency / 1e9:.4f} GHz within 0.1 %", error <= 0.1,
+                     f"count {count}, {error:.4f} %")
+        bench.stop()
+    if worst is not None:
+        result.figure("error_max_pct", worst)
+
+
+async def lock_time_run(dut, case, result):
+    """Lock time from the end of band search, one start-up a ratio (the model bench's runs)."""
+    for n_ratio in case["ratios"]:
+        bench, _ = await start_at(dut, make_loop(case["parameter_set"]), float(n_ratio))
+        await bench.cycles(periods_of(CALIBRATION_LIMIT + LOCK_LIMIT + 5e-6))
+        startup_figures(result, bench, float(n_ratio), prefix=f"n{n_ratio:g}_")
+        bench.stop()
+
+
+KINDS = {
+    "startup": startup,
+    "change_of_n": change_of_n,
+    "loss_and_relock": loss_and_relock,
+    "held_open": held_open,
+    "ring_stop": ring_stop,
+    "calibration_failure": calibration_failure,
+    "lock_detector": lock_detector,
+    "gear_shift": gear_shift,
+    "registers": registers_case,
+    "band_sweep": band_sweep,
+    "monitor": monitor,
+    "lock_times": lock_time_run,
+}
+
+
+async def run(dut, case):
+    result = Result(case["name"])
+    await KINDS[case["kind"]](dut, case, result)
+    return result

@@ -1,0 +1,6 @@
+# A flat band table: the trim's two counts are equal
+kind = "calibration_failure"
+parameters = "tests/cases/model/params_tt.json"
+
+[scale]
+flat = true

@@ -1,0 +1,6 @@
+# A band table whose frequency falls with the DAC code
+kind = "calibration_failure"
+parameters = "tests/cases/model/params_tt.json"
+
+[scale]
+dac_gain = -1.0

@@ -1,0 +1,246 @@
+"""Measurements and bookkeeping of the logic bench, on records with known answers."""
+
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.logic import analysis
+from benches.logic.harness import T_REF, IdealRing
+
+ROOT = Path(__file__).resolve().parents[1]
+PARAMETERS = ROOT / "tests" / "cases" / "model" / "params_tt.json"
+
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def periods(count):
+    return T_REF / 2 + T_REF * np.arange(count)
+
+
+# VCO edges and frequency error
+
+def test_vco_edges_follow_the_frequency():
+    falls = periods(11)
+    edges = analysis.vco_edges(falls, np.full(11, 900e6))
+    assert len(edges) == 180
+    assert np.allclose(np.diff(edges), 1 / 900e6)
+    assert edges[0] == pytest.approx(falls[0] + 1 / 900e6)
+
+
+def test_vco_edges_skip_a_stopped_period():
+    frequencies = np.array([900e6, 0.0, 900e6, 900e6])
+    edges = analysis.vco_edges(periods(4), frequencies)
+    assert len(edges) == 36
+    assert not np.any((edges > periods(4)[1]) & (edges < periods(4)[2]))
+
+
+@pytest.mark.parametrize("error_ppm", [50.0, -50.0])
+def test_frequency_error_reads_the_offset(error_ppm):
+    falls = periods(120)
+    frequencies = np.full(120, 900e6 * (1 + error_ppm * 1e-6))
+    _, errors = analysis.frequency_error(falls, frequencies, 18.0, falls[0], falls[-1])
+    assert np.allclose(errors, error_ppm, atol=2)
+
+
+def test_frequency_error_at_a_fractional_ratio():
+    falls = periods(120)
+    _, errors = analysis.frequency_error(falls, np.full(120, 912.5e6), 18.25, falls[0], falls[-1])
+    assert np.allclose(errors, 0, atol=2)
+
+
+def test_lock_time_from_a_frequency_step():
+    falls = periods(500)
+    frequencies = np.where(falls < 4e-6, 900e6 * (1 + 500e-6), 900e6)
+    lock = analysis.lock_time(falls, frequencies, 18.0, 1e-6, falls[-1])
+    # counted from 1 us, to the end of the first window whose slope reads within 100 ppm; the
+    # last quarter-microsecond of 500 ppm still fits inside a window that ends after the step
+    assert 3.5e-6 <= lock <= 4.0e-6
+
+
+def test_lock_time_is_infinite_when_never_locked():
+    falls = periods(300)
+    frequencies = np.full(300, 900e6 * (1 + 300e-6))
+    assert math.isinf(analysis.lock_time(falls, frequencies, 18.0, falls[0], falls[-1]))
+
+
+def test_final_error_is_the_last_window():
+    falls = periods(300)
+    frequencies = np.where(falls < 3e-6, 900e6, 900e6 * (1 - 80e-6))
+    assert analysis.final_error_ppm(falls, frequencies, 18.0, falls[-1]) == pytest.approx(80, abs=2)
+
+
+@pytest.mark.parametrize("falls, frequencies", [
+    (periods(5), np.full(4, 900e6)),
+    (periods(5)[::-1], np.full(5, 900e6)),
+    (periods(5), np.array([900e6, np.nan, 900e6, 900e6, 900e6])),
+    (periods(5), np.array([900e6, -1.0, 900e6, 900e6, 900e6])),
+])
+def test_garbled_records_fail(falls, frequencies):
+    with pytest.raises(ValueError):
+        analysis.vco_edges(falls, frequencies)
+
+
+# slips
+
+def test_no_slip_with_edges_on_the_reference():
+    falls = periods(100)
+    div = falls[:-1] + T_REF / 2 + 3e-12 * (-1) ** np.arange(99)
+    assert analysis.slips(falls, div, falls[0], falls[-1]) == 0
+
+
+def test_a_gained_and_a_lost_cycle_are_slips():
+    falls = periods(100)
+    div = list(falls[:-1] + T_REF / 2)
+    gained = sorted(div + [falls[40] + 0.3 * T_REF])
+    assert analysis.slips(falls, gained, falls[0], falls[-1]) == 1
+    lost = div[:60] + div[61:]
+    assert analysis.slips(falls, lost, falls[0], falls[-1]) == 1
+
+
+def test_a_sustained_frequency_error_slips_repeatedly():
+    falls = periods(1000)
+    # feedback 0.2 % fast gains a cycle every 500 reference cycles
+    div = T_REF + np.arange(1002) * T_REF / 1.002
+    div = div[div < falls[-1]]
+    assert analysis.slips(falls, div, falls[0], falls[-1]) == 2
+
+
+def test_slip_span_must_hold_a_period():
+    with pytest.raises(ValueError):
+        analysis.slips(periods(10), [T_REF], 5 * T_REF, 4 * T_REF)
+
+
+# band search end and monitor reading
+
+def test_band_search_ends_at_the_first_trim_code():
+    falls = periods(8)
+    codes = [0, 512, 512, 512, 256, 256, 768, 256]
+    assert analysis.band_search_end(falls, codes) == falls[4]
+    assert analysis.band_search_end(falls, [0, 256, 512, 512, 512, 512, 512, 512]) is None
+
+
+def test_monitor_error():
+    # 0.9 GHz over 2,048 reference cycles is 2,304 tap edges
+    assert analysis.monitor_error_pct(2304, 2048, 0.9e9) == pytest.approx(0)
+    assert analysis.monitor_error_pct(2305, 2048, 0.9e9) == pytest.approx(100 / 2304)
+    assert analysis.monitor_error_pct(1152, 2048, 0.9e9) == pytest.approx(50)
+    with pytest.raises(ValueError):
+        analysis.monitor_error_pct(2304, 0, 0.9e9)
+
+
+# parameter sets
+
+def typical():
+    return json.loads(PARAMETERS.read_text())
+
+
+def test_dac_gain_scales_the_slope_about_mid_code():
+    data = typical()
+    scaled = analysis.scaled_parameters(data, dac_gain=1.4)
+    for row, new in zip(data["band_table_hz"], scaled["band_table_hz"]):
+        assert new[2] == pytest.approx(row[2])
+        assert new[4] - new[0] == pytest.approx(1.4 * (row[4] - row[0]))
+    negative = analysis.scaled_parameters(data, dac_gain=-1.0)
+    assert negative["band_table_hz"][8][0] > negative["band_table_hz"][8][4]
+
+
+def test_speed_and_flat_tables():
+    data = typical()
+    slow = analysis.scaled_parameters(data, speed=0.45)
+    assert np.allclose(slow["band_table_hz"], 0.45 * np.asarray(data["band_table_hz"]))
+    flat = analysis.scaled_parameters(data, flat=True)
+    assert np.allclose(np.ptp(flat["band_table_hz"], axis=1), 0)
+    assert data["band_table_hz"] == typical()["band_table_hz"]
+
+
+def test_garbled_parameter_sets_fail():
+    data = typical()
+    del data["band_codes"]
+    with pytest.raises(KeyError):
+        analysis.scaled_parameters(data)
+    data = typical()
+    data["band_table_hz"] = data["band_table_hz"][:15]
+    with pytest.raises(ValueError):
+        analysis.scaled_parameters(data)
+
+
+def test_nearest_setting_meets_the_frequency():
+    band, code, error = analysis.nearest_setting(typical(), 0.9e9 * 1.03)
+    assert abs(error) < 2e-4
+    assert 0 <= band <= 15 and 0 <= code <= 1023
+
+
+# ideal ring
+
+def test_ideal_ring_edges_and_decisions():
+    ring = IdealRing(900e6, 18, T_REF / 2, offset=lambda index: 2e-12 if index % 2 else -2e-12)
+    steps = [ring.step(8, 512, 12, 18, True, True) for _ in range(20)]
+    rises = [period.div_rises for period in steps]
+    assert all(len(edges) == 1 for edges in rises)
+    assert [period.late[0] for period in steps[:4]] == [False, True, False, True]
+    assert rises[3][0] == pytest.approx(4 * T_REF + 2e-12)
+    taps = sum(len(period.tap_rises) for period in steps)
+    assert taps == pytest.approx(20 * T_REF * 900e6 / 16, abs=1)
+    stopped = ring.step(8, 512, 12, 18, True, False)
+    assert stopped.div_rises == [] and stopped.tap_rises == [] and stopped.frequency == 0
+
+
+# bookkeeping of the command bench
+
+def test_tally_counts_misses_and_cases_that_did_not_run(tmp_path):
+    bench = logic_bench()
+    files = [tmp_path / f"{name}.toml" for name in ("passing", "missing", "failing", "broken", "empty")]
+    results = [
+        {"case": "passing", "figures": {"slips": 0}, "checks": [["a", True, ""]], "error": None},
+        {"case": "failing", "figures": {}, "checks": [["a", False, ""], ["b", False, "x"],
+                                                       ["c", True, ""]], "error": None},
+        {"case": "broken", "figures": {}, "checks": [["a", True, ""]], "error": "Traceback\nValueError: x"},
+        {"case": "empty", "figures": {}, "checks": [], "error": None},
+    ]
+    failures, broken, lines = bench.tally(files, results)
+    assert failures == 1 + 2 + 1 + 1
+    assert broken == ["missing", "broken", "empty"]
+    assert any("missing: did not run" in line for line in lines)
+
+
+def test_figures_print_as_numbers():
+    bench = logic_bench()
+    lines = bench.figure_lines([{"case": "startup", "figures": {"lock_time_us": 12.345678,
+                                                                "slips": 0.0,
+                                                                "never_us": math.inf}}])
+    assert lines == ["startup_lock_time_us = 12.35", "startup_slips = 0", "startup_never_us = inf"]
+
+
+def test_lock_times_needs_its_parameter_file(tmp_path):
+    from benches.logic.lock import lock_times
+    with pytest.raises(FileNotFoundError):
+        lock_times(tmp_path / "absent.json", [18], tmp_path)
+
+
+def test_every_case_file_loads():
+    from benches.logic import cases
+    files = sorted((ROOT / "tests" / "cases" / "logic").glob("*.toml"))
+    assert len(files) >= 15
+    for path in files:
+        case = cases.load_case(path)
+        assert case["name"] == path.stem
+
+
+def test_a_case_file_without_its_kind_fails(tmp_path):
+    from benches.logic import cases
+    path = tmp_path / "bad.toml"
+    path.write_text('parameters = "tests/cases/model/params_tt.json"\n')
+    with pytest.raises(KeyError):
+        cases.load_case(path)
+    path.write_text('kind = "unheard_of"\nparameters = "tests/cases/model/params_tt.json"\n')
+    with pytest.raises(ValueError):
+        cases.load_case(path)
