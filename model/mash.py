@@ -45,3 +45,42 @@ def _as_int(value, name):
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, (int, np.integer)):
         raise TypeError(f"{name} must be an integer, got {value!r}")
     return int(value)
+
+
+# state vector of one modulator, for a loop stepped one update at a time
+STAGE1, STAGE2, STAGE3, CARRY2_D, CARRY3_D, CARRY3_DD, RATIO, RUNNING = range(8)
+STATE_SIZE = 8
+
+
+def reset_state():
+    return np.zeros(STATE_SIZE, dtype=np.int64)
+
+
+@numba.njit(cache=False)
+def ratio_out(state, n_int):
+    """The ratio mash111 drives: n_int until its first update."""
+    return state[RATIO] if state[RUNNING] else n_int
+
+
+@numba.njit(cache=False)
+def update(state, n_int, frac, frac_en):
+    """One rising div_clk edge of mash111; returns the new ratio."""
+    state[RUNNING] = 1
+    if not frac_en:
+        state[STAGE1] = state[STAGE2] = state[STAGE3] = 0
+        state[CARRY2_D] = state[CARRY3_D] = state[CARRY3_DD] = 0
+        state[RATIO] = n_int
+        return n_int
+
+    sum1 = state[STAGE1] + frac
+    sum2 = state[STAGE2] + (sum1 & MASK)
+    sum3 = state[STAGE3] + (sum2 & MASK)
+    c1, c2, c3 = sum1 >> ACC_BITS, sum2 >> ACC_BITS, sum3 >> ACC_BITS
+    offset = c1 + (c2 - state[CARRY2_D]) + (c3 - 2 * state[CARRY3_D] + state[CARRY3_DD])
+
+    state[STAGE1], state[STAGE2], state[STAGE3] = sum1 & MASK, sum2 & MASK, sum3 & MASK
+    state[CARRY2_D] = c2
+    state[CARRY3_DD] = state[CARRY3_D]
+    state[CARRY3_D] = c3
+    state[RATIO] = (n_int + offset) & 31
+    return state[RATIO]

@@ -1,0 +1,65 @@
+"""The integral path, bit-exact with rtl/integ.sv, one div_clk update at a time."""
+
+import numba
+import numpy as np
+
+FRACTION = 10
+WIDTH = 10 + FRACTION
+FULL = (1 << WIDTH) - 1
+HOLD = 64
+GEAR = 16
+
+# state vector
+ACCUMULATOR, ERROR, CODE, GEAR_HIGH, HOLD_COUNT, LATE_PREVIOUS, RUNNING = range(7)
+STATE_SIZE = 7
+
+
+def reset_state():
+    state = np.zeros(STATE_SIZE, dtype=np.int64)
+    state[GEAR_HIGH] = 1
+    return state
+
+
+@numba.njit(cache=False)
+def code_out(state, preset):
+    """The DAC code integ drives: the preset until its first update."""
+    return state[CODE] if state[RUNNING] else preset
+
+
+@numba.njit(cache=False)
+def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta):
+    """One rising div_clk edge. `late` is the decision integ samples at this edge."""
+    step = ki * GEAR if state[GEAR_HIGH] else ki
+    if freeze:
+        step = 0
+    elif not late:
+        step = -step
+    total = state[ACCUMULATOR] + step + (ff_delta if ff_valid else 0)
+    accumulator_next = 0 if total < 0 else FULL if total > FULL else total
+
+    # sigma-delta onto the DAC LSB
+    error_sum = state[ERROR] + (accumulator_next & ((1 << FRACTION) - 1))
+    code_next = (accumulator_next >> FRACTION) + (error_sum >> FRACTION)
+
+    running = state[RUNNING]
+    state[RUNNING] = 1
+    if not closed or not running:
+        state[ACCUMULATOR] = preset << FRACTION
+        state[ERROR] = 0
+        state[CODE] = preset
+        state[GEAR_HIGH] = 1
+        state[HOLD_COUNT] = 0
+    else:
+        state[ACCUMULATOR] = accumulator_next
+        state[ERROR] = error_sum & ((1 << FRACTION) - 1)
+        state[CODE] = min(code_next, 1023)
+        if ff_valid:
+            state[GEAR_HIGH] = 1
+            state[HOLD_COUNT] = 0
+        elif state[GEAR_HIGH] and not freeze:
+            if state[HOLD_COUNT] < HOLD:
+                state[HOLD_COUNT] += 1
+            elif late != state[LATE_PREVIOUS]:
+                state[GEAR_HIGH] = 0
+    state[LATE_PREVIOUS] = late
+    return state[CODE]

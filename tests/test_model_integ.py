@@ -1,0 +1,120 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import tool
+
+from model import integ
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def stimulus(count, seed):
+    """Random integ inputs with long runs of one decision, so that the accumulator saturates."""
+    rng = np.random.default_rng(seed)
+    rows = []
+    late = 1
+    closed = 0
+    preset = 512
+    ki = 13
+    for index in range(count):
+        if rng.random() < 0.01:
+            closed = 1 - closed if rng.random() < 0.5 else 1
+        if rng.random() < 0.005:
+            preset = int(rng.integers(0, 1024))
+        if rng.random() < 0.005:
+            ki = int(rng.integers(0, 256))
+        if rng.random() < (0.02 if index % 4000 < 2000 else 0.5):
+            late = 1 - late
+        freeze = int(rng.random() < 0.02)
+        valid = int(rng.random() < 0.005)
+        delta = int(rng.integers(-(1 << 20), 1 << 20)) if valid else 0
+        rows.append((late, closed, freeze, preset, ki, valid, delta))
+    return rows
+
+
+def python_trace(rows):
+    state = integ.reset_state()
+    trace = []
+    for late, closed, freeze, preset, ki, valid, delta in rows:
+        integ.update(state, late, closed, freeze, preset, ki, valid, delta)
+        trace.append((integ.code_out(state, preset), state[integ.GEAR_HIGH]))
+    return trace
+
+
+def test_matches_rtl(tmp_path):
+    rows = stimulus(20000, seed=3)
+    path = tmp_path / "stimulus.txt"
+    path.write_text("".join(" ".join(str(value) for value in row) + "\n" for row in rows))
+    image = tmp_path / "integ_trace.vvp"
+    build = subprocess.run([tool("iverilog"), "-g2012", "-o", str(image),
+                            str(ROOT / "tests/cases/model/integ_trace.sv"), str(ROOT / "rtl/integ.sv")],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(image), f"+stimulus={path}"],
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stderr
+    lines = run.stdout.split("\n")
+    assert "done" in lines, run.stdout[-2000:]
+    rtl = [tuple(int(word) for word in line.split()) for line in lines[:lines.index("done")]]
+    assert len(rtl) == len(rows)
+
+    model = python_trace(rows)
+    codes = np.array([code for code, _ in model])
+    assert codes.min() == 0 and codes.max() == 1023, "the stimulus must reach both ends"
+    mismatches = [index for index, (a, b) in enumerate(zip(rtl, model)) if a != tuple(b)]
+    assert not mismatches, f"first mismatch at update {mismatches[0]}: rtl {rtl[mismatches[0]]}, model {model[mismatches[0]]}"
+
+
+def run_closed(decisions, preset=300, ki=37):
+    state = integ.reset_state()
+    integ.update(state, 0, 1, 0, preset, ki, 0, 0)
+    codes, gears = [], []
+    for late in decisions:
+        integ.update(state, late, 1, 0, preset, ki, 0, 0)
+        codes.append(integ.code_out(state, preset))
+        gears.append(state[integ.GEAR_HIGH])
+    return state, codes, gears
+
+
+def test_first_update_loads_preset():
+    state = integ.reset_state()
+    assert integ.code_out(state, 417) == 417
+    integ.update(state, 1, 1, 0, 417, 50, 0, 0)
+    assert integ.code_out(state, 0) == 417
+    assert state[integ.ACCUMULATOR] == 417 << 10
+
+
+def test_gear_ignores_early_reversals():
+    # reversals at every update: high gear holds for 64 updates, then ends at the next reversal
+    state, _, gears = run_closed([index % 2 for index in range(100)])
+    assert all(gears[:64])
+    assert gears[65] == 0
+
+
+def test_step_is_sixteen_times_larger_in_high_gear():
+    state, _, _ = run_closed([1] * 10, ki=37)
+    assert state[integ.ACCUMULATOR] == (300 << 10) + 10 * 16 * 37
+    state, _, _ = run_closed([0] * 10, ki=37)
+    assert state[integ.ACCUMULATOR] == (300 << 10) - 10 * 16 * 37
+
+
+def test_saturates_at_both_ends():
+    state, codes, _ = run_closed([1] * 3000, preset=1000, ki=255)
+    assert state[integ.ACCUMULATOR] == integ.FULL
+    assert codes[-1] == 1023
+    state, codes, _ = run_closed([0] * 3000, preset=20, ki=255)
+    assert state[integ.ACCUMULATOR] == 0
+    assert codes[-1] == 0
+
+
+def test_sigma_delta_carries_the_fraction():
+    # low gear, alternating decisions: the code dithers and its mean is the accumulator's value
+    decisions = [1] * 70 + [1, 0] * 2000
+    state, codes, gears = run_closed(decisions, preset=300, ki=5)
+    assert gears[-1] == 0
+    mean = np.mean(codes[-1024:])
+    assert mean == pytest.approx(state[integ.ACCUMULATOR] / 1024, abs=2 / 1024 + 5 / 1024)
+    assert len(set(codes[-1024:])) == 2
