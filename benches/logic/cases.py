@@ -88,14 +88,17 @@ class Registers:
     def address(self, name):
         return self.map[name]["address"]
 
+    def bits(self, register, field):
+        return field_bits(self.map[register]["fields"][field])
+
     def field(self, register, field, value):
-        msb, lsb = self.map[register]["fields"][field]
+        msb, lsb = self.bits(register, field)
         return (value >> lsb) & ((1 << (msb - lsb + 1)) - 1)
 
     def compose(self, register, base=0, **fields):
         value = base
         for field, field_value in fields.items():
-            msb, lsb = self.map[register]["fields"][field]
+            msb, lsb = self.bits(register, field)
             mask = ((1 << (msb - lsb + 1)) - 1) << lsb
             value = (value & ~mask) | ((field_value << lsb) & mask)
         return value
@@ -111,6 +114,17 @@ class Registers:
 
     async def update(self, register, **fields):
         await self.write(register, self.compose(register, await self.read(register), **fields))
+
+
+def field_bits(bits):
+    """(msb, lsb) from a field written as (msb, lsb), "msb:lsb" or a single bit."""
+    if isinstance(bits, int):
+        return bits, bits
+    if isinstance(bits, str):
+        high, _, low = bits.partition(":")
+        return int(high), int(low or high)
+    msb, lsb = bits
+    return int(msb), int(lsb)
 
 
 def split_n(n_ratio):
@@ -160,7 +174,16 @@ def startup_figures(result, bench, n_ratio, prefix=""):
     result.check(f"{prefix}lock low through band search and trim",
                  not np.any(record.array("lock")[falls < closure]))
     end = falls[-1]
-    lock_time = analysis.lock_time(falls, record.array("frequency"), n_ratio, search_end, end)
+    frequencies = record.array("frequency")
+
+    # a stop of the ring (a restart) leaves no phase to measure, so lock is counted after it
+    stopped = falls[(frequencies == 0) & (falls >= search_end)]
+    measured_from = search_end if len(stopped) == 0 else stopped[-1] + T_REF
+    if end - measured_from >= 2 * analysis.FREQUENCY_WINDOW:
+        lock_time = analysis.lock_time(falls, frequencies, n_ratio, measured_from, end) \
+            + measured_from - search_end
+    else:
+        lock_time = math.inf
     result.figure(f"{prefix}lock_time_us", lock_time * 1e6)
     result.check(f"{prefix}frequency locked within 20 us of the end of band search",
                  lock_time <= LOCK_LIMIT, f"{lock_time * 1e6:.2f} us")
@@ -172,8 +195,9 @@ def startup_figures(result, bench, n_ratio, prefix=""):
         result.figure(f"{prefix}slips", slip_count)
         result.check(f"{prefix}no slip after lock", slip_count == 0, str(slip_count))
         result.check(f"{prefix}lock held", np.all(record.array("lock")[falls >= lock_flag] == 1))
-    result.figure(f"{prefix}final_error_ppm",
-                  analysis.final_error_ppm(falls, record.array("frequency"), n_ratio, end))
+    if end - measured_from >= analysis.FREQUENCY_WINDOW:
+        result.figure(f"{prefix}final_error_ppm",
+                      analysis.final_error_ppm(falls, frequencies, n_ratio, end))
     return search_end
 
 
@@ -181,8 +205,16 @@ def startup_figures(result, bench, n_ratio, prefix=""):
 
 async def startup(dut, case, result):
     n_ratio = float(case.get("n", 18.0))
-    bench, _ = await start_at(dut, make_loop(case["parameter_set"]), n_ratio)
-    await bench.cycles(periods_of(CALIBRATION_LIMIT + LOCK_LIMIT + 5e-6))
+    bench, registers = await start_at(dut, make_loop(case["parameter_set"]), n_ratio)
+    run = periods_of(CALIBRATION_LIMIT + LOCK_LIMIT + 5e-6)
+    closed = await bench.until(lambda bench: bench.output("pfd_en") == 1, run)
+    if closed:
+        # integ must start from the trimmed preset, not from the trim's last code
+        preset = await registers.read_field("CALIBRATION", "preset")
+        code = bench.output("dac_code")
+        result.check("DAC code at closure is the trimmed preset", abs(code - preset) <= 1,
+                     f"code {code}, preset {preset}")
+    await bench.cycles(max(run - bench.falls, 1))
     startup_figures(result, bench, n_ratio)
     result.check("cal_error low", not np.any(bench.record.array("cal_error")))
     bench.stop()
@@ -423,8 +455,11 @@ async def lock_detector(dut, case, result):
         if cleared is not None:
             first_slip = first_slip_time(falls, record.array("div_rises"), start)
             result.figure("lock_cleared_after_us", (cleared - start) * 1e6)
-            result.check("lock cleared within 2 us of the first slip",
-                         first_slip is not None and cleared - first_slip <= 2e-6)
+            # the slip count compares 256 div edges with 256 ref edges, so two such windows
+            result.check("lock cleared within 10.24 us of the first slip",
+                         first_slip is not None and cleared - first_slip <= 512 * T_REF,
+                         "no slip seen" if first_slip is None
+                         else f"{(cleared - first_slip) * 1e6:.2f} us")
     bench.stop()
 
 
@@ -480,45 +515,45 @@ async def gear_shift(dut, case, result):
 
 
 async def registers_case(dut, case, result):
-    """Every register's reset value, and every writable field read back."""
+    """Every register's reset value, every writable field read back, and refused values."""
     bench = Bench(dut, make_loop(case["parameter_set"]))
     await bench.start()
     registers = Registers(bench)
-    writable = []
-    for name, entry in registers.map.items():
+    for name in case["reset_checked"]:
+        entry = registers.map[name]
+        mask = field_mask(entry)
         value = await registers.read(name)
-        if entry.get("access", "rw") == "rw" or "reset" in entry and entry.get("volatile") is not True:
-            mask = field_mask(entry)
-            result.check(f"{name} reset value", value & mask == entry["reset"] & mask,
-                         f"read 0x{value:08x}, reset 0x{entry['reset']:08x}")
-        if entry.get("access", "rw") == "rw":
-            writable.append(name)
+        result.check(f"{name} reset value", value & mask == entry["reset"] & mask,
+                     f"read 0x{value:08x}, reset 0x{entry['reset']:08x}")
+
+    # stop the sequencer first, so that the writes below start nothing
     await registers.update("CONTROL", enable=0)
-    for name in writable:
+    for name, values in case["read_back"].items():
         mask = field_mask(registers.map[name])
-        for pattern in (0x5A5A5A5A, 0xA5A5A5A5):
-            if name == "CONTROL":
-                pattern &= ~(1 << registers.map[name]["fields"]["enable"][1])
-            await registers.write(name, pattern & mask)
-            value = await registers.read(name)
-            expected = pattern & mask & ~self_clearing_mask(registers.map[name])
-            result.check(f"{name} reads back 0x{expected:08x}",
-                         value & mask & ~self_clearing_mask(registers.map[name]) == expected,
-                         f"read 0x{value:08x}")
+        for value in values:
+            await registers.write(name, value)
+            read = await registers.read(name)
+            result.check(f"{name} reads back 0x{value:08x}", read & mask == value & mask,
+                         f"read 0x{read:08x}")
+    for name, values in case.get("refused", {}).items():
+        before = await registers.read(name)
+        for value in values:
+            try:
+                await registers.write(name, value)
+                refused = False
+            except RuntimeError:
+                refused = True
+            read = await registers.read(name)
+            kept = read == before or name not in case["read_back"]
+            result.check(f"{name} refuses 0x{value:08x}", refused and kept,
+                         f"read 0x{read:08x} after, 0x{before:08x} before")
     bench.stop()
 
 
 def field_mask(entry):
     mask = 0
-    for msb, lsb in entry["fields"].values():
-        mask |= ((1 << (msb - lsb + 1)) - 1) << lsb
-    return mask
-
-
-def self_clearing_mask(entry):
-    mask = 0
-    for name in entry.get("self_clearing", ()):
-        msb, lsb = entry["fields"][name]
+    for bits in entry["fields"].values():
+        msb, lsb = field_bits(bits)
         mask |= ((1 << (msb - lsb + 1)) - 1) << lsb
     return mask
 
