@@ -1,0 +1,622 @@
+#!/usr/bin/env python3
+"""Purtick jitter estimate: the ring's open-loop phase noise and the control node's current noise.
+
+Random jitter is an estimate from simulated sensitivities and device noise. ngspice has no
+periodic noise analysis and its devices are silent in transient, so the ring's impulse sensitivity
+comes from charge kicks in a transient, the device noise from `.noise` at frozen points of the
+cycle, and the two meet in Hajimiri's formula.
+"""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from loop import Corner  # noqa: E402
+from measure import figures as measure  # noqa: E402
+
+DECKS = ROOT / "benches" / "noise"
+ANALOG = ROOT / "spice" / "purtick_analog.spice"
+
+# offsets and noise frequencies
+PER_DECADE = 5
+F_LOW, F_HIGH = 1e3, 1e8
+OFFSETS_HZ = np.logspace(3, 8, 5 * PER_DECADE + 1)
+FROZEN_F_HIGH = 1e9
+
+# charge kicks
+KICK_CHARGE = 2e-15
+# The control node moves the phase about ten times more per charge than a stage output, so its
+# kicks are smaller to keep the copy within a few picoseconds of the reference.
+ICTL_KICK_CHARGE = 0.2e-15
+KICK_WIDTH = 20e-12             # triangle base
+KICK_SLOTS = 40
+KICK_START = 30e-9              # the ring's start and the bank plates' first settling
+KICK_CYCLES = 9                 # whole cycles between kicks, then a golden-ratio fraction
+SETTLE_EDGES = 3                # edges averaged at the end of each interval
+MAX_STEP = 5e-12                # about 200 steps a cycle
+STAGE_NODES = ("n1", "n2", "n3")
+RAIL_NODES = ("vgnd", "ictl")
+ISF_NODES = STAGE_NODES + RAIL_NODES
+
+# frozen bias points
+BIAS_PHASES = 32
+GAIN_STEP = 0.02                # relative current step for K_i
+GAIN_STOP = 40e-9
+GAIN_COUNT = (20e-9, 40e-9)
+
+# quick closed-loop estimate
+F_CROSSOVER = 1e6
+JITTER_BAND = (1e4, 25e6)
+
+GROUPS = {"bias": "bias", "dac": "dac", "vtoi": "vtoi", "cp": "pump", "pfd": "pump", "bbpd": "pump"}
+ICTL_BLOCKS = ("bias", "dac", "vtoi", "pump")
+
+
+# ---- decks -----------------------------------------------------------------------------------
+
+def fill(name, **values):
+    return Template((DECKS / name).read_text()).substitute(values)
+
+
+def common(corner):
+    return {"header": corner.header, "netlist": corner.netlist, "analog": ANALOG,
+            "core": DECKS / "ring_core.spice", "vdd": f"{corner.vdd:.4g}"}
+
+
+def levels(name, width, value, vdd, inverted):
+    lines = []
+    for bit in reversed(range(width)):
+        level = (value >> bit) & 1
+        if inverted:
+            lines.append(f"V{name}_n{bit} {name}_n{bit} 0 {vdd * (1 - level):.4g}")
+        else:
+            lines.append(f"V{name}{bit} {name}{bit} 0 {vdd * level:.4g}")
+    return lines
+
+
+def run(corner, title, text):
+    """Runs one deck in the corner's folder and returns its CPU time; the deck writes its own files."""
+    path = corner.folder / f"{title}.sp"
+    path.write_text(text)
+    log = corner.folder / f"{title}.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder,
+                                   stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    corner.cpu[title] = cpu
+    print(f"run {title}: {cpu:.0f} s cpu", flush=True)
+    text = log.read_text()
+    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*error", text, re.I | re.M):
+        tail = "\n".join(text.splitlines()[-20:])
+        raise RuntimeError(f"noise bench: ngspice failed on {title}\n{tail}")
+    return cpu
+
+
+def ring_start(vdd, copies):
+    return " ".join(f"v(x{copy}.xring.n1)=0 v(x{copy}.xring.n2)={vdd:.4g} v(x{copy}.xring.n3)=0"
+                    for copy in copies)
+
+
+def read_record(path, names):
+    """A transient wrdata file as a dict of arrays under "time" and the names.
+
+    wrdata prints nine digits, so two time points a femtosecond apart at a kick's breakpoint can
+    print alike. Such repeated rows are dropped.
+    """
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise ValueError(f"{path}: expected {2 * len(names)} columns of data, got {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 0::2] != table[:, :1]):
+        raise ValueError(f"{path}: a value is not finite or the time columns disagree")
+    keep = np.append(True, np.diff(table[:, 0]) > 0)
+    if np.any(np.diff(table[keep, 0]) <= 0):
+        raise ValueError(f"{path}: time runs backwards")
+    record = {"time": table[keep, 0]}
+    for column, name in enumerate(names):
+        record[name] = table[keep, 2 * column + 1]
+    return record
+
+
+# ---- control node --------------------------------------------------------------------------
+
+def control_node(corner, band, code, cp_trim, title):
+    """Operating point and `.noise` of the control node's sources into the stopped ring's input."""
+    vdd = corner.vdd
+    lines = (levels("code", 10, code, vdd, True) + levels("trim", 5, cp_trim, vdd, True)
+             + levels("band", 4, band, vdd, False)
+             + [f"Ven_n en_n 0 0", f"Vpfd_en_n pfd_en_n 0 {vdd:.4g}"])
+    text = fill("ictl.sp", title=title, levels="\n".join(lines), per_decade=PER_DECADE,
+                f_low=f"{F_LOW:g}", f_high=f"{F_HIGH:g}", **common(corner))
+    run(corner, title, text)
+    point = read_operating_point(corner.folder / f"{title}_op.dat")
+    return point, noise_table(corner.folder / f"{title}.dat")
+
+
+def read_operating_point(path):
+    """The vectors of an operating-point wrdata file: name -> value."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+        raise ValueError(f"{path}: expected one header and one row of values")
+    names, values = rows
+    try:
+        return {name.lower(): float(value) for name, value in zip(names, values)}
+    except ValueError as error:
+        raise ValueError(f"{path}: a value is not a number") from error
+
+
+MOS_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__\w+$")
+RES_TOTAL = re.compile(r"^onoise_r\.(.+\.r(?:body|head))$")
+
+
+def noise_table(path):
+    """Per-device output noise of a `wrdata ... all` of ngspice's noise1 plot.
+
+    Returns the frequencies and {device path: (total, flicker)} as PSDs (V^2/Hz), with paths such
+    as xictl.xbias.xn1 for a transistor and xictl.xvtoi.xrp1.rbody for a resistor's body.
+    """
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) < 3:
+        raise ValueError(f"{path}: no noise table")
+    header, body = rows[0], rows[1:]
+    if any(len(row) != len(header) for row in body):
+        raise ValueError(f"{path}: ragged noise table")
+    try:
+        table = np.array(body, dtype=float)
+    except ValueError as error:
+        raise ValueError(f"{path}: a value is not a number") from error
+    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
+        raise ValueError(f"{path}: a noise density is negative or not finite")
+    columns = {}
+    for index, name in enumerate(header):
+        columns.setdefault(name.lower(), table[:, index])
+    if "frequency" not in columns or "onoise_spectrum" not in columns:
+        raise ValueError(f"{path}: no frequency or total output noise")
+    frequency = columns["frequency"]
+    if np.any(np.diff(frequency) <= 0):
+        raise ValueError(f"{path}: frequencies do not increase")
+
+    devices = {}
+    for name, density in columns.items():
+        for pattern, suffix in ((MOS_TOTAL, ".1overf"), (RES_TOTAL, "_1overf")):
+            match = pattern.match(name)
+            if match:
+                flicker = columns.get(name + suffix)
+                if flicker is None:
+                    raise ValueError(f"{path}: {name} has no flicker column")
+                devices[match.group(1)] = (density ** 2, flicker ** 2)
+    if not devices:
+        raise ValueError(f"{path}: no per-device noise")
+    return frequency, devices
+
+
+def block_of(path):
+    """Source block of a device path in the control-node deck, None for the ring and the sense."""
+    parts = path.split(".")
+    if parts[0] == "xictl" and len(parts) > 1:
+        if parts[1].startswith("xd_code"):
+            return "dac"
+        if parts[1] == "xd_en":
+            return "bias"
+        return GROUPS.get(parts[1][1:])
+    if parts[0] == "xdetectors":
+        return "pump"
+    return None
+
+
+def current_by_block(frequency, devices, sense_ohms=1.0):
+    """Current PSD (A^2/Hz) of each source block from the devices' output densities."""
+    blocks = {block: np.zeros(len(frequency)) for block in ICTL_BLOCKS}
+    for path, (total, _) in devices.items():
+        block = block_of(path)
+        if block is not None:
+            blocks[block] += total / sense_ohms ** 2
+    for block, value in blocks.items():
+        if not np.any(value > 0):
+            raise ValueError(f"no noise from block {block}: the deck's device names have changed")
+    return blocks
+
+
+def ictl_noise(corner, band, code, cp_trim):
+    """Current noise into the ring's control node from pump, V-to-I, DAC and bias at lock."""
+    title = f"noise_ictl_b{band}_c{code}"
+    point, (frequency, devices) = control_node(corner, band, code, cp_trim, title)
+    blocks = current_by_block(frequency, devices)
+    total = sum(blocks.values())
+    if not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise ValueError(f"{title}: control-node noise is not positive and finite")
+    print(f"control node: I_ctl {point['i(vsense)'] * 1e6:.3f} uA, V(ictl) {point['v(ictl)']:.4f} V, "
+          f"noise at 1 MHz {math.sqrt(np.interp(6, np.log10(frequency), total)) * 1e12:.3g} pA/rtHz",
+          flush=True)
+    return {"freq_hz": list(map(float, frequency)), "a2_per_hz": list(map(float, total)),
+            "by_block": {block: list(map(float, value)) for block, value in blocks.items()},
+            "i_ctl_a": point["i(vsense)"]}
+
+
+# ---- ring: frequency and gain --------------------------------------------------------------
+
+def ring_gain(corner, band, i_ctl):
+    """Frequency at the lock current and K_i = df/dI_ctl from a step either side."""
+    title = f"noise_gain_b{band}"
+    currents = {"low": i_ctl * (1 - GAIN_STEP), "mid": i_ctl, "high": i_ctl * (1 + GAIN_STEP)}
+    text = fill("ring_gain.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, True)),
+                i_low=f"{currents['low']:.6e}", i_mid=f"{currents['mid']:.6e}",
+                i_high=f"{currents['high']:.6e}", start=ring_start(corner.vdd, ("low", "mid", "high")),
+                stop=f"{GAIN_STOP:.4e}", max_step=f"{MAX_STEP:.3g}", **common(corner))
+    run(corner, title, text)
+    names = ["v(vco_low)", "v(vco_mid)", "v(vco_high)"]
+    data = read_record(corner.folder / f"{title}.dat", names)
+    frequency = {}
+    for key, name in zip(currents, names):
+        edges = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
+        chosen = edges[(edges >= GAIN_COUNT[0]) & (edges <= GAIN_COUNT[1])]
+        if len(chosen) < 10:
+            raise ValueError(f"{title}: only {len(chosen)} edges of {name} in the count window")
+        frequency[key] = (len(chosen) - 1) / (chosen[-1] - chosen[0])
+    k_i = (frequency["high"] - frequency["low"]) / (currents["high"] - currents["low"])
+    if k_i <= 0:
+        raise ValueError(f"{title}: ring gain {k_i:.3g} Hz/A is not positive")
+    return frequency["mid"], k_i
+
+
+# ---- ring: impulse sensitivity --------------------------------------------------------------
+
+def kick_times(period):
+    spacing = (KICK_CYCLES + (math.sqrt(5) - 1) / 2) * period
+    return KICK_START + spacing * np.arange(KICK_SLOTS), spacing
+
+
+def kick_source(times, charge=KICK_CHARGE):
+    """PWL current of triangular kicks of the given charge centred on the given times."""
+    peak = 2 * charge / KICK_WIDTH
+    points = ["0 0"]
+    for centre in times:
+        start = centre - KICK_WIDTH / 2
+        points += [f"{start:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def phase_steps(reference, kicked, kicks, stop, settle_edges=SETTLE_EDGES):
+    """Phase of each kick in the cycle (0...1) and the phase shift it left (rad, advance positive).
+
+    reference and kicked are rising-edge times of the two copies; kicks are the kick centres,
+    in order, and stop the end of the record. The shift is the change in the kicked copy's lead
+    between the last edges before this kick and the last edges before the next one.
+    """
+    reference = np.asarray(reference, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    kicks = np.asarray(kicks, dtype=float)
+    if reference.ndim != 1 or kicked.ndim != 1 or len(reference) < 4:
+        raise ValueError("edge records must be one-dimensional with several edges")
+    if len(kicked) != len(reference):
+        raise ValueError(f"the copies have {len(reference)} and {len(kicked)} edges: an edge was lost")
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(kicked) <= 0) or np.any(np.diff(kicks) <= 0):
+        raise ValueError("edge and kick times must increase")
+    lead = reference - kicked
+    period_all = np.diff(reference)
+    if np.any(np.abs(lead) > 0.25 * np.min(period_all)):
+        raise ValueError("the kicked copy moved more than a quarter cycle: kicks too large")
+
+    ends = np.append(kicks[1:], stop)
+    phases, shifts = [], []
+    for kick, end in zip(kicks, ends):
+        before = np.flatnonzero(reference < kick - KICK_WIDTH / 2)[-settle_edges:]
+        after = np.flatnonzero(reference < end - KICK_WIDTH / 2)[-settle_edges:]
+        if len(before) < settle_edges or len(after) < settle_edges or after[0] <= before[-1] + 1:
+            raise ValueError(f"kick at {kick:.4g} s has too few edges around it")
+        previous = before[-1]
+        period = reference[previous + 1] - reference[previous]
+        phases.append(((kick - reference[previous]) / period) % 1.0)
+        shifts.append(2 * math.pi * (lead[after].mean() - lead[before].mean()) / period)
+    return np.array(phases), np.array(shifts)
+
+
+def periodic_samples(phases, values):
+    """Samples sorted by phase with the first repeated one cycle on, for periodic integration."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1 or len(phases) < 3:
+        raise ValueError("phases and values must be matching records of three or more samples")
+    if not np.all(np.isfinite(values)) or np.any((phases < 0) | (phases >= 1)):
+        raise ValueError("phases must lie in [0, 1) and values must be finite")
+    order = np.argsort(phases)
+    return np.append(phases[order], phases[order][0] + 1), np.append(values[order], values[order][0])
+
+
+def resample(phases, values, grid):
+    """Periodic linear interpolation of samples at irregular phases onto the grid."""
+    x, y = periodic_samples(phases, values)
+    x = np.concatenate([x[:-1] - 1, x])
+    y = np.concatenate([y[:-1], y])
+    return np.interp(np.asarray(grid) % 1.0, x, y)
+
+
+def isf_statistics(phases, gamma):
+    """Gamma_dc and Gamma_rms over one cycle, by trapezoidal integration of sorted samples."""
+    x, y = periodic_samples(phases, gamma)
+    width = np.diff(x)
+    mean = np.sum(width * (y[1:] + y[:-1]) / 2)
+    square = np.sum(width * (y[1:] ** 2 + y[1:] * y[:-1] + y[:-1] ** 2) / 3)
+    return mean, math.sqrt(square)
+
+
+def impulse_sensitivity(corner, band, i_ctl, period):
+    """Phase shift per unit charge (rad/C) at each node, against the phase of the reference ring."""
+    title = f"noise_isf_b{band}"
+    times, spacing = kick_times(period)
+    stop = times[-1] + spacing
+    rails = {"vgnd": times[0::2], "ictl": times[1::2]}
+    record = (["v(vco_ref)"] + [f"v(vco_{copy})" for copy in ("n1", "n2", "n3", "rails")]
+              + [f"v(xref.xring.{node})" for node in ("n1", "n2", "n3", "vgnd")] + ["v(ictl_ref)"])
+    text = fill("isf.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, True)),
+                i_ctl=f"{i_ctl:.6e}", start=ring_start(corner.vdd, ("ref", "n1", "n2", "n3", "rails")),
+                kick_n1=kick_source(times), kick_n2=kick_source(times), kick_n3=kick_source(times),
+                kick_vgnd=kick_source(rails["vgnd"]), kick_ictl=kick_source(rails["ictl"], ICTL_KICK_CHARGE),
+                stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3g}", record=" ".join(record), **common(corner))
+    run(corner, title, text)
+    data = read_record(corner.folder / f"{title}.dat", record)
+
+    def edges(name):
+        return measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
+
+    reference = edges("v(vco_ref)")
+    sensitivity = {}
+    for node in STAGE_NODES:
+        phases, shifts = phase_steps(reference, edges(f"v(vco_{node})"), times, stop)
+        sensitivity[node] = (phases, shifts / KICK_CHARGE)
+    # each rail kick settles until the next kick of either kind
+    phases, shifts = phase_steps(reference, edges("v(vco_rails)"), times, stop)
+    for node, when in rails.items():
+        chosen = np.isin(times, when)
+        charge = ICTL_KICK_CHARGE if node == "ictl" else KICK_CHARGE
+        sensitivity[node] = (phases[chosen], shifts[chosen] / charge)
+
+    # node voltages over the last whole cycle of the reference, for the frozen bias points
+    last = reference[-2]
+    period_last = reference[-1] - reference[-2]
+    grid = np.arange(BIAS_PHASES) / BIAS_PHASES
+    bias = {"phase": grid}
+    for node in ("n1", "n2", "n3", "vgnd"):
+        bias[node] = np.interp(last + grid * period_last, data["time"], data[f"v(xref.xring.{node})"])
+    bias["ictl"] = np.interp(last + grid * period_last, data["time"], data["v(ictl_ref)"])
+    return sensitivity, bias
+
+
+# ---- ring: device noise at frozen bias points ------------------------------------------------
+
+def frozen_noise(corner, band, bias):
+    """Output densities of every ring device into each held node at each bias point.
+
+    Returns frequency and {node: array (phase, vector)} with the vector names.
+    """
+    title = f"noise_frozen_b{band}"
+    points = []
+    for index in range(BIAS_PHASES):
+        for node in ISF_NODES:
+            points.append(f"alter vhold_{node} dc = {bias[node][index]:.6f}")
+        for node in ISF_NODES:
+            target = "ictl" if node == "ictl" else f"xring.{node}"
+            points += [f"noise v(hold_{node}, {target}) vhold_ictl dec {PER_DECADE} {F_LOW:g} {FROZEN_F_HIGH:g} 1",
+                       "setplot noise1",
+                       f"wrdata {title}_{index}_{node}.dat all",
+                       "destroy all"]
+    text = fill("frozen.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, False)),
+                points="\n".join(points), **common(corner))
+    run(corner, title, text)
+    spectra = {}
+    frequency = None
+    for node in ISF_NODES:
+        tables = []
+        for index in range(BIAS_PHASES):
+            grid, devices = noise_table(corner.folder / f"{title}_{index}_{node}.dat")
+            if frequency is None:
+                frequency = grid
+            elif len(grid) != len(frequency) or not np.allclose(grid, frequency):
+                raise ValueError(f"{title}: frequency grids differ")
+            tables.append(devices)
+        spectra[node] = tables
+    return frequency, spectra
+
+
+def device_terminals(netlist):
+    """Drain and source of each transistor of the ring subcircuit: name -> (drain, source)."""
+    text = Path(netlist).read_text()
+    match = re.search(r"^\.subckt ring .*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"{netlist}: no ring subcircuit")
+    terminals = {}
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and len(words) > 5 and "fet" in words[5]:
+            terminals[words[0].lower()] = (words[1].lower(), words[3].lower())
+    return terminals
+
+
+def injection_signs(terminals, supplies=("vdd", "vss")):
+    """+1 where a device's channel noise current enters a held node, -1 where it leaves.
+
+    The noise current runs from drain to source. A terminal on an internal node that only one
+    other device shares (foot1) reaches the held node through that device, on the same side.
+    """
+    def held(node, device):
+        if node in ISF_NODES:
+            return node
+        sharing = [other for other, ends in terminals.items() if node in ends]
+        if node in supplies or len(sharing) != 2:
+            return None
+        other = next(name for name in sharing if name != device)
+        drain, source = terminals[other]
+        far = source if drain == node else drain
+        return far if far in ISF_NODES else None
+
+    signs = {}
+    for device, (drain, source) in terminals.items():
+        signs[device] = {}
+        for node, sign in ((drain, -1), (source, +1)):
+            target = held(node, device)
+            if target is not None:
+                signs[device][target] = sign
+    return signs
+
+
+def combine(offsets, sensitivity, bias_phases, white, flicker, signs):
+    """Hajimiri's formula with cyclostationary sources, for every device.
+
+    sensitivity: node -> h(phase) (rad/C) on the bias phases. white: device -> node -> S_w
+    (A^2/Hz) on the bias phases. flicker: device -> node -> array (phase, offset) of the flicker
+    PSD at each offset. A device that feeds two held nodes through its channel injects the same
+    current into both with opposite signs, so its terms add before squaring. A node reached
+    otherwise (through a gate or a bank capacitor) takes a plus sign. Returns device -> L(offset)
+    as a ratio.
+    """
+    omega = 2 * math.pi * np.asarray(offsets, dtype=float)
+    result = {}
+    for device in white:
+        effective_white = np.zeros(len(bias_phases))
+        effective_flicker = np.zeros((len(bias_phases), len(offsets)))
+        for node, psd in white[device].items():
+            sign = signs.get(device, {}).get(node, +1)
+            effective_white += sign * sensitivity[node] * np.sqrt(psd)
+            effective_flicker += sign * sensitivity[node][:, None] * np.sqrt(flicker[device][node])
+        white_term = np.mean(effective_white ** 2)
+        flicker_term = np.mean(effective_flicker, axis=0) ** 2
+        result[device] = (white_term + flicker_term) / (2 * omega ** 2)
+    return result
+
+
+def white_phase_noise(gamma_rms, psd, q_max, offset):
+    """Hajimiri's 1/f^2 region for one white source: Gamma_rms^2 S_i / (2 q_max^2 (2 pi f)^2)."""
+    return gamma_rms ** 2 * psd / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2)
+
+
+def flicker_phase_noise(gamma_dc, psd_at_offset, q_max, offset):
+    """Hajimiri's 1/f^3 region for one flicker source: Gamma_dc^2 S_1/f(f) / (2 q_max^2 (2 pi f)^2)."""
+    return gamma_dc ** 2 * psd_at_offset / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2)
+
+
+def sink_mirror(netlist):
+    """I_sink/I_ctl from the sizes of the ring's sink and input diode."""
+    text = Path(netlist).read_text()
+
+    def size(name):
+        match = re.search(rf"^{name}\s.*$", text, re.M | re.I)
+        if not match:
+            raise ValueError(f"{netlist}: no {name} in the ring")
+        line = match.group(0)
+        width = float(re.search(r"\bw=([\d.]+)", line).group(1))
+        multiple = re.search(r"\bm=(\d+)", line)
+        return width * (int(multiple.group(1)) if multiple else 1)
+
+    return size("xsink") / size("xdiode")
+
+
+def ring_noise(corner, band, code):
+    """Open-loop phase noise of the ring at the lock band and DAC code."""
+    point, _ = control_node(corner, band, code, 16, f"noise_ring_op_b{band}_c{code}")
+    i_ctl = point["i(vsense)"]
+    f_carrier, k_i = ring_gain(corner, band, i_ctl)
+    period = 1 / f_carrier
+    sensitivity, bias = impulse_sensitivity(corner, band, i_ctl, period)
+    frequency, spectra = frozen_noise(corner, band, bias)
+
+    # sensitivities on the bias phases
+    grid = bias["phase"]
+    h = {node: resample(*sensitivity[node], grid) for node in ISF_NODES}
+
+    # device spectra, white at the carrier and flicker at each offset
+    terminals = device_terminals(corner.netlist)
+    signs = injection_signs(terminals)
+    log_f = np.log10(frequency)
+    white, flicker = {}, {}
+    for node in ISF_NODES:
+        for index, devices in enumerate(spectra[node]):
+            for path, (total, one_over_f) in devices.items():
+                device = path.split(".")[1] if path.startswith("xring.") else None
+                if device not in terminals:
+                    continue
+                thermal = np.clip(total - one_over_f, 0, None)
+                white.setdefault(device, {}).setdefault(node, np.zeros(BIAS_PHASES))
+                flicker.setdefault(device, {}).setdefault(node, np.zeros((BIAS_PHASES, len(OFFSETS_HZ))))
+                white[device][node][index] = 10 ** np.interp(math.log10(f_carrier), log_f,
+                                                             np.log10(thermal + 1e-60))
+                flicker[device][node][index] = 10 ** np.interp(np.log10(OFFSETS_HZ), log_f,
+                                                               np.log10(one_over_f + 1e-60))
+    missing = set(terminals) - set(white)
+    if missing:
+        raise ValueError(f"ring devices without noise output: {sorted(missing)}")
+    by_device = combine(OFFSETS_HZ, h, grid, white, flicker, signs)
+    total = sum(by_device.values())
+
+    q_max = sink_mirror(corner.netlist) * i_ctl / (3 * f_carrier)
+    gamma = {}
+    for node in ISF_NODES:
+        dc, rms = isf_statistics(sensitivity[node][0], sensitivity[node][1] * q_max)
+        gamma[node] = {"dc": dc, "rms": rms}
+    l_dbc = 10 * np.log10(total)
+    at_1mhz = float(np.interp(6, np.log10(OFFSETS_HZ), l_dbc))
+    print(f"ring: f0 {f_carrier / 1e9:.4f} GHz, I_ctl {i_ctl * 1e6:.3f} uA, K_i {k_i / 1e12:.3f} MHz/uA, "
+          f"h_ictl dc {gamma['ictl']['dc'] / q_max / (2 * math.pi) / 1e12:.3f} MHz/uA, "
+          f"L(1 MHz) {at_1mhz:.2f} dBc/Hz", flush=True)
+    return {"f_carrier_hz": f_carrier, "offset_hz": list(map(float, OFFSETS_HZ)),
+            "l_dbc_hz": list(map(float, l_dbc)),
+            "isf_rms": float(np.mean([gamma[node]["rms"] for node in STAGE_NODES])),
+            "isf": gamma, "q_max_c": q_max, "k_i_hz_per_a": k_i, "i_ctl_a": i_ctl,
+            "by_device": {device: list(map(float, 10 * np.log10(value))) for device, value in by_device.items()}}
+
+
+# ---- quick closed-loop estimate ------------------------------------------------------------
+
+def integrated_jitter(frequency, phase_psd, f_carrier, band=JITTER_BAND):
+    """rms jitter (s) of a single-sided phase PSD (rad^2/Hz) integrated over the band in log f."""
+    frequency = np.asarray(frequency, dtype=float)
+    grid = np.logspace(math.log10(band[0]), math.log10(band[1]), 400)
+    psd = 10 ** np.interp(np.log10(grid), np.log10(frequency), np.log10(phase_psd))
+    variance = np.trapezoid(psd * grid, np.log(grid))
+    return math.sqrt(variance) / (2 * math.pi * f_carrier)
+
+
+def closed_loop_jitter(ring, ictl, f_carrier=None, f_c=F_CROSSOVER):
+    """Jitter by source with a first-order loop: high-pass on the ring, low-pass on ictl."""
+    f_carrier = f_carrier or ring["f_carrier_hz"]
+    offsets = np.asarray(ring["offset_hz"])
+    high_pass = offsets ** 2 / (offsets ** 2 + f_c ** 2)
+    result = {}
+    for device, l_dbc in ring["by_device"].items():
+        psd = 2 * 10 ** (np.asarray(l_dbc) / 10) * high_pass
+        result[f"ring.{device}"] = integrated_jitter(offsets, psd, f_carrier)
+    frequency = np.asarray(ictl["freq_hz"])
+    for block, current in ictl["by_block"].items():
+        psd = ring["k_i_hz_per_a"] ** 2 * np.asarray(current) / (frequency ** 2 + f_c ** 2)
+        result[f"ictl.{block}"] = integrated_jitter(frequency, np.maximum(psd, 1e-60), f_carrier)
+    return result
+
+
+def main():
+    corner = Corner()
+    band, code, trim = (int(value) for value in sys.argv[1:4])
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ring_job = pool.submit(ring_noise, corner, band, code)
+        ictl_job = pool.submit(ictl_noise, corner, band, code, trim)
+        ring, ictl = ring_job.result(), ictl_job.result()
+    jitter = closed_loop_jitter(ring, ictl)
+    for name, value in sorted(jitter.items(), key=lambda item: -item[1]):
+        print(f"jitter {name}: {value * 1e12:.3f} ps")
+    print(f"ring total {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ring'))) * 1e12:.3f} ps, "
+          f"ictl total {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ictl'))) * 1e12:.3f} ps")
+    (corner.folder / "noise.json").write_text(json.dumps({"ring": ring, "ictl": ictl}, indent=1))
+
+
+if __name__ == "__main__":
+    main()
