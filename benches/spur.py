@@ -20,9 +20,10 @@ from model import design  # noqa: E402
 BLOCKS = ("bias", "pfd", "cp", "vtoi", "bbpd", "dac", "ring")
 N_RATIO = 18.0
 
-# Band at N = 18 by corner, from each corner's band search; a lock code outside the
-# trim's range in it stops the bench.
+# Band at N = 18 by corner, from each corner's band search. Mismatch can move the ring by
+# more than a third of a band, so a lock code outside the trim's range steps the band.
 LOCK_BAND = {"tt": 8, "ss_hot": 9, "ff_cold": 4}
+BAND_STEPS = 2
 
 # oscillator gain
 TRIM_CODES = (256, 768)
@@ -32,7 +33,9 @@ GAIN_COUNT = (60e-9, 120e-9)
 # detectors at lock
 FIRST_EDGE = 10e-9
 UPDATE_DELAY = 0.5e-9            # div edge to the new code at the DAC drivers
-DAC_FRACTION = 0.5               # the sigma-delta then moves the LSB at every update
+# At one half the sigma-delta steps the LSB at every update, the most DAC updates that any
+# lock code makes.
+DAC_FRACTION = 0.5
 SKEW_BRACKET = (-300e-12, 300e-12)
 BISECTION_STEPS = 10
 DECISION_CYCLES = 3
@@ -43,7 +46,7 @@ HARMONICS = 5
 SETTLED_DB = 1.0                 # the two halves of the window must agree this well
 VGND_LEVEL = 0.5
 
-RIPPLE_RECORD = ["i(vsense)", "v(ref_clk)", "v(div_clk)", "v(late)", "v(vp)"]
+RIPPLE_RECORD = ["i(vsense)", "v(ref_clk)", "v(div_clk)", "v(late)", "v(vp)", "v(xictl.vref)"]
 DECISION_RECORD = ["i(vsense)", "v(ref_clk)", "v(div_clk)", "v(late)"]
 
 
@@ -144,8 +147,13 @@ def edge_skew(ref_edges, div_edges, start, stop):
 # ---- decks --------------------------------------------------------------------------------
 
 def ring_input(netlist):
-    """The ring's own input diode and sink, copied from the netlist with the sense ammeter in the
-    diode's drain and the sink's drain held where the stages hold it."""
+    """The ring's own input diode and sink, copied from the netlist, with the sink's drain held
+    where the stages hold it.
+
+    The ring follows the sink's channel current, which mirrors the diode's, so the ammeter sits
+    in the diode's drain. The current that charges the two gates is left out: at 50 MHz it is
+    comparable with the channel's.
+    """
     text = Path(netlist).read_text()
     start = text.find(".subckt ring ")
     stop = text.find(".ends", start)
@@ -227,9 +235,18 @@ def detector_deck(corner, title, trim, codes, skew, stop, record):
 
 # ---- runs ---------------------------------------------------------------------------------
 
+def next_band(lock_code):
+    """Band step toward the lock code: 0 when it lies within the trim's range."""
+    if lock_code < 64:
+        return -1
+    if lock_code > 959:
+        return 1
+    return 0
+
+
 def oscillator_point(corner, band, code):
     """(I_ctl, f) of the oscillator core at one code, I_ctl from the ammeter at the ring's input."""
-    title = f"gain_{code}"
+    title = f"gain_{band}_{code}"
     data = run_ngspice(corner, title, oscillator_deck(corner, title, [(0, band)], code, GAIN_COUNT[1]),
                        OSCILLATOR_RECORD)
     vco = rising_edges(data, "v(vco)", corner.vdd)
@@ -255,8 +272,12 @@ def decision(corner, trim, codes, skew, step, starts):
 
 
 def lock_skew(corner, trim, codes):
-    """Source skew at the detector's threshold, where the integral path holds the loop, and the
-    control current at the runs' operating point."""
+    """Source skew at the detector's threshold, and the control current at the runs' operating point.
+
+    The integral path holds the loop where late is as often high as low. R_p returns the pump's
+    mean current to vref, so a net charge per cycle at that skew only moves vp and the DAC code,
+    and the pump is not balanced there.
+    """
     steps = iter(range(100))
     starts = []
     try:
@@ -295,9 +316,12 @@ def ripple_figures(data, gain, vdd):
     ref_edges = rising_edges(data, "v(ref_clk)", vdd)
     div_edges = rising_edges(data, "v(div_clk)", vdd)
     skew = edge_skew(ref_edges, div_edges, start, start + WINDOW_CYCLES * design.T_REF)
+    # the pump's mean current, times R_p
+    window = (times >= start) & (times <= start + WINDOW_CYCLES * design.T_REF)
+    offset = np.trapezoid((data["v(vp)"] - data["v(xictl.vref)"])[window], times[window]) / np.ptp(times[window])
     worst = int(np.argmax(sidebands))
     return {"ref_spur_dbc": sidebands[worst], "spur_harmonic": worst + 1, "ripple_na": amplitudes[0] * 1e9,
-            "lock_skew_ps": skew * 1e12}
+            "lock_skew_ps": skew * 1e12, "vp_offset_mv": offset * 1e3}
 
 
 def main():
@@ -309,14 +333,22 @@ def main():
         raise SystemExit(f"spur bench: no lock band for corner {corner.name}")
     band = LOCK_BAND[corner.name]
 
-    # trim from the two trim codes, as the sequencer sets it
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        trim_points = list(pool.map(lambda code: oscillator_point(corner, band, code), TRIM_CODES))
-    (_, f_first), (_, f_second) = trim_points
-    k_dac = design.dac_gain(f_first, f_second, *TRIM_CODES)
-    lock_code = design.preset_code(N_RATIO * design.F_REF, f_first, TRIM_CODES[0], k_dac)
-    if not 64 <= lock_code <= 959:
-        raise SystemExit(f"spur bench: lock code {lock_code:.1f} in band {band} is outside 64...959")
+    # band and trim from the two trim codes, as the sequencer sets them
+    for _ in range(BAND_STEPS + 1):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            trim_points = list(pool.map(lambda code: oscillator_point(corner, band, code), TRIM_CODES))
+        (_, f_first), (_, f_second) = trim_points
+        k_dac = design.dac_gain(f_first, f_second, *TRIM_CODES)
+        lock_code = design.preset_code(N_RATIO * design.F_REF, f_first, TRIM_CODES[0], k_dac)
+        step = next_band(lock_code)
+        if step == 0:
+            break
+        if not 0 <= band + step <= 15:
+            raise SystemExit(f"spur bench: lock code {lock_code:.1f} in band {band}, and no band beyond it")
+        print(f"lock code {lock_code:.1f} in band {band}, outside 64...959: band {band + step}", flush=True)
+        band += step
+    else:
+        raise SystemExit(f"spur bench: no band within {BAND_STEPS} of the corner's holds a lock code")
     trim = int(round(design.pump_trim(N_RATIO, k_dac)))
     if not design.TRIM_MIN <= trim <= design.TRIM_MAX:
         raise SystemExit(f"spur bench: cp_trim {trim} outside {design.TRIM_MIN}...{design.TRIM_MAX}")
@@ -355,6 +387,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+    print(f"band = {band}")
     print(f"cpu_s = {sum(corner.cpu.values()):.0f}")
 
 

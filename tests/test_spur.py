@@ -127,6 +127,14 @@ def test_sigma_delta_codes():
         spur.sigma_delta_codes(369, 1.0, 5)
 
 
+def test_band_steps_toward_the_lock_code():
+    assert spur.next_band(-90.9) == -1
+    assert spur.next_band(1100.0) == 1
+    assert spur.next_band(64.0) == 0
+    assert spur.next_band(959.0) == 0
+    assert spur.next_band(630.8) == 0
+
+
 def test_edge_skew_sign():
     ref = 10e-9 + T_REF * np.arange(20)
     div = ref - 43e-12
@@ -154,7 +162,8 @@ def ripple_record(cycles=spur.SETTLE_CYCLES + spur.WINDOW_CYCLES + 2, ripple=2e-
     return {"time": times, "i(vsense)": current,
             "v(ref_clk)": trapezoid(times, spur.FIRST_EDGE, vdd),
             "v(div_clk)": trapezoid(times, spur.FIRST_EDGE - 40e-12, vdd),
-            "v(late)": np.zeros_like(times), "v(vp)": np.full_like(times, 0.9)}
+            "v(late)": np.zeros_like(times), "v(vp)": np.full_like(times, 0.9025),
+            "v(xictl.vref)": np.full_like(times, 0.9)}
 
 
 def test_ripple_figures_of_a_known_record():
@@ -163,6 +172,7 @@ def test_ripple_figures_of_a_known_record():
     assert figures["spur_harmonic"] == 1
     assert figures["ripple_na"] == pytest.approx(2.0, rel=1e-3)
     assert figures["lock_skew_ps"] == pytest.approx(-40, abs=0.1)
+    assert figures["vp_offset_mv"] == pytest.approx(2.5)
 
 
 def test_ripple_figures_refuse_a_short_or_partial_record():
