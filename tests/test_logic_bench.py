@@ -244,3 +244,11 @@ def test_a_case_file_without_its_kind_fails(tmp_path):
     path.write_text('kind = "unheard_of"\nparameters = "tests/cases/model/params_tt.json"\n')
     with pytest.raises(ValueError):
         cases.load_case(path)
+
+
+def test_every_end_of_band_search_is_found():
+    falls = periods(10)
+    codes = [0, 512, 256, 768, 380, 512, 512, 256, 768, 400]
+    assert analysis.band_search_ends(falls, codes) == [falls[2], falls[7]]
+    with pytest.raises(ValueError):
+        analysis.band_search_ends(falls, codes[:-1])

@@ -92,17 +92,20 @@ def first_time(falls, values, condition, t_from=-math.inf):
     return float(falls[hits[0]]) if len(hits) else None
 
 
-def band_search_end(falls, codes):
-    """Fall time at which the trim's first code (256) appears after the DAC's mid code."""
+def band_search_ends(falls, codes):
+    """Fall times at which the trim's first code (256) follows the band search's mid code (512)."""
     falls = np.asarray(falls, dtype=float)
     codes = np.asarray(codes)
-    mid = np.flatnonzero(codes == 512)
-    if len(mid) == 0:
-        return None
-    after = np.flatnonzero((np.arange(len(codes)) > mid[0]) & (codes == 256))
-    if len(after) == 0:
-        return None
-    return float(falls[after[0]])
+    if falls.shape != codes.shape:
+        raise ValueError("falls and codes differ in length")
+    steps = np.flatnonzero((codes[:-1] == 512) & (codes[1:] == 256)) + 1
+    return [float(falls[index]) for index in steps]
+
+
+def band_search_end(falls, codes):
+    """The first end of band search, or None."""
+    ends = band_search_ends(falls, codes)
+    return ends[0] if ends else None
 
 
 def monitor_error_pct(count, gate, frequency):

@@ -164,9 +164,12 @@ def startup_figures(result, bench, n_ratio, prefix=""):
     """Lock time from the end of band search, slips after lock and the final error."""
     record = bench.record
     falls = record.array("fall")
-    search_end = analysis.band_search_end(falls, record.array("dac_code"))
-    if not result.check(f"{prefix}band search ended", search_end is not None):
+    ends = analysis.band_search_ends(falls, record.array("dac_code"))
+    if not result.check(f"{prefix}band search ended", len(ends) > 0):
         return None
+    search_end = ends[0]
+    result.figure(f"{prefix}restarts", len(ends) - 1)
+    result.check(f"{prefix}no restart through band search", len(ends) == 1, f"{len(ends) - 1}")
     closure = analysis.first_time(falls, record.array("pfd_en"), lambda value: value == 1)
     if not result.check(f"{prefix}loop closed", closure is not None):
         return None
@@ -176,17 +179,23 @@ def startup_figures(result, bench, n_ratio, prefix=""):
     end = falls[-1]
     frequencies = record.array("frequency")
 
-    # a stop of the ring (a restart) leaves no phase to measure, so lock is counted after it
+    # A stop of the ring (a restart) leaves no phase to measure, so lock is counted after it.
+    # The period in which the ring starts again holds a partial cycle and is skipped too.
+    # After a restart the band search's own steps leave no phase to fit, so lock is counted
+    # from the last end of band search.
     stopped = falls[(frequencies == 0) & (falls >= search_end)]
-    measured_from = search_end if len(stopped) == 0 else stopped[-1] + T_REF
+    measured_from = ends[-1] if len(stopped) == 0 else max(ends[-1], stopped[-1] + 2 * T_REF)
+    detail = ""
+    lock_time = math.inf
     if end - measured_from >= 2 * analysis.FREQUENCY_WINDOW:
-        lock_time = analysis.lock_time(falls, frequencies, n_ratio, measured_from, end) \
-            + measured_from - search_end
-    else:
-        lock_time = math.inf
+        try:
+            lock_time = analysis.lock_time(falls, frequencies, n_ratio, measured_from, end) \
+                + measured_from - search_end
+        except ValueError as error:
+            detail = f"no frequency figure: {error}"
     result.figure(f"{prefix}lock_time_us", lock_time * 1e6)
     result.check(f"{prefix}frequency locked within 20 us of the end of band search",
-                 lock_time <= LOCK_LIMIT, f"{lock_time * 1e6:.2f} us")
+                 lock_time <= LOCK_LIMIT, detail or f"{lock_time * 1e6:.2f} us")
     result.check(f"{prefix}lock flag raised within 20 us of the end of band search",
                  lock_flag is not None and lock_flag - search_end <= LOCK_LIMIT,
                  "never" if lock_flag is None else f"{(lock_flag - search_end) * 1e6:.2f} us")
@@ -195,7 +204,7 @@ def startup_figures(result, bench, n_ratio, prefix=""):
         result.figure(f"{prefix}slips", slip_count)
         result.check(f"{prefix}no slip after lock", slip_count == 0, str(slip_count))
         result.check(f"{prefix}lock held", np.all(record.array("lock")[falls >= lock_flag] == 1))
-    if end - measured_from >= analysis.FREQUENCY_WINDOW:
+    if math.isfinite(lock_time):
         result.figure(f"{prefix}final_error_ppm",
                       analysis.final_error_ppm(falls, frequencies, n_ratio, end))
     return search_end
