@@ -1,0 +1,171 @@
+// Frequency monitor. The tap is counted in its own domain while a gate of G reference cycles,
+// raised and lowered on ref_clk and synchronised as one bit, is high; the gate's synchronised
+// copy returns as `busy`, and once it falls the count is held and read across. Calibration
+// counts take priority over the periodic count with the programmed gate, which is compared
+// with a window. A tap that stops for 64 reference cycles reads a count of zero and raises the flag.
+
+module monitor (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        tap_clk,
+    input  logic        tap_rst_n,
+    input  logic        enable,
+    input  logic        periodic,
+
+    // calibration counts
+    input  logic        request,
+    input  logic [11:0] request_gate,
+    output logic        request_done,
+    output logic [13:0] request_count,
+
+    // periodic count
+    input  logic [11:0] gate_cycles,
+    input  logic [13:0] window_low,
+    input  logic [13:0] window_high,
+    output logic [13:0] count,
+    output logic [7:0]  measurements,
+    output logic        tap_dead,
+    output logic        flag
+);
+
+    localparam int DEAD_CYCLES = 64;
+
+    // tap domain
+    logic        gate, gate_meta, gate_tap;
+    logic [13:0] tap_count;
+    logic [3:0]  activity;
+
+    always_ff @(posedge tap_clk or negedge tap_rst_n) begin
+        if (!tap_rst_n) begin
+            gate_meta <= 1'b0;
+            gate_tap <= 1'b0;
+            tap_count <= '0;
+            activity <= '0;
+        end else begin
+            gate_meta <= gate;
+            gate_tap <= gate_meta;
+            activity <= activity + 4'd1;
+            if (gate_meta && !gate_tap)
+                tap_count <= '0;
+            else if (gate_tap && tap_count != '1)
+                tap_count <= tap_count + 14'd1;
+        end
+    end
+
+    // reference domain
+    logic busy, activity_sync, activity_last;
+    logic [6:0] quiet;
+
+    sync busy_sync_bit (.clk, .rst_n, .d(gate_tap), .q(busy));
+    sync activity_sync_bit (.clk, .rst_n, .d(activity[3]), .q(activity_sync));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            activity_last <= 1'b0;
+            quiet <= '0;
+        end else begin
+            activity_last <= activity_sync;
+            if (!enable || activity_sync != activity_last)
+                quiet <= '0;
+            else if (quiet != 7'(DEAD_CYCLES))
+                quiet <= quiet + 7'd1;
+        end
+    end
+    assign tap_dead = quiet == 7'(DEAD_CYCLES);
+
+    typedef enum logic [1:0] {IDLE, GATE, DRAIN} state_t;
+    state_t state;
+
+    logic        pending, for_request, seen, aborted;
+    logic [11:0] pending_gate, timer;
+    logic [13:0] held_count;
+    logic        outside;
+
+    assign count = tap_dead ? '0 : held_count;
+    assign flag = enable && (tap_dead || outside);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= IDLE;
+            gate <= 1'b0;
+            pending <= 1'b0;
+            pending_gate <= '0;
+            for_request <= 1'b0;
+            seen <= 1'b0;
+            aborted <= 1'b0;
+            timer <= '0;
+            request_done <= 1'b0;
+            request_count <= '0;
+            held_count <= '0;
+            measurements <= '0;
+            outside <= 1'b0;
+        end else begin
+            request_done <= 1'b0;
+
+            if (request) begin
+                pending <= 1'b1;
+                pending_gate <= request_gate;
+            end
+
+            if (!enable || tap_dead) begin
+                // a stopped tap answers every count with zero
+                gate <= 1'b0;
+                state <= IDLE;
+                if (pending || request || (state != IDLE && for_request)) begin
+                    pending <= 1'b0;
+                    request_done <= 1'b1;
+                    request_count <= '0;
+                end
+                if (!enable)
+                    outside <= 1'b0;
+                else
+                    held_count <= '0;
+            end else begin
+                case (state)
+                    IDLE:
+                        if (!busy && (pending || periodic)) begin
+                            gate <= 1'b1;
+                            timer <= (pending ? pending_gate : gate_cycles) - 12'd1;
+                            for_request <= pending;
+                            pending <= 1'b0;
+                            seen <= 1'b0;
+                            aborted <= 1'b0;
+                            state <= GATE;
+                        end
+
+                    GATE: begin
+                        seen <= seen || busy;
+                        if (request && !for_request) begin
+                            // a calibration count cuts the periodic count short
+                            gate <= 1'b0;
+                            aborted <= 1'b1;
+                            state <= DRAIN;
+                        end else if (timer == '0) begin
+                            gate <= 1'b0;
+                            state <= DRAIN;
+                        end else begin
+                            timer <= timer - 12'd1;
+                        end
+                    end
+
+                    DRAIN:
+                        if (!busy) begin
+                            state <= IDLE;
+                            if (for_request) begin
+                                request_done <= 1'b1;
+                                request_count <= seen ? tap_count : '0;
+                            end else if (!aborted) begin
+                                held_count <= seen ? tap_count : '0;
+                                measurements <= measurements + 8'd1;
+                                outside <= !seen || tap_count < window_low || tap_count > window_high;
+                            end
+                        end
+
+                    default:
+                        state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

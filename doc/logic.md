@@ -1,0 +1,173 @@
+# Purtick logic
+
+The logic calibrates the ring, closes the loop and watches it. Everything except the integral path
+and the modulator runs on ref_clk (50 MHz). `integ` and `mash111` run on div_clk, and the monitor's
+counter runs on tap_clk. The single top is `purtick_logic` in `rtl/purtick_logic.sv`.
+
+| module | clock | function |
+|---|---|---|
+| `seq` | ref_clk | start-up, band search and trim in turn, closure, retrim on a change of N, relock, error state |
+| `bandsearch` | ref_clk | binary search of the band at DAC 512, then one count of the neighbour across the target |
+| `trim` | ref_clk | two counts at codes 256 and 768, then cp_trim, k_I, the preset and the feed-forward by a sequential divider (`divide`) |
+| `lockdet` | div_clk, ref_clk | markers every 64 div edges, slip and run-length checks, div_clk timeout |
+| `monitor` | tap_clk, ref_clk | tap count over a gate of G reference cycles, window flag, tap_clk timeout |
+| `regs` | ref_clk | APB3 slave with no wait states |
+| `handshake` | ref_clk to div_clk | hold register and toggle handshake for every setting of the div_clk domain |
+| `sync`, `reset_sync` | any | two-flop synchroniser for single bits, reset with asynchronous assertion and synchronous release |
+| `integ`, `mash111` | div_clk | integral path and modulator, unchanged from the transistor loop |
+
+## Sequence
+
+After reset the sequencer turns on the bias, waits 128 reference cycles, turns on the ring in band 8
+with the DAC at 512 and the loop open, and waits 32 more cycles. Band search and trim follow. The
+preset is then sent with the loop still open, and `closed` follows in a second transfer, because
+`integ` loads its preset only while open. pfd_en is low through band search and trim and rises at
+the div_clk update that closes `integ`. From there `integ` runs at acquisition gain until `late`
+first reverses after 64 updates, and lock follows from the lock detector.
+
+| state | STATUS.state | outputs and action |
+|---|---|---|
+| OFF | 0 | CONTROL.enable low: bias, ring and pfd off |
+| BIAS | 1 | bias_en, 128 cycles |
+| RING | 2 | ring_en in band 8 at DAC 512, 32 cycles |
+| BAND | 3 | loop open at DAC 512, band search |
+| TRIM | 4 | two counts, arithmetic, and one retry in the neighbour band |
+| CLOSE | 5 | preset sent, then `closed` |
+| CLOSED | 6 | lock detector enabled, periodic monitor counts |
+| RETRIM | 7 | new cp_trim, k_I and feed-forward for a new N |
+| ERROR | 8 | cal_error high, loop open, lock never raised; left by CONTROL.start or enable |
+
+With the loop closed, a change of N_INT, FRAC or CONTROL.frac_mode starts a retrim from the stored
+ΔC. If the new cp_trim lies in 4..31 and the DAC code after the feed-forward stays inside 64..959,
+the new ratio, k_I and feed-forward are sent in one transfer, so they act at the same div_clk update,
+and cp_trim follows when the transfer is acknowledged (two or three reference cycles later). Any
+other change relocks through band search at the new N. A switch between integer and fractional mode
+is the same kind of change: `mash111` clears its accumulators at the update where frac_en changes,
+and the feed-forward carries F·f_ref/K_dac. Each register write is a change of its own, so writing
+N_INT and then FRAC steps N twice.
+
+A loss of lock, or CONTROL.start, restarts at band search. The sequencer goes to ERROR when ΔC ≤ 0,
+when cp_trim is outside 4..31, when the preset is outside 64..959 both in the chosen band and in
+its neighbour toward the target, or when a setting sent to the div_clk domain is not acknowledged
+within 255 reference cycles (a ring that does not run).
+
+outbuf_en follows lock, or is held high by CONTROL.output_force.
+
+## Calibration arithmetic
+
+N is carried in units of 2^-20 as `n = N_INT·2^20 + F` (F only in fractional mode). Every division
+rounds half away from zero, computed as `round(X / D) = sign(X)·((2|X| div D) + 1) div 2` with `div`
+the integer floor division. The divider takes ΔC as its divisor and forms 2|X|/2^s by a shift first,
+which gives the same floor.
+
+**Band search.** Each count starts 16 reference cycles after its band change. Counts C of 64 cycles
+at bands 8, then ±4, ±2 and ±1 move the band up when `C·2^18 < n` (C below 4·N) and down otherwise,
+so the fourth count is at an odd band b. The neighbour across the target is b+1 if that count was
+below its target, else b−1, and it is counted over 128 cycles. The distances in units of 2^-17
+counts are `|C64(b)·2^18 − n|` and `|C128·2^17 − n|`, and the neighbour is kept only when its
+distance is strictly smaller. If b = 15 and its count was below target, there is no neighbour and
+band 15 is kept. For example, at N = 18 on a ring whose mid-code frequencies are 0.5 GHz·1.09^band, the
+search counts bands 8, 4, 6 and 7 over 64 cycles, then band 6 over 128 cycles, and keeps band 7
+(0.914 GHz against 0.839 GHz).
+
+**Trim.** Counts C1 at code 256 and C2 at code 768 run over 256 cycles, each starting 16 reference
+cycles after its code has been applied in the div_clk domain. With ΔC = C2 − C1 and n8 = n div 2^12
+(N in 2^-8):
+
+| result | formula | range |
+|---|---|---|
+| cp_trim | round(5271·n8 / (ΔC·2^16)) | 4..31, else error |
+| k_I | round(5667·n8 / (ΔC·2^16)), held at 255 above | 8 bits |
+| preset | 256 + round((n − C1·2^16) / (ΔC·2^7)) | 64..959, else the neighbour band |
+| feed-forward | round(8·Δn / ΔC), in 2^-10 LSB | below 2^20 in magnitude |
+
+5271 and 5667 are 20.589 and 22.137 in units of 2^-8, the values of
+w_c·G·(d2−d1)/(R_p/R_d·I_u/I_lsb·16·f_ref) and w_c²·2^10·G·(d2−d1)/(3·K_bb·16·f_ref) with
+w_c = 2π·1 MHz, G = 256, d2 − d1 = 512 and K_bb = √(2/π)/8 ps. The preset is
+256 + (16·N − C1)·512/ΔC, and the feed-forward is ΔN·f_ref/K_dac = ΔN·8192/ΔC LSB. A feed-forward is
+accepted when `floor((code·2^10 + ff) / 2^10)` lies in 64..959, with the DAC code read back at the
+last marker. For example, N = 18 with C1 = 280 and C2 = 308 gives ΔC = 28, cp_trim = 13, k_I = 14
+and preset = 256 + round(146.29) = 402, and a step to 18.1 gives a feed-forward of 29959 (29.3 LSB).
+
+The three calibration divisions take 11, 7 and 10 cycles, and a retrim 21, 7 and 10.
+
+## Lock detector
+
+The div_clk side toggles a marker every 64 div edges and holds, with it, the longest run of equal
+`late` in that interval and the DAC code. On ref_clk the first marker after closure is the
+reference. At each later marker we add the reference cycles since the previous one, less 64, to a
+running difference. The two clocks are phase-locked, so a marker reads 63, 64 or 65 cycles in lock
+and the difference stays within ±1. A difference outside ±1 is a slip.
+
+| event | before integ leaves high gear | after |
+|---|---|---|
+| slip | lock cleared, count restarted | loss |
+| run over R_loss | no effect | loss |
+| run over R_lock | interval not clean | interval not clean |
+| no marker for 256 reference cycles | loss | loss |
+
+Lock rises at the fourth clean interval after the reference once integ has left high gear, so
+about 5 µs after closure. Over 256 cycles a slip catches a frequency error above about 0.8 %, and
+runs over R_lock = 32 catch an error below about 1.5 %. The lock detector is cleared while the loop
+is open.
+
+## Monitor
+
+The monitor raises a gate of G reference cycles, synchronised into the tap_clk domain as one bit,
+and counts tap edges while the synchronised gate is high. That copy returns as a busy bit, and once
+it falls the count is held and read across. The reading is within one count of f_vco·G/(16·f_ref),
+for example 2,304 at 0.9 GHz over 2,048 cycles. Calibration counts (G = 64, 128 and 256) cut a
+periodic count short. With the loop closed or in the error state the monitor counts continuously
+over MONITOR_GATE and raises monitor_flag when a count falls outside MONITOR_WINDOW. If the tap's
+activity bit stops changing for 64 reference cycles, the count reads zero, monitor_flag rises and any
+calibration count is answered with zero. Counters have 14 bits, enough for 6,100 counts at 2.4 GHz
+over 2,048 cycles.
+
+## Clock-domain crossings
+
+Every setting of the div_clk domain (closed, preset, k_I, N_INT, F, frac_en, feed-forward and its
+event bit, 67 bits) goes through one hold register and a toggle handshake. The destination loads
+the whole word at one div_clk edge, and a feed-forward is applied at the next update together with
+the new ratio. The marker of the lock detector carries its held run length and DAC code the same
+way. The held values stay put for 64 div cycles, far longer than the marker takes to cross, so no
+acknowledge is needed. gear_high, the monitor's gate, busy and activity bits and the resets are the
+only single bits through two-flop synchronisers. div_clk and ref_clk are phase-locked with
+coincident edges, so the first flop of every synchroniser between them goes metastable regularly,
+and static timing must treat those paths as false.
+
+## Registers
+
+APB3 on ref_clk, byte addresses, no wait states (pready is always high). pslverr flags an unmapped
+or unaligned address, a write to a read-only register, N_INT outside 11..27 and MONITOR_GATE outside
+64..2,048. A refused write leaves the register unchanged. `rtl/registers.py` holds the same map.
+
+| address | name | access | reset | fields |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0x00000001 | enable [0], frac_mode [1], start [2] (write 1, reads 0), override_band [4], override_dac [5], override_trim [6], override_loop [7], output_force [8] |
+| 0x04 | N_INT | rw | 18 | n_int [4:0] |
+| 0x08 | FRAC | rw | 0 | frac [19:0] |
+| 0x0C | OVERRIDE | rw | 0x000D0C08 | band [3:0], cp_trim [12:8], k_i [23:16], loop_closed [24] |
+| 0x10 | OVERRIDE_DAC | rw | 512 | dac_code [9:0] |
+| 0x14 | LOCK_THRESHOLDS | rw | 0x01000020 | r_lock [9:0] (32), r_loss [25:16] (256) |
+| 0x18 | MONITOR_GATE | rw | 2048 | gate [11:0] |
+| 0x1C | MONITOR_WINDOW | rw | 0x3FFF0000 | low [13:0], high [29:16] |
+| 0x20 | STATUS | ro | | lock [0], cal_error [1], monitor_flag [2], gear_high [3], state [7:4], band [11:8], cp_trim [20:16], k_i [31:24] |
+| 0x24 | DAC_CODE | ro | | dac_code [9:0], read back at the last marker |
+| 0x28 | MONITOR_COUNT | ro | | count [13:0], measurements [23:16] (completed periodic counts, wrapping) |
+| 0x2C | CALIBRATION | ro | | delta_count [14:0] (two's complement), preset [25:16] |
+
+The overrides replace the sequencer's value where they act: the band output, the preset sent to
+`integ`, cp_trim with k_I, and the loop state (pfd_en and `closed` together). The sequencer keeps
+running underneath, so a bring-up session normally clears CONTROL.enable first.
+
+## Verification
+
+`tests/test_logic_rtl.py` runs the Icarus testbenches in `tests/rtl/`: band search on a synthetic
+ring (the nearest band for N from 11 to 31), the trim against the fixed-point formulas above and
+the design equations, the lock detector with edges 50 ps either side of coincidence (no slip over
+100 µs), 1 % and 0.1 % frequency errors (a loss), a run over R_loss and a stopped divider, the
+monitor from 0.8 to 1.0 GHz, its window and a stopped tap, the handshake on nearly equal clocks, the
+registers, and the whole top around a behavioural ring (start-up, 18.0 to 18.1 and back, a 3 %
+error, 18 to 20, a stopped ring, a flat ring). It also runs the reset test of `benches/logic_reset.py`
+and a Yosys synthesis that must finish without a latch. The logic's power and timing are not
+measured here.
