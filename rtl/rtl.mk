@@ -42,4 +42,4 @@ cosim-clean:
 	rm -rf $(COSIM_DIR)
 
 rtl-test: cosim
-	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_cosim.py
+	$(PYTHON) -m pytest -q tests/test_rtl.py tests/test_cosim.py tests/test_logic_rtl.py
