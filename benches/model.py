@@ -1,0 +1,584 @@
+#!/usr/bin/env python3
+"""Purtick model bench: block runs at one corner, the corner's parameter file, and the model's rows."""
+
+import importlib.util
+import json
+import math
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+ROOT = Path(__file__).resolve().parent.parent
+# This script's own folder would shadow the model package, whose name it shares.
+sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
+sys.path.insert(0, str(ROOT))
+
+from measure import figures as measure  # noqa: E402
+from model import design  # noqa: E402
+
+
+def load_script(path, name):
+    """A bench script as a module, or None when the file is not there."""
+    if not path.exists():
+        return None
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+loop = load_script(ROOT / "benches" / "loop.py", "loop_bench")
+
+BLOCKS = ROOT / "benches" / "blocks"
+ANALOG = ROOT / "spice" / "purtick_analog.spice"
+BANDS = 16
+BAND_CODES = (0, 256, 512, 768, 1023)
+
+# band sweep: each band held SWEEP_STEP and counted over the last COUNT_WINDOW of it
+SWEEP_START = 48e-9              # band 0 also holds the ring's start
+SWEEP_STEP = 24e-9
+COUNT_WINDOW = 12e-9
+
+# pump: one reference cycle a skew, after warm-up cycles at zero skew
+PUMP_TRIMS = (4, 12, 31)
+LOCK_TRIM = 12
+PUMP_SKEWS = (0.0, 0.5e-9, 1.0e-9, 1.5e-9, -0.5e-9, -1.0e-9, -1.5e-9)
+WARM_CYCLES = 2
+FIRST_EDGE = 2e-9
+
+# V-to-I: idle, pump sourcing, idle, pump sinking; each step moves vp by I_p R_p from vref
+VTOI_UP = 50e-9
+VTOI_IDLE = 450e-9
+VTOI_DOWN = 850e-9
+VTOI_STOP = 1250e-9
+SETTLED = 40e-9                  # settled levels: mean over the last part of a segment
+FIT_DELAY = 2e-9                 # the fit skips the switches' own transient
+
+# detector
+BISECTION_BRACKET = (-301.3e-12, 298.7e-12)   # off-centre so that no step lands both edges on one breakpoint
+BISECTION_STEPS = 11
+NEAR_BRACKET = 2.013e-12
+BISECTION_STEPS_NEAR = 7
+NEAR_HISTORY = 1e-12
+DETECTOR_MAX_STEP = 50e-12
+FORCE_SKEW = 1e-9                # far beyond the drivers' 0.1 ns between source and pin
+# The integral path samples late at the next div edge, 13 or more VCO cycles later, which is
+# over 15 ns at every N of the plan.
+SAMPLE_WINDOW = (14e-9, 15e-9)
+
+N_PLAN = (16.0, 17.0, 18.0, 19.0, 20.0, 16.38, 19.7)
+N_INTEGER = (16.0, 17.0, 18.0, 19.0, 20.0)
+N_FRACTIONAL = (16.38, 19.7)
+N_NOISE = 18.0
+
+
+# ---- measurements -------------------------------------------------------------------------
+
+def edge_frequency(edges, t_from, t_to, least=4):
+    """Frequency from the least-squares slope of edge index against time inside [t_from, t_to]."""
+    edges = np.asarray(edges, dtype=float)
+    chosen = edges[(edges >= t_from) & (edges <= t_to)]
+    if len(chosen) < least:
+        raise ValueError(f"{len(chosen)} edges between {t_from:.4g} and {t_to:.4g} s, fewer than {least}")
+    intervals = np.diff(chosen)
+    if np.any(intervals <= 0) or intervals.max() > 1.5 * intervals.min():
+        raise ValueError(f"uneven edges between {t_from:.4g} and {t_to:.4g} s (a missed or extra crossing)")
+    times = chosen - chosen.mean()
+    index = np.arange(len(chosen)) - (len(chosen) - 1) / 2
+    return float(np.dot(times, index) / np.dot(times, times))
+
+
+def cycle_charges(t, current, starts, stops):
+    """Charge of a current record over each [start, stop], by the trapezoid rule."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(t) != len(current) or len(t) < 2:
+        raise ValueError("time and current records differ in length or are too short")
+    charges = []
+    for start, stop in zip(starts, stops):
+        if start < t[0] or stop > t[-1] or stop <= start:
+            raise ValueError(f"the record does not cover [{start:.4g}, {stop:.4g}] s")
+        inside = (t > start) & (t < stop)
+        times = np.concatenate(([start], t[inside], [stop]))
+        charges.append(np.trapezoid(np.interp(times, t, current), times))
+    return np.array(charges)
+
+
+def pump_currents(skews, charges):
+    """I_up and I_dn from charge per cycle against the div edge's delay behind ref.
+
+    With div late by s the up pulse lasts s plus the reset pulse, so dQ/ds = I_up for s > 0. With
+    div early the dn pulse lasts |s| plus the reset pulse, and dQ/ds = I_dn for s < 0. The reset
+    pulse's share is the same in every cycle and drops out of both slopes.
+    """
+    skews = np.asarray(skews, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if len(skews) != len(charges):
+        raise ValueError("skews and charges differ in length")
+    late, early = skews > 0, skews < 0
+    if np.count_nonzero(late) < 2 or np.count_nonzero(early) < 2:
+        raise ValueError("each side needs two skews or more")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("a charge is not finite")
+    current_up = np.polyfit(skews[late], charges[late], 1)[0]
+    current_dn = np.polyfit(skews[early], charges[early], 1)[0]
+    if current_up <= 0 or current_dn <= 0:
+        raise ValueError(f"the pump answers the wrong way (I_up {current_up:.4g} A, I_dn {current_dn:.4g} A)")
+    return float(current_up), float(current_dn)
+
+
+def pulse_widths(t, level, threshold, t_from, t_to):
+    """Widths of the high pulses that rise and fall inside [t_from, t_to]."""
+    rises = measure.crossings(t, level, threshold, "rise")
+    falls = measure.crossings(t, level, threshold, "fall")
+    rises = rises[(rises >= t_from) & (rises <= t_to)]
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if len(after) and after[0] <= t_to:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise ValueError(f"no whole pulse between {t_from:.4g} and {t_to:.4g} s")
+    return np.array(widths)
+
+
+def single_pole(t, t_step, initial, final, tau):
+    return final + (initial - final) * np.exp(-(t - t_step) / tau)
+
+
+def single_pole_fit(t, y, t_step):
+    """Time constant, start and end value of a first-order step response that starts at t_step."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(t) != len(y) or len(t) < 8:
+        raise ValueError("a step response needs eight samples or more")
+    if not np.all(np.isfinite(y)):
+        raise ValueError("the step response holds a value that is not finite")
+    change = y[-1] - y[0]
+    if change == 0:
+        raise ValueError("the record does not move")
+    reached = np.flatnonzero((y - y[0]) / change >= 1 - math.exp(-1))
+    if len(reached) == 0 or reached[0] == 0:
+        raise ValueError("the record never reaches 63 % of its change")
+    guess = (y[0], y[-1], max(t[reached[0]] - t_step, t[1] - t[0]))
+    try:
+        (initial, final, tau), _ = curve_fit(lambda time, a, b, c: single_pole(time, t_step, a, b, c),
+                                             t, y, p0=guess, maxfev=2000)
+    except RuntimeError as error:
+        raise ValueError(f"the single-pole fit did not converge: {error}") from error
+    if tau <= 0 or tau > 2 * (t[-1] - t_step):
+        raise ValueError(f"the fitted time constant {tau:.4g} s does not fit the record")
+    residual = y - single_pole(t, t_step, initial, final, tau)
+    if np.sqrt(np.mean(residual ** 2)) > 0.05 * abs(final - initial):
+        raise ValueError("the record is not a first-order step response")
+    return float(tau), float(initial), float(final)
+
+
+def bisect_threshold(decide, low, high, steps):
+    """Bracket of the skew where decide(skew) turns from False to True, after `steps` halvings."""
+    if decide(low):
+        raise ValueError(f"already late at the low end of the bracket ({low:.4g} s)")
+    if not decide(high):
+        raise ValueError(f"not late at the high end of the bracket ({high:.4g} s)")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def late_level(data, t_from, t_to, vdd):
+    """late as 0 or 1 from its mean over [t_from, t_to]; an undecided level is an error."""
+    inside = (data["time"] >= t_from) & (data["time"] <= t_to)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError(f"no samples of late between {t_from:.4g} and {t_to:.4g} s")
+    level = float(np.mean(data["v(late)"][inside])) / vdd
+    if 0.2 < level < 0.8:
+        raise ValueError(f"late sits at {level:.2f} of the supply between {t_from:.4g} and {t_to:.4g} s")
+    return int(level > 0.5)
+
+
+def lock_point(table, n_ratio):
+    """Band, code and cp_trim near which the loop locks at n_ratio, read from the band table.
+
+    The band is the one whose mid code is nearest the target, as band search picks it, and the
+    code is interpolated along that band. This only places the noise runs' bias point.
+    """
+    target = n_ratio * design.F_REF
+    band = int(np.argmin([abs(row[2] - target) for row in table]))
+    row = np.asarray(table[band])
+    code = float(np.clip(np.interp(target, row, BAND_CODES), 0, design.DAC_CODES - 1))
+    k_dac = local_slope(row, code)
+    trim = int(np.clip(round(design.pump_trim(n_ratio, k_dac)), design.TRIM_MIN, design.TRIM_MAX))
+    return band, int(round(code)), trim, k_dac
+
+
+def local_slope(row, code):
+    """Hz per LSB of one band's row between the two table codes around `code`."""
+    right = int(np.clip(np.searchsorted(BAND_CODES, code, side="right"), 1, len(BAND_CODES) - 1))
+    return (row[right] - row[right - 1]) / (BAND_CODES[right] - BAND_CODES[right - 1])
+
+
+# ---- decks --------------------------------------------------------------------------------
+
+def fill(template, values):
+    """A block deck from its template, every @NAME@ replaced."""
+    text = (BLOCKS / template).read_text()
+    for name, value in values.items():
+        if f"@{name}@" not in text:
+            raise ValueError(f"{template} has no @{name}@")
+        text = text.replace(f"@{name}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise ValueError(f"{template}: {', '.join(sorted(set(left)))} not filled")
+    return text
+
+
+def common_values(corner, title, stop, max_step):
+    return {"HEADER": corner.header, "NETLIST": corner.netlist, "ANALOG": ANALOG, "VDD": f"{corner.vdd:.4g}",
+            "TITLE": title, "STOP": f"{stop:.6e}", "MAX_STEP": f"{max_step:.3g}"}
+
+
+def trim_sources(corner, trim):
+    stimulus = loop.Stimulus()
+    stimulus.analog_bus("trim", 5, [(0, trim)])
+    return "\n".join(loop.stimulus_sources(stimulus, corner.vdd))
+
+
+def clock_pwl(rises, vdd, inverted=False):
+    """PWL of a clock at the reference rate whose edges cross mid supply at `rises`."""
+    high, low = (0, 1) if inverted else (1, 0)
+    levels = [(0, low)]
+    for rise in rises:
+        levels += [(rise - loop.EDGE / 2, high), (rise + design.T_REF / 2 - loop.EDGE / 2, low)]
+    return loop.pwl_levels(levels, vdd)
+
+
+DETECTOR_RECORD = ["v(ref_clk)", "v(div_clk)", "v(late)", "i(vpump)", "v(xdet.up)", "v(xdet.dn)"]
+
+
+def detector_run(corner, title, skews, trim=LOCK_TRIM):
+    """One reference cycle for each skew of div behind ref; the pin edges and the record."""
+    rises = FIRST_EDGE + design.T_REF * np.arange(len(skews))
+    stop = rises[-1] + SAMPLE_WINDOW[1] + 0.5e-9
+    values = common_values(corner, title, stop, DETECTOR_MAX_STEP)
+    values.update({"REF_PWL": clock_pwl(rises, corner.vdd),
+                   "DIV_N_PWL": clock_pwl(rises + np.asarray(skews), corner.vdd, inverted=True),
+                   "TRIM_SOURCES": trim_sources(corner, trim)})
+    data = loop.run_ngspice(corner, title, fill("detectors.sp", values), DETECTOR_RECORD)
+    ref = loop.rising_edges(data, "v(ref_clk)", corner.vdd)
+    div = loop.rising_edges(data, "v(div_clk)", corner.vdd)
+    if len(ref) != len(skews) or len(div) != len(skews):
+        raise SystemExit(f"model bench: {title} has {len(ref)} ref and {len(div)} div edges for {len(skews)} cycles")
+    return data, ref, div
+
+
+# ---- block runs ---------------------------------------------------------------------------
+
+def oscillator_run(corner, code):
+    """Every band at one DAC code: frequencies and the mean control current."""
+    title = f"oscillator_{code}"
+    schedule = [(0, 0)] + [(SWEEP_START + (band - 1) * SWEEP_STEP, band) for band in range(1, BANDS)]
+    stop = SWEEP_START + (BANDS - 1) * SWEEP_STEP
+    data = loop.run_ngspice(corner, title, loop.oscillator_deck(corner, title, schedule, code, stop),
+                            loop.OSCILLATOR_RECORD)
+    vco = loop.rising_edges(data, "v(vco)", corner.vdd)
+    frequencies, currents = [], []
+    for band in range(BANDS):
+        end = SWEEP_START + band * SWEEP_STEP
+        try:
+            frequencies.append(edge_frequency(vco, end - COUNT_WINDOW, end))
+        except ValueError as error:
+            raise SystemExit(f"model bench: {title}, band {band}: {error}")
+        currents.append(loop.window_mean(data, "i(vsense)", end - COUNT_WINDOW, end))
+    return frequencies, float(np.mean(currents))
+
+
+def pump_run(corner, trim):
+    """I_up and I_dn from charge per cycle, and the pfd's reset pulses at zero skew."""
+    title = f"pump_trim{trim}"
+    skews = [0.0] * WARM_CYCLES + list(PUMP_SKEWS)
+    data, ref, div = detector_run(corner, title, skews, trim)
+    measured = slice(WARM_CYCLES, None)
+    starts = ref[measured] - design.T_REF / 4
+    charges = cycle_charges(data["time"], data["i(vpump)"], starts, starts + design.T_REF * 0.95)
+    pin_skews = (div - ref)[measured]
+    current_up, current_dn = pump_currents(pin_skews, charges)
+
+    # the reset pulse is the time both outputs are high
+    zero = ref[WARM_CYCLES]
+    both = np.minimum(data["v(xdet.up)"], data["v(xdet.dn)"])
+    reset = pulse_widths(data["time"], both, corner.vdd / 2, zero - 1e-9, zero + 3e-9)
+    return {"trim": trim, "current_up": current_up, "current_dn": current_dn, "reset": float(reset[0]),
+            "zero_skew": float(div[WARM_CYCLES] - zero)}
+
+
+def vtoi_run(corner):
+    """(R_p/R_d) and the ripple pole from the pump sourcing and then sinking into vp.
+
+    The pump runs at its least trim and every step starts or ends at vref, so the pole is read
+    near the lock point. At trim 12 the step down to vref - 0.23 V read 20 % lower than the step up,
+    because the transconductor slows with vp.
+    """
+    title = "vtoi_steps"
+    pins = {"up": [(0, 0), (VTOI_UP, 1), (VTOI_IDLE, 0)],
+            "dn": [(0, 0), (VTOI_DOWN, 1)]}
+    pins["upb"] = [(when, 1 - level) for when, level in pins["up"]]
+    pins["dnb"] = [(when, 1 - level) for when, level in pins["dn"]]
+    # the drivers invert, so each source is its pin's complement
+    lines = [f"V{pin}_n {pin}_n 0 {loop.pwl_levels([(when, 1 - level) for when, level in levels], corner.vdd)}"
+             for pin, levels in pins.items()]
+    values = common_values(corner, title, VTOI_STOP, 0.5e-9)
+    values.update({"PUMP_SOURCES": "\n".join(lines), "TRIM_SOURCES": trim_sources(corner, design.TRIM_MIN)})
+    data = loop.run_ngspice(corner, title, fill("vtoi.sp", values), ["v(vp)", "i(vpump)", "i(vsense)"])
+
+    def settled(node, end):
+        return loop.window_mean(data, node, end - SETTLED, end)
+
+    ratio = ((settled("i(vsense)", VTOI_IDLE) - settled("i(vsense)", VTOI_STOP))
+             / (settled("i(vpump)", VTOI_IDLE) - settled("i(vpump)", VTOI_STOP)))
+    poles = []
+    for start, end in ((VTOI_UP, VTOI_IDLE), (VTOI_IDLE, VTOI_DOWN), (VTOI_DOWN, VTOI_STOP)):
+        inside = (data["time"] >= start + FIT_DELAY) & (data["time"] <= end)
+        tau, _, _ = single_pole_fit(data["time"][inside], data["i(vsense)"][inside], start)
+        poles.append(1 / (2 * math.pi * tau))
+    return {"ratio": ratio, "poles": poles,
+            "vp_swing": settled("v(vp)", VTOI_IDLE) - settled("v(vp)", VTOI_STOP)}
+
+
+def detector_offset(corner):
+    """The detector's threshold after three histories, by bisection on the div edge's skew.
+
+    The first cycles set the history and the last, at the skew under test, decides. Late is
+    read just before the next div edge, where the integral path samples it, because near the
+    threshold the latch's outputs fall together and late can dip low for nanoseconds before it
+    settles high. The first bisection follows a low decision far from the threshold. The others
+    follow a decision 1 ps either side of that threshold, as in lock, where the previous decision
+    also resolved slowly, and that decision follows a far one of its own sign, because the state
+    the detector powers up in moves the next threshold by more than 1 ps.
+    """
+    def bisection(name, history, previous, bracket, steps):
+        pins = {}
+
+        def decide(skew):
+            title = f"bbpd_{name}_{len(pins):02d}"
+            data, ref, div = detector_run(corner, title, history + [skew])
+            window = np.array(SAMPLE_WINDOW)
+            if late_level(data, *(div[-2] + window), corner.vdd) != previous:
+                raise SystemExit(f"model bench: {title} did not take the decision {previous} that sets its history")
+            pins[skew] = div[-1] - ref[-1]
+            return bool(late_level(data, *(div[-1] + window), corner.vdd))
+
+        try:
+            low, high = bisect_threshold(decide, *bracket, steps)
+        except ValueError as error:
+            raise SystemExit(f"model bench: bbpd, bisection {name}: {error}")
+        # sources and pins differ by the drivers' delays, about 0.1 ns
+        return (low + high) / 2, (pins[low] + pins[high]) / 2
+
+    source, far = bisection("far", [-FORCE_SKEW], 0, BISECTION_BRACKET, BISECTION_STEPS)
+    near = (source - NEAR_BRACKET, source + NEAR_BRACKET)
+    _, after_low = bisection("low", [-FORCE_SKEW, source - NEAR_HISTORY], 0, near, BISECTION_STEPS_NEAR)
+    _, after_high = bisection("high", [FORCE_SKEW, source + NEAR_HISTORY], 1, near, BISECTION_STEPS_NEAR)
+    thresholds = (far, after_low, after_high)
+    return {"threshold": (after_low + after_high) / 2, "far": far, "after_low": after_low,
+            "after_high": after_high, "width": max(thresholds) - min(thresholds)}
+
+
+def block_runs(corner):
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        detector = pool.submit(detector_offset, corner)
+        oscillator = [pool.submit(oscillator_run, corner, code) for code in BAND_CODES]
+        pumps = [pool.submit(pump_run, corner, trim) for trim in PUMP_TRIMS]
+        vtoi = pool.submit(vtoi_run, corner)
+        return ([job.result() for job in oscillator], [job.result() for job in pumps],
+                vtoi.result(), detector.result())
+
+
+def block_parameters(corner, oscillator, pumps, vtoi, detector):
+    table = [[oscillator[column][0][band] for column in range(len(BAND_CODES))] for band in range(BANDS)]
+    for band, row in enumerate(table):
+        if np.any(np.diff(row) <= 0):
+            raise SystemExit(f"model bench: band {band} does not rise with the DAC code: {row}")
+    for column in range(len(BAND_CODES)):
+        if np.any(np.diff([row[column] for row in table]) <= 0):
+            raise SystemExit(f"model bench: the bands do not rise at code {BAND_CODES[column]}")
+    currents = [current for _, current in oscillator]
+    dac_lsb = float(np.polyfit(BAND_CODES, currents, 1)[0])
+    if dac_lsb <= 0:
+        raise SystemExit(f"model bench: the DAC's current falls with its code ({dac_lsb:.4g} A/LSB)")
+
+    trims = np.array([pump["trim"] for pump in pumps], dtype=float)
+    pump_mean = np.array([(pump["current_up"] + pump["current_dn"]) / 2 for pump in pumps])
+    pump_unit = float(np.dot(trims, pump_mean) / np.dot(trims, trims))
+    lock = next(pump for pump in pumps if pump["trim"] == LOCK_TRIM)
+    mismatch = 2 * (lock["current_up"] - lock["current_dn"]) / (lock["current_up"] + lock["current_dn"])
+
+    return {
+        "corner": corner.name,
+        "f_ref": design.F_REF,
+        "band_codes": list(BAND_CODES),
+        "band_table_hz": table,
+        "dac_lsb_a": dac_lsb,
+        "pump_unit_a": pump_unit,
+        "pump_mismatch": float(mismatch),
+        "vtoi_ratio": float(vtoi["ratio"]),
+        "ripple_pole_hz": float(np.mean(vtoi["poles"])),
+        "pfd_reset_s": float(np.mean([pump["reset"] for pump in pumps])),
+        "bbpd_offset_s": -detector["threshold"],
+        # the history moves the threshold across this width; its rms as a uniform spread
+        "bbpd_aperture_s": detector["width"] / math.sqrt(12),
+    }
+
+
+def print_blocks(parameters, oscillator, pumps, vtoi, detector):
+    for band, row in enumerate(parameters["band_table_hz"]):
+        print(f"band {band:2d} at codes {' '.join(map(str, BAND_CODES))}: "
+              + " ".join(f"{f / 1e9:.4f}" for f in row) + " GHz")
+    for code, (_, current) in zip(BAND_CODES, oscillator):
+        print(f"control current at code {code:4d}: {current * 1e6:.3f} uA")
+    for pump in pumps:
+        print(f"pump at trim {pump['trim']:2d}: I_up {pump['current_up'] * 1e6:.3f} uA, "
+              f"I_dn {pump['current_dn'] * 1e6:.3f} uA, reset pulse {pump['reset'] * 1e12:.1f} ps "
+              f"with div {pump['zero_skew'] * 1e12:+.1f} ps behind ref")
+    print("ripple pole from the steps to up, back to idle and to dn: "
+          + ", ".join(f"{pole / 1e6:.3f} MHz" for pole in vtoi["poles"])
+          + f"; vp swing {vtoi['vp_swing'] * 1e3:.1f} mV")
+    print(f"bbpd threshold (div behind ref at the pins): {detector['far'] * 1e12:+.3f} ps after a low decision "
+          f"far off, {detector['after_low'] * 1e12:+.3f} ps after a low one and {detector['after_high'] * 1e12:+.3f} ps "
+          "after a high one 1 ps off")
+
+    band, code, trim, k_dac = lock_point(parameters["band_table_hz"], N_NOISE)
+    print(f"lock point at N {N_NOISE:g} from the table: band {band}, code {code}, cp_trim {trim}")
+    figures = {
+        "k_dac_mhz_per_lsb": k_dac / 1e6,
+        "k_i_mhz_per_ua": k_dac / parameters["dac_lsb_a"] / 1e12,
+        "dac_lsb_na": parameters["dac_lsb_a"] * 1e9,
+        "pump_unit_ua": parameters["pump_unit_a"] * 1e6,
+        "pump_mismatch_pct": parameters["pump_mismatch"] * 100,
+        "vtoi_ratio": parameters["vtoi_ratio"],
+        "ripple_pole_mhz": parameters["ripple_pole_hz"] / 1e6,
+        "pfd_reset_ps": parameters["pfd_reset_s"] * 1e12,
+        "bbpd_offset_signed_ps": parameters["bbpd_offset_s"] * 1e12,
+        "bbpd_aperture_ps": parameters["bbpd_aperture_s"] * 1e12,
+        "bbpd_history_width_ps": detector["width"] * 1e12,
+        "f_low_band_ghz": parameters["band_table_hz"][0][0] / 1e9,
+        "f_high_band_ghz": parameters["band_table_hz"][-1][-1] / 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return band, code, trim
+
+
+# ---- noise and the model ------------------------------------------------------------------
+
+
+
+def noise_entries(corner, band, code, trim):
+    """ring_noise and ictl_noise at the lock point, from the noise runs; None while they are missing."""
+    noise = load_script(ROOT / "benches" / "noise.py", "noise_bench")
+    if noise is None:
+        return None
+    ring = noise.ring_noise(corner, band, code)
+    ictl = noise.ictl_noise(corner, band, code, trim)
+    print(f"ring L at 1 MHz offset: {np.interp(6, np.log10(ring['offset_hz']), ring['l_dbc_hz']):.2f} dBc/Hz "
+          f"at {ring['f_carrier_hz'] / 1e9:.4f} GHz")
+    return ({"f_carrier_hz": float(ring["f_carrier_hz"]), "offset_hz": floats(ring["offset_hz"]),
+             "l_dbc_hz": floats(ring["l_dbc_hz"])},
+            {"freq_hz": floats(ictl["freq_hz"]), "a2_per_hz": floats(ictl["a2_per_hz"])})
+
+
+def floats(values):
+    return [float(value) for value in values]
+
+
+def worst(values, pick):
+    """(value, N) of the largest (pick=max) or smallest (pick=min) of {N: value}."""
+    n_ratio = pick(values, key=values.get)
+    return values[n_ratio], n_ratio
+
+
+def model_rows(parameters_path):
+    from model.params import Parameters
+    from model import linear, timedomain
+
+    parameters = Parameters.from_json(parameters_path)
+    budgets = {n: linear.budget(parameters, n) for n in N_PLAN}
+    for n, budget in budgets.items():
+        calibration = budget.calibration
+        print(f"at N {n:g}: band {calibration.band}, preset {calibration.preset}, cp_trim {calibration.cp_trim}, "
+              f"k_I {calibration.k_i}, f_c {budget.f_c_hz / 1e6:.4f} MHz, PM {budget.phase_margin_deg:.2f} deg, "
+              f"estimated jitter {budget.jitter_s * 1e12:.3f} ps ("
+              + ", ".join(f"{source} {value * 1e12:.3f}" for source, value in budget.jitter_by_source.items())
+              + ")")
+    bandwidth = {n: budget.f_c_hz / 1e6 for n, budget in budgets.items()}
+    margin = {n: budget.phase_margin_deg for n, budget in budgets.items()}
+    jitter_int = {n: budgets[n].jitter_s * 1e12 for n in N_INTEGER}
+    jitter_frac = {n: timedomain.jitter_s(parameters, n) * 1e12 for n in N_FRACTIONAL}
+    spur = {n: timedomain.fractional_spur_dbc(parameters, n) for n in N_FRACTIONAL}
+    return {
+        "bw_min_mhz": worst(bandwidth, min),
+        "bw_max_mhz": worst(bandwidth, max),
+        "pm_min_deg": worst(margin, min),
+        "jitter_int_max_ps": worst(jitter_int, max),
+        "jitter_frac_max_ps": worst(jitter_frac, max),
+        "frac_spur_max_dbc": worst(spur, max),
+    }
+
+
+def lock_rows(corner, parameters_path):
+    lock = load_script(ROOT / "benches" / "logic" / "lock.py", "logic_lock")
+    if lock is None:
+        return None
+    times = lock.lock_times(str(parameters_path), list(N_PLAN), str(corner.folder / "logic"))
+    for n, seconds in times.items():
+        print(f"at N {n:g}: lock {seconds * 1e6:.3f} us after band search (purtick_logic around the model)")
+    return {"lock_max_us": worst({n: seconds * 1e6 for n, seconds in times.items()}, max)}
+
+
+def print_rows(rows):
+    for name, (value, n_ratio) in rows.items():
+        print(f"{name} = {value:.6g}")
+        print(f"{name}_at_n = {n_ratio:g}")
+
+
+def main():
+    corner = loop.Corner()
+    oscillator, pumps, vtoi, detector = block_runs(corner)
+    parameters = block_parameters(corner, oscillator, pumps, vtoi, detector)
+    band, code, trim = print_blocks(parameters, oscillator, pumps, vtoi, detector)
+
+    missing = []
+    noise = noise_entries(corner, band, code, trim)
+    if noise is None:
+        missing.append("benches/noise.py (the noise entries)")
+    else:
+        parameters["ring_noise"], parameters["ictl_noise"] = noise
+        path = corner.folder / "parameters.json"
+        path.write_text(json.dumps(parameters, indent=1) + "\n")
+        print(f"parameters written to {path}")
+        try:
+            print_rows(model_rows(path))
+        except ImportError as error:
+            missing.append(f"the model package ({error})")
+        lock = lock_rows(corner, path)
+        if lock is None:
+            missing.append("benches/logic/lock.py (lock time)")
+        else:
+            print_rows(lock)
+
+    total = sum(corner.cpu.values())
+    print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+    print(f"block and noise runs: {total:.0f} s cpu in all")
+    if missing:
+        raise SystemExit("model bench: no model figures, missing " + "; ".join(missing))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,158 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+# counts to frequencies
+
+def test_edge_frequency_reads_a_known_clock():
+    edges = 3.7e-9 + np.arange(40) / 0.9e9
+    assert bench.edge_frequency(edges, 5e-9, 30e-9) == pytest.approx(0.9e9, rel=1e-9)
+    assert bench.edge_frequency(edges / 2, 2e-9, 15e-9) == pytest.approx(1.8e9, rel=1e-9)
+
+
+def test_edge_frequency_refuses_a_missed_edge_and_a_short_window():
+    edges = np.delete(3.7e-9 + np.arange(40) / 0.9e9, 20)
+    with pytest.raises(ValueError, match="uneven"):
+        bench.edge_frequency(edges, 5e-9, 40e-9)
+    with pytest.raises(ValueError, match="fewer"):
+        bench.edge_frequency(edges, 5e-9, 7e-9)
+
+
+# charge per pulse
+
+def pump_record(current_up, current_dn, skews, reset=200e-12, period=20e-9, step=1e-12):
+    """Pump output current of a tristate pfd: up for skew + reset, dn for reset, or the reverse."""
+    t = np.arange(0, period * len(skews), step)
+    current = np.zeros_like(t)
+    for cycle, skew in enumerate(skews):
+        ref = 5e-9 + cycle * period
+        div = ref + skew
+        end = max(ref, div) + reset
+        current += current_up * ((t >= ref) & (t < end))
+        current -= current_dn * ((t >= div) & (t < end))
+    return t, current
+
+
+def test_charge_per_pulse_gives_both_pump_currents():
+    skews = [0.5e-9, 1.0e-9, 1.5e-9, -0.5e-9, -1.0e-9, -1.5e-9]
+    t, current = pump_record(6.0e-6, 5.7e-6, skews)
+    starts = 5e-9 + 20e-9 * np.arange(len(skews)) - 5e-9
+    charges = bench.cycle_charges(t, current, starts, starts + 19e-9)
+    assert charges[0] == pytest.approx(6.0e-6 * 0.5e-9 + 0.3e-6 * 200e-12, rel=1e-2)
+    current_up, current_dn = bench.pump_currents(skews, charges)
+    assert current_up == pytest.approx(6.0e-6, rel=5e-3)
+    assert current_dn == pytest.approx(5.7e-6, rel=5e-3)
+
+
+def test_pump_currents_refuse_a_swapped_sign_and_one_side():
+    skews = np.array([0.5e-9, 1.0e-9, -0.5e-9, -1.0e-9])
+    charges = 6e-6 * skews
+    with pytest.raises(ValueError, match="wrong way"):
+        bench.pump_currents(-skews, charges)
+    with pytest.raises(ValueError, match="two skews"):
+        bench.pump_currents(skews[:3], charges[:3])
+    with pytest.raises(ValueError, match="not finite"):
+        bench.pump_currents(skews, [1e-15, np.nan, -1e-15, -2e-15])
+
+
+def test_cycle_charges_refuse_a_window_off_the_record():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(ValueError, match="cover"):
+        bench.cycle_charges(t, np.ones_like(t), [5e-9], [12e-9])
+    with pytest.raises(ValueError, match="length"):
+        bench.cycle_charges(t, np.ones(5), [1e-9], [2e-9])
+
+
+def test_pulse_widths_of_the_reset_overlap():
+    t = np.arange(0, 5e-9, 1e-12)
+    up = 1.8 * ((t >= 1e-9) & (t < 1.7e-9))
+    dn = 1.8 * ((t >= 1.5e-9) & (t < 1.7e-9))
+    widths = bench.pulse_widths(t, np.minimum(up, dn), 0.9, 0, 5e-9)
+    assert widths[0] == pytest.approx(200e-12, abs=2e-12)
+    with pytest.raises(ValueError, match="no whole pulse"):
+        bench.pulse_widths(t, np.zeros_like(t), 0.9, 0, 5e-9)
+
+
+# ripple pole
+
+def test_single_pole_fit_finds_the_time_constant():
+    t = np.linspace(52e-9, 450e-9, 800)
+    y = 80e-6 + 4e-6 * (1 - np.exp(-(t - 50e-9) / 25e-9))
+    tau, initial, final = bench.single_pole_fit(t, y, 50e-9)
+    assert tau == pytest.approx(25e-9, rel=1e-3)
+    assert final == pytest.approx(84e-6, rel=1e-6)
+    assert initial == pytest.approx(80e-6, rel=1e-6)
+    falling = 84e-6 - 4e-6 * (1 - np.exp(-(t - 50e-9) / 50e-9))
+    assert bench.single_pole_fit(t, falling, 50e-9)[0] == pytest.approx(50e-9, rel=1e-3)
+
+
+def test_single_pole_fit_refuses_garbled_records():
+    t = np.linspace(0, 400e-9, 400)
+    with pytest.raises(ValueError, match="does not move"):
+        bench.single_pole_fit(t, np.ones_like(t), 0)
+    with pytest.raises(ValueError, match="not finite"):
+        bench.single_pole_fit(t, np.where(t > 1e-7, np.nan, 1.0), 0)
+    with pytest.raises(ValueError):
+        bench.single_pole_fit(t, np.sin(2 * np.pi * t / 100e-9) + t / 400e-9, 0)
+
+
+# detector
+
+def test_bisection_brackets_the_threshold():
+    calls = []
+
+    def decide(skew):
+        calls.append(skew)
+        return skew > -43.54e-12
+
+    low, high = bench.bisect_threshold(decide, -301.3e-12, 298.7e-12, 14)
+    assert low < -43.54e-12 < high
+    assert high - low == pytest.approx(600e-12 / 2**14)
+    assert len(calls) == 16
+
+
+def test_bisection_refuses_a_swapped_sign():
+    with pytest.raises(ValueError, match="low end"):
+        bench.bisect_threshold(lambda skew: skew < 0, -300e-12, 300e-12, 10)
+    with pytest.raises(ValueError, match="high end"):
+        bench.bisect_threshold(lambda skew: False, -300e-12, 300e-12, 10)
+
+
+def test_late_level_refuses_an_undecided_output():
+    data = {"time": np.linspace(0, 10e-9, 11), "v(late)": np.full(11, 1.8)}
+    assert bench.late_level(data, 2e-9, 5e-9, 1.8) == 1
+    data["v(late)"] = np.full(11, 0.9)
+    with pytest.raises(ValueError, match="sits at"):
+        bench.late_level(data, 2e-9, 5e-9, 1.8)
+    with pytest.raises(ValueError, match="no samples"):
+        bench.late_level(data, 20e-9, 30e-9, 1.8)
+
+
+# lock point and decks
+
+def test_lock_point_picks_the_band_nearest_at_mid_code():
+    rows = [[f0 + 0.18e6 * code for code in bench.BAND_CODES] for f0 in np.linspace(0.5e9, 1.9e9, 16)]
+    band, code, trim, k_dac = bench.lock_point(rows, 18.0)
+    mid = [row[2] for row in rows]
+    assert band == int(np.argmin(np.abs(np.array(mid) - 0.9e9)))
+    assert rows[band][0] + 0.18e6 * code == pytest.approx(0.9e9, abs=0.1e6)
+    assert k_dac == pytest.approx(0.18e6)
+    assert 4 <= trim <= 31
+
+
+def test_fill_refuses_missing_and_unfilled_placeholders(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "BLOCKS", tmp_path)
+    (tmp_path / "deck.sp").write_text("* deck\nV1 a 0 @VDD@\n.include @HEADER@\n")
+    assert "V1 a 0 1.8" in bench.fill("deck.sp", {"VDD": 1.8, "HEADER": "h.spice"})
+    with pytest.raises(ValueError, match="not filled"):
+        bench.fill("deck.sp", {"VDD": 1.8})
+    with pytest.raises(ValueError, match="no @STOP@"):
+        bench.fill("deck.sp", {"VDD": 1.8, "HEADER": "h", "STOP": 1})
