@@ -92,15 +92,15 @@ class Registers:
         return field_bits(self.map[register]["fields"][field])
 
     def field(self, register, field, value):
-        msb, lsb = self.bits(register, field)
-        return (value >> lsb) & ((1 << (msb - lsb + 1)) - 1)
+        low, width = self.bits(register, field)
+        return (value >> low) & ((1 << width) - 1)
 
     def compose(self, register, base=0, **fields):
         value = base
         for field, field_value in fields.items():
-            msb, lsb = self.bits(register, field)
-            mask = ((1 << (msb - lsb + 1)) - 1) << lsb
-            value = (value & ~mask) | ((field_value << lsb) & mask)
+            low, width = self.bits(register, field)
+            mask = ((1 << width) - 1) << low
+            value = (value & ~mask) | ((field_value << low) & mask)
         return value
 
     async def read(self, register):
@@ -117,14 +117,12 @@ class Registers:
 
 
 def field_bits(bits):
-    """(msb, lsb) from a field written as (msb, lsb), "msb:lsb" or a single bit."""
-    if isinstance(bits, int):
-        return bits, bits
-    if isinstance(bits, str):
-        high, _, low = bits.partition(":")
-        return int(high), int(low or high)
-    msb, lsb = bits
-    return int(msb), int(lsb)
+    """(low bit, width) of a field of the register map."""
+    low, width = bits
+    if not (isinstance(low, int) and isinstance(width, int)) or low < 0 or width < 1 \
+            or low + width > 32:
+        raise ValueError(f"a field must be (low bit, width) inside 32 bits, not {bits!r}")
+    return low, width
 
 
 def split_n(n_ratio):
@@ -251,7 +249,7 @@ def held(record, name, value, t_from, t_to=math.inf):
 
 async def bandwidth_after_retrim(result, bench, registers, case, n_ratio, prefix):
     cp_trim = await registers.read_field("STATUS", "cp_trim")
-    k_i = await registers.read_field("STATUS", "ki")
+    k_i = await registers.read_field("STATUS", "k_i")
     f_c = crossover_hz(case["parameter_set"], n_ratio, cp_trim, k_i)
     result.figure(f"{prefix}bandwidth_mhz", f_c / 1e6)
     result.check(f"{prefix}bandwidth within 0.8 to 1.25 MHz after the retrim",
@@ -489,7 +487,7 @@ async def gear_shift(dut, case, result):
     if not result.check("loop closed", closed):
         bench.stop()
         return
-    k_i = await registers.read_field("STATUS", "ki")
+    k_i = await registers.read_field("STATUS", "k_i")
     first = len(bench.record.div_rises)
     alternate = int(case.get("alternate_updates", 56))
     ramp = 64
@@ -562,8 +560,8 @@ async def registers_case(dut, case, result):
 def field_mask(entry):
     mask = 0
     for bits in entry["fields"].values():
-        msb, lsb = field_bits(bits)
-        mask |= ((1 << (msb - lsb + 1)) - 1) << lsb
+        low, width = field_bits(bits)
+        mask |= ((1 << width) - 1) << low
     return mask
 
 
@@ -655,5 +653,8 @@ KINDS = {
 
 async def run(dut, case):
     result = Result(case["name"])
-    await KINDS[case["kind"]](dut, case, result)
+    try:
+        await KINDS[case["kind"]](dut, case, result)
+    finally:
+        Bench.stop_all()
     return result

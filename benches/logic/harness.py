@@ -69,6 +69,10 @@ class Bench:
     falling edge and pready and prdata are sampled just before the rising edge that ends it.
     """
 
+    # Benches whose clocks run. A case that ends on an error must still stop its bench, or its
+    # clocks keep driving the logic under the next case.
+    running = []
+
     def __init__(self, dut, source):
         self.dut = dut
         self.source = source
@@ -104,9 +108,17 @@ class Bench:
         await Timer(T_REF_PS // 2, "ps")
         self.reset_cycles = reset_cycles
         self.task = _start(self._drive())
+        Bench.running.append(self)
 
     def stop(self):
-        self.task.cancel()
+        if self in Bench.running:
+            Bench.running.remove(self)
+            self.task.cancel()
+
+    @classmethod
+    def stop_all(cls):
+        for bench in list(cls.running):
+            bench.stop()
 
     async def _drive(self):
         # An error stops the clocks and is raised in the case that waits, so that the other
