@@ -25,7 +25,7 @@ REGISTERS = {
         "fields": {"dac_code": (0, 10)},
     },
     "LOCK_THRESHOLDS": {
-        "address": 0x14, "reset": 0x01000020, "access": "rw",
+        "address": 0x14, "reset": 0x01000040, "access": "rw",
         "fields": {"r_lock": (0, 10), "r_loss": (16, 10)},
     },
     "MONITOR_GATE": {

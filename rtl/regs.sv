@@ -148,7 +148,7 @@ module regs (
             ki_value <= 8'd13;
             closed_value <= 1'b0;
             dac_value <= 10'd512;
-            run_lock <= 10'd32;
+            run_lock <= 10'd64;
             run_loss <= 10'd256;
             gate_cycles <= 12'd2048;
             window_low <= '0;

@@ -145,7 +145,7 @@ module trim (
                     if (calibrate) begin
                         second <= 1'b0;
                         timer <= '0;
-                                    code_timeout <= 1'b0;
+                        code_timeout <= 1'b0;
                         cp_trim_bad <= 1'b0;
                         preset_low <= 1'b0;
                         preset_high <= 1'b0;
@@ -165,6 +165,7 @@ module trim (
                         state <= SETTLING;
                     end else if (timer == 8'(APPLY_TIMEOUT)) begin
                         code_timeout <= 1'b1;
+                        second <= 1'b0;
                         done <= 1'b1;
                         state <= IDLE;
                     end else begin
@@ -189,6 +190,7 @@ module trim (
                         end else begin
                             delta_count <= $signed({1'b0, count}) - $signed({1'b0, count_low});
                             if ($signed({1'b0, count}) <= $signed({1'b0, count_low})) begin
+                                second <= 1'b0;
                                 done <= 1'b1;
                                 state <= IDLE;
                             end else begin
@@ -230,9 +232,12 @@ module trim (
                         state <= DIVIDE_KI;
                     end
 
+                // The code returns to CODE_LOW as the result leaves, because the sequencer copies
+                // it to the DAC from the first cycle of the next calibration.
                 DIVIDE_KI:
                     if (divide_done) begin
                         ki <= divide_overflow || rounded > 22'd255 ? 8'd255 : rounded[7:0];
+                        second <= 1'b0;
                         done <= 1'b1;
                         state <= IDLE;
                     end

@@ -252,3 +252,63 @@ def test_every_end_of_band_search_is_found():
     assert analysis.band_search_ends(falls, codes) == [falls[2], falls[7]]
     with pytest.raises(ValueError):
         analysis.band_search_ends(falls, codes[:-1])
+
+
+# mean phase and feed-forward
+
+@pytest.mark.parametrize("offset", [30e-12, -30e-12])
+def test_mean_phase_reads_the_offset_and_its_sign(offset):
+    div = T_REF * np.arange(1, 200) + offset + 5e-12 * (-1) ** np.arange(199)
+    assert analysis.mean_phase_s(div, 0.0, 200 * T_REF) == pytest.approx(offset, abs=0.1e-12)
+
+
+def test_mean_phase_keeps_to_its_span():
+    div = T_REF * np.arange(1, 200) + np.where(np.arange(1, 200) < 100, 1e-9, 20e-12)
+    assert analysis.mean_phase_s(div, 120 * T_REF, 199 * T_REF) == pytest.approx(20e-12)
+    with pytest.raises(ValueError):
+        analysis.mean_phase_s(div, 300 * T_REF, 400 * T_REF)
+    with pytest.raises(ValueError):
+        analysis.mean_phase_s([T_REF, np.nan], 0.0, 3 * T_REF)
+
+
+def test_feed_forward_code_follows_the_step_and_its_sign():
+    # a step of 0.1 at a count difference of 28 is 29.3 LSB
+    assert analysis.feed_forward_code(400, 28, 18.0, 18.1) == pytest.approx(429.257, abs=1e-3)
+    assert analysis.feed_forward_code(400, 28, 18.1, 18.0) == pytest.approx(370.743, abs=1e-3)
+    assert analysis.feed_forward_code(563, 26, 16.2, 17.8) == pytest.approx(1067.1, abs=0.1)
+    with pytest.raises(ValueError):
+        analysis.feed_forward_code(400, 0, 18.0, 18.1)
+
+
+# register map of the logic
+
+def test_fields_come_from_the_logic_register_map():
+    from benches.logic import cases
+    from rtl.registers import REGISTERS, field
+    registers = cases.Registers(bench=None)
+    assert registers.map is REGISTERS or registers.map == REGISTERS
+    word = 0xA5C3_5A3C
+    for name, entry in REGISTERS.items():
+        for field_name in entry["fields"]:
+            assert registers.field(name, field_name, word) == field(name, field_name, word)
+    assert registers.compose("STATUS", 0, k_i=0x9B, cp_trim=13) == (0x9B << 24) | (13 << 16)
+    assert registers.compose("CONTROL", 0x1, frac_mode=1) == 0x3
+
+
+def test_every_field_the_bench_names_is_in_the_map():
+    from rtl.registers import REGISTERS
+    used = {("CONTROL", "enable"), ("CONTROL", "frac_mode"), ("CONTROL", "start"),
+            ("STATUS", "cp_trim"), ("STATUS", "k_i"), ("MONITOR_GATE", "gate"),
+            ("MONITOR_COUNT", "count"), ("MONITOR_COUNT", "measurements"),
+            ("CALIBRATION", "preset"), ("CALIBRATION", "delta_count"), ("DAC_CODE", "dac_code")}
+    for register, name in used:
+        assert name in REGISTERS[register]["fields"], (register, name)
+    for register in ("N_INT", "FRAC"):
+        assert register in REGISTERS
+
+
+@pytest.mark.parametrize("bits", [(3, 0), (30, 4), (-1, 2), "7:0", (1.0, 2)])
+def test_a_garbled_field_fails(bits):
+    from benches.logic import cases
+    with pytest.raises((ValueError, TypeError)):
+        cases.field_bits(bits)

@@ -84,6 +84,28 @@ def slips(falls, div_rises, t_from, t_to):
     return int(np.sum(np.abs(counts - 1)))
 
 
+def mean_phase_s(div_rises, t_from, t_to):
+    """Mean time of the divider's rising edges from their nearest reference edge over [t_from, t_to].
+
+    The reference rises at whole reference periods of the source's clock, so a positive result
+    means feedback late.
+    """
+    div_rises = np.asarray(div_rises, dtype=float)
+    if div_rises.ndim != 1 or not np.all(np.isfinite(div_rises)):
+        raise ValueError("div_rises must be a finite one-dimensional record")
+    inside = div_rises[(div_rises >= t_from) & (div_rises <= t_to)]
+    if len(inside) == 0:
+        raise ValueError("no divider edge in the span")
+    return float(np.mean(inside - np.round(inside / T_REF) * T_REF))
+
+
+def feed_forward_code(code, delta_count, n_from, n_to):
+    """DAC code after the feed-forward of a change of N, ΔN·f_ref/K_dac = ΔN·8192/ΔC LSB."""
+    if delta_count <= 0:
+        raise ValueError("the trim's count difference must be positive")
+    return code + (n_to - n_from) * 8192 / delta_count
+
+
 def first_time(falls, values, condition, t_from=-math.inf):
     """First fall time from t_from at which condition(value) holds, or None."""
     falls = np.asarray(falls, dtype=float)

@@ -106,10 +106,16 @@ and the difference stays within ±1. A difference outside ±1 is a slip.
 | run over R_lock | interval not clean | interval not clean |
 | no marker for 256 reference cycles | loss | loss |
 
-Lock rises at the fourth clean interval after the reference once integ has left high gear, so
-about 5 µs after closure. Over 256 cycles a slip catches a frequency error above about 0.8 %, and
-runs over R_lock = 32 catch an error below about 1.5 %. The lock detector is cleared while the loop
+Lock rises at the fourth clean interval after the reference once integ has left high gear. Over
+256 cycles a slip catches a frequency error above about 0.8 %, and runs over R_lock = 64 catch an
+error below about 0.8 % (a beat of 1/(2·64) per cycle). The lock detector is cleared while the loop
 is open.
+
+R_lock must sit above the loop's own runs in lock. At tracking gain the integral path's limit cycle
+gives runs of 11 to 52 (median 24) on the model at every start-up case of the logic bench, so a
+threshold of 32 spoilt about one interval in four and delayed the flag by many microseconds. In
+high gear's wake the loop drains its last few LSB of overshoot with runs near 100 for two or three
+intervals, so the flag typically rises 8 to 10 µs after integ leaves high gear.
 
 ## Monitor
 
@@ -148,7 +154,7 @@ or unaligned address, a write to a read-only register, N_INT outside 11..27 and 
 | 0x08 | FRAC | rw | 0 | frac [19:0] |
 | 0x0C | OVERRIDE | rw | 0x000D0C08 | band [3:0], cp_trim [12:8], k_i [23:16], loop_closed [24] |
 | 0x10 | OVERRIDE_DAC | rw | 512 | dac_code [9:0] |
-| 0x14 | LOCK_THRESHOLDS | rw | 0x01000020 | r_lock [9:0] (32), r_loss [25:16] (256) |
+| 0x14 | LOCK_THRESHOLDS | rw | 0x01000040 | r_lock [9:0] (64), r_loss [25:16] (256) |
 | 0x18 | MONITOR_GATE | rw | 2048 | gate [11:0] |
 | 0x1C | MONITOR_WINDOW | rw | 0x3FFF0000 | low [13:0], high [29:16] |
 | 0x20 | STATUS | ro | | lock [0], cal_error [1], monitor_flag [2], gear_high [3], state [7:4], band [11:8], cp_trim [20:16], k_i [31:24] |
