@@ -39,6 +39,9 @@ BANDS = 16
 BAND_CODES = (0, 256, 512, 768, 1023)
 
 # band sweep: each band held SWEEP_STEP and counted over the last COUNT_WINDOW of it
+# The bank keeps settling after a band change, so the table reads up to 0.15 % below the loop
+# bench's band sweep, which counts 30 to 60 ns after each change (tt). Every code carries about
+# the same share, so K_dac moves by as little.
 SWEEP_START = 48e-9              # band 0 also holds the ring's start
 SWEEP_STEP = 24e-9
 COUNT_WINDOW = 12e-9

@@ -156,3 +156,46 @@ def test_fill_refuses_missing_and_unfilled_placeholders(tmp_path, monkeypatch):
         bench.fill("deck.sp", {"VDD": 1.8})
     with pytest.raises(ValueError, match="no @STOP@"):
         bench.fill("deck.sp", {"VDD": 1.8, "HEADER": "h", "STOP": 1})
+
+
+# parameter file
+
+class Corner:
+    name = "tt"
+
+
+def block_results(swap_bands=False):
+    codes = np.array(bench.BAND_CODES)
+    starts = np.linspace(0.53e9, 1.67e9, 16)
+    if swap_bands:
+        starts[[7, 8]] = starts[[8, 7]]
+    oscillator = [([start + 0.18e6 * code for start in starts], 71.6e-6 + 19.7e-9 * code) for code in codes]
+    pumps = [{"trim": trim, "current_up": 0.49e-6 * trim * 1.01, "current_dn": 0.49e-6 * trim * 0.99,
+              "reset": 198e-12} for trim in bench.PUMP_TRIMS]
+    vtoi = {"ratio": 2.07, "poles": [6.0e6, 6.2e6, 5.8e6]}
+    detector = {"threshold": -43e-12, "width": 0.8e-12}
+    return oscillator, pumps, vtoi, detector
+
+
+def test_block_parameters_known_answer():
+    parameters = bench.block_parameters(Corner(), *block_results())
+    assert parameters["band_table_hz"][8][2] == pytest.approx(0.53e9 + 8 * 76e6 + 0.18e6 * 512)
+    assert parameters["dac_lsb_a"] == pytest.approx(19.7e-9)
+    assert parameters["pump_unit_a"] == pytest.approx(0.49e-6)
+    assert parameters["pump_mismatch"] == pytest.approx(0.02)
+    assert parameters["ripple_pole_hz"] == pytest.approx(6.0e6)
+    # late = 1 when t_div - t_ref > -offset, so a threshold 43 ps early is an offset of +43 ps
+    assert parameters["bbpd_offset_s"] == pytest.approx(43e-12)
+    assert parameters["bbpd_aperture_s"] == pytest.approx(0.8e-12 / np.sqrt(12))
+
+
+def test_block_parameters_refuse_bands_out_of_order():
+    with pytest.raises(SystemExit, match="bands do not rise"):
+        bench.block_parameters(Corner(), *block_results(swap_bands=True))
+
+
+def test_worst_picks_in_either_order():
+    assert bench.worst({16.0: 0.93, 17.0: 1.01}, min) == (0.93, 16.0)
+    assert bench.worst({17.0: 1.01, 16.0: 0.93}, min) == (0.93, 16.0)
+    assert bench.worst({16.0: 0.93, 17.0: 1.01}, max) == (1.01, 17.0)
+    assert bench.worst({17.0: 1.01, 16.0: 0.93}, max) == (1.01, 17.0)

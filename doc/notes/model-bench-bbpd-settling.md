@@ -27,3 +27,8 @@ The pins' threshold of about −43 ps (div ahead of ref) follows from the pins' 
 through 100 Ω and div_clk from a logic driver as in the loop bench's settling run, where the loop
 locks with the divider 40.8 ps ahead. The detector's own bench, with identical drivers on both
 inputs, reads +1.8 ps.
+
+The spread depends on the time step. With a 200 ps step limit in place of 50 ps, the three
+thresholds read −43.67, −43.59 and −43.59 ps, a spread of 0.08 ps, so the history spread at 50 ps
+is not shown to converge. The bench keeps 50 ps, and the aperture it reports should be read with
+that caveat.
