@@ -177,3 +177,37 @@ registers, and the whole top around a behavioural ring (start-up, 18.0 to 18.1 a
 error, 18 to 20, a stopped ring, a flat ring). It also runs the reset test of `benches/logic_reset.py`
 and a Yosys synthesis that must finish without a latch. The logic's power and timing are not
 measured here.
+
+## Closed around the model
+
+The logic bench (`benches/logic.py`) runs `purtick_logic` under cocotb and Verilator around the
+model's time-domain loop, one case a file in `tests/cases/logic/`, all on the typical parameter set
+of the model's tests, some with its band table scaled. Lock is judged on the model's VCO phase to
+100 ppm from the end of band search (20 µs at most). The lock flag may come up to 6.4 µs later,
+which is the lock detector's own qualification (a reference marker and four clean intervals). A
+closed-loop change of N is expected to retrim when the DAC code plus its feed-forward
+(ΔN·8192/ΔC LSB) stays inside 64..959, and to relock through band search otherwise. A retrim must
+leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs after the change.
+
+| case | result |
+|---|---|
+| start-up, typical table | frequency lock 13.6 µs after band search, flag 21.4 µs |
+| start-up, K_dac ×1.4 and ×0.6 | 14.0 and 14.6 µs, flag 21.4 and 21.4 µs |
+| start-up, table ×0.8 and ×0.45 | 14.4 and 14.8 µs, flag 21.8 and 22.4 µs |
+| 18.0 to 18.1, fractional | retrim (code 398 after feed-forward), no slip, 2.0 µs, mean phase −3 ps |
+| 16.0 to 17.0, integer | retrim (code 812), no slip, 3.2 µs, mean phase 1 ps |
+| 20.0 to 19.0, integer | retrim (code 259), no slip, 2.5 µs, mean phase −6 ps |
+| 16.2 to 17.8, fractional | relock (code 563 would reach 1067), 14.2 µs after its band search, flag 17.5 µs |
+| 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 51 and −7 ps |
+| loss (held 3 % fast) and relock | lock cleared after 1.8 µs, relock 13.7 µs after band search, flag 20.5 µs |
+| held open at +1, +3, +10 % | lock never raised, and cleared when held after lock |
+| ring stopped | lock cleared after 4.4 µs, monitor count 0 with its flag |
+| flat and falling tables | cal_error, loop never closed |
+| ideal edges ±2 ps, and 0.2 % fast | no slip, and lock cleared 10.2 µs after the first slip |
+| band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 248), no restart |
+| monitor, 2,048 cycles, 0.8 to 1.0 GHz | worst error 0.026 % |
+| registers, gear shift | reset values, read-back and refused writes; high gear held 64 updates |
+
+Each write of N_INT or FRAC is its own change, so 16.2 to 17.8 went through 16.8 (code 752 after
+its retrim) before the second write relocked. The whole bench takes about 4.6 CPU minutes.
+
