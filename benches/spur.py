@@ -36,6 +36,9 @@ UPDATE_DELAY = 0.5e-9            # div edge to the new code at the DAC drivers
 # At one half the sigma-delta steps the LSB at every update, the most DAC updates that any
 # lock code makes.
 DAC_FRACTION = 0.5
+# The binary DAC's worst update, every bit switching, taken as a second lock code: where the
+# loop locks depends on N and the part, and 511.5 is as likely as any.
+CARRY_CODE = 511
 SKEW_BRACKET = (-300e-12, 300e-12)
 BISECTION_STEPS = 10
 DECISION_CYCLES = 3
@@ -368,18 +371,28 @@ def main():
                          f"{i_low:.4g} A {f_low:.6g} Hz, {i_high:.4g} A {f_high:.6g} Hz")
     gain = (f_high - f_low) / (i_high - i_low)
 
-    # ripple at lock
+    # ripple at the lock code and across the DAC's major carry
     start = FIRST_EDGE + SETTLE_CYCLES * design.T_REF - design.T_REF / 4
     stop = start + WINDOW_CYCLES * design.T_REF + 1e-9
-    data = run_ngspice(corner, "ripple", detector_deck(corner, "ripple", trim, codes, skew, stop, RIPPLE_RECORD),
-                       RIPPLE_RECORD)
-    if abs(data["i(vsense)"][0] - operating_current) > 1e-6 * abs(operating_current):
+    carry_codes = sigma_delta_codes(CARRY_CODE, DAC_FRACTION, len(codes))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(lambda run: run_ngspice(corner, run[0], detector_deck(
+            corner, run[0], trim, run[1], skew, stop, RIPPLE_RECORD), RIPPLE_RECORD),
+            [("ripple", codes), ("ripple_carry", carry_codes)]))
+    if abs(runs[0]["i(vsense)"][0] - operating_current) > 1e-6 * abs(operating_current):
         raise SystemExit("spur bench: the ripple run starts from another operating point than the "
                          "decision runs, so it holds another mismatch sample")
     try:
-        figures = ripple_figures(data, gain, corner.vdd)
+        print(f"codes {base} and {base + 1} (run ripple):")
+        figures = ripple_figures(runs[0], gain, corner.vdd)
+        print(f"codes {CARRY_CODE} and {CARRY_CODE + 1} (run ripple_carry):")
+        carry = ripple_figures(runs[1], gain, corner.vdd)
     except ValueError as error:
         raise SystemExit(f"spur bench: {error}") from error
+    figures["spur_lock_code_dbc"] = figures["ref_spur_dbc"]
+    figures["spur_carry_dbc"] = carry["ref_spur_dbc"]
+    figures["ripple_carry_na"] = carry["ripple_na"]
+    figures["ref_spur_dbc"] = max(figures["ref_spur_dbc"], carry["ref_spur_dbc"])
     figures.update({"ki_mhz_per_ua": gain / 1e12, "lock_code": lock_code, "cp_trim": trim,
                     "source_skew_ps": skew * 1e12})
     worst = figures.pop("ref_spur_dbc")

@@ -175,6 +175,19 @@ def test_ripple_figures_of_a_known_record():
     assert figures["vp_offset_mv"] == pytest.approx(2.5)
 
 
+def test_ripple_figures_pick_the_worst_harmonic():
+    # the second harmonic sits 2 dB above the first once divided by 2 f_ref
+    for first, second in ((1e-9, 2.5e-9), (2.5e-9, 1e-9)):
+        record = ripple_record()
+        times = record["time"]
+        record["i(vsense)"] = (80e-6 + first * np.cos(2 * np.pi * F_REF * times)
+                               + second * np.cos(4 * np.pi * F_REF * times))
+        figures = spur.ripple_figures(record, 1e13, 1.8)
+        expected = [20 * math.log10(1e13 * first / F_REF / 2), 20 * math.log10(1e13 * second / (2 * F_REF) / 2)]
+        assert figures["ref_spur_dbc"] == pytest.approx(max(expected), abs=0.02)
+        assert figures["spur_harmonic"] == 1 + int(np.argmax(expected))
+
+
 def test_ripple_figures_refuse_a_short_or_partial_record():
     with pytest.raises(ValueError):
         spur.ripple_figures(ripple_record(cycles=spur.SETTLE_CYCLES + spur.WINDOW_CYCLES // 2), 1e13, 1.8)
