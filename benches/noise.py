@@ -55,11 +55,13 @@ BIAS_PHASES = 32
 GAIN_STEP = 0.02                # relative current step for K_i
 GAIN_STOP = 40e-9
 GAIN_COUNT = (20e-9, 40e-9)
+ISF_AGREEMENT = 0.15            # control-node kicks against K_i
 
 # quick closed-loop estimate
 F_CROSSOVER = 1e6
 JITTER_BAND = (1e4, 25e6)
 
+IDLE_TRIM = 16                  # the pump idles, so its trim does not move I_ctl
 GROUPS = {"bias": "bias", "dac": "dac", "vtoi": "vtoi", "cp": "pump", "pfd": "pump", "bbpd": "pump"}
 ICTL_BLOCKS = ("bias", "dac", "vtoi", "pump")
 
@@ -137,7 +139,7 @@ def control_node(corner, band, code, cp_trim, title):
     vdd = corner.vdd
     lines = (levels("code", 10, code, vdd, True) + levels("trim", 5, cp_trim, vdd, True)
              + levels("band", 4, band, vdd, False)
-             + [f"Ven_n en_n 0 0", f"Vpfd_en_n pfd_en_n 0 {vdd:.4g}"])
+             + ["Ven_n en_n 0 0", f"Vpfd_en_n pfd_en_n 0 {vdd:.4g}"])
     text = fill("ictl.sp", title=title, levels="\n".join(lines), per_decade=PER_DECADE,
                 f_low=f"{F_LOW:g}", f_high=f"{F_HIGH:g}", **common(corner))
     run(corner, title, text)
@@ -152,9 +154,12 @@ def read_operating_point(path):
         raise ValueError(f"{path}: expected one header and one row of values")
     names, values = rows
     try:
-        return {name.lower(): float(value) for name, value in zip(names, values)}
+        point = {name.lower(): float(value) for name, value in zip(names, values)}
     except ValueError as error:
         raise ValueError(f"{path}: a value is not a number") from error
+    if not all(math.isfinite(value) for value in point.values()):
+        raise ValueError(f"{path}: a value is not finite")
+    return point
 
 
 MOS_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__\w+$")
@@ -291,7 +296,7 @@ def kick_source(times, charge=KICK_CHARGE):
 def phase_steps(reference, kicked, kicks, stop, settle_edges=SETTLE_EDGES):
     """Phase of each kick in the cycle (0...1) and the phase shift it left (rad, advance positive).
 
-    reference and kicked are rising-edge times of the two copies; kicks are the kick centres,
+    reference and kicked are rising-edge times of the two copies, paired by index; kicks are the kick centres,
     in order, and stop the end of the record. The shift is the change in the kicked copy's lead
     between the last edges before this kick and the last edges before the next one.
     """
@@ -316,9 +321,10 @@ def phase_steps(reference, kicked, kicks, stop, settle_edges=SETTLE_EDGES):
         after = np.flatnonzero(reference < end - KICK_WIDTH / 2)[-settle_edges:]
         if len(before) < settle_edges or len(after) < settle_edges or after[0] <= before[-1] + 1:
             raise ValueError(f"kick at {kick:.4g} s has too few edges around it")
-        previous = before[-1]
+        # the phase is the kicked copy's own, a few picoseconds off the reference's
+        previous = np.flatnonzero(kicked < kick - KICK_WIDTH / 2)[-1]
         period = reference[previous + 1] - reference[previous]
-        phases.append(((kick - reference[previous]) / period) % 1.0)
+        phases.append(((kick - kicked[previous]) / period) % 1.0)
         shifts.append(2 * math.pi * (lead[after].mean() - lead[before].mean()) / period)
     return np.array(phases), np.array(shifts)
 
@@ -357,14 +363,15 @@ def impulse_sensitivity(corner, band, i_ctl, period):
     title = f"noise_isf_b{band}"
     times, spacing = kick_times(period)
     stop = times[-1] + spacing
-    rails = {"vgnd": times[0::2], "ictl": times[1::2]}
-    record = (["v(vco_ref)"] + [f"v(vco_{copy})" for copy in ("n1", "n2", "n3", "rails")]
+    slots = {"n1": times, "n2": times, "n3": times, "vgnd": times[0::2], "ictl": times[0::4]}
+    charges = {node: ICTL_KICK_CHARGE if node == "ictl" else KICK_CHARGE for node in ISF_NODES}
+    record = (["v(vco_ref)"] + [f"v(vco_{node})" for node in ISF_NODES]
               + [f"v(xref.xring.{node})" for node in ("n1", "n2", "n3", "vgnd")] + ["v(ictl_ref)"])
+    kicks = {f"kick_{node}": kick_source(slots[node], charges[node]) for node in ISF_NODES}
     text = fill("isf.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, True)),
-                i_ctl=f"{i_ctl:.6e}", start=ring_start(corner.vdd, ("ref", "n1", "n2", "n3", "rails")),
-                kick_n1=kick_source(times), kick_n2=kick_source(times), kick_n3=kick_source(times),
-                kick_vgnd=kick_source(rails["vgnd"]), kick_ictl=kick_source(rails["ictl"], ICTL_KICK_CHARGE),
-                stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3g}", record=" ".join(record), **common(corner))
+                i_ctl=f"{i_ctl:.6e}", start=ring_start(corner.vdd, ("ref",) + ISF_NODES),
+                stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3g}", record=" ".join(record), **kicks,
+                **common(corner))
     run(corner, title, text)
     data = read_record(corner.folder / f"{title}.dat", record)
 
@@ -373,15 +380,9 @@ def impulse_sensitivity(corner, band, i_ctl, period):
 
     reference = edges("v(vco_ref)")
     sensitivity = {}
-    for node in STAGE_NODES:
-        phases, shifts = phase_steps(reference, edges(f"v(vco_{node})"), times, stop)
-        sensitivity[node] = (phases, shifts / KICK_CHARGE)
-    # each rail kick settles until the next kick of either kind
-    phases, shifts = phase_steps(reference, edges("v(vco_rails)"), times, stop)
-    for node, when in rails.items():
-        chosen = np.isin(times, when)
-        charge = ICTL_KICK_CHARGE if node == "ictl" else KICK_CHARGE
-        sensitivity[node] = (phases[chosen], shifts[chosen] / charge)
+    for node in ISF_NODES:
+        phases, shifts = phase_steps(reference, edges(f"v(vco_{node})"), slots[node], stop)
+        sensitivity[node] = (phases, shifts / charges[node])
 
     # node voltages over the last whole cycle of the reference, for the frozen bias points
     last = reference[-2]
@@ -524,7 +525,7 @@ def sink_mirror(netlist):
 
 def ring_noise(corner, band, code):
     """Open-loop phase noise of the ring at the lock band and DAC code."""
-    point, _ = control_node(corner, band, code, 16, f"noise_ring_op_b{band}_c{code}")
+    point, _ = control_node(corner, band, code, IDLE_TRIM, f"noise_ring_op_b{band}_c{code}")
     i_ctl = point["i(vsense)"]
     f_carrier, k_i = ring_gain(corner, band, i_ctl)
     period = 1 / f_carrier
@@ -564,11 +565,14 @@ def ring_noise(corner, band, code):
     for node in ISF_NODES:
         dc, rms = isf_statistics(sensitivity[node][0], sensitivity[node][1] * q_max)
         gamma[node] = {"dc": dc, "rms": rms}
+    # A slow control-node response cut short by the next kick would read low here.
+    agreement = np.mean(sensitivity["ictl"][1]) / (2 * math.pi * k_i)
+    if not 1 - ISF_AGREEMENT < agreement < 1 + ISF_AGREEMENT:
+        raise ValueError(f"control-node kicks give {agreement:.2f} of the ring's gain: kicks not settled")
     l_dbc = 10 * np.log10(total)
     at_1mhz = float(np.interp(6, np.log10(OFFSETS_HZ), l_dbc))
     print(f"ring: f0 {f_carrier / 1e9:.4f} GHz, I_ctl {i_ctl * 1e6:.3f} uA, K_i {k_i / 1e12:.3f} MHz/uA, "
-          f"h_ictl dc {gamma['ictl']['dc'] / q_max / (2 * math.pi) / 1e12:.3f} MHz/uA, "
-          f"L(1 MHz) {at_1mhz:.2f} dBc/Hz", flush=True)
+          f"control-node kicks at {agreement:.3f} of K_i, L(1 MHz) {at_1mhz:.2f} dBc/Hz", flush=True)
     return {"f_carrier_hz": f_carrier, "offset_hz": list(map(float, OFFSETS_HZ)),
             "l_dbc_hz": list(map(float, l_dbc)),
             "isf_rms": float(np.mean([gamma[node]["rms"] for node in STAGE_NODES])),
@@ -603,8 +607,54 @@ def closed_loop_jitter(ring, ictl, f_carrier=None, f_c=F_CROSSOVER):
     return result
 
 
+RING_GROUPS = {"xdiode": "input diode", "xsink": "sink"}
+
+
+def by_source(ring, ictl):
+    """Open-loop L(f) (dBc/Hz) of the ring's device groups and of each control-node block."""
+    offsets = np.asarray(ring["offset_hz"])
+    groups = {}
+    for device, l_dbc in ring["by_device"].items():
+        name = RING_GROUPS.get(device, "stages")
+        groups[f"ring {name}"] = groups.get(f"ring {name}", 0) + 10 ** (np.asarray(l_dbc) / 10)
+    frequency = np.asarray(ictl["freq_hz"])
+    for block, current in ictl["by_block"].items():
+        l_ratio = ring["k_i_hz_per_a"] ** 2 * np.asarray(current) / (2 * frequency ** 2)
+        groups[f"control node {block}"] = 10 ** np.interp(np.log10(offsets), np.log10(frequency),
+                                                          np.log10(np.maximum(l_ratio, 1e-30)))
+    return offsets, {name: 10 * np.log10(value) for name, value in groups.items()}
+
+
+def plot(ring, ictl, corner_name, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    offsets, groups = by_source(ring, ictl)
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.semilogx(offsets, ring["l_dbc_hz"], color="black", linewidth=2, label="ring, all devices")
+    for name, l_dbc in groups.items():
+        if np.max(l_dbc) > -200:
+            axes.semilogx(offsets, l_dbc, linewidth=1, label=name)
+    budget = -94 - 20 * math.log10(1e9 / ring["f_carrier_hz"])
+    axes.plot([1e6], [budget], marker="v", color="red", linestyle="none", label="ring share at 1 MHz")
+    axes.set_xlim(1e4, 1e8)
+    axes.set_ylim(-160, -40)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f), open loop (dBc/Hz)")
+    axes.set_title(f"Phase noise by source at {corner_name}, {ring['f_carrier_hz'] / 1e9:.3f} GHz (estimate)",
+                   fontsize=10)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main():
+    """Both estimates at one lock point, under signoff's environment: BAND CODE CP_TRIM [PLOT]."""
     corner = Corner()
+    if len(sys.argv) not in (4, 5):
+        raise SystemExit("usage: noise.py BAND CODE CP_TRIM [PLOT.png]")
     band, code, trim = (int(value) for value in sys.argv[1:4])
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring_job = pool.submit(ring_noise, corner, band, code)
@@ -612,10 +662,16 @@ def main():
         ring, ictl = ring_job.result(), ictl_job.result()
     jitter = closed_loop_jitter(ring, ictl)
     for name, value in sorted(jitter.items(), key=lambda item: -item[1]):
-        print(f"jitter {name}: {value * 1e12:.3f} ps")
-    print(f"ring total {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ring'))) * 1e12:.3f} ps, "
-          f"ictl total {math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith('ictl'))) * 1e12:.3f} ps")
+        if value > 0.05e-12:
+            print(f"jitter estimate {name}: {value * 1e12:.2f} ps")
+    ring_total = math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith("ring")))
+    ictl_total = math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith("ictl")))
+    print(f"jitter estimate: ring {ring_total * 1e12:.2f} ps, control node {ictl_total * 1e12:.2f} ps, "
+          f"together {math.hypot(ring_total, ictl_total) * 1e12:.2f} ps, 10 kHz to 25 MHz, f_c 1 MHz")
+    print(f"cpu by run: {', '.join(f'{title} {cpu:.0f} s' for title, cpu in corner.cpu.items())}")
     (corner.folder / "noise.json").write_text(json.dumps({"ring": ring, "ictl": ictl}, indent=1))
+    if len(sys.argv) == 5:
+        plot(ring, ictl, corner.name, sys.argv[4])
 
 
 if __name__ == "__main__":

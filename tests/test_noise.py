@@ -24,10 +24,10 @@ def kicked_record(period=PERIOD, q_max=Q_MAX, sign=1):
     reference = np.arange(0, stop, period) + 0.123e-9
     lead = np.zeros_like(reference)
     for kick in kicks:
-        previous = reference[reference < kick][-1]
+        previous = (reference - lead)[reference - lead < kick][-1]
         phase = (kick - previous) / period
         shift = gamma(phase) * noise.KICK_CHARGE / q_max
-        lead[reference > kick] += sign * shift * period / (2 * math.pi)
+        lead[reference - lead > kick] += sign * shift * period / (2 * math.pi)
     return reference, reference - lead, kicks, stop
 
 
@@ -195,5 +195,7 @@ def test_operating_point_fails_on_garbled_output(tmp_path):
     assert noise.read_operating_point(good)["i(vsense)"] == pytest.approx(7.9e-5)
     with pytest.raises(ValueError):
         noise.read_operating_point(write(tmp_path / "bad.dat", ["vdd i(vsense) v(ictl)", "1.8 nan? 0.71"]))
+    with pytest.raises(ValueError):
+        noise.read_operating_point(write(tmp_path / "nan.dat", ["vdd i(vsense) v(ictl)", "1.8 nan 0.71"]))
     with pytest.raises(ValueError):
         noise.read_operating_point(write(tmp_path / "cut.dat", ["vdd i(vsense) v(ictl)"]))

@@ -19,17 +19,19 @@ Ictl_n2 vdd ictl_n2 ${i_ctl}
 Xn2 vdd 0 ictl_n2 band_n3 band_n2 band_n1 band_n0 en vco_n2 ring_core
 Ictl_n3 vdd ictl_n3 ${i_ctl}
 Xn3 vdd 0 ictl_n3 band_n3 band_n2 band_n1 band_n0 en vco_n3 ring_core
-Ictl_rails vdd ictl_rails ${i_ctl}
-Xrails vdd 0 ictl_rails band_n3 band_n2 band_n1 band_n0 en vco_rails ring_core
+Ictl_vgnd vdd ictl_vgnd ${i_ctl}
+Xvgnd vdd 0 ictl_vgnd band_n3 band_n2 band_n1 band_n0 en vco_vgnd ring_core
+Ictl_ictl vdd ictl_ictl ${i_ctl}
+Xictl vdd 0 ictl_ictl band_n3 band_n2 band_n1 band_n0 en vco_ictl ring_core
 
 * charge kicks
-* The stage outputs each take every kick slot. The foot and the control node share the fourth
-* copy, alternately, because both respond slowly and with little dependence on the phase.
+* The stage outputs take every kick slot. The foot and the control node settle slowly, through
+* the decoupling cap and the sink's gate, so they take every second and every fourth slot.
 Ikick_n1 0 xn1.xring.n1 ${kick_n1}
 Ikick_n2 0 xn2.xring.n2 ${kick_n2}
 Ikick_n3 0 xn3.xring.n3 ${kick_n3}
-Ikick_vgnd 0 xrails.xring.vgnd ${kick_vgnd}
-Ikick_ictl 0 ictl_rails ${kick_ictl}
+Ikick_vgnd 0 xvgnd.xring.vgnd ${kick_vgnd}
+Ikick_ictl 0 ictl_ictl ${kick_ictl}
 
 .ic ${start}
 
