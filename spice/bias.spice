@@ -27,11 +27,41 @@ xsc pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=
 
 * sinks for cp and dac
 xocp ib_cp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xodac ib_dac nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xodac ib_dac nbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* ring floor, 50 uA through a gate filter with its corner below 1 MHz
-xrf pb pbf vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcf pbf vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* gate filters of the ring floor and the DAC reference
+* The core's flicker reaches the control node through both mirrors, and the band from 10 to
+* 100 kHz counts as much as the rest, so the corners sit near 500 Hz (0.3 to 1.2 kHz over corners).
+* Each resistor is an NMOS in weak inversion at the Vgs of a replica that carries about 40 nA into
+* the core's node, tens of megohms. A smaller device lets junction leakage at 125 C move the
+* filtered gate.
+xrsrc gr pb rs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrsrc2 rs1 pb rs2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrsrc3 rs2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrep gr gr pb vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrf pbf gr pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xcf pbf vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xnsrc grn pb rn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnsrc2 rn1 pb rn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnsrc3 rn2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnrep grn grn nb vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xnrf nbf grn nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xcfn nbf vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* filter bypass at start-up
+* The filters would take milliseconds to follow the core, so switches short them until a cap,
+* charged from the core's PMOS gate, crosses the inverter, about 3 us after the core starts.
+xbyp pbf fast pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* The PMOS half passes vdd from pb while en is low, so the floor mirror is fully off.
+xbypp pbf dly pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnbyp nbf fast nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xdlyp dly pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xdlyn dly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xfastp fast dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfastn fast dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* ring floor, 50 uA
 xoring ib_ring pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=10
 
 * mid-supply divider
@@ -63,6 +93,15 @@ Cw_pb pb vss 8f
 Cw_ns ns vss 1f
 Cw_st st vss 1f
 Cw_pbf pbf vss 3f
+Cw_nbf nbf vss 2f
+Cw_gr gr vss 1f
+Cw_grn grn vss 1f
+Cw_rs1 rs1 vss 1f
+Cw_rs2 rs2 vss 1f
+Cw_rn1 rn1 vss 1f
+Cw_rn2 rn2 vss 1f
+Cw_dly dly vss 1f
+Cw_fast fast vss 2f
 Cw_vdiv vdiv vss 2f
 Cw_vsw vsw vss 1f
 Cw_om om vss 1f

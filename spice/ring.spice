@@ -5,9 +5,11 @@
 * control current
 * The ring is fed from its foot. The sink takes 8.5 times I_ctl from vgnd and the decoupling cap
 * averages it, so the stages must draw exactly that current and the frequency follows I_ctl
-* closely. Long, wide devices at a low overdrive keep V(ictl) near 0.7 V and the flicker low.
-xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xsink vgnd ictl vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=34 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* closely. The diode's noise current reaches the frequency as if it were control current, so both
+* devices are 4 um long: flicker falls with L squared at a given current and the higher overdrive
+* lowers gm. V(ictl) rises to about 0.82 V at tt, 0.87 V at 100 uA at ss_hot.
+xdiode ictl ictl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xsink vgnd ictl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=34 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xdecap vgnd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * stages at minimum length
