@@ -34,6 +34,7 @@ TRIM_DEFAULT = 16
 FIRST_COUNT = (200e-9, 300e-9)
 SECOND_CODE = 300e-9
 SECOND_COUNT = (620e-9, 720e-9)
+OPEN_COUNT = (300e-9, 400e-9)    # each code held from the start in its own open run
 
 # fit run: the oscillator core alone at fixed codes around the preset and at the trim codes
 FIT_OFFSETS = (-384, -192, -96, 0, 96, 192, 384)
@@ -51,6 +52,11 @@ ACQUISITION_MEAN = 0.5e-6        # code trajectory, mean over this span
 CONFIRM_OPEN = 300e-9
 CONFIRM_OFFSET = 300e-12         # feedback late by this much
 CONFIRM_CYCLES = 10
+
+# step runs of the model comparison, integer N at tt
+STEP = 200e-12                   # reference later by this much
+STEP_CLOSED = 300e-9             # closed before the step
+STEP_AFTER = 1e-6
 PHASE_MARGIN = 30e-12            # a cycle judges the pump and detector beyond this offset
 
 # whole transistor loop (make loop)
@@ -204,13 +210,29 @@ def stimulus_sources(stimulus, vdd):
     return [f"V{node} {node} 0 {pwl_levels(levels, vdd)}" for node, levels in stimulus.analog.items()]
 
 
-def reference_source(corner, first_edge):
-    """50 MHz reference from first_edge on, held low before; None holds it low throughout."""
+def reference_source(corner, first_edge, step=None):
+    """50 MHz reference from first_edge on, held low before; None holds it low throughout.
+
+    With step = (time, delay, stop) every edge from `time` on comes `delay` later, written as a
+    PWL up to `stop`. Both runs of a step comparison use this form, so that they differ only by
+    the step.
+    """
     if first_edge is None:
         return "Vref ref_src 0 0"
     half = design.T_REF / 2
-    return (f"Vref ref_src 0 PULSE(0 {corner.vdd} {first_edge - EDGE / 2:.6e} "
-            f"{EDGE:.3e} {EDGE:.3e} {half - EDGE:.6e} {design.T_REF:.6e})")
+    if step is None:
+        return (f"Vref ref_src 0 PULSE(0 {corner.vdd} {first_edge - EDGE / 2:.6e} "
+                f"{EDGE:.3e} {EDGE:.3e} {half - EDGE:.6e} {design.T_REF:.6e})")
+    at, delay, stop = step
+    points = ["0 0"]
+    rise = first_edge
+    while rise - EDGE / 2 < stop:
+        shifted = rise + (delay if rise >= at else 0.0)
+        for edge, low, high in ((shifted, 0, corner.vdd), (shifted + half, corner.vdd, 0)):
+            points.append(f"{edge - EDGE / 2:.6e} {low:.4g}")
+            points.append(f"{edge + EDGE / 2:.6e} {high:.4g}")
+        rise += design.T_REF
+    return "Vref ref_src 0 PWL(" + " ".join(points) + ")"
 
 
 # ---- decks --------------------------------------------------------------------------------
@@ -240,7 +262,7 @@ WHOLE_RECORD = ["v(xtop.vco)", "v(ref_clk)", "v(div_clk)", "i(vsupply)", "v(xtop
                 "v(xtop.xdetectors.dn)"]
 
 
-def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes):
+def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=None):
     """The whole transistor IP with its output load, closed around the co-simulated logic.
 
     The ring is not held: it starts from its operating point. While it sits there nothing clocks
@@ -250,7 +272,7 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes):
     """
     body = ["",
             "* reference",
-            reference_source(corner, reference_edge),
+            reference_source(corner, reference_edge, step),
             "Rref ref_src ref_clk 100",
             "",
             "* the IP with its output load",
@@ -401,14 +423,22 @@ def split_ratio(n_ratio):
 # ---- runs ---------------------------------------------------------------------------------
 
 def band_sweep(corner):
-    """Every band at mid code on the oscillator core alone."""
-    starts = [0] + [BAND_SWEEP_START + band * BAND_SWEEP_STEP for band in range(1, 16)]
-    stop = BAND_SWEEP_START + 16 * BAND_SWEEP_STEP
-    data = run_ngspice(corner, "band_sweep", oscillator_deck(corner, "band_sweep", list(zip(starts, range(16))),
-                                                             512, stop), OSCILLATOR_RECORD)
-    vco = rising_edges(data, "v(vco)", corner.vdd)
-    ends = [BAND_SWEEP_START + (band + 1) * BAND_SWEEP_STEP for band in range(16)]
-    return [fitted_frequency(vco, end - BAND_SWEEP_STEP / 2, end, least=8) for end in ends]
+    """Every band at mid code on the oscillator core alone, in two runs of eight bands."""
+
+    def half(first):
+        bands = range(first, first + 8)
+        starts = [0] + [BAND_SWEEP_START + step * BAND_SWEEP_STEP for step in range(1, 8)]
+        stop = BAND_SWEEP_START + 8 * BAND_SWEEP_STEP
+        title = f"band_sweep_{first}"
+        data = run_ngspice(corner, title, oscillator_deck(corner, title, list(zip(starts, bands)), 512, stop),
+                           OSCILLATOR_RECORD)
+        vco = rising_edges(data, "v(vco)", corner.vdd)
+        ends = [BAND_SWEEP_START + (step + 1) * BAND_SWEEP_STEP for step in range(8)]
+        return [fitted_frequency(vco, end - BAND_SWEEP_STEP / 2, end, least=8) for end in ends]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low, high = pool.map(half, (0, 8))
+    return low + high
 
 
 def open_run(corner, label, band, n_int):
@@ -428,6 +458,25 @@ def open_run(corner, label, band, n_int):
                          "less than 300 ns before its count")
     counts = [(code, fitted_frequency(vco, *window)) for code, window in zip(TRIM_CODES, (FIRST_COUNT, SECOND_COUNT))]
     return counts, code_edge
+
+
+def open_counts(corner, label, band, n_int):
+    """The whole deck with the pump off, one run for each trim code, each code held from the
+    start and counted 300 ns after it: [(code, frequency), ...].
+
+    Both runs count at the same time after the ring's start, so a slow drift of the ring after
+    its start falls out of K_dac.
+    """
+
+    def one(code):
+        stimulus = loop_stimulus(band, n_int, 0, [(0, TRIM_DEFAULT)], [(0, code)], 0, None)
+        title = f"{label}_open_{code}"
+        data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, None, OPEN_COUNT[1], []),
+                           WHOLE_RECORD)
+        return code, fitted_frequency(rising_edges(data, "v(xtop.vco)", corner.vdd), *OPEN_COUNT)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(one, TRIM_CODES))
 
 
 def fit_run(corner, label, band, preset):
@@ -553,40 +602,54 @@ def code_trajectory(times, codes, closure, stop):
     return starts, np.array(means)
 
 
-def confirm_runs(corner, label, band, n_ratio, trim, ki, code, lock_phase):
-    """The whole deck open at the settled code, then closed from a small offset.
+def probe_run(corner, label, band, n_ratio, trim, ki, code, lock_phase):
+    """The whole deck open at the settled code, to place the closed runs' first reference edge.
 
-    A first run finds the divider's edges, and the second repeats it exactly up to the first
-    reference edge, which it places CONFIRM_OFFSET later than the lock point: the settling run's
-    mean edge offset `lock_phase`, less the modulator's mean displacement from its restart at
-    closure.
+    The closed runs repeat this run exactly up to their first reference edge, which they place
+    CONFIRM_OFFSET later than the lock point: the settling run's mean edge offset `lock_phase`,
+    less the modulator's mean displacement from its restart at closure. Returns that edge and the
+    lock offset.
     """
     n_int, frac = split_ratio(n_ratio)
     t_vco = 1 / (n_ratio * design.F_REF)
     lock_offset = lock_phase - modulator_phase(n_int, frac) * t_vco
-    probe_title = f"{label}_probe"
+    title = f"{label}_probe"
     probe = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, None)
-    data = run_ngspice(corner, probe_title, whole_deck(corner, probe_title, probe, None, CONFIRM_OPEN, []),
-                       WHOLE_RECORD)
+    data = run_ngspice(corner, title, whole_deck(corner, title, probe, None, CONFIRM_OPEN, []), WHOLE_RECORD)
     div = rising_edges(data, "v(div_clk)", corner.vdd)
     recent = div[div > CONFIRM_OPEN - 120e-9]
     if len(recent) < 4:
-        raise SystemExit(f"loop bench: {probe_title} has {len(recent)} divider edges in its last 120 ns")
+        raise SystemExit(f"loop bench: {title} has {len(recent)} divider edges in its last 120 ns")
     period, start = np.polyfit(np.arange(len(recent)), recent, 1)
     target_edge = start + period * len(recent)
-    first_reference = target_edge - lock_offset - CONFIRM_OFFSET
-    closure = first_reference - 5e-9
-    cycles = CONFIRM_CYCLES
-    if frac:
-        cycles = max(cycles, updates_for_crossings(n_int, frac, 16, 2) + 1)
-    stop = first_reference + cycles * design.T_REF + 2e-9
+    return target_edge - lock_offset - CONFIRM_OFFSET, lock_offset
 
-    title = f"{label}_confirm"
-    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, closure)
+
+def closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop, step=None):
+    """The whole deck from the probe's start, closed at first_reference."""
+    n_int, frac = split_ratio(n_ratio)
+    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, first_reference - 5e-9)
     data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop,
-                                                 RATIO_NODES + ["d_late"]), WHOLE_RECORD)
-    signals = read_vcd(corner.folder / f"{title}.vcd")
+                                                 RATIO_NODES + ["d_late"], step), WHOLE_RECORD)
+    return data, read_vcd(corner.folder / f"{title}.vcd")
+
+
+def confirm_cycles(n_ratio):
+    n_int, frac = split_ratio(n_ratio)
+    if frac:
+        return max(CONFIRM_CYCLES, updates_for_crossings(n_int, frac, 16, 2) + 1)
+    return CONFIRM_CYCLES
+
+
+def confirm_figures(corner, n_ratio, data, signals, first_reference, lock_offset):
+    """Counts and corrections over the first closed cycles, and the supply power over them."""
+    t_vco = 1 / (n_ratio * design.F_REF)
+    cycles = confirm_cycles(n_ratio)
+    end = first_reference + cycles * design.T_REF
     vco, ref, div = loop_edges(corner, data)
+    vco = vco[vco <= end + 2e-9]
+    div = div[div <= end + 2e-9]
+    ref = ref[ref <= end + 2e-9]
     ratio_times, ratios = bus_record(signals, RATIO_NODES)
 
     counted = div[div > RESET_PULSE[-1][0] + 20e-9]
@@ -606,7 +669,7 @@ def confirm_runs(corner, label, band, n_ratio, trim, ki, code, lock_phase):
     errors = offsets - motion - lock_offset
     wrong = measure.correction_faults(errors, offsets, up - dn, late, PHASE_MARGIN)
 
-    closed = (data["time"] >= first_reference) & (data["time"] <= first_reference + cycles * design.T_REF)
+    closed = (data["time"] >= first_reference) & (data["time"] <= end)
     current = -np.trapezoid(data["i(vsupply)"][closed], data["time"][closed]) / (cycles * design.T_REF)
     return {
         "count_errors": count_errors,
@@ -618,6 +681,46 @@ def confirm_runs(corner, label, band, n_ratio, trim, ki, code, lock_phase):
         "counted_cycles": len(applied),
         "power_mw": current * corner.vdd * 1e3,
     }
+
+
+def confirm_run(corner, label, band, n_ratio, trim, ki, code, start):
+    first_reference, lock_offset = start
+    stop = first_reference + confirm_cycles(n_ratio) * design.T_REF + 2e-9
+    data, signals = closed_run(corner, f"{label}_confirm", band, n_ratio, trim, ki, code, first_reference, stop)
+    return confirm_figures(corner, n_ratio, data, signals, first_reference, lock_offset)
+
+
+def step_offsets(corner, data, first_reference, at, stop):
+    """Divider-minus-reference edge offset of every closed cycle from the step on: (ref times, s)."""
+    _, ref, div = loop_edges(corner, data)
+    pairs = measure.edge_pairs(ref[ref >= first_reference - EDGE], div)
+    chosen = (pairs[:, 0] >= at - EDGE) & (pairs[:, 0] <= stop)
+    return pairs[chosen, 0], pairs[chosen, 1] - pairs[chosen, 0]
+
+
+def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
+    """The closed start twice, with and without a reference phase step STEP_CLOSED after closure.
+
+    The run without the step also serves as the confirm run. Returns the confirm figures and the
+    transistor loop's step response: the difference of the two runs' edge offsets, cycle by cycle.
+    """
+    first_reference, lock_offset = start
+    at = first_reference + STEP_CLOSED - design.T_REF / 2
+    stop = at + STEP_AFTER
+
+    def one(delay):
+        title = f"{label}_step_{int(round(delay * 1e12))}"
+        return closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop + 2e-9,
+                          (at, delay, stop + 2e-9))
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (still, still_signals), (stepped, _) = pool.map(one, (0.0, STEP))
+    confirm = confirm_figures(corner, n_ratio, still, still_signals, first_reference, lock_offset)
+    times, without = step_offsets(corner, still, first_reference, at, stop)
+    _, with_step = step_offsets(corner, stepped, first_reference, at, stop)
+    if len(without) != len(with_step) or len(without) < STEP_AFTER / design.T_REF - 2:
+        raise SystemExit(f"loop bench: {label} step runs paired {len(without)} and {len(with_step)} cycles")
+    return confirm, (times - at, with_step - without)
 
 
 def updates_for_crossings(n_int, frac, boundary, crossings):
@@ -675,18 +778,27 @@ def nearest_band(table, n_ratio):
     return int(np.argmin([abs(f - n_ratio * design.F_REF) for f in table]))
 
 
-def open_and_trim(corner, label, n_ratio, table):
-    """Band nearest the target, the open run, and the trim's settings from its counts."""
+def open_and_trim(corner, label, n_ratio, table, one_run=False):
+    """Band nearest the target, the open counts, and the trim's settings from them.
+
+    make loop counts both codes in one run, whose start the whole run repeats.
+    """
     band = nearest_band(table, n_ratio)
     n_int, _ = split_ratio(n_ratio)
-    counts, code_edge = open_run(corner, label, band, n_int)
+    code_edge = None
+    if one_run:
+        counts, code_edge = open_run(corner, label, band, n_int)
+        runs = f"{label}_open"
+    else:
+        counts = open_counts(corner, label, band, n_int)
+        runs = ", ".join(f"{label}_open_{code}" for code in TRIM_CODES)
     k_dac, preset, trim, ki = trim_from_open(label, n_ratio, counts)
     print(f"{label}: band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, preset {preset}, cp_trim {trim}, k_I {ki} "
-          f"(run {label}_open)", flush=True)
+          f"(runs {runs})", flush=True)
     return band, counts, code_edge, k_dac, preset, trim, ki
 
 
-def two_run_case(corner, label, n_ratio, table):
+def two_run_case(corner, label, n_ratio, with_step, table):
     band, counts, _, _, preset, trim, ki = open_and_trim(corner, label, n_ratio, table)
     fit_points = fit_run(corner, label, band, preset)
     currents, frequencies, code_curve, scale = ring_curve(fit_points, counts)
@@ -698,9 +810,105 @@ def two_run_case(corner, label, n_ratio, table):
                                     code_curve)
     for start, mean in zip(*trajectory):
         print(f"{label} code from closure: {(start - trajectory[0][0]) * 1e6:4.1f} us  {mean:7.2f}")
-    confirm = confirm_runs(corner, label, band, n_ratio, trim, ki, settle["final_code"],
-                           settle["phase_error_signed_ps"] * 1e-12)
-    return settle, confirm
+    code = settle["final_code"]
+    start = probe_run(corner, label, band, n_ratio, trim, ki, code, settle["phase_error_signed_ps"] * 1e-12)
+    case = {"n_ratio": n_ratio, "band": band, "preset": preset, "trim": trim, "ki": ki, "code": code,
+            "trajectory": trajectory, "code_curve": code_curve, "start": start, "settle": settle, "step": None}
+    if with_step:
+        case["confirm"], case["step"] = step_runs(corner, label, band, n_ratio, trim, ki, code, start)
+        case["confirm_run"] = f"{label}_step_0"
+    else:
+        case["confirm"] = confirm_run(corner, label, band, n_ratio, trim, ki, code, start)
+        case["confirm_run"] = f"{label}_confirm"
+    return case
+
+
+# ---- comparisons with the model ----------------------------------------------------------
+
+def model_parameters(blocks, code_curve, band):
+    """The model's parameters for one case: the block runs' figures, with the case's band row
+    taken from the fitted curve that the settling run's ring follows.
+
+    The comparisons judge the model's loop dynamics, so both sides run the same ring: a band
+    table off by 0.3 % would move the model's code by 15 LSB for reasons that are not the loop's.
+    The model runs noiseless, as the transistor runs are, so its noise entries are left silent.
+    """
+    from model.params import Parameters
+
+    data = dict(blocks)
+    codes, frequencies = (np.asarray(values, dtype=float) for values in code_curve)
+    row = np.interp(data["band_codes"], codes, frequencies)
+    # beyond the fitted codes, carry the end slopes
+    for index, code in enumerate(data["band_codes"]):
+        if code > codes[-1]:
+            row[index] = frequencies[-1] + (code - codes[-1]) * (frequencies[-1] - frequencies[-2]) / (codes[-1] - codes[-2])
+        elif code < codes[0]:
+            row[index] = frequencies[0] + (code - codes[0]) * (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
+    table = [list(values) for values in data["band_table_hz"]]
+    table[band] = list(row)
+    data["band_table_hz"] = table
+    data["ring_noise"] = {"f_carrier_hz": float(row[2]), "offset_hz": [1e3, 1e9], "l_dbc_hz": [-400.0, -400.0]}
+    data["ictl_noise"] = {"freq_hz": [1e3, 1e9], "a2_per_hz": [1e-60, 1e-60]}
+    return Parameters.from_dict(data)
+
+
+def acquisition_error(parameters, case):
+    """Largest difference of the model's and the settling run's 0.5 us code means from closure,
+    as a share (%) of the larger of the settling run's code travel and 16 LSB."""
+    from model import timedomain
+
+    starts, settle_means = case["trajectory"]
+    spans = starts - starts[0]
+    duration = spans[-1] + ACQUISITION_MEAN
+    times, codes = timedomain.acquisition(parameters, case["n_ratio"], case["band"], case["preset"], case["trim"],
+                                          case["ki"], PRESET_PHASE_ERROR, duration)
+    model_means = np.array([measure.code_mean(times, codes, span, span + ACQUISITION_MEAN) for span in spans])
+    levels = np.concatenate(([case["preset"]], settle_means))
+    travel = max(float(np.ptp(levels)), 16.0)
+    return float(np.max(np.abs(model_means - settle_means))) / travel * 100, model_means
+
+
+def step_error(parameters, case):
+    """Largest difference of the model's and the transistor loop's step responses, as a share
+    (%) of the step, cycle by cycle over the microsecond after it."""
+    from model import timedomain
+
+    times, response = case["step"]
+    _, lock_offset = case["start"]
+    model_times, model_response = timedomain.phase_step(
+        parameters, case["n_ratio"], case["band"], case["code"], case["trim"], case["ki"], STEP,
+        STEP_CLOSED, STEP_AFTER, phase_error_s=lock_offset + CONFIRM_OFFSET)
+    cycles = np.round(times / design.T_REF).astype(int)
+    model_cycles = np.round(model_times / design.T_REF).astype(int)
+    common, here, there = np.intersect1d(cycles, model_cycles, return_indices=True)
+    if len(common) < STEP_AFTER / design.T_REF - 2:
+        raise SystemExit(f"loop bench: the model's and the transistors' step responses share {len(common)} cycles")
+    difference = np.abs(model_response[there] - response[here])
+    return float(np.max(difference)) / STEP * 100, common, response[here], model_response[there]
+
+
+def model_comparisons(results, blocks):
+    """model_acquisition_error_pct over every case, model_step_error_pct where the step ran."""
+    errors = {}
+    for label, case in results.items():
+        parameters = model_parameters(blocks, case["code_curve"], case["band"])
+        error, model_means = acquisition_error(parameters, case)
+        errors[label] = error
+        for (start, mean), model_mean in zip(zip(*case["trajectory"]), model_means):
+            print(f"{label} code from closure: {(start - case['trajectory'][0][0]) * 1e6:4.1f} us  "
+                  f"settling run {mean:7.2f}  model {model_mean:7.2f}")
+        print(f"{label}_model_acquisition_error_pct = {error:.4g}")
+        print(f"{label} model acquisition from run {label}_settle and the model")
+        if case["step"] is not None:
+            step, cycles, measured, predicted = step_error(parameters, case)
+            for cycle, value, model_value in zip(cycles, measured, predicted):
+                print(f"{label} step response: cycle {cycle:3d}  transistors {value * 1e12:+8.2f} ps  "
+                      f"model {model_value * 1e12:+8.2f} ps")
+            print(f"model step error from runs {label}_step_0, {label}_step_{int(round(STEP * 1e12))} and the model")
+            print(f"model_step_error_pct = {step:.4g}")
+    worst = max(errors, key=errors.get)
+    print(f"model_acquisition_error_pct = {errors[worst]:.4g}")
+    print(f"model acquisition: worst case {worst}")
 
 
 def print_figures(label, run, figures, judged):
@@ -716,28 +924,30 @@ def print_figures(label, run, figures, judged):
 def two_run_form(corner):
     table = band_sweep(corner)
     for band, frequency in enumerate(table):
-        print(f"band {band:2d} at mid code: {frequency / 1e9:.4f} GHz (run band_sweep)")
+        print(f"band {band:2d} at mid code: {frequency / 1e9:.4f} GHz (runs band_sweep_0, band_sweep_8)")
 
-    cases = [("int", N_INTEGER)]
+    cases = [("int", N_INTEGER, corner.name == "tt")]
     if corner.name == "tt":
-        cases.append(("frac", N_FRACTIONAL))
+        cases.append(("frac", N_FRACTIONAL, False))
     with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        results = dict(zip([label for label, _ in cases],
-                           pool.map(lambda case: two_run_case(corner, case[0], case[1], table), cases)))
+        results = dict(zip([label for label, _, _ in cases],
+                           pool.map(lambda case: two_run_case(corner, *case, table), cases)))
 
     count_errors = correction_errors = 0
-    for label, (settle, confirm) in results.items():
+    for label, case in results.items():
+        settle, confirm = case["settle"], case["confirm"]
         if settle["code_drift_lsb"] >= 1:
             print(f"{label} phase error void: the accumulator moved {settle['code_drift_lsb']:.2f} LSB")
             del settle["phase_error_ps"]
         judged = {"freq_error_ppm": f"{label}_freq_error_ppm", "phase_error_ps": f"{label}_phase_error_ps"}
         print_figures(label, f"{label}_settle", settle, judged)
-        print_figures(label, f"{label}_confirm", confirm, {"power_mw": "power_mw"} if label == "int" else {})
+        print_figures(label, case["confirm_run"], confirm, {"power_mw": "power_mw"} if label == "int" else {})
         count_errors += confirm["count_errors"]
         correction_errors += confirm["correction_errors"]
     print(f"count_errors = {count_errors}")
     print(f"correction_errors = {correction_errors}")
     print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+    return results
 
 
 def whole_loop(corner):
@@ -746,7 +956,7 @@ def whole_loop(corner):
     table = band_sweep(corner)
 
     def case(label, n_ratio):
-        band, _, code_edge, k_dac, preset, trim, ki = open_and_trim(corner, label, n_ratio, table)
+        band, _, code_edge, k_dac, preset, trim, ki = open_and_trim(corner, label, n_ratio, table, one_run=True)
         figures = whole_run(corner, label, band, n_ratio, trim, ki, preset, code_edge)
         figures.update({"band": band, "kdac_mhz_per_lsb": k_dac / 1e6, "preset_code": preset,
                         "cp_trim": trim, "ki": ki})

@@ -559,10 +559,11 @@ def acquisition(parameters, n_ratio, band, preset, cp_trim, k_i, phase_error_s, 
 
 
 def phase_step(parameters, n_ratio, band, code, cp_trim, k_i, step_s=200e-12, settle_s=300e-9,
-               after_s=1e-6):
+               after_s=1e-6, phase_error_s=0.0):
     """Phase error after a reference step, less the same run without it (noiseless).
 
-    Both runs close at t = 0 from `code`. The reference moves step_s later at the edge nearest
+    Both runs close at t = 0 from `code`, the feedback phase_error_s late. The reference moves
+    step_s later at the edge nearest
     settle_s. Times are from that edge; a positive step makes the feedback early, so the
     difference starts near -step_s.
     """
@@ -572,7 +573,7 @@ def phase_step(parameters, n_ratio, band, code, cp_trim, k_i, step_s=200e-12, se
     errors = []
     for step in (0.0, step_s):
         loop = _Run(parameters, n_ratio, 1, False, int(band), int(cp_trim))
-        loop.start(int(code), 0.0)
+        loop.start(int(code), phase_error_s)
         loop.close(before, int(code), int(k_i), False)
         loop.machine.analog[REF_ORIGIN] += step
         loop.close(after, int(code), int(k_i), False)
