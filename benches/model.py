@@ -42,7 +42,7 @@ BAND_CODES = (0, 256, 512, 768, 1023)
 # The bank keeps settling after a band change, so the table reads up to 0.15 % below the loop
 # bench's band sweep, which counts 30 to 60 ns after each change (tt). Every code carries about
 # the same share, so K_dac moves by as little.
-SWEEP_START = 48e-9              # band 0 also holds the ring's start
+SWEEP_START = 48.37e-9           # band 0 also holds the ring's start
 SWEEP_STEP = 24e-9
 COUNT_WINDOW = 12e-9
 
@@ -291,6 +291,9 @@ def oscillator_run(corner, code):
     stop = SWEEP_START + (BANDS - 1) * SWEEP_STEP
     data = loop.run_ngspice(corner, title, loop.oscillator_deck(corner, title, schedule, code, stop),
                             loop.OSCILLATOR_RECORD)
+    # ngspice writes the record and exits cleanly when a transient aborts
+    if data["time"][-1] < stop * (1 - 1e-6):
+        raise SystemExit(f"model bench: {title} stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
     vco = loop.rising_edges(data, "v(vco)", corner.vdd)
     frequencies, currents = [], []
     for band in range(BANDS):
