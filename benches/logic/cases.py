@@ -680,6 +680,63 @@ async def lock_time_run(dut, case, result):
         bench.stop()
 
 
+async def crossing(dut, case, result):
+    """Codes 511 and 512 across the clock domains, with div edges within 2 ps of ref edges.
+
+    Built with the random synchroniser model, every single-bit crossing resolves at random at
+    these edges, so a multi-bit value that crossed bit by bit would read mixed codes (design
+    review R9). Open, the DAC override steps 511 and 512 into the div_clk domain; closed at
+    preset 512 with `late` raised below 512, the code dithers 511 and 512 and is read back on
+    ref_clk.
+    """
+    jitter = float(case.get("alternate_ps", 2.0)) * 1e-12
+    ring = IdealRing(18 * analysis.F_REF, 18, T_REF / 2, always_on=True,
+                     offset=lambda index: jitter if index % 2 else -jitter)
+    bench = Bench(dut, ring)
+    await bench.start()
+    registers = Registers(bench)
+    writes = int(case.get("writes", 40))
+
+    # ref_clk to div_clk, loop open at the DAC override
+    await registers.write("CONTROL", registers.compose("CONTROL", 0, override_dac=1,
+                                                       override_loop=1, override_trim=1))
+    await registers.write("OVERRIDE", registers.compose("OVERRIDE", registers.map["OVERRIDE"]["reset"],
+                                                        loop_closed=0))
+    start = bench.now()
+    for number in range(writes):
+        await registers.write("OVERRIDE_DAC", 511 + number % 2)
+        await bench.cycles(4 + number % 5)
+    await bench.cycles(16)
+    codes = held_values(bench.record, "dac_code", start)
+    result.check("DAC code only 511 or 512 while the override steps between them",
+                 codes <= {511, 512} and len(codes) == 2, str(sorted(codes)))
+    result.check("DAC code ends at the last override", bench.output("dac_code") == 511 + (writes - 1) % 2)
+
+    # div_clk to ref_clk, loop closed with late deciding about code 511.5
+    await registers.write("OVERRIDE_DAC", 512)
+    await bench.cycles(16)
+    bench.late_override = lambda index: int(bench.output("dac_code") <= 511)
+    await registers.write("OVERRIDE", registers.compose("OVERRIDE", registers.map["OVERRIDE"]["reset"],
+                                                        loop_closed=1))
+    await bench.cycles(32)
+    start = bench.now()
+    reads = []
+    for _ in range(int(case.get("reads", 200))):
+        reads.append(await registers.read_field("DAC_CODE", "dac_code"))
+    produced = held_values(bench.record, "dac_code", start - 64 * T_REF)
+    result.figure("readbacks", len(reads))
+    result.check("every DAC code read back is one the div_clk domain produced",
+                 set(reads) <= produced, f"read {sorted(set(reads))}, produced {sorted(produced)}")
+    result.check("the read-back code follows the dither", set(reads) >= {511, 512},
+                 str(sorted(set(reads))))
+    bench.stop()
+
+
+def held_values(record, name, t_from):
+    falls = record.array("fall")
+    return {int(value) for value in record.array(name)[falls >= t_from]}
+
+
 KINDS = {
     "startup": startup,
     "change_of_n": change_of_n,
@@ -693,6 +750,7 @@ KINDS = {
     "band_sweep": band_sweep,
     "monitor": monitor,
     "lock_times": lock_time_run,
+    "crossing": crossing,
 }
 
 

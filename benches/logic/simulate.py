@@ -22,6 +22,7 @@ def build(build_dir):
     runner = get_runner("verilator")
     runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(build_dir),
                  timescale=("1ns", "1ps"), build_args=["-Wno-fatal"],
+                 defines={"PURTICK_RANDOM_SYNC": 1},
                  log_file=Path(build_dir) / "build.log")
     return runner
 
@@ -40,6 +41,7 @@ def run(build_dir, entries, name):
         sys.path.insert(0, str(ROOT))
     runner.test(test_module="benches.logic.entry", hdl_toplevel=TOP, build_dir=build_dir,
                 test_dir=build_dir, extra_env={"PURTICK_LOGIC_JOB": str(job)},
+                plusargs=["+verilator+seed+1"],
                 results_xml=str(build_dir / f"{name}_results.xml"),
                 log_file=build_dir / f"{name}.log")
     if not results.exists():

@@ -141,6 +141,13 @@ only single bits through two-flop synchronisers. div_clk and ref_clk are phase-l
 coincident edges, so the first flop of every synchroniser between them goes metastable regularly,
 and static timing must treat those paths as false.
 
+The logic bench builds `sync` with `PURTICK_RANDOM_SYNC` defined. A change of its input less than
+20 ps before the capture edge then resolves to the old or the new value at random, drawn for each
+instance with a fixed Verilator seed. Every case runs that way, and one case steps the DAC code
+between 511 and 512 in both directions with the divider edges 2 ps from the reference edges. A bus
+taken through per-bit synchronisers reads mixed codes there (a trial with the read-back code
+crossed bit by bit read 917). Synthesis and the Icarus tests leave the macro undefined.
+
 ## Registers
 
 APB3 on ref_clk, byte addresses, no wait states (pready is always high). pslverr flags an unmapped
@@ -193,12 +200,12 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 |---|---|
 | start-up, typical table | frequency lock 13.6 µs after band search, flag 21.4 µs |
 | start-up, K_dac ×1.4 and ×0.6 | 14.0 and 14.6 µs, flag 21.4 and 21.4 µs |
-| start-up, table ×0.8 and ×0.45 | 14.4 and 14.8 µs, flag 21.8 and 22.4 µs |
+| start-up, table ×0.8 and ×0.45 | 14.4 and 14.8 µs, flag 21.9 and 22.4 µs |
 | 18.0 to 18.1, fractional | retrim (code 398 after feed-forward), no slip, 2.0 µs, mean phase −3 ps |
 | 16.0 to 17.0, integer | retrim (code 812), no slip, 3.2 µs, mean phase 1 ps |
-| 20.0 to 19.0, integer | retrim (code 259), no slip, 2.5 µs, mean phase −6 ps |
+| 20.0 to 19.0, integer | retrim (code 259), no slip, 2.6 µs, mean phase −6 ps |
 | 16.2 to 17.8, fractional | relock (code 563 would reach 1067), 14.2 µs after its band search, flag 17.5 µs |
-| 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 51 and −7 ps |
+| 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 40 and −7 ps |
 | loss (held 3 % fast) and relock | lock cleared after 1.8 µs, relock 13.7 µs after band search, flag 20.5 µs |
 | held open at +1, +3, +10 % | lock never raised, and cleared when held after lock |
 | ring stopped | lock cleared after 4.4 µs, monitor count 0 with its flag |
@@ -207,7 +214,8 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 248), no restart |
 | monitor, 2,048 cycles, 0.8 to 1.0 GHz | worst error 0.026 % |
 | registers, gear shift | reset values, read-back and refused writes; high gear held 64 updates |
+| codes 511 and 512 across the domains | only codes the other domain held, both ways |
 
 Each write of N_INT or FRAC is its own change, so 16.2 to 17.8 went through 16.8 (code 752 after
-its retrim) before the second write relocked. The whole bench takes about 4.6 CPU minutes.
+its retrim) before the second write relocked. The whole bench takes about 4.8 CPU minutes.
 
