@@ -182,18 +182,19 @@ def noise_table(path):
         table = np.array(body, dtype=float)
     except ValueError as error:
         raise ValueError(f"{path}: a value is not a number") from error
-    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
-        raise ValueError(f"{path}: a noise density is negative or not finite")
     columns = {}
     for index, name in enumerate(header):
         columns.setdefault(name.lower(), table[:, index])
     if "frequency" not in columns or "onoise_spectrum" not in columns:
         raise ValueError(f"{path}: no frequency or total output noise")
     frequency = columns["frequency"]
-    if np.any(np.diff(frequency) <= 0):
+    if not np.all(np.isfinite(frequency)) or np.any(np.diff(frequency) <= 0):
         raise ValueError(f"{path}: frequencies do not increase")
 
+    # BSIM4 gives NaN for the channel part of a device at Vds = 0 (the stopped ring's), and
+    # that part is not read, so only the columns used here are checked.
     devices = {}
+    used = ["onoise_spectrum"]
     for name, density in columns.items():
         for pattern, suffix in ((MOS_TOTAL, ".1overf"), (RES_TOTAL, "_1overf")):
             match = pattern.match(name)
@@ -202,6 +203,10 @@ def noise_table(path):
                 if flicker is None:
                     raise ValueError(f"{path}: {name} has no flicker column")
                 devices[match.group(1)] = (density ** 2, flicker ** 2)
+                used += [name, name + suffix]
+    for name in used:
+        if not np.all(np.isfinite(columns[name])) or np.any(columns[name] < 0):
+            raise ValueError(f"{path}: the noise of {name} is negative or not finite")
     if not devices:
         raise ValueError(f"{path}: no per-device noise")
     return frequency, devices

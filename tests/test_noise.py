@@ -177,9 +177,20 @@ def test_noise_table_fails_on_missing_or_garbled_output(tmp_path):
     with pytest.raises(ValueError, match="no flicker column"):
         noise.noise_table(write(tmp_path / "flicker.dat", [no_flicker, "1e3 1e3 1 3e-10 1e-11 0 4e-10",
                                                            "1e4 1e4 1 1e-10 1e-11 0 2e-10"]))
+    with pytest.raises(ValueError, match="not finite"):
+        noise.noise_table(write(tmp_path / "nan.dat", [NOISE_HEADER, "1e3 1e3 1 nan 2e-10 1e-11 0 4e-10",
+                                                       "1e4 1e4 1 1e-10 5e-11 1e-11 0 2e-10"]))
     with pytest.raises(ValueError, match="negative"):
         noise.noise_table(write(tmp_path / "negative.dat", [NOISE_HEADER, "1e3 1e3 1 -3e-10 2e-10 1e-11 0 4e-10",
                                                             "1e4 1e4 1 1e-10 5e-11 1e-11 0 2e-10"]))
+
+
+def test_an_unread_component_may_be_nan(tmp_path):
+    header = NOISE_HEADER.replace(" onoise_spectrum", " onoise.m.xring.xn2.msky130_fd_pr__nfet_01v8.id onoise_spectrum")
+    path = write(tmp_path / "id.dat", [header, "1e3 1e3 1 3e-10 2e-10 1e-11 0 nan 4e-10",
+                                       "1e4 1e4 1 1e-10 5e-11 1e-11 0 nan 2e-10"])
+    _, devices = noise.noise_table(path)
+    assert devices["xictl.xbias.xn1"][0][1] == pytest.approx(1e-20)
 
 
 def test_a_block_without_noise_fails(tmp_path):
