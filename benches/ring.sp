@@ -107,7 +107,7 @@ foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     let t_last = -1
     meas tran t_first when v(vco)=$&vhalf rise=1 td=$&settle > /dev/null
     meas tran t_last when v(vco)=$&vhalf rise=21 td=$&settle > /dev/null
-    if (t_first > settle) & (t_last > t_first)
+    if (t_first > 0) & (t_last > t_first)
       let f_ghz = 20/(t_last - t_first)/1e9
       set f_text = "$&f_ghz"
       echo f_b{$bandtext}_{$end_name}_ghz = $f_text

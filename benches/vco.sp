@@ -110,7 +110,7 @@ foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     let t_last = -1
     meas tran t_first when v(vco)=$&vhalf rise=1 td=20n > /dev/null
     meas tran t_last when v(vco)=$&vhalf rise=21 td=20n > /dev/null
-    if (t_first > 20n) & (t_last > t_first)
+    if (t_first > 0) & (t_last > t_first)
       meas tran i_ring avg vring_supply#branch from=$&t_first to=$&t_last > /dev/null
       meas tran v_ictl avg v(ictl) from=$&t_first to=$&t_last > /dev/null
       let f_ghz = 20/(t_last - t_first)/1e9
