@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all loop test unit signoff pending plots clean
+.PHONY: all loop crossings test unit signoff pending plots clean
 
 all: cosim
 
@@ -17,6 +17,12 @@ loop: cosim
 	-LOOP_RUNS=whole $(SIGNOFF) sim signoff/purtick.toml loop --corner tt --out build/loop_whole
 	@test -f doc/results/loop_whole_tt.md || { echo "make loop: the whole-loop run wrote no record"; exit 1; }
 	@cat doc/results/loop_whole_tt.md
+
+# Each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low
+# supply, passives against transistors), about 105 CPU minutes, recorded in doc/results/crossings.md.
+# It writes the record even when a figure misses, and then exits 1.
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 2
 
 unit: cosim
 	$(PYTHON) -m pytest -q tests
