@@ -16,6 +16,7 @@ I_ctl into its own diode-connected NMOS, and three blocks source current into it
 | bias `ib_ring` | 50 µA floor | RC-filtered mirror gate |
 | vtoi | 20 µA + (vp − vref)/R_d, R_d = 20 kΩ | linear over vp − vref = ±0.3 V |
 | dac | code · I_lsb, I_lsb ≈ 20 nA | 0 … 20.5 µA |
+| ring input diode (sink) | I_ctl, about 80 µA in lock | V(ictl) ≈ 0.82 V, diode at L = 4 µm (`spice/ring.spice`) |
 
 V(ictl) stays below 1.0 V at every corner, so that the PMOS sources keep 0.3 V or more across them at
 1.71 V. The output frequency rises with I_ctl, with the DAC code and with the band code.
@@ -81,18 +82,23 @@ Newton iteration, whether it switches or not. The loop must simulate about 4 µs
 30 minutes, so every block is kept lean, and binary weights use the instance multiplier `m` rather than
 separate devices.
 
-## Rules for the logic still to build
+## Logic
 
-The sequencer, band search, trim, lock detector, monitor and register block are not built yet. The
-review of the plan fixed these rules for them:
+The sequencer, band search, trim, lock detector, monitor and register block are built around `integ`
+and `mash111` in `purtick_logic`, and the logic document (*Purtick logic*) describes their design,
+registers and tests. These rules from the review of the plan hold in the built logic:
 
-- `lockdet` tracks the running difference between div_clk and ref_clk edges since loop closure and
-  calls a slip only when it leaves ±1, because a marker crossing between the two phase-locked domains
-  reads 255 or 257 edges in lock. Run-length loss stays disarmed until the integral path has left
-  its high gear.
-- `lockdet` and `monitor` keep ref_clk timeouts on div_clk and tap_clk activity. On expiry the monitor
-  reports a count of zero with its flag raised and lock is cleared, so a stopped ring never shows as a
-  healthy clock.
-- On a closed-loop change of N, `seq` recomputes cp_trim and k_I from the stored K_dac and the new N
-  and loads them with the new ratio, so the bandwidth holds over N.
+- `lockdet` tracks the running difference between div_clk and ref_clk edges since loop closure, in
+  markers of 64 div edges, and calls a slip only when it leaves ±1, because a marker crossing between
+  the two phase-locked domains reads 63 or 65 reference cycles in lock. Run-length loss stays
+  disarmed until the integral path has left its high gear.
+- `lockdet` clears lock when no marker arrives for 256 reference cycles, and `monitor` reports a count
+  of zero with its flag raised when tap_clk shows no activity for 64, so a stopped ring never shows
+  as a healthy clock.
+- On a closed-loop change of N, `seq` recomputes cp_trim and k_I from the stored count difference and
+  the new N. The new ratio, k_I and feed-forward act at the same div_clk update, and cp_trim follows
+  a few reference cycles later. A change whose DAC code after the feed-forward leaves 64..959, or
+  whose cp_trim leaves 4..31, relocks through band search instead.
 - `seq` holds the PFD's `en` low through band search and trim, so the open-loop counts see a free ring.
+- Every multi-bit setting crossing into the div_clk domain goes through a hold register and a toggle
+  handshake. Only single bits pass through two-flop synchronisers.
