@@ -1,8 +1,5 @@
-#!/usr/bin/env python3
-"""Purtick loop bench: the runs of the two-run form at one corner, or the whole transistor loop.
-
-With LOOP_RUNS=whole (make loop) the closed loop runs on the whole transistor deck alone.
-"""
+"""Runs of the loop bench: the two-run form at one corner, the whole transistor loop (make loop),
+their decks and the comparisons with the model. benches/model.py runs them as its loop bench."""
 
 import os
 import subprocess
@@ -720,7 +717,8 @@ def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
     _, with_step = step_offsets(corner, stepped, first_reference, at, stop)
     if len(without) != len(with_step) or len(without) < STEP_AFTER / design.T_REF - 2:
         raise SystemExit(f"loop bench: {label} step runs paired {len(without)} and {len(with_step)} cycles")
-    return confirm, (times - at, with_step - without)
+    # times from the first shifted reference edge
+    return confirm, (times - (at + design.T_REF / 2), with_step - without)
 
 
 def updates_for_crossings(n_int, frac, boundary, crossings):
@@ -862,6 +860,9 @@ def acquisition_error(parameters, case):
     duration = spans[-1] + ACQUISITION_MEAN
     times, codes = timedomain.acquisition(parameters, case["n_ratio"], case["band"], case["preset"], case["trim"],
                                           case["ki"], PRESET_PHASE_ERROR, duration)
+    # the code is the preset until the first update after closure
+    times = np.concatenate(([0.0], times))
+    codes = np.concatenate(([case["preset"]], codes))
     model_means = np.array([measure.code_mean(times, codes, span, span + ACQUISITION_MEAN) for span in spans])
     levels = np.concatenate(([case["preset"]], settle_means))
     travel = max(float(np.ptp(levels)), 16.0)
@@ -946,7 +947,6 @@ def two_run_form(corner):
         correction_errors += confirm["correction_errors"]
     print(f"count_errors = {count_errors}")
     print(f"correction_errors = {correction_errors}")
-    print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
     return results
 
 
@@ -992,23 +992,8 @@ def record_whole(corner, state, lines):
     folder.mkdir(parents=True, exist_ok=True)
     text = [f"# Whole transistor loop at {corner.name}",
             "",
-            f"Written by `make loop` (benches/loop.py with LOOP_RUNS=whole) on commit {state},",
+            f"Written by `make loop` (the loop bench with LOOP_RUNS=whole) on commit {state},",
             f"{time.strftime('%Y-%m-%d')}, schematic netlist.",
             "",
             "```"] + lines + ["```", ""]
     (folder / f"loop_whole_{corner.name}.md").write_text("\n".join(text))
-
-
-def main():
-    corner = Corner()
-    runs = os.environ.get("LOOP_RUNS", "two")
-    if runs == "whole":
-        whole_loop(corner)
-    elif runs == "two":
-        two_run_form(corner)
-    else:
-        raise SystemExit(f"loop bench: LOOP_RUNS must be 'two' or 'whole', got {runs!r}")
-
-
-if __name__ == "__main__":
-    main()

@@ -4,6 +4,7 @@
 import importlib.util
 import json
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -554,8 +555,26 @@ def print_rows(rows):
         print(f"{name}_at_n = {n_ratio:g}")
 
 
-def main():
-    corner = loop.Corner()
+def loop_bench(corner):
+    """The loop bench: the runs of the two-run form at the corner, then the comparisons with the
+    model, whose parameters come from this run's own block runs. With LOOP_RUNS=whole (make
+    loop) the whole transistor loop runs alone."""
+    runs = os.environ.get("LOOP_RUNS", "two")
+    if runs == "whole":
+        loop.whole_loop(corner)
+        return
+    if runs != "two":
+        raise SystemExit(f"loop bench: LOOP_RUNS must be 'two' or 'whole', got {runs!r}")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(block_runs, corner)
+        results = loop.two_run_form(corner)
+        oscillator, pumps, vtoi, detector = blocks.result()
+    parameters = block_parameters(corner, oscillator, pumps, vtoi, detector)
+    loop.model_comparisons(results, parameters)
+    print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+
+
+def model_bench(corner):
     oscillator, pumps, vtoi, detector = block_runs(corner)
     parameters = block_parameters(corner, oscillator, pumps, vtoi, detector)
     band, code, trim = print_blocks(parameters, oscillator, pumps, vtoi, detector)
@@ -584,6 +603,16 @@ def main():
     print(f"block and noise runs: {total:.0f} s cpu in all")
     if missing:
         raise SystemExit("model bench: no model figures, missing " + "; ".join(missing))
+
+
+def main():
+    corner = loop.Corner()
+    if sys.argv[1:] == ["loop"]:
+        loop_bench(corner)
+    elif sys.argv[1:] == []:
+        model_bench(corner)
+    else:
+        raise SystemExit(f"model bench: the only argument it takes is 'loop', got {sys.argv[1:]}")
 
 
 if __name__ == "__main__":
