@@ -698,8 +698,10 @@ def step_offsets(corner, data, first_reference, at, stop):
 def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
     """The closed start twice, with and without a reference phase step STEP_CLOSED after closure.
 
-    The run without the step also serves as the confirm run. Returns the confirm figures and the
-    transistor loop's step response: the difference of the two runs' edge offsets, cycle by cycle.
+    The run without the step also serves as the confirm run. Returns the confirm figures, the
+    transistor loop's step response (the difference of the two runs' edge offsets, cycle by
+    cycle), and the closed start's first edge offset with the offset where the detector first
+    changed its decision, which the model's run repeats.
     """
     first_reference, lock_offset = start
     at = first_reference + STEP_CLOSED - design.T_REF / 2
@@ -717,8 +719,15 @@ def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
     _, with_step = step_offsets(corner, stepped, first_reference, at, stop)
     if len(without) != len(with_step) or len(without) < STEP_AFTER / design.T_REF - 2:
         raise SystemExit(f"loop bench: {label} step runs paired {len(without)} and {len(with_step)} cycles")
+    _, ref, div = loop_edges(corner, still)
+    pairs = measure.edge_pairs(ref[ref >= first_reference - EDGE], div)
+    late_times, late_levels = still_signals["d_late"]
+    offsets = pairs[:, 1] - pairs[:, 0]
+    threshold = measure.decision_threshold(offsets, measure.levels_at(late_times, late_levels, pairs[:, 1] + 3e-9))
+    print(f"{label} step runs: first closed edge offset {offsets[0] * 1e12:+.1f} ps, detector's decision "
+          f"first changed at {threshold * 1e12:+.1f} ps (run {label}_step_0)")
     # times from the first shifted reference edge
-    return confirm, (times - (at + design.T_REF / 2), with_step - without)
+    return confirm, (times - (at + design.T_REF / 2), with_step - without, offsets[0], threshold)
 
 
 def updates_for_crossings(n_int, frac, boundary, crossings):
@@ -874,11 +883,13 @@ def step_error(parameters, case):
     (%) of the step, cycle by cycle over the microsecond after it."""
     from model import timedomain
 
-    times, response = case["step"]
-    _, lock_offset = case["start"]
+    # The model starts from the transistor run's first offset, with its detector deciding where
+    # the whole deck's did: the response depends on the decisions taken before the step.
+    times, response, start_offset, threshold = case["step"]
+    parameters = parameters.replace(bbpd_offset_s=-threshold)
     model_times, model_response = timedomain.phase_step(
         parameters, case["n_ratio"], case["band"], case["code"], case["trim"], case["ki"], STEP,
-        STEP_CLOSED, STEP_AFTER, phase_error_s=lock_offset + CONFIRM_OFFSET)
+        STEP_CLOSED, STEP_AFTER, phase_error_s=start_offset)
     cycles = np.round(times / design.T_REF).astype(int)
     model_cycles = np.round(model_times / design.T_REF).astype(int)
     common, here, there = np.intersect1d(cycles, model_cycles, return_indices=True)

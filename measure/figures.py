@@ -243,6 +243,29 @@ def pulse_areas(t, level, pairs):
     return np.array(areas)
 
 
+def decision_threshold(offsets, late):
+    """The edge offset at which a detector's decisions first change, from a run that crosses it.
+
+    offsets are the feedback-minus-reference offsets of successive cycles and late the decision
+    taken in each. The threshold is taken midway between the offsets of the two cycles around
+    the first change.
+    """
+    offsets = _record(offsets, "offsets")
+    late = _record(late, "late")
+    if len(offsets) != len(late):
+        raise ValueError(f"offsets and late differ in length ({len(offsets)} and {len(late)})")
+    if np.any((late != 0) & (late != 1)):
+        raise ValueError("late must hold decisions of 0 or 1")
+    changes = np.flatnonzero(late[1:] != late[:-1])
+    if len(changes) == 0:
+        raise ValueError("the decisions never change, so the run does not cross the threshold")
+    first = changes[0]
+    before, after = offsets[first], offsets[first + 1]
+    if (late[first] == 1) != (before > after):
+        raise ValueError("the decisions changed against the offsets' direction")
+    return float((before + after) / 2)
+
+
 def correction_faults(corrected, offsets, pump, late, margin):
     """What went the wrong way in a run that starts from a phase offset.
 

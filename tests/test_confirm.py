@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.figures import (code_mean, correction_faults, count_errors, edge_pairs, levels_at,
+from measure.figures import (code_mean, correction_faults, count_errors, decision_threshold, edge_pairs, levels_at,
                            pulse_areas, ratio_in_force)
 
 T_VCO = 1 / 0.9e9
@@ -144,3 +144,40 @@ def test_correction_needs_whole_records():
         correction_faults(offsets, offsets, offsets, np.full(10, 2), 30e-12)
     with pytest.raises(ValueError):
         correction_faults(offsets[:3], offsets[:3], offsets[:3], np.ones(3), 30e-12)
+
+
+def test_decision_threshold_falling_offsets():
+    offsets = np.array([250e-12, 150e-12, 60e-12, 10e-12, -30e-12, -80e-12])
+    late = np.array([1, 1, 1, 1, 0, 0])
+    assert decision_threshold(offsets, late) == pytest.approx(-10e-12)
+
+
+def test_decision_threshold_rising_offsets():
+    offsets = np.array([-200e-12, -100e-12, -40e-12, 20e-12, 90e-12])
+    late = np.array([0, 0, 0, 1, 1])
+    assert decision_threshold(offsets, late) == pytest.approx(-10e-12)
+
+
+def test_decision_threshold_takes_the_first_change():
+    offsets = np.array([100e-12, 50e-12, -50e-12, -20e-12, 40e-12])
+    late = np.array([1, 1, 0, 0, 1])
+    assert decision_threshold(offsets, late) == pytest.approx(0.0)
+
+
+def test_decision_threshold_against_the_offsets_fails():
+    with pytest.raises(ValueError):
+        decision_threshold(np.array([100e-12, 50e-12]), np.array([0, 1]))
+
+
+def test_decision_threshold_without_a_change_fails():
+    with pytest.raises(ValueError):
+        decision_threshold(np.array([100e-12, 50e-12]), np.array([1, 1]))
+
+
+def test_decision_threshold_garbled_input_fails():
+    with pytest.raises(ValueError):
+        decision_threshold(np.array([100e-12, np.nan]), np.array([1, 0]))
+    with pytest.raises(ValueError):
+        decision_threshold(np.array([100e-12, 50e-12]), np.array([1, 2]))
+    with pytest.raises(ValueError):
+        decision_threshold(np.array([100e-12]), np.array([1, 0]))
