@@ -14,7 +14,7 @@ xdecap vgnd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * stages at minimum length
 * At 0.3 um the PMOS threshold is 0.25 V higher and the bare ring tops out at 1.55 GHz at ss_hot.
-* The sink sets the current, so its long channel carries the flicker that matters.
+* The input diode and the sink set the current, so their long channels carry the flicker that matters.
 
 * stage 1, gated by en
 * en = 0 opens the foot of this stage and pulls n1 high, so n2 rests low and vco low.

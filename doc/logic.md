@@ -210,7 +210,7 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | held open at +1, +3, +10 % | lock never raised, and cleared when held after lock |
 | ring stopped | lock cleared after 4.4 µs, monitor count 0 with its flag |
 | flat and falling tables | cal_error, loop never closed |
-| ideal edges ±2 ps, and 0.2 % fast | no slip, and lock cleared 10.2 µs after the first slip |
+| ideal edges ±2 ps, and 0.2 % fast | no slip, and lock cleared 10.2 µs after the frequency error starts (5.2 µs after the first slip) |
 | band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 248), no restart |
 | monitor, 2,048 cycles, 0.8 to 1.0 GHz | worst error 0.026 % |
 | registers, gear shift | reset values, read-back and refused writes; high gear held 64 updates |
