@@ -27,9 +27,14 @@ crossings:
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
+# The ring's configuration runs beside the main one; its log is printed after it.
 signoff: cosim
-	$(SIGNOFF) run signoff/purtick.toml
-	$(SIGNOFF) run signoff/ring.toml
+	mkdir -p build
+	$(SIGNOFF) run signoff/ring.toml > build/signoff_ring.log 2>&1 & ring=$$!; \
+	$(SIGNOFF) run signoff/purtick.toml; purtick=$$?; \
+	wait $$ring; ring_status=$$?; \
+	cat build/signoff_ring.log; \
+	test $$purtick -eq 0 && test $$ring_status -eq 0
 
 pending:
 	@echo "Open items (signoff/pending):"
