@@ -183,9 +183,11 @@ changed plan. Each case is entered here with its state.
      - The two-run form at every corner in CI; ``make loop`` keeps the whole transistor loop
        at tt with its record in ``doc/results/``.
      - The CPU time of every run is in the loop bench's log, and the CI job's time is
-       recorded in the README. The loop bench at tt costs about 80 CPU minutes in all, and
-       its longest chain of dependent runs about 34 CPU minutes (the step runs take 1,140 s
-       each).
+       recorded in the README. The loop bench at tt took 120 CPU minutes in the CI job at
+       16f93e9, its own block runs included, and its longest chain of dependent runs about
+       34 CPU minutes (the step runs take 1,100 s each). The job took 100 minutes against
+       the plan's 45, so R11 is not met yet; the item ``ci_time`` in ``signoff/pending``
+       gives the causes.
    * - R12
      - A confirm run started by hand-over or ``uic`` kicks the bias filter and fails for the
        bench's sake, and ff_cold's operating point took over ten minutes.
