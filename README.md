@@ -138,6 +138,9 @@ make loop      # builds the logic and runs the whole transistor loop at typical,
 make test      # unit tests, then `signoff run` on signoff/purtick.toml and signoff/ring.toml
 ```
 
+`make crossings` runs each block's shortest bench at the crossings of the ranges (about 105 CPU
+minutes) and records them in `doc/results/crossings.md`.
+
 `.ci/run` installs what the checks use (Python packages from `requirements.txt`, and Debian packages
 where a command is missing) and then runs `make test`. It prints `signoff/pending`, the list of rows and
 parts that are not met or not built yet.
