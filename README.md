@@ -81,7 +81,12 @@ control node's current noise (13 to 15 ps, V-to-I and bias) are both over their 
 budget. Figures in parentheses are printed but not judged at that corner. Rows judged at tt alone
 leave the other corners empty, and the spur and detector rows sample mismatch at tt.
 
-![Phase noise by source at tt](doc/phase_noise_tt.png)
+The plot shows the open-loop phase noise by source at ss_hot, the worst corner for integer jitter,
+at the lock point of N = 18 (band 9, code 689). It was drawn by `python3 benches/noise.py 9 689 13
+PLOT` with the CI job's ss_hot header and netlist (commit 16f93e9); that script's own first-order
+estimate reads 17.9 ps there, the model's 20.0 ps.
+
+![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ### The loop bench
