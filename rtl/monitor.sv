@@ -1,8 +1,9 @@
 // Frequency monitor. The tap is counted in its own domain while a gate of G reference cycles,
-// raised and lowered on ref_clk and synchronised as one bit, is high; the gate's synchronised
-// copy returns as `busy`, and once it falls the count is held and read across. Calibration
-// counts take priority over the periodic count with the programmed gate, which is compared
-// with a window. A tap that stops for 64 reference cycles reads a count of zero and raises the flag.
+// raised and lowered on ref_clk and synchronised as one bit, is high. The gate's synchronised copy
+// returns as `busy`, and once it falls the count is held and read across. Calibration counts take
+// priority over the periodic count, which runs whenever the ring runs and is compared with the
+// window latched at its own start. A count outside that window, or a tap that stops for 64
+// reference cycles, raises a sticky flag that only `clear` lowers.
 
 module monitor (
     input  logic        clk,
@@ -22,6 +23,7 @@ module monitor (
     input  logic [11:0] gate_cycles,
     input  logic [13:0] window_low,
     input  logic [13:0] window_high,
+    input  logic        clear,
     output logic [13:0] count,
     output logic [7:0]  measurements,
     output logic        tap_dead,
@@ -79,10 +81,9 @@ module monitor (
     logic        pending, for_request, seen, aborted;
     logic [11:0] pending_gate, timer;
     logic [13:0] held_count;
-    logic        outside;
+    logic [13:0] low_in_force, high_in_force;
 
     assign count = tap_dead ? '0 : held_count;
-    assign flag = enable && (tap_dead || outside);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -98,9 +99,15 @@ module monitor (
             request_count <= '0;
             held_count <= '0;
             measurements <= '0;
-            outside <= 1'b0;
+            low_in_force <= '0;
+            high_in_force <= '1;
+            flag <= 1'b0;
         end else begin
             request_done <= 1'b0;
+
+            // a cause still present raises the flag again below
+            if (clear)
+                flag <= 1'b0;
 
             if (request) begin
                 pending <= 1'b1;
@@ -116,10 +123,10 @@ module monitor (
                     request_done <= 1'b1;
                     request_count <= '0;
                 end
-                if (!enable)
-                    outside <= 1'b0;
-                else
+                if (enable) begin
                     held_count <= '0;
+                    flag <= 1'b1;
+                end
             end else begin
                 case (state)
                     IDLE:
@@ -130,6 +137,8 @@ module monitor (
                             pending <= 1'b0;
                             seen <= 1'b0;
                             aborted <= 1'b0;
+                            low_in_force <= window_low;
+                            high_in_force <= window_high;
                             state <= GATE;
                         end
 
@@ -157,7 +166,8 @@ module monitor (
                             end else if (!aborted) begin
                                 held_count <= seen ? tap_count : '0;
                                 measurements <= measurements + 8'd1;
-                                outside <= !seen || tap_count < window_low || tap_count > window_high;
+                                if (!seen || tap_count < low_in_force || tap_count > high_in_force)
+                                    flag <= 1'b1;
                             end
                         end
 

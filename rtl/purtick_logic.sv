@@ -48,6 +48,7 @@ module purtick_logic (
     logic [9:0]  run_lock, run_loss;
     logic [11:0] gate_cycles;
     logic [13:0] window_low, window_high;
+    logic        monitor_clear;
     logic [3:0]  state_code;
     logic        gear_high_sync;
     logic [9:0]  code_readback;
@@ -123,6 +124,7 @@ module purtick_logic (
         .gate_cycles,
         .window_low,
         .window_high,
+        .monitor_clear,
         .lock,
         .cal_error,
         .monitor_flag,
@@ -239,6 +241,7 @@ module purtick_logic (
         .gate_cycles,
         .window_low,
         .window_high,
+        .clear         (monitor_clear),
         .count         (monitor_count),
         .measurements,
         .tap_dead      (),

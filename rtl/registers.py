@@ -1,6 +1,7 @@
 """Register map of purtick_logic (APB3 on ref_clk, byte addresses, 32-bit registers)."""
 
-# name: address, reset value, access, fields as (low bit, width)
+# name: address, reset value, access, fields as (low bit, width). A register may also name fields
+# that a write of 1 clears; it then takes writes, and its other bits ignore them.
 REGISTERS = {
     "CONTROL": {
         "address": 0x00, "reset": 0x00000001, "access": "rw",
@@ -40,6 +41,7 @@ REGISTERS = {
         "address": 0x20, "reset": 0x0D0C0800, "access": "ro",
         "fields": {"lock": (0, 1), "cal_error": (1, 1), "monitor_flag": (2, 1), "gear_high": (3, 1),
                    "state": (4, 4), "band": (8, 4), "cp_trim": (16, 5), "k_i": (24, 8)},
+        "write_one_to_clear": ("monitor_flag",),
     },
     "DAC_CODE": {
         "address": 0x24, "reset": 0, "access": "ro",

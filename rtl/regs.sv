@@ -1,6 +1,7 @@
 // APB3 register block on ref_clk, with no wait states. Writes that a register can't take (an
 // N_INT outside 11..27, a gate outside 64..2,048, a read-only or unmapped address) are refused with
-// pslverr and leave the register as it was.
+// pslverr and leave the register as it was. STATUS takes writes, and a 1 in its monitor_flag bit
+// clears the monitor's sticky flag.
 
 module regs (
     input  logic        clk,
@@ -36,6 +37,7 @@ module regs (
     output logic [11:0] gate_cycles,
     output logic [13:0] window_low,
     output logic [13:0] window_high,
+    output logic        monitor_clear,
 
     // read-only
     input  logic        lock,
@@ -101,10 +103,8 @@ module regs (
             end
             MONITOR_WINDOW:
                 read_value = {2'b0, window_high, 2'b0, window_low};
-            STATUS: begin
+            STATUS:
                 read_value = {ki, 3'b0, cp_trim, 4'b0, band, state, gear_high, monitor_flag, cal_error, lock};
-                writable = 1'b0;
-            end
             DAC_CODE: begin
                 read_value = {22'b0, dac_code};
                 writable = 1'b0;
@@ -136,6 +136,7 @@ module regs (
             enable <= 1'b1;
             frac_mode <= 1'b0;
             start <= 1'b0;
+            monitor_clear <= 1'b0;
             override_band <= 1'b0;
             override_dac <= 1'b0;
             override_trim <= 1'b0;
@@ -155,6 +156,7 @@ module regs (
             window_high <= '1;
         end else begin
             start <= write && paddr == CONTROL && pwdata[2];
+            monitor_clear <= write && paddr == STATUS && pwdata[2];
             if (write) begin
                 case (paddr)
                     CONTROL: begin

@@ -3,6 +3,7 @@
 import importlib.util
 import json
 import math
+import types
 from pathlib import Path
 
 import numpy as np
@@ -135,6 +136,66 @@ def test_monitor_error():
     assert analysis.monitor_error_pct(1152, 2048, 0.9e9) == pytest.approx(50)
     with pytest.raises(ValueError):
         analysis.monitor_error_pct(2304, 0, 0.9e9)
+
+
+@pytest.mark.parametrize("frequency", [0.8e9, 1.0e9])
+def test_monitor_flag_window_brackets_the_timeout(frequency):
+    tap_cycle = 16 / frequency
+    earliest, latest = analysis.monitor_flag_window(1e-6, 64, tap_cycle)
+    assert earliest == pytest.approx(1e-6 + 63 * T_REF - 128 / frequency)
+    assert latest == pytest.approx(1e-6 + 69 * T_REF)
+    # a timeout of half or twice 64 cycles falls outside
+    assert not earliest <= 1e-6 + 32 * T_REF <= latest
+    assert not earliest <= 1e-6 + 128 * T_REF <= latest
+    assert earliest <= 1e-6 + 62.5 * T_REF <= latest
+
+
+def test_monitor_flag_window_needs_its_inputs():
+    with pytest.raises(ValueError):
+        analysis.monitor_flag_window(1e-6, 0, 16 / 0.9e9)
+    with pytest.raises(ValueError):
+        analysis.monitor_flag_window(1e-6, 64, -1.0)
+    with pytest.raises(ValueError):
+        analysis.monitor_flag_window(math.nan, 64, 16 / 0.9e9)
+    with pytest.raises(TypeError):
+        analysis.monitor_flag_window(None, 64, 16 / 0.9e9)
+
+
+def test_expected_count_and_mean_frequency():
+    from benches.logic import cases
+    from benches.logic.harness import Record
+    assert cases.expected_count(18, 2048) == 2304
+    assert cases.expected_count(16.874, 2048) == pytest.approx(2159.872)
+
+    record = Record()
+    for index in range(10):
+        period = types.SimpleNamespace(ref_rise=(index + 1) * T_REF, frequency=0.9e9 if index < 5 else 0.95e9,
+                                       div_rises=[], late=[])
+        record.add(index * T_REF + T_REF / 2, {name: 0 for name in ("band", "dac_code", "cp_trim",
+                                                                      "ratio", "pfd_en", "ring_en")},
+                   {name: 0 for name in ("lock", "cal_error", "monitor_flag", "bias_en", "outbuf_en")},
+                   period)
+    assert cases.mean_frequency(record, 0.0, 5 * T_REF) == pytest.approx(0.9e9)
+    assert cases.mean_frequency(record, 5 * T_REF, 10 * T_REF) == pytest.approx(0.95e9)
+    assert cases.mean_frequency(record, 3 * T_REF, 7 * T_REF) == pytest.approx(0.925e9)
+    with pytest.raises(ValueError):
+        cases.mean_frequency(record, 20 * T_REF, 30 * T_REF)
+
+
+def test_a_stopped_tap_withholds_only_the_tap():
+    from benches.logic import cases
+    source = cases.StoppedTap(IdealRing(900e6, 18, T_REF / 2))
+    controls = dict(band=8, dac_code=512, cp_trim=12, ratio=18, pfd_en=True, ring_en=True)
+    running = [source.step(**controls) for _ in range(4)]
+    last = source.last_tap
+    assert last == running[-1].tap_rises[-1]
+    source.stopped = True
+    stopped = [source.step(**controls) for _ in range(4)]
+    assert all(period.tap_rises == [] and period.tap_falls == [] for period in stopped)
+    assert all(len(period.div_rises) == 1 for period in stopped)
+    assert source.last_tap == last
+    source.stopped = False
+    assert source.step(**controls).tap_rises
 
 
 # parameter sets
@@ -300,11 +361,21 @@ def test_every_field_the_bench_names_is_in_the_map():
     used = {("CONTROL", "enable"), ("CONTROL", "frac_mode"), ("CONTROL", "start"),
             ("STATUS", "cp_trim"), ("STATUS", "k_i"), ("MONITOR_GATE", "gate"),
             ("MONITOR_COUNT", "count"), ("MONITOR_COUNT", "measurements"),
-            ("CALIBRATION", "preset"), ("CALIBRATION", "delta_count"), ("DAC_CODE", "dac_code")}
+            ("CALIBRATION", "preset"), ("CALIBRATION", "delta_count"), ("DAC_CODE", "dac_code"),
+            ("STATUS", "monitor_flag"), ("MONITOR_WINDOW", "low"), ("MONITOR_WINDOW", "high")}
     for register, name in used:
         assert name in REGISTERS[register]["fields"], (register, name)
     for register in ("N_INT", "FRAC"):
         assert register in REGISTERS
+
+
+def test_cleared_fields_are_fields_of_their_register():
+    from rtl.registers import REGISTERS
+    cleared = {name: entry["write_one_to_clear"] for name, entry in REGISTERS.items()
+               if "write_one_to_clear" in entry}
+    assert cleared == {"STATUS": ("monitor_flag",)}
+    for name, fields in cleared.items():
+        assert set(fields) <= set(REGISTERS[name]["fields"])
 
 
 @pytest.mark.parametrize("bits", [(3, 0), (30, 4), (-1, 2), "7:0", (1.0, 2)])

@@ -138,6 +138,21 @@ def monitor_error_pct(count, gate, frequency):
     return abs(reading / frequency - 1) * 100
 
 
+def monitor_flag_window(last_tap, timeout_cycles, tap_cycle):
+    """Earliest and latest times at which a stopped tap's flag may be seen on a falling ref edge.
+
+    The activity bit changes every 8 tap cycles, so its last change comes up to 8 tap cycles
+    before the last tap edge. Two synchroniser flops, the edge compare and the flag register
+    add four reference cycles, and the flag is seen at the next falling edge.
+    """
+    if timeout_cycles <= 0 or tap_cycle <= 0:
+        raise ValueError("the timeout and the tap cycle must be positive")
+    if not math.isfinite(last_tap):
+        raise ValueError("the last tap edge must be a finite time")
+    return (last_tap + timeout_cycles * T_REF - 8 * tap_cycle - T_REF,
+            last_tap + (timeout_cycles + 5) * T_REF)
+
+
 # parameter sets of the cases
 
 TABLE_KEYS = ("band_codes", "band_table_hz")

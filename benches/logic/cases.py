@@ -637,38 +637,336 @@ async def band_sweep(dut, case, result):
         result.figure("least_preset_margin", worst)
 
 
+# monitor
+
+FULL_WINDOW = (0, (1 << 14) - 1)
+LONGEST_GATE = 2048
+
+
+class StoppedTap:
+    """The model's loop with the tap's edges withheld while `stopped`, the divider running on."""
+
+    def __init__(self, loop):
+        self.loop = loop
+        self.stopped = False
+        self.last_tap = None
+
+    def step(self, **controls):
+        period = self.loop.step(**controls)
+        if self.stopped:
+            period.tap_rises = []
+            period.tap_falls = []
+        elif period.tap_rises:
+            self.last_tap = period.tap_rises[-1]
+        return period
+
+
+class Monitor:
+    """The monitor's registers, read as a program would: counts, the flag and its clear."""
+
+    def __init__(self, bench, registers):
+        self.bench = bench
+        self.registers = registers
+        self.seen = None
+
+    async def set_window(self, low, high):
+        await self.registers.write("MONITOR_WINDOW",
+                                   self.registers.compose("MONITOR_WINDOW", low=low, high=high))
+
+    async def set_gate(self, gate):
+        await self.registers.write("MONITOR_GATE", self.registers.compose("MONITOR_GATE", gate=gate))
+
+    async def clear(self):
+        await self.registers.write("STATUS", self.registers.compose("STATUS", monitor_flag=1))
+
+    async def status_flag(self):
+        return await self.registers.read_field("STATUS", "monitor_flag")
+
+    async def next_count(self, poll=32):
+        """The next completed periodic count and the time it was seen, or None.
+
+        A count completes at most every 64 reference cycles, so polling every 32 sees each one.
+        """
+        registers = self.registers
+        if self.seen is None:
+            self.seen = await registers.read_field("MONITOR_COUNT", "measurements")
+        for _ in range(2 * (LONGEST_GATE + 64) // poll):
+            await self.bench.cycles(poll)
+            value = await registers.read("MONITOR_COUNT")
+            measurements = registers.field("MONITOR_COUNT", "measurements", value)
+            if measurements != self.seen:
+                self.seen = measurements
+                return registers.field("MONITOR_COUNT", "count", value), self.bench.now()
+        return None
+
+    async def counts_after_write(self, number):
+        """`number` counts whose gates began after now; the first count seen may have begun before."""
+        counts = []
+        for _ in range(number + 1):
+            reading = await self.next_count()
+            if reading is None:
+                return None
+            counts.append(reading)
+        return counts[1:]
+
+
+def mean_frequency(record, t_from, t_to):
+    falls = record.array("fall")
+    inside = (falls >= t_from) & (falls < t_to)
+    if not np.any(inside):
+        raise ValueError("no reference period in the span")
+    return float(np.mean(record.array("frequency")[inside]))
+
+
+def expected_count(n_ratio, gate):
+    return n_ratio * gate / analysis.TAP_DIVIDE
+
+
 async def monitor(dut, case, result):
-    """Monitor counts over a 2,048-cycle gate against ideal rings from 0.8 to 1.0 GHz."""
+    """Monitor readings on the model locked from 0.8 to 1.0 GHz, over the gate in the field.
+
+    A window of the case's width about each expected count is written before the ring starts,
+    so the flag must stay low through start-up, band search, trim and lock. The truth is the
+    model's mean frequency over the gate and a poll interval before the reading was seen, which
+    in lock differs from the gate's own by a few ppm.
+    """
     gate = int(case.get("gate", 2048))
+    width = float(case["window_pct"]) / 100
     worst = None
     for frequency in case["frequencies_ghz"]:
         frequency = float(frequency) * 1e9
-        bench = Bench(dut, IdealRing(frequency, 18, T_REF / 2, always_on=True))
+        n_ratio = frequency / analysis.F_REF
+        label = f"{frequency / 1e9:.4f} GHz"
+        bench = Bench(dut, make_loop(case["parameter_set"]))
         await bench.start()
         registers = Registers(bench)
-        await registers.write("MONITOR_GATE", registers.compose("MONITOR_GATE", gate=gate))
+        monitor_registers = Monitor(bench, registers)
+        target = expected_count(n_ratio, gate)
+        await monitor_registers.set_gate(gate)
+        await monitor_registers.set_window(math.floor(target * (1 - width)),
+                                           math.ceil(target * (1 + width)))
+        await registers.update("CONTROL", enable=0)
+        await program_n(registers, n_ratio)
+        await registers.update("CONTROL", enable=1, start=1)
 
-        # the first count after the write may have begun before it
-        first = await registers.read_field("MONITOR_COUNT", "measurements")
-        value = None
-        for _ in range(4 * gate // 128):
-            await bench.cycles(128)
-            value = await registers.read("MONITOR_COUNT")
-            if (registers.field("MONITOR_COUNT", "measurements", value) - first) % 256 >= 2:
-                break
-        else:
-            result.check(f"two monitor counts at {frequency / 1e9:.4f} GHz", False,
-                         f"none within {4 * gate} reference cycles")
+        locked = await bench.until(lambda bench: bench.output("lock") == 1,
+                                   periods_of(CALIBRATION_LIMIT + FLAG_LIMIT))
+        if not result.check(f"locked at {label}", locked):
             bench.stop()
             continue
-        count = registers.field("MONITOR_COUNT", "count", value)
-        error = analysis.monitor_error_pct(count, gate, frequency)
+
+        # the count in progress at lock began during acquisition
+        readings = await monitor_registers.counts_after_write(1)
+        if not result.check(f"a monitor count at {label}", readings is not None,
+                            f"none within {4 * (LONGEST_GATE + 64)} reference cycles"):
+            bench.stop()
+            continue
+        count, seen = readings[0]
+        truth = mean_frequency(bench.record, seen - (gate + 48) * T_REF, seen)
+        error = analysis.monitor_error_pct(count, gate, truth)
         worst = error if worst is None else max(worst, error)
-        result.check(f"monitor at {frequency / 1e9:.4f} GHz within 0.1 %", error <= 0.1,
-                     f"count {count}, {error:.4f} %")
+        result.check(f"monitor at {label} within 0.1 %", error <= 0.1,
+                     f"count {count} against {truth / 1e9:.5f} GHz, {error:.4f} %")
+        result.check(f"monitor flag low from reset through lock at {label} "
+                     f"(window ±{100 * width:g} %)",
+                     held(bench.record, "monitor_flag", 0, 0.0)
+                     and await monitor_registers.status_flag() == 0)
         bench.stop()
     if worst is not None:
         result.figure("error_max_pct", worst)
+
+
+async def locked_monitor(dut, case, source=None):
+    """Start-up at N = 18 to the lock flag on the model (or a wrapper of it); None if no lock."""
+    bench = Bench(dut, source or make_loop(case["parameter_set"]))
+    await bench.start()
+    registers = Registers(bench)
+    locked = await bench.until(lambda bench: bench.output("lock") == 1,
+                               periods_of(CALIBRATION_LIMIT + FLAG_LIMIT))
+    if not locked:
+        bench.stop()
+        return None
+    return bench, registers, Monitor(bench, registers)
+
+
+async def flag_after_counts(monitor_registers, number, result, label):
+    """The flag (pin and STATUS, which must agree) after `number` counts begun after now."""
+    readings = await monitor_registers.counts_after_write(number)
+    if not result.check(f"{label}: counts completed", readings is not None):
+        return None
+    pin = monitor_registers.bench.output("monitor_flag")
+    status = await monitor_registers.status_flag()
+    result.check(f"{label}: STATUS.monitor_flag agrees with the pin", pin == status,
+                 f"pin {pin}, STATUS {status}")
+    return pin
+
+
+async def monitor_window(dut, case, result):
+    """Counts just inside and just outside each limit: the flag stays low, rises, and holds."""
+    gate = int(case.get("gate", 2048))
+    started = await locked_monitor(dut, case)
+    if not result.check("locked at N = 18", started is not None):
+        return
+    bench, registers, monitor_registers = started
+    await monitor_registers.set_gate(gate)
+    readings = await monitor_registers.counts_after_write(int(case.get("observed", 3)))
+    if not result.check("counts before the window", readings is not None):
+        bench.stop()
+        return
+    # A locked reading is within one count of G·N/16, which is a whole number at N = 18, so
+    # the window's limits sit on the extreme readings.
+    counts = [count for count, _ in readings]
+    target = round(expected_count(18, gate))
+    lowest, highest = target - 1, target + 1
+    result.figure("count_lowest", min(counts))
+    result.figure("count_highest", max(counts))
+    result.check(f"counts at 0.9 GHz within one of {target}",
+                 lowest <= min(counts) and max(counts) <= highest, str(counts))
+    await monitor_registers.clear()
+
+    # each step: a window, then the flag expected after its counts
+    steps = [
+        ("limits on the extreme readings", (lowest, highest), 2, 0),
+        ("low limit one above the highest reading", (highest + 1, highest + 64), 1, 1),
+        ("window back on the extreme readings", (lowest, highest), 1, 1),
+        ("cleared with the counts inside", None, 2, 0),
+        ("high limit one below the lowest reading", (lowest - 64, lowest - 1), 1, 1),
+        ("window back on the extreme readings again", (lowest, highest), 1, 1),
+        ("cleared again", None, 2, 0),
+    ]
+    for label, window, number, expected in steps:
+        if window is None:
+            await monitor_registers.clear()
+            await bench.cycles(4)
+            result.check(f"{label}: flag low after the write to STATUS",
+                         bench.output("monitor_flag") == 0)
+        else:
+            await monitor_registers.set_window(*window)
+        flag = await flag_after_counts(monitor_registers, number, result, label)
+        if flag is None:
+            break
+        result.check(f"{label}: flag {expected}", flag == expected, f"flag {flag}")
+    bench.stop()
+
+
+async def monitor_window_write(dut, case, result):
+    """A gate and window rewritten while a gate runs: the running count is judged against the
+    window in force when it began, so a safe reprogramming raises no flag, and a window that
+    excludes the count acts from the next gate.
+    """
+    gate = 2048
+    short_gate = int(case.get("short_gate", 1024))
+    margin = int(case.get("margin", 2))
+    started = await locked_monitor(dut, case)
+    if not result.check("locked at N = 18", started is not None):
+        return
+    bench, registers, monitor_registers = started
+    readings = await monitor_registers.counts_after_write(2)
+    if not result.check("counts before the window", readings is not None):
+        bench.stop()
+        return
+    counts = [count for count, _ in readings]
+    lowest, highest = min(counts), max(counts)
+    await monitor_registers.set_window(lowest - margin, highest + margin)
+    await monitor_registers.counts_after_write(1)
+    await monitor_registers.clear()
+    await bench.cycles(4)
+    result.check("flag low around the counts", bench.output("monitor_flag") == 0)
+
+    # open, new gate, new window, all halfway through a gate
+    await monitor_registers.next_count()
+    await bench.cycles(gate // 2)
+    written = bench.now()
+    await monitor_registers.set_window(*FULL_WINDOW)
+    await monitor_registers.set_gate(short_gate)
+    half = (lowest * short_gate // gate - margin, -(-highest * short_gate // gate) + margin)
+    await monitor_registers.set_window(*half)
+    running = await monitor_registers.next_count()
+    if not result.check("the running gate completed", running is not None):
+        bench.stop()
+        return
+    result.figure("running_count", running[0])
+    result.check("the running gate kept its length", lowest - 1 <= running[0] <= highest + 1,
+                 f"count {running[0]}")
+    shorter = [await monitor_registers.next_count() for _ in range(2)]
+    if not result.check("counts over the new gate", all(shorter)):
+        bench.stop()
+        return
+    result.figure("short_count", shorter[-1][0])
+    result.check("counts over the new gate inside the new window",
+                 all(half[0] <= count <= half[1] for count, _ in shorter),
+                 str([count for count, _ in shorter]))
+    result.check("no flag over the rewrite", held(bench.record, "monitor_flag", 0, written))
+
+    # a window that excludes the counts, written halfway through a gate
+    await bench.cycles(short_gate // 2)
+    await monitor_registers.set_window(half[1] + 1, half[1] + 64)
+    running = await monitor_registers.next_count()
+    if not result.check("the running gate completed after the second write", running is not None):
+        bench.stop()
+        return
+    result.check("the running gate judged against its own window", bench.output("monitor_flag") == 0)
+    following = await monitor_registers.next_count()
+    result.check("the next gate judged against the new window",
+                 following is not None and bench.output("monitor_flag") == 1)
+    bench.stop()
+
+
+async def monitor_tap_stop(dut, case, result):
+    """The tap alone stops while locked: count zero and the flag within the timeout, lock kept."""
+    timeout = int(case.get("timeout_cycles", 64))
+    gate = 2048
+    source = StoppedTap(make_loop(case["parameter_set"]))
+    started = await locked_monitor(dut, case, source)
+    if not result.check("locked at N = 18", started is not None):
+        return
+    bench, registers, monitor_registers = started
+    await monitor_registers.set_window(math.floor(expected_count(18, gate) * 0.99),
+                                       math.ceil(expected_count(18, gate) * 1.01))
+    await monitor_registers.counts_after_write(1)
+    await monitor_registers.clear()
+    await bench.cycles(4)
+    result.check("flag low with the tap running", bench.output("monitor_flag") == 0)
+
+    await bench.cycles(timeout // 3)
+    source.stopped = True
+    stop = bench.now()
+    await bench.cycles(3 * timeout)
+    record = bench.record
+    falls = record.array("fall")
+    raised = analysis.first_time(falls, record.array("monitor_flag"), lambda value: value == 1, stop)
+    last_tap = source.last_tap
+    tap_cycle = analysis.TAP_DIVIDE / mean_frequency(record, stop - 64 * T_REF, stop)
+    earliest, latest = analysis.monitor_flag_window(last_tap, timeout, tap_cycle)
+    if raised is not None:
+        result.figure("flag_after_cycles", (raised - last_tap) / T_REF)
+    result.check(f"flag raised {timeout} reference cycles after the last tap edge",
+                 raised is not None and earliest <= raised <= latest,
+                 "never" if raised is None
+                 else f"{(raised - last_tap) / T_REF:.1f} cycles after the last tap edge")
+    count = await registers.read_field("MONITOR_COUNT", "count")
+    result.check("count zero with the tap stopped", count == 0, str(count))
+    result.check("STATUS.monitor_flag raised", await monitor_registers.status_flag() == 1)
+    result.check("lock held with the divider running", held(record, "lock", 1, stop))
+
+    await monitor_registers.clear()
+    await bench.cycles(8)
+    result.check("the flag is not cleared while the tap is stopped",
+                 raised is not None and held(bench.record, "monitor_flag", 1, raised + T_REF))
+
+    # the tap runs again: counts return, the flag holds until cleared
+    source.stopped = False
+    readings = await monitor_registers.counts_after_write(1)
+    if not result.check("a count after the tap ran again", readings is not None):
+        bench.stop()
+        return
+    count = readings[0][0]
+    result.check("count after the restart within one of 2,304", abs(count - 2304) <= 1, str(count))
+    result.check("flag held after the tap ran again", bench.output("monitor_flag") == 1)
+    await monitor_registers.clear()
+    flag = await flag_after_counts(monitor_registers, 1, result, "after the clear")
+    result.check("flag low after the clear with the tap running", flag == 0)
+    bench.stop()
 
 
 async def lock_time_run(dut, case, result):
@@ -749,6 +1047,9 @@ KINDS = {
     "registers": registers_case,
     "band_sweep": band_sweep,
     "monitor": monitor,
+    "monitor_window": monitor_window,
+    "monitor_window_write": monitor_window_write,
+    "monitor_tap_stop": monitor_tap_stop,
     "lock_times": lock_time_run,
     "crossing": crossing,
 }

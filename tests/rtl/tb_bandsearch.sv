@@ -19,7 +19,7 @@ module tb_bandsearch;
 
     monitor monitor (.clk, .rst_n, .tap_clk, .tap_rst_n(rst_n), .enable(1'b1), .periodic(1'b0),
                      .request(count_request), .request_gate(gate_cycles), .request_done(count_done),
-                     .request_count(count), .gate_cycles(12'd2048), .window_low('0), .window_high('1),
+                     .request_count(count), .gate_cycles(12'd2048), .window_low('0), .window_high('1), .clear(1'b0),
                      .count(), .measurements(), .tap_dead(), .flag());
 
     always #10 clk = ~clk;

@@ -1,4 +1,4 @@
-// Testbench of monitor: counts over 2,048 and 64 cycles, the window, and a stopped tap.
+// Testbench of monitor: counts over 2,048 and 64 cycles, the window and its sticky flag, a stopped tap.
 
 `timescale 1ns/1ps
 
@@ -12,13 +12,14 @@ module tb_monitor;
     logic        request_done;
     logic [13:0] request_count;
     logic [13:0] window_low = '0, window_high = '1;
+    logic        clear = 1'b0;
     logic [13:0] count;
     logic [7:0]  measurements;
     logic        tap_dead, flag;
 
     monitor dut (.clk, .rst_n, .tap_clk, .tap_rst_n(rst_n), .enable(1'b1), .periodic(1'b1),
                  .request, .request_gate, .request_done, .request_count, .gate_cycles(12'd2048),
-                 .window_low, .window_high, .count, .measurements, .tap_dead, .flag);
+                 .window_low, .window_high, .clear, .count, .measurements, .tap_dead, .flag);
 
     always #10 clk = ~clk;
 
@@ -47,7 +48,17 @@ module tb_monitor;
         #1;
     endtask
 
+    task automatic clear_flag;
+        @(posedge clk);
+        #1 clear = 1'b1;
+        @(posedge clk);
+        #1 clear = 1'b0;
+        @(posedge clk);
+        #1;
+    endtask
+
     int expected;
+    int lowest, highest;
     real frequencies[4] = '{0.8e9, 0.9e9, 0.9317e9, 1.0e9};
 
     initial begin
@@ -75,14 +86,59 @@ module tb_monitor;
         #1;
         check(request_count >= 71 && request_count <= 73, $sformatf("64-cycle count %0d, expected 72", request_count));
 
-        // a count outside the window raises the flag
-        window_low = 14'd2000;
-        window_high = 14'd2100;
+        // Limits are inclusive, and the counts at 0.9 GHz differ by one with the tap's phase. The
+        // first count after a change of window may have begun before it and is judged against
+        // the old one.
         next_measurement();
-        check(flag, "count 2304 outside 2000..2100 did not raise the flag");
-        window_high = 14'd2400;
+        lowest = count;
+        highest = count;
+        repeat (4) begin
+            next_measurement();
+            lowest = count < lowest ? count : lowest;
+            highest = count > highest ? count : highest;
+        end
+        $display("counts at 0.9 GHz from %0d to %0d", lowest, highest);
+        window_low = 14'(lowest);
+        window_high = 14'(highest);
+        repeat (4) next_measurement();
+        check(!flag, $sformatf("counts on the limits %0d and %0d raised the flag", lowest, highest));
+
+        window_low = 14'(highest + 1);
         next_measurement();
-        check(!flag, "flag stayed with the count inside the window");
+        next_measurement();
+        check(flag, $sformatf("count %0d below a low limit of %0d did not raise the flag", count, window_low));
+        window_low = 14'(lowest);
+        next_measurement();
+        next_measurement();
+        check(flag, "flag not held with the count back inside");
+        clear_flag();
+        check(!flag, "flag not cleared");
+        repeat (2) next_measurement();
+        check(!flag, "flag raised again with the count inside");
+
+        window_high = 14'(lowest - 1);
+        next_measurement();
+        next_measurement();
+        check(flag, $sformatf("count %0d above a high limit of %0d did not raise the flag", count, window_high));
+        window_high = 14'(highest);
+        next_measurement();
+        clear_flag();
+        repeat (2) next_measurement();
+        check(!flag, "flag raised with the count inside after a clear");
+
+        // a window written halfway through a gate acts from the next gate
+        next_measurement();
+        repeat (1024) @(posedge clk);
+        window_low = 14'(highest + 100);
+        window_high = 14'(highest + 200);
+        next_measurement();
+        check(!flag, "the running gate was judged against a window written during it");
+        next_measurement();
+        check(flag, "the gate after the new window was not judged against it");
+        window_low = '0;
+        window_high = '1;
+        next_measurement();
+        clear_flag();
 
         // a stopped tap reads zero and raises the flag within 64 cycles of its last activity
         stopped = 1'b1;
@@ -94,12 +150,17 @@ module tb_monitor;
         #1 request = 1'b0;
         repeat (3) @(posedge clk);
         check(request_count == 0, "a request with the tap stopped was not answered with zero");
+        clear_flag();
+        check(flag, "flag cleared while the tap is stopped");
 
         // and recovers when it runs again
         stopped = 1'b0;
         next_measurement();
         next_measurement();
-        check(!flag && count >= 2303 && count <= 2305, $sformatf("after restart: flag %b count %0d", flag, count));
+        check(flag && count >= 2303 && count <= 2305, $sformatf("after restart: flag %b count %0d", flag, count));
+        clear_flag();
+        next_measurement();
+        check(!flag, "flag after the tap ran again and was cleared");
 
         $display("checks = %0d", checks);
         $display("errors = %0d", errors);

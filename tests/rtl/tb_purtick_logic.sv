@@ -232,8 +232,8 @@ module tb_purtick_logic;
         // refused writes
         apb_write(8'h04, 32'd30, error);
         check(error === 1'b1, "N_INT 30 accepted");
-        apb_write(8'h20, 32'd0, error);
-        check(error === 1'b1, "STATUS write accepted");
+        apb_write(8'h2C, 32'd0, error);
+        check(error === 1'b1, "CALIBRATION write accepted");
 
         // a stopped ring clears lock, reads zero and raises the flag
         stopped = 1'b1;
@@ -242,6 +242,9 @@ module tb_purtick_logic;
         check(monitor_flag, "monitor flag low with the ring stopped");
         apb_read(8'h28, value);
         check(value[13:0] == 0, "monitor count not zero with the ring stopped");
+        apb_write(8'h20, 32'h4, error);
+        repeat (4) @(posedge ref_clk);
+        check(!error && monitor_flag, "monitor flag cleared while the ring is stopped");
         #20000;
         check(cal_error, "no calibration error with the ring stopped");
 
@@ -264,6 +267,12 @@ module tb_purtick_logic;
         flat = 1'b0;
         apb_write(8'h00, 32'h5, error);
         wait_lock(80, "restart after the error state");
+
+        // the flag holds from the stopped ring until STATUS clears it
+        check(monitor_flag, "monitor flag not held after the ring ran again");
+        apb_write(8'h20, 32'h4, error);
+        repeat (4) @(posedge ref_clk);
+        check(!monitor_flag, "monitor flag not cleared through STATUS");
 
         $display("checks = %0d", checks);
         $display("errors = %0d", errors);

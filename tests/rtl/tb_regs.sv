@@ -1,4 +1,4 @@
-// Testbench of regs: reset values, writes read back, refused writes and the start pulse.
+// Testbench of regs: reset values, writes read back, refused writes, the start and clear pulses.
 
 `timescale 1ns/1ps
 
@@ -21,6 +21,7 @@ module tb_regs;
     logic [9:0]  dac_value, run_lock, run_loss;
     logic [11:0] gate_cycles;
     logic [13:0] window_low, window_high;
+    logic        monitor_clear;
 
     regs dut (.*, .lock(1'b1), .cal_error(1'b0), .monitor_flag(1'b1), .gear_high(1'b0), .state(4'd6),
               .band(4'd9), .cp_trim(5'd13), .ki(8'd14), .dac_code(10'd600), .monitor_count(14'd2304),
@@ -32,10 +33,12 @@ module tb_regs;
     int checks = 0;
     logic [31:0] value;
     logic        error;
-    int          starts = 0;
+    int          starts = 0, clears = 0;
 
-    always @(posedge clk)
+    always @(posedge clk) begin
         if (start) starts++;
+        if (monitor_clear) clears++;
+    end
 
     task automatic check(input bit condition, input string message);
         checks++;
@@ -92,6 +95,19 @@ module tb_regs;
         apb(1'b0, 8'h00, '0);
         check(value == 32'h1, $sformatf("CONTROL reads %h after start", value));
 
+        // STATUS takes writes, and only a 1 in bit 2 clears the monitor flag
+        clears = 0;
+        apb(1'b1, 8'h20, 32'hFFFF_FFFB);
+        repeat (3) @(posedge clk);
+        check(!error && clears == 0, $sformatf("STATUS write without bit 2: error %b, %0d clears", error, clears));
+        apb(1'b1, 8'h20, 32'h4);
+        repeat (3) @(posedge clk);
+        check(!error && clears == 1, $sformatf("STATUS write of bit 2: error %b, %0d clears", error, clears));
+        apb(1'b1, 8'h00, 32'h4);
+        repeat (3) @(posedge clk);
+        check(clears == 1, "CONTROL bit 2 cleared the monitor flag");
+        apb(1'b1, 8'h00, 32'h1);
+
         // refused writes keep the register
         apb(1'b1, 8'h04, 32'd10);
         check(error, "N_INT 10 accepted");
@@ -105,8 +121,8 @@ module tb_regs;
         check(error, "gate 2049 accepted");
         apb(1'b1, 8'h18, 32'd2048);
         check(!error && gate_cycles == 12'd2048, "gate 2048 refused");
-        apb(1'b1, 8'h20, 32'hFFFF_FFFF);
-        check(error, "STATUS write accepted");
+        apb(1'b1, 8'h24, 32'hFFFF_FFFF);
+        check(error, "DAC_CODE write accepted");
         apb(1'b1, 8'h30, 32'd1);
         check(error, "unmapped write accepted");
         apb(1'b0, 8'h30, '0);

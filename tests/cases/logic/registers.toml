@@ -1,7 +1,7 @@
 # Reset values of the writable registers, read-back and refused writes. N_INT takes 11 to 27 and
 # the monitor gate 64 to 2,048, so their read-back values stay inside those ranges. Read-only
 # registers follow the running logic from the first cycles after reset, so only their refusal of a
-# write is checked.
+# write is checked. STATUS takes writes (a 1 in monitor_flag clears the flag) and is not listed.
 kind = "registers"
 parameters = "tests/cases/model/params_tt.json"
 reset_checked = ["CONTROL", "N_INT", "FRAC", "OVERRIDE", "OVERRIDE_DAC", "LOCK_THRESHOLDS",
@@ -20,7 +20,6 @@ CONTROL = [0x1F2, 0x0E0, 0x000]
 [refused]
 N_INT = [10, 28]
 MONITOR_GATE = [63, 2049, 0]
-STATUS = [0]
 DAC_CODE = [0]
 MONITOR_COUNT = [0]
 CALIBRATION = [0]

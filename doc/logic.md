@@ -10,7 +10,7 @@ counter runs on tap_clk. The single top is `purtick_logic` in `rtl/purtick_logic
 | `bandsearch` | ref_clk | binary search of the band at DAC 512, then one count of the neighbour across the target |
 | `trim` | ref_clk | two counts at codes 256 and 768, then cp_trim, k_I, the preset and the feed-forward by a sequential divider (`divide`) |
 | `lockdet` | div_clk, ref_clk | markers every 64 div edges, slip and run-length checks, div_clk timeout |
-| `monitor` | tap_clk, ref_clk | tap count over a gate of G reference cycles, window flag, tap_clk timeout |
+| `monitor` | tap_clk, ref_clk | tap counts over a gate of G reference cycles, sticky window flag, tap_clk timeout |
 | `regs` | ref_clk | APB3 slave with no wait states |
 | `handshake` | ref_clk to div_clk | hold register and toggle handshake for every setting of the div_clk domain |
 | `sync`, `reset_sync` | any | two-flop synchroniser for single bits, reset with asynchronous assertion and synchronous release |
@@ -121,13 +121,36 @@ intervals, so the flag typically rises 8 to 10 µs after integ leaves high gear.
 
 The monitor raises a gate of G reference cycles, synchronised into the tap_clk domain as one bit,
 and counts tap edges while the synchronised gate is high. That copy returns as a busy bit, and once
-it falls the count is held and read across. The reading is within one count of f_vco·G/(16·f_ref),
-for example 2,304 at 0.9 GHz over 2,048 cycles. Calibration counts (G = 64, 128 and 256) cut a
-periodic count short. With the loop closed or in the error state the monitor counts continuously
-over MONITOR_GATE and raises monitor_flag when a count falls outside MONITOR_WINDOW. If the tap's
-activity bit stops changing for 64 reference cycles, the count reads zero, monitor_flag rises and any
-calibration count is answered with zero. Counters have 14 bits, enough for 6,100 counts at 2.4 GHz
-over 2,048 cycles.
+it falls the count is held and read across. A reading is within one count of f_vco·G/(16·f_ref),
+for example 2,304 at 0.9 GHz over 2,048 cycles, so over 2,048 cycles the reading error from 0.8 to
+1.0 GHz is at most 0.05 %. Counters have 14 bits, enough for 6,100 counts at 2.4 GHz over 2,048
+cycles.
+
+Whenever the ring runs, the monitor counts back to back over MONITOR_GATE (2,048 cycles from reset)
+and compares each count with MONITOR_WINDOW, whose limits are inclusive. Band search and trim take
+their own counts of 64, 128 and 256 cycles, and these cut a periodic count short. A count cut short
+is neither reported nor compared, so in practice the window is judged from the preset on, with the
+loop closed and in the error state. Each count is compared with the window latched when its gate
+began. A write to MONITOR_WINDOW or MONITOR_GATE therefore acts from the next gate, and the count in
+progress finishes against the settings it started with.
+
+A count outside the window sets monitor_flag, which is both the output pin and STATUS.monitor_flag.
+The flag is sticky. It stays set after the frequency comes back and is cleared by writing 1 to
+STATUS.monitor_flag. A cause that is still present sets it again, a stopped tap at once and a
+count outside the window at the end of its gate.
+
+If the tap's activity bit stops changing for 64 reference cycles, the count reads zero, the flag is
+set and any calibration count is answered with zero. The flag is set 64 to 68 reference cycles
+after the activity bit's last change, which comes up to 8 tap cycles before the last tap edge (7
+reference cycles at 0.9 GHz). A tap that stops while the divider runs does not touch lock.
+
+The window is in counts of the programmed gate, so a new gate length needs a new window, and that
+takes two writes with a possible gate start between them. To avoid a false flag we open the window
+first (low 0, high 16383), then write the gate, then the new window. A change of N moves the
+frequency in the middle of a count, so after it we write the new window and clear the flag once a
+whole count has passed. For example, a window of ±0.5 % at N = 18 over 2,048 cycles is low 2292 and
+high 2316. The logic bench writes a ±1 % window before start-up, and the flag stays low through
+band search, trim and lock at every frequency of its sweep.
 
 ## Clock-domain crossings
 
@@ -151,8 +174,9 @@ crossed bit by bit read 917). Synthesis and the Icarus tests leave the macro und
 ## Registers
 
 APB3 on ref_clk, byte addresses, no wait states (pready is always high). pslverr flags an unmapped
-or unaligned address, a write to a read-only register, N_INT outside 11..27 and MONITOR_GATE outside
-64..2,048. A refused write leaves the register unchanged. `rtl/registers.py` holds the same map.
+or unaligned address, a write to DAC_CODE, MONITOR_COUNT or CALIBRATION, N_INT outside 11..27 and
+MONITOR_GATE outside 64..2,048. A refused write leaves the register unchanged. STATUS takes writes,
+and only a 1 in monitor_flag acts, clearing the flag. `rtl/registers.py` holds the same map.
 
 | address | name | access | reset | fields |
 |---|---|---|---|---|
@@ -164,7 +188,7 @@ or unaligned address, a write to a read-only register, N_INT outside 11..27 and 
 | 0x14 | LOCK_THRESHOLDS | rw | 0x01000040 | r_lock [9:0] (64), r_loss [25:16] (256) |
 | 0x18 | MONITOR_GATE | rw | 2048 | gate [11:0] |
 | 0x1C | MONITOR_WINDOW | rw | 0x3FFF0000 | low [13:0], high [29:16] |
-| 0x20 | STATUS | ro | | lock [0], cal_error [1], monitor_flag [2], gear_high [3], state [7:4], band [11:8], cp_trim [20:16], k_i [31:24] |
+| 0x20 | STATUS | ro, w1c | | lock [0], cal_error [1], monitor_flag [2] (write 1 to clear), gear_high [3], state [7:4], band [11:8], cp_trim [20:16], k_i [31:24] |
 | 0x24 | DAC_CODE | ro | | dac_code [9:0], read back at the last marker |
 | 0x28 | MONITOR_COUNT | ro | | count [13:0], measurements [23:16] (completed periodic counts, wrapping) |
 | 0x2C | CALIBRATION | ro | | delta_count [14:0] (two's complement), preset [25:16] |
@@ -179,7 +203,8 @@ running underneath, so a bring-up session normally clears CONTROL.enable first.
 ring (the nearest band for N from 11 to 31), the trim against the fixed-point formulas above and
 the design equations, the lock detector with edges 50 ps either side of coincidence (no slip over
 100 µs), 1 % and 0.1 % frequency errors (a loss), a run over R_loss and a stopped divider, the
-monitor from 0.8 to 1.0 GHz, its window and a stopped tap, the handshake on nearly equal clocks, the
+monitor from 0.8 to 1.0 GHz, its limits with readings on them, its sticky flag and clear, a window
+written halfway through a gate and a stopped tap, the handshake on nearly equal clocks, the
 registers, and the whole top around a behavioural ring (start-up, 18.0 to 18.1 and back, a 3 %
 error, 18 to 20, a stopped ring, a flat ring). It also runs the reset test of `benches/logic_reset.py`
 and a Yosys synthesis that must finish without a latch. The logic's power and timing are not
@@ -212,10 +237,14 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | flat and falling tables | cal_error, loop never closed |
 | ideal edges ±2 ps, and 0.2 % fast | no slip, and lock cleared 10.2 µs after the frequency error starts (5.2 µs after the first slip) |
 | band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 248), no restart |
-| monitor, 2,048 cycles, 0.8 to 1.0 GHz | worst error 0.026 % |
+| monitor on the model locked at 0.8 to 1.0 GHz, 2,048 cycles, ±1 % window from reset | worst error 0.023 %, flag never raised |
+| monitor window at N = 18, 512 cycles, limits on 575 and 577 | readings 576, flag low, raised one count beyond either limit, held until cleared |
+| gate and window rewritten halfway through a gate | running count 2,304 judged against its own window, then 1,153 over 1,024 cycles, no flag; a window that excludes the count acts from the next gate |
+| tap stopped, divider running | flag 63 cycles after the last tap edge, count 0, lock held; a clear while stopped leaves the flag, and it holds after the tap runs again until cleared |
 | registers, gear shift | reset values, read-back and refused writes; high gear held 64 updates |
 | codes 511 and 512 across the domains | only codes the other domain held, both ways |
 
 Each write of N_INT or FRAC is its own change, so 16.2 to 17.8 went through 16.8 (code 752 after
-its retrim) before the second write relocked. The whole bench takes about 4.8 CPU minutes.
+its retrim) before the second write relocked. The whole bench took 325 CPU seconds (5.4 minutes)
+in its last run, builds and the reset test included.
 
