@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all loop crossings test unit signoff pending plots clean
+.PHONY: all loop crossings test unit signoff pending plots layout clean
 
 all: cosim
 
@@ -44,6 +44,13 @@ test: pending unit signoff
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# The drawn ring, and the schematic that LVS matches it against: spice/ring.spice without its
+# wire loads, which the drawn wires replace
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
+	grep -v '^Cw_' spice/ring.spice > build/layout/ring.spice
 
 clean:
 	rm -rf build
