@@ -28,7 +28,7 @@ unit: cosim
 	$(PYTHON) -m pytest -q tests
 
 # The ring's configuration runs beside the main one; its log is printed after it.
-signoff: cosim
+signoff: cosim layout
 	mkdir -p build
 	$(SIGNOFF) run signoff/ring.toml > build/signoff_ring.log 2>&1 & ring=$$!; \
 	$(SIGNOFF) run signoff/purtick.toml; purtick=$$?; \
