@@ -245,6 +245,6 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | codes 511 and 512 across the domains | only codes the other domain held, both ways |
 
 Each write of N_INT or FRAC is its own change, so 16.2 to 17.8 went through 16.8 (code 752 after
-its retrim) before the second write relocked. The whole bench took 325 CPU seconds (5.4 minutes)
-in its last run, builds and the reset test included.
+its retrim) before the second write relocked. The whole bench took 253 and 325 CPU seconds in
+its last two runs on a shared machine, builds and the reset test included.
 
