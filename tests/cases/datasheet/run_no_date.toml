@@ -1,0 +1,2 @@
+commit = "0123abc"
+job = "a test record"
