@@ -195,7 +195,9 @@ and only a 1 in monitor_flag acts, clearing the flag. `rtl/registers.py` holds t
 
 The overrides replace the sequencer's value where they act: the band output, the preset sent to
 `integ`, cp_trim with k_I, and the loop state (pfd_en and `closed` together). The sequencer keeps
-running underneath, so a bring-up session normally clears CONTROL.enable first.
+running underneath, so STATUS still shows its own state, band and trim while the overrides act.
+CONTROL.enable must stay set during bring-up, because clearing it sends the sequencer to OFF and
+turns the bias and the ring off with it.
 
 ## Verification
 
