@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all loop crossings test unit signoff pending plots layout clean
+.PHONY: all loop crossings test unit signoff pending plots layout gds clean
 
 all: cosim
 
@@ -45,12 +45,16 @@ test: pending unit signoff
 plots:
 	$(PYTHON) doc/plots.py
 
-# The drawn ring, and the schematic that LVS matches it against: spice/ring.spice without its
-# wire loads, which the drawn wires replace
-layout:
+# The drawn ring, and the extraction that the main configuration simulates: Magic's netlist with
+# its parallel fingers merged into instances with m
+layout: gds
+	$(SIGNOFF) extract signoff/ring.toml ring
+	$(PYTHON) layout/merge_fingers.py build/extracted/ring.spice spice/ring.spice build/layout/ring_merged.spice
+
+# The GDS alone. The layout fault rebuilds only this, because its extraction must fail in LVS.
+gds:
 	mkdir -p build/layout
 	$(PYTHON_EXE) layout/ring.py build/layout/ring.gds
-	grep -v '^Cw_' spice/ring.spice > build/layout/ring.spice
 
 clean:
 	rm -rf build

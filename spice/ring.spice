@@ -68,30 +68,4 @@ xsh1p sharp n2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.5
 xsh1n sharp n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xsh2p vco sharp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 m=3 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xsh2n vco sharp vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-
-* wire loads
-Cw_ictl ictl vss 2f
-Cw_vgnd vgnd vss 6f
-Cw_foot1 foot1 vss 1f
-Cw_n1 n1 vss 4f
-Cw_n2 n2 vss 5f
-Cw_n3 n3 vss 4f
-Cw_sharp sharp vss 1f
-Cw_plate1_3 plate1_3 vss 2f
-Cw_plate1_2 plate1_2 vss 1f
-Cw_plate1_1 plate1_1 vss 1f
-Cw_plate1_0 plate1_0 vss 1f
-Cw_plate2_3 plate2_3 vss 2f
-Cw_plate2_2 plate2_2 vss 1f
-Cw_plate2_1 plate2_1 vss 1f
-Cw_plate2_0 plate2_0 vss 1f
-Cw_plate3_3 plate3_3 vss 2f
-Cw_plate3_2 plate3_2 vss 1f
-Cw_plate3_1 plate3_1 vss 1f
-Cw_plate3_0 plate3_0 vss 1f
-Cw_band3 band3 vss 5f
-Cw_band2 band2 vss 5f
-Cw_band1 band1 vss 5f
-Cw_band0 band0 vss 5f
-Cw_en en vss 2f
 .ends ring
