@@ -33,9 +33,11 @@ SECOND_CODE = 300e-9
 SECOND_COUNT = (620e-9, 720e-9)
 OPEN_COUNT = (300e-9, 400e-9)    # each code held from the start in its own open run
 
-# fit run: the oscillator core alone at fixed codes around the preset and at the trim codes
-FIT_OFFSETS = (-384, -192, -96, 0, 96, 192, 384)
+# fit run: the oscillator core alone at fixed codes, run beside the open runs
+FIT_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 FIT_COUNT = (60e-9, 120e-9)
+# the model's band table is read at these codes
+TABLE_CODES = (0, 256, 512, 768, 1023)
 
 # settle run
 PRESET_PHASE_ERROR = 1.5e-9      # feedback late by this much at loop closure
@@ -44,6 +46,8 @@ SETTLE_TIME = 4e-6               # closed loop before the judged window
 JUDGED_WINDOW = 2e-6
 FREQ_WINDOW = 1e-6
 ACQUISITION_MEAN = 0.5e-6        # code trajectory, mean over this span
+# integ samples late at the next div edge, 13 or more VCO cycles on
+LATE_SAMPLE = 14e-9
 
 # confirm run: open at the settled code, then closed from a small offset
 CONFIRM_OPEN = 300e-9
@@ -60,13 +64,15 @@ PHASE_MARGIN = 30e-12            # a cycle judges the pump and detector beyond t
 WHOLE_SETTLE_TIME = 3.2e-6
 WHOLE_CLOSURE_LEAD = 80e-9
 
-BAND_SWEEP_START = 100e-9        # band 0 also holds the ring's start
+BAND_SWEEP_START = 100e-9        # the first band of each run also holds the ring's start
 BAND_SWEEP_STEP = 60e-9
+BAND_SWEEP_RUNS = 4
 # The co-simulated logic resets on an edge of rst_n, so it starts high and pulses low.
 RESET_PULSE = [(0, 1), (5e-9, 0), (60e-9, 1)]
 EDGE = 60e-12                    # bench source edges
 COSIM_DELAY = 200e-12
 RING_SENSE = 1e4                 # V/A of the behavioural ring's current sense
+YIELD_NICE = 5
 
 
 def env(name):
@@ -89,6 +95,9 @@ class Corner:
             if f".subckt {block} " not in text:
                 raise SystemExit(f"loop bench: block {block} missing from {self.netlist}")
         self.cpu = {}
+        # Title prefixes of the runs on the job's longest chain. When set, every other run of
+        # this bench yields the processor to them (nice); None runs everything alike.
+        self.critical = None
 
 
 # ---- stimulus -----------------------------------------------------------------------------
@@ -332,7 +341,7 @@ def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
     body += stimulus_sources(stimulus, corner.vdd)
     body += [""] + cosim_lines(stimulus, corner.vdd, COSIM / "settle_cosim.so", LOGIC_OUTPUTS + ["div"],
                                LOGIC_OUTPUTS[:10] + ["div"], events=["osc"])
-    return deck(corner, title, body, stop, SETTLE_RECORD, CODE_NODES + ["d_gear_high", "osc"],
+    return deck(corner, title, body, stop, SETTLE_RECORD, CODE_NODES + ["d_gear_high", "osc", "d_late"],
                 max_step=0.5e-9)
 
 
@@ -378,9 +387,11 @@ def run_ngspice(corner, title, text, record):
     path.write_text(text)
     log = corner.folder / f"{title}.log"
     start = time.time()
+    command = ["ngspice", "-b", path.name]
+    if corner.critical is not None and not title.startswith(corner.critical):
+        command = ["nice", "-n", str(YIELD_NICE)] + command
     with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder,
-                                   stdout=output, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(command, cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     corner.cpu[title] = usage.ru_utime + usage.ru_stime
     print(f"run {title}: {corner.cpu[title]:.0f} s cpu, {time.time() - start:.0f} s wall", flush=True)
@@ -420,22 +431,23 @@ def split_ratio(n_ratio):
 # ---- runs ---------------------------------------------------------------------------------
 
 def band_sweep(corner):
-    """Every band at mid code on the oscillator core alone, in two runs of eight bands."""
+    """Every band at mid code on the oscillator core alone, four bands a run, the runs side by side."""
+    per_run = 16 // BAND_SWEEP_RUNS
 
-    def half(first):
-        bands = range(first, first + 8)
-        starts = [0] + [BAND_SWEEP_START + step * BAND_SWEEP_STEP for step in range(1, 8)]
-        stop = BAND_SWEEP_START + 8 * BAND_SWEEP_STEP
+    def part(first):
+        bands = range(first, first + per_run)
+        starts = [0] + [BAND_SWEEP_START + step * BAND_SWEEP_STEP for step in range(1, per_run)]
+        stop = BAND_SWEEP_START + per_run * BAND_SWEEP_STEP
         title = f"band_sweep_{first}"
         data = run_ngspice(corner, title, oscillator_deck(corner, title, list(zip(starts, bands)), 512, stop),
                            OSCILLATOR_RECORD)
         vco = rising_edges(data, "v(vco)", corner.vdd)
-        ends = [BAND_SWEEP_START + (step + 1) * BAND_SWEEP_STEP for step in range(8)]
+        ends = [BAND_SWEEP_START + (step + 1) * BAND_SWEEP_STEP for step in range(per_run)]
         return [fitted_frequency(vco, end - BAND_SWEEP_STEP / 2, end, least=8) for end in ends]
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low, high = pool.map(half, (0, 8))
-    return low + high
+    with ThreadPoolExecutor(max_workers=BAND_SWEEP_RUNS) as pool:
+        parts = list(pool.map(part, range(0, 16, per_run)))
+    return [frequency for run in parts for frequency in run]
 
 
 def open_run(corner, label, band, n_int):
@@ -476,24 +488,21 @@ def open_counts(corner, label, band, n_int):
         return list(pool.map(one, TRIM_CODES))
 
 
-def fit_run(corner, label, band, preset):
-    """Tuning curve of the oscillator core at the chosen band: (code, I_ctl, f) at fixed codes.
+def fit_run(corner, label, band):
+    """Tuning curve of the oscillator core at the chosen band: (code, I_ctl, f) at FIT_CODES.
 
     The curve is taken against the ring's input current rather than V(ictl). The ring's own
     switching moves the mean V(ictl) by fractions of a millivolt, some megahertz on this curve,
-    while the sources' current is the same in every deck.
+    while the sources' current is the same in every deck. The codes do not depend on the open
+    counts, so these runs go one after another beside the two open runs.
     """
-    codes = sorted({int(np.clip(preset + offset, 0, 1023)) for offset in FIT_OFFSETS} | set(TRIM_CODES))
-
-    def one(code):
+    points = []
+    for code in FIT_CODES:
         title = f"{label}_fit_{code}"
         data = run_ngspice(corner, title, oscillator_deck(corner, title, [(0, band)], code, FIT_COUNT[1]),
                            OSCILLATOR_RECORD)
         vco = rising_edges(data, "v(vco)", corner.vdd)
-        return (code, window_mean(data, "i(vsense)", *FIT_COUNT), fitted_frequency(vco, *FIT_COUNT))
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        points = list(pool.map(one, codes))
+        points.append((code, window_mean(data, "i(vsense)", *FIT_COUNT), fitted_frequency(vco, *FIT_COUNT)))
     currents = np.array([i for _, i, _ in points])
     if np.any(np.diff(currents) <= 0) or np.any(np.diff([f for _, _, f in points]) <= 0):
         raise SystemExit(f"loop bench: {label} tuning curve is not monotonic: {points}")
@@ -589,6 +598,17 @@ def settle_run(corner, label, band, n_ratio, trim, ki, preset, curve, code_curve
     trajectory = code_trajectory(code_times, codes, closure, stop)
     figures["initial_phase_error_ps"] = initial * 1e12
     figures["final_code"] = int(round(trajectory[1][-1]))
+
+    # where the detector decides in lock, read as integ reads late
+    pairs = measure.edge_pairs(ref[ref >= stop - JUDGED_WINDOW], div)
+    late_times, late_levels = signals["d_late"]
+    late = measure.levels_at(late_times, late_levels, pairs[:, 1] + LATE_SAMPLE)
+    try:
+        threshold, gap = measure.separating_threshold(pairs[:, 1] - pairs[:, 0], late)
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {title}: detector threshold in lock: {error}")
+    figures["detector_threshold_ps"] = threshold * 1e12
+    figures["detector_threshold_gap_ps"] = gap * 1e12
     return figures, trajectory
 
 
@@ -806,8 +826,11 @@ def open_and_trim(corner, label, n_ratio, table, one_run=False):
 
 
 def two_run_case(corner, label, n_ratio, with_step, table):
-    band, counts, _, _, preset, trim, ki = open_and_trim(corner, label, n_ratio, table)
-    fit_points = fit_run(corner, label, band, preset)
+    band = nearest_band(table, n_ratio)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fit = pool.submit(fit_run, corner, label, band)
+        _, counts, _, _, preset, trim, ki = open_and_trim(corner, label, n_ratio, table)
+        fit_points = fit.result()
     currents, frequencies, code_curve, scale = ring_curve(fit_points, counts)
     for code, current, frequency in fit_points:
         print(f"{label} fit: code {code:4d}, I_ctl {current * 1e6:.3f} uA, {frequency / 1e9:.5f} GHz")
@@ -820,7 +843,8 @@ def two_run_case(corner, label, n_ratio, with_step, table):
     code = settle["final_code"]
     start = probe_run(corner, label, band, n_ratio, trim, ki, code, settle["phase_error_signed_ps"] * 1e-12)
     case = {"n_ratio": n_ratio, "band": band, "preset": preset, "trim": trim, "ki": ki, "code": code,
-            "trajectory": trajectory, "code_curve": code_curve, "start": start, "settle": settle, "step": None}
+            "trajectory": trajectory, "code_curve": code_curve, "start": start, "settle": settle, "step": None,
+            "table": table, "dac_lsb": dac_lsb(fit_points)}
     if with_step:
         case["confirm"], case["step"] = step_runs(corner, label, band, n_ratio, trim, ki, code, start)
         case["confirm_run"] = f"{label}_step_0"
@@ -832,30 +856,55 @@ def two_run_case(corner, label, n_ratio, with_step, table):
 
 # ---- comparisons with the model ----------------------------------------------------------
 
-def model_parameters(blocks, code_curve, band):
-    """The model's parameters for one case: the block runs' figures, with the case's band row
-    taken from the fitted curve that the settling run's ring follows.
+def dac_lsb(fit_points):
+    """The DAC's LSB at the ring's input, A, from the fit runs' control currents."""
+    codes = [code for code, _, _ in fit_points]
+    slope = float(np.polyfit(codes, [current for _, current, _ in fit_points], 1)[0])
+    if slope <= 0:
+        raise SystemExit(f"loop bench: the control current falls with the DAC code ({slope:.4g} A/LSB)")
+    return slope
 
-    The comparisons judge the model's loop dynamics, so both sides run the same ring: a band
-    table off by 0.3 % would move the model's code by 15 LSB for reasons that are not the loop's.
-    The model runs noiseless, as the transistor runs are, so its noise entries are left silent.
+
+def curve_row(code_curve, codes):
+    """The fitted curve read at `codes`, its end slopes carried beyond the fitted codes."""
+    fitted, frequencies = (np.asarray(values, dtype=float) for values in code_curve)
+    row = np.interp(codes, fitted, frequencies)
+    for index, code in enumerate(codes):
+        if code > fitted[-1]:
+            row[index] = frequencies[-1] + (code - fitted[-1]) * (frequencies[-1] - frequencies[-2]) / (fitted[-1] - fitted[-2])
+        elif code < fitted[0]:
+            row[index] = frequencies[0] + (code - fitted[0]) * (frequencies[1] - frequencies[0]) / (fitted[1] - fitted[0])
+    return row
+
+
+def model_parameters(blocks, case):
+    """The model's parameters for one case.
+
+    The comparisons judge the model's loop dynamics, so both sides run the same ring and
+    detector: the case's band row is the fitted curve that the settling run's ring follows (a
+    table off by 0.3 % would move the model's code by 15 LSB for reasons that are not the loop's),
+    and the detector decides where the settling run's detector decided in lock. The pump, V-to-I
+    and PFD come from this bench's block runs and the DAC's LSB from the fit runs. Every other
+    band is the same row scaled to its frequency in the band sweep; the comparisons start at the
+    case's band and never leave it. The model runs noiseless, as the transistor runs are, so its
+    noise entries and the detector's aperture are left silent.
     """
     from model.params import Parameters
 
+    row = curve_row(case["code_curve"], TABLE_CODES)
+    middle = float(np.interp(512, TABLE_CODES, row))
+    table = [list(row * frequency / middle) for frequency in case["table"]]
+    table[case["band"]] = list(row)
     data = dict(blocks)
-    codes, frequencies = (np.asarray(values, dtype=float) for values in code_curve)
-    row = np.interp(data["band_codes"], codes, frequencies)
-    # beyond the fitted codes, carry the end slopes
-    for index, code in enumerate(data["band_codes"]):
-        if code > codes[-1]:
-            row[index] = frequencies[-1] + (code - codes[-1]) * (frequencies[-1] - frequencies[-2]) / (codes[-1] - codes[-2])
-        elif code < codes[0]:
-            row[index] = frequencies[0] + (code - codes[0]) * (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
-    table = [list(values) for values in data["band_table_hz"]]
-    table[band] = list(row)
-    data["band_table_hz"] = table
-    data["ring_noise"] = {"f_carrier_hz": float(row[2]), "offset_hz": [1e3, 1e9], "l_dbc_hz": [-400.0, -400.0]}
-    data["ictl_noise"] = {"freq_hz": [1e3, 1e9], "a2_per_hz": [1e-60, 1e-60]}
+    data.update({
+        "band_codes": list(TABLE_CODES),
+        "band_table_hz": table,
+        "dac_lsb_a": case["dac_lsb"],
+        "bbpd_offset_s": -case["settle"]["detector_threshold_ps"] * 1e-12,
+        "bbpd_aperture_s": 0.0,
+        "ring_noise": {"f_carrier_hz": float(row[2]), "offset_hz": [1e3, 1e9], "l_dbc_hz": [-400.0, -400.0]},
+        "ictl_noise": {"freq_hz": [1e3, 1e9], "a2_per_hz": [1e-60, 1e-60]},
+    })
     return Parameters.from_dict(data)
 
 
@@ -903,7 +952,7 @@ def model_comparisons(results, blocks):
     """model_acquisition_error_pct over every case, model_step_error_pct where the step ran."""
     errors = {}
     for label, case in results.items():
-        parameters = model_parameters(blocks, case["code_curve"], case["band"])
+        parameters = model_parameters(blocks, case)
         error, model_means = acquisition_error(parameters, case)
         errors[label] = error
         for (start, mean), model_mean in zip(zip(*case["trajectory"]), model_means):

@@ -37,7 +37,7 @@ loop = load_script(ROOT / "benches" / "loop.py", "loop_bench")
 BLOCKS = ROOT / "benches" / "blocks"
 ANALOG = ROOT / "spice" / "purtick_analog.spice"
 BANDS = 16
-BAND_CODES = (0, 256, 512, 768, 1023)
+BAND_CODES = loop.TABLE_CODES
 
 # band sweep: each band held SWEEP_STEP and counted over the last COUNT_WINDOW of it
 # The bank keeps settling after a band change, so the table reads up to 0.15 % below the loop
@@ -391,21 +391,33 @@ def detector_offset(corner):
 
     source, far = bisection("far", [-FORCE_SKEW], 0, BISECTION_BRACKET, BISECTION_STEPS)
     near = (source - NEAR_BRACKET, source + NEAR_BRACKET)
-    _, after_low = bisection("low", [-FORCE_SKEW, source - NEAR_HISTORY], 0, near, BISECTION_STEPS_NEAR)
-    _, after_high = bisection("high", [FORCE_SKEW, source + NEAR_HISTORY], 1, near, BISECTION_STEPS_NEAR)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        low = pool.submit(bisection, "low", [-FORCE_SKEW, source - NEAR_HISTORY], 0, near, BISECTION_STEPS_NEAR)
+        high = pool.submit(bisection, "high", [FORCE_SKEW, source + NEAR_HISTORY], 1, near, BISECTION_STEPS_NEAR)
+        (_, after_low), (_, after_high) = low.result(), high.result()
     thresholds = (far, after_low, after_high)
     return {"threshold": (after_low + after_high) / 2, "far": far, "after_low": after_low,
             "after_high": after_high, "width": max(thresholds) - min(thresholds)}
 
 
 def block_runs(corner):
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        detector = pool.submit(detector_offset, corner)
+    """The detector's bisections in one thread (two processes once they split), the band table,
+    pump and V-to-I in two more."""
+    with ThreadPoolExecutor(max_workers=1) as chain, ThreadPoolExecutor(max_workers=2) as pool:
+        detector = chain.submit(detector_offset, corner)
         oscillator = [pool.submit(oscillator_run, corner, code) for code in BAND_CODES]
         pumps = [pool.submit(pump_run, corner, trim) for trim in PUMP_TRIMS]
         vtoi = pool.submit(vtoi_run, corner)
         return ([job.result() for job in oscillator], [job.result() for job in pumps],
                 vtoi.result(), detector.result())
+
+
+def pump_runs(corner):
+    """The loop bench's block runs: pump and V-to-I. Its ring and detector come from its own runs."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pumps = [pool.submit(pump_run, corner, trim) for trim in PUMP_TRIMS]
+        vtoi = pool.submit(vtoi_run, corner)
+        return [job.result() for job in pumps], vtoi.result()
 
 
 def block_parameters(corner, oscillator, pumps, vtoi, detector):
@@ -421,26 +433,31 @@ def block_parameters(corner, oscillator, pumps, vtoi, detector):
     if dac_lsb <= 0:
         raise SystemExit(f"model bench: the DAC's current falls with its code ({dac_lsb:.4g} A/LSB)")
 
+    parameters = {"band_codes": list(BAND_CODES), "band_table_hz": table, "dac_lsb_a": dac_lsb}
+    parameters.update(pump_parameters(corner, pumps, vtoi))
+    parameters.update({
+        "bbpd_offset_s": -detector["threshold"],
+        # the history moves the threshold across this width; its rms as a uniform spread
+        "bbpd_aperture_s": detector["width"] / math.sqrt(12),
+    })
+    return parameters
+
+
+def pump_parameters(corner, pumps, vtoi):
+    """The pump's unit and mismatch, the PFD's reset pulse and the V-to-I, from their block runs."""
     trims = np.array([pump["trim"] for pump in pumps], dtype=float)
     pump_mean = np.array([(pump["current_up"] + pump["current_dn"]) / 2 for pump in pumps])
     pump_unit = float(np.dot(trims, pump_mean) / np.dot(trims, trims))
     lock = next(pump for pump in pumps if pump["trim"] == LOCK_TRIM)
     mismatch = 2 * (lock["current_up"] - lock["current_dn"]) / (lock["current_up"] + lock["current_dn"])
-
     return {
         "corner": corner.name,
         "f_ref": design.F_REF,
-        "band_codes": list(BAND_CODES),
-        "band_table_hz": table,
-        "dac_lsb_a": dac_lsb,
         "pump_unit_a": pump_unit,
         "pump_mismatch": float(mismatch),
         "vtoi_ratio": float(vtoi["ratio"]),
         "ripple_pole_hz": float(np.mean(vtoi["poles"])),
         "pfd_reset_s": float(np.mean([pump["reset"] for pump in pumps])),
-        "bbpd_offset_s": -detector["threshold"],
-        # the history moves the threshold across this width; its rms as a uniform spread
-        "bbpd_aperture_s": detector["width"] / math.sqrt(12),
     }
 
 
@@ -557,7 +574,7 @@ def print_rows(rows):
 
 def loop_bench(corner):
     """The loop bench: the runs of the two-run form at the corner, then the comparisons with the
-    model, whose parameters come from this run's own block runs. With LOOP_RUNS=whole (make
+    model, whose parameters come from this run's own pump and V-to-I runs and its loop runs. With LOOP_RUNS=whole (make
     loop) the whole transistor loop runs alone."""
     runs = os.environ.get("LOOP_RUNS", "two")
     if runs == "whole":
@@ -565,12 +582,13 @@ def loop_bench(corner):
         return
     if runs != "two":
         raise SystemExit(f"loop bench: LOOP_RUNS must be 'two' or 'whole', got {runs!r}")
+    # The integer case at tt, with its step runs, is the longest chain of the whole sign-off
+    corner.critical = ("band_sweep", "int_") if corner.name == "tt" else ()
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(block_runs, corner)
+        blocks = pool.submit(pump_runs, corner)
         results = loop.two_run_form(corner)
-        oscillator, pumps, vtoi, detector = blocks.result()
-    parameters = block_parameters(corner, oscillator, pumps, vtoi, detector)
-    loop.model_comparisons(results, parameters)
+        pumps, vtoi = blocks.result()
+    loop.model_comparisons(results, pump_parameters(corner, pumps, vtoi))
     print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
 
 

@@ -266,6 +266,31 @@ def decision_threshold(offsets, late):
     return float((before + after) / 2)
 
 
+def separating_threshold(offsets, late, widest=5e-12):
+    """Edge offset that separates a detector's decisions in a run that dithers around it.
+
+    offsets are the feedback-minus-reference offsets of cycles and late the decision taken in
+    each, 1 meaning feedback late. The threshold lies midway between the largest offset decided
+    early and the smallest decided late. Where the two overlap (the previous decision moves the
+    threshold a little) the midpoint of the overlap is taken, and an overlap wider than `widest`
+    is an error. Returns the threshold and the gap (negative for an overlap).
+    """
+    offsets = _record(offsets, "offsets")
+    late = _record(late, "late")
+    if len(offsets) != len(late):
+        raise ValueError(f"offsets and late differ in length ({len(offsets)} and {len(late)})")
+    if np.any((late != 0) & (late != 1)):
+        raise ValueError("late must hold decisions of 0 or 1")
+    if np.all(late == 1) or np.all(late == 0):
+        raise ValueError("every decision is the same, so the run does not cross the threshold")
+    early_most = float(np.max(offsets[late == 0]))
+    late_least = float(np.min(offsets[late == 1]))
+    gap = late_least - early_most
+    if gap < -widest:
+        raise ValueError(f"decisions overlap by {-gap * 1e12:.2f} ps: late does not follow the offset")
+    return (early_most + late_least) / 2, gap
+
+
 def correction_faults(corrected, offsets, pump, late, margin):
     """What went the wrong way in a run that starts from a phase offset.
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure.figures import (code_mean, correction_faults, count_errors, decision_threshold, edge_pairs, levels_at,
-                           pulse_areas, ratio_in_force)
+                           pulse_areas, ratio_in_force, separating_threshold)
 
 T_VCO = 1 / 0.9e9
 T_REF = 20e-9
@@ -181,3 +181,57 @@ def test_decision_threshold_garbled_input_fails():
         decision_threshold(np.array([100e-12, 50e-12]), np.array([1, 2]))
     with pytest.raises(ValueError):
         decision_threshold(np.array([100e-12]), np.array([1, 0]))
+
+
+def dither(threshold, offsets):
+    """Decisions of an ideal detector: late wherever the feedback is later than the threshold."""
+    return (np.asarray(offsets) > threshold).astype(int)
+
+
+def test_separating_threshold_known_answer():
+    offsets = np.array([-31e-12, -27e-12, -33e-12, -26e-12, -30e-12, -28e-12])
+    threshold, gap = separating_threshold(offsets, dither(-29e-12, offsets))
+    # between -30 ps (early) and -28 ps (late)
+    assert threshold == pytest.approx(-29e-12)
+    assert gap == pytest.approx(2e-12)
+
+
+def test_separating_threshold_in_either_order():
+    offsets = np.array([12e-12, 4e-12, 9e-12, 1e-12])
+    late = dither(6e-12, offsets)
+    forward, _ = separating_threshold(offsets, late)
+    backward, _ = separating_threshold(offsets[::-1], late[::-1])
+    assert forward == pytest.approx(6.5e-12)
+    assert backward == pytest.approx(forward)
+
+
+def test_separating_threshold_small_overlap_takes_its_middle():
+    offsets = np.array([-1e-12, 1e-12, 0.2e-12, 0.4e-12])
+    late = np.array([0, 1, 0, 1])
+    threshold, gap = separating_threshold(offsets, late)
+    # largest early 0.2 ps, smallest late 0.4 ps
+    assert threshold == pytest.approx(0.3e-12)
+    assert gap == pytest.approx(0.2e-12)
+    threshold, gap = separating_threshold(np.array([0.5e-12, 0.1e-12]), np.array([0, 1]))
+    assert threshold == pytest.approx(0.3e-12)
+    assert gap == pytest.approx(-0.4e-12)
+
+
+def test_separating_threshold_swapped_decisions_fail():
+    offsets = np.array([-40e-12, -20e-12, 20e-12, 40e-12])
+    with pytest.raises(ValueError):
+        separating_threshold(offsets, 1 - dither(0.0, offsets))
+
+
+def test_separating_threshold_without_both_decisions_fails():
+    with pytest.raises(ValueError):
+        separating_threshold(np.array([1e-12, 2e-12]), np.array([1, 1]))
+
+
+def test_separating_threshold_garbled_input_fails():
+    with pytest.raises(ValueError):
+        separating_threshold(np.array([1e-12, np.nan]), np.array([1, 0]))
+    with pytest.raises(ValueError):
+        separating_threshold(np.array([1e-12, 2e-12]), np.array([1, 2]))
+    with pytest.raises(ValueError):
+        separating_threshold(np.array([1e-12]), np.array([1, 0]))
