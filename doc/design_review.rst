@@ -80,8 +80,13 @@ part is not built yet (those parts are listed in ``signoff/pending``).
      - High
      - Junction areas and wire loads in every schematic, schematic at 1.6 GHz or more at
        ss_hot with the bank off and 0.8 GHz or less at ff_cold with it on, bank span 3.5:1.
-     - vco bench at every corner. The extracted ring waits for the layout. The vco bench's
-       misses at the crossings of the ranges are entered as F4.
+     - vco bench at every corner, now on the drawn ring's extraction (``layout/ring.py``,
+       capacitance only, parallel fingers merged with ``m`` by ``layout/merge_fingers.py``).
+       The extraction runs at about 0.90 of the schematic's frequency at tt, far above the
+       0.45 the review feared, because the schematic already carried junction areas and wire
+       loads. The ring's own configuration holds ``ring_band_overlap`` on the extraction
+       (71.7, 68.6 and 75.4 % at tt, ss_hot and ff_cold). The vco bench's misses at the
+       crossings of the ranges are entered as F4.
    * - R8
      - The run-length lock detector reads lock several per cent off frequency.
      - High
@@ -251,15 +256,14 @@ the crossings of the ranges found the other cases. Each is entered here with its
        ±1 (``tests/faults/logic_slip_window.patch``).
      - A marker that reads 63 or 65 reference cycles in lock counts as a slip, so the
        start-up and change-of-N cases see lock late, dropped or never raised.
-     - Aimed at row ``logic_bench`` and run by ``signoff`` in CI. No result is recorded
-       yet.
+     - Aimed at row ``logic_bench``. Caught in the CI job at 16f93e9: 84 failed checks.
    * - F2
      - Planted: R_p drawn as one 20 kΩ unit instead of two
        (``tests/faults/vtoi_single_rp.patch``).
      - R_p/R_d falls from 2 to 1 while the trim still sets the pump for 2, so the unity-gain
        frequency falls by about half.
      - Aimed at row ``bandwidth_low`` of the model bench, which measures the ratio in its
-       V-to-I run. Not run yet.
+       V-to-I run. Caught in the CI job at 16f93e9: 0.488 MHz at tt against 0.8 MHz.
    * - F3
      - Left to the designers by the review: the ring's stages at minimum length and the floor
        filter's corner near 1 MHz. The jitter estimate by source gave 92 ps at tt, the
@@ -281,3 +285,10 @@ the crossings of the ranges found the other cases. Each is entered here with its
        overlap below 20 % when the MIM is high and the bias is cold*, *Lowest band above
        0.8 GHz at ff, 125 °C, 1.71 V* and *PFD reset pulse over 250 ps at ss, 1.71 V, -40 °C*.
      - Not built. The runs are recorded in *Blocks at the crossings of the ranges*.
+   * - F5
+     - Planted: the via2 from a single-drain band switch up to its plate tab left out in
+       ``layout/ring.py`` (``tests/faults/ring_switch_via.patch``).
+     - The plates of bits 0 and 1 float, so those bank units never load the ring and the
+       bands lose their lowest steps. DRC stays clean.
+     - Aimed at LVS of the ring's own configuration (``signoff/ring.toml``), whose fault
+       rebuilds only the GDS. Caught by LVS in ``signoff run signoff/ring.toml``.
