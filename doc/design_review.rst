@@ -237,10 +237,10 @@ changed plan. Each case is entered here with its state.
        1.2 ps at ff_cold). The settling runs print the loop's mean edge offset at every
        corner.
 
-Faults and findings of the logic and the jitter estimate
---------------------------------------------------------
+Planted faults and findings
+---------------------------
 
-Two faults were planted to show that the benches catch them. The jitter estimate and the runs at
+Three faults were planted to show that the checks catch them. The jitter estimate and the runs at
 the crossings of the ranges found the other cases. Each is entered here with its state.
 
 .. list-table::
