@@ -1,6 +1,6 @@
 Purtick bang-bang detector: decision offset by bisection on the ref-to-div skew
 
-.options num_threads=1
+.options num_threads=1 klu
 .param supply={vdd}
 
 Vdd vdd 0 {supply}
@@ -31,11 +31,13 @@ set num_threads=1
 * bisection on the skew at which late flips
 * State lives in the const plot because every tran makes a new current plot.
 * The bracket is off-centre so that no step puts both edges on one breakpoint.
+* Nine halvings leave a bracket of 1.17 ps, a seventeenth of the 20 ps budget. The 10 ps step
+* limit moves the offset by 0.3 ps or less against a 5 ps one.
 let lo = -301.3e-12
 let hi = 298.7e-12
 let step = 0
 let ok = 1
-while step lt 13
+while step lt 11
   if step = 0
     let skewnow = lo
   else
@@ -47,7 +49,7 @@ while step lt 13
   end
   alterparam skew = $&skewnow
   reset
-  tran 5p 44n
+  tran 5p 44n 0 10p
 
 * two div edges, late averaged over 1 ns windows that start 1 ns after each
 * The second edge decides, because it follows a decision at the same skew.
