@@ -12,7 +12,7 @@ include rtl/rtl.mk
 # The whole transistor loop at typical, integer and fractional (about 70 CPU minutes a run),
 # recorded in doc/results/loop_whole_tt.md. signoff sim exits non-zero while the rows that only
 # the two-run form prints stay unmeasured, so the record decides whether the run succeeded.
-loop: cosim
+loop: cosim layout
 	rm -f doc/results/loop_whole_tt.md
 	-LOOP_RUNS=whole $(SIGNOFF) sim signoff/purtick.toml loop --corner tt --out build/loop_whole
 	@test -f doc/results/loop_whole_tt.md || { echo "make loop: the whole-loop run wrote no record"; exit 1; }

@@ -4,8 +4,6 @@ The first LVS of the drawn ring failed before any device was compared, because `
 still carries its `Cw_` capacitors. They are ideal elements standing in for wires that are now drawn,
 and nothing in the layout can match them.
 
-The main configuration still simulates the schematic in its benches, so the loads stay in
-`spice/ring.spice` until the extracted ring takes its place there. `make layout` now writes
-`build/layout/ring.spice` beside the GDS, which is `spice/ring.spice` with the `Cw_` lines dropped,
-and the ring's own configuration matches the layout against that copy. Every device, port and
-size is still the schematic's, and the row simulates the extraction with its drawn wires.
+For a while the main configuration still simulated the schematic, so `make layout` wrote a copy of
+`spice/ring.spice` without the `Cw_` lines for LVS. Now every bench simulates the extraction, the
+loads are gone from `spice/ring.spice` itself, and LVS matches the layout against that file.
