@@ -46,6 +46,9 @@ KICK_START = 30e-9              # the ring's start and the bank plates' first se
 KICK_CYCLES = 9                 # whole cycles between kicks, then a golden-ratio fraction
 SETTLE_EDGES = 3                # edges averaged at the end of each interval
 MAX_STEP = 5e-12                # about 200 steps a cycle
+# The kicked copies and the reference take the same steps, so the phase they differ by is
+# insensitive to the step. At 10 ps the jitter estimate moved by 0.03 ps, at 20 ps by 0.36 ps.
+ISF_MAX_STEP = 10e-12
 STAGE_NODES = ("n1", "n2", "n3")
 RAIL_NODES = ("vgnd", "ictl")
 ISF_NODES = STAGE_NODES + RAIL_NODES
@@ -373,9 +376,9 @@ def impulse_sensitivity(corner, band, i_ctl, period):
     record = (["v(vco_ref)"] + [f"v(vco_{node})" for node in ISF_NODES]
               + [f"v(xref.xring.{node})" for node in ("n1", "n2", "n3", "vgnd")] + ["v(ictl_ref)"])
     kicks = {f"kick_{node}": kick_source(slots[node], charges[node]) for node in ISF_NODES}
-    text = fill("isf.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, True)),
+    text = fill("isf.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, False)),
                 i_ctl=f"{i_ctl:.6e}", start=ring_start(corner.vdd, ("ref",) + ISF_NODES),
-                stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3g}", record=" ".join(record), **kicks,
+                stop=f"{stop:.6e}", max_step=f"{ISF_MAX_STEP:.3g}", record=" ".join(record), **kicks,
                 **common(corner))
     run(corner, title, text)
     data = read_record(corner.folder / f"{title}.dat", record)

@@ -4,7 +4,7 @@
 .include ${netlist}
 .include ${analog}
 .include ${core}
-.options num_threads=1 method=trap
+.options num_threads=1 method=trap klu
 
 Vsupply vdd 0 ${vdd}
 Ven en 0 ${vdd}
@@ -12,17 +12,17 @@ ${band_levels}
 
 * copies, each fed the sources' current at the lock code
 Ictl_ref vdd ictl_ref ${i_ctl}
-Xref vdd 0 ictl_ref band_n3 band_n2 band_n1 band_n0 en vco_ref ring_core
+Xref vdd 0 ictl_ref band3 band2 band1 band0 en vco_ref ring_copy
 Ictl_n1 vdd ictl_n1 ${i_ctl}
-Xn1 vdd 0 ictl_n1 band_n3 band_n2 band_n1 band_n0 en vco_n1 ring_core
+Xn1 vdd 0 ictl_n1 band3 band2 band1 band0 en vco_n1 ring_copy
 Ictl_n2 vdd ictl_n2 ${i_ctl}
-Xn2 vdd 0 ictl_n2 band_n3 band_n2 band_n1 band_n0 en vco_n2 ring_core
+Xn2 vdd 0 ictl_n2 band3 band2 band1 band0 en vco_n2 ring_copy
 Ictl_n3 vdd ictl_n3 ${i_ctl}
-Xn3 vdd 0 ictl_n3 band_n3 band_n2 band_n1 band_n0 en vco_n3 ring_core
+Xn3 vdd 0 ictl_n3 band3 band2 band1 band0 en vco_n3 ring_copy
 Ictl_vgnd vdd ictl_vgnd ${i_ctl}
-Xvgnd vdd 0 ictl_vgnd band_n3 band_n2 band_n1 band_n0 en vco_vgnd ring_core
+Xvgnd vdd 0 ictl_vgnd band3 band2 band1 band0 en vco_vgnd ring_copy
 Ictl_ictl vdd ictl_ictl ${i_ctl}
-Xictl vdd 0 ictl_ictl band_n3 band_n2 band_n1 band_n0 en vco_ictl ring_core
+Xictl vdd 0 ictl_ictl band3 band2 band1 band0 en vco_ictl ring_copy
 
 * charge kicks
 * The stage outputs take every kick slot. The foot and the control node settle slowly, through
