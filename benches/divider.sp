@@ -1,6 +1,6 @@
 Purtick divider: vco edges per div_clk cycle against the ratio in force, at 1.15 GHz
 
-.options num_threads=1
+.options num_threads=1 klu
 .param supply={vdd}
 
 Vdd vdd 0 {supply}
@@ -53,7 +53,9 @@ Cw_bbpdin bbpdin 0 2f
 
 .control
 set num_threads=1
-tran 20p $&tstop
+* The vco edges set the step wherever the limit is 40 ps or more. With a 20 ps limit div_clk
+* comes 4 ps earlier (105 ps behind the vco edge instead of 109 ps) and counts the same.
+tran 20p $&tstop 0 40p
 
 * vco edges: the bench's own clock, so its crossings give the count before any time
 let half = v(vdd)[0]/2
