@@ -1,6 +1,6 @@
 Purtick oscillator: every band at DAC codes 0 and 1023, with the real control-node sources
 
-.options num_threads=1
+.options num_threads=1 klu
 .param supply={vdd}
 
 Vdd vdd 0 {supply}
@@ -73,9 +73,18 @@ Cw_vco_load vco_load vss 1f
 * against its input, so the ring starts at once when released.
 .ic v(xring.n1)=0 v(xring.n2)={supply} v(xring.n3)=0
 
+* The foot is held as well, at the level measured in the band above, and let go 1 ps into the
+* run. Released from 0 V instead, vgnd jumps by half a volt and kicks ictl through the sink's
+* triode gate-drain capacitance. The 4 um input devices then take some 100 ns to pull ictl
+* back, and a count from 20 ns read about 8 % fast in band 15.
+Vfoot_hold foot_hold 0 0.5
+Vfoot_release foot_release 0 pwl(0 1 1p 0)
+Sfoot xring.vgnd foot_hold foot_release 0 foot_switch
+.model foot_switch sw(vt=0.5 vh=0 ron=10 roff=1e15)
+
 .control
 set num_threads=1
-save vco vdd ictl vring_supply#branch
+save vco vdd ictl xring.vgnd vring_supply#branch
 
 * Bookkeeping stays in the const plot and each run's figures come back as strings, because
 * every tran opens its own plot and a let there would not outlive it.
@@ -83,14 +92,23 @@ let flo = vector(16)
 let fhi = vector(16)
 let failed = 0
 let vsup = @vdd[dc]
-echo "band code f_ghz p_ring_mw v_ictl" > vco_table.txt
+let settle = 5n
+echo "band code f_ghz p_ring_mw v_ictl v_foot" > vco_table.txt
 
-* Each band's step and length come from the band above at code 1023, which is faster than
-* anything in this band: 50 steps a cycle, and 40 of its cycles after 20 ns of settling leave
-* at least 20 cycles at code 0.
+* Step and length come from the last frequency measured at code 1023, which no run of this
+* band exceeds. The step gives 50 points a cycle, and the length 10 whole cycles after the
+* settling time with a margin of 20 % or more at every corner.
 let f_ref = 2.8e9
+let f_above = f_ref
 
-foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
+* The foot sits some 60 mV higher at code 0 than at code 1023 and moves little from band to
+* band, so each run starts from the level of the band above at its own code. A first pass
+* through band 15 only finds the two levels.
+set foot_high = "0.5"
+set foot_low = "0.5"
+let pilot = 1
+
+foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
   foreach codetext 1023 0000
     setplot const
     let band = $bandtext
@@ -101,42 +119,66 @@ foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     alter vband0_n dc = vsup*(1 - band%2)
     alter vcode_n dc = vsup*(1 - code/1023)
     let t_step = 1/(50*f_ref)
-    let t_stop = 20n + 40/f_ref
+    if code = 0
+      alter vfoot_hold dc = $foot_low
+      let t_stop = settle + 15/f_above
+    else
+      alter vfoot_hold dc = $foot_high
+      let t_stop = settle + 14/f_above
+    end
+    if pilot = 1
+      let t_stop = settle + 40/f_ref
+    end
     tran $&t_step $&t_stop
     set run_plot = $curplot
     let vhalf = vsup/2
 
     let t_first = -1
     let t_last = -1
-    meas tran t_first when v(vco)=$&vhalf rise=1 td=20n > /dev/null
-    meas tran t_last when v(vco)=$&vhalf rise=21 td=20n > /dev/null
+    meas tran t_first when v(vco)=$&vhalf rise=1 td=$&settle > /dev/null
+    meas tran t_last when v(vco)=$&vhalf rise=11 td=$&settle > /dev/null
     if (t_first > 0) & (t_last > t_first)
       meas tran i_ring avg vring_supply#branch from=$&t_first to=$&t_last > /dev/null
       meas tran v_ictl avg v(ictl) from=$&t_first to=$&t_last > /dev/null
-      let f_ghz = 20/(t_last - t_first)/1e9
+      meas tran v_foot avg v(xring.vgnd) from=$&t_first to=$&t_last > /dev/null
+      if code = 0
+        set foot_low = "$&v_foot"
+      else
+        set foot_high = "$&v_foot"
+      end
+      let f_ghz = 10/(t_last - t_first)/1e9
       let p_mw = i_ring*vsup*1e3
       set f_text = "$&f_ghz"
-      echo f_b{$bandtext}_d{$codetext}_ghz = $f_text
-      echo "$bandtext $codetext $f_text $&p_mw $&v_ictl" >> vco_table.txt
+      if pilot = 0
+        echo f_b{$bandtext}_d{$codetext}_ghz = $f_text
+        echo "$bandtext $codetext $f_text $&p_mw $&v_ictl $&v_foot" >> vco_table.txt
+      end
     else
       set f_text = "-1"
-      echo "no 20 cycles at band $bandtext code $codetext"
+      echo "no 10 cycles at band $bandtext code $codetext"
     end
 
     setplot const
     destroy $run_plot
     if $f_text < 0
       let failed = failed + 1
-    end
-    if code = 0
-      let flo[band] = $f_text
     else
-      let fhi[band] = $f_text
-      if $f_text > 0
-        let f_ref = $f_text*1e9
+      if code > 0
+        let f_above = $f_text*1e9
+      end
+    end
+    if pilot = 0
+      if code = 0
+        let flo[band] = $f_text
+      else
+        let fhi[band] = $f_text
+        if $f_text > 0
+          let f_ref = $f_text*1e9
+        end
       end
     end
   end
+  let pilot = 0
 end
 
 setplot const
