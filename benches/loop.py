@@ -1038,13 +1038,23 @@ def whole_loop(corner):
 
 
 def source_state():
-    """The commit the run starts from, and whether tracked files differ from it."""
+    """The commit the run starts from, and whether tracked files other than the record differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
+    # make loop removes the old record first, so that a failed run leaves none
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":(exclude)doc/results/loop_whole_*.md"], cwd=ROOT, capture_output=True, text=True)
     if commit.returncode != 0 or dirty.returncode != 0:
         raise SystemExit("loop bench: the commit of the whole-loop run is unknown")
     return commit.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+
+
+def netlist_kind(netlist):
+    """Which blocks of signoff's netlist are extractions: signoff marks each with a comment."""
+    extracted = sorted({line[2:].split(",")[0] for line in Path(netlist).read_text().splitlines()
+                        if line.startswith("* ") and line.endswith(", extracted by the project")})
+    if not extracted:
+        return "schematic netlist"
+    return f"{', '.join(extracted)} extracted from the layout, the other blocks from their schematics"
 
 
 def record_whole(corner, state, lines):
@@ -1053,7 +1063,7 @@ def record_whole(corner, state, lines):
     text = [f"# Whole transistor loop at {corner.name}",
             "",
             f"Written by `make loop` (the loop bench with LOOP_RUNS=whole) on commit {state},",
-            f"{time.strftime('%Y-%m-%d')}, schematic netlist.",
+            f"{time.strftime('%Y-%m-%d')}, {netlist_kind(corner.netlist)}.",
             "",
             "```"] + lines + ["```", ""]
     (folder / f"loop_whole_{corner.name}.md").write_text("\n".join(text))
