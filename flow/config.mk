@@ -41,4 +41,6 @@ export TNS_END_PERCENT = 100
 # written at the end.
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 
-export NUM_CORES = 2
+# Detailed routing is most of the run (36 of 57 minutes on two threads, beside other work) and
+# spreads over threads, so the flow takes four
+export NUM_CORES = 4
