@@ -1,6 +1,8 @@
 # Purtick: build, the main loop run, and the tests
 
 PYTHON ?= python3
+# the Python that has the klayout module
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 
 .PHONY: all loop crossings test unit signoff pending plots layout gds clean
