@@ -18,3 +18,8 @@ settle 3.8 ns after the div edge at the port (1.5 ns of it is the clock tree), a
 the block interface. The paths have to be split in the RTL, for example by a pipelined modulator
 and a sigma-delta carry taken from the registered accumulator. Both change the loop's timing and
 the model's bit-exact copy of the two modules, so they are left to the logic.
+
+A third configuration, synthesis with `SYNTH_ARGS = -noabc` in place of the prefix-adder forms and
+without hierarchical synthesis, took 37 s to synthesise and read −3.26 ns after clock-tree
+synthesis, against −3.00 ns for the prefix adders at the same step. That run was stopped during
+global routing, whose timing repair went round the same div_clk endpoints.
