@@ -14,7 +14,8 @@ outside a programmed window.
 The IP comes as two tops. ``purtick_analog`` is a hand-written SPICE subcircuit of the analog
 blocks with a driver for every bit that comes from the logic. ``purtick_logic`` is the
 SystemVerilog sequencer, integral path, modulator, lock detector, monitor and APB3 register block.
-Every figure in this datasheet comes from simulation, of the schematic or of the model.
+Every figure in this datasheet comes from simulation, of the schematic, of the drawn ring's
+extraction or of the model.
 
 Block diagram
 -------------
@@ -1124,35 +1125,36 @@ replaces the ring and divider by event models fitted at that corner. The confirm
 the whole transistor deck near lock and count every divider cycle. The lock on the whole transistor
 loop from closure until settled is kept as a separate record at tt (see the lock transient below).
 
-``ring_band_overlap`` belongs to the ring's own configuration, whose figures are kept in that
-configuration's record and not in this one.
+``ring_band_overlap`` belongs to the ring's own configuration, whose rows follow the main
+configuration's in the same record.
 
 Plots
 -----
 
 .. figure:: tuning_tt.png
 
-   Ring frequency against DAC code in every band at tt, from the vco bench on the schematic, drawn
-   after the ring's input diode went to 4 µm. The grey band is the output range.
+   Ring frequency against DAC code in every band at tt, from the vco bench of the recorded run, on
+   the drawn ring's extraction. The grey band is the output range.
 
 .. figure:: lock_tt.png
 
-   The whole transistor loop at tt, N = 18, from ``make loop`` on commit b8c9ac3, before the ring's
-   input devices went to 4 µm and the bias gained its sub-kilohertz filters. It has not been rerun
-   since. The 1 µs frequency error stays inside 100 ppm from about 2.4 µs after closure, and the
-   DAC code settles near 360.
+   The whole transistor loop at tt, N = 18, from ``make loop`` on commit e3df9c4 with the drawn
+   ring's extraction. The 1 µs frequency error stays inside 100 ppm from about 2.1 µs after closure,
+   and the DAC code settles near 472, 11 codes below its open-loop preset.
 
 .. figure:: phase_noise_ss_hot.png
 
    Open-loop phase noise by source at ss_hot, the worst corner for integer jitter, at the lock point
-   of N = 18 (band 9, code 689), from the CI job's netlist at commit 16f93e9. It is an estimate from
-   simulated sensitivities and device noise.
+   of N = 18 (band 9, code 689), from the CI job's netlist at commit 16f93e9, before the ring was
+   drawn. It is an estimate from simulated sensitivities and device noise.
 
 Layout
 ------
 
 The ring with its band bank is the one block drawn. It is placed and wired by a short KLayout
-script, and every other block stays schematic.
+script, and every other block stays schematic. The cell is 6,090 µm² and passes DRC and LVS. Its
+extraction (capacitance only, 480 fF of wiring, with Magic's parallel fingers merged into instances
+with m) is what every bench that holds the ring simulates.
 
 .. figure:: ring_layout.png
 
