@@ -30,131 +30,190 @@ measured open loop at two DAC codes and the pump current is trimmed from it, so 
 
 ## Results
 
-Every figure comes from the schematic (no block is drawn yet) or from the model, whose parameters
-are measured from the schematic's blocks in the same run at the same corner. Corners are tt (1.8 V,
-27 °C), ss_hot (ss, 1.71 V, 125 °C, resistors and MIM high) and ff_cold (ff, 1.89 V, −40 °C,
-resistors and MIM low). The figures come from one run of `make test` (the CI job: unit tests, then
-`signoff run` on both configurations) on a clean clone of commit 16f93e9 on 2026-12-21. It took 100
-minutes on 8 cores, 74 for the rows and 25 for the three faults, which is over the plan's 45. Both
-configurations end `SIGNOFF OPEN`: every row or part that is not met, the job's time included, is on
-the pending list, `signoff/pending`, with its reason.
+Every figure comes from the model, from the schematic of the blocks, or from the drawn ring's
+extraction, which every bench that holds the ring simulates (capacitance only, with Magic's parallel
+fingers merged). The model's parameters are measured from the blocks in the same run at the same
+corner. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, resistors and MIM high) and
+ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low). The figures come from one run of `make test`
+(the CI job: the ring drawn and extracted, unit tests, then `signoff run` on both configurations) on
+a clean clone of commit 21fb70f on 2026-12-21, recorded in `doc/results/signoff_values.csv`. It took
+80 minutes on 8 cores, 68 for the rows and 10 for the faults, which is over the plan's 45, and it
+**failed**. The ring's configuration ends `SIGNOFF PASS`. The main configuration ends `SIGNOFF FAIL`,
+because three runs stopped on the drawn ring's extraction, which they met there for the first time:
+
+- the model bench at ss_hot, in the noise bench's impulse-sensitivity transient, where one kicked
+  copy's last edge fell after the record's end ("the copies have 384 and 383 edges");
+- the model bench at ff_cold, whose band-table run at code 0 stopped at a band change with
+  "timestep too small" on the enable source's branch;
+- two of the ten spur samples (2 and 6), stopped by the bench's own settling check on ripples of
+  −84 and −99 dBc, where the two half windows differ by the transient's numerical noise.
+
+So the model rows (bandwidth, phase margin, lock time, jitter and the stretch rows) and ref_spur
+have no figure in this run, and the V-to-I fault could not be judged. The model bench read at tt
+bandwidth 0.946 to 1.049 MHz, phase margin 72.4°, lock time 14.5 µs and jitter 18.8 ps (estimate),
+and the eight spur samples that finished read −45.7 dBc at worst. In the last complete run (commit
+16f93e9, on the ring's schematic) every model row but jitter was met at every corner. The pending
+list, `signoff/pending`, names each failure and every row or part that is not met. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner with its run, generated from the same record
+by `doc/datasheet.py`.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench and run |
 |---|---|---|---|---|---|
-| tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.540 | 0.464 | 0.689 | schematic, vco bench |
-| tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 2.159 | 2.014 | 2.471 | schematic, vco bench |
-| band_overlap: least overlap of adjacent bands | ≥ 20 % | 35.2 | 29.2 | 37.8 | schematic, vco bench |
-| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 71.3 | 68.4 | 75.4 | schematic, ring bench (`signoff/ring.toml`) |
+| tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.473 | 0.404 | 0.603 | schematic with the extracted ring, vco bench |
+| tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 1.804 | 1.667 | 2.090 | schematic with the extracted ring, vco bench |
+| band_overlap: least overlap of adjacent bands | ≥ 20 % | 40.2 | 37.6 | 43.2 | schematic with the extracted ring, vco bench |
+| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 71.7 | 68.6 | 75.4 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
 | tap_low: VCO cycles per tap cycle at 1.0 GHz, fewest | ≥ 16 | 16 | 16 | 16 | schematic, tap bench |
 | tap_high: VCO cycles per tap cycle at 1.0 GHz, most | ≤ 16 | 16 | 16 | 16 | schematic, tap bench |
-| static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 8.5 |  |  | schematic, bbpd bench |
-| static_phase_error_corners: detector offset, nominal devices (own row) | ≤ 80 ps | 1.8 | 9.7 | 1.2 | schematic, bbpd bench |
+| static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 8.7 |  |  | schematic, bbpd bench |
+| static_phase_error_corners: detector offset, nominal devices (own row) | ≤ 80 ps | 1.6 | 9.8 | 0.7 | schematic, bbpd bench |
 | divider_count: miscounts at 1.15 GHz, ratios 13 to 24 (own row) | 0 | 0 | 0 | 0 | schematic, divider bench |
-| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc | −45.5 |  |  | schematic, spur bench |
-| power: whole transistor deck locked at 0.9 GHz | ≤ 14 mW | 2.90 |  |  | schematic, loop bench, run int_step_0 |
-| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 10.2 |  |  | schematic, loop bench, run int_settle |
-| loop_lock_corners: the same at every corner | ≤ 100 ppm | 10.2 | 8.3 | 2.7 | schematic, loop bench, run int_settle |
-| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 61.1 |  |  | schematic, loop bench, run frac_settle |
-| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 40.1 | (65.5) | (27.8) | schematic, loop bench, run int_settle |
-| loop_transistor_count: cycles miscounted on the whole deck | 0 | 0 | 0 | 0 | schematic, loop bench, confirm runs (tt: int_step_0 and frac_confirm) |
-| loop_transistor_correction: runs pushed the wrong way | 0 | 0 | 0 | 0 | schematic, loop bench, confirm runs |
-| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 12.1 |  |  | model and schematic, loop bench, runs int_step_0 and int_step_200 |
-| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 18.2 | 17.4 | 12.8 | model and schematic, loop bench, runs int_settle and frac_settle |
-| bandwidth_low: least unity-gain frequency, N = 16…20, 16.38, 19.7 | ≥ 0.8 MHz | 0.939 | 1.087 | 0.997 | model, model bench |
-| bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz | 1.022 | 1.193 | 1.074 | model, model bench |
-| phase_margin: least phase margin, same N | ≥ 50° | 72.2 | 68.6 | 74.8 | model, model bench |
-| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs | 14.6 | 14.8 | 14.7 | model, model bench (benches/logic/lock.py) |
-| jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps | 19.0 | 20.0 | 18.4 | model, model bench with the noise runs |
-| fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps | 33.7 | 31.7 | 42.5 | model, model bench |
-| fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc | −32.4 | −34.9 | −31.2 | model, model bench |
+| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc |  |  |  | schematic with the extracted ring's input devices, spur bench |
+| power: whole transistor deck locked at 0.9 GHz | ≤ 14 mW | 2.95 |  |  | schematic with the extracted ring, loop bench, run int_step_0 |
+| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 7.7 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_lock_corners: the same at every corner | ≤ 100 ppm | 7.7 | 9.3 | 5.9 | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 14.0 |  |  | schematic with the extracted ring's fitted curve, loop bench, run frac_settle |
+| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 42.2 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_transistor_count: cycles miscounted on the whole deck | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs (tt: int_step_0 and frac_confirm) |
+| loop_transistor_correction: runs pushed the wrong way | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs |
+| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 11.4 |  |  | model and schematic with the extracted ring, loop bench, runs int_step_0 and int_step_200 |
+| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 13.6 | 18.8 | 15.8 | model and schematic with the extracted ring's fitted curve, loop bench, runs int_settle and frac_settle |
+| bandwidth_low: least unity-gain frequency, N = 16…20, 16.38, 19.7 | ≥ 0.8 MHz |  |  |  | model, model bench |
+| bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz |  |  |  | model, model bench |
+| phase_margin: least phase margin, same N | ≥ 50° |  |  |  | model, model bench |
+| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs |  |  |  | model, model bench (benches/logic/lock.py) |
+| jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps |  |  |  | model, model bench with the noise runs |
+| fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps |  |  |  | model, model bench |
+| fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc |  |  |  | model, model bench |
 | logic_bench: failed checks of the logic bench | 0 | 0 |  |  | RTL around the model, logic bench |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  | RTL, logic bench |
-| monitor_accuracy: monitor error over a 2,048-cycle gate, 0.8–1.0 GHz | ≤ 0.1 % | 0.026 |  |  | RTL around the model, logic bench |
-| flow_setup, flow_hold, flow_routing, flow_antenna | | | | | not built yet (the OpenROAD flow) |
+| monitor_accuracy: monitor error over a 2,048-cycle gate, 0.8–1.0 GHz | ≤ 0.1 % | 0.023 |  |  | RTL around the model, logic bench |
+| flow_setup: worst setup slack, slow corner, 5 % derate | ≥ 0 ns | −2.82 |  |  | routed logic, flow bench |
+| flow_hold: worst hold slack, fast corner, 5 % derate | ≥ 0 ns | 0.093 |  |  | routed logic, flow bench |
+| flow_routing: detailed-routing violations | 0 | 0 |  |  | routed logic, flow bench |
+| flow_antenna: antenna violations | 0 | 0 |  |  | routed logic, flow bench |
 
 Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse
 sensitivity from charge kicks in one transient with `.noise` of its devices at frozen points of the
 cycle, and the control node's current noise from `.noise` at the lock point, both closed around the
 model's loop. ngspice's devices are silent in transient, so no transistor run here says anything of
-random jitter. The estimate misses its row by about 60 %: the ring's input diode (12.5 ps) and the
-control node's current noise (13 to 15 ps, V-to-I and bias) are both over their shares of the
+random jitter. The estimate missed its row by about 55 % in the last complete run: the ring's input diode (about 12.5 ps) and
+the control node's current noise (13 to 15 ps, V-to-I and bias) are both over their shares of the
 budget. Figures in parentheses are printed but not judged at that corner. Rows judged at tt alone
 leave the other corners empty, and the spur and detector rows sample mismatch at tt.
 
-The plot shows the open-loop phase noise by source at ss_hot, the worst corner for integer jitter,
-at the lock point of N = 18 (band 9, code 689). It was drawn by `python3 benches/noise.py 9 689 13
-PLOT` with the CI job's ss_hot header and netlist (commit 16f93e9); that script's own first-order
-estimate reads 17.9 ps there, the model's 20.0 ps.
+The phase-noise plot shows the open-loop phase noise by source at ss_hot, the worst corner for
+integer jitter, at the lock point of N = 18 (band 9, code 689). It was drawn by `python3
+benches/noise.py 9 689 13 PLOT` with the ss_hot header and netlist of the CI job at 16f93e9, before
+the ring was drawn. The tuning curves are drawn by `doc/plots.py` from the vco bench at tt of the
+CI job above.
 
 ![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 ![Tuning curves at tt](doc/tuning_tt.png)
+
+### The drawn ring
+
+`layout/ring.py` draws the ring with its band bank on the kit's layers (`make layout`, which
+`make test` runs first): the three stages, the input diode and sink, the decoupling capacitor, the
+twelve MIM units (45 units of 2.7 µm), their switches, the sharpener, and every port labelled in
+the top cell. The cell is 6,090 µm². Its own configuration, `signoff/ring.toml`, checks DRC (the
+kit's KLayout deck and Magic's full rules), LVS with netgen against `spice/ring.spice`, and the
+extraction, whose wiring comes to 480 fF. The extraction runs at about 0.90 of the schematic's
+frequency at tt.
+
+| net | extracted (fF) | of which to its own plates | of which to the supplies |
+|---|---|---|---|
+| n1, n2, n3 | 34.6, 37.5, 36.7 | 19.0 each | 11 to 13 |
+| ictl | 81.7 | | 48 |
+| vgnd | 103.4 | | 67 |
+| band3 … band0 | 15.3, 15.0, 13.8, 10.5 | | |
+| plates of bits 3, 2, 1, 0 | 16.9, 9.1, 4.8, 2.6 | | 5.1, 2.6, 1.5, 1.1 |
+
+`make layout` takes Magic's extraction (`signoff extract`) and merges its parallel fingers into
+instances with `m` (`layout/merge_fingers.py`), keeping every extracted capacitance. The main
+configuration simulates that netlist. It gives the ring bench's frequencies within 0.001 % of
+Magic's own netlist for less than a third of its CPU time (note *Magic's extraction of the ring was
+too slow for the benches*). The planted layout fault leaves out a switch's via to its plate and is
+caught by LVS.
+
+![Layout of the ring](doc/ring_layout.png)
 
 ### The loop bench
 
 The loop bench (`benches/model.py loop`) runs the two-run form of the architecture at every corner.
 Two open runs of the whole transistor deck hold the DAC at codes 256 and 768 from their start and
 count the ring 300 to 400 ns later, which gives K_dac, the preset, cp_trim and k_I by the trim's
-equations. A fit run measures the oscillator core against its input current at nine codes. The
-settling run keeps bias, DAC, V-to-I, PFD, pump and detector as transistors with the co-simulated
-`integ` and `mash111`, and replaces the ring and divider by an XSPICE `d_osc` and a counter fitted
-at that corner. It closes the loop from the preset and a 1.5 ns phase error and judges the last
-2 µs of 6 µs. A probe run then starts the whole deck from its own operating point at the settled
-code, and the closed runs place the reference 300 ps from the lock point and close the loop. They
-count VCO edges in every divider cycle and check that the pump, the detector and the offset all move
-the right way. At tt the integer case closes twice for 1.3 µs, with and without a 200 ps reference
-step 300 ns after closure, and the difference of the two runs is the transistor loop's step
-response. The model repeats the step and the settling run's acquisition with parameters from the
-bench's own block runs (pump, V-to-I, PFD, detector, DAC) and the fitted ring. At tt the bench
-took 120 CPU minutes in the CI job, its own block runs included, and its longest chain of runs about
-34 CPU minutes (the two step runs 1,100 s each).
+equations. Beside them, fit runs measure the oscillator core against its input current at nine
+fixed codes. The settling run keeps bias, DAC, V-to-I, PFD, pump and detector as transistors with
+the co-simulated `integ` and `mash111`, and replaces the ring and divider by an XSPICE `d_osc` and a
+counter fitted at that corner. It closes the loop from the preset and a 1.5 ns phase error and
+judges the last 2 µs of 6 µs. A probe run then starts the whole deck from its own operating point at
+the settled code, and the closed runs place the reference 300 ps from the lock point and close the
+loop. They count VCO edges in every divider cycle and check that the pump, the detector and the
+offset all move the right way. At tt the integer case closes twice for 1.3 µs, with and without a
+200 ps reference step 300 ns after closure, and the difference of the two runs is the transistor
+loop's step response. The model repeats the step and the settling run's acquisition with the fitted
+ring, the detector deciding where the settling run's detector decided in lock, the DAC's LSB from
+the fit runs, and the pump and V-to-I from the bench's own block runs. At tt the bench took 106 CPU minutes and 41 minutes of wall time in the CI job, whose other benches shared the machine; the two step runs took 1309 and 1311 s of CPU each.
 
 ### The whole transistor loop
 
 `make loop` runs the whole transistor loop at tt from closure until settled, integer and fractional,
-and writes `doc/results/loop_whole_tt.md`. The record there is from commit b8c9ac3, before the ring's
-input devices went to 4 µm and the bias gained its sub-kilohertz filters, and it was not rerun on
-this commit: N = 18 read 8.2 ppm and 42.4 ps, locked 2.4 µs after closure, and N = 16.38 read
-21.9 ppm, with 2.89 mW, in 68 and 71 CPU minutes.
+and writes `doc/results/loop_whole_tt.md`. Its last run was on commit e3df9c4 with the extracted
+ring: N = 18 read 5.1 ppm and 30.0 ps, locked 2.06 µs after closure at 2.94 mW, and N = 16.38 read
+25.1 ppm, in about 80 CPU minutes a case. The integer loop settled 11 codes below its open-loop
+preset (pending item `whole_loop_code_offset`).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-### Logic, model and crossings
+### Logic, flow, model and crossings
 
 The logic (`rtl/`, `doc/logic.md`) calibrates and closes the loop: band search, a trim from two
-monitor counts, the preset, closure at acquisition gain, lock detection and an APB3 register block.
-The logic bench closes `purtick_logic` under cocotb and Verilator around the model's time-domain loop
-with parameter sets written as test cases in `tests/cases/logic/`. The model (`model/`) holds the
-averaged linear budget and the time-domain loop with the logic's exact arithmetic, and the model
-bench measures its parameters at each corner and runs the real logic around it for the lock time.
+monitor counts, the preset, closure at acquisition gain, lock detection, the frequency monitor with
+its window and sticky flag, and an APB3 register block. The logic bench closes `purtick_logic` under
+cocotb and Verilator around the model's time-domain loop with parameter sets written as test cases
+in `tests/cases/logic/`. The model (`model/`) holds the averaged linear budget and the time-domain
+loop with the logic's exact arithmetic, and the model bench measures its parameters at each corner
+and runs the real logic around it for the lock time.
+
+`flow/run.sh` takes the logic through the kit's stock OpenROAD flow on sky130hd at its slow and fast
+Liberty corners with a 5 % derate, and the flow bench reads slack, routing and antenna figures from
+the flow's reports. Hold, routing and antennas are met. Setup misses by about 2.8 ns at div_clk
+(1.15 GHz / 13) at the slow corner, on the modulator's chained accumulators and the integral path
+(note *Setup slack of the logic at div_clk*), and the flow takes close to an hour beside the other
+benches.
 
 `make crossings` runs each block's shortest bench at the seven crossings of the ranges that the
 sign-off corners leave out, and records them in `doc/results/crossings.md`. Its one run found the
 band overlap short at cold with the passives high (7.1 % at ff, 1.89 V), tuning_low at 0.816 GHz
 at ff, 1.71 V, 125 °C with the passives low, and the PFD's reset pulse over its budget at ss cold.
-These are listed in `signoff/pending`. That run was made while the ring and bias mends were landing
-and must be repeated.
+These are listed in `signoff/pending`. That run was made on the schematic while the ring and bias
+mends were landing, before the vco bench counted a settled ring, and must be repeated.
 
 ## Getting started
 
 Two commands do all the work on a fresh machine, from the project root:
 
 ```
-make loop      # builds the logic and runs the whole transistor loop at typical, recording its figures
-make test      # unit tests, then `signoff run` on signoff/purtick.toml and signoff/ring.toml
+make loop      # builds the logic, draws the ring and runs the whole transistor loop at typical, recording its figures
+make test      # draws and extracts the ring, unit tests, then `signoff run` on signoff/purtick.toml and signoff/ring.toml
 ```
 
 `make crossings` runs each block's shortest bench at the crossings of the ranges (about 105 CPU
-minutes) and records them in `doc/results/crossings.md`.
+minutes) and records them in `doc/results/crossings.md`. `python3 doc/datasheet.py` regenerates the
+datasheet's tables from `doc/results/signoff_values.csv`, a copy of a sign-off run's
+`build/signoff/purtick/spec/values.csv`.
 
 `.ci/run` installs what the checks use (Python packages from `requirements.txt`, and Debian packages
 where a command is missing) and then runs `make test`. It prints `signoff/pending`, the list of rows and
 parts that are not met or not built yet.
 
 The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim (its `vlnggen` script
-builds the co-simulated logic with Verilator), Verilator, Icarus Verilog, Python 3.11 with the packages
-of `requirements.txt`, and `signoff`, the project's sign-off command. The SKY130 kit is read from
-`$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last line of
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+builds the co-simulated logic with Verilator), Verilator, Icarus Verilog, Magic and netgen (through
+`signoff`), KLayout's Python module, the OpenROAD flow scripts in `$FLOW_HOME`, Python 3.11 with the
+packages of `requirements.txt`, and `signoff`, the project's sign-off command. The SKY130 kit is read
+from `$PDK_ROOT`. Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. A last
+line of `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Layout of the project
 
@@ -162,9 +221,11 @@ of `requirements.txt`, and `signoff`, the project's sign-off command. The SKY130
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and `purtick_analog.spice`, which wires them with the drivers for the logic |
 | `rtl/` | SystemVerilog of the logic; `rtl/rtl.mk` builds the co-simulation libraries |
-| `benches/` | ngspice decks and bench scripts: the model and loop benches (`model.py`, `loop.py`), the logic bench (`logic.py`, `logic/`), the spur and noise benches, the crossings, the loop's behavioural ring and divider (bench fixtures); `benches/char/` holds block characterisation decks |
+| `benches/` | ngspice decks and bench scripts: the model and loop benches (`model.py`, `loop.py`), the logic bench (`logic.py`, `logic/`), the spur, noise and flow benches, the crossings, the loop's behavioural ring and divider (bench fixtures); `benches/char/` holds block characterisation decks |
+| `layout/` | the ring's KLayout script (`ring.py`), the merge of the extraction's fingers, and the layout plot's generator |
+| `flow/` | the stock OpenROAD flow's configuration and constraints for `purtick_logic`, and `run.sh` |
 | `model/` | the Python loop model: parameters, the logic's calibration arithmetic, `integ` and `mash111` bit for bit, the linear budget and the time-domain loop |
 | `measure/` | measurements of simulated records: edges, frequency and phase error, wrdata and VCD readers |
 | `tests/` | unit tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the two configurations (`purtick.toml`, `ring.toml`), the locked limits and the pending list |
-| `doc/` | block interfaces, the design review, design notes, plots and recorded runs (`doc/results/`) |
+| `doc/` | the datasheet and its generator, block interfaces, the design review, design notes, plots and recorded runs (`doc/results/`) |
