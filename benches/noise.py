@@ -386,10 +386,15 @@ def impulse_sensitivity(corner, band, i_ctl, period):
     def edges(name):
         return measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
 
+    # A copy's last edge can fall either side of the record's end (one at ss_hot did), so the
+    # reference stops a period short and each copy at the edge that pairs with its last one.
     reference = edges("v(vco_ref)")
+    reference = reference[reference < stop - period]
     sensitivity = {}
     for node in ISF_NODES:
-        phases, shifts = phase_steps(reference, edges(f"v(vco_{node})"), slots[node], stop)
+        kicked = edges(f"v(vco_{node})")
+        kicked = kicked[kicked < reference[-1] + period / 2]
+        phases, shifts = phase_steps(reference, kicked, slots[node], stop)
         sensitivity[node] = (phases, shifts / charges[node])
 
     # node voltages over the last whole cycle of the reference, for the frozen bias points
