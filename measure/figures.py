@@ -243,6 +243,17 @@ def pulse_areas(t, level, pairs):
     return np.array(areas)
 
 
+def _decisions(offsets, late):
+    """Edge offsets and the detector's decisions, checked to pair up and to be 0 or 1."""
+    offsets = _record(offsets, "offsets")
+    late = _record(late, "late")
+    if len(offsets) != len(late):
+        raise ValueError(f"offsets and late differ in length ({len(offsets)} and {len(late)})")
+    if np.any((late != 0) & (late != 1)):
+        raise ValueError("late must hold decisions of 0 or 1")
+    return offsets, late
+
+
 def decision_threshold(offsets, late):
     """The edge offset at which a detector's decisions first change, from a run that crosses it.
 
@@ -250,12 +261,7 @@ def decision_threshold(offsets, late):
     taken in each. The threshold is taken midway between the offsets of the two cycles around
     the first change.
     """
-    offsets = _record(offsets, "offsets")
-    late = _record(late, "late")
-    if len(offsets) != len(late):
-        raise ValueError(f"offsets and late differ in length ({len(offsets)} and {len(late)})")
-    if np.any((late != 0) & (late != 1)):
-        raise ValueError("late must hold decisions of 0 or 1")
+    offsets, late = _decisions(offsets, late)
     changes = np.flatnonzero(late[1:] != late[:-1])
     if len(changes) == 0:
         raise ValueError("the decisions never change, so the run does not cross the threshold")
@@ -275,12 +281,7 @@ def separating_threshold(offsets, late, widest=5e-12):
     threshold a little) the midpoint of the overlap is taken, and an overlap wider than `widest`
     is an error. Returns the threshold and the gap (negative for an overlap).
     """
-    offsets = _record(offsets, "offsets")
-    late = _record(late, "late")
-    if len(offsets) != len(late):
-        raise ValueError(f"offsets and late differ in length ({len(offsets)} and {len(late)})")
-    if np.any((late != 0) & (late != 1)):
-        raise ValueError("late must hold decisions of 0 or 1")
+    offsets, late = _decisions(offsets, late)
     if np.all(late == 1) or np.all(late == 0):
         raise ValueError("every decision is the same, so the run does not cross the threshold")
     early_most = float(np.max(offsets[late == 0]))
