@@ -47,6 +47,7 @@ SETTLE_CYCLES = 20
 WINDOW_CYCLES = 64
 HARMONICS = 5
 SETTLED_DB = 1.0                 # the two halves of the window must agree this well
+SETTLED_FLOOR_DBC = -60.0        # 25 dB under the -35 dBc limit
 VGND_LEVEL = 0.5
 
 RIPPLE_RECORD = ["i(vsense)", "v(ref_clk)", "v(div_clk)", "v(late)", "v(vp)", "v(xictl.vref)"]
@@ -306,8 +307,10 @@ def ripple_figures(data, gain, vdd):
     for k, (sideband, amplitude) in enumerate(zip(sidebands, amplitudes), start=1):
         print(f"harmonic {k}: ripple {amplitude * 1e9:.4f} nA, sideband {sideband:.2f} dBc "
               f"(halves {halves[0][k - 1]:.2f} and {halves[1][k - 1]:.2f})")
-    strong = sidebands > sidebands.max() - 20
-    if np.max(np.abs(halves[0] - halves[1])[strong]) > SETTLED_DB:
+    # Below the floor the halves differ by the transient's numerical noise, and no such ripple
+    # could move the figure to the limit, so only harmonics above it are held to agree.
+    strong = (sidebands > sidebands.max() - 20) & (np.maximum(*halves) > SETTLED_FLOOR_DBC)
+    if strong.any() and np.max(np.abs(halves[0] - halves[1])[strong]) > SETTLED_DB:
         raise ValueError("the ripple is not settled: its two half windows disagree")
 
     # A first-order sigma-delta at one half puts its own tone at f_ref/2. It belongs to the

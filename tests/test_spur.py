@@ -197,10 +197,30 @@ def test_ripple_figures_refuse_a_short_or_partial_record():
         spur.ripple_figures(record, 1e13, 1.8)
 
 
-def test_ripple_figures_refuse_an_unsettled_record():
+def decaying_record(amplitude):
     record = ripple_record()
     times = record["time"]
-    record["i(vsense)"] = 80e-6 + 2e-9 * np.exp(-times / 300e-9) * np.cos(2 * np.pi * F_REF * times)
+    record["i(vsense)"] = 80e-6 + amplitude * np.exp(-times / 300e-9) * np.cos(2 * np.pi * F_REF * times)
+    return record
+
+
+def test_ripple_figures_refuse_an_unsettled_record():
+    # the window's halves read about -33 and -52 dBc, above the floor
+    with pytest.raises(ValueError):
+        spur.ripple_figures(decaying_record(2e-6), 1e13, 1.8)
+
+
+def test_ripple_figures_accept_an_unsettled_ripple_under_the_floor():
+    # the same decay 60 dB down: halves about -93 and -112 dBc
+    figures = spur.ripple_figures(decaying_record(2e-9), 1e13, 1.8)
+    assert -100 < figures["ref_spur_dbc"] < -95
+    assert figures["spur_harmonic"] == 1
+
+
+def test_ripple_figures_refuse_a_ripple_growing_through_the_floor():
+    record = ripple_record()
+    times = record["time"]
+    record["i(vsense)"] = 80e-6 + 2e-12 * np.exp(times / 150e-9) * np.cos(2 * np.pi * F_REF * times)
     with pytest.raises(ValueError):
         spur.ripple_figures(record, 1e13, 1.8)
 
