@@ -25,5 +25,5 @@ bench's fit and band sweep, and the spur bench's gain runs) now uses reltol = 1e
 The likely cause is the band change itself: the plates of the units switched off are left with
 only their switch's junction and a few fF to ground, so their first cycles are clamped by the
 junction, a stiff step that trapezoidal integration handles badly. That is also why the plates
-drift afterwards (design note on the plate keeper, pending as ring_plate_keeper); it was not
+drift afterwards (ring_plate_keeper in signoff/pending). It was not
 proven.
