@@ -29,10 +29,11 @@ crossings:
 unit: cosim
 	$(PYTHON) -m pytest -q tests
 
-# The ring's configuration runs beside the main one; its log is printed after it.
+# The ring's configuration runs beside the main one on two cores, so that it takes no more than
+# its share while the main one starts its longest benches; its log is printed after it.
 signoff: cosim layout
 	mkdir -p build
-	$(SIGNOFF) run signoff/ring.toml > build/signoff_ring.log 2>&1 & ring=$$!; \
+	$(SIGNOFF) run -j 2 signoff/ring.toml > build/signoff_ring.log 2>&1 & ring=$$!; \
 	$(SIGNOFF) run signoff/purtick.toml; purtick=$$?; \
 	wait $$ring; ring_status=$$?; \
 	cat build/signoff_ring.log; \
