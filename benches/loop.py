@@ -381,8 +381,10 @@ def oscillator_deck(corner, title, band_schedule, code, stop):
     body.append(f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0")
     # At the default tolerance the extracted ring at ff_cold stopped with "timestep too small" at
     # a band change, where the plates of the units switched off start to float. The tighter
-    # tolerance runs through and moves the frequency by less than 0.04 %.
-    return deck(corner, title, body, stop, OSCILLATOR_RECORD, options="reltol=1e-4")
+    # tolerance runs through and moves the frequency by less than 0.04 %, so runs that change
+    # band take it and runs held at one band keep the cheaper default.
+    options = "reltol=1e-4" if len(band_schedule) > 1 else ""
+    return deck(corner, title, body, stop, OSCILLATOR_RECORD, options=options)
 
 
 def run_ngspice(corner, title, text, record):

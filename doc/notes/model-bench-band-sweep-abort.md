@@ -19,8 +19,9 @@ deck ran through with gear integration, with a 10 or 15 ps step limit, and with 
 from 1e-3 to 1e-4. Gear's damping slowed the ring by 0.05 to 0.55 % at tt and ff_cold, so it is
 not used. The tighter tolerance ran every code of the ff_cold band table through (five runs, 76 to
 90 s of CPU each against about 65 s) and moved the band frequencies by -0.009 to +0.039 %, inside
-the scatter of a 15 ns count. Every oscillator-core run (the model bench's band table, the loop
-bench's fit and band sweep, and the spur bench's gain runs) now uses reltol = 1e-4.
+the scatter of a 15 ns count. Every oscillator-core run that changes band (the model bench's band
+table and the loop bench's band sweep) now uses reltol = 1e-4. Runs held at one band (the loop's
+fit and the spur bench's gain runs) keep the default, because they have no such step.
 
 The likely cause is the band change itself: the plates of the units switched off are left with
 only their switch's junction and a few fF to ground, so their first cycles are clamped by the
