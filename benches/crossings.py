@@ -194,9 +194,43 @@ def quote(text):
     return '"' + text.replace("\\", "\\\\").replace('"', '\\"') + '"'
 
 
-def write_configuration(path):
-    """A configuration whose corners are the crossings, so that signoff builds each header itself."""
-    main = tomllib.loads((ROOT / "signoff/purtick.toml").read_text())
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, (int, float)):
+        return repr(value)
+    if isinstance(value, str):
+        return quote(value)
+    if isinstance(value, list):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, dict):
+        return "{" + ", ".join(f"{key} = {toml_value(item)}" for key, item in value.items()) + "}"
+    raise ValueError(f"no TOML form for {value!r}")
+
+
+DRAWN_FILES = ("layout", "extracted")
+
+
+def cell_tables(main, root):
+    """The configuration's [[cell]] tables, once their drawn files are found."""
+    lines = []
+    for cell in main.get("cell", []):
+        for key in DRAWN_FILES:
+            if key in cell and not (root / cell[key]).is_file():
+                raise SystemExit(f"crossings: cell {cell['name']}: {key} file {cell[key]} is "
+                                 "missing; run make layout first")
+        lines += ["", "[[cell]]"]
+        lines += [f"{key} = {toml_value(value)}" for key, value in cell.items()]
+    return lines
+
+
+def write_configuration(path, main=None, root=ROOT):
+    """A configuration whose corners are the crossings, so that signoff builds each header itself.
+
+    Every [[cell]] of the sign-off configuration comes along, so the drawn ring's extraction is
+    simulated here as it is in sign-off."""
+    if main is None:
+        main = tomllib.loads((root / "signoff/purtick.toml").read_text())
     lines = [
         "# Written by benches/crossings.py: the crossings as corners, no rows",
         'kind = "models"',
@@ -208,6 +242,9 @@ def write_configuration(path):
         "[library]",
         "cells = [" + ", ".join(quote(cell) for cell in main["library"]["cells"]) + "]",
         f'schematic = {quote(main["library"]["schematic"])}',
+    ]
+    lines += cell_tables(main, root)
+    lines += [
         "",
         "[spice]",
         f'options = {quote(main["spice"]["options"])}',
@@ -327,8 +364,8 @@ def timed(command, folder):
 def commit():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                           text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches/char",
-                              "benches/vco.sp", "benches/tap.sp", "benches/divider.sp",
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "layout",
+                              "benches/char", "benches/vco.sp", "benches/tap.sp", "benches/divider.sp",
                               "benches/bbpd.sp", "benches/ring.sp"],
                              cwd=ROOT, capture_output=True, text=True).stdout.strip()
     return head + ("+changes" if changed else "")
@@ -355,9 +392,14 @@ def write_record(runs, checks, not_run, revision):
         "# Blocks at the crossings of the ranges",
         "",
         "Each block's shortest bench was run once at every crossing of the specification's ranges",
-        "that the three sign-off corners leave out, on the schematic, by `benches/crossings.py`.",
-        "The benches of the sign-off configuration ran through `signoff sim` with the crossings as",
-        "corners, and the characterisation decks ran in ngspice with the same model files.",
+        "that the three sign-off corners leave out, by `benches/crossings.py`. The benches of the",
+        "sign-off configuration ran through `signoff sim` with the crossings as corners and that",
+        "configuration's cells, so the ring is the drawn ring's extraction with its parallel fingers",
+        "merged (`build/layout/ring_merged.spice` from `make layout`) and every other block is its",
+        "schematic. The ring bench therefore reads the merged netlist here, not Magic's own netlist",
+        "of the ring's configuration. The characterisation decks ran in ngspice with the same model",
+        "files, on the schematics of their blocks. Where one needs the ring's input, the ring's",
+        "diode transistor stands in for it.",
         "Each figure is judged against its row of the locked limits or, where no row exists, the",
         "block's budget. CPU time is that of the whole bench run.",
         "",

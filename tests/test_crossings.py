@@ -1,8 +1,10 @@
 import math
+import tomllib
 
 import pytest
 
-from benches.crossings import (CROSSINGS, Check, all_checks, crossing_deck, judge, parse_figures)
+from benches.crossings import (CROSSINGS, ROOT, Check, all_checks, crossing_deck, judge,
+                               parse_figures, write_configuration)
 
 
 def at(value, figure="mismatch_max_pct", context=""):
@@ -110,3 +112,43 @@ def test_rows_come_from_the_locked_limits():
     assert checks[("tap", "ratio_max")].maximum == 16
     assert checks[("bbpd", "static_phase_error_ps")].maximum == 80
     assert checks[("ring", "band_overlap_min_pct")].minimum == 20
+
+
+# written configuration
+
+def signoff_configuration():
+    return tomllib.loads((ROOT / "signoff/purtick.toml").read_text())
+
+
+def drawn_tree(root, extracted=True):
+    layout = root / "build" / "layout"
+    layout.mkdir(parents=True)
+    (layout / "ring.gds").write_bytes(b"")
+    if extracted:
+        (layout / "ring_merged.spice").write_text(".subckt ring\n.ends\n")
+
+
+def test_configuration_carries_the_extracted_ring(tmp_path):
+    drawn_tree(tmp_path)
+    path = tmp_path / "crossings.toml"
+    write_configuration(path, signoff_configuration(), tmp_path)
+    written = tomllib.loads(path.read_text())
+    cells = {cell["name"]: cell for cell in written["cell"]}
+    assert cells["ring"]["layout"] == "build/layout/ring.gds"
+    assert cells["ring"]["extracted"] == "build/layout/ring_merged.spice"
+    assert "ring" in written["library"]["cells"]
+    assert {corner["name"] for corner in written["corner"]} == {c.name for c in CROSSINGS}
+
+
+def test_missing_extraction_fails(tmp_path):
+    drawn_tree(tmp_path, extracted=False)
+    path = tmp_path / "crossings.toml"
+    with pytest.raises(SystemExit, match="ring_merged.spice.*make layout"):
+        write_configuration(path, signoff_configuration(), tmp_path)
+    assert not path.exists()
+
+
+def test_missing_layout_fails(tmp_path):
+    path = tmp_path / "crossings.toml"
+    with pytest.raises(SystemExit, match="ring.gds.*make layout"):
+        write_configuration(path, signoff_configuration(), tmp_path)
