@@ -20,9 +20,10 @@ from model import design  # noqa: E402
 BLOCKS = ("bias", "pfd", "cp", "vtoi", "bbpd", "dac", "ring")
 N_RATIO = 18.0
 
-# Band at N = 18 by corner, from each corner's band search. Mismatch can move the ring by
-# more than a third of a band, so a lock code outside the trim's range steps the band.
-LOCK_BAND = {"tt": 8, "ss_hot": 9, "ff_cold": 4}
+# Band at N = 18 by corner, from the model bench's band table of the extracted ring. Mismatch
+# can move the ring by more than a third of a band, so a lock code outside the trim's range
+# steps the band.
+LOCK_BAND = {"tt": 9, "ss_hot": 10, "ff_cold": 6}
 BAND_STEPS = 2
 
 # oscillator gain
