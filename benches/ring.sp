@@ -61,9 +61,17 @@ Cw_vco_load vco_load vss 1f
 * The ring nodes are held only while the operating point is found, so every run starts at once.
 .ic v(xring.n1)=0 v(xring.n2)={supply} v(xring.n3)=0
 
+* The foot is held too, at the level measured in the band above at the same current, and let go
+* 1 ps into the run. Released from 0 V, vgnd jumps by half a volt and kicks ictl through the
+* sink, and the count then read fast while ictl recovered.
+Vfoot_hold foot_hold 0 0.5
+Vfoot_release foot_release 0 pwl(0 1 1p 0)
+Sfoot xring.vgnd foot_hold foot_release 0 foot_switch
+.model foot_switch sw(vt=0.5 vh=0 ron=10 roff=1e15)
+
 .control
 set num_threads=1
-save vco
+save vco xring.vgnd
 
 let flo = vector(16)
 let fhi = vector(16)
@@ -77,11 +85,16 @@ let ratio = (current_low + push)/current_low
 * frequency comes back as a string.
 let f_ref = 3.2e9
 
-* Released from its hold, the ring lifts vgnd, which couples through the sink into ictl, and
-* ictl recovers through the input diode in about 15 ns. Counting from 5 ns read up to 1.8 % high.
-let settle = 20n
+let settle = 5n
 
-foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
+* The foot sits higher at the top current than at the floor and moves little from band to band,
+* so each run starts from the level of the band above at its own current. A first pass through
+* band 15 only finds the two levels.
+set foot_high = "0.5"
+set foot_low = "0.5"
+let pilot = 1
+
+foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
   foreach high 1 0
     setplot const
     let band = $bandtext
@@ -93,11 +106,16 @@ foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     if $high
       set end_name = hi
       alter ipush dc = push
-      let t_stop = settle + 40/f_ref
+      alter vfoot_hold dc = $foot_high
+      let t_stop = settle + 30/f_ref
     else
       set end_name = lo
       alter ipush dc = 0
+      alter vfoot_hold dc = $foot_low
       let t_stop = settle + 25*ratio/f_ref
+    end
+    if pilot = 1
+      let t_stop = settle + 50*ratio/f_ref
     end
     tran $&t_step $&t_stop
     set run_plot = $curplot
@@ -108,9 +126,17 @@ foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     meas tran t_first when v(vco)=$&vhalf rise=1 td=$&settle > /dev/null
     meas tran t_last when v(vco)=$&vhalf rise=21 td=$&settle > /dev/null
     if (t_first > 0) & (t_last > t_first)
+      meas tran v_foot avg v(xring.vgnd) from=$&t_first to=$&t_last > /dev/null
+      if $high
+        set foot_high = "$&v_foot"
+      else
+        set foot_low = "$&v_foot"
+      end
       let f_ghz = 20/(t_last - t_first)/1e9
       set f_text = "$&f_ghz"
-      echo f_b{$bandtext}_{$end_name}_ghz = $f_text
+      if pilot = 0
+        echo f_b{$bandtext}_{$end_name}_ghz = $f_text
+      end
     else
       set f_text = "-1"
       echo "no 20 cycles at band $bandtext, $end_name current"
@@ -122,14 +148,19 @@ foreach bandtext 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
       let failed = failed + 1
     end
     if $high
-      let fhi[band] = $f_text
       if $f_text > 0
         let f_ref = $f_text*1e9
       end
-    else
-      let flo[band] = $f_text
+    end
+    if pilot = 0
+      if $high
+        let fhi[band] = $f_text
+      else
+        let flo[band] = $f_text
+      end
     end
   end
+  let pilot = 0
 end
 
 setplot const

@@ -17,3 +17,12 @@ plate down through the switch's drain junction. At tt in band 15, plate1_0 fell 
 1.43 V over 3 us and the frequency rose by 1.1 %, still moving at the end. The bench does not wait
 for that, so bands with floating plates read up to about 1 % low. Adjacent bands drift together,
 and we estimate the effect on the least overlap at 3 points or less.
+
+## The foot held through the operating point
+
+A count from 20 ns still followed the recovery's tail, so the ring bench now holds the foot (vgnd)
+at the level measured in the band above at the same current, as the vco bench does, and lets it go
+1 ps into the run. A first pass through band 15 only finds the two levels. The count starts 5 ns
+into the run. With it the least overlap read 75.8 % at tt and 73.5 % at ss_hot, against 71.7 % and
+68.6 % from the count at 20 ns in the CI job at 21fb70f, and the bench took 2.8 CPU minutes at
+ss_hot.
