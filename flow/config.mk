@@ -42,5 +42,5 @@ export TNS_END_PERCENT = 100
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl
 
 # Detailed routing is most of the run (36 of 57 minutes on two threads, beside other work) and
-# spreads over threads, so the flow takes four
-export NUM_CORES = 4
+# spreads over threads, so the flow takes three of the machine's shared cores
+export NUM_CORES = 3

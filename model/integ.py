@@ -9,13 +9,16 @@ FULL = (1 << WIDTH) - 1
 HOLD = 64
 GEAR = 16
 
+RESET_CODE = 512
+
 # state vector
-ACCUMULATOR, ERROR, CODE, GEAR_HIGH, HOLD_COUNT, LATE_PREVIOUS, RUNNING = range(7)
-STATE_SIZE = 7
+ACCUMULATOR, ERROR, CODE, GEAR_HIGH, HOLD_COUNT, LATE_PREVIOUS, RUNNING, LATE_REGISTERED = range(8)
+STATE_SIZE = 8
 
 
 def reset_state():
     state = np.zeros(STATE_SIZE, dtype=np.int64)
+    state[CODE] = RESET_CODE
     state[GEAR_HIGH] = 1
     return state
 
@@ -28,18 +31,24 @@ def code_out(state, preset):
 
 @numba.njit(cache=False)
 def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta):
-    """One rising div_clk edge. `late` is the decision integ samples at this edge."""
+    """One rising div_clk edge. `late` is the level on integ's input at this edge.
+
+    integ registers `late` before its adder and takes the sigma-delta from the registered
+    accumulator, so the decision on the pin reaches the accumulator one update later and the
+    returned code two updates later.
+    """
+    decision = state[LATE_REGISTERED]
     step = ki * GEAR if state[GEAR_HIGH] else ki
     if freeze:
         step = 0
-    elif not late:
+    elif not decision:
         step = -step
     total = state[ACCUMULATOR] + step + (ff_delta if ff_valid else 0)
     accumulator_next = 0 if total < 0 else FULL if total > FULL else total
 
-    # sigma-delta onto the DAC LSB
-    error_sum = state[ERROR] + (accumulator_next & ((1 << FRACTION) - 1))
-    code_next = (accumulator_next >> FRACTION) + (error_sum >> FRACTION)
+    # sigma-delta onto the DAC LSB, from the registered accumulator
+    error_sum = state[ERROR] + (state[ACCUMULATOR] & ((1 << FRACTION) - 1))
+    code_next = (state[ACCUMULATOR] >> FRACTION) + (error_sum >> FRACTION)
 
     running = state[RUNNING]
     state[RUNNING] = 1
@@ -59,7 +68,8 @@ def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta):
         elif state[GEAR_HIGH] and not freeze:
             if state[HOLD_COUNT] < HOLD:
                 state[HOLD_COUNT] += 1
-            elif late != state[LATE_PREVIOUS]:
+            elif decision != state[LATE_PREVIOUS]:
                 state[GEAR_HIGH] = 0
-    state[LATE_PREVIOUS] = late
+    state[LATE_PREVIOUS] = decision
+    state[LATE_REGISTERED] = late
     return state[CODE]

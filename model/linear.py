@@ -18,7 +18,9 @@ from model.calibrate import calibrate, ratio_value, split_ratio
 from model.noise import ictl_psd, ring_time_psd
 
 KI_SCALE = 1 / 1024
-# decision sampled at one div_clk edge, used by integ at the next, DAC settled 3 ns later
+# A decision made at one div_clk edge is registered by integ at the next, enters its accumulator
+# at the one after and reaches the DAC code at the third, which settles 3 ns later.
+INTEGRAL_LATENCY_UPDATES = 3
 INTEGRAL_LATENCY_EXTRA = timedomain.DAC_DELAY
 BAND_LOW, BAND_HIGH = 1e4, 25e6
 DETERMINISTIC_CYCLES = 1 << 15
@@ -90,7 +92,7 @@ def budget(parameters, n_ratio, deterministic_cycles=DETERMINISTIC_CYCLES):
     pump_current = calibration.cp_trim * parameters.pump_unit_a
     k_p = k_i * pump_current * parameters.vtoi_ratio
     omega_r = 2 * math.pi * parameters.ripple_pole_hz
-    latency = parameters.t_ref + INTEGRAL_LATENCY_EXTRA
+    latency = INTEGRAL_LATENCY_UPDATES * parameters.t_ref + INTEGRAL_LATENCY_EXTRA
 
     # deterministic parts from the time-domain loop, noiseless, ideal and integer DAC
     deterministic = _deterministic(parameters, n_ratio, calibration, deterministic_cycles)

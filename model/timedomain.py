@@ -224,12 +224,15 @@ def _advance(periods, analog, status, controls, constants, table,
                 status[LOADED] = 0
 
                 if logic_inside:
+                    # the ideal DAC follows the accumulator with the code's own delay
+                    shown = integ_state[integ.ACCUMULATOR] / float(1 << integ.FRACTION)
+                    tracking = integ_state[integ.RUNNING] and controls[CLOSED]
                     code = integ.update(integ_state, status[LATE_SIGNAL], controls[CLOSED], 0,
                                         controls[PRESET], controls[KI], 0, 0)
                     ratio = mash.update(mash_state, controls[N_INT], controls[FRAC], controls[FRAC_EN])
                     value = float(code)
-                    if controls[IDEAL_DAC]:
-                        value = integ_state[integ.ACCUMULATOR] / float(1 << integ.FRACTION)
+                    if controls[IDEAL_DAC] and tracking:
+                        value = shown
                     analog[PENDING_TIME] = t_div + DAC_DELAY
                     analog[PENDING_CODE] = value
                     count = counts[UPDATE]

@@ -250,7 +250,10 @@ module purtick_logic (
 
     // crossing to div_clk: closed, preset, k_I, N_int, F, frac_en, feed-forward and its event
     localparam int SETTINGS = 67;
-    localparam logic [SETTINGS-1:0] SETTINGS_RESET = {1'b0, 10'd512, 8'd13, 5'd18, 20'd0, 1'b0, 21'd0, 1'b0};
+    localparam logic [9:0] PRESET_AT_RESET = 10'd512;
+    localparam logic [4:0] N_INT_AT_RESET = 5'd18;
+    localparam logic [SETTINGS-1:0] SETTINGS_RESET = {1'b0, PRESET_AT_RESET, 8'd13, N_INT_AT_RESET, 20'd0,
+                                                      1'b0, 21'd0, 1'b0};
 
     logic [SETTINGS-1:0] settings_ref, settings_div;
     assign settings_ref = {closed_in_force, preset_in_force, ki_in_force, n_int, frac, frac_en,
@@ -286,7 +289,10 @@ module purtick_logic (
     // div_clk domain
     logic gear_high;
 
-    integ integ (
+    // The DAC code and the ratio leave straight from registers, to meet the pins' 3 ns. Until the
+    // first update those registers hold the handshake's reset preset and N_int, which are the
+    // settings in force until then.
+    integ #(.RESET_CODE(PRESET_AT_RESET), .SHOW_PRESET(1'b0)) integ (
         .div_clk,
         .rst_n     (div_rst_n),
         .late,
@@ -300,7 +306,7 @@ module purtick_logic (
         .gear_high
     );
 
-    mash111 mash111 (
+    mash111 #(.RESET_RATIO(N_INT_AT_RESET), .SHOW_N_INT(1'b0)) mash111 (
         .div_clk,
         .rst_n   (div_rst_n),
         .n_int   (n_int_div),

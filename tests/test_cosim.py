@@ -96,21 +96,24 @@ def test_acquisition_gain(smoke):
     assert abs(rise - 16 * KI / 1024 * 98) <= 1
 
     # The sigma-delta may step back by one code, but the code stays within one LSB of the
-    # accumulator, which update 1 loads with the preset.
+    # accumulator of the update before. Update 1 loads the preset, and steps start at update 2.
     codes = np.array(smoke["codes"].split(), dtype=float)
     updates = np.arange(1, 101)
-    ramp = PRESET + 16 * KI / 1024 * (updates - 1)
+    ramp = PRESET + 16 * KI / 1024 * np.maximum(updates - 2, 0)
     assert np.all(np.abs(codes[updates] - ramp) <= 1)
     assert number(smoke, "open_code") == PRESET
 
 
 def test_gear_drops_after_hold(smoke):
-    # closed at update 106: the reversal at 116 falls in the hold, the one at 186 does not
+    # Closed at update 106: the reversal at 116 falls in the hold, the one at 186 does not.
+    # integ registers late, so the reversal sampled at 186 drops the gear at 187.
     assert number(smoke, "reclosed_gear_170") == 1
     assert number(smoke, "reclosed_gear_185") == 1
-    assert number(smoke, "reclosed_gear_186") == 0
+    assert number(smoke, "reclosed_gear_186") == 1
+    assert number(smoke, "reclosed_gear_187") == 0
     assert number(smoke, "tracking_gear_max") == 0
 
-    # late = 1 from update 189 to 319 at tracking gain
+    # Codes 189 and 319 follow the accumulator after updates 188 and 318. Update 189 steps by
+    # the low late of 188, and the 129 after it step up at tracking gain.
     rise = number(smoke, "tracking_code_end") - number(smoke, "tracking_code_start")
-    assert abs(rise - KI / 1024 * 130) <= 1
+    assert abs(rise - KI / 1024 * 128) <= 1

@@ -48,13 +48,14 @@ def test_ring_curve_passes_through_both_counts():
 
 
 def test_modulator_displacement_after_closure():
-    # integer mode has none; at 16.38 the first cycle still counts 16, 0.38 cycles short
+    # Integer mode has none. At 16.38 the first cycle still counts 16, and so do the two after
+    # it while the modulator's pipeline fills, each 0.38 cycles short.
     assert loop.modulator_phase(18, 0) == 0.0
-    assert loop.modulator_phase(16, round(0.38 * 2**20)) == pytest.approx(-0.38, abs=0.01)
+    assert loop.modulator_phase(16, round(0.38 * 2**20)) == pytest.approx(-3 * 0.38, abs=0.01)
 
 
 def test_fractional_confirm_reaches_two_crossings_of_16():
-    # the first ratio below 16 comes at the ninth update and the next one above it at the tenth
-    assert loop.updates_for_crossings(16, round(0.38 * 2**20), 16, 2) == 10
+    # the first ratio below 16 comes at the eleventh update and the next one above it at the twelfth
+    assert loop.updates_for_crossings(16, round(0.38 * 2**20), 16, 2) == 12
     with pytest.raises(SystemExit):
         loop.updates_for_crossings(18, 0, 16, 2)

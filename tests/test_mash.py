@@ -10,6 +10,9 @@ MODULUS = 1 << 20
 # whole periods: 2^20 updates for even fractions, 2^21 for odd ones
 PERIOD = 1 << 21
 
+# updates the pipelined modulator takes before its sequence starts
+LATENCY = 2
+
 FRACTIONS = [398459, 734003, 1, MODULUS - 1, 370085, MODULUS // 2]
 
 
@@ -38,15 +41,16 @@ def reference_ratios(n_int, frac, count):
 
 
 @pytest.mark.parametrize("n_int, frac", [(16, 398459), (19, 734003), (18, 1), (17, MODULUS - 1)])
-def test_matches_reference(n_int, frac):
+def test_matches_reference_two_updates_later(n_int, frac):
     ratios = mash111_ratios(n_int, frac, 1000)
     assert ratios.dtype == np.int64
-    assert ratios.tolist() == reference_ratios(n_int, frac, 1000)
+    assert ratios[:LATENCY].tolist() == [n_int] * LATENCY
+    assert ratios[LATENCY:].tolist() == reference_ratios(n_int, frac, 1000 - LATENCY)
 
 
 @pytest.mark.parametrize("frac", FRACTIONS)
 def test_mean_is_exact_over_a_period(frac):
-    ratios = mash111_ratios(18, frac, PERIOD)
+    ratios = mash111_ratios(18, frac, PERIOD + LATENCY)[LATENCY:]
     mean = Fraction(int(ratios.sum()), PERIOD)
     assert mean == 18 + Fraction(frac, MODULUS)
 

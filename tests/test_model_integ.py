@@ -69,8 +69,12 @@ def test_matches_rtl(tmp_path):
 
 
 def run_closed(decisions, preset=300, ki=37):
+    """Load the preset, then one closed update for each decision on the pin.
+
+    The loading update already sees the first decision, so the steps follow the decisions in order.
+    """
     state = integ.reset_state()
-    integ.update(state, 0, 1, 0, preset, ki, 0, 0)
+    integ.update(state, decisions[0], 1, 0, preset, ki, 0, 0)
     codes, gears = [], []
     for late in decisions:
         integ.update(state, late, 1, 0, preset, ki, 0, 0)
@@ -82,6 +86,7 @@ def run_closed(decisions, preset=300, ki=37):
 def test_first_update_loads_preset():
     state = integ.reset_state()
     assert integ.code_out(state, 417) == 417
+    assert state[integ.CODE] == integ.RESET_CODE == 512
     integ.update(state, 1, 1, 0, 417, 50, 0, 0)
     assert integ.code_out(state, 0) == 417
     assert state[integ.ACCUMULATOR] == 417 << 10
@@ -118,3 +123,29 @@ def test_sigma_delta_carries_the_fraction():
     mean = np.mean(codes[-1024:])
     assert mean == pytest.approx(state[integ.ACCUMULATOR] / 1024, abs=2 / 1024 + 5 / 1024)
     assert len(set(codes[-1024:])) == 2
+
+
+def test_decision_enters_the_accumulator_one_update_later():
+    state = integ.reset_state()
+    integ.update(state, 0, 1, 0, 300, 37, 0, 0)
+    start = state[integ.ACCUMULATOR]
+    integ.update(state, 1, 1, 0, 300, 37, 0, 0)
+    assert state[integ.ACCUMULATOR] == start - 16 * 37
+    integ.update(state, 0, 1, 0, 300, 37, 0, 0)
+    assert state[integ.ACCUMULATOR] == start
+    integ.update(state, 0, 1, 0, 300, 37, 0, 0)
+    assert state[integ.ACCUMULATOR] == start - 16 * 37
+
+
+def test_code_follows_the_accumulator_one_update_later():
+    # about four LSB a step, so the code tells the accumulator before the update from the one after
+    state = integ.reset_state()
+    integ.update(state, 1, 1, 0, 300, 255, 0, 0)
+    before = [state[integ.ACCUMULATOR]]
+    codes = []
+    for _ in range(60):
+        codes.append(integ.update(state, 1, 1, 0, 300, 255, 0, 0))
+        before.append(state[integ.ACCUMULATOR])
+    for code, accumulator, after in zip(codes, before[:-1], before[1:]):
+        assert code - (accumulator >> 10) in (0, 1)
+        assert (after >> 10) - code >= 2

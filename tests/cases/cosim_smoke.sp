@@ -117,16 +117,18 @@ echo acquisition_code_end = $&acquisition_code_end
 echo acquisition_gear_min = $&acquisition_gear_min
 echo open_code = $&open_code
 
-* closed again at update 106, early reversal ignored, reversal at 186 drops the gear
+* closed again at update 106, early reversal ignored, reversal sampled at 186 drops the gear at 187
 let reclosed_gear_170 = gear[170]
 let reclosed_gear_185 = gear[185]
 let reclosed_gear_186 = gear[186]
+let reclosed_gear_187 = gear[187]
 let tracking_gear_max = vecmax(gear[187,319])
 let tracking_code_start = code[189]
 let tracking_code_end = code[319]
 echo reclosed_gear_170 = $&reclosed_gear_170
 echo reclosed_gear_185 = $&reclosed_gear_185
 echo reclosed_gear_186 = $&reclosed_gear_186
+echo reclosed_gear_187 = $&reclosed_gear_187
 echo tracking_gear_max = $&tracking_gear_max
 echo tracking_code_start = $&tracking_code_start
 echo tracking_code_end = $&tracking_code_end

@@ -18,6 +18,12 @@ module tb_integ;
 
     integ dut (.*);
 
+    // the form purtick_logic uses: the register alone, reset to the preset in force until the first update
+    logic [9:0] code_registered;
+    integ #(.RESET_CODE(10'd77), .SHOW_PRESET(1'b0)) registered (
+        .div_clk, .rst_n, .late, .closed, .freeze, .preset, .ki, .ff_valid, .ff_delta,
+        .code(code_registered), .gear_high());
+
     always #10 div_clk = ~div_clk;
 
     localparam int FULL = (1 << 20) - 1;
@@ -34,8 +40,12 @@ module tb_integ;
         end
     endtask
 
-    // One div_clk update with the given decision. Inputs change 1 ns after a rising edge.
+    // One div_clk update with the given decision. Inputs change 1 ns after a rising edge. integ
+    // registers `late` first, so the accumulator steps by the decision of the update before (used).
+    logic used;
+
     task automatic update(input logic decision);
+        used = late;
         late = decision;
         @(posedge div_clk);
         #1;
@@ -60,10 +70,14 @@ module tb_integ;
         #1 rst_n = 1'b0;
         #4;
         check(code === 10'd300, $sformatf("code %0d in reset, expected the preset", code));
+        check(code_registered === 10'd77, $sformatf("registered code %0d in reset, expected 77", code_registered));
         check(gear_high === 1'b1, "gear not high in reset");
         rst_n = 1'b1;
+        #1;
+        check(code_registered === 10'd77, $sformatf("registered code %0d before the first update", code_registered));
         update(1'b1);
         check(code == 10'd300 && dut.accumulator == 300 << 10, "first update did not load the preset");
+        check(code_registered === 10'd300, $sformatf("registered code %0d after the first update", code_registered));
 
         // acquisition gain, and late = 1 raises the code
         previous = dut.accumulator;
@@ -73,13 +87,27 @@ module tb_integ;
             check(gear_high === 1'b1, $sformatf("acquisition update %0d: gear dropped", k));
         end
         check(code > 10'd300, "late = 1 did not raise the code");
+        check(code_registered === code, "registered code differs from the code");
+
+        // a decision steps the accumulator one update later, and the code follows it one more
+        // update later (about 4 LSB a step here)
+        ki = 8'd255;
+        reclose(10'd400);
+        update(1'b0);
+        check(dut.accumulator == (400 << 10) + 16 * 255, $sformatf("decision before closure: accumulator %0d", dut.accumulator));
+        update(1'b0);
+        check(dut.accumulator == (400 << 10), $sformatf("late = 0 stepped at once: accumulator %0d", dut.accumulator));
+        check(code == 10'd403, $sformatf("code %0d one update after the step, expected 403", code));
+        update(1'b0);
+        check(code == 10'd400, $sformatf("code %0d two updates after the step, expected 400", code));
+        ki = 8'd37;
 
         // reversals in the first 64 closed updates are ignored
         reclose(10'd500);
         for (int k = 1; k <= 64; k++) begin
             previous = dut.accumulator;
             update(k[0]);
-            expected_step = k[0] ? 16 * 37 : -16 * 37;
+            expected_step = used ? 16 * 37 : -16 * 37;
             check(dut.accumulator == previous + expected_step, $sformatf("hold update %0d: step %0d, expected %0d", k, dut.accumulator - previous, expected_step));
             check(gear_high === 1'b1, $sformatf("hold update %0d: gear dropped on a reversal", k));
         end
@@ -87,21 +115,23 @@ module tb_integ;
         // the first reversal after the hold drops the gear, after its own step
         previous = dut.accumulator;
         update(1'b1);
-        check(dut.accumulator == previous + 16 * 37, "reversal update: step not at acquisition gain");
+        check(used === 1'b0 && dut.accumulator == previous - 16 * 37, "reversal update: step not at acquisition gain");
         check(gear_high === 1'b0, "gear still high after a reversal at update 65");
 
         // tracking gain, late = 0 lowers the code
         for (int k = 1; k <= 20; k++) begin
             previous = dut.accumulator;
             update(1'b0);
-            check(dut.accumulator == previous - 37, $sformatf("tracking update %0d: step %0d, expected -37", k, dut.accumulator - previous));
+            expected_step = used ? 37 : -37;
+            check(dut.accumulator == previous + expected_step, $sformatf("tracking update %0d: step %0d, expected %0d", k, dut.accumulator - previous, expected_step));
         end
         check(gear_high === 1'b0, "gear rose again at tracking gain");
 
-        // a reversal exactly at update 64 is ignored, the next one at 65 counts
+        // a reversal used exactly at update 64 is ignored, the next one at 65 counts
         reclose(10'd500);
-        repeat (63) update(1'b1);
+        repeat (62) update(1'b1);
         update(1'b0);
+        update(1'b1);
         check(gear_high === 1'b1, "reversal at update 64 dropped the gear");
         update(1'b1);
         check(gear_high === 1'b0, "reversal at update 65 kept the gear");
@@ -127,7 +157,9 @@ module tb_integ;
         @(posedge div_clk);
         #1;
         ff_valid = 1'b0;
-        check(dut.accumulator == 0 && code == 0, "negative feed-forward did not saturate at 0");
+        check(dut.accumulator == 0, "negative feed-forward did not saturate at 0");
+        update(1'b0);
+        check(dut.accumulator == 0 && code == 0, "negative feed-forward did not bring the code to 0");
         ff_valid = 1'b1;
         ff_delta = 21'sd1048575;
         late = 1'b1;
@@ -138,16 +170,20 @@ module tb_integ;
         @(posedge div_clk);
         #1;
         ff_valid = 1'b0;
-        check(dut.accumulator == FULL && code == 10'd1023, "positive feed-forward did not saturate at full scale");
+        check(dut.accumulator == FULL, "positive feed-forward did not saturate at full scale");
+        update(1'b1);
+        check(dut.accumulator == FULL && code == 10'd1023, "positive feed-forward did not bring the code to full scale");
 
         // saturation at both ends with the largest step
         ki = 8'd255;
+        late = 1'b1;
         reclose(10'd1020);
         repeat (20) begin
             update(1'b1);
             check(code >= 10'd1020, $sformatf("top: code %0d wrapped", code));
         end
         check(dut.accumulator == FULL && code == 10'd1023, $sformatf("top: accumulator %0d, code %0d", dut.accumulator, code));
+        late = 1'b0;
         reclose(10'd3);
         repeat (20) begin
             update(1'b0);
@@ -165,6 +201,9 @@ module tb_integ;
         check(dut.accumulator == previous, "freeze did not hold the accumulator");
         check(gear_high === 1'b1, "gear dropped while frozen");
         freeze = 1'b0;
+        update(1'b1);
+        update(1'b1);
+        check(dut.accumulator == previous, "steps of late = 0 then 1 after freeze do not cancel");
         update(1'b1);
         check(dut.accumulator == previous + 16 * 37, "no acquisition step after freeze");
 
