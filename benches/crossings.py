@@ -74,6 +74,7 @@ class Run:
     errors: list = field(default_factory=list)
     cpu_seconds: float = 0.0
     folder: Path | None = None
+    revision: str = ""
 
 
 # judging
@@ -361,17 +362,23 @@ def timed(command, folder):
 
 # record
 
+SOURCES = ["spice", "layout", "benches/char", "benches/vco.sp", "benches/tap.sp",
+           "benches/divider.sp", "benches/bbpd.sp", "benches/ring.sp", "benches/crossings.py",
+           "signoff/purtick.toml"]
+
+
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                          text=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "layout",
-                              "benches/char", "benches/vco.sp", "benches/tap.sp", "benches/divider.sp",
-                              "benches/bbpd.sp", "benches/ring.sp"],
-                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head + ("+changes" if changed else "")
+    """The last commit that changed what the crossings simulate, marked if changed since."""
+    last = subprocess.run(["git", "log", "-1", "--format=%h", "--", *SOURCES], cwd=ROOT,
+                          capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--", *SOURCES], cwd=ROOT,
+                             capture_output=True, text=True)
+    if last.returncode != 0 or changed.returncode != 0 or not last.stdout.strip():
+        raise SystemExit("crossings: git could not name the simulated sources' revision")
+    return last.stdout.strip() + ("+changes" if changed.stdout.strip() else "")
 
 
-def table_rows(runs, checks, revision):
+def table_rows(runs, checks):
     rows = []
     for run in runs:
         for check in checks:
@@ -381,27 +388,31 @@ def table_rows(runs, checks, revision):
             figure = f"{check.context} {check.figure}".strip()
             shown = "none" if value is None else f"{value:.4g}"
             rows.append((run.block, run.bench, run.crossing.label(), figure, shown,
-                         check.limit_text(), status, f"{run.cpu_seconds / 60:.1f}", revision))
+                         check.limit_text(), status, f"{run.cpu_seconds / 60:.1f}",
+                         run.revision))
     return rows
 
 
-def write_record(runs, checks, not_run, revision):
-    rows = table_rows(runs, checks, revision)
+def write_record(runs, checks, not_run):
+    rows = table_rows(runs, checks)
     missed = [row for row in rows if row[6] != "met"]
     lines = [
         "# Blocks at the crossings of the ranges",
         "",
-        "Each block's shortest bench was run once at every crossing of the specification's ranges",
-        "that the three sign-off corners leave out, by `benches/crossings.py`. The benches of the",
-        "sign-off configuration ran through `signoff sim` with the crossings as corners and that",
-        "configuration's cells, so the ring is the drawn ring's extraction with its parallel fingers",
-        "merged (`build/layout/ring_merged.spice` from `make layout`) and every other block is its",
-        "schematic. The ring bench therefore reads the merged netlist here, not Magic's own netlist",
-        "of the ring's configuration. The characterisation decks ran in ngspice with the same model",
-        "files, on the schematics of their blocks. Where one needs the ring's input, the ring's",
-        "diode transistor stands in for it.",
+        "Each block's shortest bench was run once at every crossing of the specification's",
+        "ranges that the three sign-off corners leave out, by `benches/crossings.py`. The benches",
+        "of the sign-off configuration ran through `signoff sim` with the crossings as corners and",
+        "that configuration's cells, so the ring is the drawn ring's extraction with its",
+        "parallel fingers merged (`build/layout/ring_merged.spice` from `make layout`) and every",
+        "other block is its schematic. The ring bench therefore reads the merged netlist here,",
+        "not Magic's own netlist of the ring's configuration. The characterisation decks ran in",
+        "ngspice with the same model files, on the schematics of their blocks. Where one needs",
+        "the ring's input, the ring's diode transistor stands in for it.",
+        "",
         "Each figure is judged against its row of the locked limits or, where no row exists, the",
-        "block's budget. CPU time is that of the whole bench run.",
+        "block's budget. CPU time is that of the whole bench run. The commit is the last one that",
+        "changed the simulated sources (decks, netlists, layout and this configuration) when the",
+        "run started, marked +changes where they had local changes.",
         "",
         "| crossing | process | supply | temperature | resistors and MIM |",
         "|---|---|---|---|---|",
@@ -446,7 +457,6 @@ def main():
     configuration = BUILD / "crossings.toml"
     write_configuration(configuration)
     checks = all_checks()
-    revision = commit()
 
     benches = [(BLOCK_OF_BENCH[name], name) for name in signoff_benches()]
     benches += [(block, deck) for block, deck in CHAR_DECKS.items()]
@@ -462,10 +472,17 @@ def main():
 
     def execute(run):
         started = time.time()
+        run.revision = commit()
         if run.bench in CHAR_DECKS.values():
             run_char(run)
         else:
             run_signoff(run, configuration)
+
+        # Other work lands in the same tree, so a run whose sources moved under it has no
+        # revision to stand for its figures.
+        after = commit()
+        if after != run.revision:
+            run.errors.append(f"sources changed during the run ({run.revision} to {after})")
         statuses = [judge(check, run.figures)[1] for check in checks
                     if (check.block, check.bench) == (run.block, run.bench)]
         print(f"{run.bench} at {run.crossing.name}: {statuses.count('missed')} missed of "
@@ -480,9 +497,9 @@ def main():
 
     if not_run and not arguments.record:
         print(f"{len(not_run)} runs left out by the selection; record not written")
-        missed = [row for row in table_rows(runs, checks, revision) if row[6] != "met"]
+        missed = [row for row in table_rows(runs, checks) if row[6] != "met"]
     else:
-        missed = write_record(runs, checks, not_run, revision)
+        missed = write_record(runs, checks, not_run)
         print(f"wrote {RECORD.relative_to(ROOT)}")
     for row in missed:
         print(f"missed: {row[0]} at {row[2]}: {row[3]} = {row[4]} (limit {row[5]})")

@@ -3,8 +3,8 @@ import tomllib
 
 import pytest
 
-from benches.crossings import (CROSSINGS, ROOT, Check, all_checks, crossing_deck, judge,
-                               parse_figures, write_configuration)
+from benches.crossings import (CROSSINGS, ROOT, Check, Run, all_checks, crossing_deck, judge,
+                               parse_figures, table_rows, write_configuration)
 
 
 def at(value, figure="mismatch_max_pct", context=""):
@@ -152,3 +152,13 @@ def test_missing_layout_fails(tmp_path):
     path = tmp_path / "crossings.toml"
     with pytest.raises(SystemExit, match="ring.gds.*make layout"):
         write_configuration(path, signoff_configuration(), tmp_path)
+
+
+# record
+
+def test_each_row_carries_its_own_run_revision():
+    check = Check("tap", "tap", "ratio_min", minimum=16)
+    first = Run("tap", "tap", CROSSINGS[0], {"ratio_min": 16.0}, revision="aaaaaaa")
+    second = Run("tap", "tap", CROSSINGS[1], {"ratio_min": 15.0}, revision="bbbbbbb")
+    rows = table_rows([first, second], [check])
+    assert [(row[6], row[8]) for row in rows] == [("met", "aaaaaaa"), ("missed", "bbbbbbb")]
