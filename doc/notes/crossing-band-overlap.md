@@ -30,3 +30,21 @@ so the loop follows, but the trim equations' constant for the pump unit over the
 (PUMP_UNIT_OVER_DAC_LSB) and the logic's fixed-point constants must follow the new ratio, and the
 phase of one DAC step grows by the same 1.5. A V-to-I idle current that tracks the bias does not
 help enough alone (about 16 % overlap by the same estimate).
+
+## On the drawn ring
+
+Those figures were taken at commit 49d1bb4 on the ring's schematic with its wire loads. The
+crossings were run again at ee7e339 (`make crossings`, 61 CPU minutes), with the ring simulated
+from its extraction (parallel fingers merged) as in sign-off. The vco bench then met band_overlap
+at every crossing. The least overlap was 22.8 % at ff, 1.89 V, -40 °C with the passives high,
+23.9 % at ss, 1.89 V, -40 °C and 25.8 % at ss, 1.71 V, -40 °C, both with them high. The worst
+pair is still bands 14 and 15.
+
+At ff, 1.89 V, -40 °C with the MIM high the DAC moves the frequency by 20 to 22 % in every band,
+about as before. The step from band 14 to 15 is what moved. It is 16.2 % on the extraction against
+20.0 % on the bare schematic, because the drawn wiring adds capacitance on every stage node that
+the bank does not switch, so one bank unit is a smaller share of the stage. To see how much of the
+margin that is, we ran the vco bench at that crossing through `signoff sim` with the written
+configuration less the ring's cell, so on the schematic, which has carried no wire loads since the
+ring was drawn (121 CPU seconds). It read 4.7 %. The row therefore rests on the drawn wiring and
+has 2.8 points in hand at its worst crossing. The larger DAC span above was not made.

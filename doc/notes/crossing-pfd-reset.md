@@ -19,3 +19,10 @@ We propose to starve one inverter of the reset path from a copy of the bias's co
 (its delay then follows C/gm, which that bias holds), and to set the pull-up so that tt sits near
 200 ps. The pump's own switching spreads like the gates, so the dead-zone side should be checked
 with the cp_charge deck at ff, 1.89 V, -40 °C afterwards.
+
+## On the drawn ring
+
+The pfd_reset deck holds the PFD and the pump alone, so the drawn ring does not reach it. The rerun
+of the crossings at ee7e339, after the ring was drawn, read the same pulses, 261.2 and 264.8 ps at
+ss, 1.71 V, -40 °C with the passives high and low, and 154 to 250 ps at the other crossings. The
+miss stands and the starved inverter above was not made.

@@ -19,3 +19,12 @@ crossing then puts band 0 near 0.76 GHz. A larger unit also enlarges the step be
 rerun of the vco and ring benches at the corners and crossings. Taking the floor current from a
 source with a smaller temperature coefficient would attack the cause, at the cost of a new bias
 branch.
+
+## On the drawn ring
+
+Those figures were taken at commit 49d1bb4 on the ring's schematic with its wire loads. Run again at
+ee7e339 on the drawn ring's extraction (parallel fingers merged), as sign-off simulates it, band 0
+at DAC code 0 reads 0.740 GHz at this crossing, which meets tuning_low by 60 MHz. The vco bench on
+the bare schematic at the same crossing, through the same configuration less the ring's cell,
+reads 0.828 GHz (113 CPU seconds). The extraction runs at 0.89 of the schematic there, close to the
+0.90 seen at tt, and that accounts for the change. The larger bank unit above was not made.

@@ -1,11 +1,19 @@
 # Blocks at the crossings of the ranges
 
-Each block's shortest bench was run once at every crossing of the specification's ranges
-that the three sign-off corners leave out, on the schematic, by `benches/crossings.py`.
-The benches of the sign-off configuration ran through `signoff sim` with the crossings as
-corners, and the characterisation decks ran in ngspice with the same model files.
+Each block's shortest bench was run once at every crossing of the specification's
+ranges that the three sign-off corners leave out, by `benches/crossings.py`. The benches
+of the sign-off configuration ran through `signoff sim` with the crossings as corners and
+that configuration's cells, so the ring is the drawn ring's extraction with its
+parallel fingers merged (`build/layout/ring_merged.spice` from `make layout`) and every
+other block is its schematic. The ring bench therefore reads the merged netlist here,
+not Magic's own netlist of the ring's configuration. The characterisation decks ran in
+ngspice with the same model files, on the schematics of their blocks. Where one needs
+the ring's input, the ring's diode transistor stands in for it.
+
 Each figure is judged against its row of the locked limits or, where no row exists, the
-block's budget. CPU time is that of the whole bench run.
+block's budget. CPU time is that of the whole bench run. The commit is the last one that
+changed the simulated sources (decks, netlists, layout and this configuration) when the
+run started, marked +changes where they had local changes.
 
 | crossing | process | supply | temperature | resistors and MIM |
 |---|---|---|---|---|
@@ -21,132 +29,132 @@ block's budget. CPU time is that of the whole bench run.
 
 | block | bench | crossing | figure | value | limit | result | CPU min | commit |
 |---|---|---|---|---|---|---|---|---|
-| vco | vco | ss 1.71 V -40 °C, R/C high | f_low_ghz | none | ≤ 0.8 | missed | 6.1 | 49d1bb4 |
-| vco | vco | ss 1.71 V -40 °C, R/C high | f_high_ghz | none | ≥ 1 | missed | 6.1 | 49d1bb4 |
-| vco | vco | ss 1.71 V -40 °C, R/C high | band_overlap_min_pct | none | ≥ 20 | missed | 6.1 | 49d1bb4 |
-| vco | vco | ss 1.89 V -40 °C, R/C high | f_low_ghz | 0.3423 | ≤ 0.8 | met | 6.3 | 49d1bb4 |
-| vco | vco | ss 1.89 V -40 °C, R/C high | f_high_ghz | 1.565 | ≥ 1 | met | 6.3 | 49d1bb4 |
-| vco | vco | ss 1.89 V -40 °C, R/C high | band_overlap_min_pct | 17.85 | ≥ 20 | missed | 6.3 | 49d1bb4 |
-| vco | vco | ff 1.71 V 125 °C, R/C low | f_low_ghz | 0.8156 | ≤ 0.8 | missed | 5.1 | 49d1bb4 |
-| vco | vco | ff 1.71 V 125 °C, R/C low | f_high_ghz | 2.613 | ≥ 1 | met | 5.1 | 49d1bb4 |
-| vco | vco | ff 1.71 V 125 °C, R/C low | band_overlap_min_pct | 55.45 | ≥ 20 | met | 5.1 | 49d1bb4 |
-| vco | vco | ss 1.71 V 125 °C, R/C low | f_low_ghz | 0.7485 | ≤ 0.8 | met | 5.0 | 49d1bb4 |
-| vco | vco | ss 1.71 V 125 °C, R/C low | f_high_ghz | 2.366 | ≥ 1 | met | 5.0 | 49d1bb4 |
-| vco | vco | ss 1.71 V 125 °C, R/C low | band_overlap_min_pct | 55.73 | ≥ 20 | met | 5.0 | 49d1bb4 |
-| vco | vco | ss 1.71 V -40 °C, R/C low | f_low_ghz | 0.5958 | ≤ 0.8 | met | 4.9 | 49d1bb4 |
-| vco | vco | ss 1.71 V -40 °C, R/C low | f_high_ghz | 2.095 | ≥ 1 | met | 4.9 | 49d1bb4 |
-| vco | vco | ss 1.71 V -40 °C, R/C low | band_overlap_min_pct | 41.7 | ≥ 20 | met | 4.9 | 49d1bb4 |
-| vco | vco | ff 1.89 V -40 °C, R/C high | f_low_ghz | 0.3928 | ≤ 0.8 | met | 7.0 | 49d1bb4 |
-| vco | vco | ff 1.89 V -40 °C, R/C high | f_high_ghz | 1.92 | ≥ 1 | met | 7.0 | 49d1bb4 |
-| vco | vco | ff 1.89 V -40 °C, R/C high | band_overlap_min_pct | 7.076 | ≥ 20 | missed | 7.0 | 49d1bb4 |
-| vco | vco | ff 1.71 V 125 °C, R/C high | f_low_ghz | 0.5088 | ≤ 0.8 | met | 4.9 | 49d1bb4 |
-| vco | vco | ff 1.71 V 125 °C, R/C high | f_high_ghz | 2.235 | ≥ 1 | met | 4.9 | 49d1bb4 |
-| vco | vco | ff 1.71 V 125 °C, R/C high | band_overlap_min_pct | 32.55 | ≥ 20 | met | 4.9 | 49d1bb4 |
-| tap | tap | ss 1.71 V -40 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ss 1.71 V -40 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ss 1.89 V -40 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ss 1.89 V -40 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ff 1.71 V 125 °C, R/C low | ratio_min | 16 | ≥ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ff 1.71 V 125 °C, R/C low | ratio_max | 16 | ≤ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ss 1.71 V 125 °C, R/C low | ratio_min | 16 | ≥ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ss 1.71 V 125 °C, R/C low | ratio_max | 16 | ≤ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ss 1.71 V -40 °C, R/C low | ratio_min | 16 | ≥ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ss 1.71 V -40 °C, R/C low | ratio_max | 16 | ≤ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ff 1.89 V -40 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ff 1.89 V -40 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ff 1.71 V 125 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.2 | 49d1bb4 |
-| tap | tap | ff 1.71 V 125 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.2 | 49d1bb4 |
-| divider | divider | ss 1.71 V -40 °C, R/C high | miscounts | 0 | ≤ 0 | met | 5.6 | 49d1bb4 |
-| divider | divider | ss 1.89 V -40 °C, R/C high | miscounts | 0 | ≤ 0 | met | 5.6 | 49d1bb4 |
-| divider | divider | ff 1.71 V 125 °C, R/C low | miscounts | 0 | ≤ 0 | met | 5.4 | 49d1bb4 |
-| divider | divider | ss 1.71 V 125 °C, R/C low | miscounts | 0 | ≤ 0 | met | 4.7 | 49d1bb4 |
-| divider | divider | ss 1.71 V -40 °C, R/C low | miscounts | 0 | ≤ 0 | met | 5.0 | 49d1bb4 |
-| divider | divider | ff 1.89 V -40 °C, R/C high | miscounts | 0 | ≤ 0 | met | 5.6 | 49d1bb4 |
-| divider | divider | ff 1.71 V 125 °C, R/C high | miscounts | 0 | ≤ 0 | met | 5.9 | 49d1bb4 |
-| bbpd | bbpd | ss 1.71 V -40 °C, R/C high | static_phase_error_ps | 15.8 | ≤ 80 | met | 0.7 | 49d1bb4 |
-| bbpd | bbpd | ss 1.89 V -40 °C, R/C high | static_phase_error_ps | 10.53 | ≤ 80 | met | 0.7 | 49d1bb4 |
-| bbpd | bbpd | ff 1.71 V 125 °C, R/C low | static_phase_error_ps | 10.27 | ≤ 80 | met | 0.7 | 49d1bb4 |
-| bbpd | bbpd | ss 1.71 V 125 °C, R/C low | static_phase_error_ps | 9.686 | ≤ 80 | met | 0.8 | 49d1bb4 |
-| bbpd | bbpd | ss 1.71 V -40 °C, R/C low | static_phase_error_ps | 15.8 | ≤ 80 | met | 0.9 | 49d1bb4 |
-| bbpd | bbpd | ff 1.89 V -40 °C, R/C high | static_phase_error_ps | 1.154 | ≤ 80 | met | 0.9 | 49d1bb4 |
-| bbpd | bbpd | ff 1.71 V 125 °C, R/C high | static_phase_error_ps | 10.27 | ≤ 80 | met | 0.8 | 49d1bb4 |
-| ring | ring | ss 1.71 V -40 °C, R/C high | band_overlap_min_pct | 68.49 | ≥ 20 | met | 1.1 | 49d1bb4 |
-| ring | ring | ss 1.89 V -40 °C, R/C high | band_overlap_min_pct | 67.36 | ≥ 20 | met | 1.2 | 49d1bb4 |
-| ring | ring | ff 1.71 V 125 °C, R/C low | band_overlap_min_pct | 75.77 | ≥ 20 | met | 1.2 | 49d1bb4 |
-| ring | ring | ss 1.71 V 125 °C, R/C low | band_overlap_min_pct | 76.1 | ≥ 20 | met | 1.1 | 49d1bb4 |
-| ring | ring | ss 1.71 V -40 °C, R/C low | band_overlap_min_pct | 77.05 | ≥ 20 | met | 1.1 | 49d1bb4 |
-| ring | ring | ff 1.89 V -40 °C, R/C high | band_overlap_min_pct | 65.24 | ≥ 20 | met | 1.5 | 49d1bb4 |
-| ring | ring | ff 1.71 V 125 °C, R/C high | band_overlap_min_pct | 68.65 | ≥ 20 | met | 0.9 | 49d1bb4 |
-| cp | cp_match | ss 1.71 V -40 °C, R/C high | mismatch_max_pct | 3.1 | ≤ 5 | met | 0.0 | 49d1bb4 |
-| cp | cp_match | ss 1.89 V -40 °C, R/C high | mismatch_max_pct | 3.1 | ≤ 5 | met | 0.0 | 49d1bb4 |
-| cp | cp_match | ff 1.71 V 125 °C, R/C low | mismatch_max_pct | 1.815 | ≤ 5 | met | 0.0 | 49d1bb4 |
-| cp | cp_match | ss 1.71 V 125 °C, R/C low | mismatch_max_pct | 1.146 | ≤ 5 | met | 0.0 | 49d1bb4 |
-| cp | cp_match | ss 1.71 V -40 °C, R/C low | mismatch_max_pct | 3.1 | ≤ 5 | met | 0.0 | 49d1bb4 |
-| cp | cp_match | ff 1.89 V -40 °C, R/C high | mismatch_max_pct | 3.934 | ≤ 5 | met | 0.0 | 49d1bb4 |
-| cp | cp_match | ff 1.71 V 125 °C, R/C high | mismatch_max_pct | 1.812 | ≤ 5 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C high | vtoi_ratio | 2.064 | 1.9 to 2.1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C high | vtoi_ripple_pole_mhz | 5.678 | 5 to 10 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C high | ictl_max_v | 0.8287 | ≤ 1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.89 V -40 °C, R/C high | vtoi_ratio | 2.073 | 1.9 to 2.1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.89 V -40 °C, R/C high | vtoi_ripple_pole_mhz | 5.7 | 5 to 10 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.89 V -40 °C, R/C high | ictl_max_v | 0.8318 | ≤ 1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C low | vtoi_ratio | 2.046 | 1.9 to 2.1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C low | vtoi_ripple_pole_mhz | 8.686 | 5 to 10 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C low | ictl_max_v | 0.7722 | ≤ 1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V 125 °C, R/C low | vtoi_ratio | 2.044 | 1.9 to 2.1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V 125 °C, R/C low | vtoi_ripple_pole_mhz | 8.857 | 5 to 10 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V 125 °C, R/C low | ictl_max_v | 0.8168 | ≤ 1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C low | vtoi_ratio | 2.056 | 1.9 to 2.1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C low | vtoi_ripple_pole_mhz | 9.667 | 5 to 10 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C low | ictl_max_v | 0.8517 | ≤ 1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.89 V -40 °C, R/C high | vtoi_ratio | 2.069 | 1.9 to 2.1 | met | 0.1 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.89 V -40 °C, R/C high | vtoi_ripple_pole_mhz | 5.591 | 5 to 10 | met | 0.1 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.89 V -40 °C, R/C high | ictl_max_v | 0.795 | ≤ 1 | met | 0.1 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C high | vtoi_ratio | 2.053 | 1.9 to 2.1 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C high | vtoi_ripple_pole_mhz | 5.115 | 5 to 10 | met | 0.0 | 49d1bb4 |
-| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C high | ictl_max_v | 0.7384 | ≤ 1 | met | 0.0 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.71 V -40 °C, R/C high | skew 0: up_width_ps | 261.2 | 150 to 250 | missed | 1.3 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.71 V -40 °C, R/C high | skew 0: dn_width_ps | 264.8 | 150 to 250 | missed | 1.3 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.89 V -40 °C, R/C high | skew 0: up_width_ps | 208 | 150 to 250 | met | 1.2 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.89 V -40 °C, R/C high | skew 0: dn_width_ps | 211.1 | 150 to 250 | met | 1.2 | 49d1bb4 |
-| pfd | pfd_reset | ff 1.71 V 125 °C, R/C low | skew 0: up_width_ps | 182 | 150 to 250 | met | 0.9 | 49d1bb4 |
-| pfd | pfd_reset | ff 1.71 V 125 °C, R/C low | skew 0: dn_width_ps | 184.7 | 150 to 250 | met | 0.9 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.71 V 125 °C, R/C low | skew 0: up_width_ps | 246.8 | 150 to 250 | met | 1.0 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.71 V 125 °C, R/C low | skew 0: dn_width_ps | 249.8 | 150 to 250 | met | 1.0 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.71 V -40 °C, R/C low | skew 0: up_width_ps | 261.2 | 150 to 250 | missed | 1.3 | 49d1bb4 |
-| pfd | pfd_reset | ss 1.71 V -40 °C, R/C low | skew 0: dn_width_ps | 264.8 | 150 to 250 | missed | 1.3 | 49d1bb4 |
-| pfd | pfd_reset | ff 1.89 V -40 °C, R/C high | skew 0: up_width_ps | 154.3 | 150 to 250 | met | 1.3 | 49d1bb4 |
-| pfd | pfd_reset | ff 1.89 V -40 °C, R/C high | skew 0: dn_width_ps | 157.2 | 150 to 250 | met | 1.3 | 49d1bb4 |
-| pfd | pfd_reset | ff 1.71 V 125 °C, R/C high | skew 0: up_width_ps | 182 | 150 to 250 | met | 1.1 | 49d1bb4 |
-| pfd | pfd_reset | ff 1.71 V 125 °C, R/C high | skew 0: dn_width_ps | 184.7 | 150 to 250 | met | 1.1 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V -40 °C, R/C high | dac_dnl_lsb | 0.1187 | ≤ 0.5 | met | 0.2 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V -40 °C, R/C high | dac_dnl_headroom_lsb | 0.1205 | ≤ 0.5 | met | 0.2 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V -40 °C, R/C high | ictl_max_v | 0.8422 | ≤ 1 | met | 0.2 | 49d1bb4 |
-| dac | dac_dnl | ss 1.89 V -40 °C, R/C high | dac_dnl_lsb | 0.1024 | ≤ 0.5 | met | 0.4 | 49d1bb4 |
-| dac | dac_dnl | ss 1.89 V -40 °C, R/C high | dac_dnl_headroom_lsb | 0.09525 | ≤ 0.5 | met | 0.4 | 49d1bb4 |
-| dac | dac_dnl | ss 1.89 V -40 °C, R/C high | ictl_max_v | 0.8429 | ≤ 1 | met | 0.4 | 49d1bb4 |
-| dac | dac_dnl | ff 1.71 V 125 °C, R/C low | dac_dnl_lsb | 0.1061 | ≤ 0.5 | met | 0.3 | 49d1bb4 |
-| dac | dac_dnl | ff 1.71 V 125 °C, R/C low | dac_dnl_headroom_lsb | 0.08906 | ≤ 0.5 | met | 0.3 | 49d1bb4 |
-| dac | dac_dnl | ff 1.71 V 125 °C, R/C low | ictl_max_v | 0.7602 | ≤ 1 | met | 0.3 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V 125 °C, R/C low | dac_dnl_lsb | 0.1609 | ≤ 0.5 | met | 0.3 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V 125 °C, R/C low | dac_dnl_headroom_lsb | 0.1498 | ≤ 0.5 | met | 0.3 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V 125 °C, R/C low | ictl_max_v | 0.8009 | ≤ 1 | met | 0.3 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V -40 °C, R/C low | dac_dnl_lsb | 0.1384 | ≤ 0.5 | met | 0.2 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V -40 °C, R/C low | dac_dnl_headroom_lsb | 0.1407 | ≤ 0.5 | met | 0.2 | 49d1bb4 |
-| dac | dac_dnl | ss 1.71 V -40 °C, R/C low | ictl_max_v | 0.8474 | ≤ 1 | met | 0.2 | 49d1bb4 |
-| dac | dac_dnl | ff 1.89 V -40 °C, R/C high | dac_dnl_lsb | 0.07438 | ≤ 0.5 | met | 0.8 | 49d1bb4 |
-| dac | dac_dnl | ff 1.89 V -40 °C, R/C high | dac_dnl_headroom_lsb | 0.06288 | ≤ 0.5 | met | 0.8 | 49d1bb4 |
-| dac | dac_dnl | ff 1.89 V -40 °C, R/C high | ictl_max_v | 0.8071 | ≤ 1 | met | 0.8 | 49d1bb4 |
-| dac | dac_dnl | ff 1.71 V 125 °C, R/C high | dac_dnl_lsb | 0.09737 | ≤ 0.5 | met | 0.4 | 49d1bb4 |
-| dac | dac_dnl | ff 1.71 V 125 °C, R/C high | dac_dnl_headroom_lsb | 0.07299 | ≤ 0.5 | met | 0.4 | 49d1bb4 |
-| dac | dac_dnl | ff 1.71 V 125 °C, R/C high | ictl_max_v | 0.7506 | ≤ 1 | met | 0.4 | 49d1bb4 |
-| bias | bias_start | ss 1.71 V -40 °C, R/C high | start_us | 2.143 | printed | met | 0.2 | 49d1bb4 |
-| bias | bias_start | ss 1.89 V -40 °C, R/C high | start_us | 1.97 | printed | met | 0.1 | 49d1bb4 |
-| bias | bias_start | ff 1.71 V 125 °C, R/C low | start_us | 1.926 | printed | met | 0.2 | 49d1bb4 |
-| bias | bias_start | ss 1.71 V 125 °C, R/C low | start_us | 2.096 | printed | met | 0.2 | 49d1bb4 |
-| bias | bias_start | ss 1.71 V -40 °C, R/C low | start_us | 2.045 | printed | met | 0.2 | 49d1bb4 |
-| bias | bias_start | ff 1.89 V -40 °C, R/C high | start_us | 1.855 | printed | met | 0.2 | 49d1bb4 |
-| bias | bias_start | ff 1.71 V 125 °C, R/C high | start_us | 2.022 | printed | met | 0.2 | 49d1bb4 |
+| vco | vco | ss 1.71 V -40 °C, R/C high | f_low_ghz | 0.3007 | ≤ 0.8 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.71 V -40 °C, R/C high | f_high_ghz | 1.342 | ≥ 1 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.71 V -40 °C, R/C high | band_overlap_min_pct | 25.79 | ≥ 20 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.89 V -40 °C, R/C high | f_low_ghz | 0.3161 | ≤ 0.8 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.89 V -40 °C, R/C high | f_high_ghz | 1.409 | ≥ 1 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.89 V -40 °C, R/C high | band_overlap_min_pct | 23.94 | ≥ 20 | met | 1.9 | ee7e339 |
+| vco | vco | ff 1.71 V 125 °C, R/C low | f_low_ghz | 0.7397 | ≤ 0.8 | met | 1.9 | ee7e339 |
+| vco | vco | ff 1.71 V 125 °C, R/C low | f_high_ghz | 2.342 | ≥ 1 | met | 1.9 | ee7e339 |
+| vco | vco | ff 1.71 V 125 °C, R/C low | band_overlap_min_pct | 51.61 | ≥ 20 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.71 V 125 °C, R/C low | f_low_ghz | 0.6804 | ≤ 0.8 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.71 V 125 °C, R/C low | f_high_ghz | 2.074 | ≥ 1 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.71 V 125 °C, R/C low | band_overlap_min_pct | 39.85 | ≥ 20 | met | 1.9 | ee7e339 |
+| vco | vco | ss 1.71 V -40 °C, R/C low | f_low_ghz | 0.5199 | ≤ 0.8 | met | 2.1 | ee7e339 |
+| vco | vco | ss 1.71 V -40 °C, R/C low | f_high_ghz | 1.775 | ≥ 1 | met | 2.1 | ee7e339 |
+| vco | vco | ss 1.71 V -40 °C, R/C low | band_overlap_min_pct | 45.07 | ≥ 20 | met | 2.1 | ee7e339 |
+| vco | vco | ff 1.89 V -40 °C, R/C high | f_low_ghz | 0.3505 | ≤ 0.8 | met | 2.9 | ee7e339 |
+| vco | vco | ff 1.89 V -40 °C, R/C high | f_high_ghz | 1.588 | ≥ 1 | met | 2.9 | ee7e339 |
+| vco | vco | ff 1.89 V -40 °C, R/C high | band_overlap_min_pct | 22.81 | ≥ 20 | met | 2.9 | ee7e339 |
+| vco | vco | ff 1.71 V 125 °C, R/C high | f_low_ghz | 0.4416 | ≤ 0.8 | met | 2.1 | ee7e339 |
+| vco | vco | ff 1.71 V 125 °C, R/C high | f_high_ghz | 1.82 | ≥ 1 | met | 2.1 | ee7e339 |
+| vco | vco | ff 1.71 V 125 °C, R/C high | band_overlap_min_pct | 38.43 | ≥ 20 | met | 2.1 | ee7e339 |
+| tap | tap | ss 1.71 V -40 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ss 1.71 V -40 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ss 1.89 V -40 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ss 1.89 V -40 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ff 1.71 V 125 °C, R/C low | ratio_min | 16 | ≥ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ff 1.71 V 125 °C, R/C low | ratio_max | 16 | ≤ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ss 1.71 V 125 °C, R/C low | ratio_min | 16 | ≥ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ss 1.71 V 125 °C, R/C low | ratio_max | 16 | ≤ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ss 1.71 V -40 °C, R/C low | ratio_min | 16 | ≥ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ss 1.71 V -40 °C, R/C low | ratio_max | 16 | ≤ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ff 1.89 V -40 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.3 | ee7e339 |
+| tap | tap | ff 1.89 V -40 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.3 | ee7e339 |
+| tap | tap | ff 1.71 V 125 °C, R/C high | ratio_min | 16 | ≥ 16 | met | 0.2 | ee7e339 |
+| tap | tap | ff 1.71 V 125 °C, R/C high | ratio_max | 16 | ≤ 16 | met | 0.2 | ee7e339 |
+| divider | divider | ss 1.71 V -40 °C, R/C high | miscounts | 0 | ≤ 0 | met | 4.1 | ee7e339 |
+| divider | divider | ss 1.89 V -40 °C, R/C high | miscounts | 0 | ≤ 0 | met | 4.3 | ee7e339 |
+| divider | divider | ff 1.71 V 125 °C, R/C low | miscounts | 0 | ≤ 0 | met | 4.2 | ee7e339 |
+| divider | divider | ss 1.71 V 125 °C, R/C low | miscounts | 0 | ≤ 0 | met | 3.9 | ee7e339 |
+| divider | divider | ss 1.71 V -40 °C, R/C low | miscounts | 0 | ≤ 0 | met | 3.6 | ee7e339 |
+| divider | divider | ff 1.89 V -40 °C, R/C high | miscounts | 0 | ≤ 0 | met | 4.3 | ee7e339 |
+| divider | divider | ff 1.71 V 125 °C, R/C high | miscounts | 0 | ≤ 0 | met | 3.3 | ee7e339 |
+| bbpd | bbpd | ss 1.71 V -40 °C, R/C high | static_phase_error_ps | 15.95 | ≤ 80 | met | 0.3 | ee7e339 |
+| bbpd | bbpd | ss 1.89 V -40 °C, R/C high | static_phase_error_ps | 10.09 | ≤ 80 | met | 0.3 | ee7e339 |
+| bbpd | bbpd | ff 1.71 V 125 °C, R/C low | static_phase_error_ps | 11 | ≤ 80 | met | 0.3 | ee7e339 |
+| bbpd | bbpd | ss 1.71 V 125 °C, R/C low | static_phase_error_ps | 9.833 | ≤ 80 | met | 0.4 | ee7e339 |
+| bbpd | bbpd | ss 1.71 V -40 °C, R/C low | static_phase_error_ps | 15.95 | ≤ 80 | met | 0.4 | ee7e339 |
+| bbpd | bbpd | ff 1.89 V -40 °C, R/C high | static_phase_error_ps | 0.7141 | ≤ 80 | met | 0.3 | ee7e339 |
+| bbpd | bbpd | ff 1.71 V 125 °C, R/C high | static_phase_error_ps | 11 | ≤ 80 | met | 0.4 | ee7e339 |
+| ring | ring | ss 1.71 V -40 °C, R/C high | band_overlap_min_pct | 73.11 | ≥ 20 | met | 0.7 | ee7e339 |
+| ring | ring | ss 1.89 V -40 °C, R/C high | band_overlap_min_pct | 72.19 | ≥ 20 | met | 0.7 | ee7e339 |
+| ring | ring | ff 1.71 V 125 °C, R/C low | band_overlap_min_pct | 79.06 | ≥ 20 | met | 0.7 | ee7e339 |
+| ring | ring | ss 1.71 V 125 °C, R/C low | band_overlap_min_pct | 79.16 | ≥ 20 | met | 0.7 | ee7e339 |
+| ring | ring | ss 1.71 V -40 °C, R/C low | band_overlap_min_pct | 79.2 | ≥ 20 | met | 0.6 | ee7e339 |
+| ring | ring | ff 1.89 V -40 °C, R/C high | band_overlap_min_pct | 71.72 | ≥ 20 | met | 0.9 | ee7e339 |
+| ring | ring | ff 1.71 V 125 °C, R/C high | band_overlap_min_pct | 73.41 | ≥ 20 | met | 0.6 | ee7e339 |
+| cp | cp_match | ss 1.71 V -40 °C, R/C high | mismatch_max_pct | 3.1 | ≤ 5 | met | 0.0 | ee7e339 |
+| cp | cp_match | ss 1.89 V -40 °C, R/C high | mismatch_max_pct | 3.1 | ≤ 5 | met | 0.0 | ee7e339 |
+| cp | cp_match | ff 1.71 V 125 °C, R/C low | mismatch_max_pct | 1.815 | ≤ 5 | met | 0.0 | ee7e339 |
+| cp | cp_match | ss 1.71 V 125 °C, R/C low | mismatch_max_pct | 1.146 | ≤ 5 | met | 0.0 | ee7e339 |
+| cp | cp_match | ss 1.71 V -40 °C, R/C low | mismatch_max_pct | 3.1 | ≤ 5 | met | 0.0 | ee7e339 |
+| cp | cp_match | ff 1.89 V -40 °C, R/C high | mismatch_max_pct | 3.934 | ≤ 5 | met | 0.0 | ee7e339 |
+| cp | cp_match | ff 1.71 V 125 °C, R/C high | mismatch_max_pct | 1.812 | ≤ 5 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C high | vtoi_ratio | 2.064 | 1.9 to 2.1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C high | vtoi_ripple_pole_mhz | 5.678 | 5 to 10 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C high | ictl_max_v | 0.8287 | ≤ 1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.89 V -40 °C, R/C high | vtoi_ratio | 2.073 | 1.9 to 2.1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.89 V -40 °C, R/C high | vtoi_ripple_pole_mhz | 5.7 | 5 to 10 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.89 V -40 °C, R/C high | ictl_max_v | 0.8318 | ≤ 1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C low | vtoi_ratio | 2.046 | 1.9 to 2.1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C low | vtoi_ripple_pole_mhz | 8.686 | 5 to 10 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C low | ictl_max_v | 0.7722 | ≤ 1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V 125 °C, R/C low | vtoi_ratio | 2.044 | 1.9 to 2.1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V 125 °C, R/C low | vtoi_ripple_pole_mhz | 8.857 | 5 to 10 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V 125 °C, R/C low | ictl_max_v | 0.8168 | ≤ 1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C low | vtoi_ratio | 2.056 | 1.9 to 2.1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C low | vtoi_ripple_pole_mhz | 9.667 | 5 to 10 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ss 1.71 V -40 °C, R/C low | ictl_max_v | 0.8517 | ≤ 1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.89 V -40 °C, R/C high | vtoi_ratio | 2.069 | 1.9 to 2.1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.89 V -40 °C, R/C high | vtoi_ripple_pole_mhz | 5.591 | 5 to 10 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.89 V -40 °C, R/C high | ictl_max_v | 0.795 | ≤ 1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C high | vtoi_ratio | 2.053 | 1.9 to 2.1 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C high | vtoi_ripple_pole_mhz | 5.115 | 5 to 10 | met | 0.0 | ee7e339 |
+| vtoi | vtoi_gain | ff 1.71 V 125 °C, R/C high | ictl_max_v | 0.7384 | ≤ 1 | met | 0.0 | ee7e339 |
+| pfd | pfd_reset | ss 1.71 V -40 °C, R/C high | skew 0: up_width_ps | 261.2 | 150 to 250 | missed | 0.9 | ee7e339 |
+| pfd | pfd_reset | ss 1.71 V -40 °C, R/C high | skew 0: dn_width_ps | 264.8 | 150 to 250 | missed | 0.9 | ee7e339 |
+| pfd | pfd_reset | ss 1.89 V -40 °C, R/C high | skew 0: up_width_ps | 208 | 150 to 250 | met | 0.8 | ee7e339 |
+| pfd | pfd_reset | ss 1.89 V -40 °C, R/C high | skew 0: dn_width_ps | 211.1 | 150 to 250 | met | 0.8 | ee7e339 |
+| pfd | pfd_reset | ff 1.71 V 125 °C, R/C low | skew 0: up_width_ps | 182 | 150 to 250 | met | 0.9 | ee7e339 |
+| pfd | pfd_reset | ff 1.71 V 125 °C, R/C low | skew 0: dn_width_ps | 184.7 | 150 to 250 | met | 0.9 | ee7e339 |
+| pfd | pfd_reset | ss 1.71 V 125 °C, R/C low | skew 0: up_width_ps | 246.8 | 150 to 250 | met | 0.9 | ee7e339 |
+| pfd | pfd_reset | ss 1.71 V 125 °C, R/C low | skew 0: dn_width_ps | 249.8 | 150 to 250 | met | 0.9 | ee7e339 |
+| pfd | pfd_reset | ss 1.71 V -40 °C, R/C low | skew 0: up_width_ps | 261.2 | 150 to 250 | missed | 1.1 | ee7e339 |
+| pfd | pfd_reset | ss 1.71 V -40 °C, R/C low | skew 0: dn_width_ps | 264.8 | 150 to 250 | missed | 1.1 | ee7e339 |
+| pfd | pfd_reset | ff 1.89 V -40 °C, R/C high | skew 0: up_width_ps | 154.3 | 150 to 250 | met | 1.1 | ee7e339 |
+| pfd | pfd_reset | ff 1.89 V -40 °C, R/C high | skew 0: dn_width_ps | 157.2 | 150 to 250 | met | 1.1 | ee7e339 |
+| pfd | pfd_reset | ff 1.71 V 125 °C, R/C high | skew 0: up_width_ps | 182 | 150 to 250 | met | 1.3 | ee7e339 |
+| pfd | pfd_reset | ff 1.71 V 125 °C, R/C high | skew 0: dn_width_ps | 184.7 | 150 to 250 | met | 1.3 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V -40 °C, R/C high | dac_dnl_lsb | 0.1187 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V -40 °C, R/C high | dac_dnl_headroom_lsb | 0.1205 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V -40 °C, R/C high | ictl_max_v | 0.8422 | ≤ 1 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.89 V -40 °C, R/C high | dac_dnl_lsb | 0.1024 | ≤ 0.5 | met | 0.3 | ee7e339 |
+| dac | dac_dnl | ss 1.89 V -40 °C, R/C high | dac_dnl_headroom_lsb | 0.09525 | ≤ 0.5 | met | 0.3 | ee7e339 |
+| dac | dac_dnl | ss 1.89 V -40 °C, R/C high | ictl_max_v | 0.8429 | ≤ 1 | met | 0.3 | ee7e339 |
+| dac | dac_dnl | ff 1.71 V 125 °C, R/C low | dac_dnl_lsb | 0.1061 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ff 1.71 V 125 °C, R/C low | dac_dnl_headroom_lsb | 0.08906 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ff 1.71 V 125 °C, R/C low | ictl_max_v | 0.7602 | ≤ 1 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V 125 °C, R/C low | dac_dnl_lsb | 0.1609 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V 125 °C, R/C low | dac_dnl_headroom_lsb | 0.1498 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V 125 °C, R/C low | ictl_max_v | 0.8009 | ≤ 1 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V -40 °C, R/C low | dac_dnl_lsb | 0.1384 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V -40 °C, R/C low | dac_dnl_headroom_lsb | 0.1407 | ≤ 0.5 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ss 1.71 V -40 °C, R/C low | ictl_max_v | 0.8474 | ≤ 1 | met | 0.2 | ee7e339 |
+| dac | dac_dnl | ff 1.89 V -40 °C, R/C high | dac_dnl_lsb | 0.07438 | ≤ 0.5 | met | 0.7 | ee7e339 |
+| dac | dac_dnl | ff 1.89 V -40 °C, R/C high | dac_dnl_headroom_lsb | 0.06288 | ≤ 0.5 | met | 0.7 | ee7e339 |
+| dac | dac_dnl | ff 1.89 V -40 °C, R/C high | ictl_max_v | 0.8071 | ≤ 1 | met | 0.7 | ee7e339 |
+| dac | dac_dnl | ff 1.71 V 125 °C, R/C high | dac_dnl_lsb | 0.09737 | ≤ 0.5 | met | 0.3 | ee7e339 |
+| dac | dac_dnl | ff 1.71 V 125 °C, R/C high | dac_dnl_headroom_lsb | 0.07299 | ≤ 0.5 | met | 0.3 | ee7e339 |
+| dac | dac_dnl | ff 1.71 V 125 °C, R/C high | ictl_max_v | 0.7506 | ≤ 1 | met | 0.3 | ee7e339 |
+| bias | bias_start | ss 1.71 V -40 °C, R/C high | start_us | 2.143 | printed | met | 0.2 | ee7e339 |
+| bias | bias_start | ss 1.89 V -40 °C, R/C high | start_us | 1.97 | printed | met | 0.1 | ee7e339 |
+| bias | bias_start | ff 1.71 V 125 °C, R/C low | start_us | 1.926 | printed | met | 0.1 | ee7e339 |
+| bias | bias_start | ss 1.71 V 125 °C, R/C low | start_us | 2.096 | printed | met | 0.1 | ee7e339 |
+| bias | bias_start | ss 1.71 V -40 °C, R/C low | start_us | 2.045 | printed | met | 0.1 | ee7e339 |
+| bias | bias_start | ff 1.89 V -40 °C, R/C high | start_us | 1.855 | printed | met | 0.1 | ee7e339 |
+| bias | bias_start | ff 1.71 V 125 °C, R/C high | start_us | 2.022 | printed | met | 0.2 | ee7e339 |
 
 ## Limits
 
@@ -173,12 +181,6 @@ block's budget. CPU time is that of the whole bench run.
 
 ## Misses and runs that did not complete
 
-- vco at ss 1.71 V -40 °C, R/C high: f_low_ghz = none (limit ≤ 0.8)
-- vco at ss 1.71 V -40 °C, R/C high: f_high_ghz = none (limit ≥ 1)
-- vco at ss 1.71 V -40 °C, R/C high: band_overlap_min_pct = none (limit ≥ 20)
-- vco at ss 1.89 V -40 °C, R/C high: band_overlap_min_pct = 17.85 (limit ≥ 20)
-- vco at ff 1.71 V 125 °C, R/C low: f_low_ghz = 0.8156 (limit ≤ 0.8)
-- vco at ff 1.89 V -40 °C, R/C high: band_overlap_min_pct = 7.076 (limit ≥ 20)
 - pfd at ss 1.71 V -40 °C, R/C high: skew 0: up_width_ps = 261.2 (limit 150 to 250)
 - pfd at ss 1.71 V -40 °C, R/C high: skew 0: dn_width_ps = 264.8 (limit 150 to 250)
 - pfd at ss 1.71 V -40 °C, R/C low: skew 0: up_width_ps = 261.2 (limit 150 to 250)
