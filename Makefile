@@ -21,7 +21,7 @@ loop: cosim layout
 	@cat doc/results/loop_whole_tt.md
 
 # Each block's shortest bench at the crossings of the ranges (slow and cold, fast and hot at low
-# supply, passives against transistors), about 105 CPU minutes, recorded in doc/results/crossings.md.
+# supply, passives against transistors), about an hour of CPU, recorded in doc/results/crossings.md.
 # It writes the record even when a figure misses, and then exits 1.
 crossings:
 	$(PYTHON) benches/crossings.py --jobs 2
