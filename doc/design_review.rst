@@ -276,15 +276,16 @@ the crossings of the ranges found the other cases. Each is entered here with its
        longer DAC reference sink and a degenerated floor mirror are the steps left. Random
        jitter is an estimate from simulated sensitivities and device noise.
    * - F4
-     - At the crossings of the ranges the vco bench misses tuning_low at ff, 1.71 V, 125 °C
-       with the passives low (0.816 GHz) and band_overlap at 1.89 V, −40 °C with them high
-       (7.1 % at ff, 17.8 % at ss). The PFD's reset pulse is 261 to 265 ps at ss, 1.71 V,
-       −40 °C.
-     - Proposed: a DAC full scale about 1.5 times larger, bank units of 18 fF instead of 16,
-       and one inverter of the reset path starved from the constant-gm bias. Notes *Band
-       overlap below 20 % when the MIM is high and the bias is cold*, *Lowest band above
-       0.8 GHz at ff, 125 °C, 1.71 V* and *PFD reset pulse over 250 ps at ss, 1.71 V, -40 °C*.
-     - Not built. The runs are recorded in *Blocks at the crossings of the ranges*.
+     - At the crossings of the ranges, on the ring's schematic, the vco bench missed
+       tuning_low at ff, 1.71 V, 125 °C with the passives low (0.816 GHz) and band_overlap at
+       1.89 V, −40 °C with them high (7.1 % at ff, 17.8 % at ss). The PFD's reset pulse is
+       261 to 265 ps at ss, 1.71 V, −40 °C.
+     - Rerun on the drawn ring's extraction (``make crossings`` at ee7e339): the band overlap
+       reads 22.8 % at worst and the lowest frequency 0.740 GHz at worst, so both are met.
+       Proposed for the pulse: one inverter of the reset path starved from the constant-gm
+       bias (note *PFD reset pulse over 250 ps at ss, 1.71 V, -40 °C*).
+     - Tuning and overlap met at every crossing. The reset pulse is not mended and stays in
+       ``signoff/pending``. The runs are recorded in *Blocks at the crossings of the ranges*.
    * - F5
      - Planted: the via2 from a single-drain band switch up to its plate tab left out in
        ``layout/ring.py`` (``tests/faults/ring_switch_via.patch``).
@@ -292,3 +293,15 @@ the crossings of the ranges found the other cases. Each is entered here with its
        bands lose their lowest steps. DRC stays clean.
      - Aimed at LVS of the ring's own configuration (``signoff/ring.toml``), whose fault
        rebuilds only the GDS. Caught by LVS in ``signoff run signoff/ring.toml``.
+   * - F6
+     - Found while constraining the flow: ``integ`` added the detector's ``late`` straight into
+       its accumulator, and within a few ps of the threshold ``late`` settles up to 9 ns after
+       the div edge, so bits of the accumulator could capture different values of it. The
+       same paths missed setup by 2.8 ns at the slow corner.
+     - ``late`` is registered ahead of the adder, the sigma-delta carry comes from the
+       registered accumulator, and ``mash111`` is pipelined (note *Setup slack of the logic at
+       div_clk*). A decision reaches the DAC three updates after its edge instead of one.
+     - Mended, and the flow bench met setup by 0.0075 ns (run under ``signoff sim`` at
+       5114111). The added latency moved the model's step response away from the transistor
+       loop's (``model_agreement`` 23 % at tt against 20 %), which is listed in
+       ``signoff/pending``.

@@ -36,60 +36,59 @@ fingers merged). The model's parameters are measured from the blocks in the same
 corner. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, resistors and MIM high) and
 ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low). The figures come from one run of `make test`
 (the CI job: the ring drawn and extracted, unit tests, then `signoff run` on both configurations) on
-a clean clone of commit 21fb70f on 2026-12-21, recorded in `doc/results/signoff_values.csv`. It took
-80 minutes on 8 cores, 68 for the rows and 10 for the faults, which is over the plan's 45, and it
-**failed**. The ring's configuration ends `SIGNOFF PASS`. The main configuration ends `SIGNOFF FAIL`,
-because three runs stopped on the drawn ring's extraction, which they met there for the first time:
+a clean clone of commit 5ba2b01 with an empty HOME on 2026-12-21, recorded in
+`doc/results/signoff_values.csv`. The job passed. The ring's configuration ends `SIGNOFF PASS`. The
+main configuration ends `SIGNOFF OPEN`: every row is met at every corner but two, which stand in
+`signoff/pending` with their figures.
 
-- the model bench at ss_hot, in the noise bench's impulse-sensitivity transient, where one kicked
-  copy's last edge fell after the record's end ("the copies have 384 and 383 edges");
-- the model bench at ff_cold, whose band-table run at code 0 stopped at a band change with
-  "timestep too small" on the enable source's branch;
-- two of the ten spur samples (2 and 6), stopped by the bench's own settling check on ripples of
-  −84 and −99 dBc, where the two half windows differ by the transient's numerical noise.
+- jitter, 18.4 to 20.2 ps against 12 ps (an estimate). The ring's own share, 11.5 to 12.7 ps,
+  already fills the row, and the control node adds 13.6 to 16.6 ps, so it needs a ring with more
+  current and a quieter DAC reference and floor mirror.
+- model_agreement, 23 % against 20 % at tt. Pipelining `integ` for setup (below) added two updates
+  to the integral path, and the model's phase step now overshoots where the transistor loop's does
+  not. The step comes 15 updates after closure, still in high gear, and the two transistor runs take
+  the same integral steps around it while the model's two runs do not.
 
-So the model rows (bandwidth, phase margin, lock time, jitter and the stretch rows) and ref_spur
-have no figure in this run, and the V-to-I fault could not be judged. The model bench read at tt
-bandwidth 0.946 to 1.049 MHz, phase margin 72.4°, lock time 14.5 µs and jitter 18.8 ps (estimate),
-and the eight spur samples that finished read −45.7 dBc at worst. In the last complete run (commit
-16f93e9, on the ring's schematic) every model row but jitter was met at every corner. The pending
-list, `signoff/pending`, names each failure and every row or part that is not met. The datasheet,
-`doc/datasheet.rst`, gives every row at every corner with its run, generated from the same record
-by `doc/datasheet.py`.
+The job took 100 minutes on 8 cores, 72 for the rows and 26 for the faults, which is over the plan's
+45. The loop bench starts 26 minutes in, after the vco, model and spur benches that signoff starts
+first in the order of the locked rows, and its chain at tt is about 35 CPU minutes. The V-to-I fault
+reruns the model bench at every corner. The pending list, `signoff/pending`, names every row or part
+that is not met. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its run,
+generated from the same record by `doc/datasheet.py`.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench and run |
 |---|---|---|---|---|---|
 | tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.473 | 0.404 | 0.603 | schematic with the extracted ring, vco bench |
 | tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 1.804 | 1.667 | 2.090 | schematic with the extracted ring, vco bench |
 | band_overlap: least overlap of adjacent bands | ≥ 20 % | 40.2 | 37.6 | 43.2 | schematic with the extracted ring, vco bench |
-| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 71.7 | 68.6 | 75.4 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
+| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 75.8 | 73.5 | 78.7 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
 | tap_low: VCO cycles per tap cycle at 1.0 GHz, fewest | ≥ 16 | 16 | 16 | 16 | schematic, tap bench |
 | tap_high: VCO cycles per tap cycle at 1.0 GHz, most | ≤ 16 | 16 | 16 | 16 | schematic, tap bench |
 | static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 8.7 |  |  | schematic, bbpd bench |
 | static_phase_error_corners: detector offset, nominal devices (own row) | ≤ 80 ps | 1.6 | 9.8 | 0.7 | schematic, bbpd bench |
 | divider_count: miscounts at 1.15 GHz, ratios 13 to 24 (own row) | 0 | 0 | 0 | 0 | schematic, divider bench |
-| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc |  |  |  | schematic with the extracted ring's input devices, spur bench |
+| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc | −45.7 |  |  | schematic with the extracted ring's input devices, spur bench |
 | power: whole transistor deck locked at 0.9 GHz | ≤ 14 mW | 2.95 |  |  | schematic with the extracted ring, loop bench, run int_step_0 |
-| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 7.7 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
-| loop_lock_corners: the same at every corner | ≤ 100 ppm | 7.7 | 9.3 | 5.9 | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
-| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 14.0 |  |  | schematic with the extracted ring's fitted curve, loop bench, run frac_settle |
-| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 42.2 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 12.7 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_lock_corners: the same at every corner | ≤ 100 ppm | 12.7 | 30.7 | 8.6 | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 26.8 |  |  | schematic with the extracted ring's fitted curve, loop bench, run frac_settle |
+| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 42.8 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
 | loop_transistor_count: cycles miscounted on the whole deck | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs (tt: int_step_0 and frac_confirm) |
 | loop_transistor_correction: runs pushed the wrong way | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs |
-| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 11.4 |  |  | model and schematic with the extracted ring, loop bench, runs int_step_0 and int_step_200 |
-| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 13.6 | 18.8 | 15.8 | model and schematic with the extracted ring's fitted curve, loop bench, runs int_settle and frac_settle |
-| bandwidth_low: least unity-gain frequency, N = 16…20, 16.38, 19.7 | ≥ 0.8 MHz |  |  |  | model, model bench |
-| bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz |  |  |  | model, model bench |
-| phase_margin: least phase margin, same N | ≥ 50° |  |  |  | model, model bench |
-| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs |  |  |  | model, model bench (benches/logic/lock.py) |
-| jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps |  |  |  | model, model bench with the noise runs |
-| fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps |  |  |  | model, model bench |
-| fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc |  |  |  | model, model bench |
+| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 23.0 |  |  | model and schematic with the extracted ring, loop bench, runs int_step_0 and int_step_200 |
+| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 14.4 | 16.4 | 16.0 | model and schematic with the extracted ring's fitted curve, loop bench, runs int_settle and frac_settle |
+| bandwidth_low: least unity-gain frequency, N = 16…20, 16.38, 19.7 | ≥ 0.8 MHz | 0.941 | 1.026 | 0.968 | model, model bench |
+| bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz | 0.998 | 1.187 | 1.024 | model, model bench |
+| phase_margin: least phase margin, same N | ≥ 50° | 72.6 | 68.4 | 74.4 | model, model bench |
+| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs | 14.9 | 14.5 | 14.7 | model, model bench (benches/logic/lock.py) |
+| jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps | 20.1 | 20.2 | 18.4 | model, model bench with the noise runs |
+| fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps | 34.1 | 30.4 | 40.1 | model, model bench |
+| fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc | −32.2 | −35.6 | −31.5 | model, model bench |
 | logic_bench: failed checks of the logic bench | 0 | 0 |  |  | RTL around the model, logic bench |
 | logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  | RTL, logic bench |
 | monitor_accuracy: monitor error over a 2,048-cycle gate, 0.8–1.0 GHz | ≤ 0.1 % | 0.023 |  |  | RTL around the model, logic bench |
-| flow_setup: worst setup slack, slow corner, 5 % derate | ≥ 0 ns | −2.82 |  |  | routed logic, flow bench |
-| flow_hold: worst hold slack, fast corner, 5 % derate | ≥ 0 ns | 0.093 |  |  | routed logic, flow bench |
+| flow_setup: worst setup slack, slow corner, 5 % derate | ≥ 0 ns | 0.0075 |  |  | routed logic, flow bench |
+| flow_hold: worst hold slack, fast corner, 5 % derate | ≥ 0 ns | 0.102 |  |  | routed logic, flow bench |
 | flow_routing: detailed-routing violations | 0 | 0 |  |  | routed logic, flow bench |
 | flow_antenna: antenna violations | 0 | 0 |  |  | routed logic, flow bench |
 
@@ -97,9 +96,9 @@ Random jitter is an estimate from simulated sensitivities and device noise: the 
 sensitivity from charge kicks in one transient with `.noise` of its devices at frozen points of the
 cycle, and the control node's current noise from `.noise` at the lock point, both closed around the
 model's loop. ngspice's devices are silent in transient, so no transistor run here says anything of
-random jitter. The estimate missed its row by about 55 % in the last complete run: the ring's input diode (about 12.5 ps) and
-the control node's current noise (13 to 15 ps, V-to-I and bias) are both over their shares of the
-budget. Figures in parentheses are printed but not judged at that corner. Rows judged at tt alone
+random jitter. The estimate misses its row by 53 to 68 %: the ring (11.5 to 12.7 ps) and the
+control node's current noise (13.6 to 16.6 ps, the bias's DAC reference sink and floor mirror
+first, then the V-to-I) are both over their shares of the budget. Figures in parentheses are printed but not judged at that corner. Rows judged at tt alone
 leave the other corners empty, and the spur and detector rows sample mismatch at tt.
 
 The phase-noise plot shows the open-loop phase noise by source at ss_hot, the worst corner for
@@ -154,7 +153,8 @@ offset all move the right way. At tt the integer case closes twice for 1.3 µs, 
 200 ps reference step 300 ns after closure, and the difference of the two runs is the transistor
 loop's step response. The model repeats the step and the settling run's acquisition with the fitted
 ring, the detector deciding where the settling run's detector decided in lock, the DAC's LSB from
-the fit runs, and the pump and V-to-I from the bench's own block runs. At tt the bench took 106 CPU minutes and 41 minutes of wall time in the CI job, whose other benches shared the machine; the two step runs took 1309 and 1311 s of CPU each.
+the fit runs, and the pump and V-to-I from the bench's own block runs. At tt the bench took 125 CPU minutes and 48 minutes of wall time in the CI job at 5ba2b01, whose
+other benches shared the machine; the two step runs took 1568 and 1572 s of CPU each.
 
 ### The whole transistor loop
 
@@ -178,17 +178,22 @@ and runs the real logic around it for the lock time.
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow on sky130hd at its slow and fast
 Liberty corners with a 5 % derate, and the flow bench reads slack, routing and antenna figures from
-the flow's reports. Hold, routing and antennas are met. Setup misses by about 2.8 ns at div_clk
-(1.15 GHz / 13) at the slow corner, on the modulator's chained accumulators and the integral path
-(note *Setup slack of the logic at div_clk*), and the flow takes close to an hour beside the other
-benches.
+the flow's reports. The first runs missed setup at div_clk (1.15 GHz / 13) by 2.8 ns or more on the
+modulator's chained accumulators and the integral path. `integ` now registers the detector's
+decision before its adder and takes the sigma-delta carry from the registered accumulator, and
+`mash111` adds each stage's registered residue, so a decision reaches the DAC code three updates
+after its edge instead of one and the modulator's sequence is the old one two updates later (note
+*Setup slack of the logic at div_clk*). The DAC and ratio pins come straight from flops. The flow
+bench then read +0.0075 ns of setup slack (run under `signoff sim` at 5114111, 33 minutes, 76 CPU
+minutes), with the last picoseconds on the APB read path rather than the loop's logic. The model's
+step test now rings in high gear (pending item `model_step_ringing`).
 
 `make crossings` runs each block's shortest bench at the seven crossings of the ranges that the
-sign-off corners leave out, and records them in `doc/results/crossings.md`. Its one run found the
-band overlap short at cold with the passives high (7.1 % at ff, 1.89 V), tuning_low at 0.816 GHz
-at ff, 1.71 V, 125 °C with the passives low, and the PFD's reset pulse over its budget at ss cold.
-These are listed in `signoff/pending`. That run was made on the schematic while the ring and bias
-mends were landing, before the vco bench counted a settled ring, and must be repeated.
+sign-off corners leave out, on the drawn ring's extraction as sign-off does, and records them in
+`doc/results/crossings.md`. Its last run (ee7e339, 61 CPU minutes) met every figure but the PFD's
+reset pulse at ss, 1.71 V, −40 °C (261 and 265 ps against its 150 to 250 ps budget), which is listed
+in `signoff/pending`. The band overlap read 22.8 % at worst and the lowest frequency 0.740 GHz at
+worst, where the bare schematic had read 4.7 % and 0.828 GHz.
 
 ## Getting started
 
@@ -199,8 +204,8 @@ make loop      # builds the logic, draws the ring and runs the whole transistor 
 make test      # draws and extracts the ring, unit tests, then `signoff run` on signoff/purtick.toml and signoff/ring.toml
 ```
 
-`make crossings` runs each block's shortest bench at the crossings of the ranges (about 105 CPU
-minutes) and records them in `doc/results/crossings.md`. `python3 doc/datasheet.py` regenerates the
+`make crossings` runs each block's shortest bench at the crossings of the ranges (about an hour of
+CPU) and records them in `doc/results/crossings.md`. `python3 doc/datasheet.py` regenerates the
 datasheet's tables from `doc/results/signoff_values.csv`, a copy of a sign-off run's
 `build/signoff/purtick/spec/values.csv`.
 

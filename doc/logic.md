@@ -14,7 +14,7 @@ counter runs on tap_clk. The single top is `purtick_logic` in `rtl/purtick_logic
 | `regs` | ref_clk | APB3 slave with no wait states |
 | `handshake` | ref_clk to div_clk | hold register and toggle handshake for every setting of the div_clk domain |
 | `sync`, `reset_sync` | any | two-flop synchroniser for single bits, reset with asynchronous assertion and synchronous release |
-| `integ`, `mash111` | div_clk | integral path and modulator, unchanged from the transistor loop |
+| `integ`, `mash111` | div_clk | integral path and modulator, the same modules as in the transistor loop's co-simulation; `integ` registers `late` and takes its sigma-delta carry from the registered accumulator, so a decision reaches the DAC three updates after its edge, and `mash111` is pipelined, so its sequence follows a new F two updates later |
 
 ## Sequence
 
