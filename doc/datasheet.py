@@ -58,8 +58,8 @@ ROW_TEXT = {
     "model_acquisition": "model against the settling run's DAC code",
     "logic_bench": "failed checks of the logic bench",
     "logic_reset": "outputs unknown after reset (Icarus)",
-    "flow_setup": "worst setup slack, slow corner, 5 % derate",
-    "flow_hold": "worst hold slack, fast corner, 5 % derate",
+    "flow_setup": "worst setup slack, slow and fast corners, 5 % derate",
+    "flow_hold": "worst hold slack, slow and fast corners, 5 % derate",
     "flow_routing": "routing violations",
     "flow_antenna": "antenna violations",
     "fractional_jitter": "fractional jitter, worst N (estimate)",
@@ -97,10 +97,10 @@ LOOP_RUNS = {
 
 SOURCE = {
     "circuit": "{netlist}",
-    "settle": "{netlist}, ring and divider fitted",
+    "settle": "{netlist}",
     "model": "model, parameters from the {netlist}",
     "model and circuit": "model and {netlist}",
-    "model and settle": "model and {netlist}, ring and divider fitted",
+    "model and settle": "model and {netlist}",
     "logic": "RTL around the model",
     "flow": "routed logic",
 }
@@ -198,6 +198,18 @@ STATE_TEXT = {
     "ERROR": ("", "Calibration failed. The loop is open and lock is never raised."),
 }
 
+# Planted faults: what each patch breaks
+FAULT_TEXT = {
+    "divider_direct_release": "The fourth divider cell's hold follows the ratio pin rather than the latched "
+                              "bit, so a 15 to 16 step starts it in the middle of a cycle.",
+    "logic_slip_window": "The lock detector calls a slip when the edge difference leaves 0 rather than ±1.",
+    "vtoi_single_rp": "R_p is one unit instead of two, so R_p/R_d is 1 and the trimmed bandwidth halves.",
+    "ring_switch_via": "The via from a single-drain band switch to its plate is left out, so the plates of "
+                       "bits 0 and 1 float.",
+}
+CHECK_TEXT = {"lvs": "LVS", "drc": "DRC"}
+COUNT_WORDS = ["No", "One", "Two", "Three", "Four", "Five", "Six", "Seven", "Eight", "Nine"]
+
 PROGRAMMING_EXAMPLES_HZ = [0.8e9, 0.819e9, 0.9e9, 0.9125e9, 1.0e9]
 MONITOR_EXAMPLES_HZ = [0.8e9, 0.819e9, 0.9e9, 1.0e9]
 MONITOR_GATE = 2048
@@ -220,6 +232,7 @@ class Row:
     stretch: bool
     about: str
     configuration: str
+    drawn: tuple = ()
 
 
 @dataclass
@@ -231,12 +244,35 @@ class Figure:
 
 # configurations and limits
 
-def read_configuration(path, root=ROOT):
-    """Corners and rows of one configuration, its included limits first."""
+def load(path):
     try:
-        data = tomllib.loads(Path(path).read_text())
+        return tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise RecordError(f"{path}: {error}") from error
+
+
+def drawn_cells(data):
+    """Cells of a configuration that are simulated from their extracted layout."""
+    library = data.get("library", {})
+    drawn = set(library.get("cells", [])) if "layout" in library else set()
+    for cell in data.get("cell", []):
+        if "layout" in cell or "extracted" in cell:
+            drawn.add(cell["name"])
+    return drawn
+
+
+def bench_cells(data):
+    """Cells held by each bench of a configuration."""
+    cells = {}
+    for bench in data.get("bench", []):
+        held = bench.get("cell", [])
+        cells[bench["name"]] = [held] if isinstance(held, str) else list(held)
+    return cells
+
+
+def read_configuration(path, root=ROOT):
+    """Corners and rows of one configuration, its included limits first."""
+    data = load(path)
     corners, specs = [], []
     if "include" in data:
         try:
@@ -252,6 +288,7 @@ def read_configuration(path, root=ROOT):
 
     names = [corner["name"] for corner in corners]
     process = {corner["name"]: corner["process"] for corner in corners}
+    drawn, cells = drawn_cells(data), bench_cells(data)
     rows = []
     for spec in specs:
         if "min" not in spec and "max" not in spec:
@@ -259,10 +296,24 @@ def read_configuration(path, root=ROOT):
         judged = spec.get("corners", names)
         if spec.get("samples", 0):
             judged = [name for name in judged if process[name] == "tt"]
+        held = cells.get(spec["figure"].split(".")[0], [])
         rows.append(Row(spec["name"], spec["figure"], spec.get("min"), spec.get("max"),
                         spec.get("unit", ""), judged, spec.get("samples", 0),
-                        spec.get("stretch", False), spec.get("about", ""), Path(path).stem))
+                        spec.get("stretch", False), spec.get("about", ""), Path(path).stem,
+                        tuple(cell for cell in held if cell in drawn)))
     return corners, rows
+
+
+def read_faults(paths, root=ROOT):
+    """Planted faults of every configuration, with the configuration that holds each."""
+    faults = []
+    for path in paths:
+        for fault in load(path).get("fault", []):
+            for key in ("name", "patch", "fails"):
+                if not isinstance(fault.get(key), str) or not fault[key].strip():
+                    raise RecordError(f"{path}: a fault has no {key}")
+            faults.append({**fault, "configuration": shown(path, root)})
+    return faults
 
 
 def read_rows(paths, root=ROOT):
@@ -401,12 +452,23 @@ def bench_of(row):
     return BENCHES[bench]
 
 
+def netlist_text(netlist, drawn, fitted):
+    """The netlist a figure was simulated on, naming the drawn cells it holds."""
+    cells = " and ".join(drawn)
+    if netlist == "layout" and drawn:
+        return f"extracted {cells}"
+    if netlist == "schematic" and drawn:
+        return f"schematic with the extracted {cells}" + ("'s fitted curve" if fitted else "")
+    return NETLISTS[netlist] + (", ring and divider fitted" if fitted else "")
+
+
 def source_text(row, figures):
     kind, _ = bench_of(row)
     netlists = sorted({figure.netlist for values in figures.values() for figure in values})
     if not netlists:
         return {"logic": "RTL around the model", "flow": "routed logic", "model": "model"}.get(kind, "transistors")
-    words = " and ".join(NETLISTS[netlist] for netlist in netlists)
+    fitted = kind.endswith("settle")
+    words = " and ".join(netlist_text(netlist, row.drawn, fitted) for netlist in netlists)
     return SOURCE[kind].format(netlist=words)
 
 
@@ -467,7 +529,8 @@ def electrical_section(rows, record, corners, run, values_name):
              f"at commit {run['commit']} ({run['date']})."]
     netlists = {figure.netlist for name, corners_ in record.items() if bench_of(rows[name])[0] != "logic"
                 for values in corners_.values() for figure in values}
-    if netlists == {"schematic"}:
+    drawn = any(rows[name].drawn for name in record)
+    if netlists == {"schematic"} and not drawn:
         words.append("Every figure of transistors or the model in this record comes from the schematic.")
     absent = [f"``{name}``" for name in rows if name not in record]
     if absent:
@@ -589,6 +652,24 @@ def state_section(states):
     return list_table(["STATUS.state", "State", "Cycles", "Action"], table, [10, 10, 12, 60])
 
 
+def fault_section(faults):
+    table = []
+    for fault in faults:
+        if fault["name"] not in FAULT_TEXT:
+            raise RecordError(f"fault {fault['name']} has no description")
+        check = fault["fails"]
+        if check.startswith("spec:"):
+            check = f"row ``{check.removeprefix('spec:')}``"
+        else:
+            check = CHECK_TEXT.get(check, f"``{check}``")
+        table.append([f"``{fault['name']}``", f"``{fault['configuration']}``", FAULT_TEXT[fault["name"]],
+                      check])
+    count = COUNT_WORDS[len(faults)] if len(faults) < len(COUNT_WORDS) else str(len(faults))
+    plural = "fault is" if len(faults) == 1 else "faults are"
+    lines = [f"{count} {plural} planted in the sign-off configurations.", ""]
+    return lines + list_table(["Fault", "Configuration", "Change", "Must fail"], table, [22, 18, 46, 14])
+
+
 def gigahertz(frequency):
     text = f"{frequency / 1e9:.4f}".rstrip("0")
     return (text + "0" if text.endswith(".") else text) + " GHz"
@@ -637,7 +718,7 @@ SECTION = re.compile(r"^\.\. generated: (?P<name>\w+)\b.*?\n(?P<body>.*?)^\.\. e
 
 
 def replace_sections(text, sections, origins):
-    """The datasheet with each generated section replaced and the hand-written prose kept."""
+    """The datasheet with each generated section replaced and the prose around them kept."""
     found = [match["name"] for match in SECTION.finditer(text)]
     for name in found:
         if found.count(name) > 1:
@@ -678,6 +759,7 @@ def generate(values, run_path, configurations=CONFIGURATIONS, root=ROOT):
         "programming": programming_section(REGISTERS),
         "monitor": monitor_section(REGISTERS),
         "electrical": electrical_section(rows, record, corners, run, values_name),
+        "faults": fault_section(read_faults(configurations, root)),
     }
     origins = {
         "analog_pins": "spice/purtick_analog.spice",
@@ -688,6 +770,7 @@ def generate(values, run_path, configurations=CONFIGURATIONS, root=ROOT):
         "programming": "rtl/registers.py",
         "monitor": "rtl/registers.py",
         "electrical": f"{record_name} and the limits of {limits}",
+        "faults": limits,
     }
     return sections, origins, record_name
 

@@ -1,10 +1,10 @@
 Design review of the plan
 =========================
 
-The plan was reviewed before design work by reading it against the specification and working concrete
-cases through it by hand. Each fault below was shown with a failing case. The fix is now part of the
-plan. The last column names the test or run that covers it, or the part that will carry it where that
-part is not built yet (those parts are listed in ``signoff/pending``).
+The plan was reviewed before design work by reading it against the specification and working
+concrete cases through its equations, with small sampled-loop sketches in Python. Each fault below
+was shown with a failing case. The fix is now part of the plan. The last column names the test or
+run that covers it, or the part that will carry it where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,11 +82,15 @@ part is not built yet (those parts are listed in ``signoff/pending``).
        ss_hot with the bank off and 0.8 GHz or less at ff_cold with it on, bank span 3.5:1.
      - vco bench at every corner, now on the drawn ring's extraction (``layout/ring.py``,
        capacitance only, parallel fingers merged with ``m`` by ``layout/merge_fingers.py``).
-       The extraction runs at about 0.90 of the schematic's frequency at tt, far above the
-       0.45 the review feared, because the schematic already carried junction areas and wire
-       loads. The ring's own configuration holds ``ring_band_overlap`` on the extraction
-       (71.7, 68.6 and 75.4 % at tt, ss_hot and ff_cold). The vco bench's misses at the
-       crossings of the ranges are entered as F4.
+       In the CI job at 5ba2b01 it read tuning_high 1.80, 1.67 and 2.09 GHz, tuning_low
+       0.473, 0.404 and 0.603 GHz and band_overlap 40.2, 37.6 and 43.2 % at tt, ss_hot and
+       ff_cold. The ring's own configuration holds ``ring_band_overlap`` on Magic's extraction
+       (75.8, 73.5 and 78.7 % in the same job). The extraction keeps far more of the
+       schematic's speed than the 0.45 the review feared, because the schematic already
+       carried junction areas and wire loads. At ff, 1.71 V, 125 °C with the passives low,
+       band 0 at code 0 reads 0.740 GHz on it against 0.828 GHz on the bare schematic
+       (``make crossings`` at ee7e339). The vco bench's misses at the crossings of the ranges
+       are entered as F4.
    * - R8
      - The run-length lock detector reads lock several per cent off frequency.
      - High
@@ -177,7 +181,8 @@ changed plan. Each case is entered here with its state.
      - Each count starts 300 ns after its code step, the lock time after closure is printed,
        and the settling run waits 4 µs before its judged window. Counting later moved K_dac by
        0.1 % only. The offset comes from the running pump (three codes) and, in the whole
-       transistor loop, most likely from the drifting bank plates (``doc/notes/loop-preset-offset.md``).
+       transistor loop, most likely from the drifting bank plates (note *The integer loop ends
+       below its open-loop preset*).
      - Loop bench at every corner: the open counts are two runs, each holding its code from
        the start and counting from 300 to 400 ns after it. The settling run prints
        ``int_lock_after_closure_us`` and gives the loop rows.
@@ -187,21 +192,19 @@ changed plan. Each case is entered here with its state.
      - High
      - The two-run form at every corner in CI; ``make loop`` keeps the whole transistor loop
        at tt with its record in ``doc/results/``.
-     - The CPU time of every run is in the loop bench's log, and the CI job's time is
-       recorded in the README. The loop bench at tt took 120 CPU minutes in the CI job at
-       16f93e9, its own block runs included, and its longest chain of dependent runs about
-       34 CPU minutes (the step runs take 1,100 s each). The job took 100 minutes against
-       the plan's 45, so R11 is not met yet; the item ``ci_time`` in ``signoff/pending``
-       gives the causes.
+     - The CPU time of every run is in the loop bench's log. In the CI job at 5ba2b01 the
+       loop bench at tt took 125 CPU minutes and 48 minutes of wall time, and the job 100
+       minutes, so R11 is not met yet. Its chain of dependent runs takes about 35 CPU
+       minutes on an idle core. R30 and R35 carry it.
    * - R12
-     - A confirm run started by hand-over or ``uic`` kicks the bias filter and fails for the
-       bench's sake, and ff_cold's operating point took over ten minutes.
+     - A confirm run started from another run's node voltages or ``uic`` kicks the bias filter
+       and fails for the bench's sake, and ff_cold's operating point took over ten minutes.
      - High
      - Probe and confirm runs start the whole deck from its own operating point, open at the
        settled code, with the reference placed from the probe's divider edges. A 10 pS shunt
-       on every node solves the point in seconds at every corner
-       (``doc/notes/ff-cold-operating-point.md``). The fractional confirm runs until the ratio
-       has crossed 16 twice.
+       on every node solves the point in seconds at every corner (note *Whole-loop operating
+       point stalled on the divider's dynamic nodes*). The fractional confirm runs until the
+       ratio has crossed 16 twice.
      - Probe and confirm runs start from the deck's own operating point. Rows
        ``loop_transistor_count`` and ``loop_transistor_correction`` at every corner.
    * - R13
@@ -210,19 +213,22 @@ changed plan. Each case is entered here with its state.
      - The ring is ``d_osc`` on the ring's own input devices and the divider a counter in the
        co-simulated logic, so the analog step follows the reference edges.
      - CPU time of each settling run in the bench's log (about three minutes at tt). The
-       step runs of R15 are whole-deck runs and cost 1,140 s each.
+       step runs of R15 are whole-deck runs and took 1,568 and 1,572 s of CPU in the CI job
+       at 5ba2b01.
    * - R14
      - A phase step can't see the integral path.
      - Medium
      - Row ``model_acquisition`` compares the model's DAC code with the settling run's.
      - Row ``model_acquisition`` in the loop bench at every corner, against the settling
-       run's code means. Judged in CI; see the README.
+       run's code means: 14.4, 16.4 and 16.0 % at tt, ss_hot and ff_cold in the CI job at
+       5ba2b01.
    * - R15
      - The step run's start error fills the whole 20 % of a 200 ps step.
      - Medium
      - The figure is the difference of two whole-deck runs from one start.
-     - Row ``model_agreement`` from the runs ``int_step_0`` and ``int_step_200`` at tt.
-       Judged in CI; see the README.
+     - Row ``model_agreement`` from the runs ``int_step_0`` and ``int_step_200`` at tt:
+       23.0 % against 20 % in the CI job at 5ba2b01, after ``integ`` was pipelined (F6).
+       R23 and R34 carry it.
    * - R16
      - A logic bench without corners has no honest corner parameters.
      - Medium
@@ -233,15 +239,199 @@ changed plan. Each case is entered here with its state.
      - The detector's offset is judged at tt alone.
      - Low
      - The detector bench also runs at ss_hot and ff_cold.
-     - Own row ``static_phase_error_corners`` in ``signoff/purtick.toml`` (9.7 ps at ss_hot,
-       1.2 ps at ff_cold). The settling runs print the loop's mean edge offset at every
-       corner.
+     - Own row ``static_phase_error_corners`` in ``signoff/purtick.toml``: 1.6, 9.8 and
+       0.7 ps at tt, ss_hot and ff_cold in the CI job at 5ba2b01. The settling runs print the
+       loop's mean edge offset at every corner.
+
+Review of the built design
+--------------------------
+
+The third reading took the netlists, benches, logic, model and records at commit 9167459, with
+short ``.noise`` and operating-point runs of the blocks and a flat synthesis of the logic, and then
+the plan as it changed. A case whose part is built names its test or run. A case whose part is not
+built yet names the work that will carry it and is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R18
+     - At tt, band 7, code 480, an I_ctl of 81 µA is mirrored 8.5 times into 689 µA of stage
+       current, so of the ring's 12.6 ps the input diode gives 11.5, the sink 4.4 and the
+       stages 2.4. Four times the ring current leaves that ratio and buys little.
+     - High
+     - Mirror ratio M ≤ 1, with the diode at least as large as the sink. The diode's share
+       falls as √M.
+     - Open. The jitter estimate by source at every corner (row ``jitter``) will carry it
+       once the ring is resized.
+   * - R19
+     - At K_i of 9.1 MHz/µA the V-to-I and DAC alone give 8.2 ps and the thermal noise of R_p
+       and R_d 3.0 ps, against 3 ps for the whole control path, so no quieter bias can meet
+       the row.
+     - High
+     - Every source at ictl is scaled up by s (about 12), with R_p and R_d down and C_p up by
+       s, so the control node runs near 1 mA while K_p, K_dac per LSB and the trim stay. DAC
+       units in strong inversion, and longer DAC reference and floor mirrors.
+     - Open. The jitter estimate by source at every corner will carry it.
+   * - R20
+     - vref is regulated to a divider of vdd, so at tt 20 mV of supply moves the control
+       current by 0.42 µA (about 21 %/V of frequency), and a 1 mV tone at 2 MHz gives about
+       −28 dBc.
+     - Medium
+     - vref from a mirrored bias current into a res_high_po.
+     - Open. Own row ``supply_pushing`` in the vco bench, 5 %/V or less at every corner.
+   * - R21
+     - Binary DAC units of 0.42/4 µm in weak inversion mismatch by about 12 %, so the
+       511 → 512 step has σ near 3.9 LSB and about 40 % of parts are non-monotonic there.
+     - High
+     - Segmented units in strong inversion, within ±0.5 LSB of DNL.
+     - Open. Own row ``dac_dnl`` over 10 fixed-seed mismatch samples at tt.
+   * - R22
+     - The ripple pole is fitted to 400 ns steps of vp at trim 4, while the loop drives
+       sub-nanosecond pulses at trim 13. In the first cycle of the step run the transistor
+       loop removed 4 ps of the 200 ps and the model 14. A pole near 1.5 MHz would take the
+       phase margin from 72.6° to about 46°.
+     - High
+     - The pole and the V-to-I's delay are fitted to one pump pulse at the lock trim.
+     - Open. The model bench's pump-pulse ripple run will feed rows ``phase_margin`` and
+       ``model_agreement``.
+   * - R23
+     - The step pair started 300 ps off the lock point, in high gear, and stepped 15 updates
+       after closure, so its two runs decided differently and their difference was not a
+       step response. Started in lock, the model rings to +82 ps in high gear and reads
+       −0.1 ps once the gear drops.
+     - High
+     - The runs ``int_step_0`` and ``int_step_200`` start the whole deck at the settling run's
+       lock point, open for 300 ns, and close through the loop-state override straight into
+       tracking gear (R34). The 200 ps step comes 300 ns after closure and is followed for
+       0.5 µs. The bench stops if either run is in high gear, has slipped or has moved the
+       accumulator by more than a few LSB before the step.
+     - Row ``model_agreement`` at tt.
+   * - R24
+     - Jitter is judged at the worst N but measured at N = 18. The DAC reference sink's noise
+       grows with the lock code squared, so at N = 20 (code 523 against 369) that source is
+       about twice as large.
+     - Medium
+     - The control node's ``.noise`` and the ring's sensitivity at the lock points of N = 16,
+       18 and 20.
+     - Open. Noise at N = 16, 18 and 20 in the model bench, for row ``jitter``.
+   * - R25
+     - ngspice ends an aborted transient with exit status 0 and a record. ``count_errors``
+       counts every divider edge from reset and ``correction_errors`` needs four pairs, so a
+       run cut a few cycles after closure reads 0 and 0.
+     - High
+     - One function, ``run_ngspice`` in ``benches/loop.py``, starts ngspice for every bench
+       script and fails a transient whose record ends before its stop time. The confirm
+       figures fail on fewer closed cycles than asked.
+     - ``tests/test_confirm.py``: a truncated record fails.
+   * - R26
+     - Setup slack is read at the slow corner and hold at the fast one, so negative setup at
+       the fast corner or negative hold at the slow one passes.
+     - High
+     - The flow bench prints setup and hold slack each as the worst over the slow and fast
+       corners, as the locked rows now say.
+     - ``tests/test_flow_reports.py``, with the worse slack at either corner in turn.
+   * - R27
+     - A change from 16.2 to 17.8 written as F, then N_int: the second retrim judges 878 on
+       the code from before the first feed-forward (563, not 752) and saturates the DAC
+       44 LSB short, about 0.8 % off, until slips force a relock.
+     - Medium
+     - N_int and F are double-buffered and applied together, and the range test reads the
+       DAC code back after the last feed-forward.
+     - Open. Logic bench cases for both write orders.
+   * - R28
+     - ``psel`` stays low in the reset test, so ``prdata`` reads zero whatever the state. With
+       the monitor's measurements left without reset, CALIBRATION is unknown and the test
+       still passes.
+     - Medium
+     - The reset test reads every address over APB after reset.
+     - Open. The reset test's APB reads, for row ``logic_reset``.
+   * - R29
+     - cp_trim outside 4…31 (K_dac above about 3.8 or below 0.39 of typical) and a preset
+       outside the range in every band (band tables slowed to 0.40) reach their error
+       branches in no case.
+     - Medium
+     - Three logic bench cases, each expecting the error status with the PFD never enabled.
+     - Open. The three calibration-failure cases in the logic bench, for row
+       ``logic_bench``.
+   * - R30
+     - The CI job at 5ba2b01 took 100 minutes. The loop bench's chain at tt (35 CPU minutes on
+       an idle core) started 26 minutes in, the flow took 86 CPU minutes for 964 flops, and
+       the V-to-I fault reran a 25 CPU-minute model bench at every corner. On two cores the
+       same job would need four hours.
+     - Medium
+     - The locked rows are ordered longest bench first, and every bench prints its own CPU
+       time and that of each run. The budget is split by bench (R35).
+     - CI's time and each bench's CPU time as printed in the CI job (see *Time of the CI job*
+       below).
+   * - R31
+     - With R_p and R_d at 3.3 kΩ the proportional gain is 2·(1 + Z_v/R), Z_v being vref's
+       source impedance. An unbuffered vref of 10 µA into 90 kΩ multiplies it about 28
+       times, and the built regulator peaks at 2.3 kΩ near 12.6 MHz, which slows the ripple
+       response up to 2.4 times. The trim measures K_dac and corrects neither.
+     - High
+     - vref is buffered to 2 % of R_p or less from DC to 20 MHz, for ±25 µA.
+     - Open. Rows ``bandwidth_high`` and ``phase_margin`` with the V-to-I's pump-pulse run,
+       once the scaled control node is built.
+   * - R32
+     - The V-to-I's amplifier is left out of the scaling. Its output node grows from about 1.1
+       to 11 pF, so its lag falls from about 15 MHz (6.9 at ss_hot) to 1.5 MHz (0.7), which
+       takes the phase margin under 50° at tt.
+     - High
+     - The amplifier scales with the sources, with its lag above 5 f_r.
+     - Open. Row ``phase_margin`` from the pump-pulse ripple run at every corner.
+   * - R33
+     - vref moves the frequency at about 0.23 GHz/V whatever s is, about 0.05 ps per nV/√Hz.
+       10 µA into 90 kΩ gives about 102 nV/√Hz, or 5.2 ps, more than the control node's
+       share.
+     - Medium
+     - vref is filtered below 1 kHz, the buffer's input noise is 20 nV/√Hz or less, and the
+       jitter budget has a 1 ps line for vref.
+     - Open. The jitter estimate by source at every corner, with vref as its own source.
+   * - R34
+     - ``integ`` holds high gear for at least 64 updates (1.28 µs) after any closure, so a
+       step pair that must be in tracking gear 300 ns after closure never gives
+       ``model_agreement``, and waiting for the gear makes each run 2.1 µs long.
+     - High
+     - The loop-state override closes straight into tracking gear. Register OVERRIDE gains a
+       tracking-gear bit beside the closed bit, ``integ`` an input ``track``, and the model's
+       ``integ.update`` repeats it. The bench checks the gear, slips and the accumulator's
+       movement before the step rather than the lock flag.
+     - Row ``model_agreement`` at tt, and a logic bench case that closes through the override
+       in tracking gear.
+   * - R35
+     - Each step run needs its 300 ns open lead-in (1.1 µs, not 0.8), so the whole deck at tt
+       comes to 3.2–3.5 µs, 51–69 CPU minutes at the step runs' rate. The model bench took
+       22–26 CPU minutes a corner in the loaded CI job, before two more noise points.
+     - Medium
+     - The unstepped run is also the integer confirm run, the closed runs at tt run side by
+       side, and the three noise points share one transient. The loop bench keeps within
+       3.5 µs of whole deck at tt and 1.5 µs at the other corners, and the model bench within
+       10 CPU minutes a corner.
+     - CI's time and each bench's CPU time as printed in the CI job (see *Time of the CI job*
+       below).
+
+Time of the CI job
+~~~~~~~~~~~~~~~~~~
+
+R30 and R35 are judged by the CI job's wall time and by the CPU time that every bench and each of
+its runs print in the job's log. The budget is 30 minutes and 260 CPU minutes in all: the loop bench
+60 at tt and 20 at each other corner, the model bench 10 a corner, the flow 40 and the faults 35.
+The last job on record, at 5ba2b01, ran before these fixes and took 100 minutes, so both cases
+stay open until a job within the budget is recorded here.
 
 Planted faults and findings
 ---------------------------
 
-Three faults were planted to show that the checks catch them. The jitter estimate and the runs at
-the crossings of the ranges found the other cases. Each is entered here with its state.
+Four faults are planted to show that the checks catch them: F1, F2, F5 and F7. In the CI job at
+5ba2b01 every one was caught, since a fault that is not caught fails sign-off and neither
+configuration failed. The jitter estimate, the runs at the crossings of the ranges and the flow
+found the other cases. Each is entered here with its state.
 
 .. list-table::
    :header-rows: 1
@@ -265,16 +455,17 @@ the crossings of the ranges found the other cases. Each is entered here with its
      - Aimed at row ``bandwidth_low`` of the model bench, which measures the ratio in its
        V-to-I run. Caught in the CI job at 16f93e9: 0.488 MHz at tt against 0.8 MHz.
    * - F3
-     - Left to the designers by the review: the ring's stages at minimum length and the floor
-       filter's corner near 1 MHz. The jitter estimate by source gave 92 ps at tt, the
-       stages only 3 ps of it, but the ring's input diode and the bias floor's filter far
-       over their shares.
+     - Seen by the review of the first loop and left open: the ring's stages at minimum length
+       and the floor filter's corner near 1 MHz. The jitter estimate by source gave 92 ps at
+       tt, the stages only 3 ps of it, but the ring's input diode and the bias floor's filter
+       far over their shares.
      - The ring's diode and sink went to L = 4 µm. The floor's and the DAC reference's gate
        filters went to sub-kilohertz corners with a start-up bypass. Notes *The ring's input
        diode set its phase noise* and *The bias core's flicker reached the control node*.
-     - Noise bench at tt: 19 ps, still over the 12 ps of row ``jitter``. A larger I_ctl, a
-       longer DAC reference sink and a degenerated floor mirror are the steps left. Random
-       jitter is an estimate from simulated sensitivities and device noise.
+     - Noise bench at tt: 19 ps after the mend. Row ``jitter`` read 20.1, 20.2 and 18.4 ps at
+       tt, ss_hot and ff_cold in the CI job at 5ba2b01, against 12 ps. R18, R19, R24 and R33
+       carry the rest. Random jitter is an estimate from simulated sensitivities and device
+       noise.
    * - F4
      - At the crossings of the ranges, on the ring's schematic, the vco bench missed
        tuning_low at ff, 1.71 V, 125 °C with the passives low (0.816 GHz) and band_overlap at
@@ -304,4 +495,12 @@ the crossings of the ranges found the other cases. Each is entered here with its
      - Mended, and the flow bench met setup by 0.0075 ns (run under ``signoff sim`` at
        5114111). The added latency moved the model's step response away from the transistor
        loop's (``model_agreement`` 23 % at tt against 20 %), which is listed in
-       ``signoff/pending``.
+       ``signoff/pending``. R23 and R34 carry it.
+   * - F7
+     - Planted: the hold devices of the divider's fourth cell take their gate from the ratio
+       pin rather than the latched bit (``tests/faults/divider_direct_release.patch``).
+     - The modulator changes the pin a few ns into an output cycle, so on a 15 → 16 step the
+       fourth cell starts in the middle of a cycle, and the cycles around either step come
+       out short or long by 8 VCO cycles or more.
+     - Aimed at row ``divider_count`` of the divider bench, which counts VCO edges in every
+       output cycle (R4).

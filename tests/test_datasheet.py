@@ -169,3 +169,165 @@ def test_project_sources_and_committed_record():
     for register in datasheet.REGISTERS.values():
         for field in register["fields"]:
             assert f"- {field}\n" in registers + "\n"
+
+
+TYPICAL = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+"""
+
+DRAWN = TYPICAL + """
+[library]
+cells = ["bias", "ring", "bbpd"]
+
+[[cell]]
+name = "ring"
+layout = "build/ring.gds"
+extracted = "build/ring.spice"
+
+[[bench]]
+name = "vco"
+cell = ["bias", "ring"]
+
+[[bench]]
+name = "bbpd"
+cell = "bbpd"
+
+[[bench]]
+name = "model"
+command = "python3 model.py"
+cell = ["bias", "ring", "bbpd"]
+
+[[bench]]
+name = "loop"
+command = "python3 loop.py"
+cell = ["bias", "ring", "bbpd"]
+
+[[spec]]
+name = "tuning_low"
+figure = "vco.f_low_ghz"
+max = 0.8
+
+[[spec]]
+name = "static_phase_error"
+figure = "bbpd.static_phase_error_ps"
+max = 80
+
+[[spec]]
+name = "phase_margin"
+figure = "model.pm_min_deg"
+min = 50
+
+[[spec]]
+name = "loop_lock_typical"
+figure = "loop.int_freq_error_ppm"
+max = 100
+
+[[spec]]
+name = "model_agreement"
+figure = "loop.model_step_error_pct"
+max = 20
+
+[[fault]]
+name = "vtoi_single_rp"
+patch = "a.patch"
+fails = "spec:phase_margin"
+"""
+
+LAYOUT = TYPICAL + """
+[library]
+cells = ["ring"]
+layout = "build/ring.gds"
+
+[[bench]]
+name = "ring"
+cell = ["ring"]
+
+[[spec]]
+name = "ring_band_overlap"
+figure = "ring.band_overlap_min_pct"
+min = 20
+
+[[fault]]
+name = "ring_switch_via"
+patch = "b.patch"
+fails = "lvs"
+"""
+
+
+def drawn_configurations(tmp_path):
+    paths = [tmp_path / "main.toml", tmp_path / "ring.toml"]
+    paths[0].write_text(DRAWN)
+    paths[1].write_text(LAYOUT)
+    return paths
+
+
+def on(netlist):
+    return {"tt": [datasheet.Figure(1.0, netlist, None)]}
+
+
+def test_source_names_the_extracted_ring_where_a_bench_holds_it(tmp_path):
+    _, rows = datasheet.read_rows(drawn_configurations(tmp_path), tmp_path)
+    assert rows["tuning_low"].drawn == ("ring",)
+    assert rows["static_phase_error"].drawn == ()
+    assert datasheet.source_text(rows["tuning_low"], on("schematic")) == "schematic with the extracted ring"
+    assert datasheet.source_text(rows["static_phase_error"], on("schematic")) == "schematic"
+    assert datasheet.source_text(rows["phase_margin"], on("schematic")) == \
+        "model, parameters from the schematic with the extracted ring"
+    assert datasheet.source_text(rows["loop_lock_typical"], on("schematic")) == \
+        "schematic with the extracted ring's fitted curve"
+    assert datasheet.source_text(rows["model_agreement"], on("schematic")) == \
+        "model and schematic with the extracted ring"
+    assert datasheet.source_text(rows["ring_band_overlap"], on("layout")) == "extracted ring"
+
+
+def test_source_without_a_drawn_cell_stays_schematic():
+    _, rows = small()
+    fitted = datasheet.Row("loop_lock_typical", "loop.int_freq_error_ppm", None, 100, "ppm", ["tt"], 0, False,
+                           "", "test")
+    assert datasheet.source_text(fitted, on("schematic")) == "schematic, ring and divider fitted"
+    assert datasheet.source_text(rows["margin"], on("schematic")) == "model, parameters from the schematic"
+
+
+def test_record_of_drawn_benches_is_not_called_schematic_alone(tmp_path):
+    corners, rows = datasheet.read_rows(drawn_configurations(tmp_path), tmp_path)
+    record = {"tuning_low": on("schematic")}
+    run = datasheet.read_run(CASES / "run.toml")
+    text = "\n".join(datasheet.electrical_section(rows, record, corners, run, "values.csv"))
+    assert "comes from the schematic" not in text
+    assert "     - schematic with the extracted ring\n" in text
+
+
+def test_fault_section_counts_and_names_every_fault(tmp_path):
+    faults = datasheet.read_faults(drawn_configurations(tmp_path), tmp_path)
+    assert [fault["name"] for fault in faults] == ["vtoi_single_rp", "ring_switch_via"]
+    text = "\n".join(datasheet.fault_section(faults))
+    assert text.startswith("Two faults are planted")
+    assert "row ``phase_margin``" in text
+    assert "     - LVS" in text
+
+    with pytest.raises(datasheet.RecordError):
+        datasheet.fault_section([{"name": "unknown", "fails": "lvs", "configuration": "x"}])
+
+
+def test_fault_without_its_check_fails(tmp_path):
+    path = tmp_path / "broken.toml"
+    path.write_text('[[fault]]\nname = "vtoi_single_rp"\npatch = "a.patch"\n')
+    with pytest.raises(datasheet.RecordError):
+        datasheet.read_faults([path], tmp_path)
+
+
+def test_project_faults_and_sources():
+    faults = datasheet.read_faults(datasheet.CONFIGURATIONS)
+    assert sorted(fault["name"] for fault in faults) == \
+        ["divider_direct_release", "logic_slip_window", "ring_switch_via", "vtoi_single_rp"]
+    assert datasheet.fault_section(faults)[0].startswith("Four faults")
+
+    _, rows = datasheet.read_rows(datasheet.CONFIGURATIONS)
+    for name, row in rows.items():
+        bench = row.figure.split(".")[0]
+        holds_ring = bench in ("vco", "spur", "model", "loop", "ring")
+        assert row.drawn == (("ring",) if holds_ring else ()), name

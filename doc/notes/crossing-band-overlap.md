@@ -47,4 +47,4 @@ the bank does not switch, so one bank unit is a smaller share of the stage. To s
 margin that is, we ran the vco bench at that crossing through `signoff sim` with the written
 configuration less the ring's cell, so on the schematic, which has carried no wire loads since the
 ring was drawn (121 CPU seconds). It read 4.7 %. The row therefore rests on the drawn wiring and
-has 2.8 points in hand at its worst crossing. The larger DAC span above was not made.
+has 2.8 points of margin at its worst crossing. The larger DAC span above was not made.

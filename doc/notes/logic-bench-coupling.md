@@ -1,7 +1,7 @@
 # Logic bench and logic met with two coupling faults
 
-The bench was written against a register map typed by hand, and its first run on the real map ended
-with 21 failures. Two faults explained all of them.
+The bench was written against its own copy of the register map, and its first run on the real map
+ended with 21 failures. Two faults explained all of them.
 
 The map in `rtl/registers.py` gives a field as (low bit, width) and names k_I `k_i`. The bench read
 (msb, lsb) and asked for `ki`, so every case that read a register stopped on a KeyError or on a
