@@ -6,28 +6,28 @@
 module settle_cosim (
     input  logic [7:0]  pins_a,
     input  logic [15:0] pins_b,
-    input  logic [25:0] pins_c,
+    input  logic [26:0] pins_c,
     output logic [16:0] pins_out
 );
 
-    // input vector, most significant first: osc, then purtick_cosim's 49 bits
-    logic [49:0] pins_in;
+    // input vector, most significant first: osc, then purtick_cosim's 50 bits
+    logic [50:0] pins_in;
     assign pins_in = {pins_a, pins_b, pins_c};
 
     logic osc;
     logic [15:0] loop_out;
-    assign osc = pins_in[49];
+    assign osc = pins_in[50];
 
     purtick_cosim loop (
-        .pins_a (pins_in[48:41]),
-        .pins_b (pins_in[40:25]),
-        .pins_c (pins_in[24:0]),
+        .pins_a (pins_in[49:42]),
+        .pins_b (pins_in[41:26]),
+        .pins_c (pins_in[25:0]),
         .pins_out (loop_out)
     );
 
     logic rst_n;
     logic [4:0] ratio;
-    assign rst_n = pins_in[46];
+    assign rst_n = pins_in[47];
     assign ratio = loop_out[5:1];
 
     // feedback counter

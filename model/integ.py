@@ -30,12 +30,12 @@ def code_out(state, preset):
 
 
 @numba.njit(cache=False)
-def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta):
+def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta, track=0):
     """One rising div_clk edge. `late` is the level on integ's input at this edge.
 
     integ registers `late` before its adder and takes the sigma-delta from the registered
     accumulator, so the decision on the pin reaches the accumulator one update later and the
-    returned code two updates later.
+    returned code two updates later. `track` set while open closes the loop in tracking gear.
     """
     decision = state[LATE_REGISTERED]
     step = ki * GEAR if state[GEAR_HIGH] else ki
@@ -56,7 +56,7 @@ def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta):
         state[ACCUMULATOR] = preset << FRACTION
         state[ERROR] = 0
         state[CODE] = preset
-        state[GEAR_HIGH] = 1
+        state[GEAR_HIGH] = 0 if track else 1
         state[HOLD_COUNT] = 0
     else:
         state[ACCUMULATOR] = accumulator_next

@@ -3,7 +3,8 @@
 // registered first, and a first-order sigma-delta on the registered accumulator carries its ten
 // fractional bits onto the DAC LSB. A decision therefore reaches the code three updates after the
 // div edge that made it. After loop closure and after every feed-forward add, k_I runs sixteen
-// times larger until `late` first reverses, with reversals in the first 64 updates ignored.
+// times larger until `late` first reverses, with reversals in the first 64 updates ignored. A loop
+// closed with `track` set while it was open starts in tracking gear instead.
 
 module integ #(
     parameter logic [9:0] RESET_CODE = 10'd512,
@@ -13,6 +14,7 @@ module integ #(
     input  logic               rst_n,
     input  logic               late,
     input  logic               closed,
+    input  logic               track,
     input  logic               freeze,
     input  logic [9:0]         preset,
     input  logic [7:0]         ki,
@@ -91,8 +93,12 @@ module integ #(
                 accumulator <= {preset, {FRACTION{1'b0}}};
                 error <= '0;
                 code_q <= preset ^ RESET_CODE;
-                gear_high <= 1'b1;
                 hold_count <= '0;
+
+                // Like the preset, track is taken while open, so it must be set at least one
+                // update before closed rises. The step multiplexer then keeps gear_high alone
+                // as its select.
+                gear_high <= !track;
             end else begin
                 accumulator <= accumulator_next;
                 error <= error_sum[FRACTION-1:0];

@@ -43,7 +43,7 @@ module purtick_logic (
     logic [3:0]  band_value;
     logic [4:0]  cp_trim_value;
     logic [7:0]  ki_value;
-    logic        closed_value;
+    logic        closed_value, track_value;
     logic [9:0]  dac_value;
     logic [9:0]  run_lock, run_loss;
     logic [11:0] gate_cycles;
@@ -84,10 +84,11 @@ module purtick_logic (
     logic               loss;
 
     // settings in force, after the overrides
-    logic       closed_in_force;
+    logic       closed_in_force, track_in_force;
     logic [9:0] preset_in_force;
     logic [7:0] ki_in_force;
     assign closed_in_force = override_loop ? closed_value : seq_closed;
+    assign track_in_force = override_loop && track_value;
     assign preset_in_force = override_dac ? dac_value : seq_preset;
     assign ki_in_force = override_trim ? ki_value : seq_ki;
     assign band = override_band ? band_value : seq_band;
@@ -118,6 +119,7 @@ module purtick_logic (
         .cp_trim_value,
         .ki_value,
         .closed_value,
+        .track_value,
         .dac_value,
         .run_lock,
         .run_loss,
@@ -248,16 +250,16 @@ module purtick_logic (
         .flag          (monitor_flag)
     );
 
-    // crossing to div_clk: closed, preset, k_I, N_int, F, frac_en, feed-forward and its event
-    localparam int SETTINGS = 67;
+    // crossing to div_clk: closed, track, preset, k_I, N_int, F, frac_en, feed-forward and its event
+    localparam int SETTINGS = 68;
     localparam logic [9:0] PRESET_AT_RESET = 10'd512;
     localparam logic [4:0] N_INT_AT_RESET = 5'd18;
-    localparam logic [SETTINGS-1:0] SETTINGS_RESET = {1'b0, PRESET_AT_RESET, 8'd13, N_INT_AT_RESET, 20'd0,
+    localparam logic [SETTINGS-1:0] SETTINGS_RESET = {2'b0, PRESET_AT_RESET, 8'd13, N_INT_AT_RESET, 20'd0,
                                                       1'b0, 21'd0, 1'b0};
 
     logic [SETTINGS-1:0] settings_ref, settings_div;
-    assign settings_ref = {closed_in_force, preset_in_force, ki_in_force, n_int, frac, frac_en,
-                           feed_forward, feed_forward_event};
+    assign settings_ref = {closed_in_force, track_in_force, preset_in_force, ki_in_force, n_int, frac,
+                           frac_en, feed_forward, feed_forward_event};
 
     handshake #(.WIDTH(SETTINGS), .RESET(SETTINGS_RESET)) settings (
         .source_clk        (ref_clk),
@@ -269,13 +271,13 @@ module purtick_logic (
         .destination_data  (settings_div)
     );
 
-    logic               closed_div, frac_en_div, event_div, event_seen;
+    logic               closed_div, track_div, frac_en_div, event_div, event_seen;
     logic [9:0]         preset_div;
     logic [7:0]         ki_div;
     logic [4:0]         n_int_div;
     logic [19:0]        frac_div;
     logic signed [20:0] feed_forward_div;
-    assign {closed_div, preset_div, ki_div, n_int_div, frac_div, frac_en_div,
+    assign {closed_div, track_div, preset_div, ki_div, n_int_div, frac_div, frac_en_div,
             feed_forward_div, event_div} = settings_div;
 
     // a feed-forward applies at the update after its settings land, with the new ratio
@@ -297,6 +299,7 @@ module purtick_logic (
         .rst_n     (div_rst_n),
         .late,
         .closed    (closed_div),
+        .track     (track_div),
         .freeze    (1'b0),
         .preset    (preset_div),
         .ki        (ki_div),

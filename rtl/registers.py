@@ -19,7 +19,8 @@ REGISTERS = {
     },
     "OVERRIDE": {
         "address": 0x0C, "reset": 0x000D0C08, "access": "rw",
-        "fields": {"band": (0, 4), "cp_trim": (8, 5), "k_i": (16, 8), "loop_closed": (24, 1)},
+        "fields": {"band": (0, 4), "cp_trim": (8, 5), "k_i": (16, 8), "loop_closed": (24, 1),
+                   "tracking_gear": (25, 1)},
     },
     "OVERRIDE_DAC": {
         "address": 0x10, "reset": 512, "access": "rw",

@@ -31,6 +31,7 @@ module regs (
     output logic [4:0]  cp_trim_value,
     output logic [7:0]  ki_value,
     output logic        closed_value,
+    output logic        track_value,
     output logic [9:0]  dac_value,
     output logic [9:0]  run_lock,
     output logic [9:0]  run_loss,
@@ -92,7 +93,7 @@ module regs (
             FRAC:
                 read_value = {12'b0, frac};
             OVERRIDE:
-                read_value = {7'b0, closed_value, ki_value, 3'b0, cp_trim_value, 4'b0, band_value};
+                read_value = {6'b0, track_value, closed_value, ki_value, 3'b0, cp_trim_value, 4'b0, band_value};
             OVERRIDE_DAC:
                 read_value = {22'b0, dac_value};
             LOCK_THRESHOLDS:
@@ -148,6 +149,7 @@ module regs (
             cp_trim_value <= 5'd12;
             ki_value <= 8'd13;
             closed_value <= 1'b0;
+            track_value <= 1'b0;
             dac_value <= 10'd512;
             run_lock <= 10'd64;
             run_loss <= 10'd256;
@@ -177,6 +179,7 @@ module regs (
                         cp_trim_value <= pwdata[12:8];
                         ki_value <= pwdata[23:16];
                         closed_value <= pwdata[24];
+                        track_value <= pwdata[25];
                     end
                     OVERRIDE_DAC:
                         dac_value <= pwdata[9:0];

@@ -28,12 +28,12 @@ $(COSIM_DIR)/$(1).so: $(2) rtl/rtl.mk
 endef
 
 $(eval $(call cosim_library,purtick_cosim,$(RTL_COSIM_SOURCES),\
-	'VL_DATA(8,pins_a,7,0)' 'VL_DATA(16,pins_b,15,0)' 'VL_DATA(,pins_c,24,0)',\
+	'VL_DATA(8,pins_a,7,0)' 'VL_DATA(16,pins_b,15,0)' 'VL_DATA(,pins_c,25,0)',\
 	'VL_DATA(16,pins_out,15,0)'))
 
 # the settling run's logic, with the behavioural divider of the loop bench
 $(eval $(call cosim_library,settle_cosim,$(SETTLE_COSIM_SOURCES),\
-	'VL_DATA(8,pins_a,7,0)' 'VL_DATA(16,pins_b,15,0)' 'VL_DATA(,pins_c,25,0)',\
+	'VL_DATA(8,pins_a,7,0)' 'VL_DATA(16,pins_b,15,0)' 'VL_DATA(,pins_c,26,0)',\
 	'VL_DATA(,pins_out,16,0)'))
 
 cosim: $(COSIM_DIR)/purtick_cosim.so $(COSIM_DIR)/settle_cosim.so

@@ -117,3 +117,14 @@ def test_gear_drops_after_hold(smoke):
     # the low late of 188, and the 129 after it step up at tracking gain.
     rise = number(smoke, "tracking_code_end") - number(smoke, "tracking_code_start")
     assert abs(rise - KI / 1024 * 128) <= 1
+
+
+def test_track_closes_in_tracking_gear(smoke):
+    # Open at 321 without track, so the gear is high again; track from 326 while still open
+    # drops it, and the loop closes at 331 with no hold. late = 1 from there, so the 87 updates
+    # after code 333 step up at tracking gain (high gear would give 16 times the rise).
+    assert number(smoke, "open_gear_325") == 1
+    assert number(smoke, "open_track_gear_330") == 0
+    assert number(smoke, "track_gear_max") == 0
+    rise = number(smoke, "track_code_end") - number(smoke, "track_code_start")
+    assert abs(rise - KI / 1024 * 87) <= 1

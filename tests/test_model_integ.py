@@ -12,14 +12,21 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def stimulus(count, seed):
-    """Random integ inputs with long runs of one decision, so that the accumulator saturates."""
+    """Random integ inputs with long runs of one decision, so that the accumulator saturates.
+
+    track has its own generator, so the other inputs are those of the stimulus without it.
+    """
     rng = np.random.default_rng(seed)
+    track_rng = np.random.default_rng(seed + 1)
     rows = []
     late = 1
     closed = 0
+    track = 0
     preset = 512
     ki = 13
     for index in range(count):
+        if track_rng.random() < 0.02:
+            track = 1 - track
         if rng.random() < 0.01:
             closed = 1 - closed if rng.random() < 0.5 else 1
         if rng.random() < 0.005:
@@ -31,17 +38,26 @@ def stimulus(count, seed):
         freeze = int(rng.random() < 0.02)
         valid = int(rng.random() < 0.005)
         delta = int(rng.integers(-(1 << 20), 1 << 20)) if valid else 0
-        rows.append((late, closed, freeze, preset, ki, valid, delta))
+        rows.append((late, closed, track, freeze, preset, ki, valid, delta))
     return rows
 
 
 def python_trace(rows):
     state = integ.reset_state()
     trace = []
-    for late, closed, freeze, preset, ki, valid, delta in rows:
-        integ.update(state, late, closed, freeze, preset, ki, valid, delta)
+    for late, closed, track, freeze, preset, ki, valid, delta in rows:
+        integ.update(state, late, closed, freeze, preset, ki, valid, delta, track)
         trace.append((integ.code_out(state, preset), state[integ.GEAR_HIGH]))
     return trace
+
+
+def closing_gears(rows, trace):
+    """The gear after each closing update, split by the track input of the update before it."""
+    gears = {0: [], 1: []}
+    for index in range(1, len(rows)):
+        if rows[index][1] and not rows[index - 1][1]:
+            gears[rows[index - 1][2]].append(trace[index][1])
+    return gears
 
 
 def test_matches_rtl(tmp_path):
@@ -64,6 +80,8 @@ def test_matches_rtl(tmp_path):
     model = python_trace(rows)
     codes = np.array([code for code, _ in model])
     assert codes.min() == 0 and codes.max() == 1023, "the stimulus must reach both ends"
+    gears = closing_gears(rows, model)
+    assert len(gears[0]) >= 10 and len(gears[1]) >= 10, "the stimulus must close with track both ways"
     mismatches = [index for index, (a, b) in enumerate(zip(rtl, model)) if a != tuple(b)]
     assert not mismatches, f"first mismatch at update {mismatches[0]}: rtl {rtl[mismatches[0]]}, model {model[mismatches[0]]}"
 
@@ -149,3 +167,34 @@ def test_code_follows_the_accumulator_one_update_later():
     for code, accumulator, after in zip(codes, before[:-1], before[1:]):
         assert code - (accumulator >> 10) in (0, 1)
         assert (after >> 10) - code >= 2
+
+
+def test_track_set_while_open_closes_in_tracking_gear():
+    state = integ.reset_state()
+    integ.update(state, 1, 0, 0, 300, 37, 0, 0, 1)
+    assert state[integ.GEAR_HIGH] == 0
+    start = state[integ.ACCUMULATOR]
+    for _ in range(10):
+        integ.update(state, 1, 1, 0, 300, 37, 0, 0, 1)
+        assert state[integ.GEAR_HIGH] == 0
+    assert state[integ.ACCUMULATOR] == start + 10 * 37
+
+
+def test_track_at_the_closing_update_is_too_late():
+    state = integ.reset_state()
+    integ.update(state, 1, 0, 0, 300, 37, 0, 0, 0)
+    integ.update(state, 1, 1, 0, 300, 37, 0, 0, 1)
+    assert state[integ.GEAR_HIGH] == 1
+    assert state[integ.ACCUMULATOR] == (300 << 10) + 16 * 37
+
+
+def test_feed_forward_raises_high_gear_under_track():
+    state = integ.reset_state()
+    integ.update(state, 1, 0, 0, 300, 37, 0, 0, 1)
+    integ.update(state, 1, 1, 0, 300, 37, 0, 0, 1)
+    integ.update(state, 1, 1, 0, 300, 37, 1, 5000, 1)
+    assert state[integ.GEAR_HIGH] == 1
+    # reversals at every update in the hold keep the high gear, as without track
+    for index in range(64):
+        integ.update(state, index % 2, 1, 0, 300, 37, 0, 0, 1)
+        assert state[integ.GEAR_HIGH] == 1

@@ -23,8 +23,12 @@ vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 5n 0 5.1n {vdd})
 vfrac_en frac_en 0 pwl(0 0 {edge(50)} 0 {edge(50) + 100p} {vdd})
 vn1 n_int1 0 pwl(0 {vdd} {edge(50)} {vdd} {edge(50) + 100p} 0)
 
-* loop opened for updates 101 to 105
-vclosed closed 0 pwl(0 {vdd} {edge(100)} {vdd} {edge(100) + 100p} 0 {edge(105)} 0 {edge(105) + 100p} {vdd})
+* loop opened for updates 101 to 105 and 321 to 330
+vclosed closed 0 pwl(0 {vdd} {edge(100)} {vdd} {edge(100) + 100p} 0 {edge(105)} 0 {edge(105) + 100p} {vdd}
++ {edge(320)} {vdd} {edge(320) + 100p} 0 {edge(330)} 0 {edge(330) + 100p} {vdd})
+
+* track set from update 326, while the loop is open
+vtrack track 0 pwl(0 0 {edge(325)} 0 {edge(325) + 100p} {vdd})
 
 * late low at updates 116, 186 and 188
 vlate late 0 pwl(0 {vdd}
@@ -32,14 +36,14 @@ vlate late 0 pwl(0 {vdd}
 + {edge(185)} {vdd} {edge(185) + 100p} 0 {edge(186)} 0 {edge(186) + 100p} {vdd}
 + {edge(187)} {vdd} {edge(187) + 100p} 0 {edge(188)} 0 {edge(188) + 100p} {vdd})
 
-* input vector: div_clk late rst_n closed freeze frac_en n_int[4:0] frac[19:0] preset[9:0] ki[7:0]
+* input vector: div_clk late rst_n closed freeze frac_en track n_int[4:0] frac[19:0] preset[9:0] ki[7:0]
 * frac = 398459 (0.38), preset = 300, ki = 37
-abridge_in [div_clk late rst_n closed lo frac_en
+abridge_in [div_clk late rst_n closed lo frac_en track
 + hi lo lo n_int1 lo
 + lo hi hi lo lo lo lo hi lo hi lo lo lo hi hi hi hi lo hi hi
 + lo hi lo lo hi lo hi hi lo lo
 + lo lo hi lo lo hi lo hi]
-+ [d_div_clk d_late d_rst_n d_closed d_freeze d_frac_en
++ [d_div_clk d_late d_rst_n d_closed d_freeze d_frac_en d_track
 + d_n4 d_n3 d_n2 d_n1 d_n0
 + d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10
 + d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
@@ -48,7 +52,7 @@ abridge_in [div_clk late rst_n closed lo frac_en
 .model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 
 * logic
-acosim [d_div_clk d_late d_rst_n d_closed d_freeze d_frac_en
+acosim [d_div_clk d_late d_rst_n d_closed d_freeze d_frac_en d_track
 + d_n4 d_n3 d_n2 d_n1 d_n0
 + d_f19 d_f18 d_f17 d_f16 d_f15 d_f14 d_f13 d_f12 d_f11 d_f10
 + d_f9 d_f8 d_f7 d_f6 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0
@@ -67,7 +71,7 @@ abridge_out [d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 
 .control
 set num_threads=1
-tran 20n 6.4u 0 0.5n
+tran 20n 8.6u 0 0.5n
 rusage totaltime
 
 let ratio = (16*v(ratio4) + 8*v(ratio3) + 4*v(ratio2) + 2*v(ratio1) + v(ratio0))/v(hi)
@@ -132,6 +136,18 @@ echo reclosed_gear_187 = $&reclosed_gear_187
 echo tracking_gear_max = $&tracking_gear_max
 echo tracking_code_start = $&tracking_code_start
 echo tracking_code_end = $&tracking_code_end
+
+* opened at 321, track from 326, closed at 331 straight into tracking gear
+let open_gear_325 = gear[325]
+let open_track_gear_330 = gear[330]
+let track_gear_max = vecmax(gear[331,420])
+let track_code_start = code[333]
+let track_code_end = code[420]
+echo open_gear_325 = $&open_gear_325
+echo open_track_gear_330 = $&open_track_gear_330
+echo track_gear_max = $&track_gear_max
+echo track_code_start = $&track_code_start
+echo track_code_end = $&track_code_end
 echo codes = $&code
 .endc
 

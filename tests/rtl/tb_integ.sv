@@ -8,6 +8,7 @@ module tb_integ;
     logic               rst_n = 1'b1;
     logic               late = 1'b1;
     logic               closed = 1'b1;
+    logic               track = 1'b0;
     logic               freeze = 1'b0;
     logic [9:0]         preset = 10'd300;
     logic [7:0]         ki = 8'd37;
@@ -21,7 +22,7 @@ module tb_integ;
     // the form purtick_logic uses: the register alone, reset to the preset in force until the first update
     logic [9:0] code_registered;
     integ #(.RESET_CODE(10'd77), .SHOW_PRESET(1'b0)) registered (
-        .div_clk, .rst_n, .late, .closed, .freeze, .preset, .ki, .ff_valid, .ff_delta,
+        .div_clk, .rst_n, .late, .closed, .track, .freeze, .preset, .ki, .ff_valid, .ff_delta,
         .code(code_registered), .gear_high());
 
     always #10 div_clk = ~div_clk;
@@ -58,7 +59,7 @@ module tb_integ;
         repeat (2) update(late);
         check(dut.accumulator == int'(code_preset) << 10, $sformatf("open loop: accumulator %0d, preset %0d", dut.accumulator, code_preset));
         check(code == code_preset, $sformatf("open loop: code %0d, preset %0d", code, code_preset));
-        check(gear_high === 1'b1, "open loop: gear not high");
+        check(gear_high === !track, "open loop: gear not the complement of track");
         closed = 1'b1;
     endtask
 
@@ -243,6 +244,38 @@ module tb_integ;
         closed = 1'b1;
         repeat (10) update(1'b1);
         check(dut.accumulator == 123 << 10, "ki = 0 moved the accumulator");
+
+        // track set while open: tracking gear from the first closed update, no hold
+        ki = 8'd37;
+        track = 1'b1;
+        reclose(10'd500);
+        for (int k = 1; k <= 70; k++) begin
+            previous = dut.accumulator;
+            update(k[0]);
+            expected_step = used ? 37 : -37;
+            check(dut.accumulator == previous + expected_step, $sformatf("track update %0d: step %0d, expected %0d", k, dut.accumulator - previous, expected_step));
+            check(gear_high === 1'b0, $sformatf("track update %0d: gear high", k));
+        end
+
+        // a feed-forward still raises the gear and its hold
+        ff_valid = 1'b1;
+        ff_delta = 21'sd3000;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        check(gear_high === 1'b1, "feed-forward under track did not raise the gear");
+        for (int k = 1; k <= 60; k++) begin
+            update(k[0]);
+            check(gear_high === 1'b1, $sformatf("feed-forward hold under track, update %0d: gear dropped", k));
+        end
+
+        // track raised at the closing update itself comes too late
+        track = 1'b0;
+        reclose(10'd500);
+        track = 1'b1;
+        update(1'b1);
+        check(gear_high === 1'b1, "track at the closing update dropped the gear");
+        track = 1'b0;
 
         $display("checks = %0d", checks);
         $display("errors = %0d", errors);

@@ -17,7 +17,7 @@ module tb_regs;
     logic [3:0]  band_value;
     logic [4:0]  cp_trim_value;
     logic [7:0]  ki_value;
-    logic        closed_value;
+    logic        closed_value, track_value;
     logic [9:0]  dac_value, run_lock, run_loss;
     logic [11:0] gate_cycles;
     logic [13:0] window_low, window_high;
@@ -61,7 +61,7 @@ module tb_regs;
     endtask
 
     logic [7:0]  addresses[12] = '{8'h00, 8'h04, 8'h08, 8'h0C, 8'h10, 8'h14, 8'h18, 8'h1C, 8'h20, 8'h24, 8'h28, 8'h2C};
-    logic [31:0] patterns[8] = '{32'h0000_01F3, 32'd23, 32'h000A_BCDE, 32'h01AB_1F05, 32'd77, 32'h0123_0045, 32'd100, 32'h2345_1234};
+    logic [31:0] patterns[8] = '{32'h0000_01F3, 32'd23, 32'h000A_BCDE, 32'h03AB_1F05, 32'd77, 32'h0123_0045, 32'd100, 32'h2345_1234};
 
     initial begin
         #2 rst_n = 1'b0;
@@ -83,9 +83,17 @@ module tb_regs;
                   $sformatf("%h reads %h after writing %h", addresses[k], value, patterns[k]));
         end
         check(n_int == 5'd23 && frac == 20'hABCDE && band_value == 4'd5 && cp_trim_value == 5'd31
-              && ki_value == 8'hAB && closed_value && dac_value == 10'd77 && run_lock == 10'h45
+              && ki_value == 8'hAB && closed_value && track_value && dac_value == 10'd77 && run_lock == 10'h45
               && run_loss == 10'h123 && gate_cycles == 12'd100 && window_low == 14'h1234
               && window_high == 14'h2345, "fields after writes");
+
+        // tracking gear and loop state are separate bits
+        apb(1'b1, 8'h0C, 32'h02AB_1F05);
+        apb(1'b0, 8'h0C, '0);
+        check(value == 32'h02AB_1F05 && track_value && !closed_value, $sformatf("OVERRIDE reads %h with tracking gear alone", value));
+        apb(1'b1, 8'h0C, 32'h01AB_1F05);
+        apb(1'b0, 8'h0C, '0);
+        check(value == 32'h01AB_1F05 && !track_value && closed_value, $sformatf("OVERRIDE reads %h with the loop closed alone", value));
 
         // the start bit is a pulse and reads as zero
         starts = 0;

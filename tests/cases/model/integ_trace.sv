@@ -8,6 +8,7 @@ module integ_trace;
     logic               rst_n = 1'b0;
     logic               late = 1'b0;
     logic               closed = 1'b0;
+    logic               track = 1'b0;
     logic               freeze = 1'b0;
     logic [9:0]         preset = '0;
     logic [7:0]         ki = '0;
@@ -20,7 +21,7 @@ module integ_trace;
 
     string path;
     int file, fields;
-    int late_in, closed_in, freeze_in, preset_in, ki_in, valid_in, delta_in;
+    int late_in, closed_in, track_in, freeze_in, preset_in, ki_in, valid_in, delta_in;
 
     initial begin
         if (!$value$plusargs("stimulus=%s", path))
@@ -31,12 +32,13 @@ module integ_trace;
 
         #5 rst_n = 1'b1;
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d %d\n", late_in, closed_in, freeze_in,
-                             preset_in, ki_in, valid_in, delta_in);
-            if (fields != 7)
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d\n", late_in, closed_in, track_in,
+                             freeze_in, preset_in, ki_in, valid_in, delta_in);
+            if (fields != 8)
                 break;
             late = late_in[0];
             closed = closed_in[0];
+            track = track_in[0];
             freeze = freeze_in[0];
             preset = 10'(preset_in);
             ki = 8'(ki_in);
