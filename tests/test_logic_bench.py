@@ -362,7 +362,12 @@ def test_every_field_the_bench_names_is_in_the_map():
             ("STATUS", "cp_trim"), ("STATUS", "k_i"), ("MONITOR_GATE", "gate"),
             ("MONITOR_COUNT", "count"), ("MONITOR_COUNT", "measurements"),
             ("CALIBRATION", "preset"), ("CALIBRATION", "delta_count"), ("DAC_CODE", "dac_code"),
-            ("STATUS", "monitor_flag"), ("MONITOR_WINDOW", "low"), ("MONITOR_WINDOW", "high")}
+            ("STATUS", "monitor_flag"), ("MONITOR_WINDOW", "low"), ("MONITOR_WINDOW", "high"),
+            ("STATUS", "gear_high"), ("STATUS", "state"), ("STATUS", "band"),
+            ("OVERRIDE", "band"), ("OVERRIDE", "cp_trim"), ("OVERRIDE", "k_i"),
+            ("OVERRIDE", "loop_closed"), ("OVERRIDE", "tracking_gear"),
+            ("CONTROL", "override_band"), ("CONTROL", "override_dac"), ("CONTROL", "override_trim"),
+            ("CONTROL", "override_loop")}
     for register, name in used:
         assert name in REGISTERS[register]["fields"], (register, name)
     for register in ("N_INT", "FRAC"):

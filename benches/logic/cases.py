@@ -566,6 +566,115 @@ async def gear_shift(dut, case, result):
     bench.stop()
 
 
+async def override_closure(dut, case, result):
+    """Bring-up through the overrides: the loop held open off its lock point, then closed again at
+    its lock code with tracking gear set.
+
+    The band, trim, k_I and lock code are read from the sequencer's own lock, whose closure is in
+    high gear whatever OVERRIDE.tracking_gear holds. Held open with the DAC `offset_lsb` away, the loop slips and lock clears. The
+    tracking gear is set with the loop still open, as integ takes it, and the loop closed: STATUS
+    must read the low gear in every read from then on, over more than integ's 64-update hold,
+    and the lock flag must rise again with no relock underneath.
+    """
+    n_ratio = 18.0
+    reads = int(case.get("reads", 50))
+    bench = Bench(dut, make_loop(case["parameter_set"]))
+    await bench.start()
+    registers = Registers(bench)
+
+    # the sequencer's closure and lock, with the tracking gear bit set but no override in force
+    await registers.write("OVERRIDE", registers.compose("OVERRIDE", registers.map["OVERRIDE"]["reset"],
+                                                        tracking_gear=1))
+    closed = await bench.until(lambda bench: bench.output("pfd_en") == 1,
+                               periods_of(CALIBRATION_LIMIT))
+    if not result.check("the sequencer closed the loop", closed):
+        bench.stop()
+        return
+    gears = [await registers.read_field("STATUS", "gear_high") for _ in range(5)]
+    result.check("the sequencer's closure reads high gear", all(gears), str(gears))
+    locked = await bench.until(lambda bench: bench.output("lock") == 1, periods_of(FLAG_LIMIT))
+    if not result.check("locked after the sequencer's closure", locked):
+        bench.stop()
+        return
+    await bench.cycles(periods_of(2e-6))
+
+    # held open off the lock point until lock clears
+    status = await registers.read("STATUS")
+    code = await registers.read_field("DAC_CODE", "dac_code")
+    offset = int(case.get("offset_lsb", 24))
+    setting = {"band": registers.field("STATUS", "band", status),
+               "cp_trim": registers.field("STATUS", "cp_trim", status),
+               "k_i": registers.field("STATUS", "k_i", status)}
+    result.figure("lock_code", code)
+    await registers.write("OVERRIDE_DAC", code + offset)
+    await registers.write("OVERRIDE", registers.compose("OVERRIDE", loop_closed=0, tracking_gear=0,
+                                                        **setting))
+    await registers.update("CONTROL", override_band=1, override_dac=1, override_trim=1,
+                           override_loop=1)
+    opened = bench.now()
+    lost = await bench.until(lambda bench: bench.output("lock") == 0, periods_of(30e-6))
+    if not result.check(f"lock cleared held open {offset} LSB off the lock code", lost):
+        bench.stop()
+        return
+    result.figure("lock_cleared_after_us", (bench.now() - opened) * 1e6)
+    result.check("open without tracking gear reads high gear",
+                 await registers.read_field("STATUS", "gear_high") == 1)
+
+    # tracking gear set while open, then closed at the lock code
+    await registers.write("OVERRIDE_DAC", code)
+    await registers.write("OVERRIDE", registers.compose("OVERRIDE", loop_closed=0, tracking_gear=1,
+                                                        **setting))
+    await bench.cycles(8)
+    result.check("open with tracking gear reads low gear",
+                 await registers.read_field("STATUS", "gear_high") == 0)
+    closing = bench.now()
+    await registers.write("OVERRIDE", registers.compose("OVERRIDE", loop_closed=1, tracking_gear=1,
+                                                        **setting))
+    first_read = bench.now()
+    gears = [await registers.read_field("STATUS", "gear_high") for _ in range(reads)]
+    last_read = bench.now()
+    record = bench.record
+    falls = record.array("fall")
+    closure = analysis.first_time(falls, record.array("pfd_en"), lambda value: value == 1, closing)
+    if not result.check("closed through the override", closure is not None):
+        bench.stop()
+        return
+    result.check("the gear reads span the closure and 64 updates after it",
+                 first_read <= closure + T_REF and last_read - closure >= 80 * T_REF,
+                 f"{(first_read - closure) / T_REF:.0f} to {(last_read - closure) / T_REF:.0f} "
+                 "cycles from closure")
+    result.figure("gear_high_reads", sum(gears))
+    result.check("STATUS.gear_high low in every read from closure", not any(gears),
+                 f"{sum(gears)} of {reads} reads high")
+
+    # lock again, with the sequencer closed underneath
+    relocked = await bench.until(lambda bench: bench.output("lock") == 1,
+                                 periods_of(float(case.get("lock_us", 15)) * 1e-6))
+    result.check(f"lock raised within {case.get('lock_us', 15)} us of closure", relocked)
+    if relocked:
+        result.figure("lock_flag_after_closure_us", (bench.now() - closure) * 1e6)
+    flag = bench.now()
+    await bench.cycles(periods_of(4e-6))
+    record = bench.record
+    falls = record.array("fall")
+    frequencies = record.array("frequency")
+    lock_time = analysis.lock_time(falls, frequencies, n_ratio, closure, falls[-1])
+    result.figure("lock_time_us", lock_time * 1e6)
+    result.check("frequency within 100 ppm after closure", math.isfinite(lock_time),
+                 f"{lock_time * 1e6:.2f} us")
+    if relocked:
+        slip_count = analysis.slips(falls, record.array("div_rises"), flag, falls[-1])
+        result.figure("slips", slip_count)
+        result.check("no slip after lock", slip_count == 0, str(slip_count))
+        result.check("lock held", held(record, "lock", 1, flag))
+    result.check("gear still low", await registers.read_field("STATUS", "gear_high") == 0)
+    state = await registers.read_field("STATUS", "state")
+    result.check("the sequencer stayed closed underneath", state == 6 and held(record, "cal_error", 0, 0.0),
+                 f"state {state}")
+    result.figure("code_moved_lsb", await registers.read_field("DAC_CODE", "dac_code") - code)
+    bench.stop()
+
+
 async def registers_case(dut, case, result):
     """Every register's reset value, every writable field read back, and refused values."""
     bench = Bench(dut, make_loop(case["parameter_set"]))
@@ -1044,6 +1153,7 @@ KINDS = {
     "calibration_failure": calibration_failure,
     "lock_detector": lock_detector,
     "gear_shift": gear_shift,
+    "override_closure": override_closure,
     "registers": registers_case,
     "band_sweep": band_sweep,
     "monitor": monitor,

@@ -10,7 +10,7 @@ reset_checked = ["CONTROL", "N_INT", "FRAC", "OVERRIDE", "OVERRIDE_DAC", "LOCK_T
 [read_back]
 FRAC = [0x5A5A5, 0xA5A5A]
 N_INT = [11, 27, 21]
-OVERRIDE = [0x01A5_155A, 0x005A_0AA5]
+OVERRIDE = [0x02A5_155A, 0x015A_0AA5]
 OVERRIDE_DAC = [0x2A5, 0x15A]
 LOCK_THRESHOLDS = [0x02A5_015A, 0x015A_02A5]
 MONITOR_GATE = [64, 2048, 0x5A5]
