@@ -154,10 +154,10 @@ band search, trim and lock at every frequency of its sweep.
 
 ## Clock-domain crossings
 
-Every setting of the div_clk domain (closed, preset, k_I, N_INT, F, frac_en, feed-forward and its
-event bit, 67 bits) goes through one hold register and a toggle handshake. The destination loads
-the whole word at one div_clk edge, and a feed-forward is applied at the next update together with
-the new ratio. The marker of the lock detector carries its held run length and DAC code the same
+Every setting of the div_clk domain (closed, tracking gear, preset, k_I, N_INT, F, frac_en,
+feed-forward and its event bit, 68 bits) goes through one hold register and a toggle handshake.
+The destination loads the whole word at one div_clk edge, and a feed-forward is applied at the next
+update together with the new ratio. The marker of the lock detector carries its held run length and DAC code the same
 way. The held values stay put for 64 div cycles, far longer than the marker takes to cross, so no
 acknowledge is needed. gear_high, the monitor's gate, busy and activity bits and the resets are the
 only single bits through two-flop synchronisers. div_clk and ref_clk are phase-locked with
@@ -183,7 +183,7 @@ and only a 1 in monitor_flag acts, clearing the flag. `rtl/registers.py` holds t
 | 0x00 | CONTROL | rw | 0x00000001 | enable [0], frac_mode [1], start [2] (write 1, reads 0), override_band [4], override_dac [5], override_trim [6], override_loop [7], output_force [8] |
 | 0x04 | N_INT | rw | 18 | n_int [4:0] |
 | 0x08 | FRAC | rw | 0 | frac [19:0] |
-| 0x0C | OVERRIDE | rw | 0x000D0C08 | band [3:0], cp_trim [12:8], k_i [23:16], loop_closed [24] |
+| 0x0C | OVERRIDE | rw | 0x000D0C08 | band [3:0], cp_trim [12:8], k_i [23:16], loop_closed [24], tracking_gear [25] |
 | 0x10 | OVERRIDE_DAC | rw | 512 | dac_code [9:0] |
 | 0x14 | LOCK_THRESHOLDS | rw | 0x01000040 | r_lock [9:0] (64), r_loss [25:16] (256) |
 | 0x18 | MONITOR_GATE | rw | 2048 | gate [11:0] |
@@ -198,6 +198,24 @@ The overrides replace the sequencer's value where they act: the band output, the
 running underneath, so STATUS still shows its own state, band and trim while the overrides act.
 CONTROL.enable must stay set during bring-up, because clearing it sends the sequencer to OFF and
 turns the bias and the ring off with it.
+
+OVERRIDE.tracking_gear makes the loop-state override close the loop straight into tracking gear,
+with no 64-update hold. It acts only while CONTROL.override_loop is set, so the sequencer's own
+closures stay in high gear. It crosses to `integ` with the override's closed bit, and `integ` takes
+it while the loop is open, as it takes the preset. The bit must therefore be set with loop_closed
+low, and the loop closed by a second write. A single write that sets both closes in high gear. A
+feed-forward still raises the high gear as usual. For example, to reopen a locked loop and close it
+again at its lock point:
+
+1. Read band, cp_trim and k_i from STATUS and the code from DAC_CODE.
+2. Write the code to OVERRIDE_DAC and the three values to OVERRIDE with loop_closed 0 and
+   tracking_gear 1, then set the four override bits of CONTROL (0x000000F1 in integer mode). The
+   loop is open at the code.
+3. Write OVERRIDE again with loop_closed 1.
+
+While the loop is held open with tracking_gear set, STATUS.gear_high reads low, so the lock detector
+is armed. If the sequencer is in CLOSED underneath, a slip in that time is a loss and sends it back
+to band search.
 
 ## Verification
 
@@ -244,9 +262,11 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | gate and window rewritten halfway through a gate | running count 2,304 judged against its own window, then 1,153 over 1,024 cycles, no flag; a window that excludes the count acts from the next gate |
 | tap stopped, divider running | flag 63 cycles after the last tap edge, count 0, lock held; a clear while stopped leaves the flag, and it holds after the tap runs again until cleared |
 | registers, gear shift | reset values, read-back and refused writes; high gear held 64 updates |
+| bring-up, held open 24 LSB off the lock code, closed at it with tracking_gear | lock cleared 5.3 µs after opening; STATUS.gear_high low in all 50 reads from 4 cycles before closure to 146 after; flag 4.6 µs and 100 ppm 1.5 µs after closure, code 1 LSB from the lock code; the sequencer's own closure with the bit set reads high gear |
 | codes 511 and 512 across the domains | only codes the other domain held, both ways |
 
 Each write of N_INT or FRAC is its own change, so 16.2 to 17.8 went through 16.8 (code 752 after
-its retrim) before the second write relocked. The whole bench took 253 and 325 CPU seconds in
-its last two runs on a shared machine, builds and the reset test included.
+its retrim) before the second write relocked. The whole bench took 325 and 371 CPU seconds in
+its last two runs on a shared machine, builds and the reset test included. The bring-up case
+takes about 30 of them.
 
