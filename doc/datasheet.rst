@@ -322,7 +322,7 @@ the register map that the RTL tests use.
      - [7]
      - 0
      - rw
-     - loop state from OVERRIDE.loop_closed
+     - loop state from OVERRIDE.loop_closed and OVERRIDE.tracking_gear
    * - 0x00
      - CONTROL
      - output_force
@@ -372,6 +372,13 @@ the register map that the RTL tests use.
      - 0
      - rw
      - loop closed
+   * - 0x0C
+     - OVERRIDE
+     - tracking_gear
+     - [25]
+     - 0
+     - rw
+     - close in tracking gear; set at least one update before loop_closed
    * - 0x10
      - OVERRIDE_DAC
      - dac_code

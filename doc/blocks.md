@@ -42,12 +42,12 @@ Bus pins are written bit by bit, most significant first, as `trim4 trim3 trim2 t
 ## Logic in the transistor loop
 
 In the loop deck the integral path (`integ`) and the modulator (`mash111`) run inside ngspice through
-d_cosim, built by `make cosim` as `build/cosim/purtick_cosim.so`. The deck sees one 49-bit input vector
+d_cosim, built by `make cosim` as `build/cosim/purtick_cosim.so`. The deck sees one 50-bit input vector
 and one 16-bit output vector, most significant first:
 
 | vector | bits |
 |---|---|
-| input | div_clk, late, rst_n, closed, freeze, frac_en, n_int[4:0], frac[19:0], preset[9:0], ki[7:0] |
+| input | div_clk, late, rst_n, closed, freeze, frac_en, track, n_int[4:0], frac[19:0], preset[9:0], ki[7:0] |
 | output | code[9:0], ratio[4:0], gear_high |
 
 The logic resets on an edge of rst_n, so a deck starts it high and pulses it low before the first
