@@ -2,8 +2,11 @@
 their decks and the comparisons with the model. benches/model.py runs them as its loop bench."""
 
 import os
+import re
+import resource
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -54,10 +57,11 @@ CONFIRM_OPEN = 300e-9
 CONFIRM_OFFSET = 300e-12         # feedback late by this much
 CONFIRM_CYCLES = 10
 
-# step runs of the model comparison, integer N at tt
+# step runs of the model comparison, integer N at tt: closed at the lock point in tracking gear
 STEP = 200e-12                   # reference later by this much
 STEP_CLOSED = 300e-9             # closed before the step
-STEP_AFTER = 1e-6
+STEP_AFTER = 0.5e-6
+STEP_CODE_LIMIT = 4              # LSB the code may move between closure and the step
 PHASE_MARGIN = 30e-12            # a cycle judges the pump and detector beyond this offset
 
 # whole transistor loop (make loop)
@@ -65,14 +69,15 @@ WHOLE_SETTLE_TIME = 3.2e-6
 WHOLE_CLOSURE_LEAD = 80e-9
 
 BAND_SWEEP_START = 100e-9        # the first band of each run also holds the ring's start
-BAND_SWEEP_STEP = 60e-9
-BAND_SWEEP_RUNS = 4
+BAND_SWEEP_STEP = 40e-9
+BAND_SWEEP_RUNS = 2
 # The co-simulated logic resets on an edge of rst_n, so it starts high and pulses low.
 RESET_PULSE = [(0, 1), (5e-9, 0), (60e-9, 1)]
 EDGE = 60e-12                    # bench source edges
 COSIM_DELAY = 200e-12
 RING_SENSE = 1e4                 # V/A of the behavioural ring's current sense
 YIELD_NICE = 5
+SIMULATIONS = 2
 
 
 def env(name):
@@ -95,6 +100,9 @@ class Corner:
             if f".subckt {block} " not in text:
                 raise SystemExit(f"loop bench: block {block} missing from {self.netlist}")
         self.cpu = {}
+        self.whole = {}           # simulated seconds of each whole-deck run
+        # signoff gives a command bench one core, so a bench runs two simulations at a time
+        self.slots = threading.Semaphore(SIMULATIONS)
         # Title prefixes of the runs on the job's longest chain. When set, every other run of
         # this bench yields the processor to them (nice); None runs everything alike.
         self.critical = None
@@ -135,8 +143,11 @@ class Stimulus:
             self.logic[f"{name}{bit}"] = [(when, bits(value, width)[position]) for when, value in schedule]
 
 
-def loop_stimulus(band, n_int, frac, trim, preset, ki, closure):
-    """Sequencer stand-ins for one run: pfd and integral path off until closure (None: never)."""
+def loop_stimulus(band, n_int, frac, trim, preset, ki, closure, track=False):
+    """Sequencer stand-ins for one run: pfd and integral path off until closure (None: never).
+
+    With track the loop closes straight into tracking gear, as integ's loop-state override does.
+    """
     stimulus = Stimulus()
     stimulus.analog_bus("band", 4, [(0, band)])
     stimulus.analog_bus("trim", 5, trim)
@@ -147,6 +158,7 @@ def loop_stimulus(band, n_int, frac, trim, preset, ki, closure):
     stimulus.logic_bus("ki", 8, [(0, ki)])
     stimulus.logic["rst_n"] = RESET_PULSE
     stimulus.logic["freeze"] = [(0, 0)]
+    stimulus.logic["track"] = [(0, int(track))]
     if closure is None:
         stimulus.analog["pfd_en_n"] = [(0, 1)]
         stimulus.logic["closed"] = [(0, 0)]
@@ -158,7 +170,7 @@ def loop_stimulus(band, n_int, frac, trim, preset, ki, closure):
     return stimulus
 
 
-LOGIC_INPUTS = (["div_clk", "late", "rst_n", "closed", "freeze", "frac_en"]
+LOGIC_INPUTS = (["div_clk", "late", "rst_n", "closed", "freeze", "frac_en", "track"]
                 + [f"n_int{b}" for b in reversed(range(5))]
                 + [f"frac{b}" for b in reversed(range(20))]
                 + [f"preset{b}" for b in reversed(range(10))]
@@ -294,7 +306,8 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=No
     body += stimulus_sources(stimulus, corner.vdd)
     body += [""] + cosim_lines(stimulus, corner.vdd, COSIM / "purtick_cosim.so", LOGIC_OUTPUTS,
                                LOGIC_OUTPUTS[:15])
-    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11")
+    # KLU moves the edges by tens of femtoseconds and saves about 11 % of the CPU; never with .noise
+    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11 klu")
 
 
 SETTLE_RECORD = ["v(ref_clk)", "v(div_clk)"]
@@ -348,12 +361,14 @@ def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
 OSCILLATOR_RECORD = ["v(vco)", "i(vsense)"]
 
 
-def oscillator_deck(corner, title, band_schedule, code, stop):
+def oscillator_deck(corner, title, band_schedule, code, stop, n_int=None):
     """The oscillator core alone, with the divider's, tap's and buffer's load in their place.
 
     It is wired as in purtick_oscillator, with an ammeter between the control-node sources and
     the ring. The ring is held while the operating point settles the bias filter, vref and the
     V-to-I at their true values, and starts at once when n1, held against its input, is released.
+    With n_int the ring drives the transistor divider at that ratio, the tap and the output buffer
+    into its 200 fF, wired as in purtick_analog, instead of one gate that stands for their inputs.
     """
     vdd = corner.vdd
     stimulus = Stimulus()
@@ -371,39 +386,119 @@ def oscillator_deck(corner, title, band_schedule, code, stop):
             "Xring vdd 0 ictl band3 band2 band1 band0 en vco ring",
             "Cw_ictl ictl 0 6f",
             "Cw_en en 0 8f",
-            "* pump reference load, as the pump's diode-connected PMOS presents it",
-            "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-            "* input of the divider's first cell, the tap and the output buffer",
-            "Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
-            "Xload_n vco_load vco 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58",
             "Cw_vco vco 0 12f"]
+    if n_int is None:
+        body += ["* pump reference load, as the pump's diode-connected PMOS presents it",
+                 "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+                 "* input of the divider's first cell, the tap and the output buffer",
+                 "Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
+                 "Xload_n vco_load vco 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58"]
+    else:
+        stimulus.analog_bus("ratio", 5, [(0, n_int)])
+        body += ["* the ring's loads as purtick_analog wires them",
+                 "Xd_ratio4 vdd 0 ratio_n4 ratio4 logic_driver",
+                 "Xd_ratio3 vdd 0 ratio_n3 ratio3 logic_driver",
+                 "Xd_ratio2 vdd 0 ratio_n2 ratio2 logic_driver",
+                 "Xd_ratio1 vdd 0 ratio_n1 ratio1 logic_driver",
+                 "Xd_ratio0 vdd 0 ratio_n0 ratio0 logic_driver",
+                 "Xdivider vdd 0 vco ratio4 ratio3 ratio2 ratio1 ratio0 div_clk divider",
+                 "Xtap vdd 0 vco tap_clk tap",
+                 "Xoutbuf vdd 0 vco en clk_out outbuf",
+                 "Cload clk_out 0 200f",
+                 "Cw_div_clk div_clk 0 10f",
+                 "Cw_tap_clk tap_clk 0 5f",
+                 "* the detectors with the pfd off and the reference held low",
+                 "Vref ref_clk 0 0",
+                 "Xdetectors vdd 0 ref_clk div_clk trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 pfd_en_n",
+                 "+ vp ib_cp late purtick_detectors",
+                 "Cw_vp vp 0 3f",
+                 "Cw_late late 0 5f"]
+        stimulus.analog_bus("trim", 5, [(0, TRIM_DEFAULT)])
+        stimulus.analog["pfd_en_n"] = [(0, 1)]
     body += stimulus_sources(stimulus, vdd)
-    body.append(f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0")
+    if n_int is None or os.environ.get("CORE_IC"):
+        body.append(f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0")
     # At the default tolerance the extracted ring at ff_cold stopped with "timestep too small" at
     # a band change, where the plates of the units switched off start to float. The tighter
     # tolerance runs through and moves the frequency by less than 0.04 %, so runs that change
     # band take it and runs held at one band keep the cheaper default.
     options = "reltol=1e-4" if len(band_schedule) > 1 else ""
-    return deck(corner, title, body, stop, OSCILLATOR_RECORD, options=options)
+    if n_int is not None:
+        # the divider's and tap's dynamic nodes need the whole deck's DC path at the operating point
+        options += " rshunt=1e11 klu"
+    return deck(corner, title, body, stop, OSCILLATOR_RECORD, options=options.strip())
+
+
+TRANSIENT = re.compile(r"^[ \t]*\.?tran[ \t]+\S+[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix (20p, 1.5u, 3meg); units after the suffix are ignored."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def transient_stop(text):
+    """Stop time of a deck's transient analysis, or None when the deck runs none."""
+    stops = TRANSIENT.findall(text)
+    if len(stops) > 1:
+        raise ValueError(f"the deck runs {len(stops)} transients; one is expected")
+    return spice_number(stops[0]) if stops else None
+
+
+def check_record_end(times, stop, title):
+    """A transient must reach its stop time: ngspice writes the record and exits 0 after an abort."""
+    if stop is None:
+        return
+    if len(times) < 2 or times[-1] < stop * (1 - 1e-6):
+        end = times[-1] if len(times) else 0.0
+        raise SystemExit(f"{title}: the transient ended at {end:.6g} s of its {stop:.6g} s")
 
 
 def run_ngspice(corner, title, text, record):
+    """Runs one deck in the corner's folder and returns its wrdata record.
+
+    Every bench script starts ngspice here. A run fails on a non-zero exit, on a missing record
+    and on a transient that ended before its stop time.
+    """
+    stop = transient_stop(text)
     path = corner.folder / f"{title}.sp"
     path.write_text(text)
     log = corner.folder / f"{title}.log"
-    start = time.time()
     command = ["ngspice", "-b", path.name]
     if corner.critical is not None and not title.startswith(corner.critical):
         command = ["nice", "-n", str(YIELD_NICE)] + command
-    with open(log, "w") as output:
+    with corner.slots, open(log, "w") as output:
+        start = time.time()
         process = subprocess.Popen(command, cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     corner.cpu[title] = usage.ru_utime + usage.ru_stime
+    if "\nXtop " in text and stop is not None:
+        corner.whole[title] = stop
     print(f"run {title}: {corner.cpu[title]:.0f} s cpu, {time.time() - start:.0f} s wall", flush=True)
     if os.waitstatus_to_exitcode(status) != 0 or not (corner.folder / f"{title}.dat").exists():
         tail = "\n".join(log.read_text().splitlines()[-20:])
         raise SystemExit(f"loop bench: ngspice failed on {title}\n{tail}")
-    return waveforms.read_wrdata(corner.folder / f"{title}.dat", names=record)
+    data = waveforms.read_wrdata(corner.folder / f"{title}.dat", names=record)
+    check_record_end(data["time"], stop, f"loop bench: {title}")
+    return data
+
+
+def print_cpu(corner, bench):
+    """The bench's CPU: every run's, the whole deck's rate, and the bench's own in all."""
+    print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+    if corner.whole:
+        simulated = sum(corner.whole.values()) * 1e6
+        seconds = sum(corner.cpu[title] for title in corner.whole)
+        print(f"whole deck: {simulated:.2f} us simulated in {seconds:.0f} s cpu, {seconds / simulated:.0f} s a us "
+              f"(runs {', '.join(corner.whole)})")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"{bench} bench cpu: {total:.0f} s in all, {sum(corner.cpu.values()):.0f} s of it in its runs", flush=True)
 
 
 def rising_edges(data, node, vdd):
@@ -436,7 +531,9 @@ def split_ratio(n_ratio):
 # ---- runs ---------------------------------------------------------------------------------
 
 def band_sweep(corner):
-    """Every band at mid code on the oscillator core alone, four bands a run, the runs side by side."""
+    """Every band at mid code on the oscillator core alone, eight bands a run, the runs side by side.
+
+    It only chooses the band nearest a target, so each band is counted over 20 ns."""
     per_run = 16 // BAND_SWEEP_RUNS
 
     def part(first):
@@ -448,7 +545,7 @@ def band_sweep(corner):
                            OSCILLATOR_RECORD)
         vco = rising_edges(data, "v(vco)", corner.vdd)
         ends = [BAND_SWEEP_START + (step + 1) * BAND_SWEEP_STEP for step in range(per_run)]
-        return [fitted_frequency(vco, end - BAND_SWEEP_STEP / 2, end, least=8) for end in ends]
+        return [fitted_frequency(vco, end - BAND_SWEEP_STEP / 2, end, least=6) for end in ends]
 
     with ThreadPoolExecutor(max_workers=BAND_SWEEP_RUNS) as pool:
         parts = list(pool.map(part, range(0, 16, per_run)))
@@ -475,19 +572,20 @@ def open_run(corner, label, band, n_int):
 
 
 def open_counts(corner, label, band, n_int):
-    """The whole deck with the pump off, one run for each trim code, each code held from the
-    start and counted 300 ns after it: [(code, frequency), ...].
+    """The oscillator core with its real loads (the divider at n_int, the tap and the output
+    buffer), one run for each trim code, each code held from the start and counted 300 ns after
+    it: [(code, frequency), ...].
 
     Both runs count at the same time after the ring's start, so a slow drift of the ring after
-    its start falls out of K_dac.
+    its start falls out of K_dac. These counts stand in for the whole deck's with the pfd off
+    (note "Open counts on the oscillator core").
     """
 
     def one(code):
-        stimulus = loop_stimulus(band, n_int, 0, [(0, TRIM_DEFAULT)], [(0, code)], 0, None)
         title = f"{label}_open_{code}"
-        data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, None, OPEN_COUNT[1], []),
-                           WHOLE_RECORD)
-        return code, fitted_frequency(rising_edges(data, "v(xtop.vco)", corner.vdd), *OPEN_COUNT)
+        data = run_ngspice(corner, title, oscillator_deck(corner, title, [(0, band)], code, OPEN_COUNT[1],
+                                                          n_int=n_int), OSCILLATOR_RECORD)
+        return code, fitted_frequency(rising_edges(data, "v(vco)", corner.vdd), *OPEN_COUNT)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         return list(pool.map(one, TRIM_CODES))
@@ -627,10 +725,10 @@ def code_trajectory(times, codes, closure, stop):
 def probe_run(corner, label, band, n_ratio, trim, ki, code, lock_phase):
     """The whole deck open at the settled code, to place the closed runs' first reference edge.
 
-    The closed runs repeat this run exactly up to their first reference edge, which they place
-    CONFIRM_OFFSET later than the lock point: the settling run's mean edge offset `lock_phase`,
-    less the modulator's mean displacement from its restart at closure. Returns that edge and the
-    lock offset.
+    The closed runs repeat this run exactly up to their first reference edge. At the lock point
+    that edge sits the lock offset ahead of the next divider edge: the settling run's mean edge
+    offset `lock_phase`, less the modulator's mean displacement from its restart at closure.
+    Returns the reference edge at the lock point and the lock offset.
     """
     n_int, frac = split_ratio(n_ratio)
     t_vco = 1 / (n_ratio * design.F_REF)
@@ -644,15 +742,20 @@ def probe_run(corner, label, band, n_ratio, trim, ki, code, lock_phase):
         raise SystemExit(f"loop bench: {title} has {len(recent)} divider edges in its last 120 ns")
     period, start = np.polyfit(np.arange(len(recent)), recent, 1)
     target_edge = start + period * len(recent)
-    return target_edge - lock_offset - CONFIRM_OFFSET, lock_offset
+    return target_edge - lock_offset, lock_offset
 
 
-def closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop, step=None):
-    """The whole deck from the probe's start, closed at first_reference."""
+CLOSURE_LEAD = 5e-9              # closed this long before the first reference edge
+
+
+def closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop, step=None, track=False):
+    """The whole deck from the probe's start, closed CLOSURE_LEAD before first_reference."""
     n_int, frac = split_ratio(n_ratio)
-    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, first_reference - 5e-9)
-    data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop,
-                                                 RATIO_NODES + ["d_late"], step), WHOLE_RECORD)
+    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, first_reference - CLOSURE_LEAD,
+                             track)
+    nodes = RATIO_NODES + ["d_late"] + (CODE_NODES + ["d_gear_high"] if track else [])
+    data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop, nodes, step),
+                       WHOLE_RECORD)
     return data, read_vcd(corner.folder / f"{title}.vcd")
 
 
@@ -663,53 +766,73 @@ def confirm_cycles(n_ratio):
     return CONFIRM_CYCLES
 
 
-def confirm_figures(corner, n_ratio, data, signals, first_reference, lock_offset):
-    """Counts and corrections over the first closed cycles, and the supply power over them."""
-    t_vco = 1 / (n_ratio * design.F_REF)
-    cycles = confirm_cycles(n_ratio)
-    end = first_reference + cycles * design.T_REF
+def closed_pairs(ref, div, first_reference, cycles, title):
+    """Reference and divider edge pairs of the first `cycles` closed cycles.
+
+    A record that holds fewer closed cycles than asked fails the bench: a run cut short would
+    otherwise count and judge only what it holds.
+    """
+    ref = np.asarray(ref, dtype=float)
+    closed = ref[ref >= first_reference - EDGE]
+    pairs = measure.edge_pairs(closed, div) if len(closed) else np.empty((0, 2))
+    if len(closed) < cycles or len(pairs) < cycles:
+        raise SystemExit(f"loop bench: {title} holds {min(len(closed), len(pairs))} closed cycles "
+                         f"of the {cycles} asked")
+    if not np.allclose(pairs[:cycles, 0], closed[:cycles]):
+        raise SystemExit(f"loop bench: {title} has a reference edge without its divider edge (a slip)")
+    return pairs[:cycles]
+
+
+def count_figures(corner, data, signals, first_reference, cycles, title):
+    """VCO edges counted in every divider cycle from the reset's end to the last asked closed cycle."""
     vco, ref, div = loop_edges(corner, data)
-    vco = vco[vco <= end + 2e-9]
-    div = div[div <= end + 2e-9]
-    ref = ref[ref <= end + 2e-9]
+    end = closed_pairs(ref, div, first_reference, cycles, title)[-1, 1]
+    counted = div[(div > RESET_PULSE[-1][0] + 20e-9) & (div <= end)]
     ratio_times, ratios = bus_record(signals, RATIO_NODES)
-
-    counted = div[div > RESET_PULSE[-1][0] + 20e-9]
     applied = measure.ratio_in_force(ratio_times, ratios, counted[:-1])
-    count_errors = measure.count_errors(vco, counted, applied)
+    return measure.count_errors(vco[vco <= end + 2e-9], counted, applied), len(applied)
 
-    pairs = measure.edge_pairs(ref[ref >= first_reference - EDGE], div)
+
+def correction_figures(corner, n_ratio, data, signals, first_reference, cycles, lock_offset, title):
+    """Whether the pump, the detector and the offset moved the right way over `cycles` cycles
+    from first_reference, judged against the lock point less the modulator's motion."""
+    t_vco = 1 / (n_ratio * design.F_REF)
+    _, ref, div = loop_edges(corner, data)
+    pairs = closed_pairs(ref, div, first_reference, cycles, title)
     up = measure.pulse_areas(data["time"], data["v(xtop.xdetectors.up)"] / corner.vdd, pairs)
     dn = measure.pulse_areas(data["time"], data["v(xtop.xdetectors.dn)"] / corner.vdd, pairs)
     late_times, late_levels = signals["d_late"]
     late = measure.levels_at(late_times, late_levels, pairs[:, 1] + 3e-9)
     offsets = pairs[:, 1] - pairs[:, 0]
-    # The modulator moves the divider edge by design: judge the distance from the lock point
-    # less that motion.
+    ratio_times, ratios = bus_record(signals, RATIO_NODES)
     in_force = measure.ratio_in_force(ratio_times, ratios, pairs[:, 1])
     motion = np.concatenate(([0.0], np.cumsum(in_force[:-1] - n_ratio))) * t_vco
     errors = offsets - motion - lock_offset
     wrong = measure.correction_faults(errors, offsets, up - dn, late, PHASE_MARGIN)
+    return {"correction_errors": 1 if wrong else 0, "correction_faults": "; ".join(wrong) or "none",
+            "start_error_ps": errors[0] * 1e12, "end_error_ps": float(np.mean(errors[-3:])) * 1e12}
 
-    closed = (data["time"] >= first_reference) & (data["time"] <= end)
-    current = -np.trapezoid(data["i(vsupply)"][closed], data["time"][closed]) / (cycles * design.T_REF)
-    return {
-        "count_errors": count_errors,
-        "correction_errors": 1 if wrong else 0,
-        "correction_faults": "; ".join(wrong) or "none",
-        "lock_offset_ps": lock_offset * 1e12,
-        "start_error_ps": errors[0] * 1e12,
-        "end_error_ps": float(np.mean(errors[-3:])) * 1e12,
-        "counted_cycles": len(applied),
-        "power_mw": current * corner.vdd * 1e3,
-    }
+
+def supply_power_mw(corner, data, t_from, t_to):
+    window = (data["time"] >= t_from) & (data["time"] <= t_to)
+    current = -np.trapezoid(data["i(vsupply)"][window], data["time"][window]) / (t_to - t_from)
+    return current * corner.vdd * 1e3
 
 
 def confirm_run(corner, label, band, n_ratio, trim, ki, code, start):
-    first_reference, lock_offset = start
-    stop = first_reference + confirm_cycles(n_ratio) * design.T_REF + 2e-9
-    data, signals = closed_run(corner, f"{label}_confirm", band, n_ratio, trim, ki, code, first_reference, stop)
-    return confirm_figures(corner, n_ratio, data, signals, first_reference, lock_offset)
+    """Closed from CONFIRM_OFFSET off the lock point for the confirm cycles."""
+    lock_reference, lock_offset = start
+    first_reference = lock_reference - CONFIRM_OFFSET
+    cycles = confirm_cycles(n_ratio)
+    title = f"{label}_confirm"
+    stop = first_reference + cycles * design.T_REF + 2e-9
+    data, signals = closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop)
+    count_errors, counted = count_figures(corner, data, signals, first_reference, cycles, title)
+    figures = {"count_errors": count_errors, "counted_cycles": counted}
+    figures.update(correction_figures(corner, n_ratio, data, signals, first_reference, cycles, lock_offset, title))
+    figures["lock_offset_ps"] = lock_offset * 1e12
+    figures["power_mw"] = supply_power_mw(corner, data, first_reference, first_reference + cycles * design.T_REF)
+    return figures
 
 
 def step_offsets(corner, data, first_reference, at, stop):
@@ -720,26 +843,65 @@ def step_offsets(corner, data, first_reference, at, stop):
     return pairs[chosen, 0], pairs[chosen, 1] - pairs[chosen, 0]
 
 
-def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
-    """The closed start twice, with and without a reference phase step STEP_CLOSED after closure.
+def check_step_start(corner, title, data, signals, first_reference, at, code):
+    """Before the step the run must be in tracking gear, in lock and near its starting code."""
+    closure = first_reference - CLOSURE_LEAD
+    cycles = int(round((at - first_reference) / design.T_REF)) + 1
+    _, ref, div = loop_edges(corner, data)
+    pairs = closed_pairs(ref, div, first_reference, cycles, title)
+    offsets = pairs[:, 1] - pairs[:, 0]
+    if np.max(np.abs(offsets)) > design.T_REF / 4:
+        raise SystemExit(f"loop bench: {title} slipped before the step (an edge offset of "
+                         f"{np.max(np.abs(offsets)) * 1e9:.2f} ns)")
+    gear_times, gear = signals["d_gear_high"]
+    if np.any(measure.levels_at(gear_times, gear, pairs[1:, 1] + 1e-9)):
+        raise SystemExit(f"loop bench: {title} is in high gear before the step")
+    code_times, codes = bus_record(signals, CODE_NODES)
+    inside = (code_times >= closure) & (code_times <= at)
+    moved = float(np.max(np.abs(np.concatenate(([code], codes[inside])) - code)))
+    if moved > STEP_CODE_LIMIT:
+        raise SystemExit(f"loop bench: {title} moved its code {moved:.0f} LSB before the step")
+    return moved
 
-    The run without the step also serves as the confirm run. Returns the confirm figures, the
-    transistor loop's step response (the difference of the two runs' edge offsets, cycle by
-    cycle), and the closed start's first edge offset with the offset where the detector first
-    changed its decision, which the model's run repeats.
+
+def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
+    """The whole deck closed at the lock point in tracking gear, twice: with and without a
+    reference phase step STEP_CLOSED after closure, followed for STEP_AFTER.
+
+    The run without the step is also the confirm run: its divider counts over every closed cycle
+    and its power. The run with the step judges the pump and detector, from the step's offset
+    back to lock. Returns the confirm figures, the transistor loop's step response (the
+    difference of the two runs' edge offsets, cycle by cycle), and the first closed edge offset
+    with the offset where the detector first changed its decision, which the model repeats.
     """
     first_reference, lock_offset = start
     at = first_reference + STEP_CLOSED - design.T_REF / 2
     stop = at + STEP_AFTER
+    titles = {delay: f"{label}_step_{int(round(delay * 1e12))}" for delay in (0.0, STEP)}
 
     def one(delay):
-        title = f"{label}_step_{int(round(delay * 1e12))}"
-        return closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop + 2e-9,
-                          (at, delay, stop + 2e-9))
+        return closed_run(corner, titles[delay], band, n_ratio, trim, ki, code, first_reference, stop + 2e-9,
+                          (at, delay, stop + 2e-9), track=True)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (still, still_signals), (stepped, _) = pool.map(one, (0.0, STEP))
-    confirm = confirm_figures(corner, n_ratio, still, still_signals, first_reference, lock_offset)
+        (still, still_signals), (stepped, stepped_signals) = pool.map(one, (0.0, STEP))
+    for (data, signals), delay in (((still, still_signals), 0.0), ((stepped, stepped_signals), STEP)):
+        moved = check_step_start(corner, titles[delay], data, signals, first_reference, at, code)
+        print(f"{titles[delay]}: tracking gear from closure, no slip, code moved {moved:.0f} LSB before the step")
+
+    closed_cycles = int((stop - first_reference) / design.T_REF)
+    count_errors, counted = count_figures(corner, still, still_signals, first_reference, closed_cycles,
+                                          titles[0.0])
+    stepped_errors, stepped_counted = count_figures(corner, stepped, stepped_signals, first_reference,
+                                                    closed_cycles, titles[STEP])
+    after = int(STEP_AFTER / design.T_REF) - 1
+    confirm = {"count_errors": count_errors + stepped_errors, "counted_cycles": counted + stepped_counted}
+    # from the step the feedback is STEP early, and the loop must bring it back to the lock offset
+    confirm.update(correction_figures(corner, n_ratio, stepped, stepped_signals, at + design.T_REF / 2, after,
+                                      lock_offset, titles[STEP]))
+    confirm["lock_offset_ps"] = lock_offset * 1e12
+    confirm["power_mw"] = supply_power_mw(corner, still, first_reference, stop)
+
     times, without = step_offsets(corner, still, first_reference, at, stop)
     _, with_step = step_offsets(corner, stepped, first_reference, at, stop)
     if len(without) != len(with_step) or len(without) < STEP_AFTER / design.T_REF - 2:
@@ -750,7 +912,7 @@ def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
     offsets = pairs[:, 1] - pairs[:, 0]
     threshold = measure.decision_threshold(offsets, measure.levels_at(late_times, late_levels, pairs[:, 1] + 3e-9))
     print(f"{label} step runs: first closed edge offset {offsets[0] * 1e12:+.1f} ps, detector's decision "
-          f"first changed at {threshold * 1e12:+.1f} ps (run {label}_step_0)")
+          f"first changed at {threshold * 1e12:+.1f} ps (run {titles[0.0]})")
     # times from the first shifted reference edge
     return confirm, (times - (at + design.T_REF / 2), with_step - without, offsets[0], threshold)
 

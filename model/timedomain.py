@@ -36,8 +36,8 @@ STATUS_SIZE = 6
 
 # controls held over a call
 BAND, DAC_CODE, CP_TRIM, RATIO, PFD_EN, RING_EN, LOGIC_INSIDE, CLOSED, PRESET, KI, N_INT, FRAC, \
-    FRAC_EN, IDEAL_DAC, NOISE = range(15)
-CONTROL_SIZE = 15
+    FRAC_EN, IDEAL_DAC, NOISE, TRACK = range(16)
+CONTROL_SIZE = 16
 
 # constants
 T_REF, LSB, VTOI, OMEGA_R, PFD_RESET, OFFSET, APERTURE, I_UP_UNIT, I_DN_UNIT = range(9)
@@ -228,7 +228,7 @@ def _advance(periods, analog, status, controls, constants, table,
                     shown = integ_state[integ.ACCUMULATOR] / float(1 << integ.FRACTION)
                     tracking = integ_state[integ.RUNNING] and controls[CLOSED]
                     code = integ.update(integ_state, status[LATE_SIGNAL], controls[CLOSED], 0,
-                                        controls[PRESET], controls[KI], 0, 0)
+                                        controls[PRESET], controls[KI], 0, 0, controls[TRACK])
                     ratio = mash.update(mash_state, controls[N_INT], controls[FRAC], controls[FRAC_EN])
                     value = float(code)
                     if controls[IDEAL_DAC] and tracking:
@@ -485,7 +485,9 @@ class _Run:
         controls[DAC_CODE] = code
         self._advance(periods, vco)
 
-    def close(self, periods, preset, k_i, vco, ideal_dac=False):
+    def close(self, periods, preset, k_i, vco, ideal_dac=False, track=False):
+        """Closed for `periods`; with track the loop closes straight into tracking gear, as
+        integ's loop-state override does."""
         controls = self.machine.controls
         if not controls[LOGIC_INSIDE]:
             self.machine.integ_state[:] = integ.reset_state()
@@ -497,6 +499,7 @@ class _Run:
         controls[PRESET] = preset
         controls[KI] = k_i
         controls[IDEAL_DAC] = int(ideal_dac)
+        controls[TRACK] = int(track)
         self._advance(periods, vco)
 
     def _advance(self, periods, vco):
@@ -562,13 +565,13 @@ def acquisition(parameters, n_ratio, band, preset, cp_trim, k_i, phase_error_s, 
 
 
 def phase_step(parameters, n_ratio, band, code, cp_trim, k_i, step_s=200e-12, settle_s=300e-9,
-               after_s=1e-6, phase_error_s=0.0):
+               after_s=0.5e-6, phase_error_s=0.0):
     """Phase error after a reference step, less the same run without it (noiseless).
 
-    Both runs close at t = 0 from `code`, the feedback phase_error_s late. The reference moves
-    step_s later at the edge nearest
-    settle_s. Times are from that edge; a positive step makes the feedback early, so the
-    difference starts near -step_s.
+    Both runs close at t = 0 at the lock point, from `code` with the feedback phase_error_s late,
+    straight into tracking gear through integ's loop-state override. The reference moves step_s
+    later at the edge nearest settle_s. Times are from that edge; a positive step makes the
+    feedback early, so the difference starts near -step_s.
     """
     period = parameters.t_ref
     before = int(round(settle_s / period))
@@ -577,10 +580,12 @@ def phase_step(parameters, n_ratio, band, code, cp_trim, k_i, step_s=200e-12, se
     for step in (0.0, step_s):
         loop = _Run(parameters, n_ratio, 1, False, int(band), int(cp_trim))
         loop.start(int(code), phase_error_s)
-        loop.close(before, int(code), int(k_i), False)
+        loop.close(before, int(code), int(k_i), False, track=True)
         loop.machine.analog[REF_ORIGIN] += step
-        loop.close(after, int(code), int(k_i), False)
+        loop.close(after, int(code), int(k_i), False, track=True)
         record = loop.record()
+        if np.any(record.gear_high):
+            raise ValueError("the step run left tracking gear")
         t_step = before * period
         times = record.update_times
         origin = np.where(times < t_step - period / 2, 0.0, step)

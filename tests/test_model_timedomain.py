@@ -74,17 +74,25 @@ def test_acquisition_starts_at_the_preset(parameters):
     assert settled == pytest.approx(parameters.lock_code(8, 900e6), abs=2)
 
 
-# Listed miss (signoff/pending, model_step_ringing): with the pipelined integ a decision reaches
-# the DAC three updates after its edge, and the high gear's limit cycle now rings to about 80 ps.
-@pytest.mark.xfail(strict=True, reason="high-gear ringing of about 80 ps after the pipelined integ's latency")
 def test_phase_step_response(parameters):
     times, error = timedomain.phase_step(parameters, 18, 8, 369, 13, 14)
-    # A later reference makes the feedback early by the step, which the loop then removes. Both
-    # runs are still in high gear, so the response overshoots and rings about zero.
+    # A later reference makes the feedback early by the step. Closed in tracking gear at the lock
+    # point, the proportional path takes most of it back within a loop time constant and the
+    # integral path the rest, with no overshoot.
     assert error[0] == pytest.approx(-200e-12, abs=15e-12)
-    assert np.all(error[times < 100e-9] < -80e-12)
-    assert abs(error[times > 0.5e-6]).max() < 50e-12
-    assert times[-1] >= 0.99e-6
+    assert np.all(error[times < 40e-9] < -120e-12)
+    assert np.all(np.diff(error[times < 200e-9]) > 0)
+    assert abs(error[times > 0.4e-6]).max() < 30e-12
+    assert times[-1] >= 0.49e-6
+
+
+def test_phase_step_follows_its_start_offset(parameters):
+    _, centred = timedomain.phase_step(parameters, 18, 8, 369, 13, 14)
+    _, offset = timedomain.phase_step(parameters, 18, 8, 369, 13, 14, phase_error_s=-40e-12)
+    # the difference of the two runs removes most of the start, never the step
+    assert offset[0] == pytest.approx(centred[0], abs=5e-12)
+    with pytest.raises(ValueError):
+        timedomain.phase_step(parameters, 18, 8, 369, 13, 14, phase_error_s=11e-9)
 
 
 def test_lock_time_from_band_search(parameters):
