@@ -34,7 +34,7 @@ def tuning(table, output):
     axes.axhspan(0.8, 1.0, color="0.9", zorder=0)
     axes.set_xlabel("DAC code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning at tt by band, schematic (vco bench)")
+    axes.set_title("Ring tuning at tt by band, extracted ring (vco bench)")
     axes.set_xlim(-30, 1120)
     figure.tight_layout()
     figure.savefig(output)
@@ -48,7 +48,7 @@ def lock(trace, output):
     top.axhline(100, color="0.5", linestyle="--")
     top.axhline(-100, color="0.5", linestyle="--")
     top.set_ylabel("1 µs frequency error (ppm)")
-    top.set_title("Whole transistor loop at tt, N = 18 (make loop, schematic)")
+    top.set_title("Whole transistor loop at tt, N = 18 (make loop, extracted ring)")
     times = (data["code_times"] - closure) * 1e6
     keep = times >= (data["centres"][0] - closure) * 1e6 - 0.5
     bottom.step(times[keep], data["codes"][keep], where="post")
