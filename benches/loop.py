@@ -368,7 +368,8 @@ def oscillator_deck(corner, title, band_schedule, code, stop, n_int=None):
     the ring. The ring is held while the operating point settles the bias filter, vref and the
     V-to-I at their true values, and starts at once when n1, held against its input, is released.
     With n_int the ring drives the transistor divider at that ratio, the tap and the output buffer
-    into its 200 fF, wired as in purtick_analog, instead of one gate that stands for their inputs.
+    into its 200 fF, wired as in purtick_analog, instead of one gate that stands for their inputs,
+    and starts from its operating point.
     """
     vdd = corner.vdd
     stimulus = Stimulus()
@@ -407,16 +408,13 @@ def oscillator_deck(corner, title, band_schedule, code, stop, n_int=None):
                  "Cload clk_out 0 200f",
                  "Cw_div_clk div_clk 0 10f",
                  "Cw_tap_clk tap_clk 0 5f",
-                 "* the detectors with the pfd off and the reference held low",
-                 "Vref ref_clk 0 0",
-                 "Xdetectors vdd 0 ref_clk div_clk trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 pfd_en_n",
-                 "+ vp ib_cp late purtick_detectors",
-                 "Cw_vp vp 0 3f",
-                 "Cw_late late 0 5f"]
-        stimulus.analog_bus("trim", 5, [(0, TRIM_DEFAULT)])
-        stimulus.analog["pfd_en_n"] = [(0, 1)]
+                 "* pump reference load",
+                 "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58"]
     body += stimulus_sources(stimulus, vdd)
-    if n_int is None or os.environ.get("CORE_IC"):
+    # The count that stands in for the whole deck starts the ring from its operating point as the
+    # whole deck does: held by .ic, the bank's floating plates start elsewhere and the ring ran
+    # 1,600 ppm fast at 300 ns (note "Open counts on the oscillator core").
+    if n_int is None:
         body.append(f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0")
     # At the default tolerance the extracted ring at ff_cold stopped with "timestep too small" at
     # a band change, where the plates of the units switched off start to float. The tighter
@@ -774,7 +772,10 @@ def closed_pairs(ref, div, first_reference, cycles, title):
     """
     ref = np.asarray(ref, dtype=float)
     closed = ref[ref >= first_reference - EDGE]
-    pairs = measure.edge_pairs(closed, div) if len(closed) else np.empty((0, 2))
+    try:
+        pairs = measure.edge_pairs(closed, div) if len(closed) >= 2 else np.empty((0, 2))
+    except ValueError as error:
+        raise SystemExit(f"loop bench: {title}: {error}")
     if len(closed) < cycles or len(pairs) < cycles:
         raise SystemExit(f"loop bench: {title} holds {min(len(closed), len(pairs))} closed cycles "
                          f"of the {cycles} asked")

@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -6,6 +9,11 @@ from measure.figures import (code_mean, correction_faults, count_errors, decisio
 
 T_VCO = 1 / 0.9e9
 T_REF = 20e-9
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop)
 
 
 def divider(ratios, start=1e-9, delay=0.3e-9):
@@ -235,3 +243,65 @@ def test_separating_threshold_garbled_input_fails():
         separating_threshold(np.array([1e-12, 2e-12]), np.array([1, 2]))
     with pytest.raises(ValueError):
         separating_threshold(np.array([1e-12]), np.array([1, 0]))
+
+
+# records cut short
+
+def test_transient_stop_is_read_from_the_deck():
+    assert loop.transient_stop("* deck\n.control\ntran 20p 1.100000e-06 0 2e-11\n.endc\n") == pytest.approx(1.1e-6)
+    assert loop.transient_stop(".tran 10p 350n\n") == pytest.approx(350e-9)
+    assert loop.transient_stop("  tran 1p 2.5u uic\n") == pytest.approx(2.5e-6)
+    assert loop.transient_stop(".op\n.noise v(out) vin dec 10 1k 1g\n") is None
+    with pytest.raises(ValueError):
+        loop.transient_stop("tran 20p 1u\ntran 20p 2u\n")
+    with pytest.raises(ValueError):
+        loop.transient_stop("tran 20p later\n")
+
+
+def test_spice_numbers_with_scale():
+    assert loop.spice_number("20p") == pytest.approx(20e-12)
+    assert loop.spice_number("3meg") == pytest.approx(3e6)
+    assert loop.spice_number("1.5e-6") == pytest.approx(1.5e-6)
+    assert loop.spice_number("2ns") == pytest.approx(2e-9)
+
+
+def test_a_record_cut_short_fails():
+    times = np.linspace(0, 1.1e-6, 1000)
+    loop.check_record_end(times, 1.1e-6, "run")
+    loop.check_record_end(times, None, "run")
+    with pytest.raises(SystemExit, match="ended at"):
+        loop.check_record_end(times[:900], 1.1e-6, "run")
+    with pytest.raises(SystemExit):
+        loop.check_record_end(times[:1], 1.1e-6, "run")
+
+
+def test_closed_cycles_as_asked():
+    ref = 300e-9 + T_REF * np.arange(12)
+    div = ref + 20e-12
+    pairs = loop.closed_pairs(ref, div, ref[0], 10, "run")
+    assert len(pairs) == 10
+    assert np.allclose(pairs[:, 1] - pairs[:, 0], 20e-12)
+    # the reference edges before closure are not counted
+    early = np.concatenate(([ref[0] - T_REF], ref))
+    assert np.allclose(loop.closed_pairs(early, np.concatenate(([early[0] + 1e-9], div)), ref[0], 10, "run")[:, 0],
+                       ref[:10])
+
+
+def test_fewer_closed_cycles_than_asked_fail():
+    ref = 300e-9 + T_REF * np.arange(12)
+    div = ref + 20e-12
+    # a record cut after eight closed cycles
+    with pytest.raises(SystemExit, match="8 closed cycles of the 10"):
+        loop.closed_pairs(ref[:8], div[:8], ref[0], 10, "run")
+    # the divider stops early
+    with pytest.raises(SystemExit):
+        loop.closed_pairs(ref, div[:6], ref[0], 10, "run")
+    with pytest.raises(SystemExit):
+        loop.closed_pairs(np.array([]), div, 300e-9, 10, "run")
+
+
+def test_a_slip_before_the_asked_cycles_fails():
+    ref = 300e-9 + T_REF * np.arange(12)
+    div = np.delete(ref + 20e-12, 4)
+    with pytest.raises(SystemExit):
+        loop.closed_pairs(ref, div, ref[0], 10, "run")
