@@ -1,6 +1,8 @@
 """Runs of the loop bench: the two-run form at one corner, the whole transistor loop (make loop),
 their decks and the comparisons with the model. benches/model.py runs them as its loop bench."""
 
+import contextlib
+import itertools
 import os
 import re
 import resource
@@ -37,7 +39,7 @@ SECOND_COUNT = (620e-9, 720e-9)
 OPEN_COUNT = (300e-9, 400e-9)    # each code held from the start in its own open run
 
 # fit run: the oscillator core alone at fixed codes, run beside the open runs
-FIT_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
+FIT_CODES = (0, 256, 512, 768, 1023)
 FIT_COUNT = (60e-9, 120e-9)
 # the model's band table is read at these codes
 TABLE_CODES = (0, 256, 512, 768, 1023)
@@ -102,10 +104,37 @@ class Corner:
         self.cpu = {}
         self.whole = {}           # simulated seconds of each whole-deck run
         # signoff gives a command bench one core, so a bench runs two simulations at a time
-        self.slots = threading.Semaphore(SIMULATIONS)
-        # Title prefixes of the runs on the job's longest chain. When set, every other run of
-        # this bench yields the processor to them (nice); None runs everything alike.
-        self.critical = None
+        self.slots = Slots(SIMULATIONS)
+        # Title prefixes of the runs on the sign-off's longest chain, the loop bench's integer
+        # case at tt. Every other run of every bench yields the processor to them (nice).
+        self.critical = ()
+
+
+class Slots:
+    """At most `count` simulations at a time; a waiting run on the critical chain goes first,
+    the others in the order they asked."""
+
+    def __init__(self, count):
+        self.free = count
+        self.waiting = []
+        self.tickets = itertools.count()
+        self.changed = threading.Condition()
+
+    @contextlib.contextmanager
+    def taken(self, urgent):
+        with self.changed:
+            ticket = (0 if urgent else 1, next(self.tickets))
+            self.waiting.append(ticket)
+            while self.free == 0 or min(self.waiting) != ticket:
+                self.changed.wait()
+            self.waiting.remove(ticket)
+            self.free -= 1
+        try:
+            yield
+        finally:
+            with self.changed:
+                self.free += 1
+                self.changed.notify_all()
 
 
 # ---- stimulus -----------------------------------------------------------------------------
@@ -467,9 +496,10 @@ def run_ngspice(corner, title, text, record):
     path.write_text(text)
     log = corner.folder / f"{title}.log"
     command = ["ngspice", "-b", path.name]
-    if corner.critical is not None and not title.startswith(corner.critical):
+    urgent = title.startswith(corner.critical)
+    if not urgent:
         command = ["nice", "-n", str(YIELD_NICE)] + command
-    with corner.slots, open(log, "w") as output:
+    with corner.slots.taken(urgent), open(log, "w") as output:
         start = time.time()
         process = subprocess.Popen(command, cwd=corner.folder, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -626,13 +656,14 @@ def trim_from_open(label, n_ratio, counts):
 
 
 def ring_curve(fit_points, counts):
-    """d_osc's table, I_ctl against frequency, from the fit run corrected onto the whole deck.
+    """d_osc's table, I_ctl against frequency, from the fit run corrected onto the open counts.
 
-    The oscillator core alone runs a little apart from the whole deck, whose loads differ. At the
-    same code both decks draw the same current, so the ratio of the open run's two counts to the
-    fitted curve at their codes is carried across the codes by linear interpolation, and the
-    table passes through both counts. Returns the table, the codes' frequencies on the same
-    correction, and the two ratios.
+    The fit runs hold the ring at its start, load it with one gate and count early, so they run a
+    little apart from the whole deck, whose open counts the core with its real loads gives. At the
+    same code both decks draw the same current, so the ratio of the two open counts to the fitted
+    curve at their codes is carried across the codes by linear interpolation, and the table passes
+    through both counts. Returns the table, the codes' frequencies on the same correction, and the
+    two ratios.
     """
     codes = np.array([code for code, _, _ in fit_points], dtype=float)
     currents = np.array([i for _, i, _ in fit_points])
@@ -1002,7 +1033,7 @@ def two_run_case(corner, label, n_ratio, with_step, table):
     currents, frequencies, code_curve, scale = ring_curve(fit_points, counts)
     for code, current, frequency in fit_points:
         print(f"{label} fit: code {code:4d}, I_ctl {current * 1e6:.3f} uA, {frequency / 1e9:.5f} GHz")
-    print(f"{label} fit against the whole deck: " + ", ".join(f"{(r - 1) * 1e6:+.0f} ppm" for r in scale))
+    print(f"{label} fit against the open counts: " + ", ".join(f"{(r - 1) * 1e6:+.0f} ppm" for r in scale))
 
     settle, trajectory = settle_run(corner, label, band, n_ratio, trim, ki, preset, (currents, frequencies),
                                     code_curve)

@@ -59,3 +59,35 @@ def test_fractional_confirm_reaches_two_crossings_of_16():
     assert loop.updates_for_crossings(16, round(0.38 * 2**20), 16, 2) == 12
     with pytest.raises(SystemExit):
         loop.updates_for_crossings(18, 0, 16, 2)
+
+
+def test_slots_hold_two_runs_and_let_the_critical_chain_first():
+    import threading
+    import time
+
+    slots = loop.Slots(2)
+    order = []
+    release = threading.Event()
+
+    def run(name, urgent):
+        with slots.taken(urgent):
+            order.append(name)
+            if name in ("first", "second"):
+                release.wait(5)
+
+    holders = [threading.Thread(target=run, args=(name, False)) for name in ("first", "second")]
+    for thread in holders:
+        thread.start()
+    while len(order) < 2:
+        time.sleep(0.01)
+    queued = [threading.Thread(target=run, args=("plain", False)), threading.Thread(target=run, args=("urgent", True))]
+    for thread in queued:
+        thread.start()
+        while len(slots.waiting) < queued.index(thread) + 1:
+            time.sleep(0.01)
+    # both slots are held, so nothing else started
+    assert order == ["first", "second"]
+    release.set()
+    for thread in holders + queued:
+        thread.join(5)
+    assert order[2:] == ["urgent", "plain"]
