@@ -15,9 +15,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "crossings"
 RECORD = ROOT / "doc" / "results" / "crossings.md"
-KIT = "/opt/pdk/sky130A/libs.tech/combined"
-if os.environ.get("PDK_ROOT"):
-    KIT = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
 
 
 @dataclass(frozen=True)
@@ -283,8 +280,20 @@ CHAR_DECKS = {"cp": "cp_match", "vtoi": "vtoi_gain", "pfd": "pfd_reset", "dac": 
               "bias": "bias_start"}
 
 
+def kit():
+    """The kit's combined model folder under $PDK_ROOT."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("crossings: set PDK_ROOT to the folder that holds sky130A")
+    folder = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not folder.is_dir():
+        raise SystemExit(f"crossings: no sky130A models in {folder}")
+    return folder
+
+
 def header(crossing):
     """Models as signoff loads them for a corner, with the crossing's passives."""
+    models = kit()
     process = crossing.process
     passives = crossing.passives
     lines = [f"* {crossing.label()}"]
@@ -298,7 +307,7 @@ def header(crossing):
     includes += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
                  f"rescap/res_{passives}__cap_{passives}.spice",
                  f"rescap/res_{passives}__cap_{passives}__lin.spice"]
-    lines += [f".include {KIT}/{name}" for name in includes]
+    lines += [f".include {models / name}" for name in includes]
     lines += [f".temp {crossing.temp:g}", f".param vdd={crossing.vdd}"]
     return lines
 
@@ -453,6 +462,7 @@ def main():
                         help="write doc/results/crossings.md even for a partial run")
     arguments = parser.parse_args()
 
+    kit()
     BUILD.mkdir(parents=True, exist_ok=True)
     configuration = BUILD / "crossings.toml"
     write_configuration(configuration)

@@ -1,6 +1,6 @@
 Purtick BBPD: div-to-late delay and power (run from the project root: ngspice -b benches/char/bbpd_timing.sp)
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bbpd.spice
 .options num_threads=1
 .temp 27

@@ -1,5 +1,5 @@
-* bias start-up, currents, vref and power (cd /work/main && ngspice -b benches/char/bias_start.sp)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* bias start-up, currents, vref and power (run from the project root: ngspice -b benches/char/bias_start.sp)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bias.spice
 .include spice/vtoi.spice
 .param vdd=1.8

@@ -1,6 +1,6 @@
 Purtick charge pump: current by trim and up/dn match over vp (run from the project root: ngspice -b benches/char/cp_match.sp)
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/cp.spice
 .options num_threads=1
 .temp 27

@@ -1,5 +1,5 @@
-* dac transfer, LSB, full scale, DNL and INL (cd /work/main && ngspice -b benches/char/dac_dnl.sp)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* dac transfer, LSB, full scale, DNL and INL (run from the project root: ngspice -b benches/char/dac_dnl.sp)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bias.spice
 .include spice/dac.spice
 .param vdd=1.8

@@ -1,5 +1,5 @@
-* dac code toggling at the reference rate: mean current against the static codes (cd /work/main && ngspice -b benches/char/dac_dyn.sp)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* dac code toggling at the reference rate: mean current against the static codes (run from the project root: ngspice -b benches/char/dac_dyn.sp)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bias.spice
 .include spice/dac.spice
 .param vdd=1.8

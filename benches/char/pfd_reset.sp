@@ -1,6 +1,6 @@
 Purtick PFD: reset pulse width, skew transfer, enable and power (run from the project root: ngspice -b benches/char/pfd_reset.sp)
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/pfd.spice
 .include spice/cp.spice
 .options num_threads=1

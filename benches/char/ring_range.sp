@@ -1,4 +1,4 @@
-* ring control-current range from bias, dac and vtoi (cd /work/main && ngspice -b benches/char/ring_range.sp)
+* ring control-current range from bias, dac and vtoi (run from the project root: ngspice -b benches/char/ring_range.sp)
 * One corner a run: name it on the .lib line (tt, ss_hot or ff_cold).
 .lib benches/char/corners.lib tt
 .include spice/bias.spice

@@ -1,5 +1,5 @@
-* vtoi slope, I0, R_p/R_d ratio and ripple pole (cd /work/main && ngspice -b benches/char/vtoi_gain.sp)
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* vtoi slope, I0, R_p/R_d ratio and ripple pole (run from the project root: ngspice -b benches/char/vtoi_gain.sp)
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include spice/bias.spice
 .include spice/vtoi.spice
 .param vdd=1.8
