@@ -111,6 +111,11 @@ else
   end
   echo "miscounts = $&bad"
 end
+
+* processor time of the run
+* ngspice's rusage reports wall time, so the CPU time is read from /proc. The line has no
+* '=', so it is not taken for a figure.
+echo cpu `python3 -c "import os; t = open('/proc/$$/stat').read().split(); print('%.1f' % ((int(t[13]) + int(t[14])) / os.sysconf('SC_CLK_TCK')))"` s
 .endc
 
 .end

@@ -104,10 +104,21 @@ def main():
         print(f"# the reset test could not run: {error}")
         status = 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# cpu {usage.ru_utime + usage.ru_stime:.0f} s in the simulations and builds")
     return status
 
 
+def cpu_line():
+    """The bench's CPU time for the log, without '=', so that signoff does not take it for a figure."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own_seconds = own.ru_utime + own.ru_stime
+    children_seconds = children.ru_utime + children.ru_stime
+    return (f"cpu {own_seconds + children_seconds:.1f} s in all, {own_seconds:.1f} s in the bench and "
+            f"{children_seconds:.1f} s in its simulations and builds")
+
+
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    finally:
+        print(cpu_line(), flush=True)

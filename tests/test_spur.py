@@ -1,5 +1,7 @@
 import math
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -250,3 +252,41 @@ def test_ring_input_needs_both_devices(tmp_path):
     netlist.write_text("\n".join(line for line in text.splitlines() if not line.startswith("xsink")))
     with pytest.raises(SystemExit):
         spur.ring_input(netlist)
+
+
+# processor time
+
+def burn(seconds):
+    start = time.process_time()
+    while time.process_time() - start < seconds:
+        pass
+
+
+def test_cpu_seconds_splits_the_bench_from_its_simulations():
+    own_before, children_before = spur.cpu_seconds()
+    burn(0.2)
+    child = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.6:\n    pass\n"
+    subprocess.run([sys.executable, "-c", child], check=True)
+    own_after, children_after = spur.cpu_seconds()
+    assert 0.18 <= own_after - own_before <= 0.35
+    assert 0.55 <= children_after - children_before <= 0.9
+
+
+def test_cpu_line_is_not_a_figure():
+    line = spur.cpu_line(12.4, 600.2)
+    assert line == "cpu 612.6 s in all, 12.4 s in the bench and 600.2 s in its simulations"
+    assert spur.cpu_line(600.2, 12.4) == "cpu 612.6 s in all, 600.2 s in the bench and 12.4 s in its simulations"
+    assert "=" not in line
+
+
+def test_a_bench_that_stops_still_prints_its_cpu(monkeypatch, capsys):
+    def stop():
+        print("spur bench: no band")
+        raise SystemExit("spur bench: no band")
+
+    monkeypatch.setattr(spur, "bench", stop)
+    with pytest.raises(SystemExit, match="no band"):
+        spur.main()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "spur bench: no band"
+    assert lines[-1].startswith("cpu ") and lines[-1].endswith(" s in its simulations")
