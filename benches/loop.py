@@ -625,15 +625,18 @@ def fit_run(corner, label, band):
     The curve is taken against the ring's input current rather than V(ictl). The ring's own
     switching moves the mean V(ictl) by fractions of a millivolt, some megahertz on this curve,
     while the sources' current is the same in every deck. The codes do not depend on the open
-    counts, so these runs go one after another beside the two open runs.
+    counts, so these runs share the bench's two simulations with the open runs.
     """
-    points = []
-    for code in FIT_CODES:
+
+    def point(code):
         title = f"{label}_fit_{code}"
         data = run_ngspice(corner, title, oscillator_deck(corner, title, [(0, band)], code, FIT_COUNT[1]),
                            OSCILLATOR_RECORD)
         vco = rising_edges(data, "v(vco)", corner.vdd)
-        points.append((code, window_mean(data, "i(vsense)", *FIT_COUNT), fitted_frequency(vco, *FIT_COUNT)))
+        return code, window_mean(data, "i(vsense)", *FIT_COUNT), fitted_frequency(vco, *FIT_COUNT)
+
+    with ThreadPoolExecutor(max_workers=SIMULATIONS) as pool:
+        points = list(pool.map(point, FIT_CODES))
     currents = np.array([i for _, i, _ in points])
     if np.any(np.diff(currents) <= 0) or np.any(np.diff([f for _, _, f in points]) <= 0):
         raise SystemExit(f"loop bench: {label} tuning curve is not monotonic: {points}")
@@ -896,7 +899,7 @@ def check_step_start(corner, title, data, signals, first_reference, at, code):
     return moved
 
 
-def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
+def step_runs(corner, label, band, n_ratio, trim, ki, code, start, settle_threshold):
     """The whole deck closed at the lock point in tracking gear, twice: with and without a
     reference phase step STEP_CLOSED after closure, followed for STEP_AFTER.
 
@@ -904,7 +907,11 @@ def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
     and its power. The run with the step judges the pump and detector, from the step's offset
     back to lock. Returns the confirm figures, the transistor loop's step response (the
     difference of the two runs' edge offsets, cycle by cycle), and the first closed edge offset
-    with the offset where the detector first changed its decision, which the model repeats.
+    with the offset where the detector first changed its decision, which the model repeats. A run
+    started at the lock point need not change its decision before the step: the whole deck's
+    detector decides some picoseconds from the settling deck's (pending item
+    whole_deck_threshold). The settling run's threshold then stands, moved past the run's offsets
+    on the side its decisions give.
     """
     first_reference, lock_offset = start
     at = first_reference + STEP_CLOSED - design.T_REF / 2
@@ -942,9 +949,16 @@ def step_runs(corner, label, band, n_ratio, trim, ki, code, start):
     pairs = measure.edge_pairs(ref[ref >= first_reference - EDGE], div)
     late_times, late_levels = still_signals["d_late"]
     offsets = pairs[:, 1] - pairs[:, 0]
-    threshold = measure.decision_threshold(offsets, measure.levels_at(late_times, late_levels, pairs[:, 1] + 3e-9))
+    decisions = measure.levels_at(late_times, late_levels, pairs[:, 1] + 3e-9)
+    if np.all(decisions == decisions[0]):
+        threshold = measure.bounded_threshold(offsets, decisions, settle_threshold)
+        found = (f"never changed ({'late' if decisions[0] else 'early'} from {offsets.min() * 1e12:+.1f} to "
+                 f"{offsets.max() * 1e12:+.1f} ps), so the model decides at {threshold * 1e12:+.1f} ps")
+    else:
+        threshold = measure.decision_threshold(offsets, decisions)
+        found = f"first changed at {threshold * 1e12:+.1f} ps"
     print(f"{label} step runs: first closed edge offset {offsets[0] * 1e12:+.1f} ps, detector's decision "
-          f"first changed at {threshold * 1e12:+.1f} ps (run {titles[0.0]})")
+          f"{found} (run {titles[0.0]})")
     # times from the first shifted reference edge
     return confirm, (times - (at + design.T_REF / 2), with_step - without, offsets[0], threshold)
 
@@ -1045,7 +1059,8 @@ def two_run_case(corner, label, n_ratio, with_step, table):
             "trajectory": trajectory, "code_curve": code_curve, "start": start, "settle": settle, "step": None,
             "table": table, "dac_lsb": dac_lsb(fit_points)}
     if with_step:
-        case["confirm"], case["step"] = step_runs(corner, label, band, n_ratio, trim, ki, code, start)
+        case["confirm"], case["step"] = step_runs(corner, label, band, n_ratio, trim, ki, code, start,
+                                                  settle["detector_threshold_ps"] * 1e-12)
         case["confirm_run"] = f"{label}_step_0"
     else:
         case["confirm"] = confirm_run(corner, label, band, n_ratio, trim, ki, code, start)

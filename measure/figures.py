@@ -272,6 +272,23 @@ def decision_threshold(offsets, late):
     return float((before + after) / 2)
 
 
+def bounded_threshold(offsets, late, guess, margin=1e-12):
+    """A detector threshold for a run whose decisions never change.
+
+    Such a run only says on which side of its offsets the threshold lies: below every offset
+    when it was always late, above every offset when it was never late. The threshold is
+    `guess` where that agrees, else the nearest point `margin` beyond the run's offsets.
+    """
+    offsets, late = _decisions(offsets, late)
+    if np.any(late != late[0]):
+        raise ValueError("the decisions change, so the run crosses its threshold")
+    guess = _finite(guess, "guess")
+    margin = _positive(margin, "margin")
+    if late[0]:
+        return float(min(guess, offsets.min() - margin))
+    return float(max(guess, offsets.max() + margin))
+
+
 def separating_threshold(offsets, late, widest=5e-12):
     """Edge offset that separates a detector's decisions in a run that dithers around it.
 

@@ -305,3 +305,32 @@ def test_a_slip_before_the_asked_cycles_fails():
     div = np.delete(ref + 20e-12, 4)
     with pytest.raises(SystemExit):
         loop.closed_pairs(ref, div, ref[0], 10, "run")
+
+
+def test_bounded_threshold_always_late_lies_below_the_offsets():
+    from measure.figures import bounded_threshold
+    offsets = np.array([-40e-12, -38e-12, -35e-12, -33e-12])
+    late = np.ones(4, dtype=int)
+    assert bounded_threshold(offsets, late, -60e-12) == pytest.approx(-60e-12)
+    assert bounded_threshold(offsets, late, -20e-12) == pytest.approx(-41e-12)
+
+
+def test_bounded_threshold_never_late_lies_above_the_offsets():
+    from measure.figures import bounded_threshold
+    offsets = np.array([-33e-12, -35e-12, -38e-12, -40e-12])
+    late = np.zeros(4, dtype=int)
+    assert bounded_threshold(offsets, late, -20e-12) == pytest.approx(-20e-12)
+    assert bounded_threshold(offsets, late, -60e-12) == pytest.approx(-32e-12)
+
+
+def test_bounded_threshold_refuses_changing_or_garbled_decisions():
+    from measure.figures import bounded_threshold
+    offsets = np.array([-40e-12, -20e-12, 0.0, 20e-12])
+    with pytest.raises(ValueError):
+        bounded_threshold(offsets, np.array([0, 0, 1, 1]), 0.0)
+    with pytest.raises(ValueError):
+        bounded_threshold(offsets, np.array([2, 2, 2, 2]), 0.0)
+    with pytest.raises(ValueError):
+        bounded_threshold(offsets[:3], np.ones(4, dtype=int), 0.0)
+    with pytest.raises(ValueError):
+        bounded_threshold(offsets, np.ones(4, dtype=int), float("nan"))
