@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:] = [entry for entry in sys.path if Path(entry or ".").resolve() != ROOT / "benches"]
 sys.path.insert(0, str(ROOT))
 
-from measure import figures as measure  # noqa: E402
+from measure import figures as measure, waveforms  # noqa: E402
 from model import design  # noqa: E402
 
 
@@ -33,19 +33,24 @@ def load_script(path, name):
 
 
 loop = load_script(ROOT / "benches" / "loop.py", "loop_bench")
+noise = load_script(ROOT / "benches" / "noise.py", "noise_bench")
 
 BLOCKS = ROOT / "benches" / "blocks"
 ANALOG = ROOT / "spice" / "purtick_analog.spice"
 BANDS = 16
 BAND_CODES = loop.TABLE_CODES
+MID_CODE = 512                   # the detector decks hold the DAC here
 
 # band sweep: each band held SWEEP_STEP and counted over the last COUNT_WINDOW of it
-# The bank keeps settling after a band change, so the table reads up to 0.15 % below the loop
-# bench's band sweep, which counts 30 to 60 ns after each change (tt). Every code carries about
-# the same share, so K_dac moves by as little.
+# The ring's foot settles from the start with a 13 ns time constant (tt), so counts read band 0
+# 2.4 % fast and band 1 0.35 %. Both are fitted to that settling instead, band 1 with the time
+# constant of band 0. After a band change on its own a count is within 0.005 % of the fit.
 SWEEP_START = 48.37e-9           # band 0 also holds the ring's start
 SWEEP_STEP = 24e-9
 COUNT_WINDOW = 12e-9
+START_FIT = 20e-9                # the first cycles after the start follow no single time constant
+CHANGE_SKIP = 6e-9               # nor those right after a band change
+OSCILLATOR_MAX_STEP = 20e-12
 
 # pump: one reference cycle a skew, after warm-up cycles at zero skew
 PUMP_TRIMS = (4, 12, 31)
@@ -84,13 +89,7 @@ N_NOISE = 18.0
 
 def edge_frequency(edges, t_from, t_to, least=4):
     """Frequency from the least-squares slope of edge index against time inside [t_from, t_to]."""
-    edges = np.asarray(edges, dtype=float)
-    chosen = edges[(edges >= t_from) & (edges <= t_to)]
-    if len(chosen) < least:
-        raise ValueError(f"{len(chosen)} edges between {t_from:.4g} and {t_to:.4g} s, fewer than {least}")
-    intervals = np.diff(chosen)
-    if np.any(intervals <= 0) or intervals.max() > 1.5 * intervals.min():
-        raise ValueError(f"uneven edges between {t_from:.4g} and {t_to:.4g} s (a missed or extra crossing)")
+    chosen = noise.counted_edges(edges, t_from, t_to, least)
     times = chosen - chosen.mean()
     index = np.arange(len(chosen)) - (len(chosen) - 1) / 2
     return float(np.dot(times, index) / np.dot(times, times))
@@ -267,15 +266,22 @@ def clock_pwl(rises, vdd, inverted=False):
 DETECTOR_RECORD = ["v(ref_clk)", "v(div_clk)", "v(late)", "i(vpump)", "v(xdet.up)", "v(xdet.dn)"]
 
 
-def detector_run(corner, title, skews, trim=LOCK_TRIM):
-    """One reference cycle for each skew of div behind ref; the pin edges and the record."""
+def detector_run(corner, title, skews, trim=LOCK_TRIM, held=None):
+    """One reference cycle for each skew of div behind ref; the pin edges and the record.
+
+    With held, the bias levels of a bias point stand in for the bias, DAC and V-to-I.
+    """
     rises = FIRST_EDGE + design.T_REF * np.arange(len(skews))
     stop = rises[-1] + SAMPLE_WINDOW[1] + 0.5e-9
     values = common_values(corner, title, stop, DETECTOR_MAX_STEP)
     values.update({"REF_PWL": clock_pwl(rises, corner.vdd),
                    "DIV_N_PWL": clock_pwl(rises + np.asarray(skews), corner.vdd, inverted=True),
                    "TRIM_SOURCES": trim_sources(corner, trim)})
-    data = loop.run_ngspice(corner, title, fill("detectors.sp", values), DETECTOR_RECORD)
+    template = "detectors.sp"
+    if held is not None:
+        template = "detectors_held.sp"
+        values.update({"VREF": f"{held['vref']:.6f}", "IB_CP": f"{held['ib_cp']:.6e}"})
+    data = loop.run_ngspice(corner, title, fill(template, values), DETECTOR_RECORD)
     ref = loop.rising_edges(data, "v(ref_clk)", corner.vdd)
     div = loop.rising_edges(data, "v(div_clk)", corner.vdd)
     if len(ref) != len(skews) or len(div) != len(skews):
@@ -285,33 +291,87 @@ def detector_run(corner, title, skews, trim=LOCK_TRIM):
 
 # ---- block runs ---------------------------------------------------------------------------
 
-def oscillator_run(corner, code):
-    """Every band at one DAC code: frequencies and the mean control current."""
-    title = f"oscillator_{code}"
-    schedule = [(0, 0)] + [(SWEEP_START + (band - 1) * SWEEP_STEP, band) for band in range(1, BANDS)]
-    stop = SWEEP_START + (BANDS - 1) * SWEEP_STEP
-    data = loop.run_ngspice(corner, title, loop.oscillator_deck(corner, title, schedule, code, stop),
-                            loop.OSCILLATOR_RECORD)
-    # ngspice writes the record and exits cleanly when a transient aborts
-    if data["time"][-1] < stop * (1 - 1e-6):
-        raise SystemExit(f"model bench: {title} stopped at {data['time'][-1]:.4g} s of {stop:.4g} s")
-    vco = loop.rising_edges(data, "v(vco)", corner.vdd)
-    frequencies, currents = [], []
-    for band in range(BANDS):
-        end = SWEEP_START + band * SWEEP_STEP
+BIAS_RECORD = ["i(vsense)", "v(xictl.vref)", "i(vib_cp)"]
+SOURCE_STEP = 10e-3              # V across Vsense for the sources' output conductance
+
+
+def norton(current, v_ictl):
+    """Current, V(ictl) and output resistance of the sources from a step of their output voltage.
+
+    current and v_ictl are read at Vsense = 0 and SOURCE_STEP. The sources' side of Vsense sits
+    SOURCE_STEP above ictl in the second point, and the current falls as it rises.
+    """
+    if len(current) != 2 or len(v_ictl) != 2:
+        raise ValueError("the sources' step needs exactly two points")
+    change = SOURCE_STEP + v_ictl[1] - v_ictl[0]
+    conductance = -(current[1] - current[0]) / change
+    if not current[0] > 0 or not conductance > 0:
+        raise ValueError(f"the sources give {current[0]:.4g} A and {conductance:.4g} S: not a current source")
+    return float(current[0]), float(v_ictl[0]), float(1 / conductance)
+
+
+def bias_point(corner):
+    """Operating point of bias, DAC and V-to-I: their Norton equivalent at each table code, and vref
+    and the pump's bias current at mid code, which the pump and detector runs hold."""
+    title = "bias_point"
+    steps = []
+    for code in BAND_CODES:
+        for source in noise.levels("code", 10, code, corner.vdd, True):
+            name, _, _, level = source.split()
+            steps.append(f"alter {name.lower()} dc = {level}")
+        steps += [f"dc vsense 0 {SOURCE_STEP:g} {SOURCE_STEP:g}", f"wrdata {title}_{code}.dat i(vsense) v(ictl)"]
+    values = {"HEADER": corner.header, "NETLIST": corner.netlist, "ANALOG": ANALOG, "VDD": f"{corner.vdd:.4g}",
+              "TITLE": title, "TRIM_SOURCES": trim_sources(corner, LOCK_TRIM), "CODE_STEPS": "\n".join(steps),
+              "CODE_SOURCES": "\n".join(noise.levels("code", 10, MID_CODE, corner.vdd, True))}
+    data = loop.run_ngspice(corner, title, fill("bias_point.sp", values), BIAS_RECORD)
+    sources = {}
+    for code in BAND_CODES:
+        step = waveforms.read_wrdata(corner.folder / f"{title}_{code}.dat", names=["i(vsense)", "v(ictl)"])
         try:
-            frequencies.append(edge_frequency(vco, end - COUNT_WINDOW, end))
+            sources[code] = norton(step["i(vsense)"], step["v(ictl)"])
+        except ValueError as error:
+            raise SystemExit(f"model bench: {title}, code {code}: {error}")
+    held = {"vref": float(data["v(xictl.vref)"][0]), "ib_cp": -float(data["i(vib_cp)"][0])}
+    if held["ib_cp"] <= 0:
+        raise SystemExit(f"model bench: {title}: the pump draws no bias current ({held['ib_cp']:.4g} A)")
+    return sources, held
+
+
+def oscillator_run(corner, code, sources):
+    """Every band at one DAC code, the ring fed by the sources' Norton equivalent at that code:
+    settled frequencies and the control current."""
+    current, v_ictl, resistance = sources
+    title = f"oscillator_{code}"
+    changes = [SWEEP_START + (band - 1) * SWEEP_STEP for band in range(1, BANDS)]
+    stop = SWEEP_START + (BANDS - 1) * SWEEP_STEP
+    stimulus = loop.Stimulus()
+    stimulus.analog_bus("band", 4, [(0, 0)] + list(zip(changes, range(1, BANDS))))
+    values = common_values(corner, title, stop, OSCILLATOR_MAX_STEP)
+    values.update({"CORE": ROOT / "benches" / "noise" / "ring_core.spice", "CURRENT": f"{current:.6e}",
+                   "V_ICTL": f"{v_ictl:.6f}", "R_OUT": f"{resistance:.6e}",
+                   "BAND_SOURCES": "\n".join(loop.stimulus_sources(stimulus, corner.vdd))})
+    data = loop.run_ngspice(corner, title, fill("oscillator.sp", values), ["v(vco)"])
+    vco = loop.rising_edges(data, "v(vco)", corner.vdd)
+    frequencies = []
+    for band, end in enumerate(changes + [stop]):
+        try:
+            if band == 0:
+                frequency, tau = noise.settled_frequency(vco, 0.0, START_FIT, end)
+            elif band == 1:
+                frequency, _ = noise.settled_frequency(vco, 0.0, changes[0] + CHANGE_SKIP, end, tau)
+            else:
+                frequency = edge_frequency(vco, end - COUNT_WINDOW, end)
+            frequencies.append(frequency)
         except ValueError as error:
             raise SystemExit(f"model bench: {title}, band {band}: {error}")
-        currents.append(loop.window_mean(data, "i(vsense)", end - COUNT_WINDOW, end))
-    return frequencies, float(np.mean(currents))
+    return frequencies, current
 
 
-def pump_run(corner, trim):
+def pump_run(corner, trim, held=None):
     """I_up and I_dn from charge per cycle, and the pfd's reset pulses at zero skew."""
     title = f"pump_trim{trim}"
     skews = [0.0] * WARM_CYCLES + list(PUMP_SKEWS)
-    data, ref, div = detector_run(corner, title, skews, trim)
+    data, ref, div = detector_run(corner, title, skews, trim, held)
     measured = slice(WARM_CYCLES, None)
     starts = ref[measured] - design.T_REF / 4
     charges = cycle_charges(data["time"], data["i(vpump)"], starts, starts + design.T_REF * 0.95)
@@ -359,7 +419,7 @@ def vtoi_run(corner):
             "vp_swing": settled("v(vp)", VTOI_IDLE) - settled("v(vp)", VTOI_STOP)}
 
 
-def detector_offset(corner):
+def detector_offset(corner, held):
     """The detector's threshold after three histories, by bisection on the div edge's skew.
 
     The first cycles set the history and the last, at the skew under test, decides. Late is
@@ -375,7 +435,7 @@ def detector_offset(corner):
 
         def decide(skew):
             title = f"bbpd_{name}_{len(pins):02d}"
-            data, ref, div = detector_run(corner, title, history + [skew])
+            data, ref, div = detector_run(corner, title, history + [skew], held=held)
             window = np.array(SAMPLE_WINDOW)
             if late_level(data, *(div[-2] + window), corner.vdd) != previous:
                 raise SystemExit(f"model bench: {title} did not take the decision {previous} that sets its history")
@@ -391,25 +451,27 @@ def detector_offset(corner):
 
     source, far = bisection("far", [-FORCE_SKEW], 0, BISECTION_BRACKET, BISECTION_STEPS)
     near = (source - NEAR_BRACKET, source + NEAR_BRACKET)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        low = pool.submit(bisection, "low", [-FORCE_SKEW, source - NEAR_HISTORY], 0, near, BISECTION_STEPS_NEAR)
-        high = pool.submit(bisection, "high", [FORCE_SKEW, source + NEAR_HISTORY], 1, near, BISECTION_STEPS_NEAR)
-        (_, after_low), (_, after_high) = low.result(), high.result()
+    _, after_low = bisection("low", [-FORCE_SKEW, source - NEAR_HISTORY], 0, near, BISECTION_STEPS_NEAR)
+    _, after_high = bisection("high", [FORCE_SKEW, source + NEAR_HISTORY], 1, near, BISECTION_STEPS_NEAR)
     thresholds = (far, after_low, after_high)
     return {"threshold": (after_low + after_high) / 2, "far": far, "after_low": after_low,
             "after_high": after_high, "width": max(thresholds) - min(thresholds)}
 
 
 def block_runs(corner):
-    """The detector's bisections in one thread (two processes once they split), the band table,
-    pump and V-to-I in two more."""
-    with ThreadPoolExecutor(max_workers=1) as chain, ThreadPoolExecutor(max_workers=2) as pool:
-        detector = chain.submit(detector_offset, corner)
-        oscillator = [pool.submit(oscillator_run, corner, code) for code in BAND_CODES]
-        pumps = [pool.submit(pump_run, corner, trim) for trim in PUMP_TRIMS]
+    """The band table first, then the noise runs at its lock point beside the detector, pump and
+    V-to-I runs, two simulations at a time."""
+    sources, held = bias_point(corner)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(oscillator_run, corner, code, sources[code]) for code in BAND_CODES]
+        oscillator = [job.result() for job in jobs]
+        band, code, cp_trim, _ = lock_point(band_table(oscillator), N_NOISE)
+        noise_runs = pool.submit(noise_entries, corner, band, code, cp_trim)
+        detector = pool.submit(detector_offset, corner, held)
+        pumps = [pool.submit(pump_run, corner, trim, held) for trim in PUMP_TRIMS]
         vtoi = pool.submit(vtoi_run, corner)
-        return ([job.result() for job in oscillator], [job.result() for job in pumps],
-                vtoi.result(), detector.result())
+        return (oscillator, [job.result() for job in pumps], vtoi.result(), detector.result(),
+                noise_runs.result())
 
 
 def pump_runs(corner):
@@ -420,7 +482,8 @@ def pump_runs(corner):
         return [job.result() for job in pumps], vtoi.result()
 
 
-def block_parameters(corner, oscillator, pumps, vtoi, detector):
+def band_table(oscillator):
+    """Frequency by band (rows) and table code (columns), rising along both."""
     table = [[oscillator[column][0][band] for column in range(len(BAND_CODES))] for band in range(BANDS)]
     for band, row in enumerate(table):
         if np.any(np.diff(row) <= 0):
@@ -428,6 +491,11 @@ def block_parameters(corner, oscillator, pumps, vtoi, detector):
     for column in range(len(BAND_CODES)):
         if np.any(np.diff([row[column] for row in table]) <= 0):
             raise SystemExit(f"model bench: the bands do not rise at code {BAND_CODES[column]}")
+    return table
+
+
+def block_parameters(corner, oscillator, pumps, vtoi, detector):
+    table = band_table(oscillator)
     currents = [current for _, current in oscillator]
     dac_lsb = float(np.polyfit(BAND_CODES, currents, 1)[0])
     if dac_lsb <= 0:
@@ -497,20 +565,14 @@ def print_blocks(parameters, oscillator, pumps, vtoi, detector):
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    return band, code, trim
 
 
 # ---- noise and the model ------------------------------------------------------------------
 
-
-
 def noise_entries(corner, band, code, trim):
-    """ring_noise and ictl_noise at the lock point, from the noise runs; None while they are missing."""
-    noise = load_script(ROOT / "benches" / "noise.py", "noise_bench")
-    if noise is None:
-        return None
-    ring = noise.ring_noise(corner, band, code)
+    """ring_noise and ictl_noise at the lock point, from the noise runs."""
     ictl = noise.ictl_noise(corner, band, code, trim)
+    ring = noise.ring_noise(corner, band, ictl["i_ctl_a"])
     print(f"ring L at 1 MHz offset: {np.interp(6, np.log10(ring['offset_hz']), ring['l_dbc_hz']):.2f} dBc/Hz "
           f"at {ring['f_carrier_hz'] / 1e9:.4f} GHz")
     return ({"f_carrier_hz": float(ring["f_carrier_hz"]), "offset_hz": floats(ring["offset_hz"]),
@@ -593,32 +655,26 @@ def loop_bench(corner):
 
 
 def model_bench(corner):
-    oscillator, pumps, vtoi, detector = block_runs(corner)
+    oscillator, pumps, vtoi, detector, noise_runs = block_runs(corner)
     parameters = block_parameters(corner, oscillator, pumps, vtoi, detector)
-    band, code, trim = print_blocks(parameters, oscillator, pumps, vtoi, detector)
+    print_blocks(parameters, oscillator, pumps, vtoi, detector)
 
     missing = []
-    noise = noise_entries(corner, band, code, trim)
-    if noise is None:
-        missing.append("benches/noise.py (the noise entries)")
+    parameters["ring_noise"], parameters["ictl_noise"] = noise_runs
+    path = corner.folder / "parameters.json"
+    path.write_text(json.dumps(parameters, indent=1) + "\n")
+    print(f"parameters written to {path}")
+    try:
+        print_rows(model_rows(path))
+    except ImportError as error:
+        missing.append(f"the model package ({error})")
+    lock = lock_rows(corner, path)
+    if lock is None:
+        missing.append("benches/logic/lock.py (lock time)")
     else:
-        parameters["ring_noise"], parameters["ictl_noise"] = noise
-        path = corner.folder / "parameters.json"
-        path.write_text(json.dumps(parameters, indent=1) + "\n")
-        print(f"parameters written to {path}")
-        try:
-            print_rows(model_rows(path))
-        except ImportError as error:
-            missing.append(f"the model package ({error})")
-        lock = lock_rows(corner, path)
-        if lock is None:
-            missing.append("benches/logic/lock.py (lock time)")
-        else:
-            print_rows(lock)
+        print_rows(lock)
 
-    total = sum(corner.cpu.values())
-    print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
-    print(f"block and noise runs: {total:.0f} s cpu in all")
+    loop.print_cpu(corner, "model")
     if missing:
         raise SystemExit("model bench: no model figures, missing " + "; ".join(missing))
 

@@ -9,21 +9,19 @@ cycle, and the two meet in Hajimiri's formula.
 
 import json
 import math
-import os
 import re
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from loop import Corner  # noqa: E402
+import loop  # noqa: E402
 from measure import figures as measure  # noqa: E402
 
 DECKS = ROOT / "benches" / "noise"
@@ -41,14 +39,15 @@ KICK_CHARGE = 2e-15
 # kicks are smaller to keep the copy within a few picoseconds of the reference.
 ICTL_KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 20e-12             # triangle base
-KICK_SLOTS = 40
-KICK_START = 30e-9              # the ring's start and the bank plates' first settling
+# Kicks at every slot on the stage outputs; 16 to 40 slots moved the jitter estimate by 0.05 ps.
+KICK_SLOTS = 16
+KICK_START = 60e-9              # the ring within 0.3 % of its settled frequency
 KICK_CYCLES = 9                 # whole cycles between kicks, then a golden-ratio fraction
 SETTLE_EDGES = 3                # edges averaged at the end of each interval
-MAX_STEP = 5e-12                # about 200 steps a cycle
 # The kicked copies and the reference take the same steps, so the phase they differ by is
 # insensitive to the step. At 10 ps the jitter estimate moved by 0.03 ps, at 20 ps by 0.36 ps.
-ISF_MAX_STEP = 10e-12
+# The gain run takes the same step, so its carrier is the one the kicks see.
+MAX_STEP = 10e-12
 STAGE_NODES = ("n1", "n2", "n3")
 RAIL_NODES = ("vgnd", "ictl")
 ISF_NODES = STAGE_NODES + RAIL_NODES
@@ -56,15 +55,16 @@ ISF_NODES = STAGE_NODES + RAIL_NODES
 # frozen bias points
 BIAS_PHASES = 32
 GAIN_STEP = 0.02                # relative current step for K_i
-GAIN_STOP = 40e-9
-GAIN_COUNT = (20e-9, 40e-9)
+# The ring's foot settles from the start with a 13 ns time constant (tt), so a count at 20 to
+# 40 ns read 6.7 % fast. Each frequency is fitted to its settling over the window instead.
+GAIN_FIT = (20e-9, 50e-9)
+GAIN_STOP = GAIN_FIT[1]
 ISF_AGREEMENT = 0.15            # control-node kicks against K_i
 
 # quick closed-loop estimate
 F_CROSSOVER = 1e6
 JITTER_BAND = (1e4, 25e6)
 
-IDLE_TRIM = 16                  # the pump idles, so its trim does not move I_ctl
 GROUPS = {"bias": "bias", "dac": "dac", "vtoi": "vtoi", "cp": "pump", "pfd": "pump", "bbpd": "pump"}
 ICTL_BLOCKS = ("bias", "dac", "vtoi", "pump")
 
@@ -91,23 +91,17 @@ def levels(name, width, value, vdd, inverted):
     return lines
 
 
-def run(corner, title, text):
-    """Runs one deck in the corner's folder and returns its CPU time; the deck writes its own files."""
-    path = corner.folder / f"{title}.sp"
-    path.write_text(text)
-    log = corner.folder / f"{title}.log"
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder,
-                                   stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
-    corner.cpu[title] = cpu
-    print(f"run {title}: {cpu:.0f} s cpu", flush=True)
-    text = log.read_text()
-    if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        tail = "\n".join(text.splitlines()[-20:])
-        raise RuntimeError(f"noise bench: ngspice failed on {title}\n{tail}")
-    return cpu
+def run(corner, title, text, record):
+    """One deck through the loop bench's runner, and the record it names.
+
+    A failed command inside the control block still lets ngspice exit cleanly, so its log is
+    searched for errors as well.
+    """
+    data = loop.run_ngspice(corner, title, text, record)
+    errors = re.findall(r"^\s*error.*$", (corner.folder / f"{title}.log").read_text(), re.I | re.M)
+    if errors:
+        raise RuntimeError(f"noise bench: ngspice reported on {title}: {errors[0].strip()}")
+    return data
 
 
 def ring_start(vdd, copies):
@@ -115,27 +109,10 @@ def ring_start(vdd, copies):
                     for copy in copies)
 
 
-def read_record(path, names):
-    """A transient wrdata file as a dict of arrays under "time" and the names.
-
-    wrdata prints nine digits, so two time points a femtosecond apart at a kick's breakpoint can
-    print alike. Such repeated rows are dropped.
-    """
-    table = np.loadtxt(path, ndmin=2)
-    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
-        raise ValueError(f"{path}: expected {2 * len(names)} columns of data, got {table.shape}")
-    if not np.all(np.isfinite(table)) or np.any(table[:, 0::2] != table[:, :1]):
-        raise ValueError(f"{path}: a value is not finite or the time columns disagree")
-    keep = np.append(True, np.diff(table[:, 0]) > 0)
-    if np.any(np.diff(table[keep, 0]) <= 0):
-        raise ValueError(f"{path}: time runs backwards")
-    record = {"time": table[keep, 0]}
-    for column, name in enumerate(names):
-        record[name] = table[keep, 2 * column + 1]
-    return record
-
-
 # ---- control node --------------------------------------------------------------------------
+
+OPERATING_POINT = ["i(vsense)", "v(ictl)", "v(vp)", "v(xictl.vref)"]
+
 
 def control_node(corner, band, code, cp_trim, title):
     """Operating point and `.noise` of the control node's sources into the stopped ring's input."""
@@ -144,25 +121,11 @@ def control_node(corner, band, code, cp_trim, title):
              + levels("band", 4, band, vdd, False)
              + ["Ven_n en_n 0 0", f"Vpfd_en_n pfd_en_n 0 {vdd:.4g}"])
     text = fill("ictl.sp", title=title, levels="\n".join(lines), per_decade=PER_DECADE,
-                f_low=f"{F_LOW:g}", f_high=f"{F_HIGH:g}", **common(corner))
-    run(corner, title, text)
-    point = read_operating_point(corner.folder / f"{title}_op.dat")
-    return point, noise_table(corner.folder / f"{title}.dat")
-
-
-def read_operating_point(path):
-    """The vectors of an operating-point wrdata file: name -> value."""
-    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
-        raise ValueError(f"{path}: expected one header and one row of values")
-    names, values = rows
-    try:
-        point = {name.lower(): float(value) for name, value in zip(names, values)}
-    except ValueError as error:
-        raise ValueError(f"{path}: a value is not a number") from error
-    if not all(math.isfinite(value) for value in point.values()):
-        raise ValueError(f"{path}: a value is not finite")
-    return point
+                f_low=f"{F_LOW:g}", f_high=f"{F_HIGH:g}", operating_point=" ".join(OPERATING_POINT),
+                **common(corner))
+    data = run(corner, title, text, OPERATING_POINT)
+    point = {name: float(data[name][0]) for name in OPERATING_POINT}
+    return point, noise_table(corner.folder / f"{title}_noise.dat")
 
 
 MOS_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__\w+$")
@@ -260,24 +223,70 @@ def ictl_noise(corner, band, code, cp_trim):
 
 # ---- ring: frequency and gain --------------------------------------------------------------
 
+def counted_edges(edges, t_from, t_to, least):
+    """The edges inside [t_from, t_to], at least `least` of them and evenly spaced."""
+    edges = np.asarray(edges, dtype=float)
+    chosen = edges[(edges >= t_from) & (edges <= t_to)]
+    if len(chosen) < least:
+        raise ValueError(f"{len(chosen)} edges between {t_from:.4g} and {t_to:.4g} s, fewer than {least}")
+    intervals = np.diff(chosen)
+    if np.any(intervals <= 0) or intervals.max() > 1.5 * intervals.min():
+        raise ValueError(f"uneven edges between {t_from:.4g} and {t_to:.4g} s (a missed or extra crossing)")
+    return chosen
+
+
+def settled_frequency(edges, t_start, t_from, t_to, tau=None, least=8):
+    """Frequency that a ring settles to after its start at t_start, and the settling time
+    constant, from its edges in [t_from, t_to].
+
+    The ring's foot settles with one time constant, so the edge count follows
+    k0 + f (t - t_from) + a exp(-(t - t_start) / tau). For each tau the rest is a linear
+    least-squares fit. Without a tau given, tau is searched from a hundredth of t_to - t_start to
+    the whole of it, and a record that still drifts at the end of that range has not settled.
+    """
+    chosen = counted_edges(edges, t_from, t_to, least)
+    count = np.arange(len(chosen), dtype=float)
+    span = t_to - t_start
+
+    # time in units of the span keeps the columns alike in size
+    def fit(log_tau):
+        columns = np.column_stack([np.ones(len(chosen)), (chosen - t_from) / span,
+                                   np.exp(-(chosen - t_start) / span / math.exp(log_tau))])
+        solution = np.linalg.lstsq(columns, count, rcond=None)[0]
+        return solution, count - columns @ solution
+
+    if tau is None:
+        log_tau = minimize_scalar(lambda value: np.sum(fit(value)[1] ** 2), bounds=(math.log(0.01), 0.0),
+                                  method="bounded").x
+    else:
+        log_tau = math.log(tau / span)
+    (_, slope, amplitude), residual = fit(log_tau)
+    frequency, relative = slope / span, math.exp(log_tau)
+    if not frequency > 0 or np.sqrt(np.mean(residual ** 2)) > 0.01:
+        raise ValueError(f"the edges between {t_from:.4g} and {t_to:.4g} s do not follow a settling clock")
+    left = abs(amplitude) / (relative * span) * math.exp(-1 / relative)
+    if tau is None and relative > 0.9 and left > 1e-4 * frequency:
+        raise ValueError(f"the clock is still drifting at {t_to:.4g} s ({left / frequency * 1e6:.0f} ppm)")
+    return float(frequency), relative * span
+
+
 def ring_gain(corner, band, i_ctl):
-    """Frequency at the lock current and K_i = df/dI_ctl from a step either side."""
+    """Settled frequency at the lock current and K_i = df/dI_ctl from a step either side."""
     title = f"noise_gain_b{band}"
     currents = {"low": i_ctl * (1 - GAIN_STEP), "mid": i_ctl, "high": i_ctl * (1 + GAIN_STEP)}
     text = fill("ring_gain.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, True)),
                 i_low=f"{currents['low']:.6e}", i_mid=f"{currents['mid']:.6e}",
                 i_high=f"{currents['high']:.6e}", start=ring_start(corner.vdd, ("low", "mid", "high")),
                 stop=f"{GAIN_STOP:.4e}", max_step=f"{MAX_STEP:.3g}", **common(corner))
-    run(corner, title, text)
     names = ["v(vco_low)", "v(vco_mid)", "v(vco_high)"]
-    data = read_record(corner.folder / f"{title}.dat", names)
+    data = run(corner, title, text, names)
     frequency = {}
     for key, name in zip(currents, names):
         edges = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
-        chosen = edges[(edges >= GAIN_COUNT[0]) & (edges <= GAIN_COUNT[1])]
-        if len(chosen) < 10:
-            raise ValueError(f"{title}: only {len(chosen)} edges of {name} in the count window")
-        frequency[key] = (len(chosen) - 1) / (chosen[-1] - chosen[0])
+        try:
+            frequency[key] = settled_frequency(edges, 0.0, GAIN_FIT[0], GAIN_FIT[1])[0]
+        except ValueError as error:
+            raise ValueError(f"{title}, {name}: {error}") from error
     k_i = (frequency["high"] - frequency["low"]) / (currents["high"] - currents["low"])
     if k_i <= 0:
         raise ValueError(f"{title}: ring gain {k_i:.3g} Hz/A is not positive")
@@ -378,10 +387,9 @@ def impulse_sensitivity(corner, band, i_ctl, period):
     kicks = {f"kick_{node}": kick_source(slots[node], charges[node]) for node in ISF_NODES}
     text = fill("isf.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, False)),
                 i_ctl=f"{i_ctl:.6e}", start=ring_start(corner.vdd, ("ref",) + ISF_NODES),
-                stop=f"{stop:.6e}", max_step=f"{ISF_MAX_STEP:.3g}", record=" ".join(record), **kicks,
+                stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3g}", record=" ".join(record), **kicks,
                 **common(corner))
-    run(corner, title, text)
-    data = read_record(corner.folder / f"{title}.dat", record)
+    data = run(corner, title, text, record)
 
     def edges(name):
         return measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
@@ -426,9 +434,10 @@ def frozen_noise(corner, band, bias):
                        "setplot noise1",
                        f"wrdata {title}_{index}_{node}.dat all",
                        "destroy all"]
+    holds = [f"i(vhold_{node})" for node in ISF_NODES]
     text = fill("frozen.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, False)),
-                points="\n".join(points), **common(corner))
-    run(corner, title, text)
+                points="\n".join(points), holds=" ".join(holds), **common(corner))
+    run(corner, title, text, holds)
     spectra = {}
     frequency = None
     for node in ISF_NODES:
@@ -536,10 +545,8 @@ def sink_mirror(netlist):
     return size("xsink") / size("xdiode")
 
 
-def ring_noise(corner, band, code):
-    """Open-loop phase noise of the ring at the lock band and DAC code."""
-    point, _ = control_node(corner, band, code, IDLE_TRIM, f"noise_ring_op_b{band}_c{code}")
-    i_ctl = point["i(vsense)"]
+def ring_noise(corner, band, i_ctl):
+    """Open-loop phase noise of the ring at the lock band, fed the sources' current at lock."""
     f_carrier, k_i = ring_gain(corner, band, i_ctl)
     period = 1 / f_carrier
     sensitivity, bias = impulse_sensitivity(corner, band, i_ctl, period)
@@ -665,14 +672,12 @@ def plot(ring, ictl, corner_name, path):
 
 def main():
     """Both estimates at one lock point, under signoff's environment: BAND CODE CP_TRIM [PLOT]."""
-    corner = Corner()
+    corner = loop.Corner()
     if len(sys.argv) not in (4, 5):
         raise SystemExit("usage: noise.py BAND CODE CP_TRIM [PLOT.png]")
     band, code, trim = (int(value) for value in sys.argv[1:4])
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ring_job = pool.submit(ring_noise, corner, band, code)
-        ictl_job = pool.submit(ictl_noise, corner, band, code, trim)
-        ring, ictl = ring_job.result(), ictl_job.result()
+    ictl = ictl_noise(corner, band, code, trim)
+    ring = ring_noise(corner, band, ictl["i_ctl_a"])
     jitter = closed_loop_jitter(ring, ictl)
     for name, value in sorted(jitter.items(), key=lambda item: -item[1]):
         if value > 0.05e-12:

@@ -26,6 +26,25 @@ def test_edge_frequency_refuses_a_missed_edge_and_a_short_window():
         bench.edge_frequency(edges, 5e-9, 7e-9)
 
 
+# the control-node sources as a Norton equivalent
+
+def test_norton_known_answer():
+    # 390 kohm: 10 mV more across the sources, less 0.05 mV that the diode gives back, costs 25.5 nA
+    current, v_ictl, resistance = bench.norton([81.6e-6, 81.6e-6 - 9.95e-3 / 390e3], [0.8232, 0.82315])
+    assert current == pytest.approx(81.6e-6)
+    assert v_ictl == pytest.approx(0.8232)
+    assert resistance == pytest.approx(390e3, rel=1e-6)
+
+
+def test_norton_refuses_a_source_that_gains_current_or_a_short_step():
+    with pytest.raises(ValueError, match="not a current source"):
+        bench.norton([81.6e-6, 81.7e-6], [0.8232, 0.8232])
+    with pytest.raises(ValueError, match="not a current source"):
+        bench.norton([-1e-6, -1.1e-6], [0.8232, 0.8232])
+    with pytest.raises(ValueError, match="two points"):
+        bench.norton([81.6e-6], [0.8232])
+
+
 # charge per pulse
 
 def pump_record(current_up, current_dn, skews, reset=200e-12, period=20e-9, step=1e-12):

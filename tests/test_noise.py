@@ -201,12 +201,55 @@ def test_a_block_without_noise_fails(tmp_path):
         noise.current_by_block(frequency, devices)
 
 
-def test_operating_point_fails_on_garbled_output(tmp_path):
-    good = write(tmp_path / "op.dat", ["vdd i(vsense) v(ictl)", "1.8 7.9e-05 0.71"])
-    assert noise.read_operating_point(good)["i(vsense)"] == pytest.approx(7.9e-5)
-    with pytest.raises(ValueError):
-        noise.read_operating_point(write(tmp_path / "bad.dat", ["vdd i(vsense) v(ictl)", "1.8 nan? 0.71"]))
-    with pytest.raises(ValueError):
-        noise.read_operating_point(write(tmp_path / "nan.dat", ["vdd i(vsense) v(ictl)", "1.8 nan 0.71"]))
-    with pytest.raises(ValueError):
-        noise.read_operating_point(write(tmp_path / "cut.dat", ["vdd i(vsense) v(ictl)"]))
+# settled frequency after a start or a band change
+
+def settling_edges(f_settled, step, tau, t_change, stop):
+    """Rising edges of a clock whose frequency is f_settled + step exp(-(t - t_change) / tau)."""
+    t = np.linspace(t_change, stop, 400001)
+    cycles = f_settled * (t - t_change) + step * tau * (1 - np.exp(-(t - t_change) / tau))
+    return np.interp(np.arange(1, int(cycles[-1]) + 1) + 0.3, cycles, t)
+
+
+def test_settled_frequency_from_above_and_below():
+    for step in (+0.015 * 0.9e9, -0.012 * 0.9e9):
+        edges = settling_edges(0.9e9, step, 12.5e-9, 48.37e-9, 72.37e-9)
+        frequency, tau = noise.settled_frequency(edges, 48.37e-9, 54.37e-9, 72.37e-9)
+        assert frequency == pytest.approx(0.9e9, rel=2e-5)
+        assert tau == pytest.approx(12.5e-9, rel=0.02)
+        # a plain count over the same window reads the settling
+        last = edges[edges > 60.37e-9]
+        assert abs((len(last) - 1) / (last[-1] - last[0]) / 0.9e9 - 1) > 1e-3
+
+
+def test_settled_frequency_of_a_settled_clock_and_a_slow_band():
+    edges = 0.123e-9 + np.arange(60) / 0.55e9
+    assert noise.settled_frequency(edges, 0.0, 20e-9, 50e-9)[0] == pytest.approx(0.55e9, rel=1e-9)
+    edges = settling_edges(0.41e9, 0.01 * 0.41e9, 16e-9, 0.0, 48.37e-9)
+    assert noise.settled_frequency(edges, 0.0, 20e-9, 48.37e-9)[0] == pytest.approx(0.41e9, rel=1e-4)
+
+
+def test_settled_frequency_with_the_time_constant_given():
+    # the tail of a start 0.75 above, read after a band change as in the band sweep
+    edges = settling_edges(0.55e9, 0.75 * 0.55e9, 12.5e-9, 0.0, 72.37e-9)
+    tail = edges[edges > 54.37e-9]
+    plain = (len(tail) - 1) / (tail[-1] - tail[0])
+    assert plain / 0.55e9 - 1 > 1e-3
+    frequency, tau = noise.settled_frequency(edges, 0.0, 54.37e-9, 72.37e-9, tau=12.5e-9)
+    assert frequency == pytest.approx(0.55e9, rel=1e-6)
+    assert tau == pytest.approx(12.5e-9)
+    # a time constant twice too long leaves the tail in the answer
+    wrong, _ = noise.settled_frequency(edges, 0.0, 54.37e-9, 72.37e-9, tau=25e-9)
+    assert abs(wrong / 0.55e9 - 1) > 1e-4
+
+
+def test_settled_frequency_refuses_a_drift_a_missed_edge_and_a_short_record():
+    t = np.linspace(0, 30e-9, 300001)
+    cycles = 0.9e9 * t * (1 + 0.01 * t / 30e-9)
+    drifting = np.interp(np.arange(1, int(cycles[-1]) + 1), cycles, t)
+    with pytest.raises(ValueError, match="drifting"):
+        noise.settled_frequency(drifting, 0.0, 6e-9, 30e-9)
+    edges = np.delete(settling_edges(0.9e9, 0.01 * 0.9e9, 12e-9, 0.0, 30e-9), 15)
+    with pytest.raises(ValueError, match="uneven"):
+        noise.settled_frequency(edges, 0.0, 6e-9, 30e-9)
+    with pytest.raises(ValueError, match="fewer"):
+        noise.settled_frequency(edges, 0.0, 6e-9, 10e-9)

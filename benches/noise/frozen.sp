@@ -30,6 +30,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ${points}
+
+* the holds' currents at the last point, the record the runner reads
+unset wr_singlescale
+unset wr_vecnames
+op
+wrdata ${title}.dat ${holds}
 quit
 .endc
 .end

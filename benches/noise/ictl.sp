@@ -38,14 +38,14 @@ Cw_ib_cp ib_cp 0 4f
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
 op
-wrdata ${title}_op.dat i(vsense) v(ictl) v(vp) v(xictl.vref)
+wrdata ${title}.dat ${operating_point}
 destroy all
 noise v(ictl_sense, ictl) vsupply dec ${per_decade} ${f_low} ${f_high} 1
 setplot noise1
-wrdata ${title}.dat all
+set wr_singlescale
+set wr_vecnames
+wrdata ${title}_noise.dat all
 quit
 .endc
 .end

@@ -4,7 +4,9 @@
 .include ${netlist}
 .include ${analog}
 .include ${core}
-.options num_threads=1 method=trap klu
+* At the default tolerance a kick's breakpoint stopped the transient with "timestep too small"
+* (tt, 113 ns); at 1e-4 it runs through at about the same cost.
+.options num_threads=1 method=trap klu reltol=1e-4
 
 Vsupply vdd 0 ${vdd}
 Ven en 0 ${vdd}
@@ -37,6 +39,8 @@ Ikick_ictl 0 ictl_ictl ${kick_ictl}
 
 .control
 set num_threads=1
+* Kick breakpoints can fall a femtosecond apart, which nine digits would print alike.
+set numdgt=12
 tran 1p ${stop} 0 ${max_step}
 wrdata ${title}.dat ${record}
 quit
