@@ -1196,10 +1196,10 @@ def print_figures(label, run, figures, judged):
             print(f"{judged.get(name, f'{label}_{name}')} = {value:.6g}")
 
 
-def two_run_form(corner):
-    table = band_sweep(corner)
+def two_run_form(corner, table, table_run):
+    """The runs of the two-run form at the corner, from `table`, every band's frequency at mid code."""
     for band, frequency in enumerate(table):
-        print(f"band {band:2d} at mid code: {frequency / 1e9:.4f} GHz (runs band_sweep_0, band_sweep_8)")
+        print(f"band {band:2d} at mid code: {frequency / 1e9:.4f} GHz (run {table_run})")
 
     cases = [("int", N_INTEGER, corner.name == "tt")]
     if corner.name == "tt":

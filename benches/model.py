@@ -645,13 +645,16 @@ def loop_bench(corner):
     if runs != "two":
         raise SystemExit(f"loop bench: LOOP_RUNS must be 'two' or 'whole', got {runs!r}")
     # The integer case at tt, with its step runs, is the longest chain of the whole sign-off
-    corner.critical = ("band_sweep", "int_") if corner.name == "tt" else ()
+    corner.critical = ("bias_point", "oscillator_", "int_") if corner.name == "tt" else ()
     with ThreadPoolExecutor(max_workers=1) as pool:
         blocks = pool.submit(pump_runs, corner)
-        results = loop.two_run_form(corner)
+        # the band nearest each target, from every band at mid code on the ring alone
+        sources, _ = bias_point(corner)
+        frequencies, _ = oscillator_run(corner, MID_CODE, sources[MID_CODE])
+        results = loop.two_run_form(corner, frequencies, f"oscillator_{MID_CODE}")
         pumps, vtoi = blocks.result()
     loop.model_comparisons(results, pump_parameters(corner, pumps, vtoi))
-    print("cpu by run: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in corner.cpu.items()))
+    loop.print_cpu(corner, "loop")
 
 
 def model_bench(corner):
