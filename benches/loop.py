@@ -335,8 +335,7 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=No
     body += stimulus_sources(stimulus, corner.vdd)
     body += [""] + cosim_lines(stimulus, corner.vdd, COSIM / "purtick_cosim.so", LOGIC_OUTPUTS,
                                LOGIC_OUTPUTS[:15])
-    # KLU moves the edges by tens of femtoseconds and saves about 11 % of the CPU; never with .noise
-    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11 klu")
+    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11")
 
 
 SETTLE_RECORD = ["v(ref_clk)", "v(div_clk)"]
@@ -452,7 +451,7 @@ def oscillator_deck(corner, title, band_schedule, code, stop, n_int=None):
     options = "reltol=1e-4" if len(band_schedule) > 1 else ""
     if n_int is not None:
         # the divider's and tap's dynamic nodes need the whole deck's DC path at the operating point
-        options += " rshunt=1e11 klu"
+        options += " rshunt=1e11"
     return deck(corner, title, body, stop, OSCILLATOR_RECORD, options=options.strip())
 
 

@@ -140,29 +140,48 @@ caught by LVS.
 ### The loop bench
 
 The loop bench (`benches/model.py loop`) runs the two-run form of the architecture at every corner.
-Two open runs of the whole transistor deck hold the DAC at codes 256 and 768 from their start and
-count the ring 300 to 400 ns later, which gives K_dac, the preset, cp_trim and k_I by the trim's
-equations. Beside them, fit runs measure the oscillator core against its input current at nine
-fixed codes. The settling run keeps bias, DAC, V-to-I, PFD, pump and detector as transistors with
-the co-simulated `integ` and `mash111`, and replaces the ring and divider by an XSPICE `d_osc` and a
-counter fitted at that corner. It closes the loop from the preset and a 1.5 ns phase error and
-judges the last 2 µs of 6 µs. A probe run then starts the whole deck from its own operating point at
-the settled code, and the closed runs place the reference 300 ps from the lock point and close the
-loop. They count VCO edges in every divider cycle and check that the pump, the detector and the
-offset all move the right way. At tt the integer case closes twice for 1.3 µs, with and without a
-200 ps reference step 300 ns after closure, and the difference of the two runs is the transistor
-loop's step response. The model repeats the step and the settling run's acquisition with the fitted
-ring, the detector deciding where the settling run's detector decided in lock, the DAC's LSB from
-the fit runs, and the pump and V-to-I from the bench's own block runs. At tt the bench took 125 CPU minutes and 48 minutes of wall time in the CI job at 5ba2b01, whose
-other benches shared the machine; the two step runs took 1568 and 1572 s of CPU each.
+It picks the band nearest each target from every band at mid code on the ring alone, fed by the
+operating point of bias, DAC and V-to-I. Two open counts on the oscillator core with its real loads
+(the divider, the tap and the output buffer into 200 fF, the ring started from its operating point
+as the whole deck starts it) hold the DAC at codes 256 and 768 and count 300 to 400 ns later, which
+gives K_dac, the preset, cp_trim and k_I by the trim's equations. At tt these counts read 7.6 and
+29 ppm above the whole deck's, so the trim lands on the same settings (note *Open counts on the
+oscillator core*). Fit runs at five codes give the ring's tuning curve against its input current,
+carried onto the open counts. The settling run keeps bias, DAC, V-to-I, PFD, pump and detector as
+transistors with the co-simulated `integ` and `mash111`, and replaces the ring and divider by an
+XSPICE `d_osc` and a counter fitted at that corner. It closes the loop from the preset and a 1.5 ns
+phase error and judges the last 2 µs of 6 µs.
+
+A probe run then starts the whole deck from its own operating point, open at the settled code for
+300 ns, and gives the divider edges from which the closed runs place their first reference edge.
+At ss_hot and ff_cold, and for N = 16.38 at tt, the confirm run closes 300 ps off the lock point for
+ten reference cycles (N = 16.38 until the ratio has crossed 16 twice), counts VCO edges in every
+divider cycle and checks that the pump, the detector and the offset all move the right way. At tt
+the integer case closes twice at the lock point itself, straight into tracking gear through
+`integ`'s loop-state override (`OVERRIDE.tracking_gear`, which bring-up uses too), with and without a
+200 ps reference step 300 ns after closure, and follows 0.5 µs. The bench stops if either run is in
+high gear, has slipped or has moved its code by more than 4 LSB before the step. The difference of
+the two runs is the transistor loop's step response. The run without the step is also the confirm
+run (counts and power), and the run with the step judges the corrections from the step's 200 ps back
+to lock. The model repeats the step from the same start and override, and the settling run's
+acquisition, with the fitted ring, the detector deciding where the whole deck's detector decided
+(or, where it never changed its decision, the settling run's threshold moved past the run's offsets),
+the DAC's LSB from the fit runs, and the pump and V-to-I from the bench's own block runs.
+
+Every bench script starts ngspice through one function (`run_ngspice` in `benches/loop.py`), which
+fails a run whose transient ended before its stop time, and the confirm figures fail on a record
+that holds fewer closed cycles than asked. A bench runs two simulations at a time, since signoff
+gives a command bench one core. The integer case at tt is the sign-off's longest chain, so its runs
+take the two places first and every other run of every bench yields the processor to them (nice).
 
 ### The whole transistor loop
 
 `make loop` runs the whole transistor loop at tt from closure until settled, integer and fractional,
-and writes `doc/results/loop_whole_tt.md`. Its last run was on commit e3df9c4 with the extracted
-ring: N = 18 read 5.1 ppm and 30.0 ps, locked 2.06 µs after closure at 2.94 mW, and N = 16.38 read
-25.1 ppm, in about 80 CPU minutes a case. The integer loop settled 11 codes below its open-loop
-preset (pending item `whole_loop_code_offset`).
+and writes `doc/results/loop_whole_tt.md`. Its last run was on commit c73bec1 with the extracted
+ring and today's logic (the pipelined `integ` and `mash111`, with the tracking-gear override left
+off): N = 18 read 5.7 ppm and 24.5 ps, locked 2.14 µs after closure at 2.94 mW, and N = 16.38 read
+27.2 ppm, in about 69 CPU minutes a case. The integer loop settled 10 codes below its open-loop
+preset, 473 against 483 (pending item `whole_loop_code_offset`).
 
 ![Lock transient at tt](doc/lock_tt.png)
 
