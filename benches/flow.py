@@ -22,6 +22,11 @@ FAST = "fast"
 AGREEMENT_NS = 0.001
 
 CORNER_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)$")
+ANNOTATION_LINE = re.compile(r"^(unannotated|partially_annotated) (\d+)$")
+
+# the last line of each step's log, written by the flow's time command
+STEP_TIME = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                       r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ")
 
 
 class FlowReportError(Exception):
@@ -80,7 +85,7 @@ def corner_slacks(text, source="corner report"):
     """Worst setup and hold slack of each corner, from the report written at the end of the flow."""
     slacks = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or ANNOTATION_LINE.match(line.strip()):
             continue
         match = CORNER_LINE.match(line.strip())
         if match is None:
@@ -98,8 +103,49 @@ def corner_slacks(text, source="corner report"):
     return slacks
 
 
+def unannotated_drivers(text, source="corner report"):
+    """Drivers that the final extraction left with no parasitics or only part of them."""
+    counts = {}
+    for line in text.splitlines():
+        match = ANNOTATION_LINE.match(line.strip())
+        if match is None:
+            continue
+        if match.group(1) in counts:
+            raise FlowReportError(f"{source}: {match.group(1)} given twice")
+        counts[match.group(1)] = int(match.group(2))
+    for name in ("unannotated", "partially_annotated"):
+        if name not in counts:
+            raise FlowReportError(f"{source} has no {name} count")
+    return counts["unannotated"] + counts["partially_annotated"]
+
+
 def worst_over_corners(slacks, kind):
     return min(value for (corner, which), value in slacks.items() if which == kind)
+
+
+def step_time(text, source="step log"):
+    """Wall and CPU seconds of one step from its log, or None where the flow timed nothing."""
+    lines = [line.strip() for line in text.splitlines() if line.startswith("Elapsed time:")]
+    if not lines:
+        return None
+    if len(lines) > 1:
+        raise FlowReportError(f"{source} is timed {len(lines)} times")
+    match = STEP_TIME.match(lines[0])
+    if match is None:
+        raise FlowReportError(f"{source}: can't read {lines[0]!r}")
+    hours, minutes, seconds, user, system = match.groups()
+    wall = int(hours or 0) * 3600 + int(minutes) * 60 + float(seconds)
+    return wall, float(user) + float(system)
+
+
+def step_times(logs):
+    """Each timed step of the flow, in the flow's order, as (step, wall seconds, CPU seconds)."""
+    steps = []
+    for log in sorted(Path(logs).glob("*.log")):
+        timed = step_time(log.read_text(errors="replace"), log.name)
+        if timed is not None:
+            steps.append((log.stem, *timed))
+    return steps
 
 
 def figures(work):
@@ -114,7 +160,11 @@ def figures(work):
     corner_report = reports / "6_corner_slack.rpt"
     if not corner_report.is_file():
         raise FlowReportError(f"{corner_report} is missing")
-    slacks = corner_slacks(corner_report.read_text(), corner_report.name)
+    corner_text = corner_report.read_text()
+    slacks = corner_slacks(corner_text, corner_report.name)
+    unannotated = unannotated_drivers(corner_text, corner_report.name)
+    if unannotated:
+        raise FlowReportError(f"the final extraction left {unannotated} drivers without parasitics")
 
     finish = read_metrics(logs / "6_report.json")
     for kind, name in (("setup", "finish__timing__setup__ws"), ("hold", "finish__timing__hold__ws")):
@@ -125,8 +175,8 @@ def figures(work):
                 f"worst {kind} slack {flow_worst} ns in 6_report.json against {ours} ns over the corners")
 
     return {
-        "setup_slack_ns": slacks[(SLOW, "setup")],
-        "hold_slack_ns": slacks[(FAST, "hold")],
+        "setup_slack_ns": worst_over_corners(slacks, "setup"),
+        "hold_slack_ns": worst_over_corners(slacks, "hold"),
         "route_violations": route_violations,
         "antenna_violations": antenna_violations,
     }
@@ -148,6 +198,14 @@ def main():
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     print(f"# flow: {wall:.1f} minutes of wall time, {cpu:.1f} CPU minutes")
 
+    try:
+        for step, step_wall, step_cpu in step_times(WORK / "logs" / FLOW_FOLDER):
+            print(f"# {step}: {step_wall / 60:.2f} minutes of wall time, {step_cpu / 60:.2f} CPU minutes")
+        steps_read = True
+    except FlowReportError as error:
+        print(f"flow bench: {error}", file=sys.stderr)
+        steps_read = False
+
     if result.returncode != 0:
         print(result.stderr, file=sys.stderr)
         print(tail(WORK / "make.log"), file=sys.stderr)
@@ -162,7 +220,7 @@ def main():
 
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return 0 if steps_read else 1
 
 
 if __name__ == "__main__":

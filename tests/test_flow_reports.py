@@ -20,12 +20,33 @@ def flow_bench():
 flow = flow_bench()
 
 
+# the corner report's last lines, after a clean extraction
+ANNOTATED = "unannotated 0\npartially_annotated 0\n"
+
+# a corner report without the slow corner, and one from a hierarchical run's extraction
+NO_SLOW = "fast setup 0.3000\nfast hold 0.2000\n" + ANNOTATED
+UNANNOTATED = ("slow setup 0.0720\nslow hold -0.3569\nfast setup 1.8665\nfast hold 0.0903\n"
+               "unannotated 1966\npartially_annotated 0\n")
+
+# the end of a detailed-routing log
+DETAIL_ROUTE_LOG = """\
+[INFO DRT-0199]   Number of violations = 0.
+[INFO DRT-0198] Complete detail routing.
+[INFO DRT-0267] cpu time = 00:20:11, elapsed time = 00:05:46, memory = 912.11 (MB), peak = 1021.45 (MB)
+Elapsed time: 6:11.52[h:]min:sec. CPU time: user 1281.40 sys 23.50 (351%). Peak memory: 1045988KB.
+Log                        Elapsed/s Peak Memory/MB  sha1sum .odb [0:20)
+5_2_route                        371           1021 3f0c2a9d41e6b7c8d9e0
+"""
+
+
 def case_text(name):
     return (CASES / name).read_text()
 
 
-def work_tree(tmp_path, route="route_clean.json", corners="corner_slack.rpt", finish="finish.json"):
-    """A finished flow's folders holding the given cases; None leaves that report out."""
+def work_tree(tmp_path, route="route_clean.json", corners="corner_slack.rpt", finish="finish.json",
+              annotation=ANNOTATED):
+    """A finished flow's folders holding the given cases; None leaves that report out. A corner
+    case is a file name, or the report's whole text where it has a newline."""
     logs = tmp_path / "logs" / flow.FLOW_FOLDER
     reports = tmp_path / "reports" / flow.FLOW_FOLDER
     logs.mkdir(parents=True)
@@ -35,7 +56,8 @@ def work_tree(tmp_path, route="route_clean.json", corners="corner_slack.rpt", fi
     if finish:
         shutil.copy(CASES / finish, logs / "6_report.json")
     if corners:
-        shutil.copy(CASES / corners, reports / "6_corner_slack.rpt")
+        text = corners if "\n" in corners else case_text(corners) + annotation
+        (reports / "6_corner_slack.rpt").write_text(text)
     return tmp_path
 
 
@@ -105,6 +127,11 @@ def test_missing_corner_fails():
         flow.corner_slacks(case_text("corner_slack_no_fast.rpt"))
 
 
+def test_missing_slow_corner_fails():
+    with pytest.raises(flow.FlowReportError, match="setup slack at the slow corner"):
+        flow.corner_slacks(NO_SLOW)
+
+
 def test_unconstrained_corner_fails():
     with pytest.raises(flow.FlowReportError, match="no constrained path"):
         flow.corner_slacks(case_text("corner_slack_unconstrained.rpt"))
@@ -116,9 +143,40 @@ def test_repeated_corner_line_fails():
         flow.corner_slacks(text)
 
 
+# parasitic annotation of the final extraction
+
+def test_annotated_report_counts_nothing():
+    assert flow.unannotated_drivers(case_text("corner_slack.rpt") + ANNOTATED) == 0
+
+
+def test_partly_annotated_drivers_count():
+    text = case_text("corner_slack.rpt") + "unannotated 2\npartially_annotated 3\n"
+    assert flow.unannotated_drivers(text) == 5
+
+
+def test_missing_annotation_count_fails():
+    with pytest.raises(flow.FlowReportError, match="no unannotated count"):
+        flow.unannotated_drivers(case_text("corner_slack.rpt"))
+
+
+def test_repeated_annotation_count_fails():
+    with pytest.raises(flow.FlowReportError, match="twice"):
+        flow.unannotated_drivers(case_text("corner_slack.rpt") + ANNOTATED + "unannotated 0\n")
+
+
+def test_figures_fail_on_unannotated_drivers(tmp_path):
+    with pytest.raises(flow.FlowReportError, match="1966 drivers without parasitics"):
+        flow.figures(work_tree(tmp_path, corners=UNANNOTATED))
+
+
+def test_figures_fail_without_annotation_counts(tmp_path):
+    with pytest.raises(flow.FlowReportError, match="no unannotated count"):
+        flow.figures(work_tree(tmp_path, annotation=""))
+
+
 # the bench's four figures
 
-def test_figures_take_setup_at_slow_and_hold_at_fast(tmp_path):
+def test_figures_take_setup_worst_at_slow_and_hold_worst_at_fast(tmp_path):
     values = flow.figures(work_tree(tmp_path))
     assert values == {
         "setup_slack_ns": pytest.approx(-7.748),
@@ -128,11 +186,17 @@ def test_figures_take_setup_at_slow_and_hold_at_fast(tmp_path):
     }
 
 
-def test_figures_keep_their_corner_when_the_other_corner_is_worse(tmp_path):
+def test_figures_take_setup_worst_at_fast_and_hold_worst_at_slow(tmp_path):
     values = flow.figures(work_tree(tmp_path, corners="corner_slack_unusual.rpt",
                                     finish="finish_unusual.json"))
-    assert values["setup_slack_ns"] == pytest.approx(0.8)
-    assert values["hold_slack_ns"] == pytest.approx(0.2)
+    assert values["setup_slack_ns"] == pytest.approx(0.3)
+    assert values["hold_slack_ns"] == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("corners, corner", [("corner_slack_no_fast.rpt", "fast"), (NO_SLOW, "slow")])
+def test_figures_fail_without_a_corner(tmp_path, corners, corner):
+    with pytest.raises(flow.FlowReportError, match=f"{corner} corner"):
+        flow.figures(work_tree(tmp_path, corners=corners))
 
 
 def test_figures_carry_route_violations(tmp_path):
@@ -155,3 +219,42 @@ def test_missing_report_fails(tmp_path, missing):
 def test_empty_work_folder_fails(tmp_path):
     with pytest.raises(flow.FlowReportError):
         flow.figures(tmp_path)
+
+
+# step times
+
+def test_step_time_in_minutes_and_seconds():
+    wall, cpu = flow.step_time(DETAIL_ROUTE_LOG)
+    assert wall == pytest.approx(371.52)
+    assert cpu == pytest.approx(1304.9)
+
+
+def test_step_time_with_hours():
+    line = "Elapsed time: 1:02:03[h:]min:sec. CPU time: user 7000.25 sys 20.75 (188%). Peak memory: 9KB.\n"
+    assert flow.step_time(line) == pytest.approx((3723.0, 7021.0))
+
+
+def test_untimed_log_gives_nothing():
+    assert flow.step_time("Running noop.tcl\n") is None
+
+
+def test_garbled_step_time_fails():
+    line = "Elapsed time: 0:04.26[h:]min:sec. CPU time: user n/a sys 0.17 (99%). Peak memory: 9KB.\n"
+    with pytest.raises(flow.FlowReportError, match="can't read"):
+        flow.step_time(line, "5_2_route.log")
+
+
+def test_step_timed_twice_fails():
+    text = DETAIL_ROUTE_LOG * 2
+    with pytest.raises(flow.FlowReportError, match="timed 2 times"):
+        flow.step_time(text, "5_2_route.log")
+
+
+def test_step_times_in_the_flow_order(tmp_path):
+    (tmp_path / "5_2_route.log").write_text(DETAIL_ROUTE_LOG)
+    (tmp_path / "2_1_floorplan.log").write_text(
+        "Elapsed time: 0:12.50[h:]min:sec. CPU time: user 11.00 sys 0.50 (92%). Peak memory: 9KB.\n")
+    (tmp_path / "6_report.tmp").write_text("a step still running\n")
+    steps = flow.step_times(tmp_path)
+    assert [step for step, _, _ in steps] == ["2_1_floorplan", "5_2_route"]
+    assert steps[0][1:] == pytest.approx((12.5, 11.5))

@@ -83,3 +83,10 @@ A DAC pin now settles 2.61 ns after the div edge at the slow corner, 1.43 ns of 
 The APB read and `pfd_en` were already the next paths in line at 0.22 ns and 0.01 ns before the
 change, and they have little margin. The APB read crosses two of the hold repair's delay cells on
 `paddr`, and `pfd_en` is the AND of `closed_div` with the sequencer's `closed` after the flop.
+
+## Later reading
+
+The figures above came from the hierarchical flow, whose final extraction left the nets into the
+kept adder modules without parasitics (see *Final extraction without parasitics on a fifth of the
+nets*), so they are slack read partly without wires. The flow now synthesises flat with Yosys's
+prefix adders and no adder choice, and meets setup at both corners by 0.17 ns.

@@ -1,0 +1,22 @@
+# pfd_en late at the pin after the clock tree
+
+## What happened
+
+After clock-tree synthesis `pfd_en` missed its 3 ns from the div edge by 0.13 ns (hierarchical
+run) and 0.23 ns (flat run) at the slow corner, and the repair could not mend it. The path is
+the div_clk tree (1.5 to 1.6 ns), the `closed` flop of the settings crossing (0.8 to 0.9 ns), an
+inverter, a NOR and the port buffer.
+
+## Cause
+
+The pin placer put `div_clk` on the bottom edge, 300 µm of wire from the root buffer, which sits
+at the middle of the div_clk flops. The pin's wire alone took 0.42 ns behind the buf_2 that the
+SDC drives every input with. The resizer keeps a flop's footprint, so the dfrtp_1 stays.
+
+## Fix
+
+`io_constraints.tcl` puts `div_clk`, `late`, `pfd_en`, `dac_code` and `ratio` on the right edge,
+so the div_clk flops gather there and the root buffer sits near its pin. `CTS_CLUSTER_SIZE` 30
+and `CTS_CLUSTER_DIAMETER` 100 cluster the sinks more coarsely. After the tree the worst setup
+slack read +0.011 ns with the pins alone and +0.051 ns with both. A `pfd_en` that leaves a flop
+directly, as `dac_code` and `ratio` do, would remove the two gates from the path.
