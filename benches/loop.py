@@ -39,7 +39,7 @@ SECOND_COUNT = (620e-9, 720e-9)
 OPEN_COUNT = (300e-9, 400e-9)    # each code held from the start in its own open run
 
 # fit run: the oscillator core alone at fixed codes, run beside the open runs
-FIT_CODES = (0, 256, 512, 768, 1023)
+FIT_CODES = (0, 128, 256, 384, 512, 640, 768, 896, 1023)
 FIT_COUNT = (60e-9, 120e-9)
 # the model's band table is read at these codes
 TABLE_CODES = (0, 256, 512, 768, 1023)

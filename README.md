@@ -36,25 +36,16 @@ fingers merged). The model's parameters are measured from the blocks in the same
 corner. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, resistors and MIM high) and
 ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low). The figures come from one run of `make test`
 (the CI job: the ring drawn and extracted, unit tests, then `signoff run` on both configurations) on
-a clean clone of commit 5ba2b01 with an empty HOME on 2026-12-21, recorded in
-`doc/results/signoff_values.csv`. The job passed. The ring's configuration ends `SIGNOFF PASS`. The
-main configuration ends `SIGNOFF OPEN`: every row is met at every corner but two, which stand in
-`signoff/pending` with their figures.
+a clean clone of commit 0024459 with an empty HOME on 2026-12-21, recorded in
+`doc/results/signoff_values.csv`. The job passed (@JOB@). The ring's configuration ends
+`SIGNOFF PASS`. The main configuration ends `SIGNOFF OPEN`: every row is met at every corner but
+one, which stands in `signoff/pending` with its figures.
 
-- jitter, 18.4 to 20.2 ps against 12 ps (an estimate). The ring's own share, 11.5 to 12.7 ps,
-  already fills the row, and the control node adds 13.6 to 16.6 ps, so it needs a ring with more
-  current and a quieter DAC reference and floor mirror.
-- model_agreement, 23 % against 20 % at tt. Pipelining `integ` for setup (below) added two updates
-  to the integral path, and the model's phase step now overshoots where the transistor loop's does
-  not. The step comes 15 updates after closure, still in high gear, and the two transistor runs take
-  the same integral steps around it while the model's two runs do not.
+- jitter, 19.5 to 20.6 ps against 12 ps (an estimate). The ring's own share, 12.0 to 13.9 ps,
+  already fills the row, and the control node adds 13.6 to 16.5 ps, so it needs the redesigned
+  control node and ring input mirror of the third review (R18, R19).
 
-The job took 100 minutes on 8 cores, 72 for the rows and 26 for the faults, which is over the plan's
-45. The loop bench starts 26 minutes in, after the vco, model and spur benches that signoff starts
-first in the order of the locked rows, and its chain at tt is about 35 CPU minutes. The V-to-I fault
-reruns the model bench at every corner. The pending list, `signoff/pending`, names every row or part
-that is not met. The datasheet, `doc/datasheet.rst`, gives every row at every corner with its run,
-generated from the same record by `doc/datasheet.py`.
+@TIME@
 
 | row | limit | tt | ss_hot | ff_cold | source, bench and run |
 |---|---|---|---|---|---|
@@ -96,9 +87,11 @@ Random jitter is an estimate from simulated sensitivities and device noise: the 
 sensitivity from charge kicks in one transient with `.noise` of its devices at frozen points of the
 cycle, and the control node's current noise from `.noise` at the lock point, both closed around the
 model's loop. ngspice's devices are silent in transient, so no transistor run here says anything of
-random jitter. The estimate misses its row by 53 to 68 %: the ring (11.5 to 12.7 ps) and the
-control node's current noise (13.6 to 16.6 ps, the bias's DAC reference sink and floor mirror
-first, then the V-to-I) are both over their shares of the budget. Figures in parentheses are printed but not judged at that corner. Rows judged at tt alone
+random jitter. The estimate misses its row by 62 to 72 %: the ring (12.0 to 13.9 ps) and the
+control node's current noise (13.6 to 16.5 ps, the bias's DAC reference sink and floor mirror
+first, then the V-to-I) are both over their shares of the budget. The model bench now reads the
+ring's carrier and gain once the ring has settled, where it read them 20 to 40 ns after the start,
+4 to 11 % high, which raised the estimate by 0.4 to 1.1 ps (note *Impulse-sensitivity kicks bunched in half of the cycle*). Figures in parentheses are printed but not judged at that corner. Rows judged at tt alone
 leave the other corners empty, and the spur and detector rows sample mismatch at tt.
 
 The phase-noise plot shows the open-loop phase noise by source at ss_hot, the worst corner for
@@ -146,7 +139,7 @@ operating point of bias, DAC and V-to-I. Two open counts on the oscillator core 
 as the whole deck starts it) hold the DAC at codes 256 and 768 and count 300 to 400 ns later, which
 gives K_dac, the preset, cp_trim and k_I by the trim's equations. At tt these counts read 7.6 and
 29 ppm above the whole deck's, so the trim lands on the same settings (note *Open counts on the
-oscillator core*). Fit runs at five codes give the ring's tuning curve against its input current,
+oscillator core*). Fit runs at nine codes give the ring's tuning curve against its input current,
 carried onto the open counts. The settling run keeps bias, DAC, V-to-I, PFD, pump and detector as
 transistors with the co-simulated `integ` and `mash111`, and replaces the ring and divider by an
 XSPICE `d_osc` and a counter fitted at that corner. It closes the loop from the preset and a 1.5 ns
@@ -197,15 +190,21 @@ and runs the real logic around it for the lock time.
 
 `flow/run.sh` takes the logic through the kit's stock OpenROAD flow on sky130hd at its slow and fast
 Liberty corners with a 5 % derate, and the flow bench reads slack, routing and antenna figures from
-the flow's reports. The first runs missed setup at div_clk (1.15 GHz / 13) by 2.8 ns or more on the
-modulator's chained accumulators and the integral path. `integ` now registers the detector's
-decision before its adder and takes the sigma-delta carry from the registered accumulator, and
-`mash111` adds each stage's registered residue, so a decision reaches the DAC code three updates
-after its edge instead of one and the modulator's sequence is the old one two updates later (note
-*Setup slack of the logic at div_clk*). The DAC and ratio pins come straight from flops. The flow
-bench then read +0.0075 ns of setup slack (run under `signoff sim` at 5114111, 33 minutes, 76 CPU
-minutes), with the last picoseconds on the APB read path rather than the loop's logic. The model's
-step test now rings in high gear (pending item `model_step_ringing`).
+the flow's reports, setup and hold each as the worst over both corners. The first runs missed setup
+at div_clk (1.15 GHz / 13) by 2.8 ns or more on the modulator's chained accumulators and the
+integral path. `integ` registers the detector's decision before its adder and takes the
+sigma-delta carry from the registered accumulator, and `mash111` adds each stage's registered
+residue, so a decision reaches the DAC code three updates after its edge and the modulator's
+sequence is the old one two updates later (note *Setup slack of the logic at div_clk*). The DAC and
+ratio pins come straight from flops.
+
+The flow synthesises the logic flat with Yosys's prefix adders in place of the platform's ripple
+adders, keeps the div_clk pins on one edge, pads every cell by a site, routes with room on met1 at
+global routing, and finds pin access once (note *Run time of the flow*). The earlier
+hierarchical flow met setup by 0.0075 ns, but its final extraction left a fifth of the nets without
+parasitics, so those figures were read on bare wires. The flow bench now fails on any driver left
+unannotated. At 4bbf170 (`signoff sim`, 13.9 minutes, 35.5 CPU minutes) it read 0.172 ns of setup
+slack (slow corner) and 0.090 ns of hold slack (fast corner), with no routing or antenna violations.
 
 `make crossings` runs each block's shortest bench at the seven crossings of the ranges that the
 sign-off corners leave out, on the drawn ring's extraction as sign-off does, and records them in
@@ -228,9 +227,13 @@ CPU) and records them in `doc/results/crossings.md`. `python3 doc/datasheet.py` 
 datasheet's tables from `doc/results/signoff_values.csv`, a copy of a sign-off run's
 `build/signoff/purtick/spec/values.csv`.
 
-`.ci/run` installs what the checks use (Python packages from `requirements.txt`, and Debian packages
-where a command is missing) and then runs `make test`. It prints `signoff/pending`, the list of rows and
-parts that are not met or not built yet.
+`.ci/run` installs what the checks use and then runs `make test`: the Python packages of
+`requirements.txt`, each pinned at the version in use, and Icarus Verilog, Verilator, ngspice and
+KLayout from Debian where their commands are missing. It stops with a message naming each tool that
+no package provides where one is missing (`signoff`, Magic, netgen, OpenROAD, Yosys with
+`read_slang`, the flow scripts in `$FLOW_HOME`, the kit in `$PDK_ROOT`, ngspice's d_cosim and
+`vlnggen`). It passes with an empty HOME and prints `signoff/pending`, the list of rows and parts
+that are not met or not built yet.
 
 The project needs these tools on PATH: ngspice 45 with XSPICE and d_cosim (its `vlnggen` script
 builds the co-simulated logic with Verilator), Verilator, Icarus Verilog, Magic and netgen (through
