@@ -311,7 +311,9 @@ built yet names the work that will carry it and is open.
        tracking gear (R34). The 200 ps step comes 300 ns after closure and is followed for
        0.5 µs. The bench stops if either run is in high gear, has slipped or has moved the
        accumulator by more than a few LSB before the step.
-     - Row ``model_agreement`` at tt.
+     - Row ``model_agreement`` at tt: 8.05 % in the CI job at 0024459 (23 % at 5ba2b01), both
+       runs in tracking gear and 1 LSB from their start at the step;
+       ``test_phase_step_response`` in ``tests/test_model_timedomain.py``.
    * - R24
      - Jitter is judged at the worst N but measured at N = 18. The DAC reference sink's noise
        grows with the lock code squared, so at N = 20 (code 523 against 369) that source is
@@ -328,14 +330,17 @@ built yet names the work that will carry it and is open.
      - One function, ``run_ngspice`` in ``benches/loop.py``, starts ngspice for every bench
        script and fails a transient whose record ends before its stop time. The confirm
        figures fail on fewer closed cycles than asked.
-     - ``tests/test_confirm.py``: a truncated record fails.
+     - ``tests/test_confirm.py``: a truncated record fails, fewer closed cycles than asked
+       fail, and a slip in them fails.
    * - R26
      - Setup slack is read at the slow corner and hold at the fast one, so negative setup at
        the fast corner or negative hold at the slow one passes.
      - High
      - The flow bench prints setup and hold slack each as the worst over the slow and fast
        corners, as the locked rows now say.
-     - ``tests/test_flow_reports.py``, with the worse slack at either corner in turn.
+     - ``tests/test_flow_reports.py``, with the worse slack at either corner in turn. The
+       flow bench read 0.172 ns of setup (slow corner) and 0.090 ns of hold (fast corner) in
+       the CI job at 0024459.
    * - R27
      - A change from 16.2 to 17.8 written as F, then N_int: the second retrim judges 878 on
        the code from before the first feed-forward (563, not 752) and saturates the DAC
@@ -422,8 +427,13 @@ Time of the CI job
 R30 and R35 are judged by the CI job's wall time and by the CPU time that every bench and each of
 its runs print in the job's log. The budget is 30 minutes and 260 CPU minutes in all: the loop bench
 60 at tt and 20 at each other corner, the model bench 10 a corner, the flow 40 and the faults 35.
-The last job on record, at 5ba2b01, ran before these fixes and took 100 minutes, so both cases
-stay open until a job within the budget is recorded here.
+The job at 0024459 took 66 minutes (56 for the rows, 8 for the faults) and 364 CPU minutes by its
+benches' logs, against 100 minutes and about 480 CPU minutes for the rows at 5ba2b01. The loop bench
+kept its whole deck to 3.39 µs at tt and 0.81 µs elsewhere, the model bench came within its 10 CPU
+minutes a corner (8.2 to 8.8), and the flow to 41.7 CPU minutes. The loop bench (78.5, 28.4 and
+31.3 CPU minutes against 60, 20 and 20), the spur bench (66.9 against 15) and the block benches
+(33.1 against 25) stay over their shares, so both cases stay open. ``signoff/pending`` (ci_time)
+names the runs that are over and what was tried.
 
 Planted faults and findings
 ---------------------------
