@@ -64,7 +64,7 @@ printing its CPU time and its runs' in its log:
 | ring configuration | 12.3 | 5 |
 | faults | 40.0 (V-to-I 21.2 on the model bench, divider 12.6, logic 6.2) | 35 |
 
-The loop bench at tt is the job's longest chain, about 60 minutes of wall time. Its whole deck ran
+The loop bench at tt is the job's longest chain, 56 minutes of wall time. Its whole deck ran
 3.39 µs at 825 CPU-s a simulated µs (runs int_probe, int_step_0, int_step_200, frac_probe and
 frac_confirm), inside the plan's 3.5 µs but above its 800 CPU-s, and its open counts on the
 oscillator core, fit runs, settling runs and pump runs add about 1,900 CPU-s. The spur bench's ten
