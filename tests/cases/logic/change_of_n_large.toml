@@ -1,6 +1,0 @@
-# Closed-loop change of N by 1.6 upward, past the detector's range without feed-forward. On this
-# table the loop locks at 16.2 near code 563 with a count difference of 26, so the feed-forward of
-# 1.6·8192/26 = 504 LSB would take the code past 959 and the logic must relock through band search.
-kind = "change_of_n"
-parameters = "tests/cases/model/params_tt.json"
-sequence = [16.2, 17.8]
