@@ -95,11 +95,13 @@ let vsup = @vdd[dc]
 let settle = 5n
 echo "band code f_ghz p_ring_mw v_ictl v_foot" > vco_table.txt
 
-* Step and length come from the last frequency measured at code 1023, which no run of this
-* band exceeds. The step gives 50 points a cycle, and the length 10 whole cycles after the
-* settling time with a margin of 20 % or more at every corner.
-let f_ref = 2.8e9
-let f_above = f_ref
+* Step and length come from the last frequency measured at the same code, in the band above,
+* which no run of this band exceeds. The step gives 50 points a cycle, and the length the counted
+* cycles after the settling time with 35 % to spare, against adjacent bands at most 14 % apart.
+* The first guesses lie above every corner's band 15.
+let count = 6
+let f_high_ref = 2.4e9
+let f_low_ref = 2.0e9
 
 * The foot sits some 60 mV higher at code 0 than at code 1023 and moves little from band to
 * band, so each run starts from the level of the band above at its own code. A first pass
@@ -118,16 +120,17 @@ foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     alter vband1_n dc = vsup*(1 - floor(band/2)%2)
     alter vband0_n dc = vsup*(1 - band%2)
     alter vcode_n dc = vsup*(1 - code/1023)
-    let t_step = 1/(50*f_ref)
     if code = 0
       alter vfoot_hold dc = $foot_low
-      let t_stop = settle + 15/f_above
+      let f_ref = f_low_ref
     else
       alter vfoot_hold dc = $foot_high
-      let t_stop = settle + 14/f_above
+      let f_ref = f_high_ref
     end
+    let t_step = 1/(50*f_ref)
+    let t_stop = settle + 1.35*(count + 1)/f_ref
     if pilot = 1
-      let t_stop = settle + 40/f_ref
+      let t_stop = t_stop + (count + 1)/f_ref
     end
     tran $&t_step $&t_stop
     set run_plot = $curplot
@@ -136,7 +139,8 @@ foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     let t_first = -1
     let t_last = -1
     meas tran t_first when v(vco)=$&vhalf rise=1 td=$&settle > /dev/null
-    meas tran t_last when v(vco)=$&vhalf rise=11 td=$&settle > /dev/null
+    let rise_last = count + 1
+    meas tran t_last when v(vco)=$&vhalf rise=$&rise_last td=$&settle > /dev/null
     if (t_first > 0) & (t_last > t_first)
       meas tran i_ring avg vring_supply#branch from=$&t_first to=$&t_last > /dev/null
       meas tran v_ictl avg v(ictl) from=$&t_first to=$&t_last > /dev/null
@@ -146,7 +150,7 @@ foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
       else
         set foot_high = "$&v_foot"
       end
-      let f_ghz = 10/(t_last - t_first)/1e9
+      let f_ghz = count/(t_last - t_first)/1e9
       let p_mw = i_ring*vsup*1e3
       set f_text = "$&f_ghz"
       if pilot = 0
@@ -155,7 +159,7 @@ foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
       end
     else
       set f_text = "-1"
-      echo "no 10 cycles at band $bandtext code $codetext"
+      echo "no $&count cycles at band $bandtext code $codetext"
     end
 
     setplot const
@@ -163,8 +167,10 @@ foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
     if $f_text < 0
       let failed = failed + 1
     else
-      if code > 0
-        let f_above = $f_text*1e9
+      if code = 0
+        let f_low_ref = $f_text*1e9
+      else
+        let f_high_ref = $f_text*1e9
       end
     end
     if pilot = 0
@@ -172,9 +178,6 @@ foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
         let flo[band] = $f_text
       else
         let fhi[band] = $f_text
-        if $f_text > 0
-          let f_ref = $f_text*1e9
-        end
       end
     end
   end
