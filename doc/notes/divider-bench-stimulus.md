@@ -34,3 +34,11 @@ stretch. The steps keep every single step up and down and one round of wide jump
 Side by side on the same loaded machine the two runs took 158.2 and 128.5 CPU s. The cost of a
 Newton iteration varied by a factor of 1.7 with the machine's load during this work, so the
 iteration count is the better measure of the saving (a factor of 1.57).
+
+| corner | miscounts | time points, 104 cycles | time points, 65 cycles | CPU s, 65 cycles |
+|---|---|---|---|---|
+| tt | 0 | 61,488 | 39,336 | 128.5 |
+| ss_hot | 0 | 58,554 | 37,636 | 104.4 |
+| ff_cold | 0 | 66,657 | 42,586 | 128.8 |
+
+With the direct-release fault applied, the 65-cycle bench read 54 miscounts at tt.
