@@ -30,14 +30,15 @@ set num_threads=1
 
 * bisection on the skew at which late flips
 * State lives in the const plot because every tran makes a new current plot.
-* The bracket is off-centre so that no step puts both edges on one breakpoint.
-* Nine halvings leave a bracket of 1.17 ps, a seventeenth of the 20 ps budget. The 10 ps step
-* limit moves the offset by 0.3 ps or less against a 5 ps one.
-let lo = -301.3e-12
-let hi = 298.7e-12
+* The bracket reaches 120 ps either side, past the 80 ps limit, so an offset outside it fails the
+* bench as it would fail the row. It is off-centre so that no step puts both edges on one
+* breakpoint. Seven halvings leave a bracket of 1.9 ps. The 10 ps step limit moves the offset by
+* 0.3 ps or less against a 5 ps one.
+let lo = -120.47e-12
+let hi = 119.53e-12
 let step = 0
 let ok = 1
-while step lt 11
+while step lt 9
   if step = 0
     let skewnow = lo
   else
@@ -49,14 +50,14 @@ while step lt 11
   end
   alterparam skew = $&skewnow
   reset
-  tran 5p 44n 0 10p
+  tran 5p 24n 0 10p
 
 * two div edges, late averaged over 1 ns windows that start 1 ns after each
 * The second edge decides, because it follows a decision at the same skew.
 * The windows are averaged rather than measured so that a missing run leaves
 * no number behind: an empty window gives no decision.
-  let win1 = (time gt 23n) * (time lt 24n)
-  let win2 = (time gt 43n) * (time lt 44n)
+  let win1 = (time gt 3n) * (time lt 4n)
+  let win2 = (time gt 23n) * (time lt 24n)
   let half = 0.5*mean(v(vdd))
   set dfail = 1
   if mean(win1) gt 0 and mean(win2) gt 0
@@ -81,14 +82,14 @@ while step lt 11
   end
   if step = 0
     if $late2 = 0
-      echo bbpd bench: late is low with ref far ahead of div
+      echo bbpd bench: late is low with ref 120 ps ahead of div, the offset lies outside the bracket
       let ok = 0
       break
     end
   end
   if step = 1
     if $late2 = 1
-      echo bbpd bench: late is high with ref far behind div
+      echo bbpd bench: late is high with ref 120 ps behind div, the offset lies outside the bracket
       let ok = 0
       break
     end
