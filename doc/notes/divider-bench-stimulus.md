@@ -41,4 +41,5 @@ iteration count is the better measure of the saving (a factor of 1.57).
 | ss_hot | 0 | 58,554 | 37,636 | 104.4 |
 | ff_cold | 0 | 66,657 | 42,586 | 128.8 |
 
-With the direct-release fault applied, the 65-cycle bench read 54 miscounts at tt.
+With the direct-release fault applied, the 65-cycle bench read 54, 54 and 56 miscounts at tt, ss_hot
+and ff_cold.
