@@ -28,9 +28,11 @@ LOCK_BAND = {"tt": 9, "ss_hot": 10, "ff_cold": 6}
 BAND_STEPS = 2
 
 # oscillator gain
+# The gain is the slope between the two trim codes. On the ten samples of the CI job at 0024459
+# it lay within 4.1 % (0.35 dB) of the slope 64 codes either side of the lock code, so no run of
+# its own is spent on it. Counted to 90 ns instead of 120 ns it moved by 0.3 % at most.
 TRIM_CODES = (256, 768)
-GAIN_SPAN = 64                   # codes either side of the lock code
-GAIN_COUNT = (60e-9, 120e-9)
+GAIN_COUNT = (60e-9, 90e-9)
 
 # detectors at lock
 FIRST_EDGE = 10e-9
@@ -42,15 +44,25 @@ DAC_FRACTION = 0.5
 # loop locks depends on N and the part, and 511.5 is as likely as any.
 CARRY_CODE = 511
 SKEW_BRACKET = (-300e-12, 300e-12)
-BISECTION_STEPS = 10
-DECISION_CYCLES = 3
+# Six steps leave 9.4 ps of bracket. 10 ps off the threshold moved the carry run's figure by
+# 0.05 dB and the lock code's by 1 dB.
+BISECTION_STEPS = 6
+DECISION_CYCLES = 2
 DECISION_DELAY = 3e-9            # late is read this long after the div edge
-SETTLE_CYCLES = 20
-WINDOW_CYCLES = 64
+# At reltol 1e-4 the ripple repeats from about the eighth cycle on. Eight cycles of settling and a
+# window of four read within 0.03 dB of 20 and 64, and each half of the window holds one period
+# of the sigma-delta at one half.
+SETTLE_CYCLES = 8
+WINDOW_CYCLES = 4
 HARMONICS = 5
 SETTLED_DB = 1.0                 # the two halves of the window must agree this well
 SETTLED_FLOOR_DBC = -60.0        # 25 dB under the -35 dBc limit
 VGND_LEVEL = 0.5
+# The ripple is a few nA on 80 uA, under the default reltol's share of the current, and there
+# sample 2's carry run moved by 2.4 dB between a 0.1 and a 0.05 ns step. At 1e-4 it holds within
+# 0.3 dB from 0.05 to 0.2 ns and at 1e-5. The decision runs keep the default: at 1e-4 their
+# threshold moved by less than a picosecond.
+RIPPLE_OPTIONS = "reltol=1e-4"
 
 RIPPLE_RECORD = ["i(vsense)", "v(ref_clk)", "v(div_clk)", "v(late)", "v(vp)", "v(xictl.vref)"]
 DECISION_RECORD = ["i(vsense)", "v(ref_clk)", "v(div_clk)", "v(late)"]
@@ -184,7 +196,7 @@ def ring_input(netlist):
     return lines
 
 
-def detector_deck(corner, title, trim, codes, skew, stop, record):
+def detector_deck(corner, title, trim, codes, skew, stop, record, options=""):
     """Bias, DAC, V-to-I, PFD, pump and detector at lock, the ring reduced to its input devices.
 
     The reference comes through the pin's 100 ohm and the feedback from a logic driver, as the
@@ -236,7 +248,7 @@ def detector_deck(corner, title, trim, codes, skew, stop, record):
              "",
              "* sequencer stand-ins"]
     body += stimulus_sources(stimulus, vdd)
-    return deck(corner, title, body, stop, record, max_step=0.1e-9)
+    return deck(corner, title, body, stop, record, max_step=0.1e-9, options=options)
 
 
 # ---- runs ---------------------------------------------------------------------------------
@@ -294,6 +306,15 @@ def lock_skew(corner, trim, codes):
     if np.ptp(starts) > 1e-6 * abs(starts[0]):
         raise SystemExit(f"spur bench: the decision runs start from different operating points: {starts}")
     return skew, starts[0]
+
+
+def oscillator_gain(points):
+    """Slope (Hz/A) of the ring's frequency against its input current between two (I, f) points."""
+    (i_low, f_low), (i_high, f_high) = sorted(points)
+    if not i_high > i_low or not f_high > f_low:
+        raise ValueError(f"no positive gain between {i_low:.4g} A, {f_low:.6g} Hz and "
+                         f"{i_high:.4g} A, {f_high:.6g} Hz")
+    return (f_high - f_low) / (i_high - i_low)
 
 
 def ripple_figures(data, gain, vdd):
@@ -376,17 +397,11 @@ def bench():
     codes = sigma_delta_codes(base, DAC_FRACTION, SETTLE_CYCLES + WINDOW_CYCLES + 2)
     print(f"band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, lock code {lock_code:.2f}, cp_trim {trim}", flush=True)
 
-    # lock point and the gain at the lock code, side by side
-    gain_codes = (base - GAIN_SPAN, base + GAIN_SPAN)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        skew_job = pool.submit(lock_skew, corner, trim, codes)
-        gain_job = pool.submit(lambda: [oscillator_point(corner, band, code) for code in gain_codes])
-        skew, operating_current = skew_job.result()
-        (i_low, f_low), (i_high, f_high) = gain_job.result()
-    if i_high <= i_low or f_high <= f_low:
-        raise SystemExit(f"spur bench: no positive gain between codes {gain_codes}: "
-                         f"{i_low:.4g} A {f_low:.6g} Hz, {i_high:.4g} A {f_high:.6g} Hz")
-    gain = (f_high - f_low) / (i_high - i_low)
+    try:
+        gain = oscillator_gain(trim_points)
+    except ValueError as error:
+        raise SystemExit(f"spur bench: codes {TRIM_CODES}: {error}") from error
+    skew, operating_current = lock_skew(corner, trim, codes)
 
     # ripple at the lock code and across the DAC's major carry
     start = FIRST_EDGE + SETTLE_CYCLES * design.T_REF - design.T_REF / 4
@@ -394,7 +409,7 @@ def bench():
     carry_codes = sigma_delta_codes(CARRY_CODE, DAC_FRACTION, len(codes))
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = list(pool.map(lambda run: run_ngspice(corner, run[0], detector_deck(
-            corner, run[0], trim, run[1], skew, stop, RIPPLE_RECORD), RIPPLE_RECORD),
+            corner, run[0], trim, run[1], skew, stop, RIPPLE_RECORD, RIPPLE_OPTIONS), RIPPLE_RECORD),
             [("ripple", codes), ("ripple_carry", carry_codes)]))
     if abs(runs[0]["i(vsense)"][0] - operating_current) > 1e-6 * abs(operating_current):
         raise SystemExit("spur bench: the ripple run starts from another operating point than the "

@@ -199,32 +199,47 @@ def test_ripple_figures_refuse_a_short_or_partial_record():
         spur.ripple_figures(record, 1e13, 1.8)
 
 
-def decaying_record(amplitude):
+WINDOW_START = spur.FIRST_EDGE + spur.SETTLE_CYCLES * T_REF - T_REF / 4
+WINDOW = spur.WINDOW_CYCLES * T_REF
+WINDOW_MIDDLE = WINDOW_START + WINDOW / 2
+
+
+def enveloped_record(envelope):
+    """A ripple at f_ref whose amplitude follows envelope(t)."""
     record = ripple_record()
     times = record["time"]
-    record["i(vsense)"] = 80e-6 + amplitude * np.exp(-times / 300e-9) * np.cos(2 * np.pi * F_REF * times)
+    record["i(vsense)"] = 80e-6 + envelope(times) * np.cos(2 * np.pi * F_REF * times)
     return record
 
 
+def decay(amplitude):
+    """Falls by e over the window: its halves read 4.3 dB apart."""
+    return lambda times: amplitude * np.exp(-(times - WINDOW_MIDDLE) / WINDOW)
+
+
 def test_ripple_figures_refuse_an_unsettled_record():
-    # the window's halves read about -33 and -52 dBc, above the floor
+    # 2 uA at the middle of the window: its halves read -11.7 and -16.0 dBc
     with pytest.raises(ValueError):
-        spur.ripple_figures(decaying_record(2e-6), 1e13, 1.8)
+        spur.ripple_figures(enveloped_record(decay(2e-6)), 1e13, 1.8)
 
 
 def test_ripple_figures_accept_an_unsettled_ripple_under_the_floor():
-    # the same decay 60 dB down: halves about -93 and -112 dBc
-    figures = spur.ripple_figures(decaying_record(2e-9), 1e13, 1.8)
-    assert -100 < figures["ref_spur_dbc"] < -95
+    # the same decay 60 dB down: the halves read -71.7 and -76.0 dBc, and the figure is the
+    # window's mean amplitude
+    envelope = decay(2e-9)
+    figures = spur.ripple_figures(enveloped_record(envelope), 1e13, 1.8)
+    grid = np.linspace(WINDOW_START, WINDOW_START + WINDOW, 10001)
+    expected = spur.sideband_dbc(1e13, np.mean(envelope(grid)), F_REF)
+    assert figures["ref_spur_dbc"] == pytest.approx(expected, abs=0.05)
+    assert figures["ripple_na"] == pytest.approx(np.mean(envelope(grid)) * 1e9, rel=0.01)
     assert figures["spur_harmonic"] == 1
 
 
 def test_ripple_figures_refuse_a_ripple_growing_through_the_floor():
-    record = ripple_record()
-    times = record["time"]
-    record["i(vsense)"] = 80e-6 + 2e-12 * np.exp(times / 150e-9) * np.cos(2 * np.pi * F_REF * times)
+    # 10 nA at the middle of the window growing by e over it: halves -62.1 and -57.7 dBc
     with pytest.raises(ValueError):
-        spur.ripple_figures(record, 1e13, 1.8)
+        spur.ripple_figures(enveloped_record(lambda times: 10e-9 * np.exp((times - WINDOW_MIDDLE) / WINDOW)),
+                            1e13, 1.8)
 
 
 def test_garbled_or_missing_waveform_fails(tmp_path):
@@ -234,6 +249,25 @@ def test_garbled_or_missing_waveform_fails(tmp_path):
         waveforms.read_wrdata(garbled, names=spur.RIPPLE_RECORD)
     with pytest.raises(FileNotFoundError):
         waveforms.read_wrdata(tmp_path / "missing.dat", names=spur.RIPPLE_RECORD)
+
+
+# oscillator gain
+
+def test_oscillator_gain_is_the_slope_between_the_trim_codes():
+    # 9 MHz/uA between 72.6 and 82.9 uA, given in either order
+    low, high = (72.6e-6, 824.0e6), (82.9e-6, 824.0e6 + 9e12 * 10.3e-6)
+    assert spur.oscillator_gain([low, high]) == pytest.approx(9e12, rel=1e-9)
+    assert spur.oscillator_gain([high, low]) == pytest.approx(9e12, rel=1e-9)
+    assert spur.oscillator_gain([low, (82.9e-6, 824.0e6 + 4.5e12 * 10.3e-6)]) == pytest.approx(4.5e12, rel=1e-9)
+
+
+def test_oscillator_gain_refuses_a_falling_or_flat_curve():
+    with pytest.raises(ValueError):
+        spur.oscillator_gain([(72.6e-6, 916.7e6), (82.9e-6, 823.6e6)])
+    with pytest.raises(ValueError):
+        spur.oscillator_gain([(72.6e-6, 823.6e6), (72.6e-6, 916.7e6)])
+    with pytest.raises(ValueError):
+        spur.oscillator_gain([(72.6e-6, 823.6e6), (82.9e-6, 823.6e6)])
 
 
 # ring input
