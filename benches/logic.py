@@ -49,12 +49,27 @@ def tally(case_files, results):
     return failures, broken, lines
 
 
+# Figures that a row judges. The cases' other figures are printed for the log in a form that
+# signoff does not read.
+JUDGED = ("monitor_error_max_pct",)
+
+
 def figure_lines(results):
     lines = []
     for result in results:
         for label, value in result["figures"].items():
-            lines.append(f"{result['case']}_{label} = {format_number(value)}")
+            name = f"{result['case']}_{label}"
+            if name in JUDGED:
+                lines.append(f"{name} = {format_number(value)}")
+            else:
+                lines.append(f"# {name}: {format_number(value)}")
     return lines
+
+
+def case_cpu_line(results):
+    """Each case's CPU time in the simulator's process, for the log and without '='."""
+    times = ", ".join(f"{result['case']} {result.get('cpu_s', math.nan):.1f}" for result in results)
+    return f"# cpu of the cases in s: {times}"
 
 
 def format_number(value):
@@ -65,13 +80,13 @@ def format_number(value):
     return f"{value:.4g}"
 
 
-def reset_unknown_outputs():
+def reset_misses():
     if not RESET_BENCH.exists():
         raise FileNotFoundError("benches/logic_reset.py is missing")
     spec = importlib.util.spec_from_file_location("logic_reset", RESET_BENCH)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.unknown_outputs(BUILD / "reset")
+    return module.reset_misses(BUILD / "reset")
 
 
 def main():
@@ -94,12 +109,17 @@ def main():
         print(line)
     for line in figure_lines(results):
         print(line)
+    if results:
+        print(case_cpu_line(results))
     print(f"failures = {failures}")
     if broken:
         status = 1
 
     try:
-        print(f"reset_unknown_outputs = {reset_unknown_outputs()}")
+        misses = reset_misses()
+        for miss in misses:
+            print(f"# reset: {miss}")
+        print(f"reset_unknown_outputs = {len(misses)}")
     except Exception as error:  # noqa: BLE001 - the row stays unprinted and the bench fails
         print(f"# the reset test could not run: {error}")
         status = 1

@@ -1,4 +1,5 @@
-// Reset test of purtick_logic: every input driven, reset applied, each output printed.
+// Reset test of purtick_logic: every input driven, reset applied, each output printed, then one
+// APB read of every address in the file given by +addresses, each printed.
 
 `timescale 1ns/1ps
 
@@ -29,8 +30,35 @@ module logic_reset;
     always #9.7 div_clk = ~div_clk;
     always #7.9 tap_clk = ~tap_clk;
 
+    logic [7:0] addresses[64];
+    int         count = 0;
+    string      path;
+
+    // APB3 read: setup and access phases from falling edges, sampled within the access phase
+    task automatic read(input logic [7:0] address);
+        @(negedge ref_clk);
+        psel = 1'b1;
+        penable = 1'b0;
+        paddr = address;
+        @(negedge ref_clk);
+        penable = 1'b1;
+        #5;
+        $display("read_%h = %b %b %b", address, prdata, pready, pslverr);
+        @(posedge ref_clk);
+        @(negedge ref_clk);
+        psel = 1'b0;
+        penable = 1'b0;
+    endtask
+
     // The asynchronous reset acts on an edge, so rst_n starts high and falls.
     initial begin
+        if (!$value$plusargs("addresses=%s", path) || !$value$plusargs("count=%d", count)
+                || count < 1 || count > 64) begin
+            $display("logic_reset: +addresses and +count (1 to 64) are needed");
+            $fatal(1);
+        end
+        $readmemh(path, addresses, 0, count - 1);
+
         #2 rst_n = 1'b0;
         #100 rst_n = 1'b1;
         repeat (8) @(posedge ref_clk);
@@ -49,6 +77,9 @@ module logic_reset;
         $display("lock = %b", lock);
         $display("cal_error = %b", cal_error);
         $display("monitor_flag = %b", monitor_flag);
+
+        for (int index = 0; index < count; index++)
+            read(addresses[index]);
         $finish;
     end
 

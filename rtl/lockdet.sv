@@ -23,7 +23,8 @@ module lockdet (
     output logic       lock,
     output logic       loss,
     output logic       timeout,
-    output logic [9:0] code_readback
+    output logic [9:0] code_readback,
+    output logic       readback_new     // code_readback loaded at the last edge
 );
 
     localparam int MARKER = 64;
@@ -92,9 +93,11 @@ module lockdet (
             lock <= 1'b0;
             loss <= 1'b0;
             code_readback <= '0;
+            readback_new <= 1'b0;
         end else begin
             marker_last <= marker_sync;
             loss <= 1'b0;
+            readback_new <= arrived;
 
             if (arrived)
                 code_readback <= held_code;

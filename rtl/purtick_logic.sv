@@ -81,7 +81,7 @@ module purtick_logic (
     logic               trim_cp_trim_bad, trim_preset_low, trim_preset_high, trim_feed_forward_bad;
     logic               count_done;
     logic [13:0]        count;
-    logic               loss;
+    logic               loss, readback_new;
 
     // settings in force, after the overrides
     logic       closed_in_force, track_in_force;
@@ -188,7 +188,8 @@ module purtick_logic (
         .trim_preset_high,
         .trim_feed_forward_bad,
         .loss,
-        .code_readback
+        .code_readback,
+        .readback_new
     );
 
     bandsearch bandsearch (
@@ -337,7 +338,8 @@ module purtick_logic (
         .lock,
         .loss,
         .timeout       (),
-        .code_readback
+        .code_readback,
+        .readback_new
     );
 
     sync gear_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(gear_high), .q(gear_high_sync));

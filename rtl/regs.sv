@@ -1,7 +1,9 @@
 // APB3 register block on ref_clk, with no wait states. Writes that a register can't take (an
 // N_INT outside 11..27, a gate outside 64..2,048, a read-only or unmapped address) are refused with
 // pslverr and leave the register as it was. STATUS takes writes, and a 1 in its monitor_flag bit
-// clears the monitor's sticky flag.
+// clears the monitor's sticky flag. N_INT and FRAC are buffered: every write of CONTROL loads both
+// into the ratio in force together with its own frac_mode, so a new N is one change whatever the
+// order of the writes before it.
 
 module regs (
     input  logic        clk,
@@ -25,7 +27,7 @@ module regs (
     output logic        override_loop,
     output logic        output_force,
 
-    output logic [4:0]  n_int,
+    output logic [4:0]  n_int,           // ratio in force
     output logic [19:0] frac,
     output logic [3:0]  band_value,
     output logic [4:0]  cp_trim_value,
@@ -70,6 +72,10 @@ module regs (
     localparam logic [7:0] MONITOR_COUNT = 8'h28;
     localparam logic [7:0] CALIBRATION = 8'h2C;
 
+    // N_INT and FRAC as written, loaded into n_int and frac by a write of CONTROL
+    logic [4:0]  n_int_written;
+    logic [19:0] frac_written;
+
     // read values
     logic [31:0] read_value;
     logic        mapped, writable, acceptable;
@@ -87,11 +93,11 @@ module regs (
                 read_value = {23'b0, output_force, override_loop, override_trim, override_dac,
                               override_band, 1'b0, 1'b0, frac_mode, enable};
             N_INT: begin
-                read_value = {27'b0, n_int};
+                read_value = {27'b0, n_int_written};
                 acceptable = n_int_acceptable;
             end
             FRAC:
-                read_value = {12'b0, frac};
+                read_value = {12'b0, frac_written};
             OVERRIDE:
                 read_value = {6'b0, track_value, closed_value, ki_value, 3'b0, cp_trim_value, 4'b0, band_value};
             OVERRIDE_DAC:
@@ -145,6 +151,8 @@ module regs (
             output_force <= 1'b0;
             n_int <= 5'd18;
             frac <= '0;
+            n_int_written <= 5'd18;
+            frac_written <= '0;
             band_value <= 4'd8;
             cp_trim_value <= 5'd12;
             ki_value <= 8'd13;
@@ -169,11 +177,13 @@ module regs (
                         override_trim <= pwdata[6];
                         override_loop <= pwdata[7];
                         output_force <= pwdata[8];
+                        n_int <= n_int_written;
+                        frac <= frac_written;
                     end
                     N_INT:
-                        n_int <= pwdata[4:0];
+                        n_int_written <= pwdata[4:0];
                     FRAC:
-                        frac <= pwdata[19:0];
+                        frac_written <= pwdata[19:0];
                     OVERRIDE: begin
                         band_value <= pwdata[3:0];
                         cp_trim_value <= pwdata[12:8];

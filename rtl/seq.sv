@@ -1,8 +1,10 @@
 // Sequencer of Purtick on ref_clk. From reset it turns the bias on, starts the ring in band 8 at
 // DAC 512 with the loop open, runs the band search and the trim, and closes the loop at the
 // trimmed preset. A closed-loop change of N is retrimmed and fed forward when its code stays
-// inside 64..959, and relocks through band search otherwise, as does a loss of lock. A calibration
-// that can't succeed stops in the error state, with the loop open and lock never raised.
+// inside 64..959, and relocks through band search otherwise, as does a loss of lock. That range
+// test waits for the second DAC code read back since the sequencer last moved the code, so a
+// change that follows a feed-forward is judged from where that feed-forward took the DAC. A
+// calibration that can't succeed stops in the error state, with the loop open and lock never raised.
 
 module seq (
     input  logic               clk,
@@ -62,7 +64,8 @@ module seq (
 
     // lock detector
     input  logic               loss,
-    input  logic [9:0]         code_readback
+    input  logic [9:0]         code_readback,
+    input  logic               readback_new
 );
 
     localparam int BIAS_CYCLES = 128;
@@ -82,6 +85,8 @@ module seq (
     logic       retried;
     logic [3:0] band_chosen;
     logic       n_mode;         // mode of n_ratio
+    logic       trimmed;        // the retrim's results are ready
+    logic [1:0] readbacks;      // DAC code readbacks since the code was last moved here
 
     assign state_code = state;
     assign bias_en = state != OFF;
@@ -107,11 +112,27 @@ module seq (
     assign code_after = $signed({2'b0, code_readback, 10'b0}) + 22'(trim_feed_forward);
     assign code_inside = code_after >= 22'sd65536 && code_after < 22'sd983040;
 
+    // A readback's code is held at a div_clk marker and crosses in two or three reference
+    // cycles, so the first one after the handshake returns may predate the feed-forward. The
+    // second was held 64 div cycles later.
+    logic readback_fresh;
+    assign readback_fresh = readbacks == 2'd2;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            readbacks <= '0;
+        else if (!loop_closed || (state == RETRIM && step && applied))
+            readbacks <= '0;
+        else if (readback_new && !readback_fresh)
+            readbacks <= readbacks + 2'd1;
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= OFF;
             timer <= '0;
             step <= 1'b0;
+            trimmed <= 1'b0;
             searching <= 1'b0;
             retried <= 1'b0;
             band_chosen <= 4'd8;
@@ -251,6 +272,7 @@ module seq (
                             n_mode <= frac_mode;
                             n_delta <= $signed({1'b0, n_requested}) - $signed({1'b0, n_applied});
                             trim_retrim <= 1'b1;
+                            trimmed <= 1'b0;
                             step <= 1'b0;
                             timer <= '0;
                             state <= RETRIM;
@@ -258,7 +280,10 @@ module seq (
 
                     RETRIM:
                         if (!step) begin
-                            if (trim_done) begin
+                            if (trim_done)
+                                trimmed <= 1'b1;
+                            if ((trim_done || trimmed) && readback_fresh) begin
+                                trimmed <= 1'b0;
                                 if (trim_cp_trim_bad || trim_feed_forward_bad || !code_inside) begin
                                     state <= BAND;
                                     timer <= '0;

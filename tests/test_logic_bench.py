@@ -129,6 +129,26 @@ def test_band_search_ends_at_the_first_trim_code():
     assert analysis.band_search_end(falls, [0, 256, 512, 512, 512, 512, 512, 512]) is None
 
 
+def test_trim_cp_code_follows_the_logic():
+    # N = 18 and a count difference of 28 give 13 in the logic's own testbench
+    assert analysis.trim_cp_code(18.0, 28) == 13
+    assert analysis.trim_cp_code(18.0, 106) == 3
+    assert analysis.trim_cp_code(18.0, 105) == 4
+    assert analysis.trim_cp_code(18.0, 12) == 31
+    assert analysis.trim_cp_code(18.0, 11) == 34
+    assert analysis.trim_cp_code(16.0, 28) == 12
+    with pytest.raises(ValueError):
+        analysis.trim_cp_code(18.0, 0)
+
+
+def test_fastest_band_at_a_code():
+    data = json.loads(PARAMETERS.read_text())
+    typical = analysis.fastest_at_code(data, 959)
+    slowed = analysis.fastest_at_code(analysis.scaled_parameters(data, speed=0.4), 959)
+    assert slowed == pytest.approx(0.4 * typical, rel=1e-9)
+    assert slowed < 0.9e9 < typical
+
+
 def test_monitor_error():
     # 0.9 GHz over 2,048 reference cycles is 2,304 tap edges
     assert analysis.monitor_error_pct(2304, 2048, 0.9e9) == pytest.approx(0)
@@ -255,6 +275,66 @@ def test_ideal_ring_edges_and_decisions():
     assert stopped.div_rises == [] and stopped.tap_rises == [] and stopped.frequency == 0
 
 
+# edges of a period
+
+def test_free_edges_join_the_next_edge():
+    from benches.logic.harness import _steps
+    events = [(100, 2, "div_clk", 1), (700, 3, "late", 1), (900, 4, "tap_clk", 1),
+              (1100, 2, "div_clk", 0), (1500, 9, "end", 0)]
+    assert _steps(events) == [(100, [("div_clk", 1)]), (900, [("late", 1), ("tap_clk", 1)]),
+                              (1500, [("div_clk", 0), ("end", 0)])]
+
+
+def test_a_free_edge_keeps_ahead_of_the_edge_it_precedes():
+    from benches.logic.harness import _steps
+    # the tap's fall may not join the divider's rise, because the tap rises at that same edge
+    events = [(500, 4, "tap_clk", 0), (650, 2, "div_clk", 0), (800, 2, "div_clk", 1),
+              (800, 4, "tap_clk", 1), (900, 3, "late", 0), (1000, 9, "end", 0)]
+    assert _steps(events) == [(650, [("tap_clk", 0), ("div_clk", 0)]), (800, [("div_clk", 1)]),
+                              (800, [("tap_clk", 1)]), (1000, [("late", 0), ("end", 0)])]
+
+
+def test_steps_keep_every_edge_of_a_running_ring():
+    from benches.logic.harness import LATE_DELAY, PS, _steps
+    ring = IdealRing(911.3e6, 18, T_REF / 2, offset=lambda index: 3e-12 * (index % 5))
+    level = {"div_clk": 0, "tap_clk": 0}
+    rises = {"div_clk": 0, "tap_clk": 0}
+    expected = {"div_clk": 0, "tap_clk": 0}
+    pending = []
+    late_at_rise = []
+    for number in range(400):
+        fall = number * T_REF
+        period = ring.step(8, 512, 12, 18, True, True)
+        end = round((fall + T_REF) / PS)
+        events = pending + [(round((fall + T_REF / 2) / PS), 0, "ref_rise", 1), (end, 9, "end", 0)]
+        events += [(round(time / PS), 2, "div_clk", 1) for time in period.div_rises]
+        events += [(round((time + LATE_DELAY) / PS), 3, "late", 1) for time in period.div_rises]
+        events += [(round(time / PS), 2, "div_clk", 0) for time in period.div_falls]
+        events += [(round(time / PS), 4, "tap_clk", 1) for time in period.tap_rises]
+        events += [(round(time / PS), 4, "tap_clk", 0) for time in period.tap_falls]
+        expected["div_clk"] += len(period.div_rises)
+        expected["tap_clk"] += len(period.tap_rises)
+        events.sort()
+        pending = [event for event in events if event[0] > end]
+        last = -1
+        changed = {}
+        for time, changes in _steps([event for event in events if event[0] <= end]):
+            assert time >= last
+            if time > last:
+                changed = {}
+            last = time
+            for signal, value in changes:
+                if signal in level:
+                    assert signal not in changed and level[signal] != value
+                    changed[signal] = value
+                    level[signal] = value
+                    rises[signal] += value
+                if signal == "late":
+                    late_at_rise.append("div_clk" in changed)
+    assert rises == expected
+    assert not any(late_at_rise)
+
+
 # bookkeeping of the command bench
 
 def test_tally_counts_misses_and_cases_that_did_not_run(tmp_path):
@@ -277,8 +357,17 @@ def test_figures_print_as_numbers():
     bench = logic_bench()
     lines = bench.figure_lines([{"case": "startup", "figures": {"lock_time_us": 12.345678,
                                                                 "slips": 0.0,
-                                                                "never_us": math.inf}}])
-    assert lines == ["startup_lock_time_us = 12.35", "startup_slips = 0", "startup_never_us = inf"]
+                                                                "never_us": math.inf}},
+                                {"case": "monitor", "figures": {"error_max_pct": 0.0227}}])
+    assert lines == ["# startup_lock_time_us: 12.35", "# startup_slips: 0", "# startup_never_us: inf",
+                     "monitor_error_max_pct = 0.0227"]
+
+
+def test_only_judged_figures_print_as_figures():
+    bench = logic_bench()
+    figures = {f"figure{number}": float(number) for number in range(5)}
+    lines = bench.figure_lines([{"case": "any", "figures": figures}])
+    assert not any("=" in line for line in lines)
 
 
 def test_lock_times_needs_its_parameter_file(tmp_path):

@@ -10,7 +10,7 @@ import pytest
 
 from conftest import tool
 
-from benches.logic_reset import unknown_outputs
+from benches.logic_reset import expected_reads, judge, reset_misses
 from rtl.registers import REGISTERS
 from model.design import (F_CROSSOVER, F_REF, K_BB_PLAN, PUMP_UNIT_OVER_DAC_LSB, RP_OVER_RD,
                           dac_gain_from_counts, integral_step, pump_trim)
@@ -176,27 +176,69 @@ def test_logic_top(tmp_path):
 
 
 # reset test
-def test_reset_outputs_known(tmp_path):
-    assert unknown_outputs(tmp_path) == 0
+def rtl_copy(tmp_path, name, old, new):
+    """A copy of the RTL with one line of one file replaced."""
+    copy = tmp_path / "rtl"
+    shutil.copytree(RTL, copy, ignore=shutil.ignore_patterns("*.mk", "__pycache__"))
+    path = copy / name
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+    return copy
+
+
+def test_reset_outputs_and_registers_known(tmp_path):
+    assert reset_misses(tmp_path) == []
 
 
 def test_reset_counts_undriven_output(tmp_path):
-    copy = tmp_path / "rtl"
-    shutil.copytree(RTL, copy, ignore=shutil.ignore_patterns("*.py", "*.mk", "__pycache__"))
-    top = copy / "purtick_logic.sv"
-    text = top.read_text()
-    assert "    assign outbuf_en = lock || output_force;\n" in text
-    top.write_text(text.replace("    assign outbuf_en = lock || output_force;\n", ""))
-    assert unknown_outputs(tmp_path / "build", rtl_dir=copy) == 1
+    copy = rtl_copy(tmp_path, "purtick_logic.sv", "    assign outbuf_en = lock || output_force;\n", "")
+    misses = reset_misses(tmp_path / "build", rtl_dir=copy)
+    assert len(misses) == 1 and misses[0].startswith("outbuf_en"), misses
+
+
+def test_reset_reads_a_register_left_without_reset(tmp_path):
+    copy = rtl_copy(tmp_path, "monitor.sv", "            measurements <= '0;\n", "")
+    misses = reset_misses(tmp_path / "build", rtl_dir=copy)
+    assert len(misses) == 1 and misses[0].startswith("MONITOR_COUNT"), misses
+
+
+def test_reset_reads_a_wrong_reset_value(tmp_path):
+    copy = rtl_copy(tmp_path, "regs.sv", "            run_lock <= 10'd64;\n", "            run_lock <= 10'd32;\n")
+    misses = reset_misses(tmp_path / "build", rtl_dir=copy)
+    assert len(misses) == 1 and misses[0].startswith("LOCK_THRESHOLDS"), misses
+
+
+def test_reset_judges_every_bit_of_a_read():
+    expected = expected_reads(REGISTERS)
+    outputs = "\n".join(f"{name} = 0" for name in ("prdata", "pslverr", "ring_en", "pfd_en",
+                                                   "outbuf_en", "lock", "cal_error", "monitor_flag"))
+    outputs += "\npready = 1\nbias_en = 1\nband = 1000\ndac_code = 1000000000\ncp_trim = 01100\nratio = 10010"
+
+    def reads(changed=None, bits=None):
+        lines = []
+        for address, (_, value) in expected.items():
+            data = format(value, "032b") if address != changed else bits
+            lines.append(f"read_{address:02x} = {data} 1 0")
+        return outputs + "\n" + "\n".join(lines)
+
+    assert judge(reads(), expected) == []
+    control = REGISTERS["CONTROL"]["address"]
+    assert len(judge(reads(control, format(1 << 31 | 1, "032b")), expected)) == 1
+    assert len(judge(reads(control, "x" + format(1, "031b")), expected)) == 1
+    with pytest.raises(RuntimeError, match="nothing printed"):
+        judge(outputs, expected)
+
+
+def test_reset_status_reads_the_running_fields():
+    name, value = expected_reads(REGISTERS)[REGISTERS["STATUS"]["address"]]
+    assert name == "STATUS" and value == REGISTERS["STATUS"]["reset"] | 0x18
 
 
 def test_reset_compile_error_raises(tmp_path):
-    copy = tmp_path / "rtl"
-    shutil.copytree(RTL, copy, ignore=shutil.ignore_patterns("*.py", "*.mk", "__pycache__"))
-    top = copy / "purtick_logic.sv"
-    top.write_text(top.read_text().replace("endmodule", "", 1))
+    copy = rtl_copy(tmp_path, "purtick_logic.sv", "endmodule", "")
     with pytest.raises(RuntimeError, match="compile failed"):
-        unknown_outputs(tmp_path / "build", rtl_dir=copy)
+        reset_misses(tmp_path / "build", rtl_dir=copy)
 
 
 def test_synthesis_has_no_latch(tmp_path):

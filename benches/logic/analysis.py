@@ -12,6 +12,7 @@ T_REF = 1 / F_REF
 FREQUENCY_WINDOW = 1e-6
 LOCK_PPM = 100.0
 TAP_DIVIDE = 16
+PUMP_GAIN = 5271            # the trim's cp_trim constant in 2^-8
 
 
 def vco_edges(falls, frequencies):
@@ -106,6 +107,18 @@ def feed_forward_code(code, delta_count, n_from, n_to):
     return code + (n_to - n_from) * 8192 / delta_count
 
 
+def trim_cp_code(n_ratio, delta_count):
+    """cp_trim as the trim computes it, round(5271·(N·2^8)/(ΔC·2^16)) in the logic's fixed point.
+
+    N is taken in 2^-20 and cut to 2^-8, and the quotient is rounded half away from zero.
+    """
+    if delta_count <= 0:
+        raise ValueError("the count difference must be positive")
+    n_eighth = round(n_ratio * (1 << 20)) >> 12
+    twice_numerator = (PUMP_GAIN * n_eighth) >> 15
+    return (twice_numerator // delta_count + 1) >> 1
+
+
 def first_time(falls, values, condition, t_from=-math.inf):
     """First fall time from t_from at which condition(value) holds, or None."""
     falls = np.asarray(falls, dtype=float)
@@ -195,6 +208,14 @@ def nearest_setting(data, frequency):
         if best is None or abs(error) < abs(best[2]):
             best = (band, index, error)
     return best
+
+
+def fastest_at_code(data, code):
+    """Highest open-loop frequency over every band of a parameter set at one DAC code."""
+    from model.params import Parameters
+    parameters = Parameters.from_dict(data)
+    return max(float(parameters.frequency_at_code(band, code))
+               for band in range(len(data["band_table_hz"])))
 
 
 def _increasing(values, name):

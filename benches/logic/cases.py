@@ -29,6 +29,15 @@ BAND_SEARCH_LIMIT = 15e-6   # a relock's band search, with margin
 # reads the dithering code at its last marker.
 FEED_FORWARD_MARGIN = 2
 
+# A retrim's divisions take about 50 reference cycles, and its range test may wait for two
+# readbacks of the DAC code, 64 div cycles apart.
+RETRIM_LIMIT = 256
+
+# Moves of the DAC code between two reference edges that are not a feed-forward: the sigma-delta's
+# LSB, and the integral path in tracking gear, or for a few updates after a retrim in high gear.
+CODE_DRIFT = 8
+FEED_FORWARD_TOLERANCE = 3
+
 
 class Result:
     def __init__(self, name):
@@ -143,28 +152,31 @@ def split_n(n_ratio):
     return n_int, frac
 
 
-async def program_n(registers, n_ratio, fractional=None):
-    """Set N_INT, FRAC and the mode as one change of N."""
+async def program_n(registers, n_ratio, fractional=None, order="frac_first", start=False):
+    """Write N_INT and FRAC in the given order, then CONTROL with the mode, which loads them."""
     n_int, frac = split_n(n_ratio)
     if fractional is None:
         fractional = frac != 0
-    await registers.write("FRAC", frac)
-    await registers.write("N_INT", n_int)
-    control = await registers.read("CONTROL")
-    if registers.field("CONTROL", "frac_mode", control) != int(fractional):
-        await registers.write("CONTROL", registers.compose("CONTROL", control,
-                                                           frac_mode=int(fractional)))
+    writes = [("FRAC", frac), ("N_INT", n_int)]
+    if order == "n_int_first":
+        writes.reverse()
+    elif order != "frac_first":
+        raise ValueError(f"unknown write order {order!r}")
+    for name, value in writes:
+        await registers.write(name, value)
+    await registers.update("CONTROL", frac_mode=int(fractional), start=int(start))
 
 
-async def start_at(dut, source, n_ratio):
-    """Reset the logic and, unless N is the reset value, program N before calibration."""
+async def start_at(dut, source, n_ratio, fractional=None):
+    """Reset the logic and, unless N is the reset value, program N while the bias starts.
+
+    The sequencer takes the ratio in force as the ring starts, 160 reference cycles after reset.
+    """
     bench = Bench(dut, source)
     await bench.start()
     registers = Registers(bench)
-    if n_ratio != 18.0:
-        await registers.update("CONTROL", enable=0)
-        await program_n(registers, n_ratio)
-        await registers.update("CONTROL", enable=1, start=1)
+    if n_ratio != 18.0 or fractional:
+        await program_n(registers, n_ratio, fractional)
     return bench, registers
 
 
@@ -252,13 +264,7 @@ async def startup(dut, case, result):
 
 async def locked_at(dut, case, n_ratio, fractional=None):
     """Start-up to the lock flag; the bench, its registers and the lock time, or Nones."""
-    bench = Bench(dut, make_loop(case["parameter_set"]))
-    await bench.start()
-    registers = Registers(bench)
-    if n_ratio != 18.0 or fractional:
-        await registers.update("CONTROL", enable=0)
-        await program_n(registers, n_ratio, fractional)
-        await registers.update("CONTROL", enable=1, start=1)
+    bench, registers = await start_at(dut, make_loop(case["parameter_set"]), n_ratio, fractional)
     locked = await bench.until(lambda bench: bench.output("lock") == 1,
                                periods_of(CALIBRATION_LIMIT + LOCK_LIMIT))
     return bench, registers, (bench.now() if locked else None)
@@ -296,14 +302,21 @@ def crossover_hz(parameter_set, n_ratio, cp_trim, k_i):
 
 
 async def change_of_n(dut, case, result):
-    """A closed-loop change of N: retrimmed with the loop closed, or relocked through band search.
+    """Closed-loop changes of N, each written as N_INT and FRAC in the case's order and loaded by
+    CONTROL: retrimmed with the loop closed, or relocked through band search, as the case expects.
 
-    The bench decides which from the feed-forward code, ΔN·8192/ΔC LSB on the DAC code read back
-    before the change. Inside 64 to 959 the change must leave no slip, no loss and no relock, and
-    settle to 100 ppm and 80 ps of mean phase within the settling time. Outside, the relock is
-    judged like a start-up.
+    The bench first confirms the case's premise from the feed-forward code, ΔN·8192/ΔC LSB on the
+    DAC code read back before the change, which must lie inside 64 to 959 for a retrim and
+    outside for a relock. A retrim must apply one feed-forward of the whole step and leave no
+    slip, no loss and no relock, and settle to 100 ppm and 80 ps of mean phase within the
+    settling time. A relock must open the loop within the retrim's own time, with no
+    feed-forward before it, end its band search within 15 us and be judged like a start-up.
     """
     sequence = [float(value) for value in case["sequence"]]
+    expected = list(case["expect"])
+    if len(expected) != len(sequence) - 1 or set(expected) - {"retrim", "relock"}:
+        raise ValueError(f"{case['name']}: expect must give retrim or relock for each change")
+    order = case.get("order", "frac_first")
     if case.get("mode_change"):
         fractional = None
     else:
@@ -315,8 +328,12 @@ async def change_of_n(dut, case, result):
         return
     await bench.cycles(periods_of(2e-6))
     await bandwidth_after_retrim(result, bench, registers, case, sequence[0], "before_")
+    if case.get("back_to_back"):
+        await back_to_back(result, bench, registers, case, sequence, expected, fractional)
+        bench.stop()
+        return
 
-    for number, n_ratio in enumerate(sequence[1:], start=1):
+    for number, (n_ratio, expect) in enumerate(zip(sequence[1:], expected), start=1):
         prefix = f"step{number}_"
         n_from = sequence[number - 1]
         code = await registers.read_field("DAC_CODE", "dac_code")
@@ -324,50 +341,129 @@ async def change_of_n(dut, case, result):
         code_after = analysis.feed_forward_code(code, delta_count, n_from, n_ratio)
         result.figure(f"{prefix}code_after_feed_forward", code_after)
         margin = min(code_after - PRESET_RANGE[0], PRESET_RANGE[1] - code_after)
-        relock = margin < 0
-        undecided = abs(margin) <= FEED_FORWARD_MARGIN
+        inside = margin > FEED_FORWARD_MARGIN
+        result.check(f"{prefix}premise: code {code} + feed-forward reaches {code_after:.0f}, "
+                     f"{'inside' if expect == 'retrim' else 'outside'} 64 to 959",
+                     inside if expect == "retrim" else margin < -FEED_FORWARD_MARGIN)
 
-        change = bench.now()
-        await program_n(registers, n_ratio, fractional)
-        if relock and not undecided:
-            await bench.cycles(periods_of(BAND_SEARCH_LIMIT + FLAG_LIMIT + 5e-6))
-            record = bench.record
-            result.check(f"{prefix}relock through band search, code {code} + feed-forward "
-                         f"reaches {code_after:.0f}",
-                         not held(record, "pfd_en", 1, change))
-            startup_figures(result, bench, n_ratio, prefix, t_from=change)
-            await bandwidth_after_retrim(result, bench, registers, case, n_ratio, prefix)
-            continue
-
-        await bench.cycles(periods_of(settle))
-        record = bench.record
-        falls = record.array("fall")
-        slip_count = analysis.slips(falls, record.array("div_rises"), change, falls[-1])
-        result.figure(f"{prefix}slips", slip_count)
-        kept = held(record, "pfd_en", 1, change)
-        if undecided and not kept:
-            result.check(f"{prefix}relocked at code {code_after:.0f}, on the bound of the range",
-                         True)
-            continue
-        result.check(f"{prefix}no slip from N = {n_from} to {n_ratio}",
-                     slip_count == 0, str(slip_count))
-        result.check(f"{prefix}lock held", held(record, "lock", 1, change))
-        result.check(f"{prefix}loop kept closed (no relock), code {code} + feed-forward "
-                     f"reaches {code_after:.0f}", kept)
-        settle_time = analysis.lock_time(falls, record.array("frequency"), n_ratio, change,
-                                         falls[-1])
-        result.figure(f"{prefix}lock_time_us", settle_time * 1e6)
-        error = analysis.final_error_ppm(falls, record.array("frequency"), n_ratio, falls[-1])
-        result.figure(f"{prefix}final_error_ppm", error)
-        result.check(f"{prefix}within 100 ppm {settle * 1e6:.0f} us after the change",
-                     error <= analysis.LOCK_PPM, f"{error:.1f} ppm")
-        phase = analysis.mean_phase_s(record.array("div_rises"), falls[-1] - PHASE_WINDOW,
-                                      falls[-1])
-        result.figure(f"{prefix}mean_phase_ps", phase * 1e12)
-        result.check(f"{prefix}|mean phase| within 80 ps {settle * 1e6:.0f} us after the change",
-                     abs(phase) <= PHASE_LIMIT, f"{phase * 1e12:.1f} ps")
-        await bandwidth_after_retrim(result, bench, registers, case, n_ratio, prefix)
+        written = bench.now()
+        await program_n(registers, n_ratio, fractional, order)
+        loaded = bench.now()
+        if expect == "relock":
+            await relock_after_change(result, bench, registers, case, n_ratio, prefix, written,
+                                      loaded, [])
+        else:
+            await retrim_after_change(result, bench, registers, case, n_from, n_ratio, prefix,
+                                      code, code_after, written, settle)
     bench.stop()
+
+
+async def back_to_back(result, bench, registers, case, sequence, expected, fractional):
+    """Two changes of N, the second loaded as soon as the first is (design review R27).
+
+    The first retrims. The second's range test must wait for a DAC code read back after the
+    first feed-forward, and from there the second step leaves the range, so it relocks.
+    """
+    if len(sequence) != 3 or expected != ["retrim", "relock"]:
+        raise ValueError(f"{case['name']}: back to back takes three ratios, a retrim then a relock")
+    code = await registers.read_field("DAC_CODE", "dac_code")
+    delta_count = signed(await registers.read_field("CALIBRATION", "delta_count"), 15)
+    first = analysis.feed_forward_code(code, delta_count, sequence[0], sequence[1])
+    second = analysis.feed_forward_code(first, delta_count, sequence[1], sequence[2])
+    stale = analysis.feed_forward_code(code, delta_count, sequence[1], sequence[2])
+    result.figure("step1_code_after_feed_forward", first)
+    result.figure("step2_code_after_feed_forward", second)
+    result.check(f"premise: code {code} + the first feed-forward reaches {first:.0f}, inside "
+                 f"64 to 959, and the second then {second:.0f}, outside, where from the code "
+                 f"before the first it would reach {stale:.0f}, inside",
+                 min(first - PRESET_RANGE[0], PRESET_RANGE[1] - first) > FEED_FORWARD_MARGIN
+                 and max(PRESET_RANGE[0] - second, second - PRESET_RANGE[1]) > FEED_FORWARD_MARGIN
+                 and min(stale - PRESET_RANGE[0], PRESET_RANGE[1] - stale) > FEED_FORWARD_MARGIN)
+
+    # The first feed-forward should land just after the lock detector holds a code, so that the
+    # next code read back comes a whole interval of 64 div cycles later: the writes start a set
+    # number of reference cycles after a readback, seen on its marker.
+    marker = bench.dut.lockdet.marker_sync
+    seen = marker.value
+    if not result.check("a DAC code readback seen", await bench.until(
+            lambda bench: marker.value != seen, 128)):
+        return
+    await bench.cycles(int(case.get("delay_cycles", 0)))
+    written = bench.now()
+    await program_n(registers, sequence[1], fractional)
+    await program_n(registers, sequence[2], fractional)
+    loaded = bench.now()
+    await relock_after_change(result, bench, registers, case, sequence[2], "step2_", written,
+                              loaded, [first - code])
+
+
+async def relock_after_change(result, bench, registers, case, n_ratio, prefix, written, loaded,
+                              feed_forwards):
+    """A change that relocks: the loop opens within the retrim's time with no feed-forward but
+    the ones given before it, no slip, and relocks through band search as a start-up does."""
+    limit = RETRIM_LIMIT * (1 + len(feed_forwards))
+    opened = await bench.until(lambda bench: bench.output("pfd_en") == 0, limit)
+    record = bench.record
+    falls = record.array("fall")
+    result.check(f"{prefix}loop opened within {limit} reference cycles of the write that loads N",
+                 opened, f"{(bench.now() - loaded) / T_REF:.0f} cycles")
+    jumps = code_jumps(record, written)
+    result.check(f"{prefix}feed-forwards before the relock: "
+                 f"{[round(step) for step in feed_forwards]} LSB",
+                 len(jumps) == len(feed_forwards)
+                 and all(abs(jump - step) <= FEED_FORWARD_TOLERANCE
+                         for jump, step in zip(jumps, feed_forwards)),
+                 f"steps {jumps}")
+    result.check(f"{prefix}no slip before the relock",
+                 analysis.slips(falls, record.array("div_rises"), written, falls[-1]) == 0)
+    if not opened:
+        return
+    await bench.cycles(periods_of(BAND_SEARCH_LIMIT + FLAG_LIMIT + 5e-6))
+    search_end = startup_figures(result, bench, n_ratio, prefix, t_from=written)
+    if search_end is not None:
+        result.check(f"{prefix}band search ended within {BAND_SEARCH_LIMIT * 1e6:.0f} us of the "
+                     "write", search_end - loaded <= BAND_SEARCH_LIMIT,
+                     f"{(search_end - loaded) * 1e6:.2f} us")
+    await bandwidth_after_retrim(result, bench, registers, case, n_ratio, prefix)
+
+
+def code_jumps(record, t_from):
+    """Steps of the DAC code larger than its drift between two reference edges, while closed."""
+    falls = record.array("fall")
+    inside = (falls >= t_from) & (record.array("pfd_en") == 1)
+    steps = np.diff(record.array("dac_code")[inside].astype(int))
+    return steps[np.abs(steps) > CODE_DRIFT].tolist()
+
+
+async def retrim_after_change(result, bench, registers, case, n_from, n_ratio, prefix, code,
+                              code_after, written, settle):
+    await bench.cycles(periods_of(settle))
+    record = bench.record
+    falls = record.array("fall")
+    slip_count = analysis.slips(falls, record.array("div_rises"), written, falls[-1])
+    result.figure(f"{prefix}slips", slip_count)
+    result.check(f"{prefix}no slip from N = {n_from} to {n_ratio}", slip_count == 0, str(slip_count))
+    result.check(f"{prefix}lock held", held(record, "lock", 1, written))
+    result.check(f"{prefix}loop kept closed (no relock)", held(record, "pfd_en", 1, written))
+
+    # one step of the whole feed-forward, seen between two reference edges
+    feed_forward = code_after - code
+    jumps = code_jumps(record, written)
+    result.check(f"{prefix}one feed-forward of {feed_forward:.0f} LSB",
+                 len(jumps) == 1 and abs(jumps[0] - feed_forward) <= FEED_FORWARD_TOLERANCE,
+                 f"steps {jumps}")
+
+    settle_time = analysis.lock_time(falls, record.array("frequency"), n_ratio, written, falls[-1])
+    result.figure(f"{prefix}lock_time_us", settle_time * 1e6)
+    error = analysis.final_error_ppm(falls, record.array("frequency"), n_ratio, falls[-1])
+    result.figure(f"{prefix}final_error_ppm", error)
+    result.check(f"{prefix}within 100 ppm {settle * 1e6:.0f} us after the change",
+                 error <= analysis.LOCK_PPM, f"{error:.1f} ppm")
+    phase = analysis.mean_phase_s(record.array("div_rises"), falls[-1] - PHASE_WINDOW, falls[-1])
+    result.figure(f"{prefix}mean_phase_ps", phase * 1e12)
+    result.check(f"{prefix}|mean phase| within 80 ps {settle * 1e6:.0f} us after the change",
+                 abs(phase) <= PHASE_LIMIT, f"{phase * 1e12:.1f} ps")
+    await bandwidth_after_retrim(result, bench, registers, case, n_ratio, prefix)
 
 
 def signed(value, width):
@@ -468,15 +564,55 @@ async def ring_stop(dut, case, result):
 
 
 async def calibration_failure(dut, case, result):
-    """A trim that can't succeed: cal_error raised, the loop never closed, lock never raised."""
+    """A trim that can't succeed: cal_error raised, the loop never closed, lock never raised.
+
+    The case names its cause, which the bench confirms from what the logic measured: a count
+    difference ΔC of zero or less (`count`), a ΔC whose cp_trim falls outside 4 to 31 (`cp_trim`),
+    or a band table in which no band reaches the target by code 959, so the search ends in band
+    15 with a usable ΔC (`preset`).
+    """
+    cause = case["cause"]
+    if cause not in ("count", "cp_trim", "preset"):
+        raise ValueError(f"{case['name']}: unknown cause {cause!r}")
+    n_ratio = 18.0
     bench = Bench(dut, make_loop(case["parameter_set"]))
     await bench.start()
-    await bench.cycles(periods_of(float(case.get("run_us", 60)) * 1e-6))
+    registers = Registers(bench)
+    raised = await bench.until(lambda bench: bench.output("cal_error") == 1,
+                               periods_of(CALIBRATION_LIMIT))
+    result.check(f"cal_error raised within {CALIBRATION_LIMIT * 1e6:.0f} us of reset", raised)
+    await bench.cycles(periods_of(float(case.get("hold_us", 10)) * 1e-6))
     record = bench.record
-    result.check("cal_error raised", bench.output("cal_error") == 1)
+    result.check("cal_error held", bench.output("cal_error") == 1
+                 and held(record, "cal_error", 1, bench.now() - 2 * T_REF if not raised else
+                          analysis.first_time(record.array("fall"), record.array("cal_error"),
+                                              lambda value: value == 1)))
     result.check("lock never raised", held(record, "lock", 0, 0.0))
     result.check("pfd never enabled", held(record, "pfd_en", 0, 0.0))
-    bench.stop()
+    status = await registers.read("STATUS")
+    state = registers.field("STATUS", "state", status)
+    result.check("STATUS reads the error state and cal_error",
+                 state == 8 and registers.field("STATUS", "cal_error", status) == 1,
+                 f"state {state}")
+
+    delta_count = signed(await registers.read_field("CALIBRATION", "delta_count"), 15)
+    if cause == "count":
+        result.check(f"the trim's count difference {delta_count} is not positive", delta_count <= 0)
+        return
+    if not result.check(f"the trim's count difference {delta_count} is positive", delta_count > 0):
+        return
+    cp_trim = analysis.trim_cp_code(n_ratio, delta_count)
+    inside = 4 <= cp_trim <= 31
+    if cause == "cp_trim":
+        result.check(f"cp_trim {cp_trim} from that difference lies outside 4 to 31", not inside)
+        return
+    result.check(f"cp_trim {cp_trim} from that difference lies inside 4 to 31", inside)
+    band = registers.field("STATUS", "band", status)
+    result.check("band search ended in band 15", band == 15, f"band {band}")
+    fastest = analysis.fastest_at_code(case["parameter_set"], PRESET_RANGE[1])
+    result.check(f"premise: no band reaches {n_ratio * analysis.F_REF / 1e9:.2f} GHz by code "
+                 f"{PRESET_RANGE[1]}", fastest < n_ratio * analysis.F_REF,
+                 f"{fastest / 1e9:.4f} GHz at most")
 
 
 async def lock_detector(dut, case, result):
@@ -523,47 +659,74 @@ def first_slip_time(falls, div_rises, t_from):
 
 
 async def gear_shift(dut, case, result):
-    """Reversals of `late` in the first 64 updates after closure keep the high gear."""
-    bench = Bench(dut, make_loop(case["parameter_set"]))
+    """The hold of integ's high gear, pinned at 64 updates after closure.
+
+    Update u is the u-th div_clk edge at which integ runs closed, and a reversal at update u means
+    that the decision it adds differs from the one that update u - 1 added. Each closure holds
+    `late` high and reverses it once, at the case's update, for good. The loop is closed through
+    the override at code 512 on an ideal divider and opened again between closures. At k_I = 64
+    a high-gear step is one LSB, so the code must peak at 512 + u - 1, which pins the count, and
+    the gear is then read from STATUS and from the code's ramp.
+    """
+    k_i = 64
+    ring = IdealRing(18 * analysis.F_REF, 18, T_REF / 2, always_on=True)
+    bench = Bench(dut, ring)
     await bench.start()
     registers = Registers(bench)
-    closed = await bench.until(lambda bench: bench.output("pfd_en") == 1,
-                               periods_of(CALIBRATION_LIMIT))
-    if not result.check("loop closed", closed):
-        bench.stop()
-        return
-    k_i = await registers.read_field("STATUS", "k_i")
-    first = len(bench.record.div_rises)
-    alternate = int(case.get("alternate_updates", 56))
-    ramp = 64
-    pattern = {"phase": 1}
+    closure = {"edge": None, "reversal": None}
 
+    # decision d_j follows div edge j, and update u adds d_(D + u - 2), D being the edge that
+    # closes integ
     def late(index):
-        update = index - first
-        if pattern["phase"] == 1:
-            return update % 2 if update < alternate else 1
-        return (index - pattern["start"]) % 2 if index - pattern["start"] < 8 else 1
+        if closure["edge"] is None:
+            return 1
+        return int(index - closure["edge"] + 2 < closure["reversal"])
     bench.late_override = late
 
-    # alternating inside the hold, then a steady ramp
-    await bench.until(lambda bench: len(bench.record.div_rises) - first >= alternate + 2, 400)
-    code_before = bench.output("dac_code")
-    await bench.until(lambda bench: len(bench.record.div_rises) - first >= alternate + 2 + ramp, 400)
-    high_rise = bench.output("dac_code") - code_before
-    result.figure("ramp_after_early_reversals_lsb", high_rise)
-    result.check("reversals in the first 64 updates ignored (high gear ramp)",
-                 high_rise >= 0.75 * k_i, f"{high_rise} LSB against k_I = {k_i}")
+    override = registers.compose("OVERRIDE", registers.map["OVERRIDE"]["reset"], k_i=k_i,
+                                 loop_closed=0, tracking_gear=0)
+    await registers.write("OVERRIDE_DAC", 512)
+    await registers.write("OVERRIDE", override)
+    await registers.update("CONTROL", override_band=1, override_dac=1, override_trim=1,
+                           override_loop=1)
+    for reversal, expected in zip(case["reversals"], case["expect"]):
+        label = f"reversal at update {reversal}"
+        closure.update(edge=None, reversal=int(reversal))
+        await bench.cycles(8)
+        await registers.write("OVERRIDE", registers.compose("OVERRIDE", override, loop_closed=1))
+        closed = await bench.until(lambda bench: bench.output("pfd_en") == 1, 64)
+        if not result.check(f"{label}: loop closed", closed):
+            break
 
-    # a reversal after the hold shifts down
-    pattern.update(phase=2, start=len(bench.record.div_rises))
-    await bench.until(lambda bench: len(bench.record.div_rises) - pattern["start"] >= 10, 400)
-    code_before = bench.output("dac_code")
-    await bench.until(lambda bench: len(bench.record.div_rises) - pattern["start"] >= 10 + ramp, 400)
-    low_rise = bench.output("dac_code") - code_before
-    result.figure("ramp_after_late_reversal_lsb", low_rise)
-    result.check("a reversal after 64 updates shifts to the tracking gear",
-                 low_rise <= 0.25 * k_i, f"{low_rise} LSB against k_I = {k_i}")
+        # pfd_en follows closed_div at once, and the ideal divider has one edge a period, so the
+        # closing edge is the last one recorded
+        closure["edge"] = len(bench.record.div_rises) - 1
+        start = bench.now()
+        updates = lambda bench: len(bench.record.div_rises) - 1 - closure["edge"]
+        await bench.until(lambda bench: updates(bench) >= reversal + 8, reversal + 16)
+        code_before = bench.output("dac_code")
+        await bench.until(lambda bench: updates(bench) >= reversal + 8 + RAMP_UPDATES,
+                          RAMP_UPDATES + 8)
+        ramp = code_before - bench.output("dac_code")
+        peak = int(max(held_values(bench.record, "dac_code", start)))
+        result.check(f"{label}: the code peaks at {512 + reversal - 1}", peak == 512 + reversal - 1,
+                     f"peak {peak}")
+        gears = [await registers.read_field("STATUS", "gear_high") for _ in range(3)]
+        high = RAMP_UPDATES * 16 * k_i / 1024
+        if expected == "high":
+            result.check(f"{label} keeps the high gear (STATUS.gear_high)", all(gears), str(gears))
+            result.check(f"{label} keeps the high gear ramp", ramp >= 0.75 * high,
+                         f"{ramp} LSB over {RAMP_UPDATES} updates against {high:.0f}")
+        else:
+            result.check(f"{label} shifts to the tracking gear (STATUS.gear_high)", not any(gears),
+                         str(gears))
+            result.check(f"{label} shifts to the tracking gear ramp", ramp <= 0.25 * high,
+                         f"{ramp} LSB over {RAMP_UPDATES} updates against {high:.0f}")
+        await registers.write("OVERRIDE", override)
     bench.stop()
+
+
+RAMP_UPDATES = 32
 
 
 async def override_closure(dut, case, result):
@@ -720,28 +883,38 @@ def field_mask(entry):
 
 
 async def band_sweep(dut, case, result):
-    """Band search over N: every preset inside 64 to 959 and no restart (design review R3)."""
+    """Band search over N: every preset inside 64 to 959 and no restart (design review R3).
+
+    The first N starts from reset, and each later one from the last closure through
+    CONTROL.start, which restarts at band search with the loop open, band 8 and the DAC at 512,
+    as a start-up does once the ring runs.
+    """
     first, last, step = (float(case[key]) for key in ("n_from", "n_to", "n_step"))
     ratios = np.arange(first, last + step / 2, step)
     worst = None
-    for n_ratio in ratios:
-        bench, _ = await start_at(dut, make_loop(case["parameter_set"]), float(n_ratio))
+    bench, registers = await start_at(dut, make_loop(case["parameter_set"]), float(ratios[0]))
+    for number, n_ratio in enumerate(ratios):
+        label = f"N = {n_ratio:.4f}"
+        if number:
+            await program_n(registers, float(n_ratio), start=True)
+            opened = await bench.until(lambda bench: bench.output("pfd_en") == 0, 16)
+            if not result.check(f"{label} restarted by CONTROL.start", opened):
+                break
         closed = await bench.until(
             lambda bench: bench.output("pfd_en") == 1 or bench.output("cal_error") == 1,
             periods_of(CALIBRATION_LIMIT))
-        if not result.check(f"N = {n_ratio:.4f} closed", closed and bench.output("pfd_en") == 1):
-            bench.stop()
-            continue
+        if not result.check(f"{label} closed", closed and bench.output("pfd_en") == 1):
+            break
         preset = bench.output("dac_code")
         band = bench.output("band")
-        closure = bench.now()
+        closure = len(bench.record)
         await bench.cycles(periods_of(2e-6))
-        result.check(f"N = {n_ratio:.4f} preset {preset} in band {band} inside 64 to 959",
+        result.check(f"{label} preset {preset} in band {band} inside 64 to 959",
                      PRESET_RANGE[0] <= preset <= PRESET_RANGE[1])
-        result.check(f"N = {n_ratio:.4f} no restart", held(bench.record, "pfd_en", 1, closure))
+        result.check(f"{label} no restart", all(bench.record.controls["pfd_en"][closure:]))
         margin = min(preset - PRESET_RANGE[0], PRESET_RANGE[1] - preset)
         worst = margin if worst is None else min(worst, margin)
-        bench.stop()
+    bench.stop()
     if worst is not None:
         result.figure("least_preset_margin", worst)
 
@@ -854,9 +1027,7 @@ async def monitor(dut, case, result):
         await monitor_registers.set_gate(gate)
         await monitor_registers.set_window(math.floor(target * (1 - width)),
                                            math.ceil(target * (1 + width)))
-        await registers.update("CONTROL", enable=0)
         await program_n(registers, n_ratio)
-        await registers.update("CONTROL", enable=1, start=1)
 
         locked = await bench.until(lambda bench: bench.output("lock") == 1,
                                    periods_of(CALIBRATION_LIMIT + FLAG_LIMIT))

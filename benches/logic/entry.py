@@ -3,6 +3,7 @@
 import json
 import os
 import sys
+import time
 import traceback
 from pathlib import Path
 
@@ -21,6 +22,7 @@ async def logic_cases(dut):
     results = []
     for entry in job["cases"]:
         name = entry if isinstance(entry, str) else entry["name"]
+        start = time.process_time()
         try:
             case = cases.load_case(entry) if isinstance(entry, str) else cases.prepare(entry)
             result = (await cases.run(dut, case)).as_dict()
@@ -28,5 +30,6 @@ async def logic_cases(dut):
             result = {"case": Path(name).stem, "figures": {}, "checks": [],
                       "error": traceback.format_exc()}
             dut._log.error("case %s could not run:\n%s", name, result["error"])
+        result["cpu_s"] = time.process_time() - start
         results.append(result)
         output.write_text(json.dumps(results, indent=1))

@@ -6,7 +6,6 @@ from types import SimpleNamespace
 import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Event, NullTrigger, Timer
-from cocotb.types import Logic
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -88,6 +87,8 @@ class Bench:
         self.origin = 0
         self.reset_cycles = None
         self.pending = []
+        self.handles = {name: getattr(dut, name)
+                        for name in CONTROLS + FLAGS + ("ref_clk", "div_clk", "tap_clk", "late")}
 
     # start and clocks
 
@@ -141,8 +142,8 @@ class Bench:
 
         dut = self.dut
         fall = self.now()
-        controls = {name: _read(getattr(dut, name)) for name in CONTROLS}
-        flags = {name: _read(getattr(dut, name)) for name in FLAGS}
+        controls = {name: _read(self.handles[name]) for name in CONTROLS}
+        flags = {name: _read(self.handles[name]) for name in FLAGS}
         for name, value in self.overrides.items():
             controls[name] = value
         controls["pfd_en"] = bool(controls["pfd_en"])
@@ -184,19 +185,20 @@ class Bench:
                 dut.rst_n.value = 1
                 self.reset_cycles = None
 
-        for time, _, signal, value in events:
+        for time, changes in _steps(events):
             time += self.origin
             now = round(get_sim_time("ps"))
             if time < now:
-                raise RuntimeError(f"the source returned an edge of {signal} at {time} ps, "
+                raise RuntimeError(f"the source returned an edge of {changes[-1][0]} at {time} ps, "
                                    f"before the present {now} ps")
             if time > now:
                 await Timer(time - now, "ps")
-            if signal == "ref_rise":
-                self._apb_before_rise()
-                dut.ref_clk.value = 1
-            elif signal != "end":
-                getattr(dut, signal).value = value
+            for signal, value in changes:
+                if signal == "ref_rise":
+                    self._apb_before_rise()
+                    self.handles["ref_clk"].value = 1
+                elif signal != "end":
+                    self.handles[signal].value = value
         self.falls += 1
 
     def _release(self):
@@ -291,20 +293,62 @@ class Bench:
             self.transfer_phase = "done"
 
 
+# Edges that no flop of the logic samples: the falls of div_clk and tap_clk, and `late`, which
+# only div_clk's rising edge takes. Each of them is moved to the next edge of the period so that a
+# period costs fewer simulator steps, unless that next edge is the one it must precede.
+FREE = {("div_clk", 0), ("tap_clk", 0), ("late", 0), ("late", 1)}
+PRECEDES = {"div_clk": ("div_clk", 1), "tap_clk": ("tap_clk", 1), "late": ("div_clk", 1)}
+
+
+def _steps(events):
+    """The sorted events as (time, [(signal, value), ...]), free edges joined to later ones.
+
+    A free edge joins the next other edge only if that comes before its deadline, the next edge
+    it must precede. Otherwise it is applied at its own time, with the free edges before it. The
+    divider's edges and the tap's rise often fall on one VCO edge, so a deadline can be the very
+    time of the next edge.
+    """
+    deadlines = []
+    for index, (time, _, signal, value) in enumerate(events):
+        deadline = math.inf
+        if (signal, value) in FREE:
+            following = PRECEDES[signal]
+            deadline = next((later[0] for later in events[index + 1:]
+                             if (later[2], later[3]) == following), math.inf)
+        deadlines.append(deadline)
+
+    steps = []
+    waiting = []
+    for (time, _, signal, value), deadline in zip(events, deadlines):
+        if (signal, value) in FREE:
+            waiting.append((time, deadline, signal, value))
+            continue
+        due = [when for when, until, _, _ in waiting if until <= time]
+        if due:
+            flush = max(due)
+            steps.append((flush, [(free, level) for when, _, free, level in waiting if when <= flush]))
+            waiting = [entry for entry in waiting if entry[0] > flush]
+        steps.append((time, [(free, level) for _, _, free, level in waiting] + [(signal, value)]))
+        waiting = []
+    if waiting:
+        steps.append((waiting[-1][0], [(free, level) for _, _, free, level in waiting]))
+    return steps
+
+
 def _start(coroutine):
     import cocotb
     return cocotb.start_soon(coroutine)
 
 
 def _read(handle):
-    value = handle.value
-    if isinstance(value, Logic):
-        if value not in (Logic(0), Logic(1)):
-            raise RuntimeError(f"{handle._name} is {value}")
-        return int(value)
-    if not value.is_resolvable:
-        raise RuntimeError(f"{handle._name} is not resolvable: {value}")
-    return value.to_unsigned()
+    # The logic's outputs are read a dozen times a period, and building cocotb's Logic and
+    # LogicArray values for them took a fifth of the bench's time, so the bits are read as text
+    # from the simulator object that cocotb 2.1 keeps in `_handle`. A bit other than 0 or 1 fails.
+    bits = handle._handle.get_signal_val_binstr()
+    try:
+        return int(bits, 2)
+    except ValueError:
+        raise RuntimeError(f"{handle._name} is {bits}") from None
 
 
 class IdealRing:

@@ -218,6 +218,7 @@ module tb_purtick_logic;
 
         // a change of N beyond the DAC range relocks through band search
         apb_write(8'h04, 32'd20, error);
+        apb_write(8'h00, 32'h1, error);
         n_target = 20.0;
         fork
             begin : waiting_band

@@ -82,6 +82,8 @@ module tb_regs;
             check(value == (patterns[k] & (k == 0 ? 32'h0000_01F3 : 32'hFFFF_FFFF)),
                   $sformatf("%h reads %h after writing %h", addresses[k], value, patterns[k]));
         end
+        check(n_int == 5'd18 && frac == 20'd0, "N_INT and FRAC in force before a write of CONTROL");
+        apb(1'b1, 8'h00, patterns[0]);
         check(n_int == 5'd23 && frac == 20'hABCDE && band_value == 4'd5 && cp_trim_value == 5'd31
               && ki_value == 8'hAB && closed_value && track_value && dac_value == 10'd77 && run_lock == 10'h45
               && run_loss == 10'h123 && gate_cycles == 12'd100 && window_low == 14'h1234
@@ -94,6 +96,20 @@ module tb_regs;
         apb(1'b1, 8'h0C, 32'h01AB_1F05);
         apb(1'b0, 8'h0C, '0);
         check(value == 32'h01AB_1F05 && !track_value && closed_value, $sformatf("OVERRIDE reads %h with the loop closed alone", value));
+
+        // N_INT and FRAC in either order load together at the next write of CONTROL
+        apb(1'b1, 8'h04, 32'd17);
+        check(n_int == 5'd23 && frac == 20'hABCDE, "N_INT in force before CONTROL");
+        apb(1'b1, 8'h08, 32'h12345);
+        check(n_int == 5'd23 && frac == 20'hABCDE, "FRAC in force before CONTROL");
+        apb(1'b0, 8'h04, '0);
+        check(value == 32'd17, $sformatf("N_INT reads %h as written", value));
+        apb(1'b1, 8'h00, 32'h3);
+        check(n_int == 5'd17 && frac == 20'h12345 && frac_mode, "N_INT, FRAC and frac_mode after CONTROL");
+        apb(1'b1, 8'h08, 32'hABCDE);
+        apb(1'b1, 8'h04, 32'd23);
+        apb(1'b1, 8'h00, patterns[0]);
+        check(n_int == 5'd23 && frac == 20'hABCDE, "N_INT and FRAC in the other order");
 
         // the start bit is a pulse and reads as zero
         starts = 0;

@@ -2,3 +2,4 @@
 kind = "change_of_n"
 parameters = "tests/cases/model/params_tt.json"
 sequence = [16.0, 17.0]
+expect = ["retrim"]

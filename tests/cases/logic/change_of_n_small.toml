@@ -2,3 +2,4 @@
 kind = "change_of_n"
 parameters = "tests/cases/model/params_tt.json"
 sequence = [18.0, 18.1]
+expect = ["retrim"]
