@@ -55,7 +55,10 @@ ACQUISITION_MEAN = 0.5e-6        # code trajectory, mean over this span
 LATE_SAMPLE = 14e-9
 
 # confirm run: open at the settled code, then closed from a small offset
-CONFIRM_OPEN = 300e-9
+CONFIRM_OPEN = 300e-9            # the closed runs stop here to place their first reference edge
+PLACEMENT_WINDOW = 120e-9        # divider edges fitted before that stop
+PLACEMENT_EDGES = 5
+PLACEMENT_MARGIN = 1e-9          # closure at least this long after the stop
 CONFIRM_OFFSET = 300e-12         # feedback late by this much
 CONFIRM_CYCLES = 10
 
@@ -284,7 +287,7 @@ def reference_source(corner, first_edge, step=None):
 
 # ---- decks --------------------------------------------------------------------------------
 
-def deck(corner, title, body, stop, record, vcd_nodes=(), max_step=20e-12, options=""):
+def deck(corner, title, body, stop, record, vcd_nodes=(), max_step=20e-12, options="", pause=()):
     lines = [f"* Purtick loop bench: {title}",
              f".include {corner.header}",
              f".include {corner.netlist}",
@@ -296,9 +299,13 @@ def deck(corner, title, body, stop, record, vcd_nodes=(), max_step=20e-12, optio
     lines += ["",
               ".control",
               "set num_threads=1",
-              "set xtrtol=7",
-              f"tran 20p {stop:.6e} 0 {max_step:.3g}",
-              f"wrdata {title}.dat {' '.join(record)}"]
+              "set xtrtol=7"]
+    if pause:
+        lines.append(f"stop when time > {pause[0]:.6e}")
+    lines.append(f"tran 20p {stop:.6e} 0 {max_step:.3g}")
+    if pause:
+        lines += list(pause[1]) + ["delete all", "resume"]
+    lines.append(f"wrdata {title}.dat {' '.join(record)}")
     if vcd_nodes:
         lines.append(f"eprvcd {' '.join(vcd_nodes)} > {title}.vcd")
     lines += ["quit", ".endc", ".end"]
@@ -309,13 +316,16 @@ WHOLE_RECORD = ["v(xtop.vco)", "v(ref_clk)", "v(div_clk)", "i(vsupply)", "v(xtop
                 "v(xtop.xdetectors.dn)"]
 
 
-def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=None):
+def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=None, offset=None):
     """The whole transistor IP with its output load, closed around the co-simulated logic.
 
     The ring is not held: it starts from its operating point. While it sits there nothing clocks
     the divider, tap, pfd and bbpd, whose dynamic nodes then hold only by leakage. A 10 pS shunt
     on every node gives them a DC value, so gmin stepping finds the point in seconds at every
     corner, and moves the ring by about 5 ppm.
+
+    With an offset the run places its own first reference edge that far ahead of a divider edge
+    at CONFIRM_OPEN (placement_control), and reference_edge is only the schedule's nominal start.
     """
     body = ["",
             "* reference",
@@ -335,7 +345,74 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=No
     body += stimulus_sources(stimulus, corner.vdd)
     body += [""] + cosim_lines(stimulus, corner.vdd, COSIM / "purtick_cosim.so", LOGIC_OUTPUTS,
                                LOGIC_OUTPUTS[:15])
-    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11")
+    pause = ()
+    if offset is not None:
+        pause = (CONFIRM_OPEN, placement_control(body, corner.vdd, CONFIRM_OPEN, offset, reference_edge))
+    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11", pause=pause)
+
+
+SOURCE = re.compile(r"^(V\S+)\s+\S+\s+\S+\s+(PWL|PULSE)\((.*)\)\s*$", re.IGNORECASE)
+PLACED = re.compile(r"^first_reference\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def placement_control(lines, vdd, stop_at, offset, nominal):
+    """Control lines that place the first reference edge from the run's own divider edges.
+
+    The run pauses at stop_at, fits a line to the divider's first PLACEMENT_EDGES rising edges
+    of the PLACEMENT_WINDOW before it, and takes the first edge the line predicts at least
+    CLOSURE_LEAD and PLACEMENT_MARGIN after the pause. The first reference edge goes `offset`
+    ahead of that edge. Every source that changes after the pause was written for a first edge
+    at `nominal`, and its later times move by the difference. The times are moved as vectors:
+    the control language's text substitution keeps six digits, a picosecond at 1 us.
+    """
+    vdd_half = vdd / 2
+    control = [f"meas tran placed_edge{k} when v(div_clk)={vdd_half:.4g} rise={k + 1} "
+               f"td={stop_at - PLACEMENT_WINDOW:.6e}" for k in range(PLACEMENT_EDGES)]
+    control.append(f"let placed_edges = vector({PLACEMENT_EDGES})")
+    control += [f"let placed_edges[{k}] = placed_edge{k}" for k in range(PLACEMENT_EDGES)]
+    control += [f"let placed_index = vector({PLACEMENT_EDGES}) - {(PLACEMENT_EDGES - 1) / 2:g}",
+                "let placed_mean = mean(placed_edges)",
+                "let placed_period = mean(placed_index * (placed_edges - placed_mean)) / mean(placed_index * placed_index)",
+                f"let placed_next = ceil(({stop_at + CLOSURE_LEAD + PLACEMENT_MARGIN:.6e} - placed_mean) / placed_period)",
+                f"let first_reference = placed_mean + placed_next * placed_period - {offset:.6e}",
+                f"let placed_shift = first_reference - {nominal:.9e}",
+                "set numdgt=15",
+                "print first_reference",
+                "print placed_period"]
+    moved = 0
+    for line in lines:
+        match = SOURCE.match(line)
+        if not match:
+            continue
+        name, shape, text = match.group(1).lower(), match.group(2).lower(), match.group(3).split()
+        values = [float(value) for value in text]
+        if shape == "pulse":
+            later = [index == 2 and values[2] > stop_at for index in range(len(values))]
+        else:
+            later = [index % 2 == 0 and values[index] > stop_at for index in range(len(values))]
+        if not any(later):
+            continue
+        moved += 1
+        control += [f"compose placed_{name} values {' '.join(text)}",
+                    f"compose placed_mask_{name} values {' '.join('1' if flag else '0' for flag in later)}",
+                    f"let placed_{name} = placed_{name} + placed_shift * placed_mask_{name}",
+                    f"alter @{name}[{shape}] = placed_{name}"]
+    if not moved:
+        raise ValueError("no source of the deck changes after the pause")
+    return control
+
+
+def placed_reference(corner, title, nominal):
+    """The first reference edge that a run placed itself, from its log, checked against its record."""
+    found = PLACED.findall((corner.folder / f"{title}.log").read_text())
+    if len(found) != 1:
+        raise SystemExit(f"loop bench: {title} printed {len(found)} placed reference edges, not one")
+    first_reference = float(found[0])
+    closure = first_reference - CLOSURE_LEAD
+    if not (CONFIRM_OPEN < closure and first_reference <= nominal + 1e-12):
+        raise SystemExit(f"loop bench: {title} placed its first reference edge at {first_reference:.6e} s, "
+                         f"outside {CONFIRM_OPEN + CLOSURE_LEAD:.4e} to {nominal:.6e} s")
+    return first_reference
 
 
 SETTLE_RECORD = ["v(ref_clk)", "v(div_clk)"]
@@ -389,15 +466,15 @@ def settle_deck(corner, title, stimulus, curve, reference_edge, stop):
 OSCILLATOR_RECORD = ["v(vco)", "i(vsense)"]
 
 
-def oscillator_deck(corner, title, band_schedule, code, stop, n_int=None):
-    """The oscillator core alone, with the divider's, tap's and buffer's load in their place.
+def oscillator_deck(corner, title, band_schedule, code, stop, from_operating_point=False):
+    """The oscillator core alone, with one gate standing for the inputs of the divider, tap and
+    output buffer.
 
     It is wired as in purtick_oscillator, with an ammeter between the control-node sources and
     the ring. The ring is held while the operating point settles the bias filter, vref and the
     V-to-I at their true values, and starts at once when n1, held against its input, is released.
-    With n_int the ring drives the transistor divider at that ratio, the tap and the output buffer
-    into its 200 fF, wired as in purtick_analog, instead of one gate that stands for their inputs,
-    and starts from its operating point.
+    With from_operating_point the ring starts from its operating point with the whole deck's node
+    shunt, as the whole deck does.
     """
     vdd = corner.vdd
     stimulus = Stimulus()
@@ -415,42 +492,24 @@ def oscillator_deck(corner, title, band_schedule, code, stop, n_int=None):
             "Xring vdd 0 ictl band3 band2 band1 band0 en vco ring",
             "Cw_ictl ictl 0 6f",
             "Cw_en en 0 8f",
-            "Cw_vco vco 0 12f"]
-    if n_int is None:
-        body += ["* pump reference load, as the pump's diode-connected PMOS presents it",
-                 "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
-                 "* input of the divider's first cell, the tap and the output buffer",
-                 "Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
-                 "Xload_n vco_load vco 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58"]
-    else:
-        stimulus.analog_bus("ratio", 5, [(0, n_int)])
-        body += ["* the ring's loads as purtick_analog wires them",
-                 "Xd_ratio4 vdd 0 ratio_n4 ratio4 logic_driver",
-                 "Xd_ratio3 vdd 0 ratio_n3 ratio3 logic_driver",
-                 "Xd_ratio2 vdd 0 ratio_n2 ratio2 logic_driver",
-                 "Xd_ratio1 vdd 0 ratio_n1 ratio1 logic_driver",
-                 "Xd_ratio0 vdd 0 ratio_n0 ratio0 logic_driver",
-                 "Xdivider vdd 0 vco ratio4 ratio3 ratio2 ratio1 ratio0 div_clk divider",
-                 "Xtap vdd 0 vco tap_clk tap",
-                 "Xoutbuf vdd 0 vco en clk_out outbuf",
-                 "Cload clk_out 0 200f",
-                 "Cw_div_clk div_clk 0 10f",
-                 "Cw_tap_clk tap_clk 0 5f",
-                 "* pump reference load",
-                 "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58"]
+            "Cw_vco vco 0 12f",
+            "* pump reference load, as the pump's diode-connected PMOS presents it",
+            "Xpump_load ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58",
+            "* input of the divider's first cell, the tap and the output buffer",
+            "Xload_p vco_load vco vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58",
+            "Xload_n vco_load vco 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58"]
     body += stimulus_sources(stimulus, vdd)
-    # The count that stands in for the whole deck starts the ring from its operating point as the
-    # whole deck does: held by .ic, the bank's floating plates start elsewhere and the ring ran
-    # 1,600 ppm fast at 300 ns (note "Open counts on the oscillator core").
-    if n_int is None:
+    # Held by .ic, the bank's floating plates start elsewhere than in the whole deck, and the
+    # ring ran 1,600 ppm fast at 300 ns (note "Open counts on the oscillator core"), so the count
+    # that stands in for the whole deck starts from the operating point.
+    if not from_operating_point:
         body.append(f".ic v(xring.n1)=0 v(xring.n2)={vdd} v(xring.n3)=0")
     # At the default tolerance the extracted ring at ff_cold stopped with "timestep too small" at
     # a band change, where the plates of the units switched off start to float. The tighter
     # tolerance runs through and moves the frequency by less than 0.04 %, so runs that change
     # band take it and runs held at one band keep the cheaper default.
     options = "reltol=1e-4" if len(band_schedule) > 1 else ""
-    if n_int is not None:
-        # the divider's and tap's dynamic nodes need the whole deck's DC path at the operating point
+    if from_operating_point:
         options += " rshunt=1e11"
     return deck(corner, title, body, stop, OSCILLATOR_RECORD, options=options.strip())
 
@@ -598,10 +657,9 @@ def open_run(corner, label, band, n_int):
     return counts, code_edge
 
 
-def open_counts(corner, label, band, n_int):
-    """The oscillator core with its real loads (the divider at n_int, the tap and the output
-    buffer), one run for each trim code, each code held from the start and counted 300 ns after
-    it: [(code, frequency), ...].
+def open_counts(corner, label, band):
+    """The oscillator core started from its operating point, one run for each trim code, each
+    code held from the start and counted 300 ns after it: [(code, frequency), ...].
 
     Both runs count at the same time after the ring's start, so a slow drift of the ring after
     its start falls out of K_dac. These counts stand in for the whole deck's with the pfd off
@@ -611,7 +669,7 @@ def open_counts(corner, label, band, n_int):
     def one(code):
         title = f"{label}_open_{code}"
         data = run_ngspice(corner, title, oscillator_deck(corner, title, [(0, band)], code, OPEN_COUNT[1],
-                                                          n_int=n_int), OSCILLATOR_RECORD)
+                                                          from_operating_point=True), OSCILLATOR_RECORD)
         return code, fitted_frequency(rising_edges(data, "v(vco)", corner.vdd), *OPEN_COUNT)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -753,41 +811,38 @@ def code_trajectory(times, codes, closure, stop):
     return starts, np.array(means)
 
 
-def probe_run(corner, label, band, n_ratio, trim, ki, code, lock_phase):
-    """The whole deck open at the settled code, to place the closed runs' first reference edge.
-
-    The closed runs repeat this run exactly up to their first reference edge. At the lock point
-    that edge sits the lock offset ahead of the next divider edge: the settling run's mean edge
-    offset `lock_phase`, less the modulator's mean displacement from its restart at closure.
-    Returns the reference edge at the lock point and the lock offset.
-    """
+def lock_offset(n_ratio, lock_phase):
+    """The reference edge's lead on the divider edge at the lock point: the settling run's mean
+    edge offset `lock_phase`, less the modulator's mean displacement from its restart at closure."""
     n_int, frac = split_ratio(n_ratio)
-    t_vco = 1 / (n_ratio * design.F_REF)
-    lock_offset = lock_phase - modulator_phase(n_int, frac) * t_vco
-    title = f"{label}_probe"
-    probe = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, None)
-    data = run_ngspice(corner, title, whole_deck(corner, title, probe, None, CONFIRM_OPEN, []), WHOLE_RECORD)
-    div = rising_edges(data, "v(div_clk)", corner.vdd)
-    recent = div[div > CONFIRM_OPEN - 120e-9]
-    if len(recent) < 4:
-        raise SystemExit(f"loop bench: {title} has {len(recent)} divider edges in its last 120 ns")
-    period, start = np.polyfit(np.arange(len(recent)), recent, 1)
-    target_edge = start + period * len(recent)
-    return target_edge - lock_offset, lock_offset
+    return lock_phase - modulator_phase(n_int, frac) / (n_ratio * design.F_REF)
 
 
 CLOSURE_LEAD = 5e-9              # closed this long before the first reference edge
+PLACED_EDGE_LIMIT = 30e-12       # the record's first reference edge within this of the placed one
 
 
-def closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop, step=None, track=False):
-    """The whole deck from the probe's start, closed CLOSURE_LEAD before first_reference."""
+def closed_run(corner, title, band, n_ratio, trim, ki, code, offset, span, step=None, track=False):
+    """The whole deck open at `code` for CONFIRM_OPEN, then closed CLOSURE_LEAD before a first
+    reference edge that the run places `offset` ahead of its next divider edge, for `span`.
+
+    With step = (delay after the first edge, delay) the reference moves from then on. Returns the
+    record, the logic's signals and the first reference edge.
+    """
     n_int, frac = split_ratio(n_ratio)
-    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, first_reference - CLOSURE_LEAD,
-                             track)
+    nominal = CONFIRM_OPEN + CLOSURE_LEAD + PLACEMENT_MARGIN + 1.1 * design.T_REF + offset
+    stop = nominal + span + 2e-9
+    shaped = None if step is None else (nominal + step[0], step[1], stop)
+    stimulus = loop_stimulus(band, n_int, frac, [(0, trim)], [(0, code)], ki, nominal - CLOSURE_LEAD, track)
     nodes = RATIO_NODES + ["d_late"] + (CODE_NODES + ["d_gear_high"] if track else [])
-    data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, first_reference, stop, nodes, step),
+    data = run_ngspice(corner, title, whole_deck(corner, title, stimulus, nominal, stop, nodes, shaped, offset),
                        WHOLE_RECORD)
-    return data, read_vcd(corner.folder / f"{title}.vcd")
+    first_reference = placed_reference(corner, title, nominal)
+    ref = rising_edges(data, "v(ref_clk)", corner.vdd)
+    if not len(ref) or abs(ref[0] - first_reference) > PLACED_EDGE_LIMIT:
+        raise SystemExit(f"loop bench: {title}: the record's first reference edge is not the placed one "
+                         f"at {first_reference:.6e} s")
+    return data, read_vcd(corner.folder / f"{title}.vcd"), first_reference
 
 
 def confirm_cycles(n_ratio):
@@ -853,18 +908,16 @@ def supply_power_mw(corner, data, t_from, t_to):
     return current * corner.vdd * 1e3
 
 
-def confirm_run(corner, label, band, n_ratio, trim, ki, code, start):
+def confirm_run(corner, label, band, n_ratio, trim, ki, code, offset):
     """Closed from CONFIRM_OFFSET off the lock point for the confirm cycles."""
-    lock_reference, lock_offset = start
-    first_reference = lock_reference - CONFIRM_OFFSET
     cycles = confirm_cycles(n_ratio)
     title = f"{label}_confirm"
-    stop = first_reference + cycles * design.T_REF + 2e-9
-    data, signals = closed_run(corner, title, band, n_ratio, trim, ki, code, first_reference, stop)
+    data, signals, first_reference = closed_run(corner, title, band, n_ratio, trim, ki, code,
+                                                offset + CONFIRM_OFFSET, cycles * design.T_REF)
     count_errors, counted = count_figures(corner, data, signals, first_reference, cycles, title)
     figures = {"count_errors": count_errors, "counted_cycles": counted}
-    figures.update(correction_figures(corner, n_ratio, data, signals, first_reference, cycles, lock_offset, title))
-    figures["lock_offset_ps"] = lock_offset * 1e12
+    figures.update(correction_figures(corner, n_ratio, data, signals, first_reference, cycles, offset, title))
+    figures["lock_offset_ps"] = offset * 1e12
     figures["power_mw"] = supply_power_mw(corner, data, first_reference, first_reference + cycles * design.T_REF)
     return figures
 
@@ -898,7 +951,7 @@ def check_step_start(corner, title, data, signals, first_reference, at, code):
     return moved
 
 
-def step_runs(corner, label, band, n_ratio, trim, ki, code, start, settle_threshold):
+def step_runs(corner, label, band, n_ratio, trim, ki, code, lock_offset, settle_threshold):
     """The whole deck closed at the lock point in tracking gear, twice: with and without a
     reference phase step STEP_CLOSED after closure, followed for STEP_AFTER.
 
@@ -912,17 +965,21 @@ def step_runs(corner, label, band, n_ratio, trim, ki, code, start, settle_thresh
     whole_deck_threshold). The settling run's threshold then stands, moved past the run's offsets
     on the side its decisions give.
     """
-    first_reference, lock_offset = start
-    at = first_reference + STEP_CLOSED - design.T_REF / 2
-    stop = at + STEP_AFTER
     titles = {delay: f"{label}_step_{int(round(delay * 1e12))}" for delay in (0.0, STEP)}
+    lead = STEP_CLOSED - design.T_REF / 2
 
     def one(delay):
-        return closed_run(corner, titles[delay], band, n_ratio, trim, ki, code, first_reference, stop + 2e-9,
-                          (at, delay, stop + 2e-9), track=True)
+        return closed_run(corner, titles[delay], band, n_ratio, trim, ki, code, lock_offset, lead + STEP_AFTER,
+                          (lead, delay), track=True)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (still, still_signals), (stepped, stepped_signals) = pool.map(one, (0.0, STEP))
+        (still, still_signals, first_reference), (stepped, stepped_signals, stepped_reference) = \
+            pool.map(one, (0.0, STEP))
+    if abs(stepped_reference - first_reference) > 1e-12:
+        raise SystemExit(f"loop bench: the step runs placed their first reference edges "
+                         f"{(stepped_reference - first_reference) * 1e12:.3f} ps apart")
+    at = first_reference + lead
+    stop = at + STEP_AFTER
     for (data, signals), delay in (((still, still_signals), 0.0), ((stepped, stepped_signals), STEP)):
         moved = check_step_start(corner, titles[delay], data, signals, first_reference, at, code)
         print(f"{titles[delay]}: tracking gear from closure, no slip, code moved {moved:.0f} LSB before the step")
@@ -1023,13 +1080,12 @@ def open_and_trim(corner, label, n_ratio, table, one_run=False):
     make loop counts both codes in one run, whose start the whole run repeats.
     """
     band = nearest_band(table, n_ratio)
-    n_int, _ = split_ratio(n_ratio)
     code_edge = None
     if one_run:
-        counts, code_edge = open_run(corner, label, band, n_int)
+        counts, code_edge = open_run(corner, label, band, split_ratio(n_ratio)[0])
         runs = f"{label}_open"
     else:
-        counts = open_counts(corner, label, band, n_int)
+        counts = open_counts(corner, label, band)
         runs = ", ".join(f"{label}_open_{code}" for code in TRIM_CODES)
     k_dac, preset, trim, ki = trim_from_open(label, n_ratio, counts)
     print(f"{label}: band {band}, K_dac {k_dac / 1e6:.4f} MHz/LSB, preset {preset}, cp_trim {trim}, k_I {ki} "
@@ -1053,16 +1109,16 @@ def two_run_case(corner, label, n_ratio, with_step, table):
     for start, mean in zip(*trajectory):
         print(f"{label} code from closure: {(start - trajectory[0][0]) * 1e6:4.1f} us  {mean:7.2f}")
     code = settle["final_code"]
-    start = probe_run(corner, label, band, n_ratio, trim, ki, code, settle["phase_error_signed_ps"] * 1e-12)
+    offset = lock_offset(n_ratio, settle["phase_error_signed_ps"] * 1e-12)
     case = {"n_ratio": n_ratio, "band": band, "preset": preset, "trim": trim, "ki": ki, "code": code,
-            "trajectory": trajectory, "code_curve": code_curve, "start": start, "settle": settle, "step": None,
+            "trajectory": trajectory, "code_curve": code_curve, "settle": settle, "step": None,
             "table": table, "dac_lsb": dac_lsb(fit_points)}
     if with_step:
-        case["confirm"], case["step"] = step_runs(corner, label, band, n_ratio, trim, ki, code, start,
+        case["confirm"], case["step"] = step_runs(corner, label, band, n_ratio, trim, ki, code, offset,
                                                   settle["detector_threshold_ps"] * 1e-12)
         case["confirm_run"] = f"{label}_step_0"
     else:
-        case["confirm"] = confirm_run(corner, label, band, n_ratio, trim, ki, code, start)
+        case["confirm"] = confirm_run(corner, label, band, n_ratio, trim, ki, code, offset)
         case["confirm_run"] = f"{label}_confirm"
     return case
 

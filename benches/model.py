@@ -474,10 +474,11 @@ def block_runs(corner):
                 noise_runs.result())
 
 
-def pump_runs(corner):
-    """The loop bench's block runs: pump and V-to-I. Its ring and detector come from its own runs."""
+def pump_runs(corner, held):
+    """The loop bench's block runs: pump and V-to-I, the pump's bias held as in the model bench.
+    Its ring and detector come from its own runs."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pumps = [pool.submit(pump_run, corner, trim) for trim in PUMP_TRIMS]
+        pumps = [pool.submit(pump_run, corner, trim, held) for trim in PUMP_TRIMS]
         vtoi = pool.submit(vtoi_run, corner)
         return [job.result() for job in pumps], vtoi.result()
 
@@ -646,10 +647,10 @@ def loop_bench(corner):
         raise SystemExit(f"loop bench: LOOP_RUNS must be 'two' or 'whole', got {runs!r}")
     # The integer case at tt, with its step runs, is the longest chain of the whole sign-off
     corner.critical = ("bias_point", "oscillator_", "int_") if corner.name == "tt" else ()
+    sources, held = bias_point(corner)
     with ThreadPoolExecutor(max_workers=1) as pool:
-        blocks = pool.submit(pump_runs, corner)
+        blocks = pool.submit(pump_runs, corner, held)
         # the band nearest each target, from every band at mid code on the ring alone
-        sources, _ = bias_point(corner)
         frequencies, _ = oscillator_run(corner, MID_CODE, sources[MID_CODE])
         results = loop.two_run_form(corner, frequencies, f"oscillator_{MID_CODE}")
         pumps, vtoi = blocks.result()
