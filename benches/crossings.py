@@ -372,7 +372,8 @@ def timed(command, folder):
 # record
 
 SOURCES = ["spice", "layout", "benches/char", "benches/vco.sp", "benches/tap.sp",
-           "benches/divider.sp", "benches/bbpd.sp", "benches/ring.sp", "benches/crossings.py",
+           "benches/divider.sp", "benches/divider_stimulus.inc", "benches/bbpd.sp", "benches/ring.sp",
+           "benches/crossings.py",
            "signoff/purtick.toml"]
 
 
