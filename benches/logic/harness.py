@@ -185,20 +185,22 @@ class Bench:
                 dut.rst_n.value = 1
                 self.reset_cycles = None
 
+        handles = self.handles
+        now = round(get_sim_time("ps"))
         for time, changes in _steps(events):
             time += self.origin
-            now = round(get_sim_time("ps"))
             if time < now:
                 raise RuntimeError(f"the source returned an edge of {changes[-1][0]} at {time} ps, "
                                    f"before the present {now} ps")
             if time > now:
                 await Timer(time - now, "ps")
+                now = time
             for signal, value in changes:
                 if signal == "ref_rise":
                     self._apb_before_rise()
-                    self.handles["ref_clk"].value = 1
+                    handles["ref_clk"].value = 1
                 elif signal != "end":
-                    self.handles[signal].value = value
+                    handles[signal].value = value
         self.falls += 1
 
     def _release(self):
@@ -309,13 +311,12 @@ def _steps(events):
     time of the next edge.
     """
     deadlines = []
-    for index, (time, _, signal, value) in enumerate(events):
-        deadline = math.inf
-        if (signal, value) in FREE:
-            following = PRECEDES[signal]
-            deadline = next((later[0] for later in events[index + 1:]
-                             if (later[2], later[3]) == following), math.inf)
-        deadlines.append(deadline)
+    next_time = {}
+    for time, _, signal, value in reversed(events):
+        deadlines.append(next_time.get(PRECEDES[signal], math.inf)
+                         if (signal, value) in FREE else math.inf)
+        next_time[(signal, value)] = time
+    deadlines.reverse()
 
     steps = []
     waiting = []
