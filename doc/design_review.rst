@@ -200,12 +200,12 @@ changed plan. Each case is entered here with its state.
      - A confirm run started from another run's node voltages or ``uic`` kicks the bias filter
        and fails for the bench's sake, and ff_cold's operating point took over ten minutes.
      - High
-     - Probe and confirm runs start the whole deck from its own operating point, open at the
-       settled code, with the reference placed from the probe's divider edges. A 10 pS shunt
+     - Confirm and step runs start the whole deck from its own operating point, open at the
+       settled code for 300 ns, and place their reference from their own divider edges. A 10 pS shunt
        on every node solves the point in seconds at every corner (note *Whole-loop operating
        point stalled on the divider's dynamic nodes*). The fractional confirm runs until the
        ratio has crossed 16 twice.
-     - Probe and confirm runs start from the deck's own operating point. Rows
+     - Confirm and step runs start from the deck's own operating point. Rows
        ``loop_transistor_count`` and ``loop_transistor_correction`` at every corner.
    * - R13
      - A settling run on the 20 ps step costs as much as the run it replaces.
@@ -346,24 +346,34 @@ built yet names the work that will carry it and is open.
        the code from before the first feed-forward (563, not 752) and saturates the DAC
        44 LSB short, about 0.8 % off, until slips force a relock.
      - Medium
-     - N_int and F are double-buffered and applied together, and the range test reads the
-       DAC code back after the last feed-forward.
-     - Open. Logic bench cases for both write orders.
+     - N_INT and FRAC are buffered, and each write of CONTROL loads both with its own
+       frac_mode, so a new N is one change in either write order. The range test waits for
+       the second DAC code read back since the sequencer last moved the code.
+     - Logic bench cases ``change_of_n_large_frac_first`` and
+       ``change_of_n_large_n_int_first`` (one relock, the loop open within 256 reference
+       cycles and no feed-forward before it), ``change_of_n_fits_frac_first`` and
+       ``change_of_n_fits_n_int_first`` (18.9 to 19.1 at 0.6 of typical K_dac, one
+       feed-forward and no loss of lock) and ``change_of_n_back_to_back`` (16.8 and at once
+       17.8, which fed forward twice into saturation before), for row ``logic_bench``.
    * - R28
      - ``psel`` stays low in the reset test, so ``prdata`` reads zero whatever the state. With
        the monitor's measurements left without reset, CALIBRATION is unknown and the test
        still passes.
      - Medium
-     - The reset test reads every address over APB after reset.
-     - Open. The reset test's APB reads, for row ``logic_reset``.
+     - After reset the test reads every address of the register map once over APB and judges
+       every bit of each read and of every output against its expected value.
+     - Row ``logic_reset``. ``tests/test_logic_rtl.py`` removes the reset of the measurements,
+       changes a reset value and drops an output's driver, and each counts once.
    * - R29
      - cp_trim outside 4…31 (K_dac above about 3.8 or below 0.39 of typical) and a preset
        outside the range in every band (band tables slowed to 0.40) reach their error
        branches in no case.
      - Medium
      - Three logic bench cases, each expecting the error status with the PFD never enabled.
-     - Open. The three calibration-failure cases in the logic bench, for row
-       ``logic_bench``.
+     - Logic bench cases ``calibration_dac_gain_high`` (ΔC 118, cp_trim 3),
+       ``calibration_dac_gain_low`` (ΔC 9, cp_trim 41) and ``calibration_slow_040`` (band 15,
+       no band above 0.803 GHz at code 959), each with STATUS in ERROR, cal_error held, the PFD
+       never enabled and lock never raised, for row ``logic_bench``.
    * - R30
      - The CI job at 5ba2b01 took 100 minutes. The loop bench's chain at tt (35 CPU minutes on
        an idle core) started 26 minutes in, the flow took 86 CPU minutes for 964 flops, and
