@@ -338,8 +338,10 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=No
             "+ ratio_n4 ratio_n3 ratio_n2 ratio_n1 ratio_n0",
             "+ trim_n4 trim_n3 trim_n2 trim_n1 trim_n0",
             "+ band_n3 band_n2 band_n1 band_n0",
-            "+ pfd_en_n en_n div_clk late tap_clk clk_out purtick_analog",
+            "+ pfd_en_n en_n outbuf_en_n div_clk late tap_clk clk_out purtick_analog",
             "Cload clk_out 0 200f",
+            "* the logic's outbuf_en, high from lock on: the runs start at the lock point",
+            "Voutbuf_en_n outbuf_en_n 0 0",
             "",
             "* bench stand-ins for the sequencer's outputs"]
     body += stimulus_sources(stimulus, corner.vdd)

@@ -101,7 +101,11 @@ bit first. An input of the div_clk domain must reach its pin within 3 ns of the 
    * - ``en_n``
      - input
      - ref_clk
-     - low enables the bias, ring and output buffer
+     - low enables the bias and the ring
+   * - ``outbuf_en_n``
+     - input
+     - ref_clk
+     - low enables the output buffer, high holds clk_out low
    * - ``div_clk``
      - output
      -
@@ -243,14 +247,15 @@ metastable in normal operation, and static timing must treat the paths into them
 Connecting the two
 ~~~~~~~~~~~~~~~~~~
 
-The logic's ``dac_code``, ``ratio``, ``cp_trim``, ``band`` and ``pfd_en`` drive ``code_n``,
-``ratio_n``, ``trim_n``, ``band_n`` and ``pfd_en_n`` through inverters, and ``div_clk``, ``late``
-and ``tap_clk`` return from the analog top. The analog top has one enable, ``en_n``, for the bias,
-the ring and the output buffer, while the logic has ``bias_en``, ``ring_en`` and ``outbuf_en``.
-Driving ``en_n`` from ``bias_en`` keeps the logic's 128-cycle wait for the bias ahead of band search.
-The output buffer then runs whenever the ring runs, so ``clk_out`` toggles before lock and must not
-be used until STATUS.lock is set. No simulation joins the two tops in this form. The transistor loop
-bench holds ``en_n`` low from its start and co-simulates only the integral path and the modulator.
+The logic's ``dac_code``, ``ratio``, ``cp_trim``, ``band``, ``pfd_en`` and ``outbuf_en`` drive
+``code_n``, ``ratio_n``, ``trim_n``, ``band_n``, ``pfd_en_n`` and ``outbuf_en_n`` through inverters,
+and ``div_clk``, ``late`` and ``tap_clk`` return from the analog top. The analog top has one enable,
+``en_n``, for the bias and the ring, while the logic has ``bias_en`` and ``ring_en``. Driving
+``en_n`` from ``bias_en`` keeps the logic's 128-cycle wait for the bias ahead of band search. The
+output buffer has its own enable, so ``clk_out`` stays low until the loop is locked (or until
+CONTROL.output_force is set) and never carries the band search. No simulation joins the two tops in
+this form. The transistor loop bench holds ``en_n`` and ``outbuf_en_n`` low from its start, since
+its runs start at the lock point, and co-simulates only the integral path and the modulator.
 
 Registers
 ---------
@@ -287,7 +292,7 @@ the register map that the RTL tests use.
      - [1]
      - 0
      - rw
-     - fractional mode, N = N_INT + FRAC/2^20
+     - fractional mode, N = N_INT + FRAC/2^20; every write of CONTROL loads N_INT and FRAC
    * - 0x00
      - CONTROL
      - start
@@ -336,14 +341,14 @@ the register map that the RTL tests use.
      - [4:0]
      - 18
      - rw
-     - integer part of N, writes of 11 to 27
+     - integer part of N, writes of 11 to 27, taken with FRAC at the next write of CONTROL
    * - 0x08
      - FRAC
      - frac
      - [19:0]
      - 0
      - rw
-     - fractional part of N in units of 2^-20
+     - fractional part of N in units of 2^-20, taken with N_INT at the next write of CONTROL
    * - 0x0C
      - OVERRIDE
      - band
@@ -740,8 +745,9 @@ spurs grow (rows ``fractional_jitter`` and ``fractional_spur``).
 
 .. end generated: programming
 
-With the loop closed, every write of N_INT, of FRAC in fractional mode, or of CONTROL.frac_mode is
-a change of N of its own. The sequencer recomputes cp_trim and k_I for the new N from the stored
+N_INT and FRAC are buffered, and every write of CONTROL loads both into the ratio in force with
+that write's frac_mode, so a new N is one change whatever order the two registers are written in.
+With the loop closed, a write of CONTROL that changes N or the mode is a change of N. The sequencer recomputes cp_trim and k_I for the new N from the stored
 count difference ΔC and feeds the DAC forward by ΔN · 8192/ΔC LSB. When the DAC code after that
 step stays inside 64 to 959 and cp_trim inside 4 to 31, the new ratio, k_I and feed-forward act at
 one divider update and the lock flag stays up. Otherwise the IP relocks through band search at the
@@ -749,13 +755,13 @@ new N and the lock flag falls until it locks again. On a ring where ΔC reads 28
 moves the code by about 293 LSB, so a step of up to about one unit retrims from a code near the
 middle, and a larger one relocks.
 
-For example, to go from 0.9 GHz to 0.905 GHz (N = 18.1) we write FRAC = 104,858 first, which does
-nothing in integer mode, and then CONTROL = 0x3 (enable and frac_mode). That is one change of N,
-with a feed-forward of about 29 LSB, and the loop retrims without losing lock.
+For example, to go from 0.9 GHz to 0.905 GHz (N = 18.1) we write FRAC = 104,858, which waits in
+its buffer, and then CONTROL = 0x3 (enable and frac_mode). That is one change of N, with a
+feed-forward of about 29 LSB, and the loop retrims without losing lock. The sequencer judges the
+feed-forward against 64 to 959 on a DAC code read back after its last feed-forward took effect.
 
-To go from 0.9 GHz to 0.819 GHz, the step is too large to retrim, and a write of N_INT alone would
-start a relock at N = 16 in integer mode. We write FRAC = 398,459 and N_INT = 16, then
-CONTROL = 0x7 (enable, frac_mode and start). The start restarts band search at N = 16.38 in
+To go from 0.9 GHz to 0.819 GHz, the step is too large to retrim. We write FRAC = 398,459 and
+N_INT = 16, which wait in their buffers, then CONTROL = 0x7 (enable, frac_mode and start). The start restarts band search at N = 16.38 in
 fractional mode, whatever the first two writes had begun.
 
 Frequency monitor

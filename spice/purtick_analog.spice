@@ -91,7 +91,7 @@ Cw_dnb dnb vss 2f
 + ratio_n4 ratio_n3 ratio_n2 ratio_n1 ratio_n0
 + trim_n4 trim_n3 trim_n2 trim_n1 trim_n0
 + band_n3 band_n2 band_n1 band_n0
-+ pfd_en_n en_n
++ pfd_en_n en_n outbuf_en_n
 + div_clk late tap_clk clk_out
 
 * oscillator core
@@ -105,6 +105,9 @@ Xdetectors vdd vss ref_clk div_clk
 + trim_n4 trim_n3 trim_n2 trim_n1 trim_n0 pfd_en_n
 + vp ib_cp late purtick_detectors
 
+* output buffer's enable, its own so that clk_out starts with lock and not with the ring
+Xd_outbuf_en vdd vss outbuf_en_n outbuf_en logic_driver
+
 * ratio drivers
 Xd_ratio4 vdd vss ratio_n4 ratio4 logic_driver
 Xd_ratio3 vdd vss ratio_n3 ratio3 logic_driver
@@ -115,7 +118,7 @@ Xd_ratio0 vdd vss ratio_n0 ratio0 logic_driver
 * loads of the oscillator
 Xdivider vdd vss vco ratio4 ratio3 ratio2 ratio1 ratio0 div_clk divider
 Xtap vdd vss vco tap_clk tap
-Xoutbuf vdd vss vco en clk_out outbuf
+Xoutbuf vdd vss vco outbuf_en clk_out outbuf
 
 * top-level wire loads
 Cw_vco vco vss 12f $ 120 um from the ring to divider, tap and buffer
@@ -125,4 +128,5 @@ Cw_vp vp vss 3f $ 30 um pump to V-to-I
 Cw_ib_cp ib_cp vss 4f $ 40 um bias to pump
 Cw_late late vss 5f $ 50 um to the logic
 Cw_tap_clk tap_clk vss 5f $ 50 um to the monitor
+Cw_outbuf_en outbuf_en vss 3f $ 30 um from its driver
 .ends purtick_analog

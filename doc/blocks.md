@@ -65,8 +65,8 @@ their own:
 | `purtick_oscillator` | `purtick_ictl`, the band drivers and the ring | the band sweep and the tuning-curve fit |
 | `purtick_detectors` | pfd, cp and bbpd with the trim and pfd-enable drivers | the settling run |
 
-`purtick_analog` adds the divider, tap and outbuf with the ratio drivers and the top-level wire
-loads.
+`purtick_analog` adds the divider, tap and outbuf with the ratio drivers, the output buffer's own
+enable driver and the top-level wire loads.
 
 ## Timing between blocks
 

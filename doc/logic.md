@@ -37,14 +37,17 @@ first reverses after 64 updates, and lock follows from the lock detector.
 | RETRIM | 7 | new cp_trim, k_I and feed-forward for a new N |
 | ERROR | 8 | cal_error high, loop open, lock never raised; left by CONTROL.start or enable |
 
-With the loop closed, a change of N_INT, FRAC or CONTROL.frac_mode starts a retrim from the stored
-ΔC. If the new cp_trim lies in 4..31 and the DAC code after the feed-forward stays inside 64..959,
+N_INT and FRAC are buffered in `regs`, and each write of CONTROL loads both into the ratio in force
+with that write's frac_mode. With the loop closed, a write of CONTROL that changes N or the mode
+starts a retrim from the stored ΔC. The retrim waits for the second DAC code read back since the
+sequencer last moved the code, because the first may predate the last feed-forward. If the new
+cp_trim lies in 4..31 and that code plus the new feed-forward stays inside 64..959,
 the new ratio, k_I and feed-forward are sent in one transfer, so they act at the same div_clk update,
 and cp_trim follows when the transfer is acknowledged (two or three reference cycles later). Any
 other change relocks through band search at the new N. A switch between integer and fractional mode
 is the same kind of change: `mash111` clears its accumulators at the update where frac_en changes,
-and the feed-forward carries F·f_ref/K_dac. Each register write is a change of its own, so writing
-N_INT and then FRAC steps N twice.
+and the feed-forward carries F·f_ref/K_dac. Writing N_INT and FRAC in either order, then CONTROL,
+is one change of N.
 
 A loss of lock, or CONTROL.start, restarts at band search. The sequencer goes to ERROR when ΔC ≤ 0,
 when cp_trim is outside 4..31, when the preset is outside 64..959 both in the chosen band and in
@@ -249,12 +252,17 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | 18.0 to 18.1, fractional | retrim (code 398 after feed-forward), no slip, 2.0 µs, mean phase −3 ps |
 | 16.0 to 17.0, integer | retrim (code 812), no slip, 3.2 µs, mean phase 1 ps |
 | 20.0 to 19.0, integer | retrim (code 259), no slip, 2.6 µs, mean phase −6 ps |
-| 16.2 to 17.8, fractional | relock (code 563 would reach 1067), 14.2 µs after its band search, flag 17.5 µs |
+| 16.2 to 17.8, fractional, FRAC then N_INT and N_INT then FRAC | one relock in each order, the loop opened 47 cycles after the write of CONTROL with no feed-forward before it, band search over 11.3 µs after the write, flag 18.1 µs after band search |
+| 18.9 to 19.1 at 0.6 of K_dac, both orders | one retrim with a 96 LSB feed-forward, no slip, lock held, 13.5 ppm, mean phase −15.5 ps |
+| 16.8, then 17.8 at once | the second change relocks from a fresh read-back (code 753, 1068 with its feed-forward) |
 | 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 40 and −7 ps |
 | loss (held 3 % fast) and relock | lock cleared after 1.8 µs, relock 13.7 µs after band search, flag 20.5 µs |
 | held open at +1, +3, +10 % | lock never raised, and cleared when held after lock |
 | ring stopped | lock cleared after 4.4 µs, monitor count 0 with its flag |
 | flat and falling tables | cal_error, loop never closed |
+| K_dac ×4.0 and ×0.35 | cp_trim 3 and 41 from ΔC 118 and 9, cal_error, pfd never enabled, lock never raised |
+| table ×0.40 | no band reaches the preset (band 15, 0.803 GHz at code 959), cal_error, pfd never enabled, lock never raised |
+| gear shift, reversals at updates 63 and 65 | high gear kept by the first, tracking gear from the second |
 | ideal edges ±2 ps, and 0.2 % fast | no slip, and lock cleared 10.2 µs after the frequency error starts (5.2 µs after the first slip) |
 | band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 248), no restart |
 | monitor on the model locked at 0.8 to 1.0 GHz, 2,048 cycles, ±1 % window from reset | worst error 0.023 %, flag never raised |
@@ -265,8 +273,8 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | bring-up, held open 24 LSB off the lock code, closed at it with tracking_gear | lock cleared 5.3 µs after opening; STATUS.gear_high low in all 50 reads from 4 cycles before closure to 146 after; flag 4.6 µs and 100 ppm 1.5 µs after closure, code 1 LSB from the lock code; the sequencer's own closure with the bit set reads high gear |
 | codes 511 and 512 across the domains | only codes the other domain held, both ways |
 
-Each write of N_INT or FRAC is its own change, so 16.2 to 17.8 went through 16.8 (code 752 after
-its retrim) before the second write relocked. The whole bench took 325 and 371 CPU seconds in
-its last two runs on a shared machine, builds and the reset test included. The bring-up case
-takes about 30 of them.
+The whole bench, with these cases, its fresh Verilator build and the reset test, took 182 CPU
+seconds on a shared machine (366 in the CI job at 0024459, before the edges that no flop samples
+were joined to the next edge and the band sweep restarted through CONTROL.start). The band sweep
+takes about 96 of them.
 
