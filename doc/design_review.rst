@@ -200,12 +200,12 @@ changed plan. Each case is entered here with its state.
      - A confirm run started from another run's node voltages or ``uic`` kicks the bias filter
        and fails for the bench's sake, and ff_cold's operating point took over ten minutes.
      - High
-     - Probe and confirm runs start the whole deck from its own operating point, open at the
-       settled code, with the reference placed from the probe's divider edges. A 10 pS shunt
+     - Confirm and step runs start the whole deck from its own operating point, open at the
+       settled code for 300 ns, and place their reference from their own divider edges. A 10 pS shunt
        on every node solves the point in seconds at every corner (note *Whole-loop operating
        point stalled on the divider's dynamic nodes*). The fractional confirm runs until the
        ratio has crossed 16 twice.
-     - Probe and confirm runs start from the deck's own operating point. Rows
+     - Confirm and step runs start from the deck's own operating point. Rows
        ``loop_transistor_count`` and ``loop_transistor_correction`` at every corner.
    * - R13
      - A settling run on the 20 ps step costs as much as the run it replaces.

@@ -160,20 +160,20 @@ caught by LVS.
 
 The loop bench (`benches/model.py loop`) runs the two-run form of the architecture at every corner.
 It picks the band nearest each target from every band at mid code on the ring alone, fed by the
-operating point of bias, DAC and V-to-I. Two open counts on the oscillator core with its real loads
-(the divider, the tap and the output buffer into 200 fF, the ring started from its operating point
-as the whole deck starts it) hold the DAC at codes 256 and 768 and count 300 to 400 ns later, which
-gives K_dac, the preset, cp_trim and k_I by the trim's equations. At tt these counts read 7.6 and
-29 ppm above the whole deck's, so the trim lands on the same settings (note *Open counts on the
+operating point of bias, DAC and V-to-I. Two open counts on the oscillator core (one gate in place
+of the divider's, tap's and buffer's inputs, the ring started from its operating point as the whole
+deck starts it) hold the DAC at codes 256 and 768 and count 300 to 400 ns later, which gives K_dac,
+the preset, cp_trim and k_I by the trim's equations. At tt these counts read 6.1 ppm above and
+15 ppm below the whole deck's, so the trim lands on the same settings (note *Open counts on the
 oscillator core*). Fit runs at nine codes give the ring's tuning curve against its input current,
 carried onto the open counts. The settling run keeps bias, DAC, V-to-I, PFD, pump and detector as
 transistors with the co-simulated `integ` and `mash111`, and replaces the ring and divider by an
 XSPICE `d_osc` and a counter fitted at that corner. It closes the loop from the preset and a 1.5 ns
 phase error and judges the last 2 µs of 6 µs.
 
-A probe run then starts the whole deck from its own operating point, open at the settled code for
-300 ns, and gives the divider edges from which the closed runs place their first reference edge.
-At ss_hot and ff_cold, and for N = 16.38 at tt, the confirm run closes 300 ps off the lock point for
+The closed runs then start the whole deck from its own operating point, open at the settled code
+for 300 ns, where each pauses, fits its own last divider edges and places its first reference edge
+from them (note *Closed runs place their own reference edge*). At ss_hot and ff_cold, and for N = 16.38 at tt, the confirm run closes 300 ps off the lock point for
 ten reference cycles (N = 16.38 until the ratio has crossed 16 twice), counts VCO edges in every
 divider cycle and checks that the pump, the detector and the offset all move the right way. At tt
 the integer case closes twice at the lock point itself, straight into tracking gear through
