@@ -668,7 +668,11 @@ and roughly 34 µs after reset.
 
 Once the integral path has left acquisition gain, a slip or a run of equal decisions longer than
 LOCK_THRESHOLDS.r_loss is a loss of lock. So is a div_clk that stops for 256 reference cycles. A
-loss clears STATUS.lock and restarts at band search at the requested N, with the loop open, band 8
+sustained frequency error of relative size ε from lock is a slip once the divider has moved one or
+two cycles against the reference, which of the two depending on the phase at which the lock
+detector took its reference marker. STATUS.lock therefore falls between 1/ε + 2 and about
+2/ε + 67 reference cycles after the error starts, 10.0 to 21.3 µs at 0.2 %. A loss clears
+STATUS.lock and restarts at band search at the requested N, with the loop open, band 8
 and the DAC at 512. A write of 1 to CONTROL.start does the same at any time after band search has
 begun.
 

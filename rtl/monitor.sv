@@ -33,24 +33,26 @@ module monitor (
     localparam int DEAD_CYCLES = 64;
 
     // tap domain
-    logic        gate, gate_meta, gate_tap;
+    logic        gate, gate_tap, gate_last;
     logic [13:0] tap_count;
     logic [3:0]  activity;
 
+    sync gate_sync_bit (.clk(tap_clk), .rst_n(tap_rst_n), .d(gate), .q(gate_tap));
+
+    // The first counted edge restarts the count at one rather than clearing it a cycle earlier,
+    // because only the synchroniser's output may feed logic. The counted edges are the same. The
+    // count stays one assignment, since two branches moved the flat synthesis enough to miss setup
+    // in mash111.
     always_ff @(posedge tap_clk or negedge tap_rst_n) begin
         if (!tap_rst_n) begin
-            gate_meta <= 1'b0;
-            gate_tap <= 1'b0;
+            gate_last <= 1'b0;
             tap_count <= '0;
             activity <= '0;
         end else begin
-            gate_meta <= gate;
-            gate_tap <= gate_meta;
+            gate_last <= gate_tap;
             activity <= activity + 4'd1;
-            if (gate_meta && !gate_tap)
-                tap_count <= '0;
-            else if (gate_tap && tap_count != '1)
-                tap_count <= tap_count + 14'd1;
+            if (gate_tap)
+                tap_count <= !gate_last ? 14'd1 : tap_count == '1 ? tap_count : tap_count + 14'd1;
         end
     end
 

@@ -120,6 +120,53 @@ def test_slip_span_must_hold_a_period():
         analysis.slips(periods(10), [T_REF], 5 * T_REF, 4 * T_REF)
 
 
+def cycles_to_lock_low(error, first_marker, late_reference):
+    """The lock detector's rule, edge by edge: cycles from the bench's start to lock read low.
+
+    Div edge k comes k / (1 + error) reference cycles after the first reference edge, on which it
+    starts. In lock, marker k is captured at reference edge k or k + 1, and the reference marker
+    at offset 1 when late_reference, else 0; the difference is the marker's offset less that one.
+    """
+    for marker in range(first_marker, 10**6, 64):
+        time = marker / (1 + error)
+        capture = math.floor(time) + 1
+        difference = capture - marker - (1 if late_reference else 0)
+        if abs(difference) > 1:
+            return capture + 2 + 1
+    raise AssertionError("no slip")
+
+
+def test_slip_detection_windows_at_two_tenths_of_a_percent():
+    (best, one_slip), (two_slips, worst) = analysis.slip_detection_windows(0.002)
+    assert best == pytest.approx(503)
+    assert one_slip == pytest.approx(500 + 64 / 1.002 + 4)
+    assert two_slips == pytest.approx(1003)
+    assert worst == pytest.approx(1000 + 64 / 1.002 + 4)
+    (best, _), (_, worst) = analysis.slip_detection_windows(-0.002)
+    assert best == pytest.approx(503)
+    assert worst == pytest.approx(1000 + 64 / 0.998 + 4)
+
+
+@pytest.mark.parametrize("error", [0.002, -0.002, 0.0125, -0.0007])
+def test_slip_detection_windows_hold_every_marker_phase(error):
+    windows = analysis.slip_detection_windows(error)
+    for late_reference in (False, True):
+        one_cycle = late_reference == (error > 0)
+        low, high = windows[0] if one_cycle else windows[1]
+        cycles = [cycles_to_lock_low(error, first, late_reference) for first in range(1, 65)]
+        assert all(low < value <= high for value in cycles)
+        # both ends are reached, to the reference edge
+        assert min(cycles) < low + 2
+        assert max(cycles) > high - 2
+
+
+def test_slip_detection_needs_an_error():
+    with pytest.raises(ValueError):
+        analysis.slip_detection_windows(0.0)
+    with pytest.raises(ValueError):
+        analysis.slip_detection_windows(1 / 64)
+
+
 # band search end and monitor reading
 
 def test_band_search_ends_at_the_first_trim_code():

@@ -12,6 +12,7 @@ T_REF = 1 / F_REF
 FREQUENCY_WINDOW = 1e-6
 LOCK_PPM = 100.0
 TAP_DIVIDE = 16
+MARKER = 64                 # div cycles between the lock detector's markers
 PUMP_GAIN = 5271            # the trim's cp_trim constant in 2^-8
 
 
@@ -83,6 +84,23 @@ def slips(falls, div_rises, t_from, t_to):
         raise ValueError("the span holds no whole reference period")
     counts = np.diff(np.searchsorted(div_rises, bounds, side="left"))
     return int(np.sum(np.abs(counts - 1)))
+
+
+def slip_detection_windows(error):
+    """Reference cycles from the start of a frequency error to lock read low, one window a phase.
+
+    The divider starts on a reference edge from lock, where the lock detector's difference sits at
+    0 or -1 by the side of the edge on which its reference marker was captured (at 0 or +1 for a
+    slow divider). A relative error moves the divider |error| of a cycle a reference cycle, so the
+    slip is called at the first marker after it has moved more than one cycle or more than two.
+    Lock falls at the third reference edge after that marker (capture, synchroniser output,
+    lock's own flop). The bench reads lock at a fall and counts from the fall half a cycle before
+    the first edge, one cycle more in all.
+    """
+    if not 0 < abs(error) < 1 / MARKER:
+        raise ValueError("the error must be nonzero and less than a cycle a marker")
+    spacing = MARKER / (1 + error)
+    return [(gain / abs(error) + 3, gain / abs(error) + spacing + 4) for gain in (1, 2)]
 
 
 def mean_phase_s(div_rises, t_from, t_to):

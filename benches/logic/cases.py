@@ -641,21 +641,16 @@ async def lock_detector(dut, case, result):
         cleared = analysis.first_time(falls, record.array("lock"), lambda value: value == 0, start)
         result.check("lock cleared by the slip", cleared is not None)
         if cleared is not None:
-            first_slip = first_slip_time(falls, record.array("div_rises"), start)
+            cycles = (cleared - start) / T_REF
+            windows = analysis.slip_detection_windows(float(case["frequency_error"]))
+            (best, one_cycle_end), (two_cycles_start, worst) = windows
             result.figure("lock_cleared_after_us", (cleared - start) * 1e6)
-            # the slip count compares 256 div edges with 256 ref edges, so two such windows
-            result.check("lock cleared within 10.24 us of the first slip",
-                         first_slip is not None and cleared - first_slip <= 512 * T_REF,
-                         "no slip seen" if first_slip is None
-                         else f"{(cleared - first_slip) * 1e6:.2f} us")
+            result.check(f"lock cleared {best:.0f} to {worst:.0f} reference cycles after the error "
+                         f"starts, within a marker of the divider moving one or two cycles",
+                         any(low < cycles <= high for low, high in windows),
+                         f"{cycles:.0f} cycles, windows {best:.1f} to {one_cycle_end:.1f} and "
+                         f"{two_cycles_start:.1f} to {worst:.1f}")
     bench.stop()
-
-
-def first_slip_time(falls, div_rises, t_from):
-    bounds = falls[falls >= t_from]
-    counts = np.diff(np.searchsorted(div_rises, bounds, side="left"))
-    slipped = np.flatnonzero(counts != 1)
-    return float(bounds[slipped[0] + 1]) if len(slipped) else None
 
 
 async def gear_shift(dut, case, result):

@@ -109,10 +109,30 @@ and the difference stays within ±1. A difference outside ±1 is a slip.
 | run over R_lock | interval not clean | interval not clean |
 | no marker for 256 reference cycles | loss | loss |
 
-Lock rises at the fourth clean interval after the reference once integ has left high gear. Over
-256 cycles a slip catches a frequency error above about 0.8 %, and runs over R_lock = 64 catch an
-error below about 0.8 % (a beat of 1/(2·64) per cycle). The lock detector is cleared while the loop
-is open.
+Lock rises at the fourth clean interval after the reference once integ has left high gear. The
+lock detector is cleared while the loop is open.
+
+In lock the markers sit on reference edges, so each is captured at its own edge or one later, and
+the difference dithers between 0 and +1, or between −1 and 0, by the side on which the reference
+marker was captured. A sustained relative frequency error ε then moves the divider by |ε| of a
+cycle each reference cycle, and the slip is called at the first marker after the divider has moved
+more than one cycle, or more than two, against the edges it held in lock. Which of the two applies
+depends on that phase alone. Markers come every 64 div cycles, and lock falls at the third
+reference edge after the slip's marker (its capture, the synchroniser's output and the lock flop).
+Counted from the reference edge at which the error starts, lock falls after
+
+| markers' phase | earliest | latest |
+|---|---|---|
+| one cycle to move | more than 1/\|ε\| + 2 | 1/\|ε\| + 64/(1+ε) + 3 |
+| two cycles to move | more than 2/\|ε\| + 2 | 2/\|ε\| + 64/(1+ε) + 3 |
+
+reference cycles, so over every phase the detection time lies between 1/|ε| + 2 and
+2/|ε| + 64/(1+ε) + 3 cycles. At ε = 0.2 % that is 502 to 1,067 cycles (10.0 to 21.3 µs). For
+example, the logic bench reads lock low 510 cycles after 0.2 % fast edges start and 1,026 after
+0.2 % slow ones, one in each window. The same rule bounds qualification, which spans four intervals
+(256 cycles) after the reference marker: a slip stops it for every error above 2/256 (0.8 %), and
+for one above 1/256 at a favourable phase. Runs over R_lock = 64 catch an error below about 0.8 %
+(a beat of 1/(2·64) per cycle).
 
 R_lock must sit above the loop's own runs in lock. At tracking gain the integral path's limit cycle
 gives runs of 11 to 52 (median 24) on the model at every start-up case of the logic bench, so a
@@ -123,11 +143,12 @@ intervals, so the flag typically rises 8 to 10 µs after integ leaves high gear.
 ## Monitor
 
 The monitor raises a gate of G reference cycles, synchronised into the tap_clk domain as one bit,
-and counts tap edges while the synchronised gate is high. That copy returns as a busy bit, and once
-it falls the count is held and read across. A reading is within one count of f_vco·G/(16·f_ref),
-for example 2,304 at 0.9 GHz over 2,048 cycles, so over 2,048 cycles the reading error from 0.8 to
-1.0 GHz is at most 0.05 %. Counters have 14 bits, enough for 6,100 counts at 2.4 GHz over 2,048
-cycles.
+and counts tap edges while the synchronised gate is high. The first such edge restarts the count at
+one, so the count is cleared without any logic on the synchroniser's first flop. That copy returns
+as a busy bit, and once it falls the count is held and read across. A reading is within one count of
+f_vco·G/(16·f_ref), for example 2,304 at 0.9 GHz over 2,048 cycles, so over 2,048 cycles the reading
+error from 0.8 to 1.0 GHz is at most 0.05 %. Counters have 14 bits, enough for 6,100 counts at 2.4
+GHz over 2,048 cycles.
 
 Whenever the ring runs, the monitor counts back to back over MONITOR_GATE (2,048 cycles from reset)
 and compares each count with MONITOR_WINDOW, whose limits are inclusive. Band search and trim take
@@ -263,7 +284,7 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | K_dac ×4.0 and ×0.35 | cp_trim 3 and 41 from ΔC 118 and 9, cal_error, pfd never enabled, lock never raised |
 | table ×0.40 | no band reaches the preset (band 15, 0.803 GHz at code 959), cal_error, pfd never enabled, lock never raised |
 | gear shift, reversals at updates 63 and 65 | high gear kept by the first, tracking gear from the second |
-| ideal edges ±2 ps, and 0.2 % fast | no slip, and lock cleared 10.2 µs after the frequency error starts (5.2 µs after the first slip) |
+| ideal edges ±2 ps, then 0.2 % fast and 0.2 % slow | no slip, then lock read low 510 and 1,026 cycles after the error starts, each against 503 to 568 or 1,003 to 1,068 cycles by the markers' phase as the bench reads it |
 | band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 248), no restart |
 | monitor on the model locked at 0.8 to 1.0 GHz, 2,048 cycles, ±1 % window from reset | worst error 0.023 %, flag never raised |
 | monitor window at N = 18, 512 cycles, limits on 575 and 577 | readings 576, flag low, raised one count beyond either limit, held until cleared |
