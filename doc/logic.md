@@ -267,17 +267,17 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 
 | case | result |
 |---|---|
-| start-up, typical table | frequency lock 13.6 µs after band search, flag 21.4 µs |
-| start-up, K_dac ×1.4 and ×0.6 | 14.0 and 14.6 µs, flag 21.4 and 21.4 µs |
-| start-up, table ×0.8 and ×0.45 | 14.4 and 14.8 µs, flag 21.9 and 22.4 µs |
-| 18.0 to 18.1, fractional | retrim (code 398 after feed-forward), no slip, 2.0 µs, mean phase −3 ps |
-| 16.0 to 17.0, integer | retrim (code 812), no slip, 3.2 µs, mean phase 1 ps |
-| 20.0 to 19.0, integer | retrim (code 259), no slip, 2.6 µs, mean phase −6 ps |
+| start-up, typical table | frequency lock 14.5 µs after band search, flag 21.4 µs |
+| start-up, K_dac ×1.4 and ×0.6 | 14.6 and 14.8 µs, flag 21.4 and 22.7 µs |
+| start-up, table ×0.8 and ×0.45 | 14.6 and 14.8 µs, flag 23.1 and 22.4 µs |
+| 18.0 to 18.1, fractional | retrim (code 398 after feed-forward), no slip, 2.3 µs, mean phase 1 ps |
+| 16.0 to 17.0, integer | retrim (code 813), no slip, 3.4 µs, mean phase 1 ps |
+| 20.0 to 19.0, integer | retrim (code 259), no slip, 3.0 µs, mean phase −5 ps |
 | 16.2 to 17.8, fractional, FRAC then N_INT and N_INT then FRAC | one relock in each order, the loop opened 47 cycles after the write of CONTROL with no feed-forward before it, band search over 11.3 µs after the write, flag 18.1 µs after band search |
 | 18.9 to 19.1 at 0.6 of K_dac, both orders | one retrim with a 96 LSB feed-forward, no slip, lock held, 13.5 ppm, mean phase −15.5 ps |
 | 16.8, then 17.8 at once | the second change relocks from a fresh read-back (code 753, 1068 with its feed-forward) |
-| 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 40 and −7 ps |
-| loss (held 3 % fast) and relock | lock cleared after 1.8 µs, relock 13.7 µs after band search, flag 20.5 µs |
+| 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 63 and −3 ps |
+| loss (held 3 % fast) and relock | lock cleared after 1.8 µs, relock 14.3 µs after band search, flag 21.8 µs |
 | held open at +1, +3, +10 % | lock never raised, and cleared when held after lock |
 | ring stopped | lock cleared after 4.4 µs, monitor count 0 with its flag |
 | flat and falling tables | cal_error, loop never closed |
@@ -285,7 +285,7 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | table ×0.40 | no band reaches the preset (band 15, 0.803 GHz at code 959), cal_error, pfd never enabled, lock never raised |
 | gear shift, reversals at updates 63 and 65 | high gear kept by the first, tracking gear from the second |
 | ideal edges ±2 ps, then 0.2 % fast and 0.2 % slow | no slip, then lock read low 510 and 1,026 cycles after the error starts, each against 503 to 568 or 1,003 to 1,068 cycles by the markers' phase as the bench reads it |
-| band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 248), no restart |
+| band sweep N = 16 to 20 by 1/64 | every preset inside 64..959 (least margin 210), no restart |
 | monitor on the model locked at 0.8 to 1.0 GHz, 2,048 cycles, ±1 % window from reset | worst error 0.023 %, flag never raised |
 | monitor window at N = 18, 512 cycles, limits on 575 and 577 | readings 576, flag low, raised one count beyond either limit, held until cleared |
 | gate and window rewritten halfway through a gate | running count 2,304 judged against its own window, then 1,153 over 1,024 cycles, no flag; a window that excludes the count acts from the next gate |
@@ -294,8 +294,8 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | bring-up, held open 24 LSB off the lock code, closed at it with tracking_gear | lock cleared 5.3 µs after opening; STATUS.gear_high low in all 50 reads from 4 cycles before closure to 146 after; flag 4.6 µs and 100 ppm 1.5 µs after closure, code 1 LSB from the lock code; the sequencer's own closure with the bit set reads high gear |
 | codes 511 and 512 across the domains | only codes the other domain held, both ways |
 
-The whole bench, with these cases, its fresh Verilator build and the reset test, took 182 CPU
-seconds on a shared machine (366 in the CI job at 0024459, before the edges that no flop samples
+The figures are those of the bench at 01ad6ab. The whole bench, with these cases, its fresh
+Verilator build and the reset test, took 182 CPU seconds on a shared machine (366 in the CI job at 0024459, before the edges that no flop samples
 were joined to the next edge and the band sweep restarted through CONTROL.start). The band sweep
 takes about 96 of them.
 
