@@ -192,10 +192,11 @@ changed plan. Each case is entered here with its state.
      - High
      - The two-run form at every corner in CI; ``make loop`` keeps the whole transistor loop
        at tt with its record in ``doc/results/``.
-     - The CPU time of every run is in the loop bench's log. In the CI job at 5ba2b01 the
-       loop bench at tt took 125 CPU minutes and 48 minutes of wall time, and the job 100
-       minutes, so R11 is not met yet. Its chain of dependent runs takes about 35 CPU
-       minutes on an idle core. R30 and R35 carry it.
+     - The CPU time of every run is in the loop bench's log. In the CI job at 93974a6 the
+       loop bench took 36.6 CPU minutes and 23.7 minutes of wall time at tt, and 11.8 and
+       13.7 CPU minutes at ss_hot and ff_cold, and the job 30.2 minutes (125 CPU minutes and
+       48 minutes of wall time at tt, and 100 minutes, at 5ba2b01). R30 and R35 carry the
+       job's time.
    * - R12
      - A confirm run started from another run's node voltages or ``uic`` kicks the bias filter
        and fails for the bench's sake, and ff_cold's operating point took over ten minutes.
@@ -311,7 +312,7 @@ built yet names the work that will carry it and is open.
        tracking gear (R34). The 200 ps step comes 300 ns after closure and is followed for
        0.5 µs. The bench stops if either run is in high gear, has slipped or has moved the
        accumulator by more than a few LSB before the step.
-     - Row ``model_agreement`` at tt: 8.05 % in the CI job at 0024459 (23 % at 5ba2b01), both
+     - Row ``model_agreement`` at tt: 8.27 % in the CI job at 93974a6 (23 % at 5ba2b01), both
        runs in tracking gear and 1 LSB from their start at the step;
        ``test_phase_step_response`` in ``tests/test_model_timedomain.py``.
    * - R24
@@ -339,8 +340,8 @@ built yet names the work that will carry it and is open.
      - The flow bench prints setup and hold slack each as the worst over the slow and fast
        corners, as the locked rows now say.
      - ``tests/test_flow_reports.py``, with the worse slack at either corner in turn. The
-       flow bench read 0.172 ns of setup (slow corner) and 0.090 ns of hold (fast corner) in
-       the CI job at 0024459.
+       flow bench read 0.286 ns of setup and 0.095 ns of hold, each the worst over both
+       corners, in the CI job at 93974a6.
    * - R27
      - A change from 16.2 to 17.8 written as F, then N_int: the second retrim judges 878 on
        the code from before the first feed-forward (563, not 752) and saturates the DAC
@@ -436,20 +437,21 @@ Time of the CI job
 
 R30 and R35 are judged by the CI job's wall time and by the CPU time that every bench and each of
 its runs print in the job's log. The budget is 30 minutes and 260 CPU minutes in all: the loop bench
-60 at tt and 20 at each other corner, the model bench 10 a corner, the flow 40 and the faults 35.
-The job at 0024459 took 66 minutes (56 for the rows, 8 for the faults) and 364 CPU minutes by its
-benches' logs, against 100 minutes and about 480 CPU minutes for the rows at 5ba2b01. The loop bench
-kept its whole deck to 3.39 µs at tt and 0.81 µs elsewhere, the model bench came within its 10 CPU
-minutes a corner (8.2 to 8.8), and the flow to 41.7 CPU minutes. The loop bench (78.5, 28.4 and
-31.3 CPU minutes against 60, 20 and 20), the spur bench (66.9 against 15) and the block benches
-(33.1 against 25) stay over their shares, so both cases stay open. ``signoff/pending`` (ci_time)
-names the runs that are over and what was tried.
+60 at tt and 20 at each other corner, the model bench 10 a corner, the spur bench 15, the block
+benches 25, the logic bench 5, the flow 40, the ring configuration 5 and the faults 35. The job at
+93974a6 took 30.2 minutes (23.7 for the rows, 5.1 for the faults) and 150.5 CPU minutes by its
+benches' logs, against 66 minutes and 364 CPU minutes at 0024459 and 100 minutes at 5ba2b01. Every
+bench came inside its share: the loop bench 36.6, 11.8 and 13.7 CPU minutes with 2.83 µs of whole
+deck at tt at 514 CPU-s a µs, the model bench 4.7 to 5.3 a corner, the spur bench 13.4, the block
+benches 11.8, the logic bench 2.7, the flow 23.7, the ring configuration 2.4 and the faults 19.6.
+The 30 minutes are exceeded by 0.2, set by the loop bench's chain at tt (23.7 minutes of wall
+time), so ``signoff/pending`` (ci_time) keeps the case open with what cut the job.
 
 Planted faults and findings
 ---------------------------
 
 Four faults are planted to show that the checks catch them: F1, F2, F5 and F7. In the CI job at
-5ba2b01 every one was caught, since a fault that is not caught fails sign-off and neither
+93974a6 every one was caught, since a fault that is not caught fails sign-off and neither
 configuration failed. The jitter estimate, the runs at the crossings of the ranges and the flow
 found the other cases. Each is entered here with its state.
 
@@ -466,14 +468,14 @@ found the other cases. Each is entered here with its state.
        ±1 (``tests/faults/logic_slip_window.patch``).
      - A marker that reads 63 or 65 reference cycles in lock counts as a slip, so the
        start-up and change-of-N cases see lock late, dropped or never raised.
-     - Aimed at row ``logic_bench``. Caught in the CI job at 16f93e9: 84 failed checks.
+     - Aimed at row ``logic_bench``. Caught in the CI job at 93974a6: 109 failed checks.
    * - F2
      - Planted: R_p drawn as one 20 kΩ unit instead of two
        (``tests/faults/vtoi_single_rp.patch``).
      - R_p/R_d falls from 2 to 1 while the trim still sets the pump for 2, so the unity-gain
        frequency falls by about half.
      - Aimed at row ``bandwidth_low`` of the model bench, which measures the ratio in its
-       V-to-I run. Caught in the CI job at 16f93e9: 0.488 MHz at tt against 0.8 MHz.
+       V-to-I run. Caught in the CI job at 93974a6: 0.482 MHz at tt against 0.8 MHz.
    * - F3
      - Seen by the review of the first loop and left open: the ring's stages at minimum length
        and the floor filter's corner near 1 MHz. The jitter estimate by source gave 92 ps at
@@ -523,4 +525,5 @@ found the other cases. Each is entered here with its state.
        fourth cell starts in the middle of a cycle, and the cycles around either step come
        out short or long by 8 VCO cycles or more.
      - Aimed at row ``divider_count`` of the divider bench, which counts VCO edges in every
-       output cycle (R4).
+       output cycle (R4). Caught in the CI job at 93974a6: 54, 54 and 56 miscounts at tt,
+       ss_hot and ff_cold.

@@ -36,78 +36,76 @@ fingers merged). The model's parameters are measured from the blocks in the same
 corner. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, resistors and MIM high) and
 ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low). The figures come from one run of `make test`
 (the CI job: the ring drawn and extracted, unit tests, then `signoff run` on both configurations) on
-a clean clone of commit 0024459 with an empty HOME on 2026-12-21, recorded in
-`doc/results/signoff_values.csv`. The job failed on one row, `loop_fractional_lock`, which read
-183 ppm with the loop bench's fit runs cut to five codes. They are back at nine at c154c95, where the
-same settling run, repeated alone on that job's own runs, read 20.4 ppm (note *Five fit codes broke
-the fractional settling run*). The ring's configuration ends `SIGNOFF PASS`, and every other row of
-the main configuration is met at every corner but one, which stands in `signoff/pending` with its
-figures.
+a clean clone of commit 93974a6 with an empty HOME on 2026-12-22, recorded in
+`doc/results/signoff_values.csv`. The job passed. The ring's configuration ends `SIGNOFF PASS`, and
+the main configuration `SIGNOFF OPEN`: every row is met at every corner but one, which stands in
+`signoff/pending` with its figures.
 
 - jitter, 19.5 to 20.6 ps against 12 ps (an estimate). The ring's own share, 12.0 to 13.9 ps,
   already fills the row, and the control node adds 13.6 to 16.5 ps, so it needs the redesigned
   control node and ring input mirror of the third review (R18, R19).
 
-The job took 66 minutes on 8 cores: 56 for the rows, 8 for the three faults of the main
-configuration, and about 2 for the installation, the drawn ring and the unit tests. That is over the
-plan's 30 (45 on a slower machine). Its benches report 364 CPU minutes in all, against 260, each
-printing its CPU time and its runs' in its log:
+The job took 30.2 minutes on 8 cores: 23.7 for the rows, 5.1 for the three faults of the main
+configuration, and about 1.4 for the installation, the drawn ring and 522 unit tests. Its benches
+report 150.5 CPU minutes in all, against the plan's 260, each printing its CPU time and its runs' in
+its log, and every bench is inside its share:
 
-| bench | CPU minutes in the job at 0024459 | share in the plan |
+| bench | CPU minutes in the job at 93974a6 | share in the plan |
 |---|---|---|
-| loop | 78.5 at tt, 28.4 at ss_hot, 31.3 at ff_cold | 60, 20, 20 |
-| model | 8.2, 8.4, 8.8 | 10 a corner |
-| spur, 10 samples | 66.9 | 15 |
-| vco, tap, divider, bbpd | 7.6, 0.6, 13.3, 11.6 (33.1 in all) | 25 |
-| logic | 6.1 | 5 |
-| flow | 41.7 (19.4 minutes of wall time) | 40 |
-| ring configuration | 12.3 | 5 |
-| faults | 40.0 (V-to-I 21.2 on the model bench, divider 12.6, logic 6.2) | 35 |
+| loop | 36.6 at tt, 11.8 at ss_hot, 13.7 at ff_cold | 60, 20, 20 |
+| model | 4.9, 4.7, 5.3 | 10 a corner |
+| spur, 10 samples | 13.4 | 15 |
+| vco, tap, divider, bbpd | 3.2, 0.3, 4.7, 3.6 (11.8 in all) | 25 |
+| logic | 2.7 | 5 |
+| flow | 23.7 (10.7 minutes of wall time) | 40 |
+| ring configuration | 2.4 | 5 |
+| faults | 19.6 (V-to-I 12.7 on the model bench, divider 4.5, logic 2.4) | 35 |
 
-The loop bench at tt is the job's longest chain, 56 minutes of wall time. Its whole deck ran
-3.39 µs at 825 CPU-s a simulated µs (runs int_probe, int_step_0, int_step_200, frac_probe and
-frac_confirm), inside the plan's 3.5 µs but above its 800 CPU-s, and its open counts on the
-oscillator core, fit runs, settling runs and pump runs add about 1,900 CPU-s. The spur bench's ten
-samples and the divider and detector benches are the other large items. What was tried and what is
-over stands in `signoff/pending` (`ci_time`). The pending list, `signoff/pending`, names every row
-or part that is not met. The datasheet, `doc/datasheet.rst`, gives every row at every corner with
-its run, generated from the same record by `doc/datasheet.py`.
+The loop bench at tt is the job's longest chain, 23.7 minutes of wall time. Its whole deck ran
+2.83 µs at 514 CPU-s a simulated µs (runs int_step_0, int_step_200 and frac_confirm), inside the
+plan's 3.5 µs and 800 CPU-s. The same job had taken 66 minutes and 364 CPU minutes at 0024459.
+What cut it is in the notes *Open counts on the oscillator core* and *Closed runs place their own
+reference edge* (loop), *The spur bench's ripple was set by the tolerance, and cost 400 CPU-s a sample* (spur) and the bench notes of
+the divider, detector, vco and ring benches. The job exceeds the plan's 30 minutes by 0.2, inside the
+45 minutes with 260 CPU minutes that the plan allows a slower machine. The pending list,
+`signoff/pending`, names every row or part that is not met. The datasheet, `doc/datasheet.rst`,
+gives every row at every corner with its run, generated from the same record by `doc/datasheet.py`.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench and run |
 |---|---|---|---|---|---|
-| tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.473 | 0.404 | 0.603 | schematic with the extracted ring, vco bench |
-| tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 1.804 | 1.667 | 2.090 | schematic with the extracted ring, vco bench |
-| band_overlap: least overlap of adjacent bands | ≥ 20 % | 40.2 | 37.6 | 43.2 | schematic with the extracted ring, vco bench |
-| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 75.8 | 73.5 | 78.7 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
+| tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.473 | 0.405 | 0.603 | schematic with the extracted ring, vco bench |
+| tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 1.804 | 1.667 | 2.091 | schematic with the extracted ring, vco bench |
+| band_overlap: least overlap of adjacent bands | ≥ 20 % | 40.2 | 37.7 | 43.3 | schematic with the extracted ring, vco bench |
+| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 75.8 | 73.6 | 78.6 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
 | tap_low: VCO cycles per tap cycle at 1.0 GHz, fewest | ≥ 16 | 16 | 16 | 16 | schematic, tap bench |
 | tap_high: VCO cycles per tap cycle at 1.0 GHz, most | ≤ 16 | 16 | 16 | 16 | schematic, tap bench |
-| static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 8.66 |  |  | schematic, bbpd bench |
-| static_phase_error_corners: detector offset, nominal devices (own row) | ≤ 80 ps | 1.63 | 9.83 | 0.71 | schematic, bbpd bench |
+| static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 7.97 | | | schematic, bbpd bench |
+| static_phase_error_corners: detector offset, nominal devices (own row) | ≤ 80 ps | 2.34 | 9.84 | 1.41 | schematic, bbpd bench |
 | divider_count: miscounts at 1.15 GHz, ratios 13 to 24 (own row) | 0 | 0 | 0 | 0 | schematic, divider bench |
-| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc | -45.7 |  |  | schematic with the extracted ring, spur bench (its figure is not settled at the bench's time step: pending item `spur_max_step`) |
-| power: whole transistor deck locked at 0.9 GHz | ≤ 14 mW | 2.94 |  |  | schematic with the extracted ring, loop bench, run int_step_0 |
-| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 10.6 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
-| loop_lock_corners: the same at every corner | ≤ 100 ppm | 10.6 | 11.9 | 7.65 | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
-| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 183 |  |  | schematic with the extracted ring's fitted curve, loop bench, run frac_settle with five fit codes; with the nine of c154c95 the same run, repeated alone on that job's runs, read 20.4 |
-| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 40.9 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc | -46.0 | | | schematic with the extracted ring, spur bench (sample 10; ripple runs at reltol 1e-4) |
+| power: whole transistor deck locked at 0.9 GHz | ≤ 14 mW | 2.94 | | | schematic with the extracted ring, loop bench, run int_step_0 |
+| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 13.6 | | | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_lock_corners: the same at every corner | ≤ 100 ppm | 13.6 | 10.1 | 11.8 | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 19.0 | | | schematic with the extracted ring's fitted curve, loop bench, run frac_settle |
+| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 41.7 | | | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
 | loop_transistor_count: cycles miscounted on the whole deck | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs (tt: int_step_0 and frac_confirm) |
 | loop_transistor_correction: runs pushed the wrong way | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs |
-| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 8.05 |  |  | model and schematic with the extracted ring, loop bench, runs int_step_0 and int_step_200 |
-| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 16.5 | 11.9 | 15.7 | model and schematic with the extracted ring's fitted curve, loop bench, runs int_settle and frac_settle |
+| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 8.27 | | | model and schematic with the extracted ring, loop bench, runs int_step_0 and int_step_200 |
+| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 13.2 | 18.7 | 16.5 | model and schematic with the extracted ring's fitted curve, loop bench, runs int_settle and frac_settle |
 | bandwidth_low: least unity-gain frequency, N = 16…20, 16.38, 19.7 | ≥ 0.8 MHz | 0.940 | 1.024 | 0.969 | model, model bench |
 | bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz | 0.997 | 1.185 | 1.023 | model, model bench |
 | phase_margin: least phase margin, same N | ≥ 50° | 72.8 | 68.5 | 74.9 | model, model bench |
-| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs | 14.9 | 14.5 | 14.7 | model, model bench (benches/logic/lock.py) |
+| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs | 14.9 | 14.5 | 14.8 | model, model bench (benches/logic/lock.py) |
 | jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps | 20.5 | 20.6 | 19.5 | model, model bench with the noise runs |
 | fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps | 34.3 | 30.7 | 40.7 | model, model bench |
 | fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc | -31.9 | -35.4 | -31.0 | model, model bench |
-| logic_bench: failed checks of the logic bench | 0 | 0 |  |  | RTL around the model, logic bench |
-| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  | RTL, logic bench |
-| monitor_accuracy: monitor error over a 2,048-cycle gate, 0.8–1.0 GHz | ≤ 0.1 % | 0.023 |  |  | RTL around the model, logic bench |
-| flow_setup: worst setup slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.1724 |  |  | routed logic, flow bench |
-| flow_hold: worst hold slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.090 |  |  | routed logic, flow bench |
-| flow_routing: detailed-routing violations | 0 | 0 |  |  | routed logic, flow bench |
-| flow_antenna: antenna violations | 0 | 0 |  |  | routed logic, flow bench |
+| logic_bench: failed checks of the logic bench | 0 | 0 | | | RTL around the model, logic bench |
+| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | RTL, logic bench |
+| monitor_accuracy: monitor error over a 2,048-cycle gate, 0.8–1.0 GHz | ≤ 0.1 % | 0.023 | | | RTL around the model, logic bench |
+| flow_setup: worst setup slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.2860 | | | routed logic, flow bench |
+| flow_hold: worst hold slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.095 | | | routed logic, flow bench |
+| flow_routing: detailed-routing violations | 0 | 0 | | | routed logic, flow bench |
+| flow_antenna: antenna violations | 0 | 0 | | | routed logic, flow bench |
 
 Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse
 sensitivity from charge kicks in one transient with `.noise` of its devices at frozen points of the
