@@ -65,7 +65,6 @@ let iup_vp1p2_ua = 1e6*dc1.iup[30]
 let idn_vp1p2_ua = 1e6*idn[30]
 print iup_vp0p6_ua idn_vp0p6_ua iup_vp1p2_ua idn_vp1p2_ua
 print mismatch_max_pct
-wrdata /tmp/cp_match.txt mism
 
 * I_p at trim 4, 16 and 31, vp 0.9 V, corner supply
 alter vdd dc = $sup
