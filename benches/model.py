@@ -645,10 +645,8 @@ def loop_bench(corner):
         return
     if runs != "two":
         raise SystemExit(f"loop bench: LOOP_RUNS must be 'two' or 'whole', got {runs!r}")
-    # The loop at tt is the longest chain of the whole sign-off. Its fractional case shares the
-    # first place in the queue with the integer one, so that its settling run comes before the
-    # step pair holds both simulations, and only its confirm run is left after the pair.
-    corner.critical = ("bias_point", "oscillator_", "int_", "frac_") if corner.name == "tt" else ()
+    # The integer case at tt, with its step runs, is the longest chain of the whole sign-off
+    corner.critical = ("bias_point", "oscillator_", "int_") if corner.name == "tt" else ()
     sources, held = bias_point(corner)
     with ThreadPoolExecutor(max_workers=1) as pool:
         blocks = pool.submit(pump_runs, corner, held)
