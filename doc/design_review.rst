@@ -444,8 +444,10 @@ benches' logs, against 66 minutes and 364 CPU minutes at 0024459 and 100 minutes
 bench came inside its share: the loop bench 36.6, 11.8 and 13.7 CPU minutes with 2.83 µs of whole
 deck at tt at 514 CPU-s a µs, the model bench 4.7 to 5.3 a corner, the spur bench 13.4, the block
 benches 11.8, the logic bench 2.7, the flow 23.7, the ring configuration 2.4 and the faults 19.6.
-The 30 minutes are exceeded by 0.2, set by the loop bench's chain at tt (23.7 minutes of wall
-time), so ``signoff/pending`` (ci_time) keeps the case open with what cut the job.
+A second job at f7067dc, on the same simulated sources, read every figure the same in 33.8
+minutes and 170.5 CPU minutes, with the spur bench at 15.7 against its 15. The 30 minutes are
+exceeded in both, set by the loop bench's chain at tt (23.7 and 26.6 minutes of wall time), so
+``signoff/pending`` (ci_time) keeps the case open with what cut the job.
 
 Planted faults and findings
 ---------------------------

@@ -48,26 +48,30 @@ the main configuration `SIGNOFF OPEN`: every row is met at every corner but one,
 The job took 30.2 minutes on 8 cores: 23.7 for the rows, 5.1 for the three faults of the main
 configuration, and about 1.4 for the installation, the drawn ring and 522 unit tests. Its benches
 report 150.5 CPU minutes in all, against the plan's 260, each printing its CPU time and its runs' in
-its log, and every bench is inside its share:
+its log, and every bench is inside its share. A second job on a clean clone of f7067dc, whose
+simulated sources are those of 93974a6, read every figure the same and took 33.8 minutes (26.6 for
+the rows, 5.8 for the faults) and 170.5 CPU minutes, with the spur bench 0.7 over its share: the
+same job moves by about a tenth from run to run on this machine.
 
-| bench | CPU minutes in the job at 93974a6 | share in the plan |
-|---|---|---|
-| loop | 36.6 at tt, 11.8 at ss_hot, 13.7 at ff_cold | 60, 20, 20 |
-| model | 4.9, 4.7, 5.3 | 10 a corner |
-| spur, 10 samples | 13.4 | 15 |
-| vco, tap, divider, bbpd | 3.2, 0.3, 4.7, 3.6 (11.8 in all) | 25 |
-| logic | 2.7 | 5 |
-| flow | 23.7 (10.7 minutes of wall time) | 40 |
-| ring configuration | 2.4 | 5 |
-| faults | 19.6 (V-to-I 12.7 on the model bench, divider 4.5, logic 2.4) | 35 |
+| bench | CPU minutes in the job at 93974a6 | at f7067dc | share in the plan |
+|---|---|---|---|
+| loop | 36.6 at tt, 11.8 at ss_hot, 13.7 at ff_cold | 40.4, 12.7, 15.2 | 60, 20, 20 |
+| model | 4.9, 4.7, 5.3 | 5.3, 5.2, 6.0 | 10 a corner |
+| spur, 10 samples | 13.4 | 15.7 | 15 |
+| vco, tap, divider, bbpd | 3.2, 0.3, 4.7, 3.6 (11.8 in all) | 3.5, 0.5, 4.6, 4.2 (12.8) | 25 |
+| logic | 2.7 | 3.3 | 5 |
+| flow | 23.7 (10.7 minutes of wall time) | 27.0 (12.0) | 40 |
+| ring configuration | 2.4 | 3.1 | 5 |
+| faults | 19.6 (V-to-I 12.7 on the model bench, divider 4.5, logic 2.4) | 23.8 (15.3, 5.5, 3.0) | 35 |
 
-The loop bench at tt is the job's longest chain, 23.7 minutes of wall time. Its whole deck ran
-2.83 µs at 514 CPU-s a simulated µs (runs int_step_0, int_step_200 and frac_confirm), inside the
-plan's 3.5 µs and 800 CPU-s. The same job had taken 66 minutes and 364 CPU minutes at 0024459.
+The loop bench at tt is the job's longest chain, 23.7 minutes of wall time (26.6 at f7067dc). Its
+whole deck ran 2.83 µs (runs int_step_0, int_step_200 and frac_confirm) at 514 CPU-s a simulated
+µs (578 at f7067dc), inside the plan's 3.5 µs and 800 CPU-s. The same job had taken 66 minutes and
+364 CPU minutes at 0024459.
 What cut it is in the notes *Open counts on the oscillator core* and *Closed runs place their own
 reference edge* (loop), *The spur bench's ripple was set by the tolerance, and cost 400 CPU-s a sample* (spur) and the bench notes of
-the divider, detector, vco and ring benches. The job exceeds the plan's 30 minutes by 0.2, inside the
-45 minutes with 260 CPU minutes that the plan allows a slower machine. The pending list,
+the divider, detector, vco and ring benches. The jobs exceed the plan's 30 minutes by 0.2 and 3.8, inside the 45
+minutes with 260 CPU minutes that the plan allows a slower machine. The pending list,
 `signoff/pending`, names every row or part that is not met. The datasheet, `doc/datasheet.rst`,
 gives every row at every corner with its run, generated from the same record by `doc/datasheet.py`.
 
