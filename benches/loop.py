@@ -405,7 +405,8 @@ def placement_control(lines, vdd, stop_at, offset, nominal):
 
 
 def placed_reference(corner, title, nominal):
-    """The first reference edge that a run placed itself, from its log, checked against its record."""
+    """The first reference edge that a run placed itself, from its log, checked to lie between the
+    pause plus CLOSURE_LEAD and the nominal edge."""
     found = PLACED.findall((corner.folder / f"{title}.log").read_text())
     if len(found) != 1:
         raise SystemExit(f"loop bench: {title} printed {len(found)} placed reference edges, not one")

@@ -174,7 +174,7 @@ XSPICE `d_osc` and a counter fitted at that corner. It closes the loop from the 
 phase error and judges the last 2 µs of 6 µs.
 
 The closed runs then start the whole deck from its own operating point, open at the settled code
-for 300 ns, where each pauses, fits its own last divider edges and places its first reference edge
+for 300 ns, where each pauses, fits five of its own divider edges from the 120 ns before the pause and places its first reference edge
 from them (note *Closed runs place their own reference edge*). At ss_hot and ff_cold, and for N = 16.38 at tt, the confirm run closes 300 ps off the lock point for
 ten reference cycles (N = 16.38 until the ratio has crossed 16 twice), counts VCO edges in every
 divider cycle and checks that the pump, the detector and the offset all move the right way. At tt

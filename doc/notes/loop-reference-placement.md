@@ -7,8 +7,8 @@ code and hand the edge on. Every closed run then repeated the same 300 ns. The p
 the 3.39 µs of whole deck at tt and 0.3 of the 0.8 µs at ss_hot and ff_cold, about 470, 260 and
 290 CPU-s in the CI job at 0024459, and the probe sat on the longest chain of the sign-off.
 
-Each closed run now pauses itself at 300 ns (`stop when` in its control block), measures its last
-five divider edges, fits them with a line and takes the first edge the line predicts at least 6 ns
+Each closed run now pauses itself at 300 ns (`stop when` in its control block), measures the first
+five divider edges of the 120 ns before the pause, fits them with a line and takes the first edge the line predicts at least 6 ns
 after the pause. Its reference, closure and modulator enable were written for a nominal first edge
 one period later, and they are moved by the difference with `alter` on their PWL and PULSE vectors
 before the run resumes. The times are moved as vectors, because the control language's text
