@@ -91,3 +91,26 @@ def test_slots_hold_two_runs_and_let_the_critical_chain_first():
     for thread in holders + queued:
         thread.join(5)
     assert order[2:] == ["urgent", "plain"]
+
+
+def input_devices(path):
+    """The ring's input diode and sink lines of a netlist, without their drain and gate nets."""
+    devices = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xdiode", "xsink"):
+            devices[words[0].lower()] = [word for word in words[3:] if "=" in word or word.startswith("sky130")]
+    return devices
+
+
+def test_behavioural_ring_keeps_the_input_devices_of_the_ring():
+    fixture = input_devices(ROOT / "benches" / "ring_events.spice")
+    ring = input_devices(ROOT / "spice" / "ring.spice")
+    assert set(ring) == {"xdiode", "xsink"}
+    assert fixture == ring
+
+
+def test_input_devices_tell_a_changed_mirror(tmp_path):
+    changed = tmp_path / "ring.spice"
+    changed.write_text((ROOT / "spice" / "ring.spice").read_text().replace(" m=34 ", " m=17 "))
+    assert input_devices(changed)["xsink"] != input_devices(ROOT / "spice" / "ring.spice")["xsink"]
