@@ -131,9 +131,11 @@ ROW_BENCHES = {
     "tuning_low": "vco", "tuning_high": "vco", "band_overlap": "vco",
     "ring_band_overlap": "ring", "tap_low": "tap", "tap_high": "tap",
     "divider_count": "divider", "static_phase_error": "bbpd",
+    "supply_pushing": "vco", "dac_dnl": "dac",
 }
 
-BLOCK_OF_BENCH = {"vco": "vco", "ring": "ring", "tap": "tap", "divider": "divider", "bbpd": "bbpd"}
+BLOCK_OF_BENCH = {"vco": "vco", "ring": "ring", "tap": "tap", "divider": "divider", "bbpd": "bbpd",
+                  "dac": "dac"}
 
 ARCHITECTURE = "Purtick architecture, Analog blocks"
 INTERFACES = "Purtick block interfaces, Control node"

@@ -67,6 +67,8 @@ ROW_TEXT = {
     "divider_count": "divider miscounts at 1.15 GHz, ratios 13 to 24",
     "static_phase_error_corners": "detector offset, nominal devices",
     "ring_band_overlap": "band overlap of the ring alone over the loop's current range",
+    "supply_pushing": "open-loop frequency against vdd at the lock point of N = 18",
+    "dac_dnl": "DAC DNL around the major carries, worst mismatch sample",
 }
 
 # What each bench simulates: transistors, the model, or the logic
@@ -75,6 +77,7 @@ BENCHES = {
     "tap": ("circuit", "tap bench"),
     "divider": ("circuit", "divider bench"),
     "bbpd": ("circuit", "detector bench"),
+    "dac": ("circuit", "DAC bench"),
     "spur": ("circuit", "spur bench"),
     "ring": ("circuit", "ring bench"),
     "model": ("model", "model bench"),
