@@ -26,8 +26,9 @@ so no sizing of the b node pull-up can put every point inside.
 
 ## What was tried
 
-Each candidate delay was simulated alone at the points above, with the models and passives of each
-point, and the ratio of its slowest point to its fastest is given.
+Each candidate delay was simulated alone with the models and passives of the points above (the
+single stages and the PFD variants at tt and the four outer device points only), and the ratio of
+its slowest point to its fastest is given.
 
 | delay | fastest (ps) | slowest (ps) | ratio |
 |---|---|---|---|
@@ -45,7 +46,12 @@ In the PFD itself, moving the delay between the b node pull-up, the OAI21 and th
 ratios of 1.80 to 2.0. Long-channel OAI21 pull-ups (L = 0.5 and 1 µm) gave 1.82 and 1.67 with pulses
 of 505 and 830 ps at tt, and an added inverter pair in the reset, loaded with 10 or 20 fF or with a
 1 µm PMOS, gave 1.75 to 1.88. A slow edge read by a transistor's threshold adds that threshold's
-spread, so each of these is wider than the same device alone.
+spread, so these are wider than the same devices alone.
+
+NMOS gate capacitance on the b nodes (2 to 8 µm by 1 to 2 µm) needs more charge to reach the output
+inverter's threshold where the transistor threshold is low and the supply high, so it evens ss at
+1.71 V against ff at 1.89 V. It also needs more charge hot, so ss at 125 °C became the slowest
+point, and five sizings gave ratios of 1.66 to 1.73 with pulses of 249 to 317 ps at tt.
 
 An RC of the kit's passives does not help. At every crossing the resistors and MIM sit on the same
 side, and either side meets either device corner. The high_po sheet is 325 Ω/sq typical, 370 high
