@@ -38,9 +38,9 @@ r0 c0 code0 1k
 vmout out ictl 0
 xd vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibd out dac
 
-* ictl stand-in: the ring's diode NMOS (8/0.3, about 100 uA) with 80 uA from bias and vtoi
-iother 0 ictl 80u
-xring ictl ictl 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* ictl stand-in: the ring's input diode (48 fingers of 8/4) with 0.7 mA from the floor and vtoi
+iother 0 ictl 0.7m
+xring ictl ictl 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=48
 Cw_ictl ictl 0 20f
 
 * copy with ictl held 0.71 V below vdd, the least headroom the ring allows

@@ -37,8 +37,8 @@ xd1 pa c1 vdd 0 drv
 xd0 pa c0 vdd 0 drv
 vmc outc ictlc 0
 xdc vdd 0 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 ibd outc dac
-iotherc 0 ictlc 80u
-xringc ictlc ictlc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
+iotherc 0 ictlc 0.7m
+xringc ictlc ictlc 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=48
 Cw_ictlc ictlc 0 20f
 
 * LSB: 513 from 20 ns to 40 ns, then 512, and so on
@@ -47,8 +47,8 @@ xe0 pb e0 vdd 0 drv
 xe8 vdd e8 vdd 0 drv
 vml outl ictll 0
 xdl vdd 0 e9 e8 e8 e8 e8 e8 e8 e8 e8 e0 ibdl outl dac
-iotherl 0 ictll 80u
-xringl ictll ictll 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.3 as=2.32 ad=2.32 ps=16.58 pd=16.58
+iotherl 0 ictll 0.7m
+xringl ictll ictll 0 0 sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=48
 Cw_ictll ictll 0 20f
 
 .control
@@ -91,6 +91,17 @@ end
 
 if bad = 0
   let lsb = m_l513 - m_l512
+  * settling of the last 511 to 512 step (edge at 580 ns): last time outside 0.5 LSB of the level
+  * Trapezoidal integration rings from point to point on the ammeter's current, so the settling
+  * is read on the mean of neighbouring points.
+  let points = length(time)
+  let i_pair = (i(vmc)[1,points - 1] + i(vmc)[0,points - 2])/2
+  let t_pair = time[1,points - 1]
+  let outside = (t_pair gt 580n) * (abs(i_pair - m_c512) gt 0.5*lsb)
+  let dac_settle_ns = (vecmax(outside*t_pair) - 580n)*1e9
+  if dac_settle_ns lt 0
+    let dac_settle_ns = 0
+  end
   let dac_carry_mean_err_lsb = abs(m_cavg - (m_c511 + m_c512)/2)/lsb
   let dac_carry_static_step_lsb = (m_c512 - m_c511)/lsb
   let dac_lsb_mean_err_lsb = abs(m_lavg - (m_l512 + m_l513)/2)/lsb
@@ -99,6 +110,7 @@ if bad = 0
   echo "dac_carry_mean_err_lsb = $&dac_carry_mean_err_lsb"
   echo "dac_carry_static_step_lsb = $&dac_carry_static_step_lsb"
   echo "dac_lsb_mean_err_lsb = $&dac_lsb_mean_err_lsb"
+  echo "dac_settle_ns = $&dac_settle_ns"
 else
   echo "dac_dyn: $&bad measurements failed"
 end

@@ -1,14 +1,16 @@
-# The DAC is binary, not segmented
+# The binary DAC failed at its major carry
 
-The plan asked for a segmented DAC. Every cell needs its own inverter so that both steering switches
-swing rail to rail, which is what keeps the tail node still, so a cell costs five transistors. Ten
-binary cells with their weights set by the instance multiplier come to 52 transistors. Two unary top
-bits would add about seven more and only cut the midscale step error by √2, while every transistor
-costs simulation time in the whole-loop run.
+The first DAC was ten binary cells of 20 nA units (0.42/4 µm PMOS in weak inversion), chosen
+because two unary top bits looked like little gain for seven more transistors. On the schematic its
+worst DNL was 0.14 LSB. Under mismatch it was not: a weak-inversion unit has σ(I)/I near 12 %, so the
+511 to 512 step had a σ near 4 LSB and went backwards in a good share of parts. The spur bench's carry
+run saw a midscale step of up to 16 LSB over its ten samples. A code toggling between 511 and 512
+also left a mean excess of 0.7 to 2.0 LSB, from charge kicked into the small shared gate line.
 
-We kept the binary DAC. On the schematic its worst DNL is 0.14 LSB over corners. Mismatch has not
-been simulated, and the 20 nA unit sources run in weak inversion, so the midscale DNL under mismatch
-will be much larger and is still to be measured. A code toggling between 511 and 512 at every update
-also leaves a mean excess of 0.7 to 2.0 LSB, from charge kicked into the shared gate line of the
-sources. The integral path absorbs both as a shift of its code, but they add to the limit cycle at a
-major carry.
+The fix is the segmented DAC: units of 0.84/20 µm in strong inversion at 0.24 µA, the three top
+bits as seven unary cells of 128 units behind a thermometer decoder in the cell, seven binary bits
+below. At every carry one unary cell now replaces the binary cells it displaces, so the step's error
+comes from about 256 units and not from 1023. Over the ten samples of the `dac` bench, with the
+ring's input diode at its 48 fingers of the scaled control node, the worst DNL around the carries is
+0.09 to 0.31 LSB. The gate line now carries over 100 pF of source gates, and the 511/512 toggle's
+mean excess fell to 0.25 LSB.
