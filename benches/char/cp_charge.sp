@@ -28,23 +28,23 @@ Cw_upb upb 0 5f
 Cw_dn dn 0 5f
 Cw_dnb dnb 0 5f
 
-* pump at trim 16, bias stand-in of 10 uA; vp is held by a source in place of C_p
+* pump at trim 13, the lock trim, bias stand-in of 10 uA; vp is held by a source in place of C_p
 Iib ib_cp 0 10u
-Xcp vdd vss up upb dn dnb vp ib_cp vdd vss vss vss vss cp
+Xcp vdd vss up upb dn dnb vp ib_cp vss vdd vdd vss vdd cp
 Vvp vp 0 {vpdc}
 
 .control
 set num_threads=1
 * net charge over the third cycle, expressed as the phase offset that the pump would
-* need to cancel it at I_p = 8 uA
-foreach v 0.6 0.9 1.2
+* need to cancel it at I_p = 78 uA
+foreach v 0.6 0.74 0.9 1.06 1.2
   alterparam vpdc = $v
   reset
   tran 2p 62n
   meas tran qnet integ i(vvp) from=41n to=61n
   meas tran qpeak max i(vvp) from=41n to=43n
   let q_fc = 1e15*qnet
-  let offset_ps = 1e12*qnet/8e-6
+  let offset_ps = 1e12*qnet/78e-6
   echo vp $v: net_charge_fc = $&q_fc equivalent_offset_ps = $&offset_ps
 end
 .endc

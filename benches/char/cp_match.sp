@@ -66,7 +66,7 @@ let idn_vp1p2_ua = 1e6*idn[30]
 print iup_vp0p6_ua idn_vp0p6_ua iup_vp1p2_ua idn_vp1p2_ua
 print mismatch_max_pct
 
-* I_p at trim 4, 16 and 31, vp 0.9 V, corner supply
+* I_p at trim 4, 13 and 31, vp 0.9 V, corner supply
 alter vdd dc = $sup
 alter vvp dc = 0.9
 
@@ -92,12 +92,12 @@ let ipd = -1e6*i(vvp)
 echo ip_up_trim4_ua = $ipu
 echo ip_dn_trim4_ua = $&ipd
 
-* trim 16
-alter vt4 dc = 0
-alter vt3 dc = $sup
-alter vt2 dc = $sup
+* trim 13
+alter vt4 dc = $sup
+alter vt3 dc = 0
+alter vt2 dc = 0
 alter vt1 dc = $sup
-alter vt0 dc = $sup
+alter vt0 dc = 0
 alter vupn dc = 0
 alter vupbn dc = $sup
 alter vdnn dc = $sup
@@ -111,8 +111,8 @@ alter vdnn dc = 0
 alter vdnbn dc = $sup
 op
 let ipd = -1e6*i(vvp)
-echo ip_up_trim16_ua = $ipu
-echo ip_dn_trim16_ua = $&ipd
+echo ip_up_trim13_ua = $ipu
+echo ip_dn_trim13_ua = $&ipd
 
 * trim 31
 alter vt4 dc = 0
@@ -144,5 +144,12 @@ alter vdnbn dc = 0
 op
 let idd_idle_ua = -1e6*i(vdd)
 print idd_idle_ua
+
+* dummy against vp, idle at trim 31, over the same vp range
+dc vvp 0.6 1.2 0.02
+let dummy_offset = 1e3*abs(v(xdut.dummy) - v(vp))
+let dummy_offset_max_mv = vecmax(dummy_offset)
+let dummy_offset_vp0p9_mv = dummy_offset[15]
+print dummy_offset_max_mv dummy_offset_vp0p9_mv
 .endc
 .end
