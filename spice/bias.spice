@@ -7,105 +7,224 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoffp pb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xoffn nb enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoffc ncas enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xofff pr en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoffd nd enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xoffv vlo enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 * vref is grounded when off, so the V-to-I that hangs on it turns off as well
-xoffr vref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xoffr vref enb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * beta multiplier, 10 uA a branch
-* M2 is four units over R_s, so gm1 is about 1/R_s.
+* M2 is four units over R_s, so gm1 is about 1/R_s. The cascodes hold the drains of n2 and p1,
+* the only core devices whose Vds would follow vdd, so the current stays put with the supply.
 xn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xn2 pb nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
-xp1 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xn2 nd2 nb ns vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+xnc2 pb ncas nd2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+xp1 pd1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xpc1 nb pcas pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
 xp2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
-xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=21
+xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=19.4
+
+* cascode gates, 5 uA each
+* A standard PMOS needs about 1 V of Vsg here, so every PMOS cascode is lvt and pcas sits one
+* standard Vsg below vdd, which leaves the mirrors above the cascodes 0.3 to 0.4 V. ncas2 sits
+* 0.35 to 0.5 V above ncas for the degenerated DAC mirrors.
+xcn pcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcnc ncas pcas pcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xcn2 pcn2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcn2c ncas2 pcas pcn2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xcn2d ncas2 ncas2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xcp pcc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcpc pcas ncas pcc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * start-up
 * The weak pull-up only runs while en is high, so the kick device can't fight the off switch.
+* pcas is kicked too: its diode takes its current from nb, which stays low until pcas is.
 xsa st enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xsb st nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xsd st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xsc pb st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsc2 pcas st vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* sinks for cp and dac
+* pump reference sink
 xocp ib_cp nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xodac ib_dac nbf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* gate filters of the ring floor and the DAC reference
-* The core's flicker reaches the control node through both mirrors, and the band from 10 to
-* 100 kHz counts as much as the rest, so the corners sit near 500 Hz (0.3 to 1.2 kHz over corners).
-* Each resistor is an NMOS in weak inversion at the Vgs of a replica that carries about 40 nA into
-* the core's node, tens of megohms. A smaller device lets junction leakage at 125 C move the
+* DAC reference diode, 20 uA
+* Long units for flicker, and 0.22 V of degeneration: the DAC multiplies this sink's noise by
+* its code, and the resistor's 4kT/R is below the transistor's own. The sinks copy it from a
 * filtered gate.
+xdf dfc pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+xdfc nd pcas dfc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+xddc nd ncas2 ddc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xdd ddc nd dds vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
+xrdd dds vss vss sky130_fd_pr__res_high_po w=1 l=34
+
+* floor reference diode, 20 uA
+xff ffc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xffc pr ncas ffc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xfdc pr pcas fdc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
+xfd fdc pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=4
+
+* gate filters of the floor, the DAC reference and vref
+* The core's flicker reaches the control node through the mirrors, so the corners sit between
+* 20 Hz and 1 kHz. Each resistor is an NMOS in weak inversion at the Vgs of a replica that
+* carries about 40 nA into the diode's node, tens of megohms. A smaller device lets junction
+* leakage at 125 C move the filtered gate.
 xrsrc gr pb rs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrsrc2 rs1 pb rs2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrsrc3 rs2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xrep gr gr pb vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xrf pbf gr pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xcf pbf vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xrep gr gr pr vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrf prf gr pr vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xcf prf vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 xnsrc grn pb rn1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnsrc2 rn1 pb rn2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnsrc3 rn2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnrep grn grn nb vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xnrf nbf grn nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xcfn nbf vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xnrep grn grn nd vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xnrf ndf grn nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xcfn ndf vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* vref's filter is eight times the others' resistance on 20 pF, so its own noise at 10 kHz
+* stays near 10 nV/rtHz
+xvsrc grv pb rv1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xvsrc2 rv1 pb rv2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xvsrc3 rv2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xvrep grv grv vlo vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xvrf vlof grv vlo vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcfv vlof vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* vref's level current comes from a filtered copy of the core's PMOS gate: R_v turns its
+* noise into vset's, and the vlof filter alone left 30 nV/rtHz of it at 10 kHz.
+xbsrc grb pb rb1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbsrc2 rb1 pb rb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbsrc3 rb2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbrep grb grb pb vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xbrf pbf grb pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xcfb pbf vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* The floor's cascode gate is filtered too: the floor's gds turns the core's noise on pcas
+* into a few pA/rtHz.
+xpsrc grp pb rp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpsrc2 rp1 pb rp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpsrc3 rp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xprep grp grp pcas vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xprf pcasf grp pcas vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xcfp pcasf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * filter bypass at start-up
 * The filters would take milliseconds to follow the core, so switches short them until a cap,
-* charged from the core's PMOS gate, crosses the inverter, about 3 us after the core starts.
-xbyp pbf fast pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-* The PMOS half passes vdd from pb while en is low, so the floor mirror is fully off.
-xbypp pbf dly pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnbyp nbf fast nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* charged from the core's PMOS gate, crosses the inverter, 7 to 15 us after the core starts.
+* The diodes carry 40 pF of gates and caps while shorted, and a shorter delay left the floor
+* 25 % low for milliseconds.
+xbyp prf fast pr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* The PMOS half passes vdd from pr while en is low, so the floor mirror is fully off.
+xbypp prf dly pr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xnbyp ndf fast nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* nd sits near 1.05 V at ss_hot, where the NMOS alone hardly conducts
+xnbypp ndf dly nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbbyp pbf fast pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xbbypp pbf dly pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpbyp pcasf fast pcas vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xvbyp vlof fast vlo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xdlyp dly pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdlyn dly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xfastp fast dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xfastn fast dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* ring floor, 50 uA
-xoring ib_ring pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=10
+* DAC reference sink, 20 uA
+xodac ib_dac ncas2 odc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xodacm odc ndf ods vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
+xrod ods vss vss sky130_fd_pr__res_high_po w=1 l=34
 
-* mid-supply divider
-xrtop vdd vdiv vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrbot vdiv vsw vss sky130_fd_pr__res_high_po w=0.35 l=150
-xdsw vsw en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xcdiv vdiv vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* ring floor, 600 uA
+* 30 long units of the floor diode, cascoded so the floor holds with vdd; within 1 % up to
+* V(ictl) = vdd - 0.5 V at ss_hot
+xoring orc prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=132
+xoringc ib_ring pcasf orc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=66
 
-* vref shunt regulator
-* vref rises, og rises and the shunt sinks more. The PMOS source gives 40 uA, so vref can
-* source 20 uA and still leave the shunt conducting.
-* Miller compensation with a nulling resistor: the 2.5 uA tail keeps the loop's unity gain
-* well below the shunt pole gm/C_vref at the lightest shunt current.
-xa1 om vref tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa2 og vdiv tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa3 om om vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xa4 og om vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xat tail nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xsh vref og vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=3
-xsrc vref pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=8
-xrz og ogz vss sky130_fd_pr__res_high_po w=1 l=14
-xcc ogz vref sky130_fd_pr__cap_mim_m3_1 w=24 l=24
-xcl vref vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24
+* vref level, (20 - 5) uA into 60 kOhm
+* The replica PMOS drops vlo one Vsg below vset, and the buffer's input device, twenty replicas
+* at twenty times the current, lifts it back, so vref sits at vset over corners. Both currents
+* come from the core, so their difference follows the supply as little as the core does.
+xvi vic pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+xvic vset pcasf vic vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+xrv vset vss vss sky130_fd_pr__res_high_po w=0.35 l=58
+xvr vlo vlo vset vset sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xvd vlo nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* vref buffer, a flipped follower
+* xb1 runs at a fixed 100 uA, so vref is its gate plus one Vsg, and xb2 shunts whatever the load
+* leaves over from the 300 uA of xbt. The loop's gain is gm1*R_y*gm2, about 1/35 ohm. y is held
+* low by xry to a replica of xb2's gate, so the loop's second pole (y) sits near 200 MHz and the
+* output cap is the dominant pole: the impedance stays flat instead of rising with frequency.
+* xbt is made of floor units on the filtered gate: at the core's gate its noise, times the
+* output impedance, led vref's noise.
+xbt btc prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=66
+xbtc vref pcasf btc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=33
+xb1 y vlof vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 m=20
+xbs y ndf bss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=10
+xrbs bss vss vss sky130_fd_pr__res_high_po w=5 l=34
+xb2 vref y vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=5
+xry y yb vss sky130_fd_pr__res_high_po w=1 l=26
+* yb's current is two floor units: from the core's unfiltered gate its noise would reach y
+xyb ybc prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
+xybc yb pcasf ybc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xybd yb yb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* output cap, an NMOS in inversion at vref: four times the density of MIM, and its channel
+* resistance damps the loop
+xcv vss vref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=60
 
 * wire loads
 Cw_enb enb vss 2f
 Cw_nb nb vss 8f
 Cw_pb pb vss 8f
 Cw_ns ns vss 1f
+Cw_nd2 nd2 vss 1f
+Cw_pd1 pd1 vss 1f
+Cw_ncas ncas vss 6f
+Cw_pcas pcas vss 6f
+Cw_pcn pcn vss 1f
+Cw_pcc pcc vss 1f
+Cw_pcn2 pcn2 vss 1f
+Cw_ncas2 ncas2 vss 4f
+Cw_dds dds vss 1f
+Cw_ods ods vss 1f
+Cw_bss bss vss 1f
+Cw_pcasf pcasf vss 3f
+Cw_pbf pbf vss 2f
+Cw_grb grb vss 1f
+Cw_rb1 rb1 vss 1f
+Cw_rb2 rb2 vss 1f
+Cw_grp grp vss 1f
+Cw_rp1 rp1 vss 1f
+Cw_rp2 rp2 vss 1f
 Cw_st st vss 1f
-Cw_pbf pbf vss 3f
-Cw_nbf nbf vss 2f
+Cw_dfc dfc vss 1f
+Cw_nd nd vss 2f
+Cw_ddc ddc vss 1f
+Cw_fdc fdc vss 1f
+Cw_ffc ffc vss 1f
+Cw_pr pr vss 2f
+Cw_prf prf vss 3f
+Cw_ndf ndf vss 3f
+Cw_vlof vlof vss 3f
 Cw_gr gr vss 1f
 Cw_grn grn vss 1f
+Cw_grv grv vss 1f
 Cw_rs1 rs1 vss 1f
 Cw_rs2 rs2 vss 1f
 Cw_rn1 rn1 vss 1f
 Cw_rn2 rn2 vss 1f
+Cw_rv1 rv1 vss 1f
+Cw_rv2 rv2 vss 1f
 Cw_dly dly vss 1f
 Cw_fast fast vss 2f
-Cw_vdiv vdiv vss 2f
-Cw_vsw vsw vss 1f
-Cw_om om vss 1f
-Cw_og og vss 2f
-Cw_ogz ogz vss 1f
-Cw_tail tail vss 1f
+Cw_odc odc vss 1f
+Cw_orc orc vss 4f
+Cw_vic vic vss 1f
+Cw_vset vset vss 2f
+Cw_vlo vlo vss 2f
+Cw_btc btc vss 1f
+Cw_y y vss 2f
+Cw_yb yb vss 1f
+Cw_ybc ybc vss 1f
 .ends bias
