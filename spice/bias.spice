@@ -28,7 +28,8 @@ xrs ns vss vss sky130_fd_pr__res_high_po w=1 l=19.4
 * cascode gates, 5 uA each
 * A standard PMOS needs about 1 V of Vsg here, so every PMOS cascode is lvt and pcas sits one
 * standard Vsg below vdd, which leaves the mirrors above the cascodes 0.3 to 0.4 V. ncas2 sits
-* 0.35 to 0.5 V above ncas for the degenerated DAC mirrors.
+* 0.35 to 0.5 V above ncas for the degenerated DAC mirrors, and pcasr 0.1 to 0.17 V below pcas
+* for the floor, whose lvt units need 0.4 V.
 xcn pcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcnc ncas pcas pcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -38,6 +39,9 @@ xcn2d ncas2 ncas2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 as=0.15 ad=0.15 ps=1
 xcp pcc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcpc pcas ncas pcc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xcpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xcr pcrc nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcrc pcasr ncas pcrc vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xcrd pcasr pcasr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * start-up
 * The weak pull-up only runs while en is high, so the kick device can't fight the off switch.
@@ -64,8 +68,8 @@ xrdd dds vss vss sky130_fd_pr__res_high_po w=1 l=34
 * floor reference diode, 20 uA
 xff ffc nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
 xffc pr ncas ffc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
-xfdc pr pcas fdc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
-xfd fdc pr vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=4
+xfdc pr pcasf fdc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
+xfd fdc pr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
 
 * gate filters of the floor, the DAC reference and vref
 * The core's flicker reaches the control node through the mirrors, so the corners sit between
@@ -99,14 +103,14 @@ xbsrc2 rb1 pb rb2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42
 xbsrc3 rb2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xbrep grb grb pb vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xbrf pbf grb pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xcfb pbf vdd sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcfb pbf vdd sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 * The floor's cascode gate is filtered too: the floor's gds turns the core's noise on pcas
 * into a few pA/rtHz.
 xpsrc grp pb rp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpsrc2 rp1 pb rp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpsrc3 rp2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xprep grp grp pcas vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xprf pcasf grp pcas vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xprep grp grp pcasr vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=7 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xprf pcasf grp pcasr vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xcfp pcasf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * filter bypass at start-up
@@ -122,7 +126,7 @@ xnbyp ndf fast nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2
 xnbypp ndf dly nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xbbyp pbf fast pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xbbypp pbf dly pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpbyp pcasf fast pcas vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xpbyp pcasf fast pcasr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xvbyp vlof fast vlo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xdlyp dly pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xdlyn dly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -136,9 +140,11 @@ xodacm odc ndf ods vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 
 xrod ods vss vss sky130_fd_pr__res_high_po w=1 l=34
 
 * ring floor, 600 uA
-* 30 long units of the floor diode, cascoded so the floor holds with vdd; within 1 % up to
-* V(ictl) = vdd - 0.5 V at ss_hot
-xoring orc prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=132
+* 33 long lvt units of the floor diode, cascoded so the floor holds with vdd; within 1 % up to
+* V(ictl) = vdd - 0.63 V at ss_hot. They run at gm/I near 5 where a standard PMOS would run near
+* 7 with the same headroom, which cuts the floor's thermal noise by a fifth, and they keep pr high
+* enough for its cascoded feed.
+xoring orc prf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=66
 xoringc ib_ring pcasf orc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=66
 
 * vref level, (20 - 5) uA into 60 kOhm
@@ -146,28 +152,27 @@ xoringc ib_ring pcasf orc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2
 * at twenty times the current, lifts it back, so vref sits at vset over corners. Both currents
 * come from the core, so their difference follows the supply as little as the core does.
 xvi vic pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
-xvic vset pcasf vic vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
+xvic vset pcas vic vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=4
 xrv vset vss vss sky130_fd_pr__res_high_po w=0.35 l=58
 xvr vlo vlo vset vset sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58
 xvd vlo nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * vref buffer, a flipped follower
 * xb1 runs at a fixed 100 uA, so vref is its gate plus one Vsg, and xb2 shunts whatever the load
-* leaves over from the 300 uA of xbt. The loop's gain is gm1*R_y*gm2, about 1/35 ohm. y is held
+* leaves over from the 330 uA of xbt. The loop's gain is gm1*R_y*gm2, about 1/35 ohm. y is held
 * low by xry to a replica of xb2's gate, so the loop's second pole (y) sits near 200 MHz and the
 * output cap is the dominant pole: the impedance stays flat instead of rising with frequency.
-* xbt is made of floor units on the filtered gate: at the core's gate its noise, times the
-* output impedance, led vref's noise.
-xbt btc prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=66
-xbtc vref pcasf btc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=33
+* xbt and yb's source hang on pbf, the filtered copy of the core's gate: on the core's gate
+* itself their noise, times the output impedance, led vref's noise.
+xbt btc pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=66
+xbtc vref pcas btc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=66
 xb1 y vlof vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=2 as=4.64 ad=4.64 ps=32.58 pd=32.58 m=20
 xbs y ndf bss vss sky130_fd_pr__nfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=10
 xrbs bss vss vss sky130_fd_pr__res_high_po w=5 l=34
 xb2 vref y vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 as=2.9 ad=2.9 ps=20.58 pd=20.58 m=5
 xry y yb vss sky130_fd_pr__res_high_po w=1 l=26
-* yb's current is two floor units: from the core's unfiltered gate its noise would reach y
-xyb ybc prf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 as=2.32 ad=2.32 ps=16.58 pd=16.58 m=2
-xybc yb pcasf ybc vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xyb ybc pbf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
+xybc yb pcas ybc vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
 xybd yb yb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * output cap, an NMOS in inversion at vref: four times the density of MIM, and its channel
 * resistance damps the loop
@@ -184,6 +189,8 @@ Cw_ncas ncas vss 6f
 Cw_pcas pcas vss 6f
 Cw_pcn pcn vss 1f
 Cw_pcc pcc vss 1f
+Cw_pcrc pcrc vss 1f
+Cw_pcasr pcasr vss 4f
 Cw_pcn2 pcn2 vss 1f
 Cw_ncas2 ncas2 vss 4f
 Cw_dds dds vss 1f

@@ -10,5 +10,5 @@ on its gate hardly conducts.
 
 Fix: the delay cap is 28 by 28 um instead of 14 by 14, so the switches open 7 to 15 us after the
 core starts, and the DAC filter's switch has a PMOS half driven from dly. The floor reaches 98 % at
-5.4, 6.6 and 4.5 us and vref 99 % at 6.8, 10.6 and 3.7 us at tt, ss_hot and ff_cold, and the
+6.2, 8.1 and 5.2 us and vref 99 % at 8.0, 12.3 and 4.9 us at tt, ss_hot and ff_cold, and the
 filtered gates then sit within 3 mV of their diodes (the rest is junction leakage at 125 C).

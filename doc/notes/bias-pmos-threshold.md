@@ -9,5 +9,5 @@ at 9 mV, and the PMOS cascodes, biased from a PMOS diode, left the core's p1 0.2
 
 Fix: the replica, the buffer's input device and every PMOS cascode are `pfet_01v8_lvt` (about 0.45 V
 at tt), and pcas sits one standard Vsg below vdd, which leaves 0.3 to 0.4 V across the mirrors
-above the cascodes at every corner. The floor then holds within 1 % up to V(ictl) = vdd - 0.5 V at
-ss_hot.
+above the cascodes at every corner. The floor itself later became lvt too (see *The floor's
+thermal noise*).

@@ -15,6 +15,6 @@ Fix, in three steps:
   ss_hot to 4 %/V of vref. Both now come from the core (pbf and nb), and vref moves 0.9, 2.1 and
   0.6 %/V at tt, ss_hot and ff_cold.
 
-The floor moves 1.6, 2.8 and 1.4 %/V (`benches/char/bias_noise.sp`, 50 mV either side of the
-corner's supply). What is left at ss_hot is mostly the core and the floor diode's feed (xff), whose
-Vds is only 0.29 V because the floor diode sits 0.5 V above vss.
+The floor moves 1.6, 2.9 and 1.3 %/V (`benches/char/bias_noise.sp`, 50 mV either side of the
+corner's supply). The core's pump sink alone moves 1.3 %/V at ss_hot; the rest there has not been
+split by source.

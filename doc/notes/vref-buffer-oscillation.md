@@ -16,7 +16,7 @@ such a loop rises like an inductor (C_y/(gm1 gm2)), and for 66 ohm at 20 MHz C_y
 Fix: xry (about 10 kOhm) ties y to xybd, a diode of xb2's unit, so y's pole sits near 200 MHz and the loop
 gain is gm1 R_y gm2, about 1/35 ohm. The output cap (xcv, an NMOS of 50 pF in inversion) is the
 dominant pole, and its channel resistance adds damping. The impedance is flat up to its peak of
-about 110 ohm near 60 MHz, outside the 20 MHz that matters. With 300 uA in xbt and 100 uA in xb1
-the worst of the three load states (50 uA drawn, none, 50 uA pushed in) reads 46, 59 and 52 ohm at
-20 MHz at tt, ss_hot and ff_cold, and a 50 uA step moves vref by 5 to 8 mV and settles without
-ringing.
+110 to 120 ohm between 40 and 60 MHz, outside the 20 MHz that matters. With 330 uA in xbt and
+100 uA in xb1 the worst of the three load states (50 uA drawn, none, 50 uA pushed in) reads 42, 53
+and 48 ohm at 20 MHz at tt, ss_hot and ff_cold, and a 50 uA step moves vref by 4.8 to 7.9 mV and
+settles without ringing.
