@@ -7,7 +7,7 @@
 * left out, as it is in the ring. The edges are events, so no analog step follows the ring's cycles.
 .subckt ring_events vdd vss ictl osc sense_gain=1e4 vgnd_level=0.5
 Vsense ictl diode_drain 0
-xdiode diode_drain ictl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=4 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xdiode diode_drain ictl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=48 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xsink vgnd ictl vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 m=34 as=2.32 ad=2.32 ps=16.58 pd=16.58
 * the stages hold the sink's drain near this level, which only sets its Miller capacitance
 Vgnd vgnd vss {vgnd_level}
