@@ -11,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit
+from scipy.signal import lfilter
 
 ROOT = Path(__file__).resolve().parent.parent
 # This script's own folder would shadow the model package, whose name it shares.
@@ -59,13 +59,27 @@ PUMP_SKEWS = (0.0, 0.5e-9, 1.0e-9, 1.5e-9, -0.5e-9, -1.0e-9, -1.5e-9)
 WARM_CYCLES = 2
 FIRST_EDGE = 2e-9
 
-# V-to-I: idle, pump sourcing, idle, pump sinking; each step moves vp by I_p R_p from vref
+# V-to-I ratio: idle, pump sourcing, idle, pump sinking at its least trim; each step moves vp by
+# I_p R_p from vref
 VTOI_UP = 50e-9
 VTOI_IDLE = 450e-9
 VTOI_DOWN = 850e-9
 VTOI_STOP = 1250e-9
 SETTLED = 40e-9                  # settled levels: mean over the last part of a segment
-FIT_DELAY = 2e-9                 # the fit skips the switches' own transient
+
+# V-to-I pole and delay: one pump pulse at the lock trim, as the loop drives it
+PULSE_AT = 10e-9
+PULSE_WIDTH = 0.4e-9
+PULSE_RECORD = 100e-9
+PULSE_LEAD = 5e-9                # baselines from before the pulse
+PULSE_QUIET = 0.1e-9
+PULSE_MAX_STEP = 50e-12
+PULSE_GRID = 10e-12
+PULSE_CHARGE_MIN = 1e-17
+PULSE_TAIL = 0.7                 # the tail runs from this share of the answer's peak
+PULSE_FADED = 0.03               # down to this one
+PULSE_TAIL_SPAN = 10e-9
+PULSE_RESIDUAL = 0.2             # rms misfit as a share of the answer's peak
 
 # detector
 BISECTION_BRACKET = (-301.3e-12, 298.7e-12)   # off-centre so that no step lands both edges on one breakpoint
@@ -149,36 +163,84 @@ def pulse_widths(t, level, threshold, t_from, t_to):
     return np.array(widths)
 
 
-def single_pole(t, t_step, initial, final, tau):
-    return final + (initial - final) * np.exp(-(t - t_step) / tau)
+def delayed_pole(t, pump, gain, pole_hz, delay):
+    """Output of gain w / (s + w) exp(-s delay) driven by the pump current, on a uniform grid t.
+
+    The input is taken as linear between samples, for which this first-order recursion is exact.
+    """
+    shifted = np.interp(t - delay, t, pump, left=0.0)
+    step = (t[1] - t[0]) * 2 * math.pi * pole_hz
+    decay = math.exp(-step)
+    now = 1 - (1 - decay) / step
+    before = (1 - decay) / step - decay
+    return gain * lfilter([now, before], [1, -decay], shifted)
 
 
-def single_pole_fit(t, y, t_step):
-    """Time constant, start and end value of a first-order step response that starts at t_step."""
+def pulse_fit(t, pump, response, t_pulse):
+    """Gain, pole (Hz) and delay (s) of the V-to-I from its answer to one pump pulse at t_pulse.
+
+    The pole is the decay of the answer's tail. The gain and delay then give the answer's area and
+    centroid through gain w / (s + w) exp(-s delay), so the V-to-I's gain and phase hold at the
+    loop's frequencies, far below the pole. A least-squares fit of the whole record would trade
+    them for the shape of the first nanoseconds, where the transconductor's own pole sits. Beyond
+    the record the tail keeps its decay. A delay within one grid step below zero reads zero.
+    """
     t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if len(t) != len(y) or len(t) < 8:
-        raise ValueError("a step response needs eight samples or more")
-    if not np.all(np.isfinite(y)):
-        raise ValueError("the step response holds a value that is not finite")
-    change = y[-1] - y[0]
-    if change == 0:
-        raise ValueError("the record does not move")
-    reached = np.flatnonzero((y - y[0]) / change >= 1 - math.exp(-1))
-    if len(reached) == 0 or reached[0] == 0:
-        raise ValueError("the record never reaches 63 % of its change")
-    guess = (y[0], y[-1], max(t[reached[0]] - t_step, t[1] - t[0]))
-    try:
-        (initial, final, tau), _ = curve_fit(lambda time, a, b, c: single_pole(time, t_step, a, b, c),
-                                             t, y, p0=guess, maxfev=2000)
-    except RuntimeError as error:
-        raise ValueError(f"the single-pole fit did not converge: {error}") from error
-    if tau <= 0 or tau > 2 * (t[-1] - t_step):
-        raise ValueError(f"the fitted time constant {tau:.4g} s does not fit the record")
-    residual = y - single_pole(t, t_step, initial, final, tau)
-    if np.sqrt(np.mean(residual ** 2)) > 0.05 * abs(final - initial):
-        raise ValueError("the record is not a first-order step response")
-    return float(tau), float(initial), float(final)
+    pump = np.asarray(pump, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if not len(t) == len(pump) == len(response) or len(t) < 16:
+        raise ValueError("a pulse record needs sixteen samples or more of time, pump and response")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(pump)) and np.all(np.isfinite(response))):
+        raise ValueError("the pulse record holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("the pulse record's time does not rise")
+    before = t < t_pulse - PULSE_QUIET
+    if t[0] > t_pulse - PULSE_LEAD / 2 or np.count_nonzero(before) < 2:
+        raise ValueError(f"the pulse record must start {PULSE_LEAD / 2:.3g} s or more before its pulse")
+
+    grid = np.arange(t[0], t[-1], PULSE_GRID)
+    pump = np.interp(grid, t, pump - np.mean(pump[before]))
+    response = np.interp(grid, t, response - np.mean(response[before]))
+    charge = np.trapezoid(pump, grid)
+    if abs(charge) < PULSE_CHARGE_MIN:
+        raise ValueError(f"the pump gives {charge:.3g} C, no pulse")
+    response = response * np.sign(charge)
+    peak = np.max(np.abs(response))
+    if peak == 0 or response[np.argmax(np.abs(response))] < 0:
+        raise ValueError("the response does not follow the pulse")
+
+    # pole from the tail, from PULSE_TAIL of the peak down to PULSE_FADED or the record's end
+    top = int(np.argmax(response))
+    falling = np.flatnonzero(response[top:] < PULSE_TAIL * peak)
+    if len(falling) == 0:
+        raise ValueError("the response does not decay inside the record")
+    first = top + falling[0]
+    faded = np.flatnonzero(response[first:] < PULSE_FADED * peak)
+    tail = slice(first, first + faded[0] if len(faded) else len(grid))
+    if grid[tail][-1] - grid[tail][0] < PULSE_TAIL_SPAN:
+        raise ValueError("the record holds too little of the response's tail")
+    if np.any(response[tail] <= 0):
+        raise ValueError("the tail is not a decay")
+    slope, level = np.polyfit(grid[tail], np.log(response[tail]), 1)
+    omega = -slope
+    if not omega > 0 or 1 / omega > (grid[-1] - t_pulse) / 2:
+        raise ValueError(f"the tail's time constant {1 / omega:.4g} s does not fit the record")
+
+    # area and centroid, with the tail carried on beyond the record
+    end = grid[-1]
+    beyond = math.exp(level + slope * end) / omega
+    area = np.trapezoid(response, grid) + beyond
+    centroid = (np.trapezoid(grid * response, grid) + beyond * (end + 1 / omega)) / area
+    gain = area / abs(charge)
+    delay = centroid - np.trapezoid(grid * pump, grid) / charge - 1 / omega
+    if delay < -PULSE_GRID:
+        raise ValueError(f"the response leads its pulse by {-delay:.3g} s")
+    delay = max(delay, 0.0)
+    pole = omega / (2 * math.pi)
+    misfit = np.sqrt(np.mean((response - delayed_pole(grid, pump * np.sign(charge), gain, pole, delay)) ** 2))
+    if misfit > PULSE_RESIDUAL * peak:
+        raise ValueError(f"the record is not a delayed single pole ({misfit / peak:.1%} of its peak off)")
+    return float(gain), float(pole), float(delay)
 
 
 def bisect_threshold(decide, low, high, steps):
@@ -386,37 +448,52 @@ def pump_run(corner, trim, held=None):
             "zero_skew": float(div[WARM_CYCLES] - zero)}
 
 
-def vtoi_run(corner):
-    """(R_p/R_d) and the ripple pole from the pump sourcing and then sinking into vp.
-
-    The pump runs at its least trim and every step starts or ends at vref, so the pole is read
-    near the lock point. At trim 12 the step down to vref - 0.23 V read 20 % lower than the step up,
-    because the transconductor slows with vp.
-    """
-    title = "vtoi_steps"
-    pins = {"up": [(0, 0), (VTOI_UP, 1), (VTOI_IDLE, 0)],
-            "dn": [(0, 0), (VTOI_DOWN, 1)]}
+def vtoi_pins(pins, vdd):
+    """Sources of the pump's four switch pins; the drivers invert, so each is its pin's complement."""
+    pins = dict(pins)
     pins["upb"] = [(when, 1 - level) for when, level in pins["up"]]
     pins["dnb"] = [(when, 1 - level) for when, level in pins["dn"]]
-    # the drivers invert, so each source is its pin's complement
-    lines = [f"V{pin}_n {pin}_n 0 {loop.pwl_levels([(when, 1 - level) for when, level in levels], corner.vdd)}"
-             for pin, levels in pins.items()]
+    lines = []
+    for pin, levels in pins.items():
+        sources = [(when, 1 - level) for when, level in levels]
+        lines.append(f"V{pin}_n {pin}_n 0 {loop.pwl_levels(sources, vdd)}")
+    return "\n".join(lines)
+
+
+def vtoi_run(corner, trim=LOCK_TRIM):
+    """(R_p/R_d) from steps of vp, and the ripple pole and delay from one pump pulse.
+
+    The steps run at the pump's least trim and each starts or ends at vref, as in lock. The pulse
+    is about as long as the loop's and at its trim, and the current into the ring is fitted to a
+    single pole and a delay behind the pump's own current.
+    """
+    title = "vtoi_steps"
+    pins = {"up": [(0, 0), (VTOI_UP, 1), (VTOI_IDLE, 0)], "dn": [(0, 0), (VTOI_DOWN, 1)]}
     values = common_values(corner, title, VTOI_STOP, 0.5e-9)
-    values.update({"PUMP_SOURCES": "\n".join(lines), "TRIM_SOURCES": trim_sources(corner, design.TRIM_MIN)})
-    data = loop.run_ngspice(corner, title, fill("vtoi.sp", values), ["v(vp)", "i(vpump)", "i(vsense)"])
+    values.update({"PUMP_SOURCES": vtoi_pins(pins, corner.vdd),
+                   "TRIM_SOURCES": trim_sources(corner, design.TRIM_MIN)})
+    steps = loop.run_ngspice(corner, title, fill("vtoi.sp", values), ["v(vp)", "i(vpump)", "i(vsense)"])
 
     def settled(node, end):
-        return loop.window_mean(data, node, end - SETTLED, end)
+        return loop.window_mean(steps, node, end - SETTLED, end)
 
     ratio = ((settled("i(vsense)", VTOI_IDLE) - settled("i(vsense)", VTOI_STOP))
              / (settled("i(vpump)", VTOI_IDLE) - settled("i(vpump)", VTOI_STOP)))
-    poles = []
-    for start, end in ((VTOI_UP, VTOI_IDLE), (VTOI_IDLE, VTOI_DOWN), (VTOI_DOWN, VTOI_STOP)):
-        inside = (data["time"] >= start + FIT_DELAY) & (data["time"] <= end)
-        tau, _, _ = single_pole_fit(data["time"][inside], data["i(vsense)"][inside], start)
-        poles.append(1 / (2 * math.pi * tau))
-    return {"ratio": ratio, "poles": poles,
-            "vp_swing": settled("v(vp)", VTOI_IDLE) - settled("v(vp)", VTOI_STOP)}
+
+    title = f"vtoi_pulse_trim{trim}"
+    pins = {"up": [(0, 0), (PULSE_AT, 1), (PULSE_AT + PULSE_WIDTH, 0)], "dn": [(0, 0)]}
+    values = common_values(corner, title, PULSE_AT + PULSE_RECORD, PULSE_MAX_STEP)
+    values.update({"PUMP_SOURCES": vtoi_pins(pins, corner.vdd), "TRIM_SOURCES": trim_sources(corner, trim)})
+    pulse = loop.run_ngspice(corner, title, fill("vtoi.sp", values), ["v(vp)", "i(vpump)", "i(vsense)"])
+    inside = pulse["time"] >= PULSE_AT - PULSE_LEAD
+    try:
+        gain, pole, delay = pulse_fit(pulse["time"][inside], pulse["i(vpump)"][inside],
+                                      pulse["i(vsense)"][inside], PULSE_AT)
+    except ValueError as error:
+        raise SystemExit(f"model bench: {title}: {error}")
+    charge = np.trapezoid(pulse["i(vpump)"][inside] - pulse["i(vpump)"][inside][0], pulse["time"][inside])
+    return {"ratio": ratio, "vp_swing": settled("v(vp)", VTOI_IDLE) - settled("v(vp)", VTOI_STOP),
+            "trim": trim, "pole": pole, "delay": delay, "pulse_gain": gain, "pulse_charge": charge}
 
 
 def detector_offset(corner, held):
@@ -469,7 +546,7 @@ def block_runs(corner):
         noise_runs = pool.submit(noise_entries, corner, band, code, cp_trim)
         detector = pool.submit(detector_offset, corner, held)
         pumps = [pool.submit(pump_run, corner, trim, held) for trim in PUMP_TRIMS]
-        vtoi = pool.submit(vtoi_run, corner)
+        vtoi = pool.submit(vtoi_run, corner, cp_trim)
         return (oscillator, [job.result() for job in pumps], vtoi.result(), detector.result(),
                 noise_runs.result())
 
@@ -525,7 +602,8 @@ def pump_parameters(corner, pumps, vtoi):
         "pump_unit_a": pump_unit,
         "pump_mismatch": float(mismatch),
         "vtoi_ratio": float(vtoi["ratio"]),
-        "ripple_pole_hz": float(np.mean(vtoi["poles"])),
+        "ripple_pole_hz": float(vtoi["pole"]),
+        "vtoi_delay_s": float(vtoi["delay"]),
         "pfd_reset_s": float(np.mean([pump["reset"] for pump in pumps])),
     }
 
@@ -540,9 +618,10 @@ def print_blocks(parameters, oscillator, pumps, vtoi, detector):
         print(f"pump at trim {pump['trim']:2d}: I_up {pump['current_up'] * 1e6:.3f} uA, "
               f"I_dn {pump['current_dn'] * 1e6:.3f} uA, reset pulse {pump['reset'] * 1e12:.1f} ps "
               f"with div {pump['zero_skew'] * 1e12:+.1f} ps behind ref")
-    print("ripple pole from the steps to up, back to idle and to dn: "
-          + ", ".join(f"{pole / 1e6:.3f} MHz" for pole in vtoi["poles"])
-          + f"; vp swing {vtoi['vp_swing'] * 1e3:.1f} mV")
+    print(f"V-to-I ratio from the steps of vp at trim {design.TRIM_MIN} ({vtoi['vp_swing'] * 1e3:.1f} mV "
+          f"apart): {vtoi['ratio']:.4f}; from one {PULSE_WIDTH * 1e12:.0f} ps pump pulse of "
+          f"{vtoi['pulse_charge'] * 1e15:.3f} fC at trim {vtoi['trim']}: pole {vtoi['pole'] / 1e6:.3f} MHz, "
+          f"delay {vtoi['delay'] * 1e12:.1f} ps, gain {vtoi['pulse_gain']:.4f}")
     print(f"bbpd threshold (div behind ref at the pins): {detector['far'] * 1e12:+.3f} ps after a low decision "
           f"far off, {detector['after_low'] * 1e12:+.3f} ps after a low one and {detector['after_high'] * 1e12:+.3f} ps "
           "after a high one 1 ps off")
@@ -557,6 +636,7 @@ def print_blocks(parameters, oscillator, pumps, vtoi, detector):
         "pump_mismatch_pct": parameters["pump_mismatch"] * 100,
         "vtoi_ratio": parameters["vtoi_ratio"],
         "ripple_pole_mhz": parameters["ripple_pole_hz"] / 1e6,
+        "vtoi_delay_ps": parameters["vtoi_delay_s"] * 1e12,
         "pfd_reset_ps": parameters["pfd_reset_s"] * 1e12,
         "bbpd_offset_signed_ps": parameters["bbpd_offset_s"] * 1e12,
         "bbpd_aperture_ps": parameters["bbpd_aperture_s"] * 1e12,

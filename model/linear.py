@@ -3,8 +3,10 @@
 Every quantity is a time error in seconds at the vco's edges (which the divider's edges share), so
 the loop gain from the detector's input to the vco is L(s) = L_p(s) + L_i(s) with
 
-    L_p(s) = K_p / (N s) / (1 + s / w_r),                     K_p = K_i I_p R_p / R_d
+    L_p(s) = K_p exp(-s t_v) / (N s) / (1 + s / w_r),         K_p = K_i I_p R_p / R_d
     L_i(s) = K_dac (k_I / 2^10) K_bb exp(-s t_d) / (N s^2),   K_bb = sqrt(2 / pi) / sigma_t
+
+where t_v is the V-to-I's delay behind a pump pulse and t_d the integral path's latency.
 """
 
 import dataclasses
@@ -37,6 +39,7 @@ class Budget:
     pump_current: float
     k_p: float
     omega_r: float
+    vtoi_delay: float
     integral_latency: float
     k_bb: float
     sigma_t_s: float
@@ -49,7 +52,7 @@ class Budget:
 
     def open_loop(self, frequency):
         return open_loop(2j * math.pi * np.asarray(frequency, dtype=float), self.k_p, self.n_ratio,
-                         self.omega_r, self.integral_gain, self.integral_latency)
+                         self.omega_r, self.integral_gain, self.integral_latency, self.vtoi_delay)
 
     @property
     def integral_gain(self):
@@ -57,21 +60,21 @@ class Budget:
         return self.k_dac * self.calibration.k_i * KI_SCALE * self.k_bb
 
 
-def open_loop(s, k_p, n_ratio, omega_r, integral_gain, latency):
-    proportional = k_p / (n_ratio * s) / (1 + s / omega_r)
+def open_loop(s, k_p, n_ratio, omega_r, integral_gain, latency, vtoi_delay=0.0):
+    proportional = k_p * np.exp(-s * vtoi_delay) / (n_ratio * s) / (1 + s / omega_r)
     integral = integral_gain * np.exp(-s * latency) / (n_ratio * s**2)
     return proportional + integral
 
 
-def crossover(k_p, n_ratio, omega_r, integral_gain, latency):
+def crossover(k_p, n_ratio, omega_r, integral_gain, latency, vtoi_delay=0.0):
     """Open-loop unity-gain frequency (Hz) and phase margin (degrees)."""
     def magnitude(log_frequency):
         s = 2j * math.pi * 10**log_frequency
-        return abs(open_loop(s, k_p, n_ratio, omega_r, integral_gain, latency)) - 1
+        return abs(open_loop(s, k_p, n_ratio, omega_r, integral_gain, latency, vtoi_delay)) - 1
 
     log_frequency = brentq(magnitude, 2.0, 9.0, xtol=1e-12)
     f_c = 10**log_frequency
-    gain = open_loop(2j * math.pi * f_c, k_p, n_ratio, omega_r, integral_gain, latency)
+    gain = open_loop(2j * math.pi * f_c, k_p, n_ratio, omega_r, integral_gain, latency, vtoi_delay)
     phase = math.degrees(math.atan2(gain.imag, gain.real))
     margin = 180 + phase if phase <= 0 else phase - 180
     return f_c, margin
@@ -92,6 +95,7 @@ def budget(parameters, n_ratio, deterministic_cycles=DETERMINISTIC_CYCLES):
     pump_current = calibration.cp_trim * parameters.pump_unit_a
     k_p = k_i * pump_current * parameters.vtoi_ratio
     omega_r = 2 * math.pi * parameters.ripple_pole_hz
+    vtoi_delay = parameters.vtoi_delay_s
     latency = INTEGRAL_LATENCY_UPDATES * parameters.t_ref + INTEGRAL_LATENCY_EXTRA
 
     # deterministic parts from the time-domain loop, noiseless, ideal and integer DAC
@@ -106,7 +110,7 @@ def budget(parameters, n_ratio, deterministic_cycles=DETERMINISTIC_CYCLES):
 
     def closed(k_bb):
         integral_gain = k_dac * calibration.k_i * KI_SCALE * k_bb
-        proportional = k_p / (n_value * s) / (1 + s / omega_r)
+        proportional = k_p * np.exp(-s * vtoi_delay) / (n_value * s) / (1 + s / omega_r)
         integral = integral_gain * np.exp(-s * latency) / (n_value * s**2)
         sensitivity = np.abs(1 / (1 + proportional + integral)) ** 2
         detector = np.abs(integral / (1 + proportional + integral)) ** 2
@@ -138,12 +142,13 @@ def budget(parameters, n_ratio, deterministic_cycles=DETERMINISTIC_CYCLES):
     total = math.sqrt(sum(value**2 for value in by_source.values()))
 
     integral_gain = k_dac * calibration.k_i * KI_SCALE * k_bb
-    f_c, margin = crossover(k_p, n_value, omega_r, integral_gain, latency)
+    f_c, margin = crossover(k_p, n_value, omega_r, integral_gain, latency, vtoi_delay)
     spectra = {name: (frequency, density) for name, density in spectra.items()}
     spectra.update(deterministic["spectra"])
     return Budget(
         n_ratio=n_value, calibration=calibration, f_vco=f_vco, lock_code=lock_code, k_dac=k_dac,
-        k_i=k_i, pump_current=pump_current, k_p=k_p, omega_r=omega_r, integral_latency=latency,
+        k_i=k_i, pump_current=pump_current, k_p=k_p, omega_r=omega_r, vtoi_delay=vtoi_delay,
+        integral_latency=latency,
         k_bb=k_bb, sigma_t_s=sigma_t, f_c_hz=f_c, phase_margin_deg=margin,
         zero_hz=integral_gain / k_p / (2 * math.pi), jitter_s=total, jitter_by_source=by_source,
         spectra=spectra)

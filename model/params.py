@@ -22,6 +22,7 @@ class Parameters:
     pump_mismatch: float
     vtoi_ratio: float
     ripple_pole_hz: float
+    vtoi_delay_s: float
     pfd_reset_s: float
     bbpd_offset_s: float
     bbpd_aperture_s: float
@@ -75,6 +76,7 @@ class Parameters:
             pump_mismatch=_finite(data, "pump_mismatch"),
             vtoi_ratio=_positive(data, "vtoi_ratio"),
             ripple_pole_hz=_positive(data, "ripple_pole_hz"),
+            vtoi_delay_s=_non_negative(data, "vtoi_delay_s"),
             pfd_reset_s=_positive(data, "pfd_reset_s"),
             bbpd_offset_s=_finite(data, "bbpd_offset_s"),
             bbpd_aperture_s=_non_negative(data, "bbpd_aperture_s"),

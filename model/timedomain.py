@@ -24,6 +24,7 @@ TAP_RATIO = 16
 DIVIDER_MIN = 8             # a ratio below the divider's range counts as 8
 APERTURE_DRAWS = 4
 EDGES_PER_PERIOD = 16
+PUMP_QUEUE = 8              # pump changes on their way through the V-to-I's delay
 
 # analog state
 T_NOW, PHASE, CURRENT, RESET_END, DAC, PENDING_TIME, PENDING_CODE, NEXT_DIV, DIV_FALL, \
@@ -31,8 +32,10 @@ T_NOW, PHASE, CURRENT, RESET_END, DAC, PENDING_TIME, PENDING_CODE, NEXT_DIV, DIV
 ANALOG_SIZE = 12
 
 # discrete state
-PERIOD, UP, DN, LOADED_RATIO, LOADED, LATE_SIGNAL = range(6)
-STATUS_SIZE = 6
+# The V-to-I answers the pump's state SEEN, which follows UP + 2 DN after the V-to-I's delay
+# through the queue of QUEUED pending changes.
+PERIOD, UP, DN, LOADED_RATIO, LOADED, LATE_SIGNAL, SEEN, QUEUED = range(8)
+STATUS_SIZE = 8
 
 # controls held over a call
 BAND, DAC_CODE, CP_TRIM, RATIO, PFD_EN, RING_EN, LOGIC_INSIDE, CLOSED, PRESET, KI, N_INT, FRAC, \
@@ -40,7 +43,7 @@ BAND, DAC_CODE, CP_TRIM, RATIO, PFD_EN, RING_EN, LOGIC_INSIDE, CLOSED, PRESET, K
 CONTROL_SIZE = 16
 
 # constants
-T_REF, LSB, VTOI, OMEGA_R, PFD_RESET, OFFSET, APERTURE, I_UP_UNIT, I_DN_UNIT = range(9)
+T_REF, LSB, VTOI, OMEGA_R, VTOI_DELAY, PFD_RESET, OFFSET, APERTURE, I_UP_UNIT, I_DN_UNIT = range(10)
 
 # recorded edges
 DIV_RISE, DIV_FALL_EDGE, TAP_RISE, TAP_FALL, VCO_RISE, UPDATE, OVERFLOW = range(7)
@@ -63,7 +66,8 @@ def _tuning(row, code):
 def _piece(phase, current, dac, pump, ring_noise, ictl_noise, span, row, constants):
     """Phase and proportional current after `span` seconds at a constant pump current.
 
-    The proportional current follows the ripple pole, i' = w_r (R_p/R_d i_pump - i), exactly.
+    The proportional current follows the ripple pole, i' = w_r (R_p/R_d i_pump - i), exactly,
+    with i_pump as the V-to-I sees it after its delay.
     The ring's frequency is the table's, linearised at the start of the piece.
     """
     lsb = constants[LSB]
@@ -119,7 +123,29 @@ def _crossings(analog, status, ratio_bus, phase0, phase1, t0, t1,
 
 
 @numba.njit(cache=False)
-def _advance(periods, analog, status, controls, constants, table,
+def _queue_pump(queue, status, time):
+    """The pump's new state, due at the V-to-I's output at `time`."""
+    count = status[QUEUED]
+    if count >= queue.shape[0]:
+        raise RuntimeError("more pump changes than the V-to-I's queue holds")
+    queue[count, 0] = time
+    queue[count, 1] = status[UP] + 2 * status[DN]
+    status[QUEUED] = count + 1
+
+
+@numba.njit(cache=False)
+def _deliver_pump(queue, status, t):
+    """Every queued pump state due by t, in order."""
+    while status[QUEUED] > 0 and queue[0, 0] <= t:
+        status[SEEN] = int(queue[0, 1])
+        for slot in range(status[QUEUED] - 1):
+            queue[slot, 0] = queue[slot + 1, 0]
+            queue[slot, 1] = queue[slot + 1, 1]
+        status[QUEUED] -= 1
+
+
+@numba.njit(cache=False)
+def _advance(periods, analog, status, pump_queue, controls, constants, table,
              integ_state, mash_state, ring_shape, ring_state, ictl_shape, ictl_state, normals,
              div_rises, div_late, div_falls, tap_rises, tap_falls, vco_rises,
              updates, counts, ref_phase, mean_frequency):
@@ -128,6 +154,7 @@ def _advance(periods, analog, status, controls, constants, table,
     row = table[controls[BAND]]
     pump_up = controls[CP_TRIM] * constants[I_UP_UNIT]
     pump_dn = controls[CP_TRIM] * constants[I_DN_UNIT]
+    vtoi_delay = constants[VTOI_DELAY]
     ring_on = controls[RING_EN] != 0
     pfd_on = controls[PFD_EN] != 0
     logic_inside = controls[LOGIC_INSIDE] != 0
@@ -163,12 +190,15 @@ def _advance(periods, analog, status, controls, constants, table,
             analog[DAC] = controls[DAC_CODE]
             analog[PENDING_TIME] = np.inf
         if not pfd_on:
-            status[UP] = 0
-            status[DN] = 0
+            if status[UP] or status[DN]:
+                status[UP] = 0
+                status[DN] = 0
+                _queue_pump(pump_queue, status, t + vtoi_delay)
             analog[RESET_END] = np.inf
 
         ref_done = False
         while t < t_end:
+            _deliver_pump(pump_queue, status, t)
             stop = t_end
             if not ref_done and t_ref < stop:
                 stop = t_ref
@@ -176,9 +206,11 @@ def _advance(periods, analog, status, controls, constants, table,
                 stop = analog[RESET_END]
             if analog[PENDING_TIME] < stop:
                 stop = analog[PENDING_TIME]
+            if status[QUEUED] > 0 and pump_queue[0, 0] < stop:
+                stop = pump_queue[0, 0]
             stop = min(stop, t + PIECE_MAX)
 
-            pump = pump_up * status[UP] - pump_dn * status[DN]
+            pump = pump_up * (status[SEEN] % 2) - pump_dn * (status[SEEN] // 2)
             phase = analog[PHASE]
             phase_stop, current_stop = _piece(phase, analog[CURRENT], analog[DAC], pump,
                                               analog[RING_NOISE], analog[ICTL_NOISE], stop - t, row,
@@ -213,6 +245,7 @@ def _advance(periods, analog, status, controls, constants, table,
 
                 if pfd_on and analog[RESET_END] == np.inf:
                     status[DN] = 1
+                    _queue_pump(pump_queue, status, t_div + vtoi_delay)
                     if status[UP]:
                         analog[RESET_END] = t_div + constants[PFD_RESET]
 
@@ -262,11 +295,13 @@ def _advance(periods, analog, status, controls, constants, table,
                     ref_phase[number] = analog[PHASE]
                 if pfd_on and analog[RESET_END] == np.inf:
                     status[UP] = 1
+                    _queue_pump(pump_queue, status, t + vtoi_delay)
                     if status[DN]:
                         analog[RESET_END] = t_ref + constants[PFD_RESET]
             if t >= analog[RESET_END]:
                 status[UP] = 0
                 status[DN] = 0
+                _queue_pump(pump_queue, status, t + vtoi_delay)
                 analog[RESET_END] = np.inf
             if t >= analog[PENDING_TIME]:
                 analog[DAC] = analog[PENDING_CODE]
@@ -291,7 +326,7 @@ class _Machine:
         mismatch = parameters.pump_mismatch
         self.constants = np.array([
             parameters.t_ref, parameters.dac_lsb_a, parameters.vtoi_ratio,
-            2 * math.pi * parameters.ripple_pole_hz, parameters.pfd_reset_s,
+            2 * math.pi * parameters.ripple_pole_hz, parameters.vtoi_delay_s, parameters.pfd_reset_s,
             parameters.bbpd_offset_s, parameters.bbpd_aperture_s,
             parameters.pump_unit_a * (1 + mismatch / 2), parameters.pump_unit_a * (1 - mismatch / 2)])
 
@@ -310,6 +345,7 @@ class _Machine:
         self.analog[PENDING_TIME] = np.inf
         self.analog[DIV_FALL] = np.inf
         self.status = np.zeros(STATUS_SIZE, dtype=np.int64)
+        self.pump_queue = np.zeros((PUMP_QUEUE, 2))
         self.integ_state = integ.reset_state()
         self.mash_state = mash.reset_state()
         self.controls = np.zeros(CONTROL_SIZE, dtype=np.int64)
@@ -338,8 +374,8 @@ class _Machine:
         else:
             normals = np.zeros((0, self.width))
         counts = np.zeros(7, dtype=np.int64)
-        _advance(periods, self.analog, self.status, self.controls, self.constants, self.table,
-                 self.integ_state, self.mash_state, self.ring_shape, self.ring_state,
+        _advance(periods, self.analog, self.status, self.pump_queue, self.controls, self.constants,
+                 self.table, self.integ_state, self.mash_state, self.ring_shape, self.ring_state,
                  self.ictl_shape, self.ictl_state, normals,
                  records["div_rises"], records["div_late"], records["div_falls"],
                  records["tap_rises"], records["tap_falls"], records["vco_rises"],

@@ -100,27 +100,81 @@ def test_pulse_widths_of_the_reset_overlap():
         bench.pulse_widths(t, np.zeros_like(t), 0.9, 0, 5e-9)
 
 
-# ripple pole
+# V-to-I pole and delay
 
-def test_single_pole_fit_finds_the_time_constant():
-    t = np.linspace(52e-9, 450e-9, 800)
-    y = 80e-6 + 4e-6 * (1 - np.exp(-(t - 50e-9) / 25e-9))
-    tau, initial, final = bench.single_pole_fit(t, y, 50e-9)
-    assert tau == pytest.approx(25e-9, rel=1e-3)
-    assert final == pytest.approx(84e-6, rel=1e-6)
-    assert initial == pytest.approx(80e-6, rel=1e-6)
-    falling = 84e-6 - 4e-6 * (1 - np.exp(-(t - 50e-9) / 50e-9))
-    assert bench.single_pole_fit(t, falling, 50e-9)[0] == pytest.approx(50e-9, rel=1e-3)
+def pulse_record(gain=2.1, pole=6e6, delay=7e-9, pump=6e-6, stop=110e-9):
+    """A 400 ps pump pulse at 10 ns into gain w / (s + w) exp(-s delay), sampled unevenly."""
+    fine = np.arange(0, stop, 1e-12)
+    drive = pump * np.clip(np.minimum((fine - 10e-9) / 30e-12, (10.43e-9 - fine) / 30e-12), 0, 1)
+    answer = bench.delayed_pole(fine, drive, gain, pole, delay)
+    t = np.unique(np.concatenate([np.linspace(0, stop - 1e-12, 900), np.arange(9.9e-9, 10.6e-9, 10e-12)]))
+    return t, 1e-9 + np.interp(t, fine, drive), 81.6e-6 + np.interp(t, fine, answer)
 
 
-def test_single_pole_fit_refuses_garbled_records():
-    t = np.linspace(0, 400e-9, 400)
-    with pytest.raises(ValueError, match="does not move"):
-        bench.single_pole_fit(t, np.ones_like(t), 0)
+def test_pulse_fit_known_answer():
+    gain, pole, delay = bench.pulse_fit(*pulse_record(), 10e-9)
+    assert gain == pytest.approx(2.1, rel=2e-3)
+    assert pole == pytest.approx(6e6, rel=2e-3)
+    assert delay == pytest.approx(7e-9, abs=30e-12)
+    gain, pole, delay = bench.pulse_fit(*pulse_record(gain=1.0, pole=4e6, delay=2e-9), 10e-9)
+    assert (gain, pole) == (pytest.approx(1.0, rel=2e-3), pytest.approx(4e6, rel=2e-3))
+    assert delay == pytest.approx(2e-9, abs=30e-12)
+    assert bench.pulse_fit(*pulse_record(delay=0.0), 10e-9)[2] == pytest.approx(0, abs=30e-12)
+    # a fast pole fades inside the record, as with R_p of one unit
+    gain, pole, delay = bench.pulse_fit(*pulse_record(gain=1.0, pole=13e6, delay=5e-9), 10e-9)
+    assert (gain, pole) == (pytest.approx(1.0, rel=2e-3), pytest.approx(13e6, rel=2e-3))
+    assert delay == pytest.approx(5e-9, abs=30e-12)
+
+
+def test_pulse_fit_reads_a_sinking_pulse_alike():
+    t, pump, response = pulse_record()
+    gain, pole, delay = bench.pulse_fit(t, -pump, 2 * response[0] - response, 10e-9)
+    assert gain == pytest.approx(2.1, rel=2e-3)
+    assert delay == pytest.approx(7e-9, abs=30e-12)
+
+
+def test_pulse_fit_keeps_the_gain_and_phase_of_a_second_pole():
+    # the transconductor's own pole at 30 MHz reads as a delay near its time constant, and the
+    # phase at 1 MHz stays within a tenth of a degree of the two poles'
+    t, pump, _ = pulse_record()
+    fine = np.arange(0, 110e-9, 1e-12)
+    drive = np.interp(fine, t, pump - pump[0])
+    answer = bench.delayed_pole(fine, bench.delayed_pole(fine, drive, 1.0, 30e6, 0.0), 2.1, 6.2e6, 1.5e-9)
+    gain, pole, delay = bench.pulse_fit(t, pump, np.interp(t, fine, answer), 10e-9)
+    two = np.degrees(np.arctan(1 / 6.2) + np.arctan(1 / 30)) + 360 * 1e6 * 1.5e-9
+    one = np.degrees(np.arctan(1e6 / pole)) + 360 * 1e6 * delay
+    assert one == pytest.approx(two, abs=0.1)
+    assert gain == pytest.approx(2.1, rel=0.01)
+    assert 5e-9 < delay < 8e-9
+
+
+def test_pulse_fit_refuses_garbled_records():
+    t, pump, response = pulse_record()
+    with pytest.raises(ValueError, match="sixteen"):
+        bench.pulse_fit([], [], [], 10e-9)
+    with pytest.raises(ValueError, match="sixteen"):
+        bench.pulse_fit(t, pump[:-1], response, 10e-9)
     with pytest.raises(ValueError, match="not finite"):
-        bench.single_pole_fit(t, np.where(t > 1e-7, np.nan, 1.0), 0)
+        bench.pulse_fit(t, pump, np.where(t > 50e-9, np.nan, response), 10e-9)
+    with pytest.raises(ValueError, match="start"):
+        bench.pulse_fit(t[t > 9e-9], pump[t > 9e-9], response[t > 9e-9], 10e-9)
+    with pytest.raises(ValueError, match="no pulse"):
+        bench.pulse_fit(t, np.full_like(t, 1e-9), response, 10e-9)
+    with pytest.raises(ValueError, match="does not follow"):
+        bench.pulse_fit(t, pump, 2 * response[0] - response, 10e-9)
+    with pytest.raises(ValueError, match="does not follow"):
+        bench.pulse_fit(t, pump, np.full_like(t, 81.6e-6), 10e-9)
+    with pytest.raises(ValueError, match="decay"):
+        bench.pulse_fit(t, pump, 81.6e-6 + 1e-7 * (t > 10e-9), 10e-9)
+    with pytest.raises(ValueError, match="tail"):
+        bench.pulse_fit(t[t < 30e-9], pump[t < 30e-9], response[t < 30e-9], 10e-9)
+    ringing = 81.6e-6 + 1e-7 * np.where(t > 10e-9, np.exp(-(t - 10e-9) / 30e-9)
+                                        * np.sin(2 * np.pi * 30e6 * (t - 10e-9)), 0)
     with pytest.raises(ValueError):
-        bench.single_pole_fit(t, np.sin(2 * np.pi * t / 100e-9) + t / 400e-9, 0)
+        bench.pulse_fit(t, pump, ringing, 10e-9)
+    _, _, echo = pulse_record(delay=30e-9)
+    with pytest.raises(ValueError, match="not a delayed single pole"):
+        bench.pulse_fit(t, pump, pulse_record(delay=0.0)[2] + echo - echo[0], 10e-9)
 
 
 # detector
@@ -191,7 +245,7 @@ def block_results(swap_bands=False):
     oscillator = [([start + 0.18e6 * code for start in starts], 71.6e-6 + 19.7e-9 * code) for code in codes]
     pumps = [{"trim": trim, "current_up": 0.49e-6 * trim * 1.01, "current_dn": 0.49e-6 * trim * 0.99,
               "reset": 198e-12} for trim in bench.PUMP_TRIMS]
-    vtoi = {"ratio": 2.07, "poles": [6.0e6, 6.2e6, 5.8e6]}
+    vtoi = {"ratio": 2.07, "pole": 6.1e6, "delay": 7.2e-9}
     detector = {"threshold": -43e-12, "width": 0.8e-12}
     return oscillator, pumps, vtoi, detector
 
@@ -202,7 +256,9 @@ def test_block_parameters_known_answer():
     assert parameters["dac_lsb_a"] == pytest.approx(19.7e-9)
     assert parameters["pump_unit_a"] == pytest.approx(0.49e-6)
     assert parameters["pump_mismatch"] == pytest.approx(0.02)
-    assert parameters["ripple_pole_hz"] == pytest.approx(6.0e6)
+    assert parameters["vtoi_ratio"] == pytest.approx(2.07)
+    assert parameters["ripple_pole_hz"] == pytest.approx(6.1e6)
+    assert parameters["vtoi_delay_s"] == pytest.approx(7.2e-9)
     # late = 1 when t_div - t_ref > -offset, so a threshold 43 ps early is an offset of +43 ps
     assert parameters["bbpd_offset_s"] == pytest.approx(43e-12)
     assert parameters["bbpd_aperture_s"] == pytest.approx(0.8e-12 / np.sqrt(12))

@@ -49,6 +49,29 @@ def test_proportional_path_alone():
     assert f_half == pytest.approx(f_c / 2, rel=0.01)
 
 
+def test_vtoi_delay_costs_phase_alone():
+    # a delay leaves |L_p| as it is, so f_c stays and the margin loses w_c t_v
+    w_r = 2 * math.pi * 8e6
+    f_c, margin = linear.crossover(18 * W_C, 18, w_r, 0.0, 0.0)
+    f_late, margin_late = linear.crossover(18 * W_C, 18, w_r, 0.0, 0.0, 20e-9)
+    assert f_late == pytest.approx(f_c, rel=1e-9)
+    assert margin - margin_late == pytest.approx(math.degrees(2 * math.pi * f_c * 20e-9), abs=1e-6)
+
+
+def test_budget_carries_the_vtoi_delay(parameters, budget_18):
+    delay = 20e-9
+    late = linear.budget(parameters.replace(vtoi_delay_s=delay), 18)
+    assert late.vtoi_delay == delay
+    s = 2j * math.pi * 1e6
+    expected = (late.k_p * np.exp(-s * delay) / (late.n_ratio * s) / (1 + s / late.omega_r)
+                + late.integral_gain * np.exp(-s * late.integral_latency) / (late.n_ratio * s**2))
+    assert late.open_loop(1e6) == pytest.approx(expected, rel=1e-9)
+    # the proportional path carries most of the gain at crossover, so most of w_c t_v is lost
+    lost = budget_18.phase_margin_deg - late.phase_margin_deg
+    full = math.degrees(2 * math.pi * budget_18.f_c_hz * delay)
+    assert 0.5 * full < lost < 1.1 * full
+
+
 def test_budget_at_tt(budget_18):
     budget = budget_18
     assert 0.8e6 <= budget.f_c_hz <= 1.25e6

@@ -27,7 +27,8 @@ def test_round_trip(tmp_path):
     assert Parameters.from_json(tmp_path / "copy.json") == parameters
 
 
-@pytest.mark.parametrize("key", ["f_ref", "band_table_hz", "pump_mismatch", "bbpd_offset_s", "ring_noise"])
+@pytest.mark.parametrize("key", ["f_ref", "band_table_hz", "pump_mismatch", "vtoi_delay_s", "bbpd_offset_s",
+                                 "ring_noise"])
 def test_missing_key_fails(data, key):
     del data[key]
     with pytest.raises(ValueError, match=key):
@@ -49,7 +50,8 @@ def test_unknown_key_fails(data):
 @pytest.mark.parametrize("change", [
     {"f_ref": "50e6"}, {"f_ref": -50e6}, {"dac_lsb_a": float("nan")}, {"pump_unit_a": None},
     {"band_codes": [0, 512, 256, 768, 1023]}, {"band_table_hz": [[1e9] * 5] * 15},
-    {"band_table_hz": [[1e9] * 4] * 16}, {"vtoi_ratio": True},
+    {"band_table_hz": [[1e9] * 4] * 16}, {"vtoi_ratio": True}, {"vtoi_delay_s": -1e-9},
+    {"vtoi_delay_s": float("inf")},
 ])
 def test_garbled_value_fails(data, change):
     data.update(change)

@@ -203,6 +203,31 @@ def test_loop_closed_by_outside_logic_locks(parameters):
     assert state[integ.GEAR_HIGH] == 0
 
 
+def test_pump_pulse_reaches_the_current_after_the_vtoi_delay(quiet):
+    # With the tuning blind to the control current both runs have the same edges and pulses, so
+    # after the pulse the delayed current is the prompt one from a delay earlier on its decay.
+    blind = quiet.replace(dac_lsb_a=1.0)
+    delay = 2e-9
+    currents = {}
+    for value in (0.0, delay):
+        loop = timedomain.Loop(blind.replace(vtoi_delay_s=value), seed=1, noise=False)
+        loop.step(band=8, dac_code=512, cp_trim=13, ratio=18, pfd_en=True, ring_en=True)
+        loop.step(band=8, dac_code=512, cp_trim=13, ratio=18, pfd_en=False, ring_en=True)
+        currents[value] = loop.machine.analog[timedomain.CURRENT]
+    omega = 2 * math.pi * blind.ripple_pole_hz
+    assert abs(currents[0.0]) > 1e-9
+    assert currents[delay] / currents[0.0] == pytest.approx(math.exp(omega * delay), rel=1e-6)
+
+
+def test_vtoi_delay_slows_the_step_response(parameters):
+    # the proportional path answers a delay later, so less of the step is taken back at first
+    prompt = timedomain.phase_step(parameters, 18, 8, 369, 13, 14)
+    late = timedomain.phase_step(parameters.replace(vtoi_delay_s=2e-9), 18, 8, 369, 13, 14)
+    first = slice(1, 3)
+    assert np.all(late[1][first] < prompt[1][first])
+    assert late[1][-1] == pytest.approx(prompt[1][-1], abs=5e-12)
+
+
 def test_bad_control_fails(quiet):
     loop = timedomain.Loop(quiet, seed=1, noise=False)
     with pytest.raises(ValueError):

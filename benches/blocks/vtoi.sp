@@ -1,4 +1,4 @@
-* Purtick model bench: V-to-I driven by the pump, ratio and ripple pole from steps of vp
+* Purtick model bench: V-to-I driven by the pump, ratio from steps of vp, pole and delay from one pulse
 
 .include @HEADER@
 .include @NETLIST@

@@ -10,4 +10,8 @@ pole the locked loop never sees. In lock vp stays near vref.
 
 The run now uses the least trim (4, about 2 µA) and three steps that each start or end at vref
 (up, back to idle, down), for a vp swing of ±80 mV. They read 6.12, 6.13 and 5.79 MHz at tt, and
-the parameter is their mean. The ratio (R_p/R_d) is taken from the settled levels of the same run.
+the parameter was their mean. The ratio (R_p/R_d) is taken from the settled levels of the same run.
+
+Steps of vp turned out to hide the V-to-I's delay, so the pole and the delay now come from one
+pump pulse at the lock trim, and the steps give only the ratio (*V-to-I pole read from steps the
+loop never drives*).
