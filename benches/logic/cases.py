@@ -297,7 +297,7 @@ def crossover_hz(parameter_set, n_ratio, cp_trim, k_i):
     k_p = budget.k_p * cp_trim / budget.calibration.cp_trim
     integral_gain = budget.k_dac * k_i * linear.KI_SCALE * budget.k_bb
     f_c, _ = linear.crossover(k_p, budget.n_ratio, budget.omega_r, integral_gain,
-                              budget.integral_latency)
+                              budget.integral_latency, budget.vtoi_delay)
     return f_c
 
 
