@@ -82,7 +82,8 @@ SAMPLE_WINDOW = (14e-9, 15e-9)
 N_PLAN = (16.0, 17.0, 18.0, 19.0, 20.0, 16.38, 19.7)
 N_INTEGER = (16.0, 17.0, 18.0, 19.0, 20.0)
 N_FRACTIONAL = (16.38, 19.7)
-N_NOISE = 18.0
+N_NOISE = 18.0                   # the lock point printed, and the parameters' own noise
+N_NOISE_POINTS = (16.0, 18.0, 20.0)
 
 
 # ---- measurements -------------------------------------------------------------------------
@@ -465,8 +466,7 @@ def block_runs(corner):
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(oscillator_run, corner, code, sources[code]) for code in BAND_CODES]
         oscillator = [job.result() for job in jobs]
-        band, code, cp_trim, _ = lock_point(band_table(oscillator), N_NOISE)
-        noise_runs = pool.submit(noise_entries, corner, band, code, cp_trim)
+        noise_runs = pool.submit(noise_entries, corner, band_table(oscillator))
         detector = pool.submit(detector_offset, corner, held)
         pumps = [pool.submit(pump_run, corner, trim, held) for trim in PUMP_TRIMS]
         vtoi = pool.submit(vtoi_run, corner)
@@ -570,19 +570,35 @@ def print_blocks(parameters, oscillator, pumps, vtoi, detector):
 
 # ---- noise and the model ------------------------------------------------------------------
 
-def noise_entries(corner, band, code, trim):
-    """ring_noise and ictl_noise at the lock point, from the noise runs."""
-    ictl = noise.ictl_noise(corner, band, code, trim)
-    ring = noise.ring_noise(corner, band, ictl["i_ctl_a"])
-    print(f"ring L at 1 MHz offset: {np.interp(6, np.log10(ring['offset_hz']), ring['l_dbc_hz']):.2f} dBc/Hz "
-          f"at {ring['f_carrier_hz'] / 1e9:.4f} GHz")
-    return ({"f_carrier_hz": float(ring["f_carrier_hz"]), "offset_hz": floats(ring["offset_hz"]),
-             "l_dbc_hz": floats(ring["l_dbc_hz"])},
-            {"freq_hz": floats(ictl["freq_hz"]), "a2_per_hz": floats(ictl["a2_per_hz"])})
+def noise_entries(corner, table):
+    """Control-node and ring noise at the lock points of N_NOISE_POINTS, from the noise runs."""
+    locks = {n: lock_point(table, n)[:3] for n in N_NOISE_POINTS}
+    for n, (band, code, trim) in locks.items():
+        print(f"noise point at N {n:g}: band {band}, code {code}, cp_trim {trim}")
+    return noise.noise_points(corner, locks)
 
 
-def floats(values):
-    return [float(value) for value in values]
+def noise_budget(parameters, n_ratio, points):
+    """Linear budget at n_ratio on the noise of the measured point nearest it, or of the worse of
+    its two neighbours halfway between them, and the point taken."""
+    from model import linear
+
+    budgets = {n: linear.budget(parameters.replace(**noise.model_entries(points[n])), n_ratio)
+               for n in noise.points_for(n_ratio, points)}
+    n = max(budgets, key=lambda key: budgets[key].jitter_s)
+    return budgets[n], n, sorted(budgets)
+
+
+def print_split(budget, point, n_ratio, n_point):
+    """The ring's and the control node's jitter at one N by source, against the budget."""
+    frequency, ring = budget.spectra["ring"]
+    _, ictl = budget.spectra["ictl"]
+    jitter = noise.source_jitter(point, (frequency, ring), (frequency, ictl))
+    print(f"jitter by source at N {n_ratio:g}, the worst integer N, on the noise of N {n_point:g} "
+          f"(band {point['band']}, code {point['code']}), of {budget.jitter_s * 1e12:.3f} ps in all:")
+    for line in noise.budget_lines(jitter, budget.jitter_s):
+        print("  " + line)
+    return jitter
 
 
 def worst(values, pick):
@@ -591,25 +607,34 @@ def worst(values, pick):
     return values[n_ratio], n_ratio
 
 
-def model_rows(parameters_path):
+def model_rows(parameters_path, points):
+    """The model's rows, each N on the noise of its nearest measured point ({N: point}), and the
+    jitter split by source at the worst integer N."""
     from model.params import Parameters
-    from model import linear, timedomain
+    from model import timedomain
 
     parameters = Parameters.from_json(parameters_path)
-    budgets = {n: linear.budget(parameters, n) for n in N_PLAN}
-    for n, budget in budgets.items():
-        calibration = budget.calibration
+    budgets, taken = {}, {}
+    for n in N_PLAN:
+        budgets[n], taken[n], candidates = noise_budget(parameters, n, points)
+        budget, calibration = budgets[n], budgets[n].calibration
         print(f"at N {n:g}: band {calibration.band}, preset {calibration.preset}, cp_trim {calibration.cp_trim}, "
               f"k_I {calibration.k_i}, f_c {budget.f_c_hz / 1e6:.4f} MHz, PM {budget.phase_margin_deg:.2f} deg, "
               f"estimated jitter {budget.jitter_s * 1e12:.3f} ps ("
               + ", ".join(f"{source} {value * 1e12:.3f}" for source, value in budget.jitter_by_source.items())
-              + ")")
+              + f"), noise of N {taken[n]:g}"
+              + (f", the worse of N {' and '.join(f'{c:g}' for c in candidates)}" if len(candidates) > 1 else ""))
     bandwidth = {n: budget.f_c_hz / 1e6 for n, budget in budgets.items()}
     margin = {n: budget.phase_margin_deg for n, budget in budgets.items()}
     jitter_int = {n: budgets[n].jitter_s * 1e12 for n in N_INTEGER}
-    jitter_frac = {n: timedomain.jitter_s(parameters, n) * 1e12 for n in N_FRACTIONAL}
-    spur = {n: timedomain.fractional_spur_dbc(parameters, n) for n in N_FRACTIONAL}
-    return {
+    nearest = {n: parameters.replace(**noise.model_entries(points[taken[n]])) for n in N_FRACTIONAL}
+    jitter_frac = {n: timedomain.jitter_s(nearest[n], n) * 1e12 for n in N_FRACTIONAL}
+    spur = {n: timedomain.fractional_spur_dbc(nearest[n], n) for n in N_FRACTIONAL}
+    worst_n = max(jitter_int, key=jitter_int.get)
+    split = print_split(budgets[worst_n], points[taken[worst_n]], worst_n, taken[worst_n])
+    report = {"n": worst_n, "point": taken[worst_n], "jitter_s": budgets[worst_n].jitter_s, "by_source": split,
+              "budget_ps": noise.BUDGET_PS, "group_budget_ps": noise.GROUP_BUDGET_PS}
+    return report, {
         "bw_min_mhz": worst(bandwidth, min),
         "bw_max_mhz": worst(bandwidth, max),
         "pm_min_deg": worst(margin, min),
@@ -664,12 +689,16 @@ def model_bench(corner):
     print_blocks(parameters, oscillator, pumps, vtoi, detector)
 
     missing = []
-    parameters["ring_noise"], parameters["ictl_noise"] = noise_runs
+    parameters.update(noise.model_entries(noise_runs[N_NOISE]))
     path = corner.folder / "parameters.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
     print(f"parameters written to {path}")
     try:
-        print_rows(model_rows(path))
+        report, rows = model_rows(path, noise_runs)
+        # the phase-noise plot's source
+        record = {"corner": corner.name, "worst": report, "points": {f"{n:g}": point for n, point in noise_runs.items()}}
+        (corner.folder / "noise.json").write_text(json.dumps(record, indent=1) + "\n")
+        print_rows(rows)
     except ImportError as error:
         missing.append(f"the model package ({error})")
     lock = lock_rows(corner, path)

@@ -11,6 +11,7 @@ import json
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from string import Template
 
@@ -22,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from measure import figures as measure  # noqa: E402
+from measure import figures as measure, waveforms  # noqa: E402
 
 DECKS = ROOT / "benches" / "noise"
 ANALOG = ROOT / "spice" / "purtick_analog.spice"
@@ -41,7 +42,10 @@ ICTL_KICK_CHARGE = 0.2e-15
 KICK_WIDTH = 20e-12             # triangle base
 # Kicks at every slot on the stage outputs; 16 to 40 slots moved the jitter estimate by 0.05 ps.
 KICK_SLOTS = 16
-KICK_START = 60e-9              # the ring within 0.3 % of its settled frequency
+# The copies start with their foot and input at the gain run's running levels, and run within
+# 300 ppm of its carrier from 25 ns on (tt), where a start from the operating point took 60 ns.
+KICK_START = 25e-9
+CARRIER_AGREEMENT = 3e-3        # the reference over the kicks against the gain run's carrier
 KICK_CYCLES = 9                 # whole cycles between kicks, then a golden-ratio fraction
 SETTLE_EDGES = 3                # edges averaged at the end of each interval
 # The kicked copies and the reference take the same steps, so the phase they differ by is
@@ -59,14 +63,13 @@ GAIN_STEP = 0.02                # relative current step for K_i
 # 40 ns read 6.7 % fast. Each frequency is fitted to its settling over the window instead.
 GAIN_FIT = (20e-9, 50e-9)
 GAIN_STOP = GAIN_FIT[1]
+SETTLED_CYCLES = 8              # the running levels that start the kicked copies
 ISF_AGREEMENT = 0.15            # control-node kicks against K_i
 
 # quick closed-loop estimate
 F_CROSSOVER = 1e6
 JITTER_BAND = (1e4, 25e6)
 
-GROUPS = {"bias": "bias", "dac": "dac", "vtoi": "vtoi", "cp": "pump", "pfd": "pump", "bbpd": "pump"}
-ICTL_BLOCKS = ("bias", "dac", "vtoi", "pump")
 
 
 # ---- decks -----------------------------------------------------------------------------------
@@ -104,28 +107,65 @@ def run(corner, title, text, record):
     return data
 
 
-def ring_start(vdd, copies):
-    return " ".join(f"v(x{copy}.xring.n1)=0 v(x{copy}.xring.n2)={vdd:.4g} v(x{copy}.xring.n3)=0"
-                    for copy in copies)
+def ring_start(vdd, copies, settled=None):
+    """Initial conditions that start each copy's ring; with settled ({"vgnd", "ictl"} in volts) the
+    foot and the input start at their running levels instead of settling from the operating point."""
+    levels = []
+    for copy in copies:
+        levels.append(f"v(x{copy}.xring.n1)=0 v(x{copy}.xring.n2)={vdd:.4g} v(x{copy}.xring.n3)=0")
+        if settled is not None:
+            levels.append(f"v(x{copy}.xring.vgnd)={settled['vgnd']:.5f} v(ictl_{copy})={settled['ictl']:.5f}")
+    return " ".join(levels)
 
 
 # ---- control node --------------------------------------------------------------------------
 
 OPERATING_POINT = ["i(vsense)", "v(ictl)", "v(vp)", "v(xictl.vref)"]
 
+CONTROL_SOURCES = ("R_p and R_d", "V-to-I devices", "DAC", "bias mirrors", "vref", "pump")
+# Instances under bias that make vref: today's divider and shunt regulator. They must be renamed
+# here whenever bias renames them, because a source that gives no noise stops the bench.
+VREF_DEVICES = ("xrtop", "xrbot", "xdsw", "xa1", "xa2", "xa3", "xa4", "xat", "xsh", "xsrc", "xrz")
+RESISTOR = re.compile(r"\.r(?:body|head)$")
 
-def control_node(corner, band, code, cp_trim, title):
-    """Operating point and `.noise` of the control node's sources into the stopped ring's input."""
+
+def alters(lines):
+    """`alter` commands that set each source of a deck's level lines to its level."""
+    commands = []
+    for line in lines:
+        name, _, _, level = line.split()
+        commands.append(f"alter {name.lower()} dc = {level}")
+    return commands
+
+
+def control_node(corner, points, title="noise_ictl"):
+    """Operating point and `.noise` of the control node's sources into the stopped ring's input at
+    each point ({label: (band, code, cp_trim)}), one run for all."""
     vdd = corner.vdd
-    lines = (levels("code", 10, code, vdd, True) + levels("trim", 5, cp_trim, vdd, True)
-             + levels("band", 4, band, vdd, False)
-             + ["Ven_n en_n 0 0", f"Vpfd_en_n pfd_en_n 0 {vdd:.4g}"])
-    text = fill("ictl.sp", title=title, levels="\n".join(lines), per_decade=PER_DECADE,
-                f_low=f"{F_LOW:g}", f_high=f"{F_HIGH:g}", operating_point=" ".join(OPERATING_POINT),
+
+    def sources(band, code, cp_trim):
+        return (levels("code", 10, code, vdd, True) + levels("trim", 5, cp_trim, vdd, True)
+                + levels("band", 4, band, vdd, False))
+
+    steps = []
+    for label, point in points.items():
+        steps += alters(sources(*point)) + [
+            "op", f"wrdata {title}_{label}_op.dat {' '.join(OPERATING_POINT)}", "destroy all",
+            f"noise v(ictl_sense, ictl) vsupply dec {PER_DECADE} {F_LOW:g} {F_HIGH:g} 1",
+            "setplot noise1", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {title}_{label}_noise.dat all", "destroy all",
+            "unset wr_singlescale", "unset wr_vecnames"]
+    first = sources(*next(iter(points.values())))
+    text = fill("ictl.sp", title=title, points="\n".join(steps), operating_point=" ".join(OPERATING_POINT),
+                levels="\n".join(first + ["Ven_n en_n 0 0", f"Vpfd_en_n pfd_en_n 0 {vdd:.4g}"]),
                 **common(corner))
-    data = run(corner, title, text, OPERATING_POINT)
-    point = {name: float(data[name][0]) for name in OPERATING_POINT}
-    return point, noise_table(corner.folder / f"{title}_noise.dat")
+    run(corner, title, text, OPERATING_POINT)
+    result = {}
+    for label in points:
+        data = waveforms.read_wrdata(corner.folder / f"{title}_{label}_op.dat", names=OPERATING_POINT)
+        point = {name: float(data[name][0]) for name in OPERATING_POINT}
+        result[label] = point, noise_table(corner.folder / f"{title}_{label}_noise.dat")
+    return result
 
 
 MOS_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__\w+$")
@@ -178,47 +218,62 @@ def noise_table(path):
     return frequency, devices
 
 
-def block_of(path):
-    """Source block of a device path in the control-node deck, None for the ring and the sense."""
+def source_of(path):
+    """Control-node source of a device path in the control-node deck, None for the ring and the sense.
+
+    A device under a block that no source claims is an error, so no noise goes uncounted.
+    """
     parts = path.split(".")
-    if parts[0] == "xictl" and len(parts) > 1:
-        if parts[1].startswith("xd_code"):
-            return "dac"
-        if parts[1] == "xd_en":
-            return "bias"
-        return GROUPS.get(parts[1][1:])
     if parts[0] == "xdetectors":
         return "pump"
-    return None
+    if parts[0] != "xictl" or len(parts) < 3:
+        return None
+    block, device = parts[1], parts[2]
+    if block.startswith("xd_code") or block == "xdac":
+        return "DAC"
+    if block == "xd_en":
+        return "bias mirrors"
+    if block == "xbias":
+        return "vref" if device in VREF_DEVICES else "bias mirrors"
+    # The amplifier's tail resistor is counted with R_p and R_d. Its noise is common to the pair.
+    if block == "xvtoi":
+        return "R_p and R_d" if RESISTOR.search(path) else "V-to-I devices"
+    raise ValueError(f"control-node device {path} belongs to no source")
 
 
-def current_by_block(frequency, devices, sense_ohms=1.0):
-    """Current PSD (A^2/Hz) of each source block from the devices' output densities."""
-    blocks = {block: np.zeros(len(frequency)) for block in ICTL_BLOCKS}
+def current_by_source(frequency, devices, sense_ohms=1.0):
+    """Current PSD (A^2/Hz) of each control-node source from the devices' output densities."""
+    sources = {source: np.zeros(len(frequency)) for source in CONTROL_SOURCES}
     for path, (total, _) in devices.items():
-        block = block_of(path)
-        if block is not None:
-            blocks[block] += total / sense_ohms ** 2
-    for block, value in blocks.items():
+        source = source_of(path)
+        if source is not None:
+            sources[source] += total / sense_ohms ** 2
+    for source, value in sources.items():
         if not np.any(value > 0):
-            raise ValueError(f"no noise from block {block}: the deck's device names have changed")
-    return blocks
+            raise ValueError(f"no noise from {source}: the deck's device names have changed")
+    return sources
 
 
-def ictl_noise(corner, band, code, cp_trim):
-    """Current noise into the ring's control node from pump, V-to-I, DAC and bias at lock."""
-    title = f"noise_ictl_b{band}_c{code}"
-    point, (frequency, devices) = control_node(corner, band, code, cp_trim, title)
-    blocks = current_by_block(frequency, devices)
-    total = sum(blocks.values())
-    if not np.all(np.isfinite(total)) or np.any(total <= 0):
-        raise ValueError(f"{title}: control-node noise is not positive and finite")
-    print(f"control node: I_ctl {point['i(vsense)'] * 1e6:.3f} uA, V(ictl) {point['v(ictl)']:.4f} V, "
-          f"noise at 1 MHz {math.sqrt(np.interp(6, np.log10(frequency), total)) * 1e12:.3g} pA/rtHz",
-          flush=True)
-    return {"freq_hz": list(map(float, frequency)), "a2_per_hz": list(map(float, total)),
-            "by_block": {block: list(map(float, value)) for block, value in blocks.items()},
-            "i_ctl_a": point["i(vsense)"]}
+def ictl_noise(corner, points):
+    """Current noise into the ring's control node by source at each lock point
+    ({label: (band, code, cp_trim)})."""
+    result = {}
+    for label, (point, (frequency, devices)) in control_node(corner, points).items():
+        sources = current_by_source(frequency, devices)
+        total = sum(sources.values())
+        if not np.all(np.isfinite(total)) or np.any(total <= 0):
+            raise ValueError(f"control-node noise at {label} is not positive and finite")
+        print(f"control node at {label}: I_ctl {point['i(vsense)'] * 1e6:.3f} uA, V(ictl) {point['v(ictl)']:.4f} V, "
+              f"noise at 1 MHz {math.sqrt(np.interp(6, np.log10(frequency), total)) * 1e12:.3g} pA/rtHz",
+              flush=True)
+        result[label] = {"freq_hz": floats(frequency), "a2_per_hz": floats(total),
+                         "by_source": {source: floats(value) for source, value in sources.items()},
+                         "i_ctl_a": point["i(vsense)"], "v_ictl_v": point["v(ictl)"]}
+    return result
+
+
+def floats(values):
+    return [float(value) for value in values]
 
 
 # ---- ring: frequency and gain --------------------------------------------------------------
@@ -270,27 +325,59 @@ def settled_frequency(edges, t_start, t_from, t_to, tau=None, least=8):
     return float(frequency), relative * span
 
 
-def ring_gain(corner, band, i_ctl):
-    """Settled frequency at the lock current and K_i = df/dI_ctl from a step either side."""
-    title = f"noise_gain_b{band}"
-    currents = {"low": i_ctl * (1 - GAIN_STEP), "mid": i_ctl, "high": i_ctl * (1 + GAIN_STEP)}
-    text = fill("ring_gain.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, True)),
-                i_low=f"{currents['low']:.6e}", i_mid=f"{currents['mid']:.6e}",
-                i_high=f"{currents['high']:.6e}", start=ring_start(corner.vdd, ("low", "mid", "high")),
-                stop=f"{GAIN_STOP:.4e}", max_step=f"{MAX_STEP:.3g}", **common(corner))
-    names = ["v(vco_low)", "v(vco_mid)", "v(vco_high)"]
-    data = run(corner, title, text, names)
-    frequency = {}
-    for key, name in zip(currents, names):
-        edges = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
-        try:
-            frequency[key] = settled_frequency(edges, 0.0, GAIN_FIT[0], GAIN_FIT[1])[0]
-        except ValueError as error:
-            raise ValueError(f"{title}, {name}: {error}") from error
-    k_i = (frequency["high"] - frequency["low"]) / (currents["high"] - currents["low"])
-    if k_i <= 0:
-        raise ValueError(f"{title}: ring gain {k_i:.3g} Hz/A is not positive")
-    return frequency["mid"], k_i
+def copies(vdd, label, band, currents, subckt, inverted):
+    """Deck lines of one point: its own band levels and a ring copy fed each current ({key: A}).
+
+    Copies are named LABEL_KEY, with their input at ictl_LABEL_KEY and output at vco_LABEL_KEY.
+    """
+    name = f"{label}_band"
+    lines = [f"* {label}: band {band}"] + levels(name, 4, band, vdd, inverted)
+    pins = " ".join(f"{name}_n{bit}" if inverted else f"{name}{bit}" for bit in reversed(range(4)))
+    for key, current in currents.items():
+        copy = f"{label}_{key}"
+        lines += [f"Ictl_{copy} vdd ictl_{copy} {current:.6e}",
+                  f"X{copy} vdd 0 ictl_{copy} {pins} en vco_{copy} {subckt}"]
+    return lines
+
+
+def ring_gain(corner, points, title="noise_gain"):
+    """Settled frequency at the lock current and K_i = df/dI_ctl from a step either side, at each
+    point ({label: (band, I_ctl)}), one run for all."""
+    currents, lines = {}, []
+    for label, (band, i_ctl) in points.items():
+        currents[label] = {"low": i_ctl * (1 - GAIN_STEP), "mid": i_ctl, "high": i_ctl * (1 + GAIN_STEP)}
+        lines += copies(corner.vdd, label, band, currents[label], "ring_core", True)
+    names = [f"{label}_{key}" for label in points for key in ("low", "mid", "high")]
+    record = ([f"v(vco_{name})" for name in names] + [f"v(x{label}_mid.xring.vgnd)" for label in points]
+              + [f"v(ictl_{label}_mid)" for label in points])
+    text = fill("ring_gain.sp", title=title, copies="\n".join(lines), start=ring_start(corner.vdd, names),
+                record=" ".join(record), stop=f"{GAIN_STOP:.4e}", max_step=f"{MAX_STEP:.3g}", **common(corner))
+    data = run(corner, title, text, record)
+    result = {}
+    for label in points:
+        frequency = {}
+        for key in currents[label]:
+            name = f"v(vco_{label}_{key})"
+            edges = measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
+            try:
+                frequency[key] = settled_frequency(edges, 0.0, GAIN_FIT[0], GAIN_FIT[1])[0]
+            except ValueError as error:
+                raise ValueError(f"{title}, {name}: {error}") from error
+        k_i = ((frequency["high"] - frequency["low"])
+               / (currents[label]["high"] - currents[label]["low"]))
+        if k_i <= 0:
+            raise ValueError(f"{title}, {label}: ring gain {k_i:.3g} Hz/A is not positive")
+        edges = measure.crossings(data["time"], data[f"v(vco_{label}_mid)"], corner.vdd / 2, "rise")
+        last = (data["time"] >= edges[-SETTLED_CYCLES - 1]) & (data["time"] <= edges[-1])
+        settled = {"vgnd": cycle_mean(data["time"][last], data[f"v(x{label}_mid.xring.vgnd)"][last]),
+                   "ictl": cycle_mean(data["time"][last], data[f"v(ictl_{label}_mid)"][last])}
+        result[label] = frequency["mid"], k_i, settled
+    return result
+
+
+def cycle_mean(time, value):
+    """Time average of a record over its span."""
+    return float(np.trapezoid(value, time) / (time[-1] - time[0]))
 
 
 # ---- ring: impulse sensitivity --------------------------------------------------------------
@@ -375,96 +462,144 @@ def isf_statistics(phases, gamma):
     return mean, math.sqrt(square)
 
 
-def impulse_sensitivity(corner, band, i_ctl, period):
-    """Phase shift per unit charge (rad/C) at each node, against the phase of the reference ring."""
-    title = f"noise_isf_b{band}"
-    times, spacing = kick_times(period)
-    stop = times[-1] + spacing
-    slots = {"n1": times, "n2": times, "n3": times, "vgnd": times[0::2], "ictl": times[0::4]}
-    charges = {node: ICTL_KICK_CHARGE if node == "ictl" else KICK_CHARGE for node in ISF_NODES}
-    record = (["v(vco_ref)"] + [f"v(vco_{node})" for node in ISF_NODES]
-              + [f"v(xref.xring.{node})" for node in ("n1", "n2", "n3", "vgnd")] + ["v(ictl_ref)"])
-    kicks = {f"kick_{node}": kick_source(slots[node], charges[node]) for node in ISF_NODES}
-    text = fill("isf.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, False)),
-                i_ctl=f"{i_ctl:.6e}", start=ring_start(corner.vdd, ("ref",) + ISF_NODES),
-                stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3g}", record=" ".join(record), **kicks,
-                **common(corner))
+def impulse_sensitivity(corner, points, title="noise_isf"):
+    """Phase shift per unit charge (rad/C) at each node against the phase of the reference ring,
+    and the reference's node voltages over its last cycle, at each point
+    ({label: (band, I_ctl, period, settled levels)}), one transient for all."""
+    plans, lines, record, start = {}, [], [], []
+    for label, (band, i_ctl, period, settled) in points.items():
+        times, spacing = kick_times(period)
+        slots = {"n1": times, "n2": times, "n3": times, "vgnd": times[0::2], "ictl": times[0::4]}
+        charges = {node: ICTL_KICK_CHARGE if node == "ictl" else KICK_CHARGE for node in ISF_NODES}
+        keys = ("ref",) + ISF_NODES
+        lines += copies(corner.vdd, label, band, {key: i_ctl for key in keys}, "ring_copy", False)
+        for node in ISF_NODES:
+            target = f"ictl_{label}_ictl" if node == "ictl" else f"x{label}_{node}.xring.{node}"
+            lines.append(f"Ikick_{label}_{node} 0 {target} {kick_source(slots[node], charges[node])}")
+        record += ([f"v(vco_{label}_{key})" for key in keys]
+                   + [f"v(x{label}_ref.xring.{node})" for node in ("n1", "n2", "n3", "vgnd")]
+                   + [f"v(ictl_{label}_ref)"])
+        start.append(ring_start(corner.vdd, [f"{label}_{key}" for key in keys], settled))
+        plans[label] = period, slots, charges, times[-1] + spacing
+    stop = max(plan[3] for plan in plans.values())
+    text = fill("isf.sp", title=title, copies="\n".join(lines), start=" ".join(start),
+                stop=f"{stop:.6e}", max_step=f"{MAX_STEP:.3g}", record=" ".join(record), **common(corner))
     data = run(corner, title, text, record)
 
     def edges(name):
         return measure.crossings(data["time"], data[name], corner.vdd / 2, "rise")
 
-    # A copy's last edge can fall either side of the record's end (one at ss_hot did), so the
-    # reference stops a period short and each copy at the edge that pairs with its last one.
-    reference = edges("v(vco_ref)")
-    reference = reference[reference < stop - period]
-    sensitivity = {}
-    for node in ISF_NODES:
-        kicked = edges(f"v(vco_{node})")
-        kicked = kicked[kicked < reference[-1] + period / 2]
-        phases, shifts = phase_steps(reference, kicked, slots[node], stop)
-        sensitivity[node] = (phases, shifts / charges[node])
+    result = {}
+    for label, (period, slots, charges, end) in plans.items():
+        # A copy's last edge can fall either side of its kicks' end (one at ss_hot did), so the
+        # reference stops a period short and each copy at the edge that pairs with its last one.
+        reference = edges(f"v(vco_{label}_ref)")
+        reference = reference[reference < end - period]
+        kicked_span = reference[reference > slots["n1"][0]]
+        offset = (len(kicked_span) - 1) / (kicked_span[-1] - kicked_span[0]) * period - 1
+        print(f"{title}: the reference runs {offset * 1e6:+.0f} ppm off the gain run's carrier over the kicks",
+              flush=True)
+        if abs(offset) > CARRIER_AGREEMENT:
+            raise ValueError(f"{title}, {label}: the reference runs {offset * 1e6:+.0f} ppm off the gain run's "
+                             "carrier over the kicks: not settled")
+        sensitivity = {}
+        for node in ISF_NODES:
+            kicked = edges(f"v(vco_{label}_{node})")
+            kicked = kicked[kicked < reference[-1] + period / 2]
+            try:
+                phases, shifts = phase_steps(reference, kicked, slots[node], end)
+            except ValueError as error:
+                raise ValueError(f"{title}, {label}, {node}: {error}") from error
+            sensitivity[node] = (phases, shifts / charges[node])
 
-    # node voltages over the last whole cycle of the reference, for the frozen bias points
-    last = reference[-2]
-    period_last = reference[-1] - reference[-2]
-    grid = np.arange(BIAS_PHASES) / BIAS_PHASES
-    bias = {"phase": grid}
-    for node in ("n1", "n2", "n3", "vgnd"):
-        bias[node] = np.interp(last + grid * period_last, data["time"], data[f"v(xref.xring.{node})"])
-    bias["ictl"] = np.interp(last + grid * period_last, data["time"], data["v(ictl_ref)"])
-    return sensitivity, bias
+        # node voltages over the last whole cycle of the reference, for the frozen bias points
+        last = reference[-2]
+        period_last = reference[-1] - reference[-2]
+        grid = np.arange(BIAS_PHASES) / BIAS_PHASES
+        bias = {"phase": grid}
+        for node in ("n1", "n2", "n3", "vgnd"):
+            bias[node] = np.interp(last + grid * period_last, data["time"], data[f"v(x{label}_ref.xring.{node})"])
+        bias["ictl"] = np.interp(last + grid * period_last, data["time"], data[f"v(ictl_{label}_ref)"])
+        result[label] = sensitivity, bias
+    return result
 
 
 # ---- ring: device noise at frozen bias points ------------------------------------------------
 
-def frozen_noise(corner, band, bias):
-    """Output densities of every ring device into each held node at each bias point.
+def frozen_noise(corner, points, title="noise_frozen"):
+    """Output densities of every ring device into each held node at each bias point of each
+    point ({label: (band, bias)}), one run for all.
 
-    Returns frequency and {node: array (phase, vector)} with the vector names.
+    Returns frequency and {label: {node: [devices at each phase]}}.
     """
-    title = f"noise_frozen_b{band}"
-    points = []
-    for index in range(BIAS_PHASES):
-        for node in ISF_NODES:
-            points.append(f"alter vhold_{node} dc = {bias[node][index]:.6f}")
-        for node in ISF_NODES:
-            target = "ictl" if node == "ictl" else f"xring.{node}"
-            points += [f"noise v(hold_{node}, {target}) vhold_ictl dec {PER_DECADE} {F_LOW:g} {FROZEN_F_HIGH:g} 1",
-                       "setplot noise1",
-                       f"wrdata {title}_{index}_{node}.dat all",
-                       "destroy all"]
+    steps = []
+    for label, (band, bias) in points.items():
+        steps += alters(levels("band", 4, band, corner.vdd, False))
+        for index in range(BIAS_PHASES):
+            for node in ISF_NODES:
+                steps.append(f"alter vhold_{node} dc = {bias[node][index]:.6f}")
+            for node in ISF_NODES:
+                target = "ictl" if node == "ictl" else f"xring.{node}"
+                steps += [f"noise v(hold_{node}, {target}) vhold_ictl dec {PER_DECADE} {F_LOW:g} {FROZEN_F_HIGH:g} 1",
+                          "setplot noise1",
+                          f"wrdata {title}_{label}_{index}_{node}.dat all",
+                          "destroy all"]
     holds = [f"i(vhold_{node})" for node in ISF_NODES]
-    text = fill("frozen.sp", title=title, band_levels="\n".join(levels("band", 4, band, corner.vdd, False)),
-                points="\n".join(points), holds=" ".join(holds), **common(corner))
+    first = next(iter(points.values()))[0]
+    text = fill("frozen.sp", title=title, band_levels="\n".join(levels("band", 4, first, corner.vdd, False)),
+                points="\n".join(steps), holds=" ".join(holds), **common(corner))
     run(corner, title, text, holds)
     spectra = {}
     frequency = None
-    for node in ISF_NODES:
-        tables = []
-        for index in range(BIAS_PHASES):
-            grid, devices = noise_table(corner.folder / f"{title}_{index}_{node}.dat")
-            if frequency is None:
-                frequency = grid
-            elif len(grid) != len(frequency) or not np.allclose(grid, frequency):
-                raise ValueError(f"{title}: frequency grids differ")
-            tables.append(devices)
-        spectra[node] = tables
+    for label in points:
+        spectra[label] = {}
+        for node in ISF_NODES:
+            tables = []
+            for index in range(BIAS_PHASES):
+                grid, devices = noise_table(corner.folder / f"{title}_{label}_{index}_{node}.dat")
+                if frequency is None:
+                    frequency = grid
+                elif len(grid) != len(frequency) or not np.allclose(grid, frequency):
+                    raise ValueError(f"{title}: frequency grids differ")
+                tables.append(devices)
+            spectra[label][node] = tables
     return frequency, spectra
 
 
-def device_terminals(netlist):
-    """Drain and source of each transistor of the ring subcircuit: name -> (drain, source)."""
+def ring_devices(netlist):
+    """Transistors of the ring subcircuit: name -> (drain, gate, source, width x multiplier / length).
+
+    The netlist may be the schematic or the extracted one with merged fingers, whose parameters
+    follow in any order and whose lines may continue with a plus.
+    """
     text = Path(netlist).read_text()
     match = re.search(r"^\.subckt ring .*?^\.ends", text, re.M | re.S | re.I)
     if not match:
         raise ValueError(f"{netlist}: no ring subcircuit")
-    terminals = {}
-    for line in match.group(0).splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and len(words) > 5 and "fet" in words[5]:
-            terminals[words[0].lower()] = (words[1].lower(), words[3].lower())
-    return terminals
+    body = re.sub(r"\n\s*\+", " ", match.group(0))
+    devices = {}
+    for line in body.splitlines():
+        words = line.lower().split()
+        if not words or not words[0].startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) != 5 or "fet" not in nodes[4]:
+            continue
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            size = (loop.spice_number(values["w"]) * loop.spice_number(values.get("m", "1"))
+                    / loop.spice_number(values["l"]))
+        except (KeyError, ValueError) as error:
+            raise ValueError(f"{netlist}: ring device {words[0]} has no readable w, l or m") from error
+        devices[words[0]] = (nodes[0], nodes[1], nodes[2], size)
+    if not devices:
+        raise ValueError(f"{netlist}: no transistors in the ring")
+    return devices
+
+
+def device_terminals(netlist):
+    """Drain and source of each transistor of the ring subcircuit: name -> (drain, source)."""
+    return {name: (drain, source) for name, (drain, _, source, _) in ring_devices(netlist).items()}
 
 
 def injection_signs(terminals, supplies=("vdd", "vss")):
@@ -529,35 +664,60 @@ def flicker_phase_noise(gamma_dc, psd_at_offset, q_max, offset):
     return gamma_dc ** 2 * psd_at_offset / (2 * q_max ** 2 * (2 * math.pi * offset) ** 2)
 
 
+def mirror_devices(netlist):
+    """The ring's input diodes (drain and gate on ictl) and sinks (gate on ictl, drain elsewhere),
+    each as name -> width x multiplier / length."""
+    devices = ring_devices(netlist)
+    diodes = {name: size for name, (drain, gate, _, size) in devices.items() if drain == gate == "ictl"}
+    sinks = {name: size for name, (drain, gate, _, size) in devices.items() if gate == "ictl" and drain != "ictl"}
+    if not diodes or not sinks:
+        raise ValueError(f"{netlist}: the ring has no input diode or no sink on ictl")
+    return diodes, sinks
+
+
 def sink_mirror(netlist):
-    """I_sink/I_ctl from the sizes of the ring's sink and input diode."""
-    text = Path(netlist).read_text()
-
-    def size(name):
-        match = re.search(rf"^{name}\s.*$", text, re.M | re.I)
-        if not match:
-            raise ValueError(f"{netlist}: no {name} in the ring")
-        line = match.group(0)
-        width = float(re.search(r"\bw=([\d.]+)", line).group(1))
-        multiple = re.search(r"\bm=(\d+)", line)
-        return width * (int(multiple.group(1)) if multiple else 1)
-
-    return size("xsink") / size("xdiode")
+    """M = I_sink/I_ctl from the sizes of the ring's sinks and input diodes."""
+    diodes, sinks = mirror_devices(netlist)
+    return sum(sinks.values()) / sum(diodes.values())
 
 
-def ring_noise(corner, band, i_ctl):
-    """Open-loop phase noise of the ring at the lock band, fed the sources' current at lock."""
-    f_carrier, k_i = ring_gain(corner, band, i_ctl)
-    period = 1 / f_carrier
-    sensitivity, bias = impulse_sensitivity(corner, band, i_ctl, period)
-    frequency, spectra = frozen_noise(corner, band, bias)
+def ring_noise(corner, points):
+    """Open-loop phase noise of the ring at each point ({label: (band, I_ctl)}), fed the sources'
+    current at its lock point."""
+    # Each point takes transients of its own, two at a time. In one transient for all, every copy
+    # steps at the edges of the other points' carriers too, which cost more than the runs saved.
+    def transients(label):
+        band, i_ctl = points[label]
+        f_carrier, k_i, settled = ring_gain(corner, {label: points[label]}, f"noise_gain_{label}")[label]
+        return (f_carrier, k_i), impulse_sensitivity(corner, {label: (band, i_ctl, 1 / f_carrier, settled)},
+                                                     f"noise_isf_{label}")[label]
 
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = dict(zip(points, pool.map(transients, points)))
+    gains = {label: gain for label, (gain, _) in runs.items()}
+    isf = {label: sensitivity for label, (_, sensitivity) in runs.items()}
+    frequency, spectra = frozen_noise(corner, {label: (points[label][0], isf[label][1]) for label in points})
+    terminals = device_terminals(corner.netlist)
+    diodes, sinks = mirror_devices(corner.netlist)
+    groups = {device: "ring input diode" if device in diodes else "ring sink" if device in sinks else "ring stages"
+              for device in terminals}
+    mirror = sum(sinks.values()) / sum(diodes.values())
+    result = {}
+    for label, (band, i_ctl) in points.items():
+        f_carrier, k_i = gains[label]
+        sensitivity, bias = isf[label]
+        result[label] = ring_point(label, f_carrier, k_i, i_ctl, sensitivity, bias, frequency, spectra[label],
+                                   terminals, groups, mirror)
+    return result
+
+
+def ring_point(label, f_carrier, k_i, i_ctl, sensitivity, bias, frequency, spectra, terminals, groups, mirror):
+    """Hajimiri's formula at one point, from its sensitivities and frozen spectra."""
     # sensitivities on the bias phases
     grid = bias["phase"]
     h = {node: resample(*sensitivity[node], grid) for node in ISF_NODES}
 
     # device spectra, white at the carrier and flicker at each offset
-    terminals = device_terminals(corner.netlist)
     signs = injection_signs(terminals)
     log_f = np.log10(frequency)
     white, flicker = {}, {}
@@ -576,11 +736,14 @@ def ring_noise(corner, band, i_ctl):
                                                                np.log10(one_over_f + 1e-60))
     missing = set(terminals) - set(white)
     if missing:
-        raise ValueError(f"ring devices without noise output: {sorted(missing)}")
+        raise ValueError(f"ring devices without noise output at {label}: {sorted(missing)}")
     by_device = combine(OFFSETS_HZ, h, grid, white, flicker, signs)
     total = sum(by_device.values())
+    by_group = {}
+    for device, value in by_device.items():
+        by_group[groups[device]] = by_group.get(groups[device], 0) + value
 
-    q_max = sink_mirror(corner.netlist) * i_ctl / (3 * f_carrier)
+    q_max = mirror * i_ctl / (3 * f_carrier)
     gamma = {}
     for node in ISF_NODES:
         dc, rms = isf_statistics(sensitivity[node][0], sensitivity[node][1] * q_max)
@@ -588,16 +751,107 @@ def ring_noise(corner, band, i_ctl):
     # A slow control-node response cut short by the next kick would read low here.
     agreement = np.mean(sensitivity["ictl"][1]) / (2 * math.pi * k_i)
     if not 1 - ISF_AGREEMENT < agreement < 1 + ISF_AGREEMENT:
-        raise ValueError(f"control-node kicks give {agreement:.2f} of the ring's gain: kicks not settled")
+        raise ValueError(f"control-node kicks at {label} give {agreement:.2f} of the ring's gain: kicks not settled")
     l_dbc = 10 * np.log10(total)
     at_1mhz = float(np.interp(6, np.log10(OFFSETS_HZ), l_dbc))
-    print(f"ring: f0 {f_carrier / 1e9:.4f} GHz, I_ctl {i_ctl * 1e6:.3f} uA, K_i {k_i / 1e12:.3f} MHz/uA, "
-          f"control-node kicks at {agreement:.3f} of K_i, L(1 MHz) {at_1mhz:.2f} dBc/Hz", flush=True)
-    return {"f_carrier_hz": f_carrier, "offset_hz": list(map(float, OFFSETS_HZ)),
-            "l_dbc_hz": list(map(float, l_dbc)),
+    print(f"ring at {label}: f0 {f_carrier / 1e9:.4f} GHz, I_ctl {i_ctl * 1e6:.3f} uA, K_i {k_i / 1e12:.3f} MHz/uA, "
+          f"M {mirror:.3f}, control-node kicks at {agreement:.3f} of K_i, L(1 MHz) {at_1mhz:.2f} dBc/Hz", flush=True)
+    return {"f_carrier_hz": f_carrier, "offset_hz": floats(OFFSETS_HZ), "l_dbc_hz": floats(l_dbc),
             "isf_rms": float(np.mean([gamma[node]["rms"] for node in STAGE_NODES])),
-            "isf": gamma, "q_max_c": q_max, "k_i_hz_per_a": k_i, "i_ctl_a": i_ctl,
-            "by_device": {device: list(map(float, 10 * np.log10(value))) for device, value in by_device.items()}}
+            "isf": gamma, "q_max_c": q_max, "k_i_hz_per_a": k_i, "i_ctl_a": i_ctl, "mirror": mirror,
+            "by_device": {device: floats(10 * np.log10(value)) for device, value in by_device.items()},
+            "by_source": {group: floats(10 * np.log10(value)) for group, value in by_group.items()}}
+
+
+# ---- lock points ---------------------------------------------------------------------------
+
+def label_of(n_ratio):
+    return "n" + f"{n_ratio:g}".replace(".", "p")
+
+
+def noise_points(corner, locks):
+    """Control-node and ring noise at each lock point ({N: (band, code, cp_trim)}): {N: point}."""
+    labels = {n: label_of(n) for n in locks}
+    ictl = ictl_noise(corner, {labels[n]: lock for n, lock in locks.items()})
+    ring = ring_noise(corner, {labels[n]: (locks[n][0], ictl[labels[n]]["i_ctl_a"]) for n in locks})
+    return {n: {"band": band, "code": code, "cp_trim": trim, "ring": ring[labels[n]], "ictl": ictl[labels[n]]}
+            for n, (band, code, trim) in locks.items()}
+
+
+def model_entries(point):
+    """The model's ring_noise and ictl_noise parameters from one point."""
+    ring, ictl = point["ring"], point["ictl"]
+    return {"ring_noise": {"f_carrier_hz": float(ring["f_carrier_hz"]), "offset_hz": floats(ring["offset_hz"]),
+                           "l_dbc_hz": floats(ring["l_dbc_hz"])},
+            "ictl_noise": {"freq_hz": floats(ictl["freq_hz"]), "a2_per_hz": floats(ictl["a2_per_hz"])}}
+
+
+def points_for(n_ratio, measured, reach=1.0):
+    """The measured N whose noise stands for n_ratio: the nearest, or both neighbours when it lies
+    halfway between them, and then the caller takes the worse. No point within reach is an error."""
+    distance = {float(n): abs(float(n) - n_ratio) for n in measured}
+    if not distance:
+        raise ValueError("no noise points measured")
+    nearest = min(distance.values())
+    if nearest > reach + 1e-9:
+        raise ValueError(f"no noise point within {reach:g} of N {n_ratio:g} (measured at {sorted(distance)})")
+    return sorted(n for n, value in distance.items() if value < nearest + 1e-9)
+
+
+# ---- jitter by source against the budget ------------------------------------------------------
+
+# ps rms, 10 kHz to 25 MHz (Purtick architecture, Budgets); the pump has no line of its own
+BUDGET_PS = {"ring stages": 2.5, "ring input diode": 3.5, "ring sink": 4.5,
+             "R_p and R_d": 1.0, "V-to-I devices": 1.5, "DAC": 1.0, "bias mirrors": 1.7, "vref": 1.0, "pump": None}
+GROUP_BUDGET_PS = {"ring": 6.0, "control node": 3.0}
+
+
+def split_jitter(frequency, density, source_frequency, sources, band=JITTER_BAND):
+    """Jitter (s) of each source, from a closed-loop time-error density (s^2/Hz) split in
+    proportion to the sources' open-loop PSDs (any one unit, on source_frequency)."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    log_f = np.log10(frequency)
+    parts = {name: 10 ** np.interp(log_f, np.log10(source_frequency), np.log10(np.maximum(value, 1e-300)))
+             for name, value in sources.items()}
+    total = sum(parts.values())
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("the density does not cover the jitter band")
+    return {name: math.sqrt(np.trapezoid((density * part / total)[inside], frequency[inside]))
+            for name, part in parts.items()}
+
+
+def source_jitter(point, ring_density, ictl_density):
+    """Jitter (s) of each ring group and control-node source at one point, from the loop's
+    closed-loop densities of the ring and the control node ((frequency, s^2/Hz) each)."""
+    ring, ictl = point["ring"], point["ictl"]
+    result = split_jitter(*ring_density, ring["offset_hz"],
+                          {name: 10 ** (np.asarray(value) / 10) for name, value in ring["by_source"].items()})
+    result.update(split_jitter(*ictl_density, ictl["freq_hz"],
+                               {name: np.asarray(value) for name, value in ictl["by_source"].items()}))
+    return result
+
+
+def budget_lines(jitter, total):
+    """Lines of the jitter by source (s) against its budget, each with its share of the total
+    variance; a source over its budget says so."""
+    lines = []
+    groups = {"ring": [name for name in jitter if name.startswith("ring ")],
+              "control node": [name for name in jitter if name in CONTROL_SOURCES]}
+    for group, names in groups.items():
+        value = math.sqrt(sum(jitter[name] ** 2 for name in names))
+        lines.append(line_of(group, value, GROUP_BUDGET_PS[group], total))
+        lines += ["  " + line_of(name, jitter[name], BUDGET_PS.get(name), total) for name in names]
+    return lines
+
+
+def line_of(name, value, budget, total):
+    share = (value / total) ** 2 * 100
+    text = f"{name:<18} {value * 1e12:6.2f} ps, {share:4.1f} % of the variance"
+    if budget is None:
+        return text + ", no budget line"
+    return text + f", budget {budget:g} ps" + (" (over)" if value * 1e12 > budget else "")
 
 
 # ---- quick closed-loop estimate ------------------------------------------------------------
@@ -617,79 +871,30 @@ def closed_loop_jitter(ring, ictl, f_carrier=None, f_c=F_CROSSOVER):
     offsets = np.asarray(ring["offset_hz"])
     high_pass = offsets ** 2 / (offsets ** 2 + f_c ** 2)
     result = {}
-    for device, l_dbc in ring["by_device"].items():
+    for group, l_dbc in ring["by_source"].items():
         psd = 2 * 10 ** (np.asarray(l_dbc) / 10) * high_pass
-        result[f"ring.{device}"] = integrated_jitter(offsets, psd, f_carrier)
+        result[group] = integrated_jitter(offsets, psd, f_carrier)
     frequency = np.asarray(ictl["freq_hz"])
-    for block, current in ictl["by_block"].items():
+    for source, current in ictl["by_source"].items():
         psd = ring["k_i_hz_per_a"] ** 2 * np.asarray(current) / (frequency ** 2 + f_c ** 2)
-        result[f"ictl.{block}"] = integrated_jitter(frequency, np.maximum(psd, 1e-60), f_carrier)
+        result[source] = integrated_jitter(frequency, np.maximum(psd, 1e-60), f_carrier)
     return result
 
 
-RING_GROUPS = {"xdiode": "input diode", "xsink": "sink"}
-
-
-def by_source(ring, ictl):
-    """Open-loop L(f) (dBc/Hz) of the ring's device groups and of each control-node block."""
-    offsets = np.asarray(ring["offset_hz"])
-    groups = {}
-    for device, l_dbc in ring["by_device"].items():
-        name = RING_GROUPS.get(device, "stages")
-        groups[f"ring {name}"] = groups.get(f"ring {name}", 0) + 10 ** (np.asarray(l_dbc) / 10)
-    frequency = np.asarray(ictl["freq_hz"])
-    for block, current in ictl["by_block"].items():
-        l_ratio = ring["k_i_hz_per_a"] ** 2 * np.asarray(current) / (2 * frequency ** 2)
-        groups[f"control node {block}"] = 10 ** np.interp(np.log10(offsets), np.log10(frequency),
-                                                          np.log10(np.maximum(l_ratio, 1e-30)))
-    return offsets, {name: 10 * np.log10(value) for name, value in groups.items()}
-
-
-def plot(ring, ictl, corner_name, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    offsets, groups = by_source(ring, ictl)
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    axes.semilogx(offsets, ring["l_dbc_hz"], color="black", linewidth=2, label="ring, all devices")
-    for name, l_dbc in groups.items():
-        if np.max(l_dbc) > -200:
-            axes.semilogx(offsets, l_dbc, linewidth=1, label=name)
-    budget = -94 - 20 * math.log10(1e9 / ring["f_carrier_hz"])
-    axes.plot([1e6], [budget], marker="v", color="red", linestyle="none", label="ring share at 1 MHz")
-    axes.set_xlim(1e4, 1e8)
-    axes.set_ylim(-160, -40)
-    axes.set_xlabel("offset (Hz)")
-    axes.set_ylabel("L(f), open loop (dBc/Hz)")
-    axes.set_title(f"Phase noise by source at {corner_name}, {ring['f_carrier_hz'] / 1e9:.3f} GHz (estimate)",
-                   fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(path)
-
-
 def main():
-    """Both estimates at one lock point, under signoff's environment: BAND CODE CP_TRIM [PLOT]."""
+    """Both estimates at one lock point, under signoff's environment: BAND CODE CP_TRIM."""
     corner = loop.Corner()
-    if len(sys.argv) not in (4, 5):
-        raise SystemExit("usage: noise.py BAND CODE CP_TRIM [PLOT.png]")
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: noise.py BAND CODE CP_TRIM")
     band, code, trim = (int(value) for value in sys.argv[1:4])
-    ictl = ictl_noise(corner, band, code, trim)
-    ring = ring_noise(corner, band, ictl["i_ctl_a"])
-    jitter = closed_loop_jitter(ring, ictl)
-    for name, value in sorted(jitter.items(), key=lambda item: -item[1]):
-        if value > 0.05e-12:
-            print(f"jitter estimate {name}: {value * 1e12:.2f} ps")
-    ring_total = math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith("ring")))
-    ictl_total = math.sqrt(sum(v ** 2 for k, v in jitter.items() if k.startswith("ictl")))
-    print(f"jitter estimate: ring {ring_total * 1e12:.2f} ps, control node {ictl_total * 1e12:.2f} ps, "
-          f"together {math.hypot(ring_total, ictl_total) * 1e12:.2f} ps, 10 kHz to 25 MHz, f_c 1 MHz")
+    point = noise_points(corner, {0.0: (band, code, trim)})[0.0]
+    jitter = closed_loop_jitter(point["ring"], point["ictl"])
+    total = math.sqrt(sum(value ** 2 for value in jitter.values()))
+    print(f"jitter estimate, 10 kHz to 25 MHz, first-order loop at f_c 1 MHz: {total * 1e12:.2f} ps")
+    for line in budget_lines(jitter, total):
+        print(line)
     print(f"cpu by run: {', '.join(f'{title} {cpu:.0f} s' for title, cpu in corner.cpu.items())}")
-    (corner.folder / "noise.json").write_text(json.dumps({"ring": ring, "ictl": ictl}, indent=1))
-    if len(sys.argv) == 5:
-        plot(ring, ictl, corner.name, sys.argv[4])
+    (corner.folder / "noise.json").write_text(json.dumps(point, indent=1))
 
 
 if __name__ == "__main__":

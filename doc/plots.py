@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""Draws doc/tuning_tt.png and doc/lock_tt.png from the vco bench and the whole-loop run at tt."""
+"""Draws doc/tuning_tt.png and doc/lock_tt.png from the vco bench and the whole-loop run at tt, and
+doc/phase_noise_ss_hot.png from the model bench at ss_hot."""
 
 import argparse
+import json
+import math
 import sys
 from pathlib import Path
 
@@ -58,18 +61,81 @@ def lock(trace, output):
     figure.savefig(output)
 
 
+def phase_noise(record, output):
+    data = json.loads(record.read_text())
+    worst = data["worst"]
+    point = data["points"][f"{worst['point']:g}"]
+    ring, ictl = point["ring"], point["ictl"]
+    offsets = np.asarray(ring["offset_hz"])
+
+    # open-loop L(f) of each source; a current into ictl is FM at K_i
+    levels = {name: np.asarray(value) for name, value in ring["by_source"].items()}
+    frequency = np.asarray(ictl["freq_hz"])
+    for name, current in ictl["by_source"].items():
+        ratio = ring["k_i_hz_per_a"] ** 2 * np.asarray(current) / (2 * frequency ** 2)
+        levels[name] = 10 * np.interp(np.log10(offsets), np.log10(frequency), np.log10(np.maximum(ratio, 1e-30)))
+
+    figure, (left, right) = plt.subplots(1, 2, figsize=(10, 4), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    left.semilogx(offsets, ring["l_dbc_hz"], color="black", linewidth=2, label="ring, all devices")
+    for name, value in levels.items():
+        left.semilogx(offsets, value, linewidth=1, linestyle="-" if name.startswith("ring") else "--", label=name)
+    left.set_xlim(1e4, 1e8)
+    left.set_ylim(-160, -60)
+    left.set_xlabel("offset (Hz)")
+    left.set_ylabel("L(f), open loop (dBc/Hz)")
+    left.set_title(f"By source at N = {worst['point']:g}, {ring['f_carrier_hz'] / 1e9:.3f} GHz", fontsize=10)
+    left.grid(True, which="both", alpha=0.3)
+    left.legend(fontsize=6, loc="lower left")
+
+    # each group's total above its sources
+    groups = {"ring": [name for name in worst["by_source"] if name.startswith("ring ")]}
+    groups["control node"] = [name for name in worst["by_source"] if name not in groups["ring"]]
+    names, values, budgets = [], [], []
+    for group, members in groups.items():
+        names += [f"{group}, all"] + members
+        values += [math.sqrt(sum(worst["by_source"][name] ** 2 for name in members)) * 1e12]
+        values += [worst["by_source"][name] * 1e12 for name in members]
+        budgets += [worst["group_budget_ps"][group]] + [worst["budget_ps"].get(name) for name in members]
+    rows = np.arange(len(names))
+    colours = ["tab:red" if budget is not None and value > budget else "tab:blue"
+               for value, budget in zip(values, budgets)]
+    right.barh(rows, values, color=colours)
+    right.scatter([budget for budget in budgets if budget is not None],
+                  [row for row, budget in zip(rows, budgets) if budget is not None],
+                  marker="|", s=200, color="black", label="budget")
+    right.set_yticks(rows, names, fontsize=7)
+    right.invert_yaxis()
+    right.set_xlabel("jitter, 10 kHz to 25 MHz (ps rms)")
+    right.set_title(f"Closed loop at N = {worst['n']:g}, the worst: {worst['jitter_s'] * 1e12:.1f} ps in all",
+                    fontsize=10)
+    right.legend(fontsize=7, loc="lower right")
+    figure.suptitle(f"Phase noise and jitter by source at {data['corner']} (estimate)", fontsize=11)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--vco-table", type=Path,
                         default=RUNS / "purtick.sim.vco" / "spec" / "vco" / "tt" / "vco_table.txt")
     parser.add_argument("--lock-trace", type=Path,
                         default=ROOT / "build" / "loop_whole" / "spec" / "loop" / "tt" / "int_whole_trace.npz")
+    parser.add_argument("--noise", type=Path,
+                        default=RUNS / "purtick.sim.model" / "spec" / "model" / "ss_hot" / "noise.json")
+    parser.add_argument("plots", nargs="*", choices=["tuning", "lock", "phase_noise"],
+                        help="the plots to draw, every one when none is named")
     arguments = parser.parse_args()
-    for path in (arguments.vco_table, arguments.lock_trace):
-        if not path.exists():
-            sys.exit(f"plots: {path} is missing; run the vco bench at tt and make loop first")
-    tuning(arguments.vco_table, ROOT / "doc" / "tuning_tt.png")
-    lock(arguments.lock_trace, ROOT / "doc" / "lock_tt.png")
+    plots = {"tuning": (tuning, arguments.vco_table, "tuning_tt.png"),
+             "lock": (lock, arguments.lock_trace, "lock_tt.png"),
+             "phase_noise": (phase_noise, arguments.noise, "phase_noise_ss_hot.png")}
+    chosen = arguments.plots or list(plots)
+    for name in chosen:
+        if not plots[name][1].exists():
+            sys.exit(f"plots: {plots[name][1]} is missing; run the vco bench at tt, the model bench at ss_hot "
+                     "and make loop first")
+    for name in chosen:
+        draw, source, output = plots[name]
+        draw(source, ROOT / "doc" / output)
 
 
 if __name__ == "__main__":

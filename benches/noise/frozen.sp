@@ -1,4 +1,4 @@
-* Purtick ring noise sources at frozen points of its cycle
+* Purtick ring noise sources at frozen points of its cycle, at each lock point
 
 .include ${header}
 .include ${netlist}
@@ -6,6 +6,7 @@
 
 Vsupply vdd 0 ${vdd}
 Ven en 0 ${vdd}
+* band of the first point
 ${band_levels}
 
 Xring vdd 0 ictl band3 band2 band1 band0 en vco ring

@@ -1,4 +1,4 @@
-* Purtick control-node noise: bias, DAC, V-to-I and pump into the ring's input at lock
+* Purtick control-node noise: bias, DAC, V-to-I and pump into the ring's input at each lock point
 
 .include ${header}
 .include ${netlist}
@@ -7,7 +7,7 @@
 
 Vsupply vdd 0 dc ${vdd} ac 1
 
-* logic-side levels, each bit inverted as the logic presents it
+* logic-side levels of the first point, each bit inverted as the logic presents it
 * en_n low enables the IP, pfd_en_n high keeps the PFD off, so the pump idles and vp rests at vref.
 ${levels}
 
@@ -38,14 +38,11 @@ Cw_ib_cp ib_cp 0 4f
 
 .control
 set num_threads=1
+${points}
+
+* the last point's operating point, the record the runner reads
 op
 wrdata ${title}.dat ${operating_point}
-destroy all
-noise v(ictl_sense, ictl) vsupply dec ${per_decade} ${f_low} ${f_high} 1
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata ${title}_noise.dat all
 quit
 .endc
 .end
