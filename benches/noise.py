@@ -45,7 +45,8 @@ KICK_SLOTS = 16
 # The copies start with their foot and input at the gain run's running levels, and run within
 # 300 ppm of its carrier from 25 ns on (tt), where a start from the operating point took 60 ns.
 KICK_START = 25e-9
-CARRIER_AGREEMENT = 3e-3        # the reference over the kicks against the gain run's carrier
+# Kicks spaced on a carrier 1 % off still step 0.1 cycle apart after nine cycles, so they spread.
+KICK_SPACING_AGREEMENT = 0.01
 KICK_CYCLES = 9                 # whole cycles between kicks, then a golden-ratio fraction
 SETTLE_EDGES = 3                # edges averaged at the end of each interval
 # The kicked copies and the reference take the same steps, so the phase they differ by is
@@ -341,8 +342,9 @@ def copies(vdd, label, band, currents, subckt, inverted):
 
 
 def ring_gain(corner, points, title="noise_gain"):
-    """Settled frequency at the lock current and K_i = df/dI_ctl from a step either side, at each
-    point ({label: (band, I_ctl)}), one run for all."""
+    """Settled frequency at the lock current, K_i = df/dI_ctl from a step either side, and the
+    running levels of the foot and the input at the lock current, at each point
+    ({label: (band, I_ctl)}), one run for all."""
     currents, lines = {}, []
     for label, (band, i_ctl) in points.items():
         currents[label] = {"low": i_ctl * (1 - GAIN_STEP), "mid": i_ctl, "high": i_ctl * (1 + GAIN_STEP)}
@@ -464,7 +466,7 @@ def isf_statistics(phases, gamma):
 
 def impulse_sensitivity(corner, points, title="noise_isf"):
     """Phase shift per unit charge (rad/C) at each node against the phase of the reference ring,
-    and the reference's node voltages over its last cycle, at each point
+    the reference's node voltages over its last cycle and its carrier over the kicks, at each point
     ({label: (band, I_ctl, period, settled levels)}), one transient for all."""
     plans, lines, record, start = {}, [], [], []
     for label, (band, i_ctl, period, settled) in points.items():
@@ -495,13 +497,16 @@ def impulse_sensitivity(corner, points, title="noise_isf"):
         # reference stops a period short and each copy at the edge that pairs with its last one.
         reference = edges(f"v(vco_{label}_ref)")
         reference = reference[reference < end - period]
+        # The ring is still settling after the gain run's 50 ns (by 0.4 % at ss_hot), so the carrier
+        # is the reference's own over the kicks.
         kicked_span = reference[reference > slots["n1"][0]]
-        offset = (len(kicked_span) - 1) / (kicked_span[-1] - kicked_span[0]) * period - 1
-        print(f"{title}: the reference runs {offset * 1e6:+.0f} ppm off the gain run's carrier over the kicks",
-              flush=True)
-        if abs(offset) > CARRIER_AGREEMENT:
-            raise ValueError(f"{title}, {label}: the reference runs {offset * 1e6:+.0f} ppm off the gain run's "
-                             "carrier over the kicks: not settled")
+        carrier = (len(kicked_span) - 1) / (kicked_span[-1] - kicked_span[0])
+        offset = carrier * period - 1
+        print(f"{title}: the reference runs at {carrier / 1e9:.4f} GHz over the kicks, {offset * 1e6:+.0f} ppm "
+              "off the gain run's carrier", flush=True)
+        if abs(offset) > KICK_SPACING_AGREEMENT:
+            raise ValueError(f"{title}, {label}: the reference runs {offset * 1e6:+.0f} ppm off the carrier the "
+                             "kicks were spaced on")
         sensitivity = {}
         for node in ISF_NODES:
             kicked = edges(f"v(vco_{label}_{node})")
@@ -520,7 +525,7 @@ def impulse_sensitivity(corner, points, title="noise_isf"):
         for node in ("n1", "n2", "n3", "vgnd"):
             bias[node] = np.interp(last + grid * period_last, data["time"], data[f"v(x{label}_ref.xring.{node})"])
         bias["ictl"] = np.interp(last + grid * period_last, data["time"], data[f"v(ictl_{label}_ref)"])
-        result[label] = sensitivity, bias
+        result[label] = sensitivity, bias, carrier
     return result
 
 
@@ -704,8 +709,8 @@ def ring_noise(corner, points):
     mirror = sum(sinks.values()) / sum(diodes.values())
     result = {}
     for label, (band, i_ctl) in points.items():
-        f_carrier, k_i = gains[label]
-        sensitivity, bias = isf[label]
+        _, k_i = gains[label]
+        sensitivity, bias, f_carrier = isf[label]
         result[label] = ring_point(label, f_carrier, k_i, i_ctl, sensitivity, bias, frequency, spectra[label],
                                    terminals, groups, mirror)
     return result

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Draws doc/tuning_tt.png and doc/lock_tt.png from the vco bench and the whole-loop run at tt, and
-doc/phase_noise_ss_hot.png from the model bench at ss_hot."""
+the phase noise by source at the model bench's worst corner (doc/phase_noise_CORNER.png)."""
 
 import argparse
 import json
@@ -61,8 +61,15 @@ def lock(trace, output):
     figure.savefig(output)
 
 
-def phase_noise(record, output):
-    data = json.loads(record.read_text())
+def worst_corner(records):
+    """The model bench's noise record, of those given, whose worst integer N has the most jitter."""
+    data = [json.loads(Path(record).read_text()) for record in records]
+    if not data:
+        raise ValueError("no noise records")
+    return max(data, key=lambda record: record["worst"]["jitter_s"])
+
+
+def phase_noise(data, output):
     worst = data["worst"]
     point = data["points"][f"{worst['point']:g}"]
     ring, ictl = point["ring"], point["ictl"]
@@ -120,22 +127,27 @@ def main():
                         default=RUNS / "purtick.sim.vco" / "spec" / "vco" / "tt" / "vco_table.txt")
     parser.add_argument("--lock-trace", type=Path,
                         default=ROOT / "build" / "loop_whole" / "spec" / "loop" / "tt" / "int_whole_trace.npz")
-    parser.add_argument("--noise", type=Path,
-                        default=RUNS / "purtick.sim.model" / "spec" / "model" / "ss_hot" / "noise.json")
+    parser.add_argument("--noise", type=Path, nargs="+",
+                        default=[RUNS / "purtick.sim.model" / "spec" / "model" / corner / "noise.json"
+                                 for corner in ("tt", "ss_hot", "ff_cold")],
+                        help="the model bench's noise records; the corner with the most jitter is drawn")
     parser.add_argument("plots", nargs="*", choices=["tuning", "lock", "phase_noise"],
                         help="the plots to draw, every one when none is named")
     arguments = parser.parse_args()
-    plots = {"tuning": (tuning, arguments.vco_table, "tuning_tt.png"),
-             "lock": (lock, arguments.lock_trace, "lock_tt.png"),
-             "phase_noise": (phase_noise, arguments.noise, "phase_noise_ss_hot.png")}
+    plots = {"tuning": [arguments.vco_table], "lock": [arguments.lock_trace], "phase_noise": arguments.noise}
     chosen = arguments.plots or list(plots)
     for name in chosen:
-        if not plots[name][1].exists():
-            sys.exit(f"plots: {plots[name][1]} is missing; run the vco bench at tt, the model bench at ss_hot "
-                     "and make loop first")
-    for name in chosen:
-        draw, source, output = plots[name]
-        draw(source, ROOT / "doc" / output)
+        for path in plots[name]:
+            if not path.exists():
+                sys.exit(f"plots: {path} is missing; run the vco bench at tt, the model bench at every corner "
+                         "and make loop first")
+    if "tuning" in chosen:
+        tuning(arguments.vco_table, ROOT / "doc" / "tuning_tt.png")
+    if "lock" in chosen:
+        lock(arguments.lock_trace, ROOT / "doc" / "lock_tt.png")
+    if "phase_noise" in chosen:
+        data = worst_corner(arguments.noise)
+        phase_noise(data, ROOT / "doc" / f"phase_noise_{data['corner']}.png")
 
 
 if __name__ == "__main__":

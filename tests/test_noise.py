@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import math
 import sys
 from pathlib import Path
@@ -429,3 +430,21 @@ def test_cycle_mean_of_whole_cycles():
     time = np.linspace(0, 8e-9, 8001)
     assert noise.cycle_mean(time, 0.4 + 0.1 * np.sin(2 * np.pi * 1e9 * time)) == pytest.approx(0.4, abs=1e-6)
     assert noise.cycle_mean(time, time / 8e-9) == pytest.approx(0.5)
+
+
+# the phase-noise plot's corner
+
+def test_the_plot_takes_the_corner_with_the_most_jitter(tmp_path):
+    spec = importlib.util.spec_from_file_location("plots", Path(__file__).resolve().parents[1] / "doc" / "plots.py")
+    plots = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plots)
+    records = []
+    for corner, jitter in (("tt", 21.1e-12), ("ss_hot", 20.9e-12), ("ff_cold", 19.5e-12)):
+        records.append(write(tmp_path / f"{corner}.json", [json.dumps({"corner": corner, "worst": {"jitter_s": jitter}})]))
+    assert plots.worst_corner(records)["corner"] == "tt"
+    assert plots.worst_corner(records[::-1])["corner"] == "tt"
+    assert plots.worst_corner(records[1:])["corner"] == "ss_hot"
+    with pytest.raises(FileNotFoundError):
+        plots.worst_corner([tmp_path / "absent.json"])
+    with pytest.raises(ValueError, match="no noise records"):
+        plots.worst_corner([])

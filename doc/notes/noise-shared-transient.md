@@ -14,6 +14,6 @@ The copies of the impulse-sensitivity run also started from the operating point,
 foot took the first 60 ns of every run to settle. They now start with the foot and the input at the
 running levels of the gain run's middle copy, averaged over its last eight cycles, and the kicks
 start at 25 ns. The reference then runs within 270 ppm of the gain run's carrier over the kicks at
-tt (the bench stops above 0.3 %). The three runs fell from 282 to 202 CPU-s and the bench to 487
-CPU-s. The ring's L(1 MHz) moved by 0.04 dB or less, and its jitter in a first-order loop at 1 MHz by
-0.06 ps or less.
+tt. In two bench runs at tt the three impulse-sensitivity runs took 202 and 175 CPU-s against 282,
+and the bench 487 and 424 CPU-s. The ring's L(1 MHz) moved by 0.04 dB or less, and its jitter in a
+first-order loop at 1 MHz by 0.07 ps or less.
