@@ -124,9 +124,13 @@ def ring_start(vdd, copies, settled=None):
 OPERATING_POINT = ["i(vsense)", "v(ictl)", "v(vp)", "v(xictl.vref)"]
 
 CONTROL_SOURCES = ("R_p and R_d", "V-to-I devices", "DAC", "bias mirrors", "vref", "pump")
-# Instances under bias that make vref: today's divider and shunt regulator. They must be renamed
-# here whenever bias renames them, because a source that gives no noise stops the bench.
-VREF_DEVICES = ("xrtop", "xrbot", "xdsw", "xa1", "xa2", "xa3", "xa4", "xat", "xsh", "xsrc", "xrz")
+# Instances under bias that make vref: its level (a filtered bias current into res_high_po), that
+# level's filters and the buffer. They must be renamed here whenever bias renames them, because a
+# source that gives no noise stops the bench.
+VREF_DEVICES = ("xvi", "xvic", "xrv", "xvr", "xvd", "xvsrc", "xvsrc2", "xvsrc3", "xvrep", "xvrf", "xcfv",
+                "xbsrc", "xbsrc2", "xbsrc3", "xbrep", "xbrf", "xcfb", "xvbyp", "xbbyp", "xbbypp",
+                "xoffr", "xoffv", "xb1", "xb2", "xbs", "xrbs", "xry", "xyb", "xybc", "xybd",
+                "xbt", "xbtc", "xcv")
 RESISTOR = re.compile(r"\.r(?:body|head)$")
 
 
