@@ -161,7 +161,7 @@ def test_noise_table_reads_devices(tmp_path):
     sources = noise.current_by_source(frequency, {**devices, "xictl.xdac.xsrc0": (total, flicker),
                                                   "xdetectors.xcp.xnd": (total, flicker),
                                                   "xictl.xvtoi.xa1": (2 * total, flicker),
-                                                  "xictl.xbias.xsh": (3 * total, flicker)})
+                                                  "xictl.xbias.xb1": (3 * total, flicker)})
     assert sources["bias mirrors"][0] == pytest.approx(9e-20)
     assert sources["R_p and R_d"][0] == pytest.approx(1e-22)
     assert sources["V-to-I devices"][0] == pytest.approx(4 * 9e-20)
@@ -269,7 +269,7 @@ def test_sources_of_device_paths():
     assert noise.source_of("xictl.xd_code3.xp") == "DAC"
     assert noise.source_of("xictl.xdac.xsrc9") == "DAC"
     assert noise.source_of("xictl.xbias.xodac") == "bias mirrors"
-    assert noise.source_of("xictl.xbias.xrtop.rbody") == "vref"
+    assert noise.source_of("xictl.xbias.xrv.rbody") == "vref"
     assert noise.source_of("xdetectors.xcp.xnd") == "pump"
     assert noise.source_of("xring.xdiode") is None
     with pytest.raises(ValueError, match="belongs to no source"):
