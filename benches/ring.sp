@@ -1,18 +1,19 @@
-Purtick ring alone: every band at the two ends of the loop's control current
+Purtick ring alone: every band at the two ends of the loop's control current, and the plates' drift
 
 .options num_threads=1
 .param supply={vdd}
 
 * ends of the loop's control current
-* Measured with benches/char/ring_range.sp into the ring's input diode (uA):
+* Measured with benches/char/ring_range.sp into the ring's input diode (uA), before the control
+* node was scaled up by 12 for the diode of 48 fingers:
 *   corner    floor   floor+vtoi idle   +dac full scale
 *   tt        49.27   71.96             92.21
 *   ss_hot    49.99   68.00             88.62
 *   ff_cold   50.95   79.41            100.35
 * The deck can't tell the corners apart, so it takes the narrowest range that every corner
-* covers, the highest floor and the lowest top. A wider range only raises the overlap.
-.param i_floor=51u
-.param i_top=88.6u
+* covers, the highest floor and the lowest top, both times 12. A wider range only raises the overlap.
+.param i_floor=612u
+.param i_top=1063u
 
 Vdd vdd 0 {supply}
 Vss vss 0 0
@@ -136,6 +137,9 @@ foreach bandtext 15 15 14 13 12 11 10 09 08 07 06 05 04 03 02 01 00
         set foot_high = "$&v_foot"
       else
         set foot_low = "$&v_foot"
+        if band = 15
+          set foot_drift = "$&v_foot"
+        end
       end
       let f_ghz = count/(t_last - t_first)/1e9
       set f_text = "$&f_ghz"
@@ -193,6 +197,52 @@ else
   echo "f_low_ghz = $&f_low"
   echo "f_high_ghz = $&f_high"
   echo "band_overlap_min_pct = $&overlap_min"
+end
+
+* plate drift over 3 us
+* Only a switched-off unit's plate can drift, and band 15 has every unit off and the least fixed
+* load, so it is the band to watch. The run starts at the floor current from the same held
+* operating point as the counts above, and compares 0.45 us of cycles from 0.5 us and from 2.5 us.
+* Both windows share the step, so a coarse one serves and keeps the 3 us near 40,000 points. At 10
+* points a cycle and trtol 30 the unkept plates of the earlier ring read 0.175 % against 0.177 %
+* at 28 ps steps without the vco load.
+setplot const
+let drift_failed = 1
+if failed = 0
+  alter vband3_n dc = 0
+  alter vband2_n dc = 0
+  alter vband1_n dc = 0
+  alter vband0_n dc = 0
+  alter ipush dc = 0
+  alter vfoot_hold dc = $foot_drift
+  let f_ref = flo[15]*1e9
+  let t_step = 1/(10*f_ref)
+  option trtol=30
+  let window = floor(0.45e-6*f_ref)
+  let rise_last = window + 1
+  tran $&t_step 3u
+  set run_plot = $curplot
+  let vhalf = vsup/2
+  let t_early_first = -1
+  let t_early_last = -1
+  let t_late_first = -1
+  let t_late_last = -1
+  meas tran t_early_first when v(vco)=$&vhalf rise=1 td=0.5u > /dev/null
+  meas tran t_early_last when v(vco)=$&vhalf rise=$&rise_last td=0.5u > /dev/null
+  meas tran t_late_first when v(vco)=$&vhalf rise=1 td=2.5u > /dev/null
+  meas tran t_late_last when v(vco)=$&vhalf rise=$&rise_last td=2.5u > /dev/null
+  if (t_early_first > 0) & (t_early_last > t_early_first) & (t_late_first > 0) & (t_late_last > t_late_first)
+    let f_early = window/(t_early_last - t_early_first)
+    let f_late = window/(t_late_last - t_late_first)
+    let drift = abs(f_late/f_early - 1)*100
+    echo "plate_drift_pct = $&drift"
+    let drift_failed = 0
+  end
+  setplot const
+  destroy $run_plot
+end
+if drift_failed
+  echo "ring: no drift figure from band 15 over 3 us"
 end
 
 * processor time of the run

@@ -153,7 +153,7 @@ def tap_rail(kind, x1, x2, y):
 
 # floorplan (um)
 # The stages' NMOS sit on y = 0 to 8 and their PMOS on 9 to 17, with the poly joined in between.
-# The sink rows hang below, the switches and the MIM bank sit above.
+# The input mirror hangs below, the switches and the MIM bank sit above.
 Y_PMOS = 9.0
 GAP_BAR = (8.17, 8.83)
 TRACK = {"n1": 11.0, "n2": 13.0, "n3": 15.0}
@@ -336,56 +336,101 @@ for k in range(3):
         for i in range(0, fingers + 1, 2):
             switch.li_to(i, Y_NTAP2 + 0.2)
 
+        # keeper right of the switch, its gate turned down and contacted under its drain
+        keeper = Mos(switch.x + switch.length + 0.3, Y_SWITCH, 0.42, 0.15, 1, "p", "bottom", 0.18)
+        keeper.li_to(0, Y_NTAP2 + 0.2)
+        box(PSDM, switch.x + switch.length, Y_SWITCH - 0.125, keeper.x, Y_SWITCH + 0.545)
+        drain_x = keeper.strip(1)
+        keeper.metal(1)
+        box(MET1, drain_x - 0.115, Y_SWITCH + 0.02, drain_x + 0.115, Y_SWITCH + 1.16)
+        via1(drain_x, Y_SWITCH + 1.0)
+        box(MET2, strap_x2 - 0.2, Y_SWITCH + 0.815, drain_x + 0.16, Y_SWITCH + 1.185)
+        box(POLY, keeper.gate(0), Y_SWITCH - 0.7, keeper.gate(0) + 0.15, Y_SWITCH)
+        box(POLY, keeper.gate(0), Y_SWITCH - 0.7, drain_x + 0.2, Y_SWITCH - 0.37)
+        square(LICON, drain_x, Y_SWITCH - 0.535, 0.17)
+        box(NPC, keeper.gate(0) - 0.1, Y_SWITCH - 0.72, drain_x + 0.22, Y_SWITCH - 0.35)
+        box(LI, drain_x - 0.085, Y_SWITCH - 0.7, drain_x + 0.085, Y_SWITCH)
+
     # top plates in met4, fed from the stage's track
     box(MET4, cx, Y_BANK, cx + BANK_WIDTH, Y_BANK + BANK_HEIGHT)
     track_y = TRACK[stage_outputs[k]]
     via3(cx + 0.6, track_y)
     box(MET4, cx + 0.35, track_y - 0.25, cx + 0.85, Y_BANK + 0.5)
 
-# sink rows: diode 4 and sink 6 fingers in row A, sink in rows B to D, all at L = 4 um
+# input mirror: diode 48 and sink 34 fingers at L = 4 um in ten rows, two rows a tap
+# The fingers go in drain pairs, DSSD along the rows and DDDD in the middle two, whose odd fingers
+# are the sink's at opposite ends. The rows of eight sit half a finger in, so both devices share
+# the centre of the array and gradients in x and y move the mirror ratio as little as they can.
 SINK_X = 2.0
 SPINE_VGND = 46.15
-P1, P2, P3 = -2.05, -20.54, -39.03
-tap_rail("p", 0.0, RIGHT, P1)
-tap_rail("p", 0.0, SPINE_VGND - 0.5, P2)
-tap_rail("p", 0.0, 72.0, P3)
-box(MET1, 0.0, P3, 0.4, P1 + 0.41)
-port(MET1, "vss", 0.2, P1 + 0.205)
+PAIR_PITCH = 18.49
+ROW_FINGERS = [8, 8, 8, 8, 9, 9, 8, 8, 8, 8]
+TAPS = [-2.05 - PAIR_PITCH * k for k in range(len(ROW_FINGERS) // 2 + 1)]
 
-row_a = Mos(SINK_X, -10.59, 8.0, 4.0, 10, "n", "bottom", 0.18)
-row_b = Mos(SINK_X, -19.59, 8.0, 4.0, 10, "n", "top", 0.18)
-row_c = Mos(SINK_X, -29.08, 8.0, 4.0, 9, "n", "bottom", 0.18)
-row_d = Mos(SINK_X, -38.08, 8.0, 4.0, 9, "n", "top", 0.18)
-for row, tap_y in ((row_a, P1), (row_b, P2), (row_c, P2), (row_d, P3)):
-    for i in range(0, row.fingers + 1, 2):
-        row.li_to(i, tap_y + 0.2)
+
+def mirror_rows():
+    """Drain strips of every row with their net; a row with its odd finger first has drains on even strips."""
+    rows = []
+    for index, fingers in enumerate(ROW_FINGERS):
+        pairs = "DDDD" if fingers == 9 else "DSSD"
+        first_single = fingers == 9 and index % 2 == 1
+        drains = {}
+        offset = 1 if first_single else 0
+        if first_single:
+            drains[0] = "vgnd"
+        for k, kind in enumerate(pairs):
+            drains[offset + 2 * k + 1] = "ictl" if kind == "D" else "vgnd"
+        if fingers == 9 and not first_single:
+            drains[fingers] = "vgnd"
+        rows.append((fingers, first_single, drains))
+    return rows
+
+
+for k, y in enumerate(TAPS):
+    reach = RIGHT if k == 0 else 72.0 if k == 2 else SPINE_VGND - 0.5
+    tap_rail("p", 0.0, reach, y)
+box(MET1, 0.0, TAPS[-1], 0.4, TAPS[0] + 0.41)
+port(MET1, "vss", 0.2, TAPS[0] + 0.205)
+
+mirror = []
+ictl_tracks = []
+for index, (fingers, first_single, drains) in enumerate(mirror_rows()):
+    pair, lower = divmod(index, 2)
+    y = -10.59 - PAIR_PITCH * pair - 9.0 * lower
+    shift = (max(ROW_FINGERS) - fingers) * (SD + 4.0) / 2
+    row = Mos(SINK_X + shift, y, 8.0, 4.0, fingers, "n", "top" if lower else "bottom", 0.18)
+    tap_y = TAPS[pair + lower]
+    for i in range(fingers + 1):
+        if i not in drains:
+            row.li_to(i, tap_y + 0.2)
     middle = row.y + row.w / 2
-    drains = list(range(1, row.fingers + 1, 2))
-    for i in drains:
+    track = {"ictl": middle + 1.5, "vgnd": middle - 1.5}
+    for i, net in drains.items():
         row.metal(i)
-        via1(row.strip(i), middle)
-    if row is row_a:
-        box(MET2, SINK_X - 1.2, middle - 0.185, row.strip(3) + 0.16, middle + 0.185)
-        box(MET2, row.strip(5) - 0.16, middle - 0.185, SPINE_VGND + 0.25, middle + 0.185)
-    else:
-        box(MET2, row.strip(1) - 0.16, middle - 0.185, SPINE_VGND + 0.25, middle + 0.185)
+        via1(row.strip(i), track[net])
+    diode = [row.strip(i) for i, net in drains.items() if net == "ictl"]
+    sink = [row.strip(i) for i, net in drains.items() if net == "vgnd"]
+    box(MET2, SINK_X - 1.2, track["ictl"] - 0.185, max(diode) + 0.16, track["ictl"] + 0.185)
+    box(MET2, min(sink) - 0.16, track["vgnd"] - 0.185, SPINE_VGND + 0.25, track["vgnd"] + 0.185)
+    mirror.append(row)
+    ictl_tracks.append(track["ictl"])
 
-# gates of rows A, B and of rows C, D, contacted along the bar between them
+# gates of each pair of rows, contacted along the bar between them
 gate_rows = []
-for upper, lower in ((row_a, row_b), (row_c, row_d)):
+for upper, lower in zip(mirror[0::2], mirror[1::2]):
     y1 = lower.y + lower.w + 0.17
     y2 = upper.y - 0.17
     yc = gate_bar(upper.gate(0), upper.gate(upper.fingers - 1) + upper.l, y1, y2)
     box(LI, upper.gate(0), yc - 0.085, upper.gate(upper.fingers - 1) + upper.l, yc + 0.085)
-    row_of_cuts(MCON, upper.gate(0), upper.gate(upper.fingers - 1) + upper.l, yc, 0.17, 0.36)
+    row_of_cuts(MCON, upper.gate(0) + 0.06, upper.gate(upper.fingers - 1) + upper.l - 0.06, yc, 0.17, 0.36)
     box(MET1, SINK_X - 1.16, yc - 0.115, upper.gate(upper.fingers - 1) + upper.l, yc + 0.115)
     via1(SINK_X - 1.0, yc)
     gate_rows.append(yc)
 
 # ictl and vgnd spines
-box(MET2, SINK_X - 1.2, gate_rows[1] - 0.2, SINK_X - 0.8, row_a.y + row_a.w / 2 + 0.185)
+box(MET2, SINK_X - 1.2, min(ictl_tracks) - 0.185, SINK_X - 0.8, max(ictl_tracks) + 0.185)
 port(MET2, "ictl", SINK_X - 1.0, gate_rows[0])
-box(MET2, SPINE_VGND - 0.25, row_d.y + row_d.w / 2 - 0.185, SPINE_VGND + 0.25, -0.55)
+box(MET2, SPINE_VGND - 0.25, mirror[-1].y + mirror[-1].w / 2 - 1.685, SPINE_VGND + 0.25, -0.55)
 via1(SPINE_VGND, -0.775)
 
 # decoupling cap on vgnd, vss below
@@ -404,7 +449,7 @@ via2(SPINE_VGND, -10.7)
 box(MET3, 59.5, -38.4, 60.5, DECAP[1])
 via2(60.0, -38.0)
 box(MET2, 59.815, -38.9, 60.185, -37.8)
-via1(60.0, P3 + 0.205)
+via1(60.0, TAPS[2] + 0.205)
 
 # no timestamps, so the same script always writes the same file
 options = db.SaveLayoutOptions()

@@ -68,3 +68,42 @@ def test_an_unwritable_output_fails(tmp_path):
     blocker.write_text("")
     with pytest.raises(subprocess.CalledProcessError):
         draw(blocker / "ring.gds")
+
+
+def mirror_fingers(tmp_path):
+    # every finger of the input mirror with its drain net and centre, from the drawing script itself
+    script = (
+        "import runpy, sys\n"
+        "sys.argv = ['ring.py', sys.argv[1]]\n"
+        "drawing = runpy.run_path('layout/ring.py')\n"
+        "for row, (fingers, first_single, drains) in zip(drawing['mirror'], drawing['mirror_rows']()):\n"
+        "    for strip, net in drains.items():\n"
+        "        for finger in (strip - 1, strip):\n"
+        "            if 0 <= finger < fingers:\n"
+        "                print(net, row.gate(finger) + row.l / 2, row.y + row.w / 2)\n"
+    )
+    result = subprocess.run([KLAYOUT_PYTHON, "-c", script, str(tmp_path / "ring.gds")], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    fingers = {}
+    for line in result.stdout.splitlines():
+        net, x, y = line.split()
+        fingers.setdefault(net, []).append((float(x), float(y)))
+    return fingers
+
+
+def test_mirror_has_the_schematic_fingers(tmp_path):
+    fingers = mirror_fingers(tmp_path)
+    text = (ROOT / "spice/ring.spice").read_text()
+    count = {name: int(m) for name, m in re.findall(r"^(xdiode|xsink) .* m=(\d+)", text, re.MULTILINE)}
+    assert len(fingers["ictl"]) == count["xdiode"] == 48
+    assert len(fingers["vgnd"]) == count["xsink"] == 34
+    every = fingers["ictl"] + fingers["vgnd"]
+    assert len(set(every)) == len(every)
+
+
+def test_mirror_devices_share_a_centre(tmp_path):
+    fingers = mirror_fingers(tmp_path)
+    centre = {net: [sum(axis) / len(points) for axis in zip(*points)] for net, points in fingers.items()}
+    # one finger pitch is 4.29 um; a plain split of the rows would put the centres rows apart
+    assert abs(centre["ictl"][0] - centre["vgnd"][0]) < 0.5
+    assert abs(centre["ictl"][1] - centre["vgnd"][1]) < 0.5
