@@ -46,8 +46,8 @@ as follows.
 | 15 | 1.1501 | 1.1107 | -3.4 % | 1.7590 | 1.6994 | -3.4 % |
 
 In band 0 every unit is switched on, the keepers carry nothing and the stages see only the mirror,
-which agrees within 0.2 %. The difference grows with the number of switched-off groups (band 7,
-with three, moves more than band 8, with one), because every off group now has the keeper of the
-note on the bank plates on its plate, with its junction and wiring. Without the keeper devices in
-the same extraction band 15 read 1.6 % low, so the keepers' devices take 1.8 points, and most of
-the rest is likely their wiring, which that run kept. The least band overlap is 76.4 % (75.8 % before).
+which agrees within 0.2 %. The difference grows with the number of switched-off groups (band 7, with
+three, moves more than band 8, with one), because every off group now has the keeper of the note on
+the bank plates on its plate, with its junction and wiring. Without the keeper devices in the same
+extraction band 15 read 1.6 % low, so the keepers' devices take 1.8 points, and most of the rest is
+likely their wiring, which that run kept. The least band overlap is 76.4 % (75.8 % before).

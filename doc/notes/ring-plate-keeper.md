@@ -33,10 +33,16 @@ substrate under the bank, so the pfet clamp was kept.
 The ring bench runs band 15 at the floor current for 3 us and prints `plate_drift_pct`, the change
 of frequency from the 0.45 us after 0.5 us to the 0.45 us after 2.5 us.
 
-| drawn ring at tt, band 15, floor current | plate_drift_pct |
-|---|---|
-| without keepers, diode of 4 fingers at 51 uA | 0.175 |
-| with keepers, diode of 48 fingers at 612 uA | 0.020 |
+| drawn ring, band 15, floor current | plate_drift_pct at tt | ss_hot | ff_cold |
+|---|---|---|---|
+| without keepers, diode of 4 fingers at 51 uA | 0.175 | | |
+| with keepers, diode of 48 fingers at 612 uA | 0.013 | 0.005 | 0.002 |
+
+The 3 us run is most of the bench's time. On Magic's netlist, a device a finger, the bench took
+217.7 CPU-s at tt and 204.7 at ss_hot, and 875.0 at ff_cold, where the step falls below a
+picosecond twice a cycle as n1 crosses vgnd and every point takes many more Newton iterations.
+That is 21.6 CPU minutes for the three corners, against the ring configuration's share of 5. The
+same bench on the merged netlist took 51, 45 and 227 CPU-s.
 
 The keepers hold the plates higher than the pumped-down level, so band 15 runs a little slower than
 before. The band edges of the ring bench are compared in the note on the input mirror.
