@@ -69,6 +69,7 @@ ROW_TEXT = {
     "ring_band_overlap": "band overlap of the ring alone over the loop's current range",
     "supply_pushing": "open-loop frequency against vdd at the lock point of N = 18",
     "dac_dnl": "DAC DNL around the major carries, worst mismatch sample",
+    "plate_drift": "band 15 frequency drift from 0.5 to 2.5 µs after a start",
 }
 
 # What each bench simulates: transistors, the model, or the logic
@@ -78,6 +79,7 @@ BENCHES = {
     "divider": ("circuit", "divider bench"),
     "bbpd": ("circuit", "detector bench"),
     "dac": ("circuit", "DAC bench"),
+    "ring_drift": ("circuit", "ring drift bench"),
     "spur": ("circuit", "spur bench"),
     "ring": ("circuit", "ring bench"),
     "model": ("model", "model bench"),

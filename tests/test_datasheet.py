@@ -329,5 +329,5 @@ def test_project_faults_and_sources():
     _, rows = datasheet.read_rows(datasheet.CONFIGURATIONS)
     for name, row in rows.items():
         bench = row.figure.split(".")[0]
-        holds_ring = bench in ("vco", "spur", "model", "loop", "ring", "dac")
+        holds_ring = bench in ("vco", "spur", "model", "loop", "ring", "ring_drift", "dac")
         assert row.drawn == (("ring",) if holds_ring else ()), name
