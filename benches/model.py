@@ -543,7 +543,9 @@ def block_runs(corner):
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(oscillator_run, corner, code, sources[code]) for code in BAND_CODES]
         oscillator = [job.result() for job in jobs]
-        noise_runs = pool.submit(noise_entries, corner, band_table(oscillator))
+        table = band_table(oscillator)
+        cp_trim = lock_point(table, N_NOISE)[2]
+        noise_runs = pool.submit(noise_entries, corner, table)
         detector = pool.submit(detector_offset, corner, held)
         pumps = [pool.submit(pump_run, corner, trim, held) for trim in PUMP_TRIMS]
         vtoi = pool.submit(vtoi_run, corner, cp_trim)

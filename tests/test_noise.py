@@ -288,9 +288,9 @@ RING = Path(__file__).resolve().parents[1] / "spice" / "ring.spice"
 
 
 def test_sink_mirror_of_the_schematic_both_ways(tmp_path):
-    assert noise.sink_mirror(RING) == pytest.approx(34 / 4)
-    text = RING.read_text().replace("w=8 l=4 m=4 ", "w=8 l=4 m=48 ")
-    assert noise.sink_mirror(write(tmp_path / "ring.spice", [text])) == pytest.approx(34 / 48)
+    assert noise.sink_mirror(RING) == pytest.approx(34 / 48)
+    text = RING.read_text().replace("w=8 l=4 m=48 ", "w=8 l=4 m=4 ")
+    assert noise.sink_mirror(write(tmp_path / "ring.spice", [text])) == pytest.approx(34 / 4)
     diodes, sinks = noise.mirror_devices(tmp_path / "ring.spice")
     assert list(diodes) == ["xdiode"] and list(sinks) == ["xsink"]
 
