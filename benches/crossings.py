@@ -135,7 +135,7 @@ ROW_BENCHES = {
 }
 
 BLOCK_OF_BENCH = {"vco": "vco", "ring": "ring", "tap": "tap", "divider": "divider", "bbpd": "bbpd",
-                  "dac": "dac"}
+                  "dac": "dac", "ring_drift": "ring"}
 
 ARCHITECTURE = "Purtick architecture, Analog blocks"
 INTERFACES = "Purtick block interfaces, Control node"

@@ -81,6 +81,9 @@ gives every row at every corner with its run, generated from the same record by 
 | tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 1.804 | 1.667 | 2.091 | schematic with the extracted ring, vco bench |
 | band_overlap: least overlap of adjacent bands | ≥ 20 % | 40.2 | 37.7 | 43.3 | schematic with the extracted ring, vco bench |
 | ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 75.8 | 73.6 | 78.6 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
+| supply_pushing: open-loop frequency against vdd at the lock point of N = 18, DAC code and vp held (own row) | ≤ 5 %/V | | | | schematic with the extracted ring, vco bench |
+| plate_drift: band 15 from 0.5 to 2.5 µs after a start (own row of the ring's configuration) | ≤ 0.05 % | | | | extracted ring (Magic's netlist), ring drift bench of `signoff/ring.toml` |
+| dac_dnl: DAC DNL around the major carries, worst of 10 mismatch samples (own row) | ≤ 0.5 LSB | | | | schematic with the extracted ring's input devices, DAC bench |
 | tap_low: VCO cycles per tap cycle at 1.0 GHz, fewest | ≥ 16 | 16 | 16 | 16 | schematic, tap bench |
 | tap_high: VCO cycles per tap cycle at 1.0 GHz, most | ≤ 16 | 16 | 16 | 16 | schematic, tap bench |
 | static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 7.97 | | | schematic, bbpd bench |
