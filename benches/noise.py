@@ -62,9 +62,10 @@ BIAS_PHASES = 32
 GAIN_STEP = 0.02                # relative current step for K_i
 # The ring's foot settles from the start with a 13 ns time constant (tt), so a count at 20 to
 # 40 ns read 6.7 % fast. Each frequency is fitted to its settling over the window instead. With
-# the ring's 48-finger diode the fit still drifted by 106 ppm (tt) and 176 ppm (ff_cold) at 50 ns,
-# so the window runs to 80 ns.
-GAIN_FIT = (20e-9, 80e-9)
+# the ring's 48-finger diode and the plate keepers the ring also creeps by 100 to 200 ppm with a
+# time constant near 60 ns, which at 50 ns left 106 ppm (tt) and 176 ppm (ff_cold) to drift, so
+# the window runs to 120 ns.
+GAIN_FIT = (20e-9, 120e-9)
 GAIN_STOP = GAIN_FIT[1]
 SETTLED_CYCLES = 8              # the running levels that start the kicked copies
 ISF_AGREEMENT = 0.15            # control-node kicks against K_i
