@@ -39,8 +39,9 @@ Block diagram
         bias (constant-gm) feeds cp, dac,          └─────┘
         vtoi and the ring's floor current
 
-The ring sinks the sum of three currents into its input diode: the bias's 50 µA floor, the V-to-I
-stage's output and the DAC's. A higher band code removes MIM load, and band 15 is the bank off and
+The ring sinks the sum of three currents into its input diode, about 1 mA in lock: the bias's
+600 µA floor, the V-to-I stage's output and the DAC's. Its sink passes 34/48 of that current to the
+stages. A higher band code removes MIM load, and band 15 is the bank off and
 the highest frequency. The divider is a chain of four 2/3 cells with range extension (8 to 31). A
 MASH-1-1-1 modulator adds −3 to +4 to N_INT at each update in fractional mode, so the divider sees
 13 to 24. The PFD and the detector both compare the rising edges of ref_clk and div_clk.
