@@ -271,8 +271,8 @@ built yet names the work that will carry it and is open.
      - The diode is 48 fingers of 8/4 µm against the sink's 34 (M = 34/48), and the control
        node runs near 1 mA (R19), so the stages keep their current. The jitter estimate by
        source at every corner (row ``jitter``, the model bench's noise runs at N = 16, 18 and
-       20) reads the input diode at @DIODE@ ps against its 3.5 ps share in the CI job at
-       @JOB@ (11.5 ps before). Note *The ring's input mirror amplified its diode's noise*.
+       20) reads the input diode at 3.41 to 4.13 ps against its 3.5 ps share in the CI job at
+       the release run at b5a85cb (11.5 ps before). Note *The ring's input mirror amplified its diode's noise*.
    * - R19
      - At K_i of 9.1 MHz/µA the V-to-I and DAC alone give 8.2 ps and the thermal noise of R_p
        and R_d 3.0 ps, against 3 ps for the whole control path, so no quieter bias can meet
@@ -282,9 +282,9 @@ built yet names the work that will carry it and is open.
        s, so the control node runs near 1 mA while K_p, K_dac per LSB and the trim stay. DAC
        units in strong inversion, and longer DAC reference and floor mirrors.
      - Built with s = 12: floor 600 µA, V-to-I 270 µA with R_p 3.33 kΩ and R_d 1.67 kΩ, DAC
-       LSB 240 nA, pump unit 6 µA, K_i about 0.72 MHz/µA. Row ``jitter`` reads @JITTER@ ps at
-       tt, ss_hot and ff_cold in the CI job at @JOB@ (20.5, 20.6 and 19.5 before), the
-       control node @ICTL@ ps against its 3 ps share. An estimate from simulated sensitivities
+       LSB 240 nA, pump unit 6 µA, K_i about 0.72 MHz/µA. Row ``jitter`` reads 6.67, 6.49 and 7.08 ps at
+       tt, ss_hot and ff_cold in the CI job at the release run at b5a85cb (20.5, 20.6 and 19.5 before), the
+       control node 2.24 to 2.34 ps against its 3 ps share. An estimate from simulated sensitivities
        and device noise.
    * - R20
      - vref is regulated to a divider of vdd, so at tt 20 mV of supply moves the control
@@ -294,7 +294,7 @@ built yet names the work that will carry it and is open.
      - vref from a mirrored bias current into a res_high_po.
      - vref is a filtered bias current into res_high_po behind a flipped follower (notes *The bias followed the
        supply* and *vref's noise came from the core through side paths*). Own row ``supply_pushing`` in the vco bench reads
-       @PUSH@ %/V at tt, ss_hot and ff_cold in the CI job at @JOB@, against 5 %/V.
+       @PUSH@ %/V at tt, ss_hot and ff_cold in the CI job at the release run at b5a85cb, against 5 %/V.
    * - R21
      - Binary DAC units of 0.42/4 µm in weak inversion mismatch by about 12 %, so the
        511 → 512 step has σ near 3.9 LSB and about 40 % of parts are non-monotonic there.
@@ -303,7 +303,7 @@ built yet names the work that will carry it and is open.
      - Three unary top bits (seven cells of 128 units) and seven binary bits, units of
        0.84/20 µm at 240 nA, each source with its ``mult`` so the kit draws its mismatch
        (note *Mismatch of a multiplied device follows mult, not m*). Own row ``dac_dnl`` in the new DAC bench reads
-       @DNL@ LSB over 10 fixed-seed samples at tt in the CI job at @JOB@, against 0.5 LSB.
+       @DNL@ LSB over 10 fixed-seed samples at tt in the CI job at the release run at b5a85cb, against 0.5 LSB.
    * - R22
      - The ripple pole is fitted to 400 ns steps of vp at trim 4, while the loop drives
        sub-nanosecond pulses at trim 13. In the first cycle of the step run the transistor
@@ -313,8 +313,8 @@ built yet names the work that will carry it and is open.
      - The pole and the V-to-I's delay are fitted to one pump pulse at the lock trim.
      - The model bench gives one 400 ps pulse at the lock trim and fits i(ictl) over 100 ns to
        a pole and a delay, which the linear budget and the time-domain loop both apply (note
-       *V-to-I pole read from steps the loop never drives*; ``tests/test_model_bench.py``). Rows ``phase_margin`` (@PM@° at
-       worst) and ``model_agreement`` (@AGREE@ % at tt) in the CI job at @JOB@.
+       *V-to-I pole read from steps the loop never drives*; ``tests/test_model_bench.py``). Rows ``phase_margin`` (55.8° at
+       worst) and ``model_agreement`` (@AGREE@ % at tt) in the CI job at the release run at b5a85cb.
    * - R23
      - The step pair started 300 ps off the lock point, in high gear, and stepped 15 updates
        after closure, so its two runs decided differently and their difference was not a
@@ -339,7 +339,7 @@ built yet names the work that will carry it and is open.
      - The model bench runs the control node's ``.noise`` and the ring's impulse sensitivity at
        the lock points of N = 16, 18 and 20, and each N takes the nearest point (17 and 19 the
        worse neighbour); note *Jitter was measured at N = 18 and judged at every N*, ``tests/test_noise.py``. Row ``jitter``
-       in the CI job at @JOB@.
+       in the CI job at the release run at b5a85cb.
    * - R25
      - ngspice ends an aborted transient with exit status 0 and a record. ``count_errors``
        counts every divider edge from reset and ``correction_errors`` needs four pairs, so a
@@ -410,8 +410,8 @@ built yet names the work that will carry it and is open.
      - High
      - vref is buffered to 2 % of R_p or less from DC to 20 MHz, for ±25 µA.
      - The flipped follower holds vref to 36–53 Ω from DC to 20 MHz with ±50 µA at every
-       corner (``benches/char/vref_buffer.sp``). Rows ``bandwidth_high`` (@BWH@ MHz at worst)
-       and ``phase_margin`` with the pump-pulse run, in the CI job at @JOB@.
+       corner (``benches/char/vref_buffer.sp``). Rows ``bandwidth_high`` (1.124 MHz at worst)
+       and ``phase_margin`` with the pump-pulse run, in the CI job at the release run at b5a85cb.
    * - R32
      - The V-to-I's amplifier is left out of the scaling. Its output node grows from about 1.1
        to 11 pF, so its lag falls from about 15 MHz (6.9 at ss_hot) to 1.5 MHz (0.7), which
@@ -421,7 +421,7 @@ built yet names the work that will carry it and is open.
      - The amplifier runs at about 140 µA with short loads and a MIM compensation cap, its lag
        56–128 MHz, at least 6.9 times f_r over the crossings (note *V-to-I amplifier lag after
        the twelvefold scaling*). Row ``phase_margin`` from the pump-pulse run at every corner in the CI job at
-       @JOB@.
+       the release run at b5a85cb.
    * - R33
      - vref moves the frequency at about 0.23 GHz/V whatever s is, about 0.05 ps per nV/√Hz.
        10 µA into 90 kΩ gives about 102 nV/√Hz, or 5.2 ps, more than the control node's
@@ -430,7 +430,7 @@ built yet names the work that will carry it and is open.
      - vref is filtered below 1 kHz, the buffer's input noise is 20 nV/√Hz or less, and the
        jitter budget has a 1 ps line for vref.
      - vref's level is filtered near 20 Hz and its buffer reads 5–6 nV/√Hz at 1 MHz. The
-       jitter estimate by source lists vref on its own line, @VREF@ ps in the CI job at @JOB@.
+       jitter estimate by source lists vref on its own line, 0.29 to 0.30 ps in the CI job at the release run at b5a85cb.
    * - R34
      - ``integ`` holds high gear for at least 64 updates (1.28 µs) after any closure, so a
        step pair that must be in tracking gear 300 ns after closure never gives

@@ -137,12 +137,15 @@ CI job above.
 ### The drawn ring
 
 `layout/ring.py` draws the ring with its band bank on the kit's layers (`make layout`, which
-`make test` runs first): the three stages, the input diode and sink, the decoupling capacitor, the
-twelve MIM units (45 units of 2.7 µm), their switches, the sharpener, and every port labelled in
-the top cell. The cell is 6,090 µm². Its own configuration, `signoff/ring.toml`, checks DRC (the
+`make test` runs first): the three stages, the input diode (48 fingers of 8/4 µm) and sink (34) in
+one common-centroid array, the decoupling capacitor, the twelve MIM units (45 units of 2.7 µm), their
+switches with a keeper on every plate, the sharpener, and every port labelled in the top cell. The
+cell is 10,292 µm² (6,090 before the input mirror grew). Its own configuration, `signoff/ring.toml`, checks DRC (the
 kit's KLayout deck and Magic's full rules), LVS with netgen against `spice/ring.spice`, and the
-extraction, whose wiring comes to 480 fF. The extraction runs at about 0.90 of the schematic's
-frequency at tt.
+extraction. The table below was read from the extraction of the earlier drawing, with the 4-finger
+diode, whose wiring came to 480 fF and which ran at about 0.90 of the schematic's frequency at tt.
+The own row `plate_drift` of the ring's configuration holds band 15 within 0.05 % from 0.5 to
+2.5 µs after a start.
 
 | net | extracted (fF) | of which to its own plates | of which to the supplies |
 |---|---|---|---|
