@@ -1207,22 +1207,23 @@ Plots
 .. figure:: lock_tt.png
 
    The whole transistor loop at tt, N = 18, from ``make loop`` on commit e3df9c4 with the drawn
-   ring's extraction. The 1 µs frequency error stays inside 100 ppm from about 2.1 µs after closure,
-   and the DAC code settles near 472, 11 codes below its open-loop preset.
+   ring's extraction, before the control node was scaled up. The 1 µs frequency error stays inside
+   100 ppm from about 2.1 µs after closure, and the DAC code settles near 472, 11 codes below its
+   open-loop preset. ``make loop`` has not been rerun on the present control node.
 
-.. figure:: phase_noise_ss_hot.png
+.. figure:: phase_noise_ff_cold.png
 
-   Open-loop phase noise by source at ss_hot, the worst corner for integer jitter, at the lock point
-   of N = 18 (band 9, code 689), from the CI job's netlist at commit 16f93e9, before the ring was
-   drawn. It is an estimate from simulated sensitivities and device noise.
+   Open-loop phase noise by source at ff_cold, the worst corner for integer jitter, at the lock point
+   of N = 18, with each source's jitter against its share of the budget, from the model bench's noise
+   records of the release run at b5a85cb. It is an estimate from simulated sensitivities and device
+   noise.
 
 Layout
 ------
 
 The ring with its band bank is the one block drawn. It is placed and wired by a short KLayout
-script, and every other block stays schematic. The cell is 6,090 µm² and passes DRC and LVS. Its
-extraction (capacitance only, 480 fF of wiring, with Magic's parallel fingers merged into instances
-with m) is what every bench that holds the ring simulates.
+script, and every other block stays schematic. The cell is 10,292 µm² and passes DRC and LVS. Its
+extraction (capacitance only, with Magic's parallel fingers merged into instances with m) is what every bench that holds the ring simulates.
 
 .. figure:: ring_layout.png
 

@@ -117,21 +117,21 @@ gives every row at every corner with its run, generated from the same record by 
 Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse
 sensitivity from charge kicks in one transient with `.noise` of its devices at frozen points of the
 cycle, and the control node's current noise from `.noise` at the lock point, both closed around the
-model's loop. ngspice's devices are silent in transient, so no transistor run here says anything of
-random jitter. The estimate misses its row by 62 to 72 %: the ring (12.0 to 13.9 ps) and the
-control node's current noise (13.6 to 16.5 ps, the bias's DAC reference sink and floor mirror
-first, then the V-to-I) are both over their shares of the budget. The model bench now reads the
-ring's carrier and gain once the ring has settled, where it read them 20 to 40 ns after the start,
-4 to 11 % high, which raised the estimate by 0.4 to 1.1 ps (note *Impulse-sensitivity kicks bunched in half of the cycle*). Figures in parentheses are printed but not judged at that corner. Rows judged at tt alone
-leave the other corners empty, and the spur and detector rows sample mismatch at tt.
+model's loop, at the lock points of N = 16, 18 and 20 (17 and 19 take the worse neighbour).
+ngspice's devices are silent in transient, so no transistor run here says anything of random
+jitter. The estimate meets its row at every corner, 6.67, 6.49 and 7.08 ps at tt, ss_hot and
+ff_cold. At the worst corner, ff_cold, the ring gives 6.58 ps against its 6 ps share (input diode
+4.13, sink 4.79, stages 1.83) and the control node 2.24 ps against its 3 ps (R_p and R_d 1.00, V-to-I
+1.42, bias mirrors 1.24, DAC 0.62, vref 0.29); the ring's excess stands in `signoff/pending` with
+the next attempt. Figures in parentheses are printed but not judged at that corner. Rows judged at
+tt alone leave the other corners empty, and the spur, detector and DAC rows sample mismatch at tt.
 
-The phase-noise plot shows the open-loop phase noise by source at ss_hot, the worst corner for
-integer jitter, at the lock point of N = 18 (band 9, code 689). It was drawn by `python3
-benches/noise.py 9 689 13 PLOT` with the ss_hot header and netlist of the CI job at 16f93e9, before
-the ring was drawn. The tuning curves are drawn by `doc/plots.py` from the vco bench at tt of the
-CI job above.
+The phase-noise plot shows the open-loop phase noise by source at ff_cold, the worst corner for
+integer jitter, with each source's jitter against its share of the budget, drawn by `python3
+doc/plots.py phase_noise` from the model bench's noise records of the release run. The tuning curves
+are drawn by the same script from the vco bench at tt of that run.
 
-![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
+![Phase noise by source at ff_cold](doc/phase_noise_ff_cold.png)
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 ### The drawn ring
