@@ -204,11 +204,15 @@ take the two places first and every other run of every bench yields the processo
 ### The whole transistor loop
 
 `make loop` runs the whole transistor loop at tt from closure until settled, integer and fractional,
-and writes `doc/results/loop_whole_tt.md`. Its last run was on commit c73bec1 with the extracted
-ring and today's logic (the pipelined `integ` and `mash111`, with the tracking-gear override left
-off): N = 18 read 5.7 ppm and 24.5 ps, locked 2.14 µs after closure at 2.94 mW, and N = 16.38 read
-27.2 ppm, in about 69 CPU minutes a case. The integer loop settled 10 codes below its open-loop
-preset, 473 against 483 (pending item `whole_loop_code_offset`).
+and writes `doc/results/loop_whole_tt.md`. Its last complete run was on commit c73bec1, before the
+control node was scaled up, with the extracted ring and today's logic (the pipelined `integ` and
+`mash111`, with the tracking-gear override left off): N = 18 read 5.7 ppm and 24.5 ps, locked
+2.14 µs after closure at 2.94 mW, and N = 16.38 read 27.2 ppm, in about 69 CPU minutes a case. The
+integer loop settled 10 codes below its open-loop preset, 473 against 483 (pending item
+`whole_loop_code_offset`). A run on the present design was started beside the release run and
+stopped after its open runs (preset 511 at N = 18 and 360 at 16.38), because at twice the old CPU
+time a simulated µs it could not finish in the time left; it is not recorded. The plot below is
+from c73bec1.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
@@ -242,10 +246,12 @@ slack (slow corner) and 0.090 ns of hold slack (fast corner), with no routing or
 
 `make crossings` runs each block's shortest bench at the seven crossings of the ranges that the
 sign-off corners leave out, on the drawn ring's extraction as sign-off does, and records them in
-`doc/results/crossings.md`. Its last run (ee7e339, 61 CPU minutes) met every figure but the PFD's
-reset pulse at ss, 1.71 V, −40 °C (261 and 265 ps against its 150 to 250 ps budget), which is listed
-in `signoff/pending`. The band overlap read 22.8 % at worst and the lowest frequency 0.740 GHz at
-worst, where the bare schematic had read 4.7 % and 0.828 GHz.
+`doc/results/crossings.md`. Its last run, at 69cffbe on the redesigned control node, missed 11 of
+140 figures, each listed in `signoff/pending`: at 1.71 V with the resistors low the control node's
+current runs well above its design value and the vco bench's supply pushing reads 13.6 to 52.6 %/V
+(band overlap 7.3 % and the lowest frequency 0.826 GHz at two of those crossings), the DAC's DNL
+reads 1.18 LSB at code 992 at ff, 1.71 V, 125 °C, and the PFD's reset pulse reads 259.5 and
+262.0 ps at ss, 1.71 V, −40 °C against its 150 to 250 ps budget.
 
 ## Getting started
 
