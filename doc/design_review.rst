@@ -294,7 +294,7 @@ built yet names the work that will carry it and is open.
      - vref from a mirrored bias current into a res_high_po.
      - vref is a filtered bias current into res_high_po behind a flipped follower (notes *The bias followed the
        supply* and *vref's noise came from the core through side paths*). Own row ``supply_pushing`` in the vco bench reads
-       @PUSH@ %/V at tt, ss_hot and ff_cold in the CI job at the release run at b5a85cb, against 5 %/V.
+       0.30, 3.78 and 0.51 %/V at tt, ss_hot and ff_cold in the CI job at the release run at b5a85cb, against 5 %/V.
    * - R21
      - Binary DAC units of 0.42/4 µm in weak inversion mismatch by about 12 %, so the
        511 → 512 step has σ near 3.9 LSB and about 40 % of parts are non-monotonic there.
@@ -303,7 +303,7 @@ built yet names the work that will carry it and is open.
      - Three unary top bits (seven cells of 128 units) and seven binary bits, units of
        0.84/20 µm at 240 nA, each source with its ``mult`` so the kit draws its mismatch
        (note *Mismatch of a multiplied device follows mult, not m*). Own row ``dac_dnl`` in the new DAC bench reads
-       @DNL@ LSB over 10 fixed-seed samples at tt in the CI job at the release run at b5a85cb, against 0.5 LSB.
+       0.27 at worst LSB over 10 fixed-seed samples at tt in the CI job at the release run at b5a85cb, against 0.5 LSB.
    * - R22
      - The ripple pole is fitted to 400 ns steps of vp at trim 4, while the loop drives
        sub-nanosecond pulses at trim 13. In the first cycle of the step run the transistor
@@ -314,7 +314,7 @@ built yet names the work that will carry it and is open.
      - The model bench gives one 400 ps pulse at the lock trim and fits i(ictl) over 100 ns to
        a pole and a delay, which the linear budget and the time-domain loop both apply (note
        *V-to-I pole read from steps the loop never drives*; ``tests/test_model_bench.py``). Rows ``phase_margin`` (55.8° at
-       worst) and ``model_agreement`` (@AGREE@ % at tt) in the CI job at the release run at b5a85cb.
+       worst) and ``model_agreement`` (7.93 % at tt) in the CI job at the release run at b5a85cb.
    * - R23
      - The step pair started 300 ps off the lock point, in high gear, and stepped 15 updates
        after closure, so its two runs decided differently and their difference was not a

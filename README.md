@@ -34,85 +34,89 @@ Every figure comes from the model, from the schematic of the blocks, or from the
 extraction, which every bench that holds the ring simulates (capacitance only, with Magic's parallel
 fingers merged). The model's parameters are measured from the blocks in the same run at the same
 corner. Corners are tt (1.8 V, 27 °C), ss_hot (ss, 1.71 V, 125 °C, resistors and MIM high) and
-ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low). The figures come from one run of `make test`
-(the CI job: the ring drawn and extracted, unit tests, then `signoff run` on both configurations) on
-a clean clone of commit 93974a6 with an empty HOME on 2026-12-22, recorded in
-`doc/results/signoff_values.csv`. The job passed. The ring's configuration ends `SIGNOFF PASS`, and
-the main configuration `SIGNOFF OPEN`: every row is met at every corner but one, which stands in
-`signoff/pending` with its figures.
+ff_cold (ff, 1.89 V, −40 °C, resistors and MIM low). The figures come from one run of
+`signoff run --release` on both configurations at commit b5a85cb on 2026-12-22, in the project's
+own tree on this machine, recorded in `doc/results/signoff_values.csv` and
+`doc/results/release_run.md`. It ran beside `make crossings` and part of a `make loop`, so its times
+are those of a loaded machine. The release run's last lines were:
 
-- jitter, 19.5 to 20.6 ps against 12 ps (an estimate). The ring's own share, 12.0 to 13.9 ps,
-  already fills the row, and the control node adds 13.6 to 16.5 ps, so it needs the redesigned
-  control node and ring input mirror of the third review (R18, R19).
+```
+SIGNOFF PASS purtick: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals
+```
 
-The job took 30.2 minutes on 8 cores: 23.7 for the rows, 5.1 for the three faults of the main
-configuration, and about 1.4 for the installation, the drawn ring and 522 unit tests. Its benches
-report 150.5 CPU minutes in all, against the plan's 260, each printing its CPU time and its runs' in
-its log, and every bench is inside its share. A second job on a clean clone of f7067dc, whose
-simulated sources are those of 93974a6, read every figure the same and took 33.8 minutes (26.6 for
-the rows, 5.8 for the faults) and 170.5 CPU minutes, with the spur bench 0.7 over its share: the
-same job moves by about a tenth from run to run on this machine.
+Both configurations pass their release bars: every row is met at every corner, jitter included,
+and every fault is caught. Only `SIGNOFF PASS` is signed off. `signoff/pending` still holds the
+project's own open items, which signoff prints and does not judge: findings, misses at the
+crossings of the ranges, the ring's noise share at ff_cold and the CI time.
 
-| bench | CPU minutes in the job at 93974a6 | at f7067dc | share in the plan |
+This run is the first on the quiet control path of the third review (R18 to R22, R24, R31 to R33):
+every source at the control node scaled up twelve times to about 1 mA, the ring's input diode
+larger than its sink (M = 34/48), vref from a filtered bias current behind a buffer, a segmented DAC
+in strong inversion, and the ripple pole and the V-to-I's delay fitted to one pump pulse. The jitter
+estimate fell from 19.5–20.6 ps to 6.5–7.1 ps. Power at tt rose from 2.94 to 6.69 mW.
+
+The control node's blocks doubled the transistors of the oscillator core, and a deck of that core
+now costs 2.2 times its CPU time with the same time points and Newton iterations. The benches that
+hold the core grew with it, so the CI job is over the plan's 30 minutes and 260 CPU minutes
+(`ci_time` in `signoff/pending`). In the release run the rows took 62.9 minutes of wall time on 8 cores, and the whole deck at tt ran
+at 1,113 CPU-s a simulated µs against the plan's 800. A CI job on a clean clone at b1fad30, run
+beside other simulations, took 63 minutes and failed on the model bench's gain fit, which was
+mended after it (note in `benches/noise.py`); no CI job on a clean clone has run since.
+
+| bench | CPU minutes in the release run at b5a85cb | in the job at 93974a6 | share in the plan |
 |---|---|---|---|
-| loop | 36.6 at tt, 11.8 at ss_hot, 13.7 at ff_cold | 40.4, 12.7, 15.2 | 60, 20, 20 |
-| model | 4.9, 4.7, 5.3 | 5.3, 5.2, 6.0 | 10 a corner |
-| spur, 10 samples | 13.4 | 15.7 | 15 |
-| vco, tap, divider, bbpd | 3.2, 0.3, 4.7, 3.6 (11.8 in all) | 3.5, 0.5, 4.6, 4.2 (12.8) | 25 |
-| logic | 2.7 | 3.3 | 5 |
-| flow | 23.7 (10.7 minutes of wall time) | 27.0 (12.0) | 40 |
-| ring configuration | 2.4 | 3.1 | 5 |
-| faults | 19.6 (V-to-I 12.7 on the model bench, divider 4.5, logic 2.4) | 23.8 (15.3, 5.5, 3.0) | 35 |
+| loop | 87.4 at tt, 28.1 at ss_hot, 37.3 at ff_cold | 36.6, 11.8, 13.7 | 60, 20, 20 |
+| model | 16.2, 14.5, 18.5 | 4.9, 4.7, 5.3 | 10 a corner |
+| spur, 10 samples | 48.9 | 13.4 | 15 |
+| vco, tap, divider, bbpd, dac | 21.3, 0.4, 6.5, 4.8, about 1 | 3.2, 0.3, 4.7, 3.6 | 25 |
+| logic | 4.1 | 2.7 | 5 |
+| flow | 29.9 | 23.7 | 40 |
+| ring configuration | 7.1 (ring bench 4.5, drift bench 2.7) | 2.4 | 5 |
+| faults | 3 of 3 caught in 14.0 minutes of wall time (CPU not summed) | 19.6 | 35 |
 
-The loop bench at tt is the job's longest chain, 23.7 minutes of wall time (26.6 at f7067dc). Its
-whole deck ran 2.83 µs (runs int_step_0, int_step_200 and frac_confirm) at 514 CPU-s a simulated
-µs (578 at f7067dc), inside the plan's 3.5 µs and 800 CPU-s. The same job had taken 66 minutes and
-364 CPU minutes at 0024459.
-What cut it is in the notes *Open counts on the oscillator core* and *Closed runs place their own
-reference edge* (loop), *The spur bench's ripple was set by the tolerance, and cost 400 CPU-s a sample* (spur) and the bench notes of
-the divider, detector, vco and ring benches. The jobs exceed the plan's 30 minutes by 0.2 and 3.8, inside the 45
-minutes with 260 CPU minutes that the plan allows a slower machine. The pending list,
-`signoff/pending`, names every row or part that is not met. The datasheet, `doc/datasheet.rst`,
-gives every row at every corner with its run, generated from the same record by `doc/datasheet.py`.
+The pending list, `signoff/pending`, names every row or part that is not met. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner with its run, generated from the same record
+by `doc/datasheet.py`.
 
 | row | limit | tt | ss_hot | ff_cold | source, bench and run |
 |---|---|---|---|---|---|
-| tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.473 | 0.405 | 0.603 | schematic with the extracted ring, vco bench |
-| tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 1.804 | 1.667 | 2.091 | schematic with the extracted ring, vco bench |
-| band_overlap: least overlap of adjacent bands | ≥ 20 % | 40.2 | 37.7 | 43.3 | schematic with the extracted ring, vco bench |
-| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 75.8 | 73.6 | 78.6 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
-| supply_pushing: open-loop frequency against vdd at the lock point of N = 18, DAC code and vp held (own row) | ≤ 5 %/V | | | | schematic with the extracted ring, vco bench |
-| plate_drift: band 15 from 0.5 to 2.5 µs after a start (own row of the ring's configuration) | ≤ 0.05 % | | | | extracted ring (Magic's netlist), ring drift bench of `signoff/ring.toml` |
-| dac_dnl: DAC DNL around the major carries, worst of 10 mismatch samples (own row) | ≤ 0.5 LSB | | | | schematic with the extracted ring's input devices, DAC bench |
+| tuning_low: lowest frequency, band 0, DAC 0 | ≤ 0.8 GHz | 0.476 | 0.430 | 0.566 | schematic with the extracted ring, vco bench |
+| tuning_high: highest frequency, band 15, DAC 1023 | ≥ 1.0 GHz | 1.744 | 1.663 | 1.924 | schematic with the extracted ring, vco bench |
+| band_overlap: least overlap of adjacent bands | ≥ 20 % | 39.2 | 29.7 | 46.5 | schematic with the extracted ring, vco bench |
+| ring_band_overlap: the ring alone over the loop's current range (own configuration) | ≥ 20 % | 76.4 | 74.1 | 79.1 | extracted ring (Magic's netlist), ring bench of `signoff/ring.toml` |
+| supply_pushing: open-loop frequency against vdd at the lock point of N = 18, DAC code and vp held (own row) | ≤ 5 %/V | 0.30 | 3.78 | 0.51 | schematic with the extracted ring, vco bench |
+| plate_drift: band 15 from 0.5 to 2.5 µs after a start (own row of the ring's configuration) | ≤ 0.05 % | 0.02 |  |  | extracted ring (Magic's netlist), ring drift bench of `signoff/ring.toml` |
+| dac_dnl: DAC DNL around the major carries, worst of 10 mismatch samples (own row) | ≤ 0.5 LSB | 0.27 |  |  | schematic with the extracted ring's input devices, DAC bench |
 | tap_low: VCO cycles per tap cycle at 1.0 GHz, fewest | ≥ 16 | 16 | 16 | 16 | schematic, tap bench |
 | tap_high: VCO cycles per tap cycle at 1.0 GHz, most | ≤ 16 | 16 | 16 | 16 | schematic, tap bench |
-| static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 7.97 | | | schematic, bbpd bench |
+| static_phase_error: detector offset, worst of 30 mismatch samples | ≤ 80 ps | 7.97 |  |  | schematic, bbpd bench |
 | static_phase_error_corners: detector offset, nominal devices (own row) | ≤ 80 ps | 2.34 | 9.84 | 1.41 | schematic, bbpd bench |
 | divider_count: miscounts at 1.15 GHz, ratios 13 to 24 (own row) | 0 | 0 | 0 | 0 | schematic, divider bench |
-| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc | -46.0 | | | schematic with the extracted ring, spur bench (sample 10; ripple runs at reltol 1e-4) |
-| power: whole transistor deck locked at 0.9 GHz | ≤ 14 mW | 2.94 | | | schematic with the extracted ring, loop bench, run int_step_0 |
-| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 13.6 | | | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
-| loop_lock_corners: the same at every corner | ≤ 100 ppm | 13.6 | 10.1 | 11.8 | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
-| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 19.0 | | | schematic with the extracted ring's fitted curve, loop bench, run frac_settle |
-| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 41.7 | | | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| ref_spur: reference spur at lock (tt: worst of 10 mismatch samples) | ≤ −35 dBc | -60.5 |  |  | schematic with the extracted ring, spur bench (sample 10; ripple runs at reltol 1e-4) |
+| power: whole transistor deck locked at 0.9 GHz | ≤ 14 mW | 6.69 |  |  | schematic with the extracted ring, loop bench, run int_step_0 |
+| loop_lock_typical: N = 18, largest 1 µs error in the last 2 µs | ≤ 100 ppm | 19.9 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_lock_corners: the same at every corner | ≤ 100 ppm | 19.9 | 5.24 | 17.8 | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
+| loop_fractional_lock: N = 16.38, the same measure | ≤ 100 ppm | 36.7 |  |  | schematic with the extracted ring's fitted curve, loop bench, run frac_settle |
+| loop_phase_error: N = 18, mean edge offset over the last 2 µs | ≤ 80 ps | 39.9 |  |  | schematic with the extracted ring's fitted curve, loop bench, run int_settle |
 | loop_transistor_count: cycles miscounted on the whole deck | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs (tt: int_step_0 and frac_confirm) |
 | loop_transistor_correction: runs pushed the wrong way | 0 | 0 | 0 | 0 | schematic with the extracted ring, loop bench, confirm runs |
-| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 8.27 | | | model and schematic with the extracted ring, loop bench, runs int_step_0 and int_step_200 |
-| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 13.2 | 18.7 | 16.5 | model and schematic with the extracted ring's fitted curve, loop bench, runs int_settle and frac_settle |
-| bandwidth_low: least unity-gain frequency, N = 16…20, 16.38, 19.7 | ≥ 0.8 MHz | 0.940 | 1.024 | 0.969 | model, model bench |
-| bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz | 0.997 | 1.185 | 1.023 | model, model bench |
-| phase_margin: least phase margin, same N | ≥ 50° | 72.8 | 68.5 | 74.9 | model, model bench |
-| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs | 14.9 | 14.5 | 14.8 | model, model bench (benches/logic/lock.py) |
-| jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps | 20.5 | 20.6 | 19.5 | model, model bench with the noise runs |
-| fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps | 34.3 | 30.7 | 40.7 | model, model bench |
-| fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc | -31.9 | -35.4 | -31.0 | model, model bench |
-| logic_bench: failed checks of the logic bench | 0 | 0 | | | RTL around the model, logic bench |
-| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 | | | RTL, logic bench |
-| monitor_accuracy: monitor error over a 2,048-cycle gate, 0.8–1.0 GHz | ≤ 0.1 % | 0.023 | | | RTL around the model, logic bench |
-| flow_setup: worst setup slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.2860 | | | routed logic, flow bench |
-| flow_hold: worst hold slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.095 | | | routed logic, flow bench |
-| flow_routing: detailed-routing violations | 0 | 0 | | | routed logic, flow bench |
-| flow_antenna: antenna violations | 0 | 0 | | | routed logic, flow bench |
+| model_agreement: model against whole deck on a 200 ps step | ≤ 20 % | 7.93 |  |  | model and schematic with the extracted ring, loop bench, runs int_step_0 and int_step_200 |
+| model_acquisition: model against the settling run's DAC code | ≤ 20 % | 12.5 | 16.3 | 12.7 | model and schematic with the extracted ring's fitted curve, loop bench, runs int_settle and frac_settle |
+| bandwidth_low: least unity-gain frequency, N = 16…20, 16.38, 19.7 | ≥ 0.8 MHz | 0.944 | 1.034 | 0.905 | model, model bench |
+| bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz | 1.017 | 1.124 | 1.013 | model, model bench |
+| phase_margin: least phase margin, same N | ≥ 50° | 55.8 | 55.9 | 58.8 | model, model bench |
+| lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs | 15.0 | 14.0 | 14.8 | model, model bench (benches/logic/lock.py) |
+| jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps | 6.67 | 6.49 | 7.08 | model, model bench with the noise runs |
+| fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps | 30.6 | 28.4 | 36.8 | model, model bench |
+| fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc | -39.5 | -40.7 | -37.5 | model, model bench |
+| logic_bench: failed checks of the logic bench | 0 | 0 |  |  | RTL around the model, logic bench |
+| logic_reset: outputs unknown after reset (Icarus) | 0 | 0 |  |  | RTL, logic bench |
+| monitor_accuracy: monitor error over a 2,048-cycle gate, 0.8–1.0 GHz | ≤ 0.1 % | 0.023 |  |  | RTL around the model, logic bench |
+| flow_setup: worst setup slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.2860 |  |  | routed logic, flow bench |
+| flow_hold: worst hold slack over the slow and fast corners, 5 % derate | ≥ 0 ns | 0.095 |  |  | routed logic, flow bench |
+| flow_routing: detailed-routing violations | 0 | 0 |  |  | routed logic, flow bench |
+| flow_antenna: antenna violations | 0 | 0 |  |  | routed logic, flow bench |
 
 Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse
 sensitivity from charge kicks in one transient with `.noise` of its devices at frozen points of the
