@@ -1157,15 +1157,13 @@ Random jitter is an estimate from simulated sensitivities and device noise. ngsp
 noise analysis and its devices are silent in transient, so the ring's impulse sensitivity comes from
 charge kicks in one transient with ``.noise`` of its devices at frozen points of the cycle, and the
 control node's current noise from ``.noise`` at the lock point, both closed around the model's loop.
-No transistor run here gives random jitter. In the recorded run the integer estimate misses its row
-at every corner (18.4 to 20.2 ps), because the ring (11.5 to 12.7 ps) and the control node's current
-noise (13.6 to 16.6 ps, the bias's DAC reference sink and floor mirror first, then the V-to-I) are
-each over their share of the budget.
+No transistor run here gives random jitter. The noise runs sit at the lock points of N = 16, 18
+and 20, and N = 17 and 19 take the worse neighbour. In the recorded run the integer estimate meets
+its row at every corner (6.49 to 7.08 ps). At ff_cold, the worst corner, the ring gives 6.58 ps
+against its 6 ps share and the control node 2.24 ps against its 3 ps.
 
-``model_agreement`` misses at 23 %. The logic's integral path was pipelined to meet setup, so a
-detector decision reaches the DAC three updates after its edge, and the model's response to the
-reference step now overshoots where the whole transistor loop's does not. Both rows stand in the
-pending list with their analysis.
+``model_agreement`` reads 7.9 % against 20 %, from the step pair of the whole transistor loop
+started in lock and closed straight into tracking gear.
 
 The loop rows come from the loop bench's two-run form. The settling run keeps the bias, DAC, V-to-I,
 PFD, pump and detector as transistors with the integral path and modulator co-simulated, and
