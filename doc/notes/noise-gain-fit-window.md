@@ -7,7 +7,7 @@ at those corners. The ring now creeps by 100 to 200 ppm after its start with a t
 60 ns, which the 30 ns window could not tell from a clock that never settles.
 
 Fix: the fit window runs from 20 to 120 ns. The fitted time constant then sits well inside the
-window and the drift left at its end is under the limit at every corner. The run costs about half
-as much again (about 10 s of CPU a noise point at tt). The carrier itself comes from the unkicked
+window and the drift left at its end is under the limit at every corner. Each gain run took 31 to 42 s of CPU
+in the release run at b5a85cb, on a loaded machine. The carrier itself comes from the unkicked
 reference copy of the impulse-sensitivity run, and K_i from the difference of two copies that creep
 alike, so neither figure is moved by the creep.
