@@ -51,3 +51,37 @@ three, moves more than band 8, with one), because every off group now has the ke
 the bank plates on its plate, with its junction and wiring. Without the keeper devices in the same
 extraction band 15 read 1.6 % low, so the keepers' devices take 1.8 points, and most of the rest is
 likely their wiring, which that run kept. The least band overlap is 76.4 % (75.8 % before).
+
+# The mirror pair over its share at ff_cold
+
+With the mirror at 34/48 the ring read 6.53 ps at ff_cold (N = 18) against its 6 ps share: diode
+4.06 ps (share 3.5), sink 4.79 ps (4.5) and stages 1.77 ps. At ss_hot it read 5.95 ps (3.41, 3.97
+and 2.82 ps).
+
+Above the loop's 1 MHz crossover the pair's thermal noise leads, not its flicker. The noise current
+that reaches the stages (the diode's times M plus the sink's own) was simulated at 1.1 mA with vgnd
+at 0.4 V at ff_cold:
+
+| pair | V(ictl) | 10 kHz (pA/rtHz) | 1 MHz | 10 MHz |
+|---|---|---|---|---|
+| nfet_01v8 8/4 um | 0.829 V | 92.6 | 20.9 | 17.0 |
+| nfet_01v8 12/6 um | 0.825 V | 62.9 | 18.4 | 16.3 |
+| nfet_01v8_lvt 7/4 um | 0.731 V | 44.4 | 14.5 | 14.3 |
+| nfet_01v8_lvt 8/6 um | 0.768 V | 35.2 | 13.5 | 13.3 |
+
+A longer pair at the same W/L only removes flicker, which is small above 1 MHz. A low-threshold pair
+at a smaller W/L runs at a lower gm/I below the same V(ictl), so its thermal noise falls too. The
+7/4 um lvt pair reads 0.787 V at 1.1 mA at ss_hot, inside the 0.9 V that the sources need there,
+and 0.718 V at the lock point of N = 18 at ff_cold. Drawn in the same array (rows of 7 um), it
+passes the ring's own configuration with a least band overlap of 74.2 % (ss_hot) and a plate drift
+of 0.0055 % at tt.
+
+The lvt pair is not in the ring yet. The noise bench fits the ring's frequency over 20 to 80 ns
+after its start and stops when the fit still drifts by more than 100 ppm at 80 ns. After the first
+15 ns the ring creeps up by 100 to 200 ppm over that window (most likely the bank plates, and with either pair), and
+the 8/4 um pair passed with a fitted time constant of 59 to 64 ns against the fit's 72 ns bound. With
+the 8/6 um pair ictl settles more slowly (about 4 ns) and the fit drifted 158 ppm at N = 18. With
+7/4 um the start settled within 14 ns and the copies fitted 39 to 51 ns, except one copy at N = 16,
+which drifted 121 ppm. The model bench therefore stops at ff_cold with either lvt pair, and the ring's
+jitter split with it has not been measured. The gain fit
+needs a second time constant for the creep, or a later window, before the pair can be changed.
