@@ -83,5 +83,6 @@ the 8/4 um pair passed with a fitted time constant of 59 to 64 ns against the fi
 the 8/6 um pair ictl settles more slowly (about 4 ns) and the fit drifted 158 ppm at N = 18. With
 7/4 um the start settled within 14 ns and the copies fitted 39 to 51 ns, except one copy at N = 16,
 which drifted 121 ppm. The model bench therefore stops at ff_cold with either lvt pair, and the ring's
-jitter split with it has not been measured. The gain fit
-needs a second time constant for the creep, or a later window, before the pair can be changed.
+jitter split with it has not been measured. The gain fit has since moved to a window of 20 to
+120 ns (note *The noise bench's gain fit stopped on a creeping ring*), which the present pair passes
+at every corner; the lvt pair has not been tried on it.
