@@ -24,7 +24,7 @@ let t_last = -1
 tran 10p 30n
 meas tran t_first when v(vco)=$&vhalf rise=1 td=5n > /dev/null
 meas tran t_last when v(vco)=$&vhalf rise=21 td=5n > /dev/null
-let drift_failed = 1
+set drift_failed = 1
 if (t_first > 0) & (t_last > t_first)
   meas tran v_foot avg v(xring.vgnd) from=$&t_first to=$&t_last > /dev/null
   let t_step = (t_last - t_first)/200
@@ -59,10 +59,10 @@ if (t_first > 0) & (t_last > t_first)
     let f_late = window/(t_late_last - t_late_first)
     let drift = abs(f_late/f_early - 1)*100
     echo "plate_drift_pct = $&drift"
-    let drift_failed = 0
+    set drift_failed = 0
   end
 end
-if drift_failed
+if $drift_failed = 1
   echo "ring_drift: no drift figure from band 15 over 3 us"
 end
 
