@@ -28,5 +28,6 @@ def test_cpu_line_splits_the_bench_from_its_children():
     total, own_after, children_after = read(cpu_line())
     assert 0.2 <= own_after - own_before <= 0.5
     assert 0.75 <= children_after - children_before <= 1.4
-    assert abs(total - own_after - children_after) <= 0.1
+    # each of the three figures is rounded to 0.1 s on its own, so their sum may differ by 0.15 s
+    assert abs(total - own_after - children_after) <= 0.15 + 1e-9
     assert "=" not in cpu_line()
