@@ -1,6 +1,8 @@
 Purtick DAC: steps around the major carries into the ring's input device
 
-.options num_threads=1 klu
+* A step of one LSB is 0.1 % of the full scale, the size of the default reltol, so a sweep
+* point may stop a whole LSB short of its solution; 1e-6 resolves 0.01 LSB.
+.options num_threads=1 klu reltol=1e-6
 .param supply={vdd}
 
 Vdd vdd 0 {supply}

@@ -4,7 +4,9 @@
 .include spice/dac.spice
 .param vdd=1.8
 .temp 27
-.options num_threads=1
+* A step of one LSB is 0.1 % of the full scale, the size of the default reltol, so a sweep
+* point may stop a whole LSB short of its solution; 1e-6 resolves 0.01 LSB.
+.options num_threads=1 reltol=1e-6
 
 vsup vdd 0 {vdd}
 xb vdd 0 vdd cp ibd ring vref bias
