@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from benches.logic import analysis
+from benches.logic.analysis import SYNC_APERTURE
 from benches.logic.harness import T_REF, IdealRing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -167,6 +168,61 @@ def test_slip_detection_needs_an_error():
         analysis.slip_detection_windows(1 / 64)
 
 
+
+def cycles_from_reference(error, offset, first_marker, window=1, aperture=0.0):
+    """The detector's rule with a reference marker `offset` of a cycle from its reference edge.
+
+    Div edge k comes offset + k / (1 + error) reference cycles after reference edge 0, and every
+    marker before the error came `offset` from its edge. A marker is captured at the first edge
+    after it, or after it plus the aperture, and its difference is its capture's offset from its
+    own edge less the reference marker's. A slip leaves +-window.
+    """
+    reference = math.floor(offset) + 1
+    for marker in range(first_marker, 10**6, 64):
+        capture = math.floor(offset + marker / (1 + error) + aperture) + 1
+        if abs(capture - marker - reference) > window:
+            return capture + 2 + 1
+    raise AssertionError("no slip")
+
+
+def test_slip_detection_window_at_two_tenths_of_a_percent():
+    # 20 ps is a thousandth of a cycle, which a 0.2 % error drifts in half a reference cycle
+    low, high = analysis.slip_detection_window(0.002, 0.05)
+    assert low == pytest.approx(1.05 / 0.002 + 0.05 + 3)
+    assert high == pytest.approx(1.05 / 0.002 + 0.05 + 64 / 1.002 + 4 + 0.501)
+    low, _ = analysis.slip_detection_window(0.002, -0.05)
+    assert low == pytest.approx(1.95 / 0.002 - 0.05 + 3)
+    low, _ = analysis.slip_detection_window(-0.002, 0.05)
+    assert low == pytest.approx(1.95 / 0.002 + 0.05 + 3 - 0.5)
+    low, high = analysis.slip_detection_window(-0.002, -0.05)
+    assert low == pytest.approx(1.05 / 0.002 - 0.05 + 3 - 0.5)
+    assert high == pytest.approx(1.05 / 0.002 - 0.05 + 64 / 0.998 + 4 + 0.001)
+
+
+@pytest.mark.parametrize("error", [0.002, -0.002, 0.0125, -0.0007])
+@pytest.mark.parametrize("offset", [0.05, -0.05, 0.3, -0.45])
+def test_slip_detection_window_holds_every_marker_phase_and_not_a_wider_rule(error, offset):
+    low, high = analysis.slip_detection_window(error, offset)
+    aperture = SYNC_APERTURE / T_REF
+    cycles = [cycles_from_reference(error, offset, first, aperture=late)
+              for first in range(64) for late in (0.0, aperture)]
+    assert all(low < value <= high for value in cycles)
+    assert min(cycles) < low + 2
+    assert max(cycles) > high - 2
+    widened = [cycles_from_reference(error, offset, first, window=2) for first in range(64)]
+    assert min(widened) > high
+
+
+def test_slip_detection_window_needs_an_error_and_a_clear_side():
+    with pytest.raises(ValueError):
+        analysis.slip_detection_window(0.0, 0.05)
+    with pytest.raises(ValueError):
+        analysis.slip_detection_window(1 / 64, 0.05)
+    for offset in (0.0, 0.0005, -0.0005, 0.5, -0.6):
+        with pytest.raises(ValueError):
+            analysis.slip_detection_window(0.002, offset)
+
+
 # band search end and monitor reading
 
 def test_band_search_ends_at_the_first_trim_code():
@@ -322,6 +378,20 @@ def test_ideal_ring_edges_and_decisions():
     assert stopped.div_rises == [] and stopped.tap_rises == [] and stopped.frequency == 0
 
 
+def test_ideal_ring_swallows_cycles_and_retunes_from_the_next_edge():
+    ring = IdealRing(900e6, 18, T_REF / 2, offset=lambda index: -1e-9)
+    rises = [ring.step(8, 512, 12, 18, True, True).div_rises for _ in range(3)]
+    ring.skip(4)
+    rises += [ring.step(8, 512, 12, 18, True, True).div_rises for _ in range(6)]
+    assert [len(edges) for edges in rises] == [1, 1, 1, 0, 0, 0, 0, 1, 1]
+    assert rises[7][0] == pytest.approx(8 * T_REF - 1e-9)
+    ring.retune(900e6 * 1.002)
+    later = [ring.step(8, 512, 12, 18, True, True) for _ in range(3)]
+    assert later[0].div_rises[0] == pytest.approx(10 * T_REF - 1e-9)
+    assert later[1].div_rises[0] == pytest.approx(10 * T_REF + T_REF / 1.002 - 1e-9)
+    assert later[1].frequency == pytest.approx(900e6 * 1.002)
+
+
 # edges of a period
 
 def test_free_edges_join_the_next_edge():
@@ -430,6 +500,18 @@ def test_every_case_file_loads():
     for path in files:
         case = cases.load_case(path)
         assert case["name"] == path.stem
+
+
+def test_reference_phase_cases_cover_both_phases_fast_and_slow():
+    from benches.logic import cases
+    sides = set()
+    for path in sorted((ROOT / "tests" / "cases" / "logic").glob("*.toml")):
+        case = cases.load_case(path)
+        if "reference_offset_ps" in case:
+            offset = case["reference_offset_ps"] * 1e-12 / T_REF
+            analysis.slip_detection_window(case["frequency_error"], offset)
+            sides.add((case["frequency_error"] > 0, offset > 0))
+    assert sides == {(True, True), (True, False), (False, True), (False, False)}
 
 
 def test_a_case_file_without_its_kind_fails(tmp_path):

@@ -13,6 +13,7 @@ FREQUENCY_WINDOW = 1e-6
 LOCK_PPM = 100.0
 TAP_DIVIDE = 16
 MARKER = 64                 # div cycles between the lock detector's markers
+SYNC_APERTURE = 20e-12      # the random synchroniser's window ahead of a capture edge
 PUMP_GAIN = 5271            # the trim's cp_trim constant in 2^-8
 
 
@@ -101,6 +102,33 @@ def slip_detection_windows(error):
         raise ValueError("the error must be nonzero and less than a cycle a marker")
     spacing = MARKER / (1 + error)
     return [(gain / abs(error) + 3, gain / abs(error) + spacing + 4) for gain in (1, 2)]
+
+
+def slip_detection_window(error, offset):
+    """Reference cycles from the start of a frequency error to lock read low, for a detector whose
+    reference marker, like every marker since, came `offset` of a cycle from a reference edge
+    (positive late).
+
+    The difference then sits at 0. A fast divider must move back to the reference edge before its
+    marker and one cycle more to read -2, a slow one forward to the edge after and one cycle more
+    to read +2, so the phase (offset modulo one cycle) sets a single bound, as in
+    slip_detection_windows. A marker less than the synchroniser's aperture ahead of an edge may
+    be taken at the next one, which delays a fast divider's slip and brings a slow one's forward
+    by the time the divider takes to drift that far.
+    """
+    if not 0 < abs(error) < 1 / MARKER:
+        raise ValueError("the error must be nonzero and less than a cycle a marker")
+    aperture = SYNC_APERTURE / T_REF
+    if not aperture < abs(offset) < 0.5:
+        raise ValueError("the offset must lie between the synchroniser's aperture and half a cycle")
+    phase = offset - math.floor(offset)
+    distance = 1 + phase if error > 0 else 2 - phase
+    threshold = distance / abs(error) + offset
+    spacing = MARKER / (1 + error)
+    drift = aperture / abs(error)
+    if error > 0:
+        return threshold + 3, threshold + spacing + 4 + drift + aperture
+    return threshold + 3 - drift, threshold + spacing + 4 + aperture
 
 
 def mean_phase_s(div_rises, t_from, t_to):

@@ -616,19 +616,39 @@ async def calibration_failure(dut, case, result):
 
 
 async def lock_detector(dut, case, result):
-    """Ideal divider edges after lock, with `late` alternating so that only slips can clear lock."""
-    bench, _, locked = await locked_at(dut, case, 18.0)
+    """Ideal divider edges after lock, with `late` alternating so that only slips can clear lock.
+
+    With `reference_offset_ps` the detector first takes a fresh reference marker on ideal edges
+    that far from the reference edge, and the error starts from there, so the slip has one bound.
+    """
+    bench, registers, locked = await locked_at(dut, case, 18.0)
     if not result.check("locked before the ideal edges", locked is not None):
         bench.stop()
         return
     n_ratio = 18.0
     frequency = n_ratio * analysis.F_REF * (1 + float(case.get("frequency_error", 0.0)))
-    jitter = float(case.get("alternate_ps", 0.0)) * 1e-12
-    start = bench.now()
-    bench.source = IdealRing(frequency, 18, start,
-                             offset=(lambda index: jitter if index % 2 else -jitter))
     bench.late_override = lambda index: index % 2
-    await bench.cycles(periods_of(float(case.get("run_us", 30)) * 1e-6))
+    if "reference_offset_ps" in case:
+        offset = float(case["reference_offset_ps"]) * 1e-12
+        windows = [analysis.slip_detection_window(float(case["frequency_error"]), offset / T_REF)]
+        ring = IdealRing(n_ratio * analysis.F_REF, 18, bench.now(), offset=lambda index: offset)
+        bench.source = ring
+        if not await retake_reference(result, bench, registers, ring):
+            bench.stop()
+            return
+        start = bench.now()
+        ring.retune(frequency)
+        await bench.until(lambda bench: bench.output("lock") == 0,
+                          periods_of(float(case.get("run_us", 30)) * 1e-6))
+        await bench.cycles(2)
+    else:
+        jitter = float(case.get("alternate_ps", 0.0)) * 1e-12
+        start = bench.now()
+        bench.source = IdealRing(frequency, 18, start,
+                                 offset=(lambda index: jitter if index % 2 else -jitter))
+        await bench.cycles(periods_of(float(case.get("run_us", 30)) * 1e-6))
+        if case["expect"] != "no_slip":
+            windows = analysis.slip_detection_windows(float(case["frequency_error"]))
     record = bench.record
     falls = record.array("fall")
     slip_count = analysis.slips(falls, record.array("div_rises"), start, falls[-1])
@@ -642,15 +662,52 @@ async def lock_detector(dut, case, result):
         result.check("lock cleared by the slip", cleared is not None)
         if cleared is not None:
             cycles = (cleared - start) / T_REF
-            windows = analysis.slip_detection_windows(float(case["frequency_error"]))
-            (best, one_cycle_end), (two_cycles_start, worst) = windows
             result.figure("lock_cleared_after_us", (cleared - start) * 1e6)
-            result.check(f"lock cleared {best:.0f} to {worst:.0f} reference cycles after the error "
-                         f"starts, within a marker of the divider moving one or two cycles",
+            if len(windows) == 1:
+                label = "within a marker of the divider passing the reference marker's phase bound"
+                detail = f"window {windows[0][0]:.1f} to {windows[0][1]:.1f}"
+            else:
+                label = "within a marker of the divider moving one or two cycles"
+                detail = "windows " + " and ".join(f"{low:.1f} to {high:.1f}" for low, high in windows)
+            result.check(f"lock cleared {windows[0][0]:.0f} to {windows[-1][1]:.0f} reference cycles "
+                         f"after the error starts, {label}",
                          any(low < cycles <= high for low, high in windows),
-                         f"{cycles:.0f} cycles, windows {best:.1f} to {one_cycle_end:.1f} and "
-                         f"{two_cycles_start:.1f} to {worst:.1f}")
+                         f"{cycles:.0f} cycles, {detail}")
     bench.stop()
+
+
+async def retake_reference(result, bench, registers, ring):
+    """Make the lock detector take its reference marker from the ideal ring, and lock again.
+
+    A slip in integ's high gear only restarts the detector's count, so integ is opened through the
+    override (which raises the gear), the divider swallows four cycles to force a slip, and integ
+    is closed again. Four cycles leave any difference from -1 to 1 outside a window of up to
+    +-2. Every marker then sits where the ring's offset puts it, and lock rises once the gear
+    drops and four intervals are clean.
+    """
+    override = registers.compose("OVERRIDE", registers.map["OVERRIDE"]["reset"], loop_closed=0)
+    await registers.write("OVERRIDE", override)
+    await registers.update("CONTROL", override_loop=1)
+    # the opening crosses to div_clk through the handshake and the gear crosses back
+    for _ in range(16):
+        gear = await registers.read_field("STATUS", "gear_high")
+        if gear:
+            break
+    if not result.check("integ opened through the override, in high gear", gear == 1):
+        return False
+
+    ring.skip(4)
+    cleared = await bench.until(lambda bench: bench.output("lock") == 0, 2 * analysis.MARKER + 8)
+    state = await registers.read_field("STATUS", "state")
+    if not result.check("four swallowed cycles cleared lock with no relock", cleared and state == 6,
+                        f"lock {bench.output('lock')}, state {state}"):
+        return False
+
+    await registers.write("OVERRIDE", registers.compose("OVERRIDE", override, loop_closed=1))
+    relocked = await bench.until(lambda bench: bench.output("lock") == 1, 12 * analysis.MARKER)
+    state = await registers.read_field("STATUS", "state")
+    return result.check("lock raised again on the ideal edges", relocked and state == 6,
+                        f"lock {bench.output('lock')}, state {state}")
 
 
 async def gear_shift(dut, case, result):

@@ -373,6 +373,14 @@ class IdealRing:
         self.tap_high = False
         self.pending_fall = None
 
+    def retune(self, frequency):
+        """Run at `frequency` from the edge after the next one, the next edge keeping its time."""
+        self.frequency = frequency
+
+    def skip(self, cycles):
+        """Delay the next divider edge and every later one by whole cycles, as a swallowed pulse."""
+        self.next_div += cycles * self.ratio / self.frequency
+
     def step(self, band, dac_code, cp_trim, ratio, pfd_en, ring_en):
         start, end = self.time, self.time + T_REF
         period = SimpleNamespace(ref_rise=start + T_REF / 2, div_rises=[], div_falls=[], late=[],
