@@ -29,7 +29,7 @@ edges at the exact ratio, 1 ns after or 1 ns before the reference edge (`referen
 outside the synchroniser's 20 ps aperture. A slip in integ's high gear only restarts the detector's
 count, so integ is opened through the override, which raises the gear, and the divider swallows four
 cycles. The detector slips without a loss (the sequencer stays closed) and takes the next marker,
-1 ns from its edge, as its reference. integ is then closed again with `late` alternating, the gear
+1 ns from its edge, as its reference. Then integ is closed again with `late` alternating, the gear
 drops, and lock rises on four clean intervals with the difference at 0. Four swallowed cycles
 leave a difference of −1 to +1 outside a window of up to ±2, so the same steps hold for a widened
 detector too.
@@ -52,4 +52,4 @@ The product's readings are from the logic bench at tt, and the ±2 readings from
 detector with the window widened (the deliberate test bug `logic_slip_window_wide`), in which all
 four cases fail. A unit test walks the rule for both errors and both sides at every marker offset,
 with and without the aperture, and checks that a ±2 window falls outside every bound. The four
-cases cost under 1.2 CPU seconds each.
+cases cost 0.7 to 1.3 CPU seconds each, and the whole bench 200 CPU seconds.
