@@ -210,6 +210,7 @@ FAULT_TEXT = {
     "divider_direct_release": "The fourth divider cell's hold follows the ratio pin rather than the latched "
                               "bit, so a 15 to 16 step starts it in the middle of a cycle.",
     "logic_slip_window": "The lock detector calls a slip when the edge difference leaves 0 rather than ±1.",
+    "logic_slip_window_wide": "The lock detector calls a slip only when the edge difference leaves ±2 rather than ±1.",
     "vtoi_single_rp": "R_p is one unit instead of two, so R_p/R_d is 1 and the trimmed bandwidth halves.",
     "ring_switch_via": "The via from a single-drain band switch to its plate is left out, so the plates of "
                        "bits 0 and 1 float.",

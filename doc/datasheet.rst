@@ -1184,7 +1184,7 @@ Planted faults
 
 .. generated: faults by doc/datasheet.py from signoff/purtick.toml, signoff/ring.toml; edits here are overwritten
 
-Four faults are planted in the sign-off configurations.
+Five faults are planted in the sign-off configurations.
 
 .. list-table::
    :header-rows: 1
@@ -1201,6 +1201,10 @@ Four faults are planted in the sign-off configurations.
    * - ``logic_slip_window``
      - ``signoff/purtick.toml``
      - The lock detector calls a slip when the edge difference leaves 0 rather than ±1.
+     - row ``logic_bench``
+   * - ``logic_slip_window_wide``
+     - ``signoff/purtick.toml``
+     - The lock detector calls a slip only when the edge difference leaves ±2 rather than ±1.
      - row ``logic_bench``
    * - ``vtoi_single_rp``
      - ``signoff/purtick.toml``
@@ -1228,10 +1232,9 @@ Plots
 
 .. figure:: lock_tt.png
 
-   The whole transistor loop at tt, N = 18, from ``make loop`` on commit e3df9c4 with the drawn
-   ring's extraction, before the control node was scaled up. The 1 µs frequency error stays inside
-   100 ppm from about 2.1 µs after closure, and the DAC code settles near 472, 11 codes below its
-   open-loop preset. ``make loop`` has not been rerun on the present control node.
+   The whole transistor loop at tt, N = 18, from ``make loop`` on commit 3e467e6 with the drawn
+   ring's extraction. The 1 µs frequency error stays inside 100 ppm from 1.56 µs after closure,
+   and the DAC code settles at 509, 2 codes below its open-loop preset.
 
 .. figure:: phase_noise_ff_cold.png
 

@@ -323,8 +323,9 @@ def test_fault_without_its_check_fails(tmp_path):
 def test_project_faults_and_sources():
     faults = datasheet.read_faults(datasheet.CONFIGURATIONS)
     assert sorted(fault["name"] for fault in faults) == \
-        ["divider_direct_release", "logic_slip_window", "ring_switch_via", "vtoi_single_rp"]
-    assert datasheet.fault_section(faults)[0].startswith("Four faults")
+        ["divider_direct_release", "logic_slip_window", "logic_slip_window_wide", "ring_switch_via",
+         "vtoi_single_rp"]
+    assert datasheet.fault_section(faults)[0].startswith("Five faults")
 
     _, rows = datasheet.read_rows(datasheet.CONFIGURATIONS)
     for name, row in rows.items():

@@ -208,15 +208,12 @@ take the two places first and every other run of every bench yields the processo
 ### The whole transistor loop
 
 `make loop` runs the whole transistor loop at tt from closure until settled, integer and fractional,
-and writes `doc/results/loop_whole_tt.md`. Its last complete run was on commit c73bec1, before the
-control node was scaled up, with the extracted ring and today's logic (the pipelined `integ` and
-`mash111`, with the tracking-gear override left off): N = 18 read 5.7 ppm and 24.5 ps, locked
-2.14 µs after closure at 2.94 mW, and N = 16.38 read 27.2 ppm, in about 69 CPU minutes a case. The
-integer loop settled 10 codes below its open-loop preset, 473 against 483 (pending item
-`whole_loop_code_offset`). A run on the present design was started beside the release run and
-stopped after its open runs (preset 511 at N = 18 and 360 at 16.38), because at twice the old CPU
-time a simulated µs it could not finish in the time left; it is not recorded. The plot below is
-from c73bec1.
+and writes `doc/results/loop_whole_tt.md`. Its last run was on commit 3e467e6, on the present
+control node with the extracted ring: N = 18 read 11.5 ppm and 18.4 ps, locked 1.56 µs after
+closure at 6.69 mW, and settled at code 509 from its open-loop preset of 511, where the run on the
+earlier control node (c73bec1) had settled 10 codes below its preset. N = 16.38 read 14.5 ppm and
+34.6 ps and settled at 359 from 360. Each case took about 82 CPU minutes for its whole run. The
+plot below is from that run.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
