@@ -252,7 +252,9 @@ The logic's ``dac_code``, ``ratio``, ``cp_trim``, ``band``, ``pfd_en`` and ``out
 ``code_n``, ``ratio_n``, ``trim_n``, ``band_n``, ``pfd_en_n`` and ``outbuf_en_n`` through inverters,
 and ``div_clk``, ``late`` and ``tap_clk`` return from the analog top. The analog top has one enable,
 ``en_n``, for the bias and the ring, while the logic has ``bias_en`` and ``ring_en``. Driving
-``en_n`` from ``bias_en`` keeps the logic's 128-cycle wait for the bias ahead of band search. The
+``en_n`` from ``bias_en`` keeps the logic's 128-cycle wait for the bias ahead of band search.
+``en_n`` must stay high until vdd is within range, which driving it from ``bias_en`` does while
+``rst_n`` is held. The
 output buffer has its own enable, so ``clk_out`` stays low until the loop is locked (or until
 CONTROL.output_force is set) and never carries the band search. No simulation joins the two tops in
 this form. The transistor loop bench holds ``en_n`` and ``outbuf_en_n`` low from its start, since
@@ -588,10 +590,17 @@ transistors:
 
 The crossings of these ranges that the corners leave out (slow and cold, fast and hot at low supply,
 passives against transistors) were run with each block's shortest bench on the drawn ring's
-extraction, on commit ee7e339 (``make crossings``). Every figure is met there but the PFD's reset
-pulse at ss, 1.71 V, −40 °C, which reads 261 and 265 ps against its 150 to 250 ps budget. The least
-band overlap is 22.8 % (ff, 1.89 V, −40 °C, passives high) and the lowest frequency 0.740 GHz (ff,
-1.71 V, 125 °C, passives low). The record is *Blocks at the crossings of the ranges*.
+extraction, on commit 69cffbe (``make crossings``). The record is *Blocks at the crossings of the
+ranges*, and 11 of its 140 figures are missed. At 1.71 V with the resistors low the control node's
+current runs well above its design value and its sources lose headroom, so the supply pushing reads
+13.6 to 52.6 %/V against 5 %/V and the band overlap 7.3 % at ss, 125 °C. The lowest frequency reads
+0.826 GHz at ff, 1.71 V, 125 °C with the resistors low. It follows the floor current's growth with
+low resistors rather than the supply, since at ff, 1.89 V, 125 °C with the resistors low (a hand
+run, not a crossing of ``make crossings``) band 0 at DAC 0 also stays above 0.8 GHz and calibration
+at N = 16 ends in ERROR. The DAC's DNL reads 1.18 LSB at code 992 at ff, 1.71 V, 125 °C, a sweep
+point stopped within ngspice's default reltol (0.003 to 0.045 LSB at every crossing at reltol 1e-6,
+in a partial run that wrote no record), and the
+PFD's reset pulse reads 259.5 and 262.0 ps at ss, 1.71 V, −40 °C against its 150 to 250 ps budget.
 
 Start-up and relock
 -------------------

@@ -248,11 +248,16 @@ slack (slow corner) and 0.090 ns of hold slack (fast corner), with no routing or
 `make crossings` runs each block's shortest bench at the seven crossings of the ranges that the
 sign-off corners leave out, on the drawn ring's extraction as sign-off does, and records them in
 `doc/results/crossings.md`. Its last run, at 69cffbe on the redesigned control node, missed 11 of
-140 figures, each listed in `signoff/pending`: at 1.71 V with the resistors low the control node's
-current runs well above its design value and the vco bench's supply pushing reads 13.6 to 52.6 %/V
-(band overlap 7.3 % and the lowest frequency 0.826 GHz at two of those crossings), the DAC's DNL
-reads 1.18 LSB at code 992 at ff, 1.71 V, 125 °C, and the PFD's reset pulse reads 259.5 and
-262.0 ps at ss, 1.71 V, −40 °C against its 150 to 250 ps budget.
+140 figures, each listed in `signoff/pending`. At 1.71 V with the resistors low the control node's
+current runs well above its design value and its sources lose headroom, so the vco bench's supply
+pushing reads 13.6 to 52.6 %/V and the band overlap 7.3 % at ss, 125 °C. The lowest frequency reads
+0.826 GHz at ff, 1.71 V, 125 °C with the resistors low. That miss follows the floor current's growth
+with low resistors, not the supply, because a hand run at ff, 1.89 V, 125 °C with the resistors low
+(a crossing that `make crossings` does not run) keeps band 0 at DAC 0 above 0.8 GHz too, and its
+calibration at N = 16 ends in ERROR. The DAC's DNL reads 1.18 LSB at code 992 at ff, 1.71 V,
+125 °C, a sweep point stopped within ngspice's default reltol (0.003 to 0.045 LSB at every crossing
+at reltol 1e-6, in a partial run that wrote no record), and the PFD's reset pulse reads 259.5 and 262.0 ps at ss, 1.71 V, −40 °C against its 150 to
+250 ps budget.
 
 ## Getting started
 
