@@ -93,6 +93,18 @@ FORCE_SKEW = 1e-9                # far beyond the drivers' 0.1 ns between source
 # over 15 ns at every N of the plan.
 SAMPLE_WINDOW = (14e-9, 15e-9)
 
+# bias start-up: the DAC steps between the trim's codes while the bias starts, so that the floor
+# and the LSB can be told apart; each hold is read over its last part, after the DAC's own settling
+START_EN_AT = 0.1e-6
+START_HOLD = 1e-6
+START_READ = 0.6e-6
+START_SPAN = 100e-6
+START_MAX_STEP = 50e-9
+START_CODES = (256, 768)          # differ in bit 9 alone
+N_START = (16.0, 18.0, 20.0)
+START_SETTLED = 1e-3              # printed: when the sources at mid code stay within this share
+START_REPORT = (3.5e-6, 10e-6, 20e-6, 40e-6)
+
 N_PLAN = (16.0, 17.0, 18.0, 19.0, 20.0, 16.38, 19.7)
 N_INTEGER = (16.0, 17.0, 18.0, 19.0, 20.0)
 N_FRACTIONAL = (16.38, 19.7)
@@ -354,6 +366,87 @@ def detector_run(corner, title, skews, trim=LOCK_TRIM, held=None):
 
 # ---- block runs ---------------------------------------------------------------------------
 
+def start_curves(time, current, pump, settled, en_at=START_EN_AT, hold=START_HOLD, read=START_READ):
+    """The control node's sources against time since the bias's enable, in the settled DAC's terms.
+
+    The code steps between START_CODES every `hold` from `en_at`, first at the lower. Each hold
+    gives the mean current over its last `read`. At each hold the other code's current is
+    interpolated from its neighbours, so the floor A and the LSB B come from the pair. With the
+    settled A_s and B_s the sources then give the current of the settled DAC at the code
+    offset + gain * code, where offset = (A - A_s) / B_s and gain = B / B_s. pump is the pump's
+    bias current over its settled value. `settled` holds {code: (current, pump current)}.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    pump = np.asarray(pump, dtype=float)
+    if not len(time) == len(current) == len(pump) or len(time) < 2:
+        raise ValueError("the start-up record's vectors differ in length or are too short")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(pump))):
+        raise ValueError("the start-up record holds a value that is not finite")
+    low, high = START_CODES
+    if set(settled) != {low, high}:
+        raise ValueError(f"the settled points must be at codes {low} and {high}")
+    lsb_settled = (settled[high][0] - settled[low][0]) / (high - low)
+    floor_settled = settled[low][0] - low * lsb_settled
+    pump_settled = settled[low][1]
+    if not lsb_settled > 0 or not floor_settled > 0 or pump_settled == 0:
+        raise ValueError(f"the settled sources give a floor of {floor_settled:.4g} A and an LSB of "
+                         f"{lsb_settled:.4g} A: not a working bias")
+
+    holds = int((time[-1] - en_at) // hold + 1e-9)
+    if holds < 3:
+        raise ValueError(f"the record holds {holds} code steps, three or more are needed")
+    centres, means, pumps = [], [], []
+    for number in range(holds):
+        end = en_at + (number + 1) * hold
+        inside = (time >= end - read) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise ValueError(f"no samples in the read of hold {number}")
+        centres.append(end - read / 2 - en_at)
+        means.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        pumps.append(np.trapezoid(pump[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    centres, means = np.array(centres), np.array(means)
+    codes = np.where(np.arange(holds) % 2 == 0, low, high)
+
+    at_low = np.interp(centres, centres[codes == low], means[codes == low])
+    at_high = np.interp(centres, centres[codes == high], means[codes == high])
+    lsb = (at_high - at_low) / (high - low)
+    floor = at_low - low * lsb
+    curves = {
+        "time_s": [0.0] + centres.tolist(),
+        "code_offset": [-floor_settled / lsb_settled] + ((floor - floor_settled) / lsb_settled).tolist(),
+        "code_gain": [0.0] + (lsb / lsb_settled).tolist(),
+        "pump_scale": [0.0] + (np.array(pumps) / pump_settled).tolist(),
+    }
+    return curves, {"floor_a": floor_settled, "lsb_a": lsb_settled}
+
+
+def bias_start(corner):
+    """The bias started by en_n, loaded by the DAC, V-to-I, pump and the ring's input as in the top."""
+    title = "bias_start"
+    stop = START_EN_AT + START_SPAN
+    changes = START_EN_AT + START_HOLD * np.arange(1, int(START_SPAN / START_HOLD))
+    # code_n9 is high at 256 and low at 768
+    levels = [(0, 1)] + [(when, number % 2) for number, when in enumerate(changes)]
+    values = common_values(corner, title, stop, START_MAX_STEP)
+    values.update({"CODE_SOURCES": "\n".join(noise.levels("code", 9, START_CODES[0], corner.vdd, True)),
+                   "CODE_PWL": loop.pwl_levels(levels, corner.vdd),
+                   "EN_AT": f"{START_EN_AT:.6e}", "EN_LOW": f"{START_EN_AT + loop.EDGE:.6e}",
+                   "STEP": f"{START_MAX_STEP / 10:.3g}",
+                   "TRIM_SOURCES": trim_sources(corner, LOCK_TRIM)})
+    record = ["i(vsense)", "i(vib_cp)"]
+    data = loop.run_ngspice(corner, title, fill("bias_start.sp", values), record)
+    settled = {}
+    for code, name in zip(START_CODES, ("256", "768")):
+        point = waveforms.read_wrdata(corner.folder / f"{title}_settled_{name}.dat", names=record)
+        settled[code] = (float(point["i(vsense)"][0]), float(point["i(vib_cp)"][0]))
+    try:
+        curves, levels = start_curves(data["time"], data["i(vsense)"], data["i(vib_cp)"], settled)
+    except ValueError as error:
+        raise SystemExit(f"model bench: {title}: {error}")
+    return curves, levels
+
+
 BIAS_RECORD = ["i(vsense)", "v(xictl.vref)", "i(vib_cp)"]
 SOURCE_STEP = 10e-3              # V across Vsense for the sources' output conductance
 
@@ -537,8 +630,8 @@ def detector_offset(corner, held):
 
 
 def block_runs(corner):
-    """The band table first, then the noise runs at its lock point beside the detector, pump and
-    V-to-I runs, two simulations at a time."""
+    """The band table first, then the noise runs at its lock point beside the detector, pump,
+    V-to-I and bias start-up runs, two simulations at a time."""
     sources, held = bias_point(corner)
     with ThreadPoolExecutor(max_workers=2) as pool:
         jobs = [pool.submit(oscillator_run, corner, code, sources[code]) for code in BAND_CODES]
@@ -549,8 +642,9 @@ def block_runs(corner):
         detector = pool.submit(detector_offset, corner, held)
         pumps = [pool.submit(pump_run, corner, trim, held) for trim in PUMP_TRIMS]
         vtoi = pool.submit(vtoi_run, corner, cp_trim)
+        start = pool.submit(bias_start, corner)
         return (oscillator, [job.result() for job in pumps], vtoi.result(), detector.result(),
-                noise_runs.result())
+                noise_runs.result(), start.result())
 
 
 def pump_runs(corner, held):
@@ -726,14 +820,37 @@ def model_rows(parameters_path, points):
     }
 
 
-def lock_rows(corner, parameters_path):
+def lock_rows(corner, parameters_path, start_path):
     lock = load_script(ROOT / "benches" / "logic" / "lock.py", "logic_lock")
     if lock is None:
         return None
-    times = lock.lock_times(str(parameters_path), list(N_PLAN), str(corner.folder / "logic"))
+    times, from_reset = lock.lock_times(str(parameters_path), list(N_PLAN), str(corner.folder / "logic"),
+                                        str(start_path), N_START)
     for n, seconds in times.items():
-        print(f"at N {n:g}: lock {seconds * 1e6:.3f} us after band search (purtick_logic around the model)")
-    return {"lock_max_us": worst({n: seconds * 1e6 for n, seconds in times.items()}, max)}
+        print(f"at N {n:g}: lock {seconds * 1e6:.3f} us after band search, bias settled "
+              "(purtick_logic around the model)")
+    for n, seconds in from_reset.items():
+        print(f"at N {n:g}: lock {seconds * 1e6:.3f} us after band search, bias started with bias_en "
+              "(purtick_logic around the model)")
+    return {"lock_max_us": worst({n: seconds * 1e6 for n, seconds in times.items()}, max),
+            "lock_from_reset_max_us": worst({n: seconds * 1e6 for n, seconds in from_reset.items()}, max)}
+
+
+def print_start(curves, levels):
+    """The sources' start at code 512 against the settled ones, and when they stay within 0.1 %."""
+    time = np.asarray(curves["time_s"])
+    offset, gain = np.asarray(curves["code_offset"]), np.asarray(curves["code_gain"])
+    settled = levels["floor_a"] / levels["lsb_a"] + MID_CODE
+    error = (offset + (gain - 1) * MID_CODE) / settled
+    outside = np.flatnonzero(np.abs(error) > START_SETTLED)
+    print(f"bias start-up: floor {levels['floor_a'] * 1e6:.2f} uA and DAC LSB {levels['lsb_a'] * 1e9:.3f} nA "
+          f"settled; at code {MID_CODE} the sources read "
+          + ", ".join(f"{100 * np.interp(at, time, error):+.2f} % at {at * 1e6:g} us" for at in START_REPORT))
+    print(f"bias_end_error_pct = {100 * error[-1]:.6g}")
+    if len(outside) and outside[-1] == len(time) - 1:
+        print(f"bias start-up: the sources are still outside {100 * START_SETTLED:g} % at the record's end")
+    else:
+        print(f"bias_settle_us = {1e6 * (time[outside[-1] + 1] if len(outside) else 0.0):.6g}")
 
 
 def print_rows(rows):
@@ -766,9 +883,12 @@ def loop_bench(corner):
 
 
 def model_bench(corner):
-    oscillator, pumps, vtoi, detector, noise_runs = block_runs(corner)
+    oscillator, pumps, vtoi, detector, noise_runs, (start, levels) = block_runs(corner)
     parameters = block_parameters(corner, oscillator, pumps, vtoi, detector)
     print_blocks(parameters, oscillator, pumps, vtoi, detector)
+    print_start(start, levels)
+    start_path = corner.folder / "bias_start.json"
+    start_path.write_text(json.dumps(start, indent=1) + "\n")
 
     missing = []
     parameters.update(noise.model_entries(noise_runs[N_NOISE]))
@@ -783,7 +903,7 @@ def model_bench(corner):
         print_rows(rows)
     except ImportError as error:
         missing.append(f"the model package ({error})")
-    lock = lock_rows(corner, path)
+    lock = lock_rows(corner, path, start_path)
     if lock is None:
         missing.append("benches/logic/lock.py (lock time)")
     else:

@@ -43,7 +43,9 @@ BAND, DAC_CODE, CP_TRIM, RATIO, PFD_EN, RING_EN, LOGIC_INSIDE, CLOSED, PRESET, K
 CONTROL_SIZE = 16
 
 # constants
-T_REF, LSB, VTOI, OMEGA_R, VTOI_DELAY, PFD_RESET, OFFSET, APERTURE, I_UP_UNIT, I_DN_UNIT = range(10)
+# While the bias starts, the sources give the settled ones' current at CODE_OFFSET + CODE_GAIN * code.
+T_REF, LSB, VTOI, OMEGA_R, VTOI_DELAY, PFD_RESET, OFFSET, APERTURE, I_UP_UNIT, I_DN_UNIT, CODE_OFFSET, \
+    CODE_GAIN = range(12)
 
 # recorded edges
 DIV_RISE, DIV_FALL_EDGE, TAP_RISE, TAP_FALL, VCO_RISE, UPDATE, OVERFLOW = range(7)
@@ -72,7 +74,8 @@ def _piece(phase, current, dac, pump, ring_noise, ictl_noise, span, row, constan
     """
     lsb = constants[LSB]
     omega = constants[OMEGA_R]
-    frequency, slope = _tuning(row, dac + (current + ictl_noise) / lsb)
+    code = constants[CODE_OFFSET] + constants[CODE_GAIN] * dac
+    frequency, slope = _tuning(row, code + (current + ictl_noise) / lsb)
     target = constants[VTOI] * pump
     decay = math.exp(-span * omega)
     current_end = target + (current - target) * decay
@@ -328,7 +331,8 @@ class _Machine:
             parameters.t_ref, parameters.dac_lsb_a, parameters.vtoi_ratio,
             2 * math.pi * parameters.ripple_pole_hz, parameters.vtoi_delay_s, parameters.pfd_reset_s,
             parameters.bbpd_offset_s, parameters.bbpd_aperture_s,
-            parameters.pump_unit_a * (1 + mismatch / 2), parameters.pump_unit_a * (1 - mismatch / 2)])
+            parameters.pump_unit_a * (1 + mismatch / 2), parameters.pump_unit_a * (1 - mismatch / 2),
+            0.0, 1.0])
 
         # noise as white and first-order lowpass terms, one sample a period
         nyquist = parameters.f_ref / 2
@@ -411,11 +415,16 @@ class Loop:
 
     Step k runs from the falling ref_clk edge at (k + 1/2) T_ref to the next, with the rising
     edge at (k + 1) T_ref. The ring runs from t = 0 in band 8 at DAC 512 with the divider at 18.
+    With bias_start (a BiasStart) the sources follow the bias from the period in which bias_en
+    is first high, and stop while it is low. Without it they are settled throughout.
     """
 
-    def __init__(self, parameters, seed=1, noise=True):
+    def __init__(self, parameters, seed=1, noise=True, bias_start=None):
         self.parameters = parameters
+        self.bias_start = bias_start
+        self.enabled_at = None
         self.machine = _Machine(parameters, seed, noise, ref_origin=0.0, start_time=0.0)
+        self.pump_units = self.machine.constants[[I_UP_UNIT, I_DN_UNIT]].copy()
         self.machine.start_divider(18, 0.0)
         self.machine.status[PERIOD] = -1
         self._set(band=8, dac_code=512, cp_trim=0, ratio=18, pfd_en=False, ring_en=True)
@@ -431,8 +440,25 @@ class Loop:
         controls[RING_EN] = int(bool(ring_en))
         controls[LOGIC_INSIDE] = 0
 
-    def step(self, band, dac_code, cp_trim, ratio, pfd_en, ring_en):
+    def _follow_bias(self, bias_en):
+        """Sources of this period, read at its middle."""
+        if not bias_en:
+            self.enabled_at = None
+            since = 0.0
+        else:
+            if self.enabled_at is None:
+                self.enabled_at = self.time
+            since = self.time - self.enabled_at + self.parameters.t_ref / 2
+        offset, gain, pump = self.bias_start.at(since)
+        constants = self.machine.constants
+        constants[CODE_OFFSET] = offset
+        constants[CODE_GAIN] = gain
+        constants[[I_UP_UNIT, I_DN_UNIT]] = self.pump_units * pump
+
+    def step(self, band, dac_code, cp_trim, ratio, pfd_en, ring_en, bias_en=True):
         self._set(band, dac_code, cp_trim, ratio, pfd_en, ring_en)
+        if self.bias_start is not None:
+            self._follow_bias(bias_en)
         records = _records(div=EDGES_PER_PERIOD, taps=EDGES_PER_PERIOD, periods=1, frequency=1)
         counts = self.machine.advance(1, records)
         rises = counts[DIV_RISE]

@@ -274,3 +274,66 @@ def test_worst_picks_in_either_order():
     assert bench.worst({17.0: 1.01, 16.0: 0.93}, min) == (0.93, 16.0)
     assert bench.worst({16.0: 0.93, 17.0: 1.01}, max) == (1.01, 17.0)
     assert bench.worst({17.0: 1.01, 16.0: 0.93}, max) == (1.01, 17.0)
+
+
+# the sources while the bias starts
+
+def start_record(floor, lsb, pump, settled_floor=800e-6, settled_lsb=0.2e-6, step=10e-9):
+    """A start-up record of the sources with the code stepping as the bench steps it, given the
+    floor, LSB and pump current as functions of time since the enable."""
+    time = np.arange(0, bench.START_EN_AT + 20e-6 + step / 2, step)
+    since = np.maximum(time - bench.START_EN_AT, 0)
+    hold = np.floor(np.maximum(since - 1e-12, 0) / bench.START_HOLD).astype(int)  # new code just after each step
+    code = np.where(hold % 2 == 0, 256, 768)
+    current = floor(since) + code * lsb(since)
+    settled = {256: (settled_floor + 256 * settled_lsb, -20e-6),
+               768: (settled_floor + 768 * settled_lsb, -20e-6)}
+    return time, current, -20e-6 * pump(since), settled
+
+
+def test_start_curves_read_a_known_start():
+    # floor 10 % low and LSB 20 % low throughout, pump at half
+    time, current, pump, settled = start_record(lambda t: 720e-6 + 0 * t, lambda t: 0.16e-6 + 0 * t,
+                                                lambda t: 0.5 + 0 * t)
+    curves, levels = bench.start_curves(time, current, pump, settled)
+    assert levels["floor_a"] == pytest.approx(800e-6) and levels["lsb_a"] == pytest.approx(0.2e-6)
+    assert curves["time_s"][0] == 0 and curves["code_gain"][0] == 0
+    assert curves["code_offset"][0] == pytest.approx(-4000)
+    assert np.allclose(curves["code_offset"][1:], -400, atol=1e-6)
+    assert np.allclose(curves["code_gain"][1:], 0.8, atol=1e-9)
+    assert np.allclose(curves["pump_scale"][1:], 0.5, atol=1e-9)
+    assert curves["time_s"][1] == pytest.approx(bench.START_HOLD - bench.START_READ / 2)
+
+
+def test_start_curves_follow_a_rising_floor_and_tell_it_from_the_lsb():
+    # the floor rises 1 uA a microsecond, the LSB stays settled: the gain must stay 1
+    time, current, pump, settled = start_record(lambda t: 790e-6 + 1.0 * t, lambda t: 0.2e-6 + 0 * t,
+                                                lambda t: 1 + 0 * t)
+    curves, _ = bench.start_curves(time, current, pump, settled)
+    middle = np.array(curves["time_s"][2:-2])
+    assert np.allclose(curves["code_gain"][2:-2], 1, atol=2e-4)
+    assert np.allclose(curves["code_offset"][2:-2], (790e-6 + middle - 800e-6) / 0.2e-6, atol=0.05)
+
+
+def test_start_curves_catch_swapped_codes():
+    time, current, pump, settled = start_record(lambda t: 800e-6 + 0 * t, lambda t: 0.2e-6 + 0 * t,
+                                                lambda t: 1 + 0 * t)
+    swapped = {256: settled[768], 768: settled[256]}
+    with pytest.raises(ValueError, match="not a working bias"):
+        bench.start_curves(time, current, pump, swapped)
+
+
+def test_start_curves_refuse_a_garbled_or_short_record():
+    time, current, pump, settled = start_record(lambda t: 800e-6 + 0 * t, lambda t: 0.2e-6 + 0 * t,
+                                                lambda t: 1 + 0 * t)
+    with pytest.raises(ValueError, match="differ in length"):
+        bench.start_curves(time, current[:-1], pump, settled)
+    broken = current.copy()
+    broken[500] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        bench.start_curves(time, broken, pump, settled)
+    with pytest.raises(ValueError, match="three or more"):
+        short = time < bench.START_EN_AT + 2.5e-6
+        bench.start_curves(time[short], current[short], pump[short], settled)
+    with pytest.raises(ValueError, match="codes 256 and 768"):
+        bench.start_curves(time, current, pump, {256: settled[256]})

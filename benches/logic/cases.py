@@ -86,10 +86,13 @@ def prepare(case):
 
 # model and registers
 
-def make_loop(parameter_set, seed=1):
+def make_loop(parameter_set, seed=1, bias_start=None):
+    """The model's loop; with bias_start, the path of a BiasStart file, its sources follow the bias."""
+    from model.bias import BiasStart
     from model.params import Parameters
     from model.timedomain import Loop
-    return Loop(Parameters.from_dict(parameter_set), seed=seed, noise=True)
+    bias = None if bias_start is None else BiasStart.from_json(ROOT / bias_start)
+    return Loop(Parameters.from_dict(parameter_set), seed=seed, noise=True, bias_start=bias)
 
 
 def register_map():
@@ -1302,9 +1305,11 @@ async def monitor_tap_stop(dut, case, result):
 
 
 async def lock_time_run(dut, case, result):
-    """Lock time from the end of band search, one start-up a ratio (the model bench's runs)."""
+    """Lock time from the end of band search, one start-up a ratio (the model bench's runs), with
+    the bias settled from reset or, given a bias start-up, following it from bias_en."""
     for n_ratio in case["ratios"]:
-        bench, _ = await start_at(dut, make_loop(case["parameter_set"]), float(n_ratio))
+        loop = make_loop(case["parameter_set"], bias_start=case.get("bias_start"))
+        bench, _ = await start_at(dut, loop, float(n_ratio))
         await bench.cycles(periods_of(CALIBRATION_LIMIT + LOCK_LIMIT + 5e-6))
         startup_figures(result, bench, float(n_ratio), prefix=f"n{n_ratio:g}_")
         bench.stop()

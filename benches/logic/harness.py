@@ -149,7 +149,7 @@ class Bench:
         controls["pfd_en"] = bool(controls["pfd_en"])
         controls["ring_en"] = bool(controls["ring_en"])
 
-        period = self.source.step(**controls)
+        period = self.source.step(**controls, bias_en=bool(flags["bias_en"]))
         self._check_period(fall, period)
         self.record.add(fall, controls, flags, period)
 
@@ -381,7 +381,7 @@ class IdealRing:
         """Delay the next divider edge and every later one by whole cycles, as a swallowed pulse."""
         self.next_div += cycles * self.ratio / self.frequency
 
-    def step(self, band, dac_code, cp_trim, ratio, pfd_en, ring_en):
+    def step(self, band, dac_code, cp_trim, ratio, pfd_en, ring_en, bias_en=True):
         start, end = self.time, self.time + T_REF
         period = SimpleNamespace(ref_rise=start + T_REF / 2, div_rises=[], div_falls=[], late=[],
                                  tap_rises=[], tap_falls=[], frequency=0.0)
