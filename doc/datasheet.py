@@ -194,7 +194,7 @@ FIELD_TEXT = {
 # Sequencer states: time in reference cycles of 20 ns, and what happens
 STATE_TEXT = {
     "OFF": ("", "CONTROL.enable is low. Bias, ring and PFD are off."),
-    "BIAS": ("128", "The bias starts."),
+    "BIAS": ("1,536", "The bias starts, and its filters are bypassed until they follow their diodes."),
     "RING": ("32", "The ring starts in band 8 with the DAC at 512 and the loop open."),
     "BAND": ("464 or more", "Band search, four counts of 64 cycles and one of 128."),
     "TRIM": ("572 or more", "Counts of 256 cycles at codes 256 and 768, then cp_trim, k_I and the "

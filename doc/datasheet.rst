@@ -251,14 +251,19 @@ Connecting the two
 The logic's ``dac_code``, ``ratio``, ``cp_trim``, ``band``, ``pfd_en`` and ``outbuf_en`` drive
 ``code_n``, ``ratio_n``, ``trim_n``, ``band_n``, ``pfd_en_n`` and ``outbuf_en_n`` through inverters,
 and ``div_clk``, ``late`` and ``tap_clk`` return from the analog top. The analog top has one enable,
-``en_n``, for the bias and the ring, while the logic has ``bias_en`` and ``ring_en``. Driving
-``en_n`` from ``bias_en`` keeps the logic's 128-cycle wait for the bias ahead of band search.
-``en_n`` must stay high until vdd is within range, which driving it from ``bias_en`` does while
-``rst_n`` is held. The
-output buffer has its own enable, so ``clk_out`` stays low until the loop is locked (or until
-CONTROL.output_force is set) and never carries the band search. No simulation joins the two tops in
-this form. The transistor loop bench holds ``en_n`` and ``outbuf_en_n`` low from its start, since
-its runs start at the lock point, and co-simulates only the integral path and the modulator.
+``en_n``, for the bias and the ring, while the logic has ``bias_en`` and ``ring_en``. ``en_n``
+must be driven from ``bias_en`` through an inverter, so that the logic's wait of 1,536 cycles in
+BIAS covers the bias's start-up before band search counts. ``en_n`` must stay high until vdd is
+within range, which driving it from ``bias_en`` does while ``rst_n`` is held. The output buffer
+has its own enable, so ``clk_out`` stays low until the loop is locked (or until
+CONTROL.output_force is set) and never carries the band search.
+
+No simulation joins the two tops in this form. The model bench's start-ups from reset come
+closest: the logic runs around the model, whose control current and pump current follow a
+transistor run of the bias, DAC, V-to-I and pump started by ``en_n`` at the same corner (the
+``lock_time_from_reset`` row). The transistor loop bench holds ``en_n`` and ``outbuf_en_n`` low
+from its start, since its runs start at the lock point, and co-simulates only the integral path
+and the modulator.
 
 Registers
 ---------
@@ -627,8 +632,8 @@ open, with pfd_en low, through band search and trim, so that the counts see a fr
      - CONTROL.enable is low. Bias, ring and PFD are off.
    * - 1
      - BIAS
-     - 128
-     - The bias starts.
+     - 1,536
+     - The bias starts, and its filters are bypassed until they follow their diodes.
    * - 2
      - RING
      - 32

@@ -68,7 +68,7 @@ module seq (
     input  logic               readback_new
 );
 
-    localparam int BIAS_CYCLES = 128;
+    localparam int BIAS_CYCLES = 1536;
     localparam int RING_CYCLES = 32;
     localparam int APPLY_TIMEOUT = 255;
     localparam logic [9:0] MID_CODE = 10'd512;
@@ -79,7 +79,7 @@ module seq (
     } state_t;
     state_t state;
 
-    logic [7:0] timer;
+    logic [10:0] timer;
     logic       step;           // second step of a state: waiting for the handshake or a result
     logic       searching;
     logic       retried;
@@ -184,15 +184,15 @@ module seq (
                     end
 
                     BIAS:
-                        if (timer == 8'(BIAS_CYCLES - 1)) begin
+                        if (timer == 11'(BIAS_CYCLES - 1)) begin
                             timer <= '0;
                             state <= RING;
                         end else begin
-                            timer <= timer + 8'd1;
+                            timer <= timer + 11'd1;
                         end
 
                     RING:
-                        if (timer == 8'(RING_CYCLES - 1)) begin
+                        if (timer == 11'(RING_CYCLES - 1)) begin
                             timer <= '0;
                             step <= 1'b0;
                             n_int <= n_int_request;
@@ -202,7 +202,7 @@ module seq (
                             n_mode <= frac_mode;
                             state <= BAND;
                         end else begin
-                            timer <= timer + 8'd1;
+                            timer <= timer + 11'd1;
                         end
 
                     BAND:
@@ -211,10 +211,10 @@ module seq (
                                 step <= 1'b1;
                                 searching <= 1'b1;
                                 search_start <= 1'b1;
-                            end else if (timer == 8'(APPLY_TIMEOUT)) begin
+                            end else if (timer == 11'(APPLY_TIMEOUT)) begin
                                 state <= ERROR;
                             end else begin
-                                timer <= timer + 8'd1;
+                                timer <= timer + 11'd1;
                             end
                         end else if (search_done) begin
                             searching <= 1'b0;
@@ -260,10 +260,10 @@ module seq (
                             step <= 1'b1;
                             if (step)
                                 state <= CLOSED;
-                        end else if (timer == 8'(APPLY_TIMEOUT)) begin
+                        end else if (timer == 11'(APPLY_TIMEOUT)) begin
                             state <= ERROR;
                         end else begin
-                            timer <= timer + 8'd1;
+                            timer <= timer + 11'd1;
                         end
 
                     CLOSED:
@@ -308,7 +308,7 @@ module seq (
                             cp_trim <= trim_cp_trim;
                             step <= 1'b0;
                             state <= CLOSED;
-                        end else if (timer == 8'(APPLY_TIMEOUT)) begin
+                        end else if (timer == 11'(APPLY_TIMEOUT)) begin
                             state <= BAND;
                             step <= 1'b0;
                             timer <= '0;
@@ -317,7 +317,7 @@ module seq (
                             band_chosen <= 4'd8;
                             frac_en <= 1'b0;
                         end else begin
-                            timer <= timer + 8'd1;
+                            timer <= timer + 11'd1;
                         end
 
                     ERROR: begin

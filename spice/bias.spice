@@ -115,17 +115,19 @@ xcfp pcasf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * filter bypass at start-up
 * The filters would take milliseconds to follow the core, so switches short them until a cap,
-* charged from the core's PMOS gate, crosses the inverter, 7 to 15 us after the core starts.
+* charged from the core's PMOS gate, crosses the inverter, 7 to 18 us after the core starts.
 * The diodes carry 40 pF of gates and caps while shorted, and a shorter delay left the floor
-* 25 % low for milliseconds.
+* 25 % low for milliseconds. The PMOS halves take slow, the inverted fast, so that they stay
+* fully on until the switches open; on the slowly rising dly they turned off early.
 xbyp prf fast pr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 * The PMOS half passes vdd from pr while en is low, so the floor mirror is fully off.
-xbypp prf dly pr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbypp prf slow pr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnbyp ndf fast nd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-* nd sits near 1.05 V at ss_hot, where the NMOS alone hardly conducts
-xnbypp ndf dly nd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* nd sits at 0.95 to 1.05 V, where the NMOS hardly conducts and a standard PMOS at ss, -40 C
+* neither, so this half is lvt
+xnbypp ndf slow nd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbbyp pbf fast pb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xbbypp pbf dly pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xbbypp pbf slow pb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpbyp pcasf fast pcasr vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xvbyp vlof fast vlo vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xdlyp dly pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -133,6 +135,8 @@ xdlyn dly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1
 xcdly dly vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xfastp fast dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xfastn fast dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xslowp slow fast vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xslown slow fast vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * DAC reference sink, 20 uA
 xodac ib_dac ncas2 odc vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 m=2
@@ -225,6 +229,7 @@ Cw_rv1 rv1 vss 1f
 Cw_rv2 rv2 vss 1f
 Cw_dly dly vss 1f
 Cw_fast fast vss 2f
+Cw_slow slow vss 2f
 Cw_odc odc vss 1f
 Cw_orc orc vss 4f
 Cw_vic vic vss 1f

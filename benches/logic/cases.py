@@ -13,7 +13,7 @@ from benches.logic.harness import T_REF, Bench, IdealRing, periods_of
 ROOT = Path(__file__).resolve().parents[2]
 FRAC_BITS = 20
 LOCK_LIMIT = 20e-6          # lock after the end of band search
-CALIBRATION_LIMIT = 40e-6   # reset to the end of trim, with margin
+CALIBRATION_LIMIT = 68e-6   # reset to the end of trim, with margin
 BANDWIDTH = (0.8e6, 1.25e6)
 PRESET_RANGE = (64, 959)
 PHASE_LIMIT = 80e-12        # |mean phase| after a change of N
@@ -173,7 +173,7 @@ async def program_n(registers, n_ratio, fractional=None, order="frac_first", sta
 async def start_at(dut, source, n_ratio, fractional=None):
     """Reset the logic and, unless N is the reset value, program N while the bias starts.
 
-    The sequencer takes the ratio in force as the ring starts, 160 reference cycles after reset.
+    The sequencer takes the ratio in force as the ring starts, 1,568 reference cycles after reset.
     """
     bench = Bench(dut, source)
     await bench.start()

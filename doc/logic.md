@@ -18,8 +18,12 @@ counter runs on tap_clk. The single top is `purtick_logic` in `rtl/purtick_logic
 
 ## Sequence
 
-After reset the sequencer turns on the bias, waits 128 reference cycles, turns on the ring in band 8
-with the DAC at 512 and the loop open, and waits 32 more cycles. Band search and trim follow. The
+After reset the sequencer turns on the bias, waits 1,536 reference cycles (30.7 µs), turns on the
+ring in band 8 with the DAC at 512 and the loop open, and waits 32 more cycles. The wait covers the
+bias's start-up, because band search and trim count against the control current and the trim sets
+cp_trim from what they count. The bias's filter bypass opens 7.4 to 17.5 µs after its enable over
+the corners and the crossings of the ranges, the latest at ss_hot, and the sources at the control
+node are within 0.1 % of their settled current by then. Band search and trim follow. The
 preset is then sent with the loop still open, and `closed` follows in a second transfer, because
 `integ` loads its preset only while open. pfd_en is low through band search and trim and rises at
 the div_clk update that closes `integ`. From there `integ` runs at acquisition gain until `late`
@@ -28,7 +32,7 @@ first reverses after 64 updates, and lock follows from the lock detector.
 | state | STATUS.state | outputs and action |
 |---|---|---|
 | OFF | 0 | CONTROL.enable low: bias, ring and pfd off |
-| BIAS | 1 | bias_en, 128 cycles |
+| BIAS | 1 | bias_en, 1,536 cycles |
 | RING | 2 | ring_en in band 8 at DAC 512, 32 cycles |
 | BAND | 3 | loop open at DAC 512, band search |
 | TRIM | 4 | two counts, arithmetic, and one retry in the neighbour band |
