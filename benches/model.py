@@ -102,7 +102,7 @@ START_SPAN = 100e-6
 START_MAX_STEP = 50e-9
 START_CODES = (256, 768)          # differ in bit 9 alone
 N_START = (16.0, 18.0, 20.0)
-START_SETTLED = 1e-3              # printed: when the sources at mid code stay within this share
+START_SETTLED = 1e-3              # printed: when the sources at mid code stay this close to their end
 START_REPORT = (3.5e-6, 10e-6, 20e-6, 40e-6)
 
 N_PLAN = (16.0, 17.0, 18.0, 19.0, 20.0, 16.38, 19.7)
@@ -836,21 +836,40 @@ def lock_rows(corner, parameters_path, start_path):
             "lock_from_reset_max_us": worst({n: seconds * 1e6 for n, seconds in from_reset.items()}, max)}
 
 
+def settle_time(time, error, share):
+    """First time after which `error` stays within `share` of its last value; None when its last
+    sample is the first to do so, which leaves the settling unseen."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if len(time) != len(error) or len(time) < 2 or not np.all(np.isfinite(error)):
+        raise ValueError("a settling record needs two or more finite samples, as many as its times")
+    outside = np.flatnonzero(np.abs(error - error[-1]) > share)
+    if not len(outside):
+        return float(time[0])
+    if outside[-1] >= len(time) - 2:
+        return None
+    return float(time[outside[-1] + 1])
+
+
 def print_start(curves, levels):
-    """The sources' start at code 512 against the settled ones, and when they stay within 0.1 %."""
+    """The sources' start at code 512 against the operating point, and when they settle.
+
+    At 125 C the filters' leakage moves the operating point of their gates by a few mV, which
+    the filters follow over milliseconds, so settling is judged against the record's end."""
     time = np.asarray(curves["time_s"])
     offset, gain = np.asarray(curves["code_offset"]), np.asarray(curves["code_gain"])
     settled = levels["floor_a"] / levels["lsb_a"] + MID_CODE
     error = (offset + (gain - 1) * MID_CODE) / settled
-    outside = np.flatnonzero(np.abs(error) > START_SETTLED)
     print(f"bias start-up: floor {levels['floor_a'] * 1e6:.2f} uA and DAC LSB {levels['lsb_a'] * 1e9:.3f} nA "
-          f"settled; at code {MID_CODE} the sources read "
-          + ", ".join(f"{100 * np.interp(at, time, error):+.2f} % at {at * 1e6:g} us" for at in START_REPORT))
+          f"at the operating point; at code {MID_CODE} the sources read "
+          + ", ".join(f"{100 * np.interp(at, time, error):+.2f} % at {at * 1e6:g} us" for at in START_REPORT)
+          + " from it")
     print(f"bias_end_error_pct = {100 * error[-1]:.6g}")
-    if len(outside) and outside[-1] == len(time) - 1:
-        print(f"bias start-up: the sources are still outside {100 * START_SETTLED:g} % at the record's end")
+    settle = settle_time(time, error, START_SETTLED)
+    if settle is None:
+        print(f"bias start-up: the sources still move by {100 * START_SETTLED:g} % at the record's end")
     else:
-        print(f"bias_settle_us = {1e6 * (time[outside[-1] + 1] if len(outside) else 0.0):.6g}")
+        print(f"bias_settle_us = {settle * 1e6:.6g}")
 
 
 def print_rows(rows):

@@ -41,6 +41,7 @@ ROW_TEXT = {
     "bandwidth_high": "greatest unity-gain frequency after trim, N = 16 to 20",
     "phase_margin": "least phase margin after trim, N = 16 to 20",
     "lock_time": "end of band search to 100 ppm, real logic",
+    "lock_time_from_reset": "end of band search to 100 ppm from reset, the bias started by en_n, N = 16, 18 and 20",
     "jitter": "integer jitter, 10 kHz to 25 MHz, worst N (estimate)",
     "ref_spur": "reference spur at lock, worst mismatch sample",
     "static_phase_error": "detector offset, worst mismatch sample",

@@ -477,7 +477,8 @@ Planted faults and findings
 Four faults are planted to show that the checks catch them: F1, F2, F5 and F7. In the CI job at
 93974a6 every one was caught, since a fault that is not caught fails sign-off and neither
 configuration failed. The jitter estimate, the runs at the crossings of the ranges and the flow
-found the other cases. Each is entered here with its state.
+found the other cases. Each is entered here with its state. While the logic bench's row misses
+(F9), the two faults aimed at it can't be shown caught, and both are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -551,3 +552,12 @@ found the other cases. Each is entered here with its state.
      - Aimed at row ``divider_count`` of the divider bench, which counts VCO edges in every
        output cycle (R4). Caught in the CI job at 93974a6: 54, 54 and 56 miscounts at tt,
        ss_hot and ff_cold.
+   * - F8
+     - Band search counted 2.56 µs after the bias's enable, and the bypass's PMOS halves
+       turned off early.
+     - Lock 26.3 µs at ss_hot. Sharp PMOS gates, an lvt DAC switch, BIAS 1,536 cycles.
+     - Row ``lock_time_from_reset``: 14.6 µs at worst.
+   * - F9
+     - ``integer_fractional``'s mean phase 20 µs after a change into fractional mode.
+     - Met or missed by the noise realization (49 to 96 ps over five seeds). Not mended.
+     - Listed in ``signoff/pending`` with ``logic_bench``.

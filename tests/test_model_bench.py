@@ -337,3 +337,17 @@ def test_start_curves_refuse_a_garbled_or_short_record():
         bench.start_curves(time[short], current[short], pump[short], settled)
     with pytest.raises(ValueError, match="codes 256 and 768"):
         bench.start_curves(time, current, pump, {256: settled[256]})
+
+
+def test_settle_time_reads_a_known_decay_and_refuses_garbage():
+    time = np.arange(0, 100e-6, 1e-6)
+    falling = -0.5 * np.exp(-time / 5e-6)
+    # |0.5 exp(-t / 5 us)| falls to 0.1 % at 5 us ln(500) = 31.07 us
+    assert bench.settle_time(time, falling, 1e-3) == pytest.approx(32e-6)
+    assert bench.settle_time(time, -falling + 0.2, 1e-3) == pytest.approx(32e-6)
+    assert bench.settle_time(time, np.zeros(len(time)), 1e-3) == 0
+    assert bench.settle_time(time[:20], falling[:20], 1e-3) is None
+    with pytest.raises(ValueError, match="finite"):
+        bench.settle_time(time, np.where(time > 50e-6, np.nan, falling), 1e-3)
+    with pytest.raises(ValueError, match="as many"):
+        bench.settle_time(time, falling[:-1], 1e-3)

@@ -50,6 +50,18 @@ and every fault is caught. Only `SIGNOFF PASS` is signed off. `signoff/pending` 
 project's own open items, which signoff prints and does not judge: findings, misses at the
 crossings of the ranges, the ring's noise share at ff_cold and the CI time.
 
+Since that run the bias's filter bypass and the sequencer's BIAS wait have changed (note *Band
+search counted while the bias was still starting*), and no release run has been made on them. The
+model bench now also starts the logic from reset with the control node's and the pump's currents
+following a transistor start-up of the bias, DAC, V-to-I and pump from `en_n` at the same corner
+(own row `lock_time_from_reset`). Before the change that row read 26.28 µs at ss_hot (N = 20).
+At c1296be, under `signoff sim` at each corner, it reads 14.62, 14.68 and 14.40 µs at tt, ss_hot
+and ff_cold, the flow bench reads 0.155 ns of setup slack, and the logic bench misses one check:
+`integer_fractional` reads a mean phase of 93.8 ps 20 µs after a change into fractional mode,
+against 80 ps, where the noise realization decides the outcome (note *Fractional mode change held
+by the noise realization*). That row and the two faults aimed at it are in `signoff/pending`, so
+the main configuration can't be signed off until the case is mended.
+
 This run is the first on the quiet control path of the third review (R18 to R22, R24, R31 to R33):
 every source at the control node scaled up twelve times to about 1 mA, the ring's input diode
 larger than its sink (M = 34/48), vref from a filtered bias current behind a buffer, a segmented DAC
@@ -107,6 +119,7 @@ by `doc/datasheet.py`.
 | bandwidth_high: greatest unity-gain frequency, same N | ≤ 1.25 MHz | 1.017 | 1.124 | 1.013 | model, model bench |
 | phase_margin: least phase margin, same N | ≥ 50° | 55.8 | 55.9 | 58.8 | model, model bench |
 | lock_time: end of band search to 100 ppm, real logic under cocotb | ≤ 20 µs | 15.0 | 14.0 | 14.8 | model, model bench (benches/logic/lock.py) |
+| lock_time_from_reset: the same from reset, the bias started by `en_n`, N = 16, 18, 20 (own row) | ≤ 20 µs | 14.6 | 14.7 | 14.4 | model, model bench with the sources following a transistor start-up of the bias; `signoff sim` at c1296be, not the release run |
 | jitter: integer jitter 10 kHz–25 MHz, worst N (estimate) | ≤ 12 ps | 6.67 | 6.49 | 7.08 | model, model bench with the noise runs |
 | fractional_jitter: fractional jitter, worst N (stretch, estimate) | ≤ 55 ps | 30.6 | 28.4 | 36.8 | model, model bench |
 | fractional_spur: largest fractional spur, worst N (stretch) | ≤ −35 dBc | -39.5 | -40.7 | -37.5 | model, model bench |
