@@ -1,9 +1,8 @@
 """The control node's sources while the bias starts, as the model bench measures them."""
 
-import json
-from pathlib import Path
-
 import numpy as np
+
+from model.params import read_json
 
 KEYS = ("time_s", "code_offset", "code_gain", "pump_scale")
 
@@ -41,12 +40,7 @@ class BiasStart:
 
     @classmethod
     def from_json(cls, path):
-        path = Path(path)
-        try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise ValueError(f"{path} is not valid JSON: {error}") from error
-        return cls.from_dict(data)
+        return cls.from_dict(read_json(path))
 
     @property
     def end(self):

@@ -31,12 +31,7 @@ class Parameters:
 
     @classmethod
     def from_json(cls, path):
-        path = Path(path)
-        try:
-            data = json.loads(path.read_text())
-        except json.JSONDecodeError as error:
-            raise ValueError(f"{path} is not valid JSON: {error}") from error
-        return cls.from_dict(data)
+        return cls.from_dict(read_json(path))
 
     @classmethod
     def from_dict(cls, data):
@@ -129,6 +124,15 @@ class Parameters:
     def lock_code(self, band, f_target):
         """Fractional DAC code at which the open-loop ring runs at f_target."""
         return self.curve(band).inverse(f_target)
+
+
+def read_json(path):
+    """The JSON value of a file; a file that is not JSON is a ValueError."""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path} is not valid JSON: {error}") from error
 
 
 def from_json(path):
