@@ -56,13 +56,16 @@ model bench now also starts the logic from reset with the control node's and the
 following a transistor start-up of the bias, DAC, V-to-I and pump from `en_n` at the same corner
 (own row `lock_time_from_reset`). Before the change that row read 26.28 µs at ss_hot (N = 20).
 At c1296be, under `signoff sim` at each corner, it reads 14.62, 14.68 and 14.40 µs at tt, ss_hot
-and ff_cold, the flow bench reads 0.155 ns of setup slack, and the logic bench misses one check:
+and ff_cold. A hand run at ss, 1.71 V, −40 °C with the passives high, where the bias is slowest,
+took the bias start-up, band table, DAC LSB and pump from that crossing and the V-to-I and detector
+from ss_hot, and locked 13.7 to 14.3 µs after band search. At c1296be the flow bench reads
+0.155 ns of setup slack, and the logic bench misses one check:
 `integer_fractional` reads a mean phase of 93.8 ps 20 µs after a change into fractional mode,
 against 80 ps, where the noise realization decides the outcome (note *Fractional mode change held
 by the noise realization*). That row and the two faults aimed at it are in `signoff/pending`, so
 the main configuration can't be signed off until the case is mended.
 
-This run is the first on the quiet control path of the third review (R18 to R22, R24, R31 to R33):
+The release run is the first on the quiet control path of the third review (R18 to R22, R24, R31 to R33):
 every source at the control node scaled up twelve times to about 1 mA, the ring's input diode
 larger than its sink (M = 34/48), vref from a filtered bias current behind a buffer, a segmented DAC
 in strong inversion, and the ripple pole and the V-to-I's delay fitted to one pump pulse. The jitter
