@@ -102,7 +102,7 @@ bit first. An input of the div_clk domain must reach its pin within 3 ns of the 
    * - ``en_n``
      - input
      - ref_clk
-     - low enables the bias and the ring
+     - low enables the bias and the ring, driven from bias_en through an inverter
    * - ``outbuf_en_n``
      - input
      - ref_clk
@@ -201,7 +201,7 @@ metastable in normal operation, and static timing must treat the paths into them
    * - ``bias_en``
      - output
      - ref_clk
-     - bias on, from the first cycle after enable
+     - bias on, from the first cycle after enable, to en_n through an inverter
    * - ``ring_en``
      - output
      - ref_clk
