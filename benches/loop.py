@@ -82,6 +82,10 @@ EDGE = 60e-12                    # bench source edges
 COSIM_DELAY = 200e-12
 RING_SENSE = 1e4                 # V/A of the behavioural ring's current sense
 YIELD_NICE = 5
+# Decks that start from their own operating point: 100 GOhm on every node gives the divider's
+# undriven dynamic nodes a DC value, and gmin at 1 fS lets true gmin stepping finish where the
+# default 1 pS left the ff_cold confirm deck to ngspice's transient operating point.
+OPERATING_POINT = "rshunt=1e11 gmin=1e-15"
 SIMULATIONS = 2
 
 
@@ -350,7 +354,7 @@ def whole_deck(corner, title, stimulus, reference_edge, stop, vcd_nodes, step=No
     pause = ()
     if offset is not None:
         pause = (CONFIRM_OPEN, placement_control(body, corner.vdd, CONFIRM_OPEN, offset, reference_edge))
-    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options="rshunt=1e11", pause=pause)
+    return deck(corner, title, body, stop, WHOLE_RECORD, vcd_nodes, options=OPERATING_POINT, pause=pause)
 
 
 SOURCE = re.compile(r"^(V\S+)\s+\S+\s+\S+\s+(PWL|PULSE)\((.*)\)\s*$", re.IGNORECASE)
@@ -513,7 +517,7 @@ def oscillator_deck(corner, title, band_schedule, code, stop, from_operating_poi
     # band take it and runs held at one band keep the cheaper default.
     options = "reltol=1e-4" if len(band_schedule) > 1 else ""
     if from_operating_point:
-        options += " rshunt=1e11"
+        options += " " + OPERATING_POINT
     return deck(corner, title, body, stop, OSCILLATOR_RECORD, options=options.strip())
 
 

@@ -20,3 +20,14 @@ The bias filter node moves less than 40 µV over the first 60 ns, and the ring h
 its first edge, about 3 ns in. A 10 GΩ shunt converges as well but moves the ring current by some 50
 ppm. The DC values of the dynamic nodes mean nothing, which is fine because the first vco edges set
 every flip-flop.
+
+The shunt alone did not hold. After the bias's bypass changed, the ff_cold confirm deck of the CI
+job, at a lock point a code or so from the earlier ones, failed dynamic and true gmin stepping and
+source stepping again, and its transient operating point had run 42 CPU minutes when the job was
+stopped. The same deck with the earlier bias failed the same way, so the lock point and not the
+bias decided it. With `gmin=1e-15` beside the shunt, true gmin stepping found that point and every
+other whole-deck and open-count operating point of the job (13 decks over the three corners), and
+vref moved by at most 46 µV from the points that had solved without it. A 1 TΩ shunt instead
+failed at the ss_hot confirm deck and moved vref by 8 mV at tt.
+
+Fix: the loop bench's decks that start from their operating point take `rshunt=1e11 gmin=1e-15`.
