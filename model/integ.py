@@ -7,13 +7,15 @@ FRACTION = 10
 WIDTH = 10 + FRACTION
 FULL = (1 << WIDTH) - 1
 HOLD = 64
+HOLD_DITHERED = 512     # the hold after a feed-forward in fractional mode
 GEAR = 16
 
 RESET_CODE = 512
 
 # state vector
-ACCUMULATOR, ERROR, CODE, GEAR_HIGH, HOLD_COUNT, LATE_PREVIOUS, RUNNING, LATE_REGISTERED = range(8)
-STATE_SIZE = 8
+(ACCUMULATOR, ERROR, CODE, GEAR_HIGH, HOLD_COUNT, HOLD_LONG, LATE_PREVIOUS, RUNNING,
+ LATE_REGISTERED) = range(9)
+STATE_SIZE = 9
 
 
 def reset_state():
@@ -30,12 +32,14 @@ def code_out(state, preset):
 
 
 @numba.njit(cache=False)
-def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta, track=0):
+def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta, track=0, dither=0):
     """One rising div_clk edge. `late` is the level on integ's input at this edge.
 
     integ registers `late` before its adder and takes the sigma-delta from the registered
     accumulator, so the decision on the pin reaches the accumulator one update later and the
     returned code two updates later. `track` set while open closes the loop in tracking gear.
+    A feed-forward taken with `dither` set (fractional mode) holds high gear for HOLD_DITHERED
+    updates instead of HOLD.
     """
     decision = state[LATE_REGISTERED]
     step = ki * GEAR if state[GEAR_HIGH] else ki
@@ -58,6 +62,7 @@ def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta, track=0)
         state[CODE] = preset
         state[GEAR_HIGH] = 0 if track else 1
         state[HOLD_COUNT] = 0
+        state[HOLD_LONG] = 0
     else:
         state[ACCUMULATOR] = accumulator_next
         state[ERROR] = error_sum & ((1 << FRACTION) - 1)
@@ -65,8 +70,9 @@ def update(state, late, closed, freeze, preset, ki, ff_valid, ff_delta, track=0)
         if ff_valid:
             state[GEAR_HIGH] = 1
             state[HOLD_COUNT] = 0
+            state[HOLD_LONG] = 1 if dither else 0
         elif state[GEAR_HIGH] and not freeze:
-            if state[HOLD_COUNT] < HOLD:
+            if state[HOLD_COUNT] < (HOLD_DITHERED if state[HOLD_LONG] else HOLD):
                 state[HOLD_COUNT] += 1
             elif decision != state[LATE_PREVIOUS]:
                 state[GEAR_HIGH] = 0

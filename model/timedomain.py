@@ -264,7 +264,8 @@ def _advance(periods, analog, status, pump_queue, controls, constants, table,
                     shown = integ_state[integ.ACCUMULATOR] / float(1 << integ.FRACTION)
                     tracking = integ_state[integ.RUNNING] and controls[CLOSED]
                     code = integ.update(integ_state, status[LATE_SIGNAL], controls[CLOSED], 0,
-                                        controls[PRESET], controls[KI], 0, 0, controls[TRACK])
+                                        controls[PRESET], controls[KI], 0, 0, controls[TRACK],
+                                        controls[FRAC_EN])
                     ratio = mash.update(mash_state, controls[N_INT], controls[FRAC], controls[FRAC_EN])
                     value = float(code)
                     if controls[IDEAL_DAC] and tracking:

@@ -3,8 +3,12 @@
 // registered first, and a first-order sigma-delta on the registered accumulator carries its ten
 // fractional bits onto the DAC LSB. A decision therefore reaches the code three updates after the
 // div edge that made it. After loop closure and after every feed-forward add, k_I runs sixteen
-// times larger until `late` first reverses, with reversals in the first 64 updates ignored. A loop
-// closed with `track` set while it was open starts in tracking gear instead.
+// times larger until `late` first reverses, with reversals in the first 64 updates ignored. After
+// a feed-forward that lands with `dither` set (fractional mode) the first 512 are ignored: there
+// `late` follows the modulator's phase dither of about two VCO cycles and reverses from the first
+// updates, while the detector's mean decision, and with it the integral path, is about a hundred
+// times weaker, so the feed-forward's residue of a few LSB would take tens of us at tracking gain.
+// A loop closed with `track` set while it was open starts in tracking gear instead.
 
 module integ #(
     parameter logic [9:0] RESET_CODE = 10'd512,
@@ -20,6 +24,7 @@ module integ #(
     input  logic [7:0]         ki,
     input  logic               ff_valid,
     input  logic signed [20:0] ff_delta,
+    input  logic               dither,          // the modulator runs, taken with ff_valid
     output logic [9:0]         code,
     output logic               gear_high
 );
@@ -27,12 +32,15 @@ module integ #(
     localparam int FRACTION = 10;
     localparam int WIDTH = 10 + FRACTION;
     localparam int HOLD = 64;
+    localparam int HOLD_DITHERED = 512;     // 10.2 us at 50 MHz: about three time constants of
+                                            // the high gear against the dithered detector
     localparam logic [WIDTH-1:0] FULL = '1;
 
     logic late_q;
     logic [WIDTH-1:0] accumulator;
     logic [FRACTION-1:0] error;
-    logic [6:0] hold_count;
+    logic [9:0] hold_count;
+    logic hold_long;                        // the hold after a feed-forward in fractional mode
     logic late_previous;
     logic running;
 
@@ -82,6 +90,7 @@ module integ #(
             code_q <= '0;
             gear_high <= 1'b1;
             hold_count <= '0;
+            hold_long <= 1'b0;
             late_previous <= 1'b0;
             running <= 1'b0;
         end else begin
@@ -94,6 +103,7 @@ module integ #(
                 error <= '0;
                 code_q <= preset ^ RESET_CODE;
                 hold_count <= '0;
+                hold_long <= 1'b0;
 
                 // Like the preset, track is taken while open, so it must be set at least one
                 // update before closed rises. The step multiplexer then keeps gear_high alone
@@ -109,9 +119,10 @@ module integ #(
                 if (ff_valid) begin
                     gear_high <= 1'b1;
                     hold_count <= '0;
+                    hold_long <= dither;
                 end else if (gear_high && !freeze) begin
-                    if (hold_count < 7'(HOLD))
-                        hold_count <= hold_count + 7'd1;
+                    if (hold_count < (hold_long ? 10'(HOLD_DITHERED) : 10'(HOLD)))
+                        hold_count <= hold_count + 10'd1;
                     else if (late_q != late_previous)
                         gear_high <= 1'b0;
                 end

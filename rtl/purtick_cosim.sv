@@ -37,6 +37,7 @@ module purtick_cosim (
         .ki,
         .ff_valid (1'b0),
         .ff_delta ('0),
+        .dither   (frac_en),
         .code,
         .gear_high
     );

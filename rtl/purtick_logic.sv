@@ -306,6 +306,7 @@ module purtick_logic (
         .ki        (ki_div),
         .ff_valid  (event_div != event_seen),
         .ff_delta  (feed_forward_div),
+        .dither    (frac_en_div),
         .code      (dac_code),
         .gear_high
     );

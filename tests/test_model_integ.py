@@ -14,20 +14,25 @@ ROOT = Path(__file__).resolve().parents[1]
 def stimulus(count, seed):
     """Random integ inputs with long runs of one decision, so that the accumulator saturates.
 
-    track has its own generator, so the other inputs are those of the stimulus without it.
+    track and dither have their own generators, so the other inputs are those of the stimulus
+    without them. Feed-forwards and closures are rare in the second half of each 8,000 updates,
+    so that the 512-update holds of dithered feed-forwards run out there.
     """
     rng = np.random.default_rng(seed)
     track_rng = np.random.default_rng(seed + 1)
+    dither_rng = np.random.default_rng(seed + 2)
     rows = []
     late = 1
     closed = 0
     track = 0
+    dither = 0
     preset = 512
     ki = 13
     for index in range(count):
         if track_rng.random() < 0.02:
             track = 1 - track
-        if rng.random() < 0.01:
+        quiet = index % 8000 >= 4000
+        if rng.random() < 0.01 and (not quiet or dither_rng.random() < 0.05):
             closed = 1 - closed if rng.random() < 0.5 else 1
         if rng.random() < 0.005:
             preset = int(rng.integers(0, 1024))
@@ -38,15 +43,20 @@ def stimulus(count, seed):
         freeze = int(rng.random() < 0.02)
         valid = int(rng.random() < 0.005)
         delta = int(rng.integers(-(1 << 20), 1 << 20)) if valid else 0
-        rows.append((late, closed, track, freeze, preset, ki, valid, delta))
+        if dither_rng.random() < 0.01:
+            dither = 1 - dither
+        if quiet:
+            valid = int(dither_rng.random() < 0.001)
+            delta = int(dither_rng.integers(-(1 << 12), 1 << 12)) if valid else 0
+        rows.append((late, closed, track, freeze, preset, ki, valid, delta, dither))
     return rows
 
 
 def python_trace(rows):
     state = integ.reset_state()
     trace = []
-    for late, closed, track, freeze, preset, ki, valid, delta in rows:
-        integ.update(state, late, closed, freeze, preset, ki, valid, delta, track)
+    for late, closed, track, freeze, preset, ki, valid, delta, dither in rows:
+        integ.update(state, late, closed, freeze, preset, ki, valid, delta, track, dither)
         trace.append((integ.code_out(state, preset), state[integ.GEAR_HIGH]))
     return trace
 
@@ -60,8 +70,23 @@ def closing_gears(rows, trace):
     return gears
 
 
+def dithered_hold_ends(rows, trace):
+    """Updates from each feed-forward taken with dither to the gear's drop, where none came between."""
+    ends = []
+    start = None
+    for index, (row, (_, gear)) in enumerate(zip(rows, trace)):
+        if row[1] == 0:
+            start = None
+        elif row[6]:
+            start = index if row[8] else None
+        elif start is not None and not gear:
+            ends.append(index - start)
+            start = None
+    return ends
+
+
 def test_matches_rtl(tmp_path):
-    rows = stimulus(20000, seed=3)
+    rows = stimulus(40000, seed=3)
     path = tmp_path / "stimulus.txt"
     path.write_text("".join(" ".join(str(value) for value in row) + "\n" for row in rows))
     image = tmp_path / "integ_trace.vvp"
@@ -82,6 +107,8 @@ def test_matches_rtl(tmp_path):
     assert codes.min() == 0 and codes.max() == 1023, "the stimulus must reach both ends"
     gears = closing_gears(rows, model)
     assert len(gears[0]) >= 10 and len(gears[1]) >= 10, "the stimulus must close with track both ways"
+    ends = dithered_hold_ends(rows, model)
+    assert len(ends) >= 3 and min(ends) > integ.HOLD_DITHERED, "the stimulus must run out dithered holds"
     mismatches = [index for index, (a, b) in enumerate(zip(rtl, model)) if a != tuple(b)]
     assert not mismatches, f"first mismatch at update {mismatches[0]}: rtl {rtl[mismatches[0]]}, model {model[mismatches[0]]}"
 
@@ -198,3 +225,38 @@ def test_feed_forward_raises_high_gear_under_track():
     for index in range(64):
         integ.update(state, index % 2, 1, 0, 300, 37, 0, 0, 1)
         assert state[integ.GEAR_HIGH] == 1
+
+
+def test_dithered_feed_forward_holds_512_updates():
+    # reversals at every update: a feed-forward taken with dither holds high gear for 512 updates,
+    # one without it for 64, and the reversal after the hold drops the gear
+    for dither, hold in ((1, 512), (0, 64)):
+        state = integ.reset_state()
+        integ.update(state, 1, 1, 0, 300, 37, 0, 0)
+        for index in range(100):
+            integ.update(state, index % 2, 1, 0, 300, 37, 0, 0)
+        assert state[integ.GEAR_HIGH] == 0
+        integ.update(state, 1, 1, 0, 300, 37, 1, 5000, 0, dither)
+        gears = []
+        for index in range(hold + 1):
+            integ.update(state, index % 2, 1, 0, 300, 37, 0, 0)
+            gears.append(state[integ.GEAR_HIGH])
+        assert all(gears[:hold]) and gears[hold] == 0, (dither, gears.index(0))
+
+
+def test_closure_after_a_dithered_feed_forward_holds_64_updates():
+    state = integ.reset_state()
+    integ.update(state, 1, 1, 0, 300, 37, 0, 0)
+    integ.update(state, 1, 1, 0, 300, 37, 1, 5000, 0, 1)
+    integ.update(state, 1, 0, 0, 300, 37, 0, 0)
+    _, _, gears = run_closed_from(state, [index % 2 for index in range(70)])
+    assert all(gears[:64]) and gears[64] == 0
+
+
+def run_closed_from(state, decisions, preset=300, ki=37):
+    codes, gears = [], []
+    for late in decisions:
+        integ.update(state, late, 1, 0, preset, ki, 0, 0)
+        codes.append(integ.code_out(state, preset))
+        gears.append(state[integ.GEAR_HIGH])
+    return state, codes, gears

@@ -14,6 +14,7 @@ module tb_integ;
     logic [7:0]         ki = 8'd37;
     logic               ff_valid = 1'b0;
     logic signed [20:0] ff_delta = '0;
+    logic               dither = 1'b0;
     logic [9:0]         code;
     logic               gear_high;
 
@@ -23,7 +24,7 @@ module tb_integ;
     logic [9:0] code_registered;
     integ #(.RESET_CODE(10'd77), .SHOW_PRESET(1'b0)) registered (
         .div_clk, .rst_n, .late, .closed, .track, .freeze, .preset, .ki, .ff_valid, .ff_delta,
-        .code(code_registered), .gear_high());
+        .dither, .code(code_registered), .gear_high());
 
     always #10 div_clk = ~div_clk;
 
@@ -268,6 +269,51 @@ module tb_integ;
             update(k[0]);
             check(gear_high === 1'b1, $sformatf("feed-forward hold under track, update %0d: gear dropped", k));
         end
+
+        // a feed-forward that lands in fractional mode holds the gear through reversals for 512
+        // updates, and the reversal at update 513 drops it
+        track = 1'b0;
+        reclose(10'd500);
+        repeat (70) update(1'b1);
+        repeat (2) update(1'b0);
+        check(gear_high === 1'b0, "closure hold: gear still high after a reversal at update 72");
+        dither = 1'b1;
+        ff_valid = 1'b1;
+        ff_delta = 21'sd3000;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        dither = 1'b0;
+        for (int k = 1; k <= 512; k++) begin
+            previous = dut.accumulator;
+            update(k[0]);
+            expected_step = used ? 16 * 37 : -16 * 37;
+            check(dut.accumulator == previous + expected_step, $sformatf("dithered hold update %0d: step %0d, expected %0d", k, dut.accumulator - previous, expected_step));
+            check(gear_high === 1'b1, $sformatf("dithered hold update %0d: gear dropped", k));
+        end
+        update(1'b1);
+        check(gear_high === 1'b0, "dithered hold: gear still high after a reversal at update 513");
+
+        // without dither the same feed-forward holds 64 updates only
+        ff_valid = 1'b1;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        for (int k = 1; k <= 64; k++) begin
+            update(k[0]);
+            check(gear_high === 1'b1, $sformatf("integer hold update %0d: gear dropped", k));
+        end
+        update(1'b1);
+        check(gear_high === 1'b0, "integer hold: gear still high after a reversal at update 65");
+
+        // a closure after a dithered feed-forward holds 64 updates again
+        reclose(10'd500);
+        repeat (62) update(1'b1);
+        update(1'b0);
+        update(1'b1);
+        check(gear_high === 1'b1, "closure after a dithered hold: reversal at update 64 dropped the gear");
+        update(1'b1);
+        check(gear_high === 1'b0, "closure after a dithered hold: reversal at update 65 kept the gear");
 
         // track raised at the closing update itself comes too late
         track = 1'b0;

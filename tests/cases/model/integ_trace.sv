@@ -14,6 +14,7 @@ module integ_trace;
     logic [7:0]         ki = '0;
     logic               ff_valid = 1'b0;
     logic signed [20:0] ff_delta = '0;
+    logic               dither = 1'b0;
     logic [9:0]         code;
     logic               gear_high;
 
@@ -21,7 +22,7 @@ module integ_trace;
 
     string path;
     int file, fields;
-    int late_in, closed_in, track_in, freeze_in, preset_in, ki_in, valid_in, delta_in;
+    int late_in, closed_in, track_in, freeze_in, preset_in, ki_in, valid_in, delta_in, dither_in;
 
     initial begin
         if (!$value$plusargs("stimulus=%s", path))
@@ -32,9 +33,9 @@ module integ_trace;
 
         #5 rst_n = 1'b1;
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%d %d %d %d %d %d %d %d\n", late_in, closed_in, track_in,
-                             freeze_in, preset_in, ki_in, valid_in, delta_in);
-            if (fields != 8)
+            fields = $fscanf(file, "%d %d %d %d %d %d %d %d %d\n", late_in, closed_in, track_in,
+                             freeze_in, preset_in, ki_in, valid_in, delta_in, dither_in);
+            if (fields != 9)
                 break;
             late = late_in[0];
             closed = closed_in[0];
@@ -44,6 +45,7 @@ module integ_trace;
             ki = 8'(ki_in);
             ff_valid = valid_in[0];
             ff_delta = 21'(delta_in);
+            dither = dither_in[0];
             #5 div_clk = 1'b1;
             #1 $display("%0d %0d", code, gear_high);
             #4 div_clk = 1'b0;
