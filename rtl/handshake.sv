@@ -13,7 +13,8 @@ module handshake #(
     output logic             applied,
     input  logic             destination_clk,
     input  logic             destination_rst_n,
-    output logic [WIDTH-1:0] destination_data
+    output logic [WIDTH-1:0] destination_data,
+    output logic [WIDTH-1:0] destination_next   // what destination_data takes at the next edge
 );
 
     logic [WIDTH-1:0] hold;
@@ -50,14 +51,15 @@ module handshake #(
     );
 
     // hold is stable from its request toggle until the acknowledge returns
+    assign destination_next = request_sync != request_seen ? hold : destination_data;
+
     always_ff @(posedge destination_clk or negedge destination_rst_n) begin
         if (!destination_rst_n) begin
             destination_data <= RESET;
             request_seen <= 1'b0;
         end else begin
             request_seen <= request_sync;
-            if (request_sync != request_seen)
-                destination_data <= hold;
+            destination_data <= destination_next;
         end
     end
 

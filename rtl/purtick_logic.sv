@@ -258,7 +258,7 @@ module purtick_logic (
     localparam logic [SETTINGS-1:0] SETTINGS_RESET = {2'b0, PRESET_AT_RESET, 8'd13, N_INT_AT_RESET, 20'd0,
                                                       1'b0, 21'd0, 1'b0};
 
-    logic [SETTINGS-1:0] settings_ref, settings_div;
+    logic [SETTINGS-1:0] settings_ref, settings_div, settings_div_next;
     assign settings_ref = {closed_in_force, track_in_force, preset_in_force, ki_in_force, n_int, frac,
                            frac_en, feed_forward, feed_forward_event};
 
@@ -269,7 +269,8 @@ module purtick_logic (
         .applied,
         .destination_clk   (div_clk),
         .destination_rst_n (div_rst_n),
-        .destination_data  (settings_div)
+        .destination_data  (settings_div),
+        .destination_next  (settings_div_next)
     );
 
     logic               closed_div, track_div, frac_en_div, event_div, event_seen;
@@ -321,8 +322,23 @@ module purtick_logic (
     );
 
     // The pump turns on at the div_clk update that closes integ, and off as soon as the
-    // sequencer opens the loop.
-    assign pfd_en = closed_div && closed_in_force;
+    // sequencer opens the loop, with div_clk running or not. pfd_en leaves its own flop, which
+    // loads closed_div's next value at the same edge and is cleared at once while the loop is
+    // open on ref_clk: an AND of the two after closed_div's flop, which also drives integ and
+    // lockdet, left too little of the pin's 3 ns after the div_clk tree. On a closing the clear
+    // lifts before the closing transfer lands, so the flop still loads 0 around the release. A
+    // loop reopened and closed again before the opening transfer lands lifts it with 1 at D, and
+    // the pump then restarts at the next div edge or the one after.
+    logic pump_clear_n, pump;
+    assign pump_clear_n = div_rst_n && closed_in_force;
+
+    always_ff @(posedge div_clk or negedge pump_clear_n) begin
+        if (!pump_clear_n)
+            pump <= 1'b0;
+        else
+            pump <= settings_div_next[SETTINGS-1];
+    end
+    assign pfd_en = pump;
 
     lockdet lockdet (
         .div_clk,

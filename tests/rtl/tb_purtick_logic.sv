@@ -248,6 +248,7 @@ module tb_purtick_logic;
         check(!error && monitor_flag, "monitor flag cleared while the ring is stopped");
         #20000;
         check(cal_error, "no calibration error with the ring stopped");
+        check(!pfd_en, "pfd_en still high with the ring stopped and the loop open");
 
         // a flat ring can't be trimmed
         stopped = 1'b0;
