@@ -143,7 +143,7 @@ LOGIC_PINS = {
     "pready": ("ref_clk", "APB3 ready, always high"),
     "pslverr": ("ref_clk", "APB3 error for an unmapped or unaligned address or a refused write"),
     "bias_en": ("ref_clk", "bias on, from the first cycle after enable, to en_n through an inverter"),
-    "ring_en": ("ref_clk", "ring on, 128 cycles after the bias"),
+    "ring_en": ("ref_clk", "ring on, 1,536 cycles after the bias"),
     "pfd_en": ("div_clk", "PFD and pump on, from the update that closes the loop"),
     "outbuf_en": ("ref_clk", "output buffer on, with lock or CONTROL.output_force"),
     "band": ("ref_clk", "band of the MIM bank"),

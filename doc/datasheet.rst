@@ -205,7 +205,7 @@ metastable in normal operation, and static timing must treat the paths into them
    * - ``ring_en``
      - output
      - ref_clk
-     - ring on, 128 cycles after the bias
+     - ring on, 1,536 cycles after the bias
    * - ``pfd_en``
      - output
      - div_clk
@@ -775,7 +775,10 @@ step stays inside 64 to 959 and cp_trim inside 4 to 31, the new ratio, k_I and f
 one divider update and the lock flag stays up. Otherwise the IP relocks through band search at the
 new N and the lock flag falls until it locks again. On a ring where ΔC reads 28, one unit of N
 moves the code by about 293 LSB, so a step of up to about one unit retrims from a code near the
-middle, and a larger one relocks.
+middle, and a larger one relocks. A retrim raises the acquisition gain again. It drops after 64
+updates at the first reversal of ``late``, or after 512 updates (10.2 µs) when the new ratio is in
+fractional mode, where ``late`` follows the modulator's dither. Loss of lock is not judged until
+then.
 
 For example, to go from 0.9 GHz to 0.905 GHz (N = 18.1) we write FRAC = 104,858, which waits in
 its buffer, and then CONTROL = 0x3 (enable and frac_mode). That is one change of N, with a

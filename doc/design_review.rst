@@ -125,7 +125,8 @@ A second reading of the plan found six more cases. Each is entered here with its
      - After a change of N the first ``late`` reversal can come at once and drop the gear
        while a 5 MHz feed-forward error remains.
      - Reversals are ignored for the first 64 updates after closure, a feed-forward add or a
-       mode change, and the gear drops at the next reversal after that.
+       mode change (512 after a feed-forward in fractional mode, F9), and the gear drops at the
+       next reversal after that.
      - Fixed in ``integ``, checked by ``tests/test_rtl.py`` and the logic bench's
        ``gear_shift`` case (reversals in the first 64 updates keep the high-gear ramp, a later
        one drops the gear). ``lockdet`` keeps loss disarmed until then.
@@ -477,8 +478,7 @@ Planted faults and findings
 Four faults are planted to show that the checks catch them: F1, F2, F5 and F7. In the CI job at
 93974a6 every one was caught, since a fault that is not caught fails sign-off and neither
 configuration failed. The jitter estimate, the runs at the crossings of the ranges and the flow
-found the other cases. Each is entered here with its state. While the logic bench's row misses
-(F9), the two faults aimed at it can't be shown caught, and both are listed in ``signoff/pending``.
+found the other cases. Each is entered here with its state.
 
 .. list-table::
    :header-rows: 1
@@ -559,5 +559,5 @@ found the other cases. Each is entered here with its state. While the logic benc
      - Row ``lock_time_from_reset``: 14.6 µs at worst.
    * - F9
      - ``integer_fractional``'s mean phase 20 µs after a change into fractional mode.
-     - Met or missed by the noise realization (49 to 96 ps over five seeds). Not mended.
-     - Listed in ``signoff/pending`` with ``logic_bench``.
+     - 49 to 96 ps over five seeds. High gear now holds 512 updates after a fractional feed-forward.
+     - ``logic_bench`` met; −13.4 to 6.7 ps over seeds 1 to 5.

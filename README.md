@@ -51,19 +51,21 @@ project's own open items, which signoff prints and does not judge: findings, mis
 crossings of the ranges, the ring's noise share at ff_cold and the CI time.
 
 Since that run the bias's filter bypass and the sequencer's BIAS wait have changed (note *Band
-search counted while the bias was still starting*), and no release run has been made on them. The
-model bench now also starts the logic from reset with the control node's and the pump's currents
-following a transistor start-up of the bias, DAC, V-to-I and pump from `en_n` at the same corner
-(own row `lock_time_from_reset`). Before the change that row read 26.28 µs at ss_hot (N = 20).
-At c1296be, under `signoff sim` at each corner, it reads 14.62, 14.68 and 14.40 µs at tt, ss_hot
-and ff_cold. A hand run at ss, 1.71 V, −40 °C with the passives high, where the bias is slowest,
-took the bias start-up, band table, DAC LSB and pump from that crossing and the V-to-I and detector
-from ss_hot, and locked 13.7 to 14.3 µs after band search. At c1296be the flow bench reads
-0.155 ns of setup slack, and the logic bench misses one check:
-`integer_fractional` reads a mean phase of 93.8 ps 20 µs after a change into fractional mode,
-against 80 ps, where the noise realization decides the outcome (note *Fractional mode change held
-by the noise realization*). That row and the two faults aimed at it are in `signoff/pending`, so
-the main configuration can't be signed off until the case is mended.
+search counted while the bias was still starting*), `integ` holds its high gear for 512 updates
+after a change into fractional mode (note *Fractional mode change held by the noise
+realization*), and `pfd_en` leaves a flop of its own (note *pfd_en late at the pin after the
+clock tree*). No release run has been made on them. The model bench now also starts the logic
+from reset with the control node's and the pump's currents following a transistor start-up of
+the bias, DAC, V-to-I and pump from `en_n` at the same corner (own row `lock_time_from_reset`).
+At c1296be, under `signoff sim` at
+each corner, it reads 14.62, 14.68 and 14.40 µs at tt, ss_hot and ff_cold. A hand run at ss,
+1.71 V, −40 °C with the passives high, where the bias is slowest, took the bias start-up, band
+table, DAC LSB and pump from that crossing and the V-to-I and detector from ss_hot, and locked
+13.7 to 14.3 µs after band search. At 6f4c2aa, under `signoff sim`, the logic bench meets every
+case, with `integer_fractional` at a mean phase of 1.2 ps 20 µs after the change into fractional
+mode against 80 ps (−13.4 to 6.7 ps over model seeds 1 to 5 at a6ecc96, in a copy of the bench
+that takes the seed from its environment), and the flow bench meets setup by 0.213 ns and hold by
+0.0895 ns.
 
 The release run is the first on the quiet control path of the third review (R18 to R22, R24, R31 to R33):
 every source at the control node scaled up twelve times to about 1 mA, the ring's input diode

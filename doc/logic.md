@@ -53,6 +53,15 @@ is the same kind of change: `mash111` clears its accumulators at the update wher
 and the feed-forward carries F·f_ref/K_dac. Writing N_INT and FRAC in either order, then CONTROL,
 is one change of N.
 
+Each feed-forward raises `integ`'s high gear again. In integer mode reversals of `late` are ignored
+for 64 updates, as after closure. A feed-forward that lands in fractional mode (frac_en, which
+crosses with it) holds the gear for 512 updates (10.2 µs). There `late` follows the modulator's
+phase dither of about two VCO cycles: it reverses from the first updates, and its mean, which is
+what the integral path integrates, is about a hundred times weaker than in integer mode. The
+feed-forward leaves the count's quantisation, a few LSB (one count of ΔC is about 4 % of it), which
+tracking gain would clear at about 0.05 LSB/µs and high gear in about 3 µs. The loss detection stays
+disarmed through the hold, as after closure.
+
 A loss of lock, or CONTROL.start, restarts at band search. The sequencer goes to ERROR when ΔC ≤ 0,
 when cp_trim is outside 4..31, when the preset is outside 64..959 both in the chosen band and in
 its neighbour toward the target, or when a setting sent to the div_clk domain is not acknowledged
@@ -188,7 +197,10 @@ The destination loads the whole word at one div_clk edge, and a feed-forward is 
 update together with the new ratio. The marker of the lock detector carries its held run length and DAC code the same
 way. The held values stay put for 64 div cycles, far longer than the marker takes to cross, so no
 acknowledge is needed. gear_high, the monitor's gate, busy and activity bits and the resets are the
-only single bits through two-flop synchronisers. div_clk and ref_clk are phase-locked with
+only single bits through two-flop synchronisers. pfd_en leaves a div_clk flop of its own, loaded
+with the closed bit at the edge where the word lands, and cleared asynchronously by the ref_clk
+side's closed bit, so that the pump stops as soon as the sequencer opens the loop, even with
+div_clk stopped. div_clk and ref_clk are phase-locked with
 coincident edges, so the first flop of every synchroniser between them goes metastable regularly,
 and static timing must treat those paths as false.
 
@@ -280,7 +292,7 @@ leave no slip and no loss, and be within 100 ppm and 80 ps of mean phase 20 µs 
 | 16.2 to 17.8, fractional, FRAC then N_INT and N_INT then FRAC | one relock in each order, the loop opened 47 cycles after the write of CONTROL with no feed-forward before it, band search over 11.3 µs after the write, flag 18.1 µs after band search |
 | 18.9 to 19.1 at 0.6 of K_dac, both orders | one retrim with a 96 LSB feed-forward, no slip, lock held, 13.5 ppm, mean phase −15.5 ps |
 | 16.8, then 17.8 at once | the second change relocks from a fresh read-back (code 753, 1068 with its feed-forward) |
-| 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 63 and −3 ps |
+| 16 to 16.38 and back, mode change | retrim both ways, no slip, mean phase 1.2 and −7.0 ps |
 | loss (held 3 % fast) and relock | lock cleared after 1.8 µs, relock 14.3 µs after band search, flag 21.8 µs |
 | held open at +1, +3, +10 % | lock never raised, and cleared when held after lock |
 | ring stopped | lock cleared after 4.4 µs, monitor count 0 with its flag |
