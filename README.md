@@ -77,9 +77,10 @@ The control node's blocks doubled the transistors of the oscillator core, and a 
 now costs 2.2 times its CPU time with the same time points and Newton iterations. The benches that
 hold the core grew with it, so the CI job is over the plan's 30 minutes and 260 CPU minutes
 (`ci_time` in `signoff/pending`). In the release run the rows took 62.9 minutes of wall time on 8 cores, and the whole deck at tt ran
-at 1,113 CPU-s a simulated µs against the plan's 800. A CI job on a clean clone at b1fad30, run
-beside other simulations, took 63 minutes and failed on the model bench's gain fit, which was
-mended after it (note in `benches/noise.py`); no CI job on a clean clone has run since.
+at 1,113 CPU-s a simulated µs against the plan's 800. A CI job on a clean clone at a15e4c0, run
+alone on 8 cores, passed in 97.5 minutes of wall time (purtick's rows 75.8, its faults 18.4, the
+ring 5.6, and the set-up); the loop bench's last decks ran alone for about the last 20 minutes of the
+rows. Its CPU minutes were not recorded.
 
 | bench | CPU minutes in the release run at b5a85cb | in the job at 93974a6 | share in the plan |
 |---|---|---|---|
