@@ -120,12 +120,7 @@ def run_closed(decisions, preset=300, ki=37):
     """
     state = integ.reset_state()
     integ.update(state, decisions[0], 1, 0, preset, ki, 0, 0)
-    codes, gears = [], []
-    for late in decisions:
-        integ.update(state, late, 1, 0, preset, ki, 0, 0)
-        codes.append(integ.code_out(state, preset))
-        gears.append(state[integ.GEAR_HIGH])
-    return state, codes, gears
+    return run_closed_from(state, decisions, preset, ki)
 
 
 def test_first_update_loads_preset():
@@ -254,6 +249,7 @@ def test_closure_after_a_dithered_feed_forward_holds_64_updates():
 
 
 def run_closed_from(state, decisions, preset=300, ki=37):
+    """One closed update for each decision on the pin, from a state already closed."""
     codes, gears = [], []
     for late in decisions:
         integ.update(state, late, 1, 0, preset, ki, 0, 0)

@@ -64,6 +64,17 @@ module tb_integ;
         closed = 1'b1;
     endtask
 
+    // close again at 500: a reversal used exactly at update 64 is ignored, the next one at 65 counts
+    task automatic check_closure_hold(input string what);
+        reclose(10'd500);
+        repeat (62) update(1'b1);
+        update(1'b0);
+        update(1'b1);
+        check(gear_high === 1'b1, {what, "reversal at update 64 dropped the gear"});
+        update(1'b1);
+        check(gear_high === 1'b0, {what, "reversal at update 65 kept the gear"});
+    endtask
+
     int previous, expected_step, sum;
     int seen_low, seen_high;
 
@@ -129,14 +140,7 @@ module tb_integ;
         end
         check(gear_high === 1'b0, "gear rose again at tracking gain");
 
-        // a reversal used exactly at update 64 is ignored, the next one at 65 counts
-        reclose(10'd500);
-        repeat (62) update(1'b1);
-        update(1'b0);
-        update(1'b1);
-        check(gear_high === 1'b1, "reversal at update 64 dropped the gear");
-        update(1'b1);
-        check(gear_high === 1'b0, "reversal at update 65 kept the gear");
+        check_closure_hold("");
 
         // feed-forward adds at once, saturates, and re-arms the gear
         previous = dut.accumulator;
@@ -307,13 +311,7 @@ module tb_integ;
         check(gear_high === 1'b0, "integer hold: gear still high after a reversal at update 65");
 
         // a closure after a dithered feed-forward holds 64 updates again
-        reclose(10'd500);
-        repeat (62) update(1'b1);
-        update(1'b0);
-        update(1'b1);
-        check(gear_high === 1'b1, "closure after a dithered hold: reversal at update 64 dropped the gear");
-        update(1'b1);
-        check(gear_high === 1'b0, "closure after a dithered hold: reversal at update 65 kept the gear");
+        check_closure_hold("closure after a dithered hold: ");
 
         // track raised at the closing update itself comes too late
         track = 1'b0;
