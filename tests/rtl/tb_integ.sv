@@ -53,6 +53,17 @@ module tb_integ;
         #1;
     endtask
 
+    // one feed-forward add at the next edge, with dither as the modulator's state
+    task automatic feed_forward(input logic signed [20:0] delta, input logic with_dither);
+        ff_valid = 1'b1;
+        ff_delta = delta;
+        dither = with_dither;
+        @(posedge div_clk);
+        #1;
+        ff_valid = 1'b0;
+        dither = 1'b0;
+    endtask
+
     // open the loop for two updates at a preset, then close it
     task automatic reclose(input logic [9:0] code_preset);
         preset = code_preset;
@@ -145,11 +156,7 @@ module tb_integ;
         // feed-forward adds at once, saturates, and re-arms the gear
         previous = dut.accumulator;
         late = 1'b1;
-        ff_valid = 1'b1;
-        ff_delta = 21'sd20000;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b0;
+        feed_forward(21'sd20000, 1'b0);
         check(dut.accumulator == previous + 37 + 20000, $sformatf("feed-forward: accumulator %0d, expected %0d", dut.accumulator, previous + 37 + 20000));
         check(gear_high === 1'b1, "feed-forward did not re-arm the gear");
         previous = dut.accumulator;
@@ -158,24 +165,13 @@ module tb_integ;
         repeat (5) update(1'b0);
         check(gear_high === 1'b1, "reversal right after feed-forward dropped the gear");
 
-        ff_valid = 1'b1;
-        ff_delta = -21'sd1000000;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b0;
+        feed_forward(-21'sd1000000, 1'b0);
         check(dut.accumulator == 0, "negative feed-forward did not saturate at 0");
         update(1'b0);
         check(dut.accumulator == 0 && code == 0, "negative feed-forward did not bring the code to 0");
-        ff_valid = 1'b1;
-        ff_delta = 21'sd1048575;
         late = 1'b1;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b1;
-        ff_delta = 21'sd1000;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b0;
+        feed_forward(21'sd1048575, 1'b0);
+        feed_forward(21'sd1000, 1'b0);
         check(dut.accumulator == FULL, "positive feed-forward did not saturate at full scale");
         update(1'b1);
         check(dut.accumulator == FULL && code == 10'd1023, "positive feed-forward did not bring the code to full scale");
@@ -216,11 +212,7 @@ module tb_integ;
         // the sigma-delta average equals the fractional value: 600 + 419/1024
         reclose(10'd600);
         freeze = 1'b1;
-        ff_valid = 1'b1;
-        ff_delta = 21'sd419;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b0;
+        feed_forward(21'sd419, 1'b0);
         check(dut.accumulator == (600 << 10) + 419, "fractional preset not applied");
         sum = 0;
         seen_low = 0;
@@ -263,11 +255,7 @@ module tb_integ;
         end
 
         // a feed-forward still raises the gear and its hold
-        ff_valid = 1'b1;
-        ff_delta = 21'sd3000;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b0;
+        feed_forward(21'sd3000, 1'b0);
         check(gear_high === 1'b1, "feed-forward under track did not raise the gear");
         for (int k = 1; k <= 60; k++) begin
             update(k[0]);
@@ -281,13 +269,7 @@ module tb_integ;
         repeat (70) update(1'b1);
         repeat (2) update(1'b0);
         check(gear_high === 1'b0, "closure hold: gear still high after a reversal at update 72");
-        dither = 1'b1;
-        ff_valid = 1'b1;
-        ff_delta = 21'sd3000;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b0;
-        dither = 1'b0;
+        feed_forward(21'sd3000, 1'b1);
         for (int k = 1; k <= 512; k++) begin
             previous = dut.accumulator;
             update(k[0]);
@@ -299,10 +281,7 @@ module tb_integ;
         check(gear_high === 1'b0, "dithered hold: gear still high after a reversal at update 513");
 
         // without dither the same feed-forward holds 64 updates only
-        ff_valid = 1'b1;
-        @(posedge div_clk);
-        #1;
-        ff_valid = 1'b0;
+        feed_forward(21'sd3000, 1'b0);
         for (int k = 1; k <= 64; k++) begin
             update(k[0]);
             check(gear_high === 1'b1, $sformatf("integer hold update %0d: gear dropped", k));
